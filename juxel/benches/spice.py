@@ -1,0 +1,79 @@
+"""ngspice runs for Juxel's benches: one deck, one ngspice process, one thread.
+
+Contract
+  Header: under signoff, $SIGNOFF_HEADER (models, temperature, seed, vdd) is included as it is;
+    elsewhere header(corner) writes the kit's .lib line for process, .temp and .param vdd, and
+    spiceinit(dir) writes the .spiceinit that loads the kit's OSDI models.
+  run(deck_text, folder, name) -> dict of "name = number" figures printed by the deck.
+    Raises SimError (naming the log) on: ngspice missing, a non-zero exit, an 'Error' line, a
+    measure that failed, or a figure the caller asked for that is not printed.
+  Every number is in SI units as ngspice prints it.
+"""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT = Path(PDK_ROOT) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
+
+NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIG = re.compile(rf"^\s*(\w+)\s*=\s*({NUM})(?:\s|$)", re.M)
+
+
+class SimError(Exception):
+    pass
+
+
+def header(corner):
+    """corner: dict with process, vdd, temp_c (the spec's corner)."""
+    return "\n".join([
+        f"* Juxel header: {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp_c']} C)",
+        f".lib {MODELS / 'cornerMOSlv.lib'} mos_{corner['process']}",
+        f".temp {corner['temp_c']}",
+        f".param vdd={corner['vdd']}",
+        ".option reltol=1e-4",
+    ]) + "\n"
+
+
+def spiceinit(folder):
+    lines = [f"osdi '{OSDI / n}'" for n in ("psp103.osdi", "psp103_nqs.osdi")]
+    lines += ["set ngbehavior=hsa", "set num_threads=1"]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def signoff_env():
+    """(header path, netlist path) when run by signoff's bench command, else None."""
+    h, n = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    return (Path(h), Path(n)) if h and n else None
+
+
+def run(deck, folder, name, want=()):
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise SimError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not (folder / ".spiceinit").exists() and not signoff_env():
+        spiceinit(folder)
+    sp, log = folder / f"{name}.sp", folder / f"{name}.log"
+    sp.write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    r = subprocess.run([exe, "-b", sp.name], cwd=folder, env=env, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
+    text = r.stdout + r.stderr
+    log.write_text(text)
+    if r.returncode != 0:
+        raise SimError(f"ngspice exited {r.returncode}: {log}")
+    bad = [ln for ln in text.splitlines()
+           if re.match(r"\s*(Error|error:)", ln) or "measure" in ln.lower() and "failed" in ln.lower()]
+    if bad:
+        raise SimError(f"ngspice: {bad[0].strip()} ({log})")
+    figs = {k.lower(): float(v) for k, v in FIG.findall(text)}
+    missing = [w for w in want if w.lower() not in figs]
+    if missing:
+        raise SimError(f"ngspice printed no {', '.join(missing)} ({log})")
+    return figs

@@ -1,0 +1,259 @@
+"""One-row CMOS cell builder on the Juxel template (spec/template.yaml), drawn with klayout.db.
+
+Contract
+  in : islands of columns, left to right. A column is
+         C(n=NET, p=NET)   a contact column on the NMOS and/or PMOS diffusion; a net that is
+                           VSS (n) or VDD (p) is strapped to its rail, a net equal on both sides is
+                           one vertical Metal1 strap across the middle band;
+         G(net, l, wn, wp, track)  a gate: GatPoly column of length l crossing an NMOS of width wn
+                           and/or a PMOS of width wp, contacted on middle-band track 1 or 2;
+         M()               shared diffusion between two series gates (no contact).
+       routes: (net, track, x-points) drawn as Metal1 on a middle-band track; jumpers: (net,
+       track, x_left, x_right) drawn as Via1-Metal2-Via1 over a strap of another net.
+  out: a klayout.db cell with prBoundary, rails, tap strips (with Cont every 0.48 um), NWell,
+       pSD, devices, Metal1 wiring, Metal1.pin + label with a Via1 landing on the routing grid.
+  invariants: NMOS Activ bottoms sit at Y_N0, PMOS Activ tops at Y_P1; every GatPoly column
+       runs Y_N0 - 0.18 .. Y_P1 + 0.18; the middle band holds only tracks, gate contacts and
+       straps; nothing but rails, taps, NWell and pSD reaches within 0.09 um of a side.
+  Numbers in um; the kit's rules the numbers come from are named in juxel.layout.layers.RULES.
+"""
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from juxel.layout.layers import LAYERS, RULES as R
+
+DBU = 0.001
+H = 3.78
+SITE = 0.48
+Y_N0 = 0.48          # NMOS Activ bottom (pSD.j: gate 0.30 from the ptap pSD)
+Y_P1 = 3.30          # PMOS Activ top (pSD.i: pSD encloses a gate by 0.30)
+TRACK_Y = {1: 1.26, 2: 1.68}   # middle-band Metal1 tracks, on the 0.42 um routing grid
+TRACK_H = 0.21       # track height: a Via1 (0.19) with 0.01 enclosure
+EDGE = 0.12          # Activ keeps this far from the cell's sides
+MID = 0.32           # diffusion between two series gates (their contact pads clear by Gat.b)
+
+
+def nm(v):
+    return int(round(v / DBU))
+
+
+@dataclass
+class C:
+    n: str = None
+    p: str = None
+    x: float = 0.0   # centre, set by place()
+
+
+@dataclass
+class G:
+    net: str
+    l: float
+    wn: float = 0.0
+    wp: float = 0.0
+    track: int = 1
+    x: float = 0.0   # centre
+
+
+@dataclass
+class M:
+    x: float = 0.0
+
+
+@dataclass
+class Cell:
+    name: str
+    islands: list
+    routes: list = field(default_factory=list)    # (net, track, [x...])
+    jumpers: list = field(default_factory=list)   # (net, track, x_left, x_right)
+    pins: dict = field(default_factory=dict)      # net -> (track, x_min, x_max) where a landing may sit
+    width: float = 0.0
+
+
+def _strap(col):
+    return isinstance(col, C) and col.n and col.n == col.p and col.n not in ("VSS", "VDD")
+
+
+def _gap(g, col):
+    """Diffusion between gate g and contact column col: Cnt.f, or more where col is a strap
+    across the middle band, so that g's contact landing (0.13 um half-width) clears it by M1.b."""
+    if _strap(col):
+        return max(R["cnt_gate_s"], R["cnt"] / 2 + R["m1_end"] + R["m1_s"] - g.l / 2)
+    return R["cnt_gate_s"]
+
+
+def place(cell):
+    """Give every column its x centre; return the cell width (a multiple of the site)."""
+    x = EDGE
+    for isl in cell.islands:
+        prev = None
+        for col in isl:
+            if isinstance(col, C):
+                left = x + (R["cnt_act_enc"] if prev is None else _gap(prev, col))
+                col.x = left + R["cnt"] / 2
+                x = left + R["cnt"]
+            elif isinstance(col, G):
+                left = x if isinstance(prev, M) else x + _gap(col, prev)
+                col.x = left + col.l / 2
+                x = left + col.l
+            else:
+                col.x = x + MID / 2
+                x += MID
+            prev = col
+        x += R["cnt_act_enc"] + R["act_s"]
+    right = x - R["act_s"] + EDGE
+    w = SITE * int(-(-round(right / SITE, 6) // 1))
+    cell.width = w
+    return w
+
+
+def _box(shapes, layer, x0, y0, x1, y1):
+    shapes(layer).insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+
+
+def _cont_ys(lo, hi):
+    """Contact centres in a diffusion span lo..hi, evenly spread, as many as fit."""
+    room = hi - lo - 2 * R["cnt_act_enc"]
+    n = max(1, int((room + R["cnt_s"]) // (R["cnt"] + R["cnt_s"]) + 1e-9))
+    if room < R["cnt"] - 1e-9:
+        raise ValueError(f"diffusion {hi - lo:.3f} um too narrow for a contact")
+    if n == 1:
+        return [(lo + hi) / 2]
+    first = lo + R["cnt_act_enc"] + R["cnt"] / 2
+    step = (room - R["cnt"]) / (n - 1)
+    return [first + i * step for i in range(n)]
+
+
+def draw(cell, layout):
+    """Draw cell into layout; returns the klayout cell."""
+    w = place(cell) if not cell.width else cell.width
+    top = layout.create_cell(cell.name)
+    L = {k: layout.layer(*v) for k, v in LAYERS.items()}
+    sh = lambda k: top.shapes(L[k])  # noqa: E731
+
+    # template: boundary, rails, taps, wells, implants
+    _box(sh, "prBoundary", 0, 0, w, H)
+    for y0, y1 in ((-0.22, 0.22), (3.56, 4.00)):
+        _box(sh, "Metal1", 0, y0, w, y1)
+    _box(sh, "Activ", 0, -0.15, w, 0.15)
+    _box(sh, "Activ", 0, 3.63, w, 3.93)
+    _box(sh, "NWell", -0.24, 1.75, w + 0.24, 4.17)
+    _box(sh, "pSD", -0.07, -0.18, w + 0.07, 0.18)
+    _box(sh, "pSD", -0.07, 1.76, w + 0.07, 3.60)
+    k = 0
+    while SITE * k + SITE / 2 < w:
+        xc = SITE * k + SITE / 2
+        for yc in (0.0, H):
+            _box(sh, "Cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+        k += 1
+
+    for isl in cell.islands:
+        _draw_island(isl, sh)
+
+    for net, track, xs in cell.routes:
+        y = TRACK_Y[track]
+        _box(sh, "Metal1", min(xs), y - TRACK_H / 2, max(xs), y + TRACK_H / 2)
+    for net, track, xl, xr in cell.jumpers:
+        y = TRACK_Y[track]
+        v = R["v1"] / 2
+        for xc in (xl, xr):
+            _box(sh, "Via1", xc - v, y - v, xc + v, y + v)
+            _box(sh, "Metal1", xc - v - R["v1_m1_end"], y - TRACK_H / 2,
+                 xc + v + R["v1_m1_end"], y + TRACK_H / 2)
+        _box(sh, "Metal2", xl - v - 0.05, y - R["m2_w"] / 2, xr + v + 0.05, y + R["m2_w"] / 2)
+
+    for net, (track, x0, x1) in cell.pins.items():
+        y = TRACK_Y[track]
+        xg = _grid_x(x0 + 0.145, x1 - 0.145)
+        if xg is None:
+            raise ValueError(f"{cell.name}: no 0.48 um grid point for pin {net} in {x0:.3f}..{x1:.3f}")
+        _box(sh, "Metal1.pin", x0, y - TRACK_H / 2, x1, y + TRACK_H / 2)
+        sh("Metal1.text").insert(db.Text(net, db.Trans(nm(xg), nm(y))))
+    for net, y0, y1 in (("VSS", -0.22, 0.22), ("VDD", 3.56, 4.00)):
+        _box(sh, "Metal1.pin", 0, y0, w, y1)
+        sh("Metal1.text").insert(db.Text(net, db.Trans(nm(w / 2), nm((y0 + y1) / 2))))
+    for k in ("Metal1", "Activ", "GatPoly", "Metal2"):
+        merged = db.Region(top.shapes(L[k])).merged()
+        top.shapes(L[k]).clear()
+        top.shapes(L[k]).insert(merged)
+    return top
+
+
+def _grid_x(lo, hi):
+    k = int(-(-round(lo / SITE, 6) // 1))
+    return SITE * k if SITE * k <= hi + 1e-9 else None
+
+
+def _draw_island(isl, sh):
+    c = R["cnt"] / 2
+    # diffusion extents per column: (x0, x1) of the Activ a column contributes to
+    ext = []
+    for i, col in enumerate(isl):
+        if isinstance(col, C):
+            x0, x1 = col.x - c - R["cnt_act_enc"], col.x + c + R["cnt_act_enc"]
+        elif isinstance(col, G):
+            # a gate's diffusion, at its own width, runs Act.c (0.23) past a contact-side edge and
+            # to the centre of a shared series diffusion
+            act_c = 0.23
+            x0 = isl[i - 1].x if isinstance(isl[i - 1], M) else col.x - col.l / 2 - act_c
+            x1 = isl[i + 1].x if isinstance(isl[i + 1], M) else col.x + col.l / 2 + act_c
+        else:
+            x0, x1 = col.x - MID / 2, col.x + MID / 2
+        ext.append((x0, x1))
+    # widths at each column: a gate's own; a contact column takes its neighbours' narrowest, so
+    # that a step between two widths sits at the contact's centre, clear of both gates (Gat.d)
+    wn = [col.wn if isinstance(col, G) else 0.0 for col in isl]
+    wp = [col.wp if isinstance(col, G) else 0.0 for col in isl]
+    for i, col in enumerate(isl):
+        if not isinstance(col, G):
+            nb = [isl[j] for j in (i - 1, i + 1) if 0 <= j < len(isl) and isinstance(isl[j], G)]
+            pick = max if isinstance(col, M) else min
+            wn[i] = pick([g.wn for g in nb]) if nb else 0.0
+            wp[i] = pick([g.wp for g in nb]) if nb else 0.0
+    for i, col in enumerate(isl):
+        x0, x1 = ext[i]
+        if wn[i] > 0:
+            _box(sh, "Activ", x0, Y_N0, x1, Y_N0 + wn[i])
+        if wp[i] > 0:
+            _box(sh, "Activ", x0, Y_P1 - wp[i], x1, Y_P1)
+        if isinstance(col, G):
+            lo = (Y_N0 if col.wn > 0 else Y_P1 - col.wp) - R["gat_ext"]
+            hi = (Y_P1 if col.wp > 0 else Y_N0 + col.wn) + R["gat_ext"]
+            _box(sh, "GatPoly", col.x - col.l / 2, lo, col.x + col.l / 2, hi)
+            y = TRACK_Y[col.track]
+            pad = c + R["cnt_gat_enc"]
+            if col.l < 2 * pad:
+                _box(sh, "GatPoly", col.x - pad, y - pad, col.x + pad, y + pad)
+            _box(sh, "Cont", col.x - c, y - c, col.x + c, y + c)
+            _box(sh, "Metal1", col.x - c - R["m1_end"], y - TRACK_H / 2,
+                 col.x + c + R["m1_end"], y + TRACK_H / 2)
+        elif isinstance(col, C):
+            m1 = []
+            if col.n:
+                ys = _cont_ys(Y_N0, Y_N0 + wn[i])
+                for yc in ys:
+                    _box(sh, "Cont", col.x - c, yc - c, col.x + c, yc + c)
+                lo, hi = ys[0] - c - R["m1_end"], ys[-1] + c + R["m1_end"]
+                if col.n == "VSS":
+                    lo = 0.0
+                m1.append((lo, hi))
+            if col.p:
+                ys = _cont_ys(Y_P1 - wp[i], Y_P1)
+                for yc in ys:
+                    _box(sh, "Cont", col.x - c, yc - c, col.x + c, yc + c)
+                lo, hi = ys[0] - c - R["m1_end"], ys[-1] + c + R["m1_end"]
+                if col.p == "VDD":
+                    hi = H
+                m1.append((lo, hi))
+            if col.n and col.p and col.n == col.p:
+                m1 = [(min(a for a, _ in m1), max(b for _, b in m1))]
+            for lo, hi in m1:
+                _box(sh, "Metal1", col.x - c, lo, col.x + c, hi)
+
+
+def write(cell, path):
+    layout = db.Layout()
+    layout.dbu = DBU
+    draw(cell, layout)
+    layout.write(str(path))
+    return cell.width

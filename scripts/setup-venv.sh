@@ -1,0 +1,63 @@
+#!/usr/bin/env bash
+# setup-venv.sh -- create the project's Python 3.12 environment in <repo>/.venv.
+#
+# Contract
+#   in : pyproject.toml, this script; a Python 3.12 interpreter
+#        (/root/.pyenv/versions/3.12.1/bin/python, else python3.12 on PATH).
+#   out: .venv with gdsfactory~=9.51.0, gplugins[sax]~=2.1.0, pdk-schema,
+#        scikit-rf, klayout-pex, scipy, pyyaml, pytest; ihp-gdsfactory==2.0.1
+#        (--no-deps); juxel itself editable (--no-deps).
+#   invariant: .venv/.juxel-stamp holds sha256(pyproject.toml + this script);
+#        when it matches, nothing is installed (idempotent). uv comes from PATH
+#        or from a bootstrap venv in .venv-tools/ (git-ignored); no HOME needed.
+set -euo pipefail
+
+t0=$(date +%s)
+ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+cd "$ROOT"
+VENV="$ROOT/.venv"
+STAMP="$VENV/.juxel-stamp"
+TOOLS="$ROOT/.venv-tools"
+
+PY312=/root/.pyenv/versions/3.12.1/bin/python
+if [[ ! -x "$PY312" ]]; then
+    PY312=$(command -v python3.12 || true)
+fi
+if [[ -z "$PY312" ]] || ! "$PY312" -c 'import sys; sys.exit(sys.version_info[:2] != (3, 12))' 2>/dev/null; then
+    echo "setup-venv: no Python 3.12 found (tried /root/.pyenv/versions/3.12.1/bin/python and python3.12 on PATH)" >&2
+    exit 1
+fi
+
+want=$(cat pyproject.toml "${BASH_SOURCE[0]}" | sha256sum | cut -d' ' -f1)
+if [[ -f "$STAMP" && "$(cat "$STAMP")" == "$want" && -x "$VENV/bin/python" ]]; then
+    echo "setup-venv: .venv up to date (stamp $want), nothing to do ($(( $(date +%s) - t0 )) s)"
+    exit 0
+fi
+
+# uv: from PATH, else a bootstrap venv under the repo (works with an empty HOME).
+UV=$(command -v uv || true)
+if [[ -z "$UV" ]]; then
+    if [[ ! -x "$TOOLS/bin/uv" ]]; then
+        echo "setup-venv: bootstrapping uv into .venv-tools/"
+        "$PY312" -m venv "$TOOLS"
+        "$TOOLS/bin/python" -m pip install --quiet --disable-pip-version-check uv
+    fi
+    UV="$TOOLS/bin/uv"
+fi
+# Keep uv's cache inside the repo's git-ignored build/ so an empty HOME works.
+export UV_CACHE_DIR="${UV_CACHE_DIR:-$ROOT/build/uv-cache}"
+
+rm -f "$STAMP"
+"$UV" venv --quiet --allow-existing --python "$PY312" "$VENV"
+export VIRTUAL_ENV="$VENV"
+"$UV" pip install --python "$VENV/bin/python" \
+    'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf \
+    klayout-pex scipy pyyaml pytest
+"$UV" pip install --python "$VENV/bin/python" --no-deps 'ihp-gdsfactory==2.0.1'
+"$UV" pip install --python "$VENV/bin/python" --no-deps -e .
+
+"$VENV/bin/python" -c 'import gdsfactory, klayout.db, juxel, scipy, yaml' 
+test -x "$VENV/bin/kpex" || { echo "setup-venv: kpex not found in .venv/bin" >&2; exit 1; }
+
+echo "$want" > "$STAMP"
+echo "setup-venv: done in $(( $(date +%s) - t0 )) s"
