@@ -4,9 +4,8 @@
 # Contract
 #   in : pyproject.toml, this script; a Python 3.12 interpreter
 #        (/root/.pyenv/versions/3.12.1/bin/python, else python3.12 on PATH).
-#   out: .venv with gdsfactory~=9.51.0, gplugins[sax]~=2.1.0, pdk-schema,
-#        scikit-rf, klayout-pex, scipy, pyyaml, pytest; ihp-gdsfactory==2.0.1
-#        (--no-deps); juxel itself editable (--no-deps).
+#   out: .venv with klayout, klayout-pex, pyyaml, pytest (what Juxel imports or
+#        runs); juxel itself editable (--no-deps).
 #   invariant: .venv/.juxel-stamp holds sha256(pyproject.toml + this script);
 #        when it matches, nothing is installed (idempotent). uv comes from PATH
 #        or from a bootstrap venv in .venv-tools/ (git-ignored); no HOME needed.
@@ -44,19 +43,17 @@ if [[ -z "$UV" ]]; then
     fi
     UV="$TOOLS/bin/uv"
 fi
-# Keep uv's cache inside the repo's git-ignored build/ so an empty HOME works.
-export UV_CACHE_DIR="${UV_CACHE_DIR:-$ROOT/build/uv-cache}"
+# uv keeps its cache in its default place under HOME (an empty HOME works: it is made there), out
+# of the project, whose copies signoff makes for each planted fault.
 
 rm -f "$STAMP"
 "$UV" venv --quiet --allow-existing --python "$PY312" "$VENV"
 export VIRTUAL_ENV="$VENV"
-"$UV" pip install --python "$VENV/bin/python" \
-    'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf \
-    klayout-pex scipy pyyaml pytest
-"$UV" pip install --python "$VENV/bin/python" --no-deps 'ihp-gdsfactory==2.0.1'
+# Only what the project imports or runs: klayout (klayout.db), klayout-pex (kpex), pyyaml, pytest.
+"$UV" pip install --python "$VENV/bin/python" klayout klayout-pex pyyaml pytest
 "$UV" pip install --python "$VENV/bin/python" --no-deps -e .
 
-"$VENV/bin/python" -c 'import gdsfactory, klayout.db, juxel, scipy, yaml' 
+"$VENV/bin/python" -c 'import klayout.db, juxel, yaml, pytest' 
 test -x "$VENV/bin/kpex" || { echo "setup-venv: kpex not found in .venv/bin" >&2; exit 1; }
 
 echo "$want" > "$STAMP"

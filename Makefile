@@ -1,0 +1,40 @@
+# Juxel entry points. Python 3.12 venv in .venv (scripts/setup-venv.sh); every other tool is the
+# machine's (ngspice, klayout, signoff). Only the default spec writes the committed paths.
+PY      := .venv/bin/python
+CELLS   := jx_setfilt_1
+SPEC    ?= spec/default.yaml
+JOBS    ?= $(shell nproc)
+
+.PHONY: setup cells pex views lib loop block signoff test clean
+.DELETE_ON_ERROR:
+
+setup: .venv/.juxel-stamp
+.venv/.juxel-stamp: pyproject.toml scripts/setup-venv.sh
+	bash scripts/setup-venv.sh
+
+# GDS, extracted netlist and LEF of every cell built so far, into build/ (nothing committed is
+# touched: `make views` copies the LEF and sizing.param into the repository).
+cells: setup
+	$(PY) -m juxel cells $(CELLS)
+pex: cells
+
+views: cells
+	$(PY) -m juxel views $(CELLS)
+
+lib:
+	@echo "make lib: no characteriser yet (signoff/pending: juxel:liberty:run)"; exit 1
+
+loop: setup
+	$(PY) -m juxel loop $(SPEC) --jobs $(JOBS)
+
+block:
+	@echo "make block: the routed block is not built yet (signoff/pending: brief:block)"; exit 1
+
+signoff:
+	signoff run signoff/juxel.toml
+
+test: setup cells
+	$(PY) -m pytest -q -p no:cacheprovider tests
+
+clean:
+	rm -rf build/gds build/pex build/lef build/cells build/extract build/runs build/signoff

@@ -1,0 +1,34 @@
+"""Second simulation for the filter rejection width: the delay chain's own delay, measured alone.
+
+Contract
+  delays(head, netlist, vdd, folder) -> {"rise_ps", "fall_ps"}: from A's 50 % crossing to the
+    chain output AD's 50 % crossing (x1.AD in the extracted netlist, whose nets carry the CDL's
+    names), for A rising and for A falling, with the setfilt bench's input edge and load.
+  A positive pulse on A is rejected while AD has not yet risen when A falls, so the positive
+  rejection width sits near rise_ps, the negative one near fall_ps (tests/test_crosscheck.py).
+"""
+from juxel.benches import setfilt, spice
+
+
+def delays(head, netlist, vdd, folder):
+    stop = setfilt.T0 + setfilt.LONG + setfilt.SETTLE
+    deck = f"""* chain delay of {setfilt.CELL}, measured alone
+{head}
+.include {netlist}
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VA a 0 PWL(0 0 {setfilt.T0:.6g} 0 {setfilt.T0 + setfilt.EDGE:.6g} {vdd} {setfilt.T0 + setfilt.LONG:.6g} {vdd} {setfilt.T0 + setfilt.LONG + setfilt.EDGE:.6g} 0)
+X1 a y vdd vss {setfilt.CELL}
+CL y 0 {setfilt.CLOAD}
+.tran 5p {stop:.6g}
+.control
+run
+meas tran ta1 when v(a)={vdd / 2} cross=1
+meas tran td1 when v(x1.ad)={vdd / 2} cross=1
+meas tran ta2 when v(a)={vdd / 2} cross=2
+meas tran td2 when v(x1.ad)={vdd / 2} cross=2
+.endc
+.end
+"""
+    f = spice.run(deck, folder, "chain", ["ta1", "td1", "ta2", "td2"])
+    return {"rise_ps": (f["td1"] - f["ta1"]) * 1e12, "fall_ps": (f["td2"] - f["ta2"]) * 1e12}

@@ -1,0 +1,165 @@
+"""Bench setfilt: the SET filter jx_setfilt_1 on its extracted netlist, one corner a run.
+
+Contract
+  Deck: X1 A Y VDD VSS jx_setfilt_1; VDD from {vdd}; Y loaded by CLOAD (5 fF); A driven by a
+    trapezoid pulse with EDGE (50 ps, 0-100 %) edges whose 50 % points are W apart; a positive pulse
+    idles A low, a negative one high. From the operating point, run to t0 + W + SETTLE.
+  Figures (printed as "name = number"):
+    reject_ok   1 when a pulse of set.width_ps, of either polarity, leaves Y within 10 % of its rail
+    reject_peak_mv  the largest move of Y from its rail during those two pulses, mV
+    pass_ok     1 when a pulse of set.pass_factor x set.width_ps, of either polarity, takes Y within
+                10 % of the other rail
+    width_ps    filter rejection width: the least over both polarities of the widest pulse that
+                leaves Y within 10 % of its rail; bisection between 0 and pass_factor x width_ps,
+                BISECT steps (corner runs only)
+    width_pos_ps, width_neg_ps   the same per polarity
+    delay_ps    A to Y, 50 % to 50 %, worst of both edges, for a LONG (10 ns) pulse (corner runs only)
+    energy_fj   energy from VDD over one positive LONG pulse (Y up and down), fJ (corner runs only)
+  A mismatch sample (SIGNOFF_SEED set) prints reject_ok, reject_peak_mv and pass_ok only.
+  Set-up: under signoff, $SIGNOFF_HEADER and $SIGNOFF_NETLIST, SIGNOFF_VDD, runs in $SIGNOFF_DIR;
+    the spec's set.* come from SIGNOFF_SET_WIDTH_PS / SIGNOFF_SET_PASS_FACTOR when the
+    configuration gives them as corner params, else from spec/default.yaml.
+  Exit 0 with the figures printed; exit 1 with one line on stderr when any run fails (a failed run
+  is never a figure).
+"""
+import os
+import sys
+from pathlib import Path
+
+from juxel.benches import spice
+
+CELL = "jx_setfilt_1"
+CLOAD = 5e-15
+EDGE = 50e-12
+T0 = 1e-9
+SETTLE = 8e-9
+BISECT = 10
+LONG = 10e-9     # the long pulse for delay and energy
+
+
+def deck(head, netlist, vdd, width, pol, timing=False):
+    """One pulse. timing adds the A-to-Y delays and the VDD charge (for pulses that pass)."""
+    lo, hi = (0.0, vdd) if pol > 0 else (vdd, 0.0)
+    t1, t2 = T0 + width, T0 + width + EDGE
+    stop = T0 + width + SETTLE
+    y = "max" if pol > 0 else "min"
+    meas = [f"meas tran yext {y} v(y) from={T0:.6g} to={stop:.6g}",
+            f"meas tran ystart find v(y) at={T0:.6g}"]
+    if timing:
+        meas += [f"meas tran tda when v(a)={vdd / 2} cross=1",
+                 f"meas tran tdy when v(y)={vdd / 2} cross=1",
+                 f"meas tran tdb when v(a)={vdd / 2} cross=2",
+                 f"meas tran tdz when v(y)={vdd / 2} cross=2",
+                 f"meas tran eq integ i(VDD) from=0 to={stop:.6g}"]
+    nl = "\n"
+    return f"""* setfilt bench: {'positive' if pol > 0 else 'negative'} pulse of {width * 1e12:.1f} ps
+{head}
+.include {netlist}
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VA a 0 PWL(0 {lo} {T0:.6g} {lo} {T0 + EDGE:.6g} {hi} {t1:.6g} {hi} {t2:.6g} {lo})
+X1 a y vdd vss {CELL}
+CL y 0 {CLOAD}
+.tran 5p {stop:.6g}
+.control
+run
+{nl.join(meas)}
+.endc
+.end
+"""
+
+
+class Bench:
+    """One corner: head is the deck's header text, netlist the path of the cell's netlist."""
+
+    def __init__(self, head, netlist, vdd, folder, sample=False):
+        self.head, self.netlist, self.vdd = head, str(Path(netlist).resolve()), float(vdd)
+        self.folder, self.sample, self.n = Path(folder), sample, 0
+
+    def pulse(self, width, pol, timing=False):
+        """(followed, rejected, figures) for one pulse."""
+        self.n += 1
+        want = ["yext", "ystart"] + (["tda", "tdy", "tdb", "tdz", "eq"] if timing else [])
+        f = spice.run(deck(self.head, self.netlist, self.vdd, width, pol, timing),
+                      self.folder, f"p{self.n:03d}", want)
+        v = self.vdd
+        rest = f["ystart"]
+        if pol > 0 and rest > 0.1 * v or pol < 0 and rest < 0.9 * v:
+            raise spice.SimError(f"Y idles at {rest:.3f} V before the pulse, not at its rail "
+                                 f"({self.folder / f'p{self.n:03d}.log'})")
+        if pol > 0:
+            return f["yext"] > 0.9 * v, f["yext"] < 0.1 * v, f
+        return f["yext"] < 0.1 * v, f["yext"] > 0.9 * v, f
+
+    def width(self, pol, hi):
+        lo = 0.0
+        for _ in range(BISECT):
+            mid = (lo + hi) / 2
+            _, rejected, _ = self.pulse(mid, pol)
+            if rejected:
+                lo = mid
+            else:
+                hi = mid
+        return lo
+
+
+def measure(b, width_s, factor):
+    out = {}
+    short = [b.pulse(width_s, pol) for pol in (1, -1)]
+    rej = [r[1] for r in short]
+    # how far Y moved during the set.width_ps pulses, from its rail: an analog figure beside the
+    # count, so that mismatch samples show their spread
+    out["reject_peak_mv"] = max(abs(r[2]["yext"] - r[2]["ystart"]) for r in short) * 1e3
+    pas = [b.pulse(width_s * factor, pol) for pol in (1, -1)]
+    out["reject_ok"] = int(all(rej))
+    out["pass_ok"] = int(all(p[0] for p in pas))
+    if b.sample:
+        return out
+    w = [b.width(pol, width_s * factor) for pol in (1, -1)]
+    out["width_pos_ps"], out["width_neg_ps"] = w[0] * 1e12, w[1] * 1e12
+    out["width_ps"] = min(w) * 1e12
+    delays, energy = [], None
+    for pol in (1, -1):
+        f = b.pulse(LONG, pol, timing=True)[2]
+        delays += [f["tdy"] - f["tda"], f["tdz"] - f["tdb"]]
+        if pol > 0:
+            energy = -f["eq"] * b.vdd
+    out["delay_ps"] = max(delays) * 1e12
+    out["energy_fj"] = energy * 1e15
+    return out
+
+
+def _spec_value(name):
+    """set.* of the spec: a corner param of the configuration (SIGNOFF_SET_WIDTH_PS), else the
+    default spec's value (spec/default.yaml, read from the project's root)."""
+    v = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if v not in (None, ""):
+        return float(v)
+    import yaml
+    key = name.split("_", 1)[1]
+    return float(yaml.safe_load(Path("spec/default.yaml").read_text())["set"][key])
+
+
+def main():
+    env = spice.signoff_env()
+    if not env:
+        print("setfilt: run by signoff (needs SIGNOFF_HEADER and SIGNOFF_NETLIST); "
+              "elsewhere use juxel.loop", file=sys.stderr)
+        return 2
+    head_path, netlist = env
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        sample = bool(os.environ.get("SIGNOFF_SEED"))
+        b = Bench(f".include {head_path}", netlist, vdd, folder, sample)
+        out = measure(b, _spec_value("set_width_ps") * 1e-12, _spec_value("set_pass_factor"))
+    except (spice.SimError, KeyError, ValueError, OSError) as e:
+        print(f"setfilt: FAIL: {e}", file=sys.stderr)
+        return 1
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

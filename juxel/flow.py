@@ -1,0 +1,44 @@
+"""Build one cell from a sizing: GDS, sizing.param, extracted netlist, LEF.
+
+Contract
+  build(cell, sizing, out) -> dict of paths. out is a run folder (build/ for the default spec,
+  build/runs/RUN/ or a loop worker's folder otherwise); writes out/gds/CELL.gds,
+  out/pex/CELL.spice, out/lef/CELL.lef and out/cells/CELL/ (the CDL copied beside its generated
+  sizing.param, so each candidate has its own). commit=True (default spec only) also writes
+  cells/CELL/sizing.param and lef/CELL.lef in the repository.
+  Any failure raises (juxel.extract.ExtractError, juxel.views.lef.LefError, ValueError).
+"""
+import importlib
+import shutil
+from pathlib import Path
+
+from juxel import extract, sizing as sz
+from juxel.layout import row
+from juxel.views import lef
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def generator(cell):
+    return importlib.import_module(f"juxel.cells.{cell}")
+
+
+def build(cell, sizing, out, src="start.yaml", commit=False):
+    out = Path(out)
+    gen = generator(cell)
+    cdl_src = ROOT / "cells" / cell / f"{cell}.cdl"
+    cdir = out / "cells" / cell
+    cdir.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(cdl_src, cdir / f"{cell}.cdl")
+    sz.write_param(sizing, cdir / "sizing.param", cell, src)
+    gds = out / "gds" / f"{cell}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    row.write(gen.build(sizing), gds)
+    pex = out / "pex" / f"{cell}.spice"
+    extract.extract(gds, cell, cdir / f"{cell}.cdl", pex, out / "extract" / cell)
+    lef_path = out / "lef" / f"{cell}.lef"
+    lef.write(gds, cell, cdir / f"{cell}.cdl", lef_path)
+    if commit:
+        sz.write_param(sizing, ROOT / "cells" / cell / "sizing.param", cell, src)
+        shutil.copyfile(lef_path, ROOT / "lef" / f"{cell}.lef")
+    return {"gds": gds, "pex": pex, "lef": lef_path, "cdl": cdir / f"{cell}.cdl"}

@@ -1,0 +1,27 @@
+# Juxel: the project's review table
+
+One row per finding of "Juxel: design review of the plan" (the table of findings DR-1 to DR-14):
+the test or run that shows its fix, and its state. "open" means the part it guards is not built
+yet; such rows stay open, and the part's items stand in signoff/pending.
+
+| DR | finding, in short | shown by | state |
+|---|---|---|---|
+| 1 | the routed block must place jx_cntslice_1 as row cells; dont_touch / dont_use | block/ (not built) | open: brief:block, juxel:routed:* |
+| 2 | a loop-changed size must reach the CDL; nothing read back from layout | tests/test_sizing.py: a changed sizing.yaml gives the changed .param in the generated sizing.param, the resolved CDL and the generated GDS's device width, with no layout in the folder; test_committed_param_is_current holds the committed cells/jx_setfilt_1/sizing.param to start.yaml; signoff lvs of jx_setfilt_1 reads the sizes through the CDL's .include | closed for jx_setfilt_1 (CI run on main) |
+| 3 | the specify block must be written from lib/juxel_tt.lib | no Liberty yet | open: juxel:liberty:run |
+| 4 | Qcrit is not 1/2 C V; the injection source is checked on a bare capacitor | no injection bench yet | open: brief:crosscheck:qcrit_cv |
+| 5 | injections at every net, both states, dual-output filters in storage cells | no storage cell yet | open: juxel:spec:*_seu* |
+| 6 | a user's spec writes only under build/runs/RUN/ with its own configuration | `juxel loop` writes a non-default spec's run under build/runs/RUN/ (tests/test_loop.py); the generated signoff configuration is not written yet | open (configuration part): brief:loop |
+| 7 | typed results, no NaN winner, choice from the project's ledger | no optimiser yet | open: brief:loop, brief:fault:loop_accepts_infeasible |
+| 8 | cache key of sizing, spec fields, sources and tool versions | no cache yet | open: brief:loop |
+| 9 | the chain's L solved per candidate; at most five free widths; pass-factor pre-check | start sizing only; the 1-D L search and the pre-check are not built | open: brief:loop |
+| 10 | two tiers of evaluation (screen, confirmation) | not built | open: brief:loop |
+| 11 | lean Liberty tables, `make lib` outside CI | not built | open: juxel:liberty:run |
+| 12 | jx_counter8 has no Liberty; bench "counter" stands in | signoff/juxel.toml [[cell]] jx_counter8 (bench, reason) | open: the cell is not built |
+| 13 | each fault rebuilds one cell, narrow item | signoff/juxel.toml [[fault]] filter_short_chain, filter_bypass, template_nwell_shift: each rebuilds jx_setfilt_1 only | closed for the three faults built (signoff faults, CI run on main) |
+| 14 | .ci/run within 100 min on two cores, stage times printed | .ci/run prints each stage's time; the two-core run is recorded below | see below |
+
+## DR-14: .ci/run on two cores
+
+Run: a clean clone of main, `taskset -c 0,1`, HOME empty, `bash .ci/run`. The time is filled in
+from that run in docs/ci-times.md.
