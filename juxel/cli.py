@@ -8,7 +8,8 @@
   juxel views CELL...  copy build/lef/CELL.lef to lef/ and write cells/CELL/sizing.param (the
                     committed views, default spec only).
   juxel loop SPEC [--jobs N]  evaluate the filter's sizing on SPEC at every corner; the default
-                    spec works in build/, any other in build/runs/RUN/. Exit 2 on a spec fault.
+                    spec works in build/, any other in build/runs/RUN/. Exit 2 on a spec fault,
+                    1 on a failed build or run or an unmet row.
 """
 import argparse
 import sys
@@ -78,6 +79,10 @@ def cmd_loop(args):
         return 1
     print(f"loop run {run} (seed {spec['loop']['seed']}; the optimiser is not built yet)")
     print(loop.table(result))
+    unmet = [f"{c}:{r}" for c, rows in result["rows"].items() for r, ok in rows.items() if not ok]
+    if unmet:
+        print(f"loop: UNMET {' '.join(unmet)}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -6,7 +6,8 @@ Contract
     spiceinit(dir) writes the .spiceinit that loads the kit's OSDI models.
   run(deck_text, folder, name) -> dict of "name = number" figures printed by the deck.
     Raises SimError (naming the log) on: ngspice missing, a non-zero exit, an 'Error' line, a
-    measure that failed, or a figure the caller asked for that is not printed.
+    deck line ngspice did not parse ("... is not a valid ... line, ignored"), a measure that
+    failed, or a figure the caller asked for that is not printed.
   Every number is in SI units as ngspice prints it.
 """
 import os
@@ -69,7 +70,8 @@ def run(deck, folder, name, want=()):
     if r.returncode != 0:
         raise SimError(f"ngspice exited {r.returncode}: {log}")
     bad = [ln for ln in text.splitlines()
-           if re.match(r"\s*(Error|error:)", ln) or "measure" in ln.lower() and "failed" in ln.lower()]
+           if re.match(r"\s*(Error|error:)", ln) or re.search(r"\bfailed\b", ln, re.I)
+           or re.search(r"\bnot a valid\b.*\bignored\b", ln, re.I)]
     if bad:
         raise SimError(f"ngspice: {bad[0].strip()} ({log})")
     figs = {k.lower(): float(v) for k, v in FIG.findall(text)}

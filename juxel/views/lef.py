@@ -87,6 +87,9 @@ def lef_text(gds, cell, cdl):
     for n in dirs:
         if n not in named:
             raise LefError(f"{gds}: port {n} of the CDL has no pin")
+    for n in named:
+        if n not in dirs:
+            raise LefError(f"{gds}: pin {n} is no port of the CDL's {cell}")
     used = db.Region()
     out = [HEADER.format(gds=Path(gds).name), f"MACRO {cell}", "  CLASS CORE ;", "  ORIGIN 0 0 ;",
            f"  FOREIGN {cell} 0 0 ;",

@@ -1,0 +1,103 @@
+"""juxel.views.lef: the LEF abstract of jx_setfilt_1 from its GDS, and one broken GDS per LefError.
+
+GDS files are drawn in tmp_path (klayout.db, layers of juxel.layout.layers); nothing under build/.
+"""
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+import juxel.cells.jx_setfilt_1 as gen
+from juxel import sizing
+from juxel.layout import row
+from juxel.layout.layers import LAYERS
+from juxel.views import lef
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "jx_setfilt_1"
+
+
+def test_setfilt_lef(tmp_path):
+    s = sizing.load(CELL, path=ROOT / "cells" / CELL / "start.yaml")
+    gds = tmp_path / f"{CELL}.gds"
+    row.write(gen.build(s), gds)
+    out = tmp_path / f"{CELL}.lef"
+    lef.write(gds, CELL, ROOT / "cells" / CELL / f"{CELL}.cdl", out)
+    text = out.read_text()
+    assert "  SIZE 8.640 BY 3.780 ;" in text
+    assert "  SITE CoreSite ;" in text
+    pins = re.findall(r"^  PIN (\w+)\n    DIRECTION (\w+) ;", text, re.M)
+    assert pins == [("A", "INPUT"), ("Y", "OUTPUT"), ("VDD", "INOUT"), ("VSS", "INOUT")]
+    obs = text.split("\n  OBS\n", 1)[1].split("\n  END\n", 1)[0]
+    assert "LAYER Metal2 ;" in obs
+
+
+# A small cell "t": ports A VDD VSS. pins: name -> (box in um, labels on it)
+GOOD = {"A": ((1.0, 1.0, 1.5, 1.2), ["A"]),
+        "VDD": ((0.0, 3.56, 2.0, 4.0), ["VDD"]),
+        "VSS": ((0.0, -0.22, 2.0, 0.22), ["VSS"])}
+CDL = ".SUBCKT t A VDD VSS\n*.PININFO A:I VDD:B VSS:B\n.ENDS\n"
+
+
+def small(tmp_path, pins=GOOD, labels=(), cdl=CDL):
+    """Write t.gds (prBoundary, Metal1 under every pin shape, Metal1.pin, Metal1.text) and t.cdl;
+    labels: extra (text, x, y) off the pin shapes. Returns (gds, cdl)."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("t")
+    L = {k: ly.layer(*v) for k, v in LAYERS.items()}
+    um = lambda *b: db.Box(*(round(v * 1000) for v in b))  # noqa: E731
+    top.shapes(L["prBoundary"]).insert(um(0, 0, 2.0, 3.78))
+    for box, names in pins.values():
+        top.shapes(L["Metal1"]).insert(um(*box))
+        top.shapes(L["Metal1.pin"]).insert(um(*box))
+        cx, cy = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+        for i, n in enumerate(names):
+            top.shapes(L["Metal1.text"]).insert(
+                db.Text(n, db.Trans(round((cx + 0.05 * i) * 1000), round(cy * 1000))))
+    for n, x, y in labels:
+        top.shapes(L["Metal1.text"]).insert(db.Text(n, db.Trans(round(x * 1000), round(y * 1000))))
+    gds, cdl_path = tmp_path / "t.gds", tmp_path / "t.cdl"
+    ly.write(str(gds))
+    cdl_path.write_text(cdl)
+    return gds, cdl_path
+
+
+def test_small_good(tmp_path):
+    gds, cdl_path = small(tmp_path)
+    text = lef.lef_text(gds, "t", cdl_path)
+    assert re.findall(r"^  PIN (\w+)", text, re.M) == ["A", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("case, why", [
+    ("label_on_no_pin", "label B is on no Metal1.pin"),
+    ("pin_no_label", r"has labels \[\]"),
+    ("pin_two_labels", r"has labels \['A', 'B'\]"),
+    ("port_no_pin", "port A of the CDL has no pin"),
+    ("no_pininfo", "no \\*.PININFO direction"),
+    ("pin_not_port", "pin B is no port"),
+])
+def test_small_faults(tmp_path, case, why):
+    pins, labels, cdl = dict(GOOD), (), CDL
+    if case == "label_on_no_pin":
+        labels = [("B", 1.8, 2.0)]
+    elif case == "pin_no_label":
+        pins["-"] = ((1.0, 1.6, 1.5, 1.8), [])
+    elif case == "pin_two_labels":
+        pins["A"] = ((1.0, 1.0, 1.5, 1.2), ["A", "B"])
+    elif case == "port_no_pin":
+        del pins["A"]
+    elif case == "pin_not_port":
+        pins["B"] = ((1.0, 1.6, 1.5, 1.8), ["B"])
+    elif case == "no_pininfo":
+        cdl = ".SUBCKT t A VDD VSS\n.ENDS\n"
+    gds, cdl_path = small(tmp_path, pins, labels, cdl)
+    with pytest.raises(lef.LefError, match=why):
+        lef.lef_text(gds, "t", cdl_path)
+
+
+def test_missing_cell(tmp_path):
+    gds, cdl_path = small(tmp_path)
+    with pytest.raises(lef.LefError, match="no cell nokit_t"):
+        lef.lef_text(gds, "nokit_t", cdl_path)
