@@ -159,7 +159,7 @@ INV_PAIRS = [("$3", "MID", "Match"), ("A", "A", "Match"), ("Y", "Y", "Match"),
 
 
 def _nodes(text: str) -> list[str]:
-    """Every node of a renamed netlist, its slots found by hand (not by _node_slots)."""
+    """Every node of a renamed netlist, its slots listed literally in the test (not found by _node_slots)."""
     lines = [ln for ln in text.splitlines() if ln]
     joined = []
     for ln in lines:

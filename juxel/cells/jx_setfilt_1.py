@@ -10,7 +10,7 @@ strap; tracks 1 and 2 are the middle-band Metal1 tracks at y 1.26 and 1.68 um):
   island 2: VSS/VDD | A | (series) | AD | X | Y (keeper, L l_k) | VSS/VDD | X | Y
 Pins: A on track 1 over the first delay stage, Y on track 2 over the output inverter.
 """
-from juxel.layout.row import C, G, M, Cell
+from juxel.layout.row import C, G, M, Cell, place
 
 NAME = "jx_setfilt_1"
 PINS = ["A", "Y"]
@@ -32,7 +32,6 @@ def build(s):
           G("X", 0.13, s["wn_r"], s["wp_r"], track=1),
           C("Y", "Y")]
     cell = Cell(NAME, [i1, i2])
-    from juxel.layout.row import place
     place(cell)
     n1s, ga1, _, gn1, ads = i1
     _, ga, _, gad, xs, gy, _, gx, ys = i2
