@@ -19,11 +19,18 @@ import yaml
 from juxel.spec import SpecError, load_spec
 
 
-def cmd_spec(args):
+def _spec(path):
+    """The resolved spec, or None after printing its one-line fault."""
     try:
-        spec = load_spec(args.file)
+        return load_spec(path)
     except SpecError as e:
         print(e, file=sys.stderr)
+        return None
+
+
+def cmd_spec(args):
+    spec = _spec(args.file)
+    if spec is None:
         return 2
     sys.stdout.write(yaml.safe_dump(spec, sort_keys=False, default_flow_style=None))
     return 0
@@ -62,10 +69,8 @@ def cmd_views(args):
 def cmd_loop(args):
     from juxel import flow, loop
     from juxel.spec import spec_hash, spec_is_default
-    try:
-        spec = load_spec(args.spec)
-    except SpecError as e:
-        print(e, file=sys.stderr)
+    spec = _spec(args.spec)
+    if spec is None:
         return 2
     if spec_is_default(spec):
         out, run = flow.ROOT / "build", "default"

@@ -4,8 +4,8 @@ Contract
   build(cell, sizing, out) -> dict of paths. out is a run folder (build/ for the default spec,
   build/runs/RUN/ or a loop worker's folder otherwise); writes out/gds/CELL.gds,
   out/pex/CELL.spice, out/lef/CELL.lef and out/cells/CELL/ (the CDL copied beside its generated
-  sizing.param, so each candidate has its own). commit=True (default spec only) also writes
-  cells/CELL/sizing.param and lef/CELL.lef in the repository.
+  sizing.param, so each candidate has its own). It writes nothing outside out: the committed views
+  are copied by `juxel views` (make views).
   Any failure raises (juxel.extract.ExtractError, juxel.views.lef.LefError, ValueError).
 """
 import importlib
@@ -23,7 +23,7 @@ def generator(cell):
     return importlib.import_module(f"juxel.cells.{cell}")
 
 
-def build(cell, sizing, out, src="start.yaml", commit=False):
+def build(cell, sizing, out, src="start.yaml"):
     out = Path(out)
     gen = generator(cell)
     cdl_src = ROOT / "cells" / cell / f"{cell}.cdl"
@@ -38,7 +38,4 @@ def build(cell, sizing, out, src="start.yaml", commit=False):
     extract.extract(gds, cell, cdir / f"{cell}.cdl", pex, out / "extract" / cell)
     lef_path = out / "lef" / f"{cell}.lef"
     lef.write(gds, cell, cdir / f"{cell}.cdl", lef_path)
-    if commit:
-        sz.write_param(sizing, ROOT / "cells" / cell / "sizing.param", cell, src)
-        shutil.copyfile(lef_path, ROOT / "lef" / f"{cell}.lef")
     return {"gds": gds, "pex": pex, "lef": lef_path, "cdl": cdir / f"{cell}.cdl"}
