@@ -1,7 +1,7 @@
 # Juxel entry points. Python 3.12 venv in .venv (scripts/setup-venv.sh); every other tool is the
 # machine's (ngspice, klayout, signoff). Only the default spec writes the committed paths.
 PY      := .venv/bin/python
-CELLS   := jx_setfilt_1
+CELLS   := jx_setfilt_1 jx_dicelat_1
 SPEC    ?= spec/default.yaml
 JOBS    ?= $(shell nproc)
 

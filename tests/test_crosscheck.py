@@ -57,3 +57,35 @@ def test_judge_limits():
     # swapped polarities, in both orders
     assert judge({"width_pos_ps": 1345, "width_neg_ps": 1254}, good_d)
     assert judge(good_w, {"rise_ps": 1175, "fall_ps": 1018})
+
+
+@pytest.mark.parametrize("pol", ["pull-down", "push-up"])
+def test_qcrit_cv(pol, tmp_path, monkeypatch):
+    """The injection source (inject.source_line, inject.amplitude: the lines every SEU bench
+    writes) on a bare 10 fF capacitor to ground: 30 fC gives dV = Q / C = 3 V within 5 %, falling
+    for a pull-down and rising for a push-up (architecture, section 5; design review DR-4). The
+    capacitor leaks through 1 TOhm (tau 10 ms) so that the node has a DC path; no kit models."""
+    from juxel.benches import inject
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    p = inject.PULL_DOWN if pol == "pull-down" else inject.PUSH_UP
+    tr, tf, q, c = 20e-12, 200e-12, 30.0, 10e-15
+    src = inject.source_line("inj", "n", inject.amplitude(q, p, tr, tf), tr, tf)
+    end = inject.T_HIT + 15 * tf                     # the tail left is exp(-15) of the charge
+    deck = f"""* injection source on a bare capacitor
+C1 n 0 {c}
+R1 n 0 1e12
+{src}
+.tran 1p {end:.6g}
+.control
+run
+meas tran v0 find v(n) at={inject.T_PRE:.6g}
+meas tran v1 find v(n) at={end:.6g}
+.endc
+.end
+"""
+    f = spice.run(deck, tmp_path, "cap", ["v0", "v1"])
+    dv = f["v1"] - f["v0"]
+    want = (q * 1e-15 / c) * (-1 if p == inject.PULL_DOWN else 1)
+    assert dv == pytest.approx(want, rel=0.05), (dv, want)

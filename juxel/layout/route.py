@@ -1,0 +1,472 @@
+"""Maze router for routed ("roomy") row cells: Metal1 on the middle-band tracks, Metal2 above.
+
+Contract
+  in : a placed juxel.layout.row.Cell with roomy = True (row.place done), and
+       pins: [(net, track)] - cell pins, each to get a Metal1 piece on that track that holds a
+       Via1 landing on the 0.48 um grid, with no Metal2 of the cell within 0.50 um of the landing
+       on that track (the block router's Via1 and Metal2 pad go there).
+  out: Routing: per net the Metal1 track segments, contact stubs, gate contact tracks (pads),
+       Via1 and Metal2 segments that join every terminal of the net; draw(shapes, box) draws
+       them; RouteError names a net that could not be joined.
+  Grid: a node is (layer, column, level). Metal1 levels 1..3 are the middle-band tracks
+       (row.TRACK_Y); Metal2 levels 0..5 sit at y = 0.84 + 0.42 m (over NMOS diffusion, the three
+       tracks, over PMOS diffusion). Terminals: a strap column owns every Metal1 level of its
+       column; a contact column's contact reaches Metal1 by a stub (NMOS up from level 1, PMOS
+       down from level 3) or Metal2 by a Via1 on the contact (level 0 for NMOS, 4 or 5 for PMOS);
+       a gate half reaches Metal1 at the tracks its poly may carry a contact on (split gates:
+       NMOS half on track 1, PMOS half on track 3).
+  Invariants (what the drawing relies on, with the placement's roomy gaps):
+       one net per node; Metal1 runs vertically only in straps and in one-level stubs; a Via1
+       sits on a gate or contact column's track (a 0.29 x 0.21 um Metal1 landing) or on a
+       contact, never over a series diffusion; two nets'
+       Metal2 never sit on one level in neighbouring columns closer than 0.50 um (Mn.b with two
+       0.145 um Via1 landings); every Metal1 piece reaches M1.d (0.09 um2), a lone gate contact
+       being lengthened along its track onto a free neighbour column, or the routing fails.
+  Deterministic: negotiated congestion (PathFinder-like): nets in a fixed order (most spread
+  first), each pass routes every net again with costs raised on shared and once-shared nodes,
+  at most PASSES passes (a count); still shared after that is a RouteError.
+"""
+import heapq
+import itertools
+
+from juxel.layout.layers import RULES as R
+
+M2_Y = {m: round(0.84 + 0.42 * m, 2) for m in range(-1, 7)}
+M2_TRUNK = (-1, 6)     # 0.42 and 3.36 um: Metal2 only, no Via1 (its Metal1 landing would crowd a rail)
+PASSES = 150
+PRES0, PRES_MUL, HIST_INC = 0.5, 1.3, 1.0   # negotiation: present-use factor and its growth, history step
+# Metal2 cost a um by level: trunks are cheaper over the diffusions, where no gate contact is
+M2_COST = {-1: 1.05, 0: 1.1, 1: 1.6, 2: 1.6, 3: 1.6, 4: 1.1, 5: 1.1, 6: 1.05}
+M2_GAP = 0.50          # least x step between two nets' Metal2 on one level
+PAD = 0.145            # Via1 landing half-width (V1.c1: 0.095 + 0.05)
+SUPPLIES = ("VSS", "VDD")
+
+
+class RouteError(Exception):
+    pass
+
+
+def track_levels(cell):
+    """Middle-band tracks a gate contact may sit on for the cell's widest devices: Cnt.e (0.14)
+    from the gate contact to Activ, i.e. 0.22 um from the track centre to either diffusion."""
+    from juxel.layout.row import G, TRACK_Y, Y_N0, Y_P1
+    gates = [c for isl in cell.islands for c in isl if isinstance(c, G)]
+    wn = max(g.wn for g in gates)
+    wp = max(g.wp for g in gates)
+    room = R["cntpoly_act_s"] + R["cnt"] / 2
+    out = {lv: y for lv, y in TRACK_Y.items() if Y_N0 + wn + room - 1e-9 <= y <= Y_P1 - wp - room + 1e-9}
+    if not out:
+        raise RouteError(f"no middle-band track clears NMOS {wn} um and PMOS {wp} um")
+    return out
+
+
+def columns(cell):
+    """Columns of every island, left to right, as (column, island index)."""
+    return [(col, i) for i, isl in enumerate(cell.islands) for col in isl]
+
+
+class Routing:
+    def __init__(self, cell, track_y, pins=()):
+        from juxel.layout.row import C, G, M   # noqa: F401 (types)
+        self.C, self.G, self.M = C, G, M
+        self.cell = cell
+        self.track_y = track_y
+        self.cols = [c for c, _ in columns(cell)]
+        self.xs = [c.x for c in self.cols]
+        self.pin_req = list(pins)
+        self.levels = sorted(track_y)
+        self._terminals()
+
+    # -- terminals -------------------------------------------------------------------------
+    def _terminals(self):
+        C, G = self.C, self.G
+        self.terms = {}      # net -> list of terminal groups (each a list of nodes)
+        self.fixed = {}      # node -> net (straps)
+        for k, col in enumerate(self.cols):
+            if isinstance(col, C):
+                if col.n and col.n == col.p and col.n not in SUPPLIES:
+                    grp = [(1, k, lv) for lv in self.levels]
+                    for nd in grp:
+                        self.fixed[nd] = col.n
+                    self.terms.setdefault(col.n, []).append(grp)
+                    continue
+                if col.n and col.n not in SUPPLIES:
+                    self.terms.setdefault(col.n, []).append([("n", k)])
+                if col.p and col.p not in SUPPLIES:
+                    self.terms.setdefault(col.p, []).append([("p", k)])
+            elif isinstance(col, G):
+                if col.split:
+                    # a split gate's contacts have one track each: keep them for its nets
+                    self.fixed[(1, k, self.levels[0])] = col.net
+                    self.fixed[(1, k, self.levels[-1])] = col.netp
+                    self.terms.setdefault(col.net, []).append([("g", k, "n")])
+                    self.terms.setdefault(col.netp, []).append([("g", k, "p")])
+                else:
+                    self.terms.setdefault(col.net, []).append([("g", k, "f")])
+
+    def _gate_levels(self, k, half):
+        col = self.cols[k]
+        if half == "n":
+            return [self.levels[0]]
+        if half == "p":
+            return [self.levels[-1]]
+        return list(self.levels)
+
+    # -- graph -----------------------------------------------------------------------------
+    def _neighbours(self, nd, net):
+        C, M = self.C, self.M
+        kind = nd[0]
+        if kind == "g":
+            _, k, half = nd
+            for lv in self._gate_levels(k, half):
+                yield (1, k, lv), 0.1
+            return
+        if kind == "n":
+            k = nd[1]
+            yield (1, k, self.levels[0]), 0.3
+            yield (2, k, 0), 1.0
+            return
+        if kind == "p":
+            k = nd[1]
+            yield (1, k, self.levels[-1]), 0.3
+            yield (2, k, 4), 1.0
+            yield (2, k, 5), 1.0
+            return
+        layer, k, lv = nd
+        n = len(self.cols)
+        for dk in (-1, 1):
+            j = k + dk
+            if 0 <= j < n:
+                dx = abs(self.xs[j] - self.xs[k])
+                yield (layer, j, lv), dx * (1.0 if layer == 1 else M2_COST[lv])
+        col = self.cols[k]
+        strap = isinstance(col, C) and col.n and col.n == col.p
+        via_ok = not isinstance(col, M)
+        if layer == 1:
+            # no vertical Metal1 but in straps (whose levels are one terminal already)
+            if via_ok:
+                yield (2, k, lv), 1.0
+            if isinstance(col, C):
+                if col.n == net and lv == self.levels[0] and not strap:
+                    yield ("n", k), 0.3
+                if col.p == net and lv == self.levels[-1] and not strap:
+                    yield ("p", k), 0.3
+            elif isinstance(col, self.G):
+                for half, gnet in (("f", col.net), ("n", col.net), ("p", col.netp)):
+                    if gnet == net and (half == "f") != col.split and lv in self._gate_levels(k, half):
+                        yield ("g", k, half), 0.1
+        else:
+            for dm in (-1, 1):
+                if lv + dm in M2_Y and not isinstance(col, M):
+                    yield (2, k, lv + dm), 0.5
+            if lv in self.levels and via_ok:
+                yield (1, k, lv), 1.0
+            if isinstance(col, C):
+                if lv == 0 and col.n == net and col.n != col.p:
+                    yield ("n", k), 1.0
+                if lv in (4, 5) and col.p == net and col.n != col.p:
+                    yield ("p", k), 1.0
+
+    def _blocked(self, nd, net):
+        """Hard blocks: another net's strap, split-gate track or pin, and Metal2 kept clear of a
+        pin landing."""
+        if nd[0] in ("g", "n", "p"):
+            return False
+        o = self.hard.get(nd)
+        if o is not None and o != net:
+            return True
+        if nd[0] == 2 and (nd[2], nd[1]) in self.m2_keepout:
+            return True
+        return False
+
+    def _conflicts(self, nd, net, occ):
+        """Other nets on the node, and for Metal2 on a neighbouring column closer than M2_GAP."""
+        if nd[0] in ("g", "n", "p"):
+            return 0
+        n = len(occ.get(nd, set()) - {net})
+        if nd[0] == 2:
+            _, k, lv = nd
+            for j in (k - 1, k + 1):
+                if 0 <= j < len(self.cols) and abs(self.xs[j] - self.xs[k]) < M2_GAP - 1e-9 \
+                        and not isinstance(self.cols[j], self.M) and not isinstance(self.cols[k], self.M):
+                    n += len(occ.get((2, j, lv), set()) - {net})
+        return n
+
+    def _connect(self, net, tree, targets, occ, hist, pres):
+        """Least-cost path from the tree to any node of targets (negotiated costs)."""
+        dist, prev, pq = {}, {}, []
+        cnt = itertools.count()
+        for nd in tree:
+            dist[nd] = 0.0
+            heapq.heappush(pq, (0.0, next(cnt), nd))
+        while pq:
+            d, _, nd = heapq.heappop(pq)
+            if d > dist.get(nd, 1e18):
+                continue
+            if nd in targets:
+                path = [nd]
+                while path[-1] in prev:
+                    path.append(prev[path[-1]])
+                return path[::-1]
+            for nb, w in self._neighbours(nd, net):
+                if self._blocked(nb, net):
+                    continue
+                c = (w + hist.get(nb, 0.0)) * (1.0 + pres * self._conflicts(nb, net, occ))
+                nd2 = d + c
+                if nd2 < dist.get(nb, 1e18) - 1e-12:
+                    dist[nb] = nd2
+                    prev[nb] = nd
+                    heapq.heappush(pq, (nd2, next(cnt), nb))
+        return None
+
+    # -- pins ------------------------------------------------------------------------------
+    def _place_pins(self, own):
+        """Choose each pin's 0.48 um grid point and track span nearest its net's terminals."""
+        from juxel.layout.row import SITE
+        self.pins = {}
+        self.m2_keepout = set()
+        for net, lv in self.pin_req:
+            gates = [g[0][1] for g in self.terms.get(net, []) if g[0][0] in ("g", "n", "p")]
+            gates += [g[0][1] for g in self.terms.get(net, []) if g[0][0] == 1]
+            if not gates:
+                raise RouteError(f"pin {net}: no terminal")
+            best = None
+            n_sites = int(round(self.xs[-1] / SITE)) + 2
+            for i in range(1, n_sites):
+                xg = SITE * i
+                # Metal1 nodes that must carry the pin: columns within reach of xg +- PAD
+                ks = [k for k in range(len(self.cols)) if xg - PAD - 0.3 <= self.xs[k] <= xg + PAD + 0.3]
+                if not ks:
+                    continue
+                lo = max([k for k in range(len(self.cols)) if self.xs[k] <= xg - PAD + 1e-9], default=None)
+                hi = min([k for k in range(len(self.cols)) if self.xs[k] >= xg + PAD - 1e-9], default=None)
+                if lo is None or hi is None:
+                    continue
+                span = [(1, k, lv) for k in range(lo, hi + 1)]
+                if any(own.get(nd, net) != net for nd in span):
+                    continue
+                if any(isinstance(self.cols[k], self.M) for k in (lo, hi)):
+                    continue
+                cost = min(abs(self.xs[g] - xg) for g in gates)
+                if best is None or cost < best[0]:
+                    best = (cost, xg, span)
+            if best is None:
+                raise RouteError(f"pin {net}: no free track {lv} span on the 0.48 um grid")
+            _, xg, span = best
+            for nd in span:
+                own[nd] = net
+            self.terms[net].append(list(span))
+            self.pins[net] = (lv, xg, self.xs[span[0][1]], self.xs[span[-1][1]])
+            for k in range(len(self.cols)):
+                if abs(self.xs[k] - xg) < M2_GAP:
+                    self.m2_keepout.add((lv, k))
+
+    # -- route ---------------------------------------------------------------------------
+    def route(self):
+        """Negotiated-congestion routing: every pass routes each net again against the others'
+        present use and the history of contested nodes, until no node is shared (PASSES at
+        most, a count)."""
+        nets = sorted(self.terms, key=lambda n: (-(max(self._x(g) for g in self.terms[n])
+                                                   - min(self._x(g) for g in self.terms[n])), n))
+        self.hard = dict(self.fixed)
+        self._place_pins(self.hard)
+        occ, hist, pres = {}, {}, PRES0
+        self.paths = {n: [] for n in nets}
+        for it in range(PASSES):
+            for net in nets:
+                for path in self.paths[net]:
+                    for nd in path:
+                        if nd[0] in (1, 2):
+                            occ.get(nd, set()).discard(net)
+                self.paths[net] = self._route_net(net, occ, hist, pres)
+                for path in self.paths[net]:
+                    for nd in path:
+                        if nd[0] in (1, 2):
+                            occ.setdefault(nd, set()).add(net)
+            bad = [nd for nd in occ if nd[0] in (1, 2)
+                   and any(self._conflicts(nd, n, occ) for n in occ[nd])]
+            if not bad:
+                break
+            for nd in bad:
+                hist[nd] = hist.get(nd, 0.0) + HIST_INC
+            pres = min(pres * PRES_MUL, 1e4)
+        else:
+            nets_bad = sorted({n for nd in bad for n in occ[nd]})
+            raise RouteError(f"still contested after {PASSES} passes: {', '.join(nets_bad)}")
+        self.passes = it + 1
+        self.own = dict(self.hard)
+        for nd, ns in occ.items():
+            for n in ns:
+                self.own[nd] = n
+        self._min_area()
+        return self
+
+    def _x(self, grp):
+        return self.xs[grp[0][1]]
+
+    def _route_net(self, net, occ, hist, pres):
+        groups = [list(g) for g in self.terms[net] if g]
+        if len(groups) < 2:
+            return []
+        tree = set(groups[0])
+        rest = groups[1:]
+        paths = []
+        while rest:
+            targets = {nd: i for i, g in enumerate(rest) for nd in g}
+            path = self._connect(net, tree, targets, occ, hist, pres)
+            if path is None:
+                raise RouteError(f"net {net}: {len(rest)} terminal(s) cannot be reached", net)
+            i = targets[path[-1]]
+            tree |= set(path) | set(rest[i])
+            paths.append(path)
+            rest.pop(i)
+        return paths
+
+    # -- extraction for drawing ------------------------------------------------------------
+    def _edges(self):
+        """Sets of drawn pieces from the paths."""
+        m1h, m1v, m2h, m2v, vias, pads, stubs, cvias = set(), set(), set(), set(), set(), {}, {}, set()
+        for net, paths in self.paths.items():
+            for path in paths:
+                for a, b in zip(path, path[1:]):
+                    ka, kb = a[0], b[0]
+                    if ka in ("g", "n", "p") or kb in ("g", "n", "p"):
+                        t, nd = (a, b) if ka in ("g", "n", "p") else (b, a)
+                        if t[0] == "g":
+                            pads.setdefault(t[1], set()).add((t[2], nd[2]))
+                        elif nd[0] == 1:
+                            stubs[(t[1], t[0])] = nd[2]
+                        else:
+                            cvias.add((t[1], nd[2], net))
+                        continue
+                    if ka == kb == 1:
+                        if a[1] == b[1]:
+                            m1v.add((a[1], min(a[2], b[2])))
+                        else:
+                            m1h.add((min(a[1], b[1]), a[2]))
+                    elif ka == kb == 2:
+                        if a[1] == b[1]:
+                            m2v.add((a[1], min(a[2], b[2])))
+                        else:
+                            m2h.add((min(a[1], b[1]), a[2]))
+                    else:
+                        vias.add((a[1], a[2]))
+        for net, (lv, xg, x0, x1) in self.pins.items():
+            ks = [k for k in range(len(self.cols)) if x0 - 1e-9 <= self.xs[k] <= x1 + 1e-9]
+            for k in ks[:-1]:
+                m1h.add((k, lv))
+        return m1h, m1v, m2h, m2v, vias, pads, stubs, cvias
+
+    @property
+    def pads(self):
+        """id(gate column) -> [(half, track)] for row._draw_island."""
+        _, _, _, _, _, pads, _, _ = self._edges()
+        out = {}
+        for k, s in pads.items():
+            out[id(self.cols[k])] = sorted(s)
+        # a gate with no routed contact keeps none: row raises on it
+        return out
+
+    def _min_area(self):
+        """Lengthen a lone gate contact (no Metal1 neighbour of its net) onto a free neighbour
+        column so that its Metal1 reaches M1.d."""
+        m1h, m1v, _, _, vias, pads, stubs, _ = self._edges()
+        self.extra_m1, self.tall = [], []
+        for k, s in pads.items():
+            for half, lv in s:
+                joined = (k - 1, lv) in m1h or (k, lv) in m1h
+                if joined:
+                    continue
+                net = self.own.get((1, k, lv))
+                if lv in (self.levels[0], self.levels[-1]):
+                    # the outer tracks: lengthen the landing away from the band, over its own gate
+                    self.tall.append((k, lv, -1 if lv == self.levels[0] else 1))
+                    continue
+                for j in (k - 1, k + 1):
+                    if 0 <= j < len(self.cols) and isinstance(self.cols[j], self.C) \
+                            and self.own.get((1, j, lv)) is None:
+                        self.own[(1, j, lv)] = net
+                        self.extra_m1.append((min(j, k), lv, j))
+                        break
+                else:
+                    for d in (1, -1):   # toward a free neighbouring track in its own column
+                        if lv + d in self.levels and self.own.get((1, k, lv + d)) is None:
+                            self.own[(1, k, lv + d)] = net
+                            self.tall.append((k, lv, d))
+                            break
+                    else:
+                        raise RouteError(f"net {net}: lone gate contact in column {k} on track "
+                                         f"{lv} cannot reach M1.d", net)
+
+    def ascii(self):
+        """The grid as text (debugging): one row a level, one character a column."""
+        nets = sorted({n for n in self.own.values()})
+        sym = {n: "abcdefghijklmnopqrstuvwxyz0123456789"[i % 36] for i, n in enumerate(nets)}
+        kinds = "".join("|" if isinstance(c, self.C) else ("." if isinstance(c, self.M) else "g")
+                        for c in self.cols)
+        lines = ["   " + kinds]
+        for layer, lvls in ((2, range(6, -2, -1)), (1, sorted(self.levels, reverse=True))):
+            for lv in lvls:
+                row = "".join(sym.get(self.own.get((layer, k, lv)), " ") for k in range(len(self.cols)))
+                lines.append(f"{'M2' if layer == 2 else 'M1'}{lv} {row}")
+        lines.append("  " + " ".join(f"{v}={k}" for k, v in sym.items()))
+        return "\n".join(lines)
+
+    # -- drawing ---------------------------------------------------------------------------
+    def draw(self, sh, box):
+        from juxel.layout.row import TRACK_H
+        m1h, m1v, m2h, m2v, vias, pads, stubs, cvias = self._edges()
+        hy = TRACK_H / 2
+        xs, cols = self.xs, self.cols
+        c = R["cnt"] / 2
+        for k, lv in m1h:
+            box(sh, "Metal1", xs[k], self.track_y[lv] - hy, xs[k + 1], self.track_y[lv] + hy)
+        for k, lv, j in self.extra_m1:
+            x_end = xs[j] + (c if j > k else -c)
+            x_gate = xs[k + 1] if j == k else xs[k]
+            box(sh, "Metal1", min(x_end, x_gate), self.track_y[lv] - hy, max(x_end, x_gate),
+                self.track_y[lv] + hy)
+        grow = R["m1_area"] / (2 * PAD) - TRACK_H + 0.005   # extra height for M1.d
+        for k, lv, d in self.tall:
+            y = self.track_y[lv]
+            if d > 0:
+                box(sh, "Metal1", xs[k] - PAD, y, xs[k] + PAD, y + hy + grow)
+            else:
+                box(sh, "Metal1", xs[k] - PAD, y - hy - grow, xs[k] + PAD, y)
+        for (k, side), lv in stubs.items():
+            col = cols[k]
+            y = self.track_y[lv]
+            lo, hi = col.m1[0] if side == "n" else col.m1[-1]
+            if side == "n":
+                box(sh, "Metal1", xs[k] - c, hi - 0.01, xs[k] + c, y + hy)
+            else:
+                box(sh, "Metal1", xs[k] - c, y - hy, xs[k] + c, lo + 0.01)
+        v = R["v1"] / 2
+        for k, lv in vias:
+            y = self.track_y[lv]
+            box(sh, "Via1", xs[k] - v, y - v, xs[k] + v, y + v)
+            # V1.c1 along the track (0.05), V1.c across (0.01); neighbouring columns are 0.50 um
+            # away, so a 0.145 um landing clears theirs by M1.b
+            box(sh, "Metal1", xs[k] - PAD, y - hy, xs[k] + PAD, y + hy)
+            box(sh, "Metal2", xs[k] - PAD, y - 0.10, xs[k] + PAD, y + 0.10)
+        for k, m, net in cvias:
+            col = cols[k]
+            y = M2_Y[m]
+            box(sh, "Via1", xs[k] - v, y - v, xs[k] + v, y + v)
+            # the landing grows away from the middle band until it alone reaches M1.d
+            if m == 0:
+                box(sh, "Metal1", xs[k] - PAD, y - hy - grow, xs[k] + PAD, y + hy)
+            else:
+                box(sh, "Metal1", xs[k] - PAD, y - hy, xs[k] + PAD, y + hy + grow)
+            lo, hi = col.m1[0] if m == 0 else col.m1[-1]
+            if y + hy < lo:
+                box(sh, "Metal1", xs[k] - c, y, xs[k] + c, lo + 0.01)
+            if y - hy > hi:
+                box(sh, "Metal1", xs[k] - c, hi - 0.01, xs[k] + c, y)
+            box(sh, "Metal2", xs[k] - PAD, y - 0.10, xs[k] + PAD, y + 0.10)
+        # segments run half a width past their nodes, so that a corner has no notch (Mn.a)
+        w2 = R["m2_w"] / 2
+        for k, m in m2h:
+            box(sh, "Metal2", xs[k] - w2, M2_Y[m] - w2, xs[k + 1] + w2, M2_Y[m] + w2)
+        for k, m in m2v:
+            box(sh, "Metal2", xs[k] - w2, M2_Y[m] - w2, xs[k] + w2, M2_Y[m + 1] + w2)

@@ -1,0 +1,295 @@
+"""juxel.benches.inject (Qcrit bisection, spec keys, capacitance estimate, hits) and the parts of
+juxel.benches.dicelat that need no kit models. The ngspice decks here use a resistor-capacitor
+cell with no kit models, in a folder whose .spiceinit loads none; the bisection runs on stubs.
+"""
+import os
+import stat
+from pathlib import Path
+
+import pytest
+
+from juxel.benches import dicelat, inject, spice
+from juxel.netlist import resolve_cdl
+
+Q = [10.0, 30.0, 100.0, 300.0, 1000.0]
+
+
+def step_of(lo, hi):
+    return (hi - lo) / 2 ** 8
+
+
+# --- Qcrit bisection on stubs ------------------------------------------------------------------
+
+@pytest.mark.parametrize("thr, lo, hi", [
+    (57.3, 30.0, 100.0),       # inside the list
+    (9.9, 0.0, 10.0),          # flips already at the smallest list charge: bisect from 0
+    (10.0, 10.0, 30.0),        # just not at the smallest (flips above 10 fC only)
+    (999.9, 300.0, 1000.0),    # flips only at the largest
+])
+def test_qcrit_within_one_step(thr, lo, hi):
+    asked = []
+
+    def flips(q):
+        asked.append(q)
+        return q > thr
+    got = inject.qcrit(flips, Q)
+    assert thr < got <= thr + step_of(lo, hi)
+    assert len([a for a in asked if a not in Q]) == 8
+
+
+def test_qcrit_never_flips_is_above():
+    got = inject.qcrit(lambda q: q > 1000.1, Q)
+    assert got == inject.ABOVE == "> Qmax"
+    assert isinstance(got, str)
+
+
+def test_qcrit_smallest_flipping_list_charge():
+    # flips at 300 only (a non-monotone cell): the search starts from the smallest flipping charge
+    got = inject.qcrit(lambda q: 150.0 < q <= 300.0, Q)
+    assert 150.0 < got <= 150.0 + step_of(100.0, 300.0)
+
+
+def test_qcrit_stub_error_propagates():
+    def flips(q):
+        if q > 50:
+            raise spice.SimError("fake run failed")
+        return False
+    with pytest.raises(spice.SimError, match="fake run failed"):
+        inject.qcrit(flips, Q)
+
+
+@pytest.mark.parametrize("bad", [[], [10, 10], [30, 10], [0, 10]])
+def test_qcrit_bad_list(bad):
+    with pytest.raises(ValueError):
+        inject.qcrit(lambda q: True, bad)
+
+
+def test_qcrit_batch_lockstep_matches_single():
+    thr = {"a": 57.3, "b": 9.9, "c": 5000.0}
+    calls = []
+
+    def many(asks):
+        calls.append(dict(asks))
+        return {k: q > thr[k] for k, q in asks.items()}
+    got = inject.qcrit_batch({k: Q for k in thr}, many)
+    for k, t in thr.items():
+        assert got[k] == inject.qcrit(lambda q, t=t: q > t, Q)
+    assert len(calls) <= len(Q) + 8
+
+
+def test_qcrit_batch_known_list_costs_no_step():
+    thr = {"a": 57.3, "b": 9.9, "c": 999.9, "d": 5000.0}
+    calls = []
+
+    def many(asks):
+        calls.append(dict(asks))
+        assert not any(q in Q for q in asks.values())
+        return {k: q > thr[k] for k, q in asks.items()}
+    got = inject.qcrit_batch({k: Q for k in thr}, many,
+                             known=lambda k, q: (q > thr[k]) if q in Q else None)
+    assert len(calls) == 8 and all(len(c) == 3 for c in calls)    # d never flips: no step
+    assert got["d"] == inject.ABOVE and 57.3 < got["a"] <= 57.3 + step_of(30, 100)
+
+
+def test_qcrit_batch_missing_verdict_raises():
+    with pytest.raises(spice.SimError):
+        inject.qcrit_batch({"a": Q}, lambda asks: {})
+
+
+# --- spec keys ---------------------------------------------------------------------------------
+
+def test_injection_spec_default_and_env():
+    assert inject.injection_spec({}) == (20e-12, 200e-12, Q)
+    env = {"SIGNOFF_INJECTION_TAU_FALL_PS": "300", "SIGNOFF_INJECTION_CHARGES_FC": "[5, 50]"}
+    assert inject.injection_spec(env) == (20e-12, 300e-12, [5.0, 50.0])
+    assert inject.injection_spec({"SIGNOFF_INJECTION_CHARGES_FC": "5,50 500"})[2] == [5, 50, 500]
+
+
+@pytest.mark.parametrize("env", [
+    {"SIGNOFF_INJECTION_CHARGES_FC": "10, x"},
+    {"SIGNOFF_INJECTION_CHARGES_FC": "30, 10"},
+    {"SIGNOFF_INJECTION_CHARGES_FC": "[]"},
+    {"SIGNOFF_INJECTION_TAU_RISE_PS": "200"},      # rise not below fall
+    {"SIGNOFF_INJECTION_TAU_RISE_PS": "0"},
+])
+def test_injection_spec_bad(env):
+    with pytest.raises(ValueError):
+        inject.injection_spec(env)
+
+
+def test_amplitude_sign_and_size():
+    i = inject.amplitude(30, inject.PULL_DOWN, 20e-12, 200e-12)
+    assert i == pytest.approx(30e-15 / 180e-12)
+    assert inject.amplitude(30, inject.PUSH_UP, 20e-12, 200e-12) == pytest.approx(-i)
+    with pytest.raises(ValueError):
+        inject.amplitude(30, 0, 20e-12, 200e-12)
+
+
+# --- netlist reading ---------------------------------------------------------------------------
+
+CELL_TEXT = """.SUBCKT c A Y VDD VSS
+X$1 Y A VSS VSS sg13_lv_nmos w=1e-06 l=1.3e-07 as=2e-13 ad=1e-13
++ ps=2e-06 pd=1e-06
+XM2 Y A VDD VDD sg13_lv_pmos m=2 w=0.5u l=0.13u as=0.1p ad=0.1p ps=1u pd=1u
+Cext_1 Y VSS 1.5f
+Cext_2 A Y 0.5f
+.ENDS
+"""
+
+
+def test_node_capacitance_by_hand():
+    caps, devs = inject.node_capacitance(CELL_TEXT, "c", "Y")
+    assert caps == pytest.approx(2.0e-15)
+    n = 0.98e-3 * 1e-13 + 0.025e-9 * 1e-6 + 0.45e-9 * 1e-6
+    p = 2 * (0.86e-3 * 0.1e-12 + 0.032e-9 * 1e-6 + 0.44e-9 * 0.5e-6)
+    assert devs == pytest.approx(n + p)
+    _, gate = inject.node_capacitance(CELL_TEXT, "c", "A")
+    assert gate == pytest.approx(15.4e-3 * 1e-6 * 0.13e-6 + 2 * 0.45e-9 * 1e-6
+                                 + 2 * (17.5e-3 * 0.5e-6 * 0.13e-6 + 2 * 0.44e-9 * 0.5e-6))
+
+
+@pytest.mark.parametrize("bad", [
+    CELL_TEXT.replace(" as=2e-13", ""),             # device on the net without AS
+    CELL_TEXT.replace("Cext_2 A Y 0.5f", "L1 A Y 1n"),
+    CELL_TEXT.replace("1.5f", "1.5q"),
+    CELL_TEXT.replace(".ENDS\n", ""),
+])
+def test_node_capacitance_bad_input(bad):
+    with pytest.raises(spice.SimError):
+        inject.node_capacitance(bad, "c", "Y")
+
+
+def test_hit_nets_of_dicelat():
+    cell = dicelat.CELLS["jx_dicelat_1"]
+    text = resolve_cdl(cell.cdl)
+    nets = dicelat.hit_nets(cell, text)
+    cdl = inject.subckt_nets(text, "jx_dicelat_1")
+    assert sorted(nets) == sorted(set(cdl) - {"D", "GATE", "SET_B", "RESET_B", "VDD", "VSS"})
+    assert {"Q", "X1", "X2", "X3", "X4", "n2"} <= set(nets)
+    lost = "\n".join(ln for ln in text.splitlines() if " n2 " not in ln) + "\n"
+    with pytest.raises(spice.SimError, match="n2"):
+        dicelat.hit_nets(cell, lost)
+
+
+def test_stored_rails():
+    ok = {"Q=1": {"X1": 1.19, "X2": 0.01}, "Q=0": {"X1": 0.0, "X2": 1.2}}
+    assert dicelat.stored_rails(ok, 1.2) == {"Q=1": {"X1": 1, "X2": 0}, "Q=0": {"X1": 0, "X2": 1}}
+    with pytest.raises(spice.SimError, match="not a rail"):        # just past the 10 % band
+        dicelat.stored_rails({"Q=1": {"X1": 1.07, "X2": 0.0}, "Q=0": {"X1": 0.0, "X2": 1.2}}, 1.2)
+    with pytest.raises(spice.SimError, match="same rail"):
+        dicelat.stored_rails({"Q=1": {"X1": 1.2, "X2": 0.0}, "Q=0": {"X1": 1.2, "X2": 1.2}}, 1.2)
+
+
+@pytest.mark.parametrize("a, b", [(200.0, 365.0), (365.0, 200.0)])
+def test_timing_worst_both_orders(a, b):
+    f = {"dqr": a * 1e-12, "dqf": b * 1e-12, "gqr": b * 1e-12, "gqf": a * 1e-12,
+         "ew1": -a * 1e-15 / 1.2, "ew0": -b * 1e-15 / 1.2}
+    out = dicelat.timing_figures(f, 1.2)
+    assert out["d_q_ps"] == pytest.approx(max(a, b))
+    assert out["gate_q_ps"] == pytest.approx(max(a, b))
+    assert out["write_energy_fj"] == pytest.approx(max(a, b))
+
+
+# --- hits on a resistor-capacitor cell (real ngspice, no kit models) ---------------------------
+# Inner net n is held at VDD through R (HOLD); inner storage node s sits at VDD through 1 kOhm
+# (RESTORE), each with 10 fF.
+
+RC_CELL = """.SUBCKT rc VDD VSS
+R1 N VDD {hold}
+C1 N VSS 10f
+R2 S VDD 1k
+C2 S VSS 10f
+.ENDS
+"""
+
+
+@pytest.fixture
+def folder(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    return tmp_path
+
+
+def rc_injector(folder, hold="10k", nets=("n", "s"), restore="1k"):
+    (folder / "rc.spice").write_text(RC_CELL.format(hold=hold).replace("VDD 1k", f"VDD {restore}"))
+    fx = inject.Fixture("* no models", folder / "rc.spice", "rc", "X1",
+                        "VDD vdd 0 {vsup}\nVSS vss 0 0\nX1 vdd vss rc", 1.2,
+                        [inject.State("S", {"vsup": 1.2}, {"s": 1})], {})
+    return inject.Injector(fx, list(nets), 20e-12, 200e-12, folder)
+
+
+def test_hits_on_rc_cell(folder):
+    inj = rc_injector(folder)
+    probe = inj.probe()
+    assert probe["S"]["n"] == pytest.approx(1.2, abs=1e-3)
+    assert inj.polarities(probe["S"]["n"]) == [inject.PULL_DOWN]
+    out = inj.run([inject.Hit("S", "n", q, inject.PULL_DOWN) for q in (1.0, 1000.0)])
+    assert not out[0].moved and out[1].moved          # 1 fC: 0.1 V; 1000 fC through 10 kOhm
+    assert not any(o.flipped for o in out)
+    inject.check_moved(out, 1000.0)                   # moved at the largest: no raise
+    assert inj.n == 2                                 # probe and hits, one process each
+
+
+def test_hit_storage_node_flips(folder):
+    (o,) = rc_injector(folder).run([inject.Hit("S", "s", 1000.0, inject.PULL_DOWN)])
+    assert o.moved and not o.flipped                  # 1 kOhm restores s within 5 ns
+    (o,) = rc_injector(folder, restore="1e9").run([inject.Hit("S", "s", 100.0, inject.PULL_DOWN)])
+    assert o.flipped                                  # nothing restores s: a flip
+
+
+def test_unmoved_at_largest_charge_fails(folder):
+    inj = rc_injector(folder, hold="10")              # 10 Ohm: 1000 fC moves n by ~55 mV
+    charges = [10.0, 1000.0]
+    with pytest.raises(inject.NotMoved, match="net n in state S"):
+        dicelat.seu(inj, charges)
+    out = inj.run([inject.Hit("S", "n", 10.0, inject.PULL_DOWN)])
+    inject.check_moved(out, 1000.0)                   # unmoved below the largest: counted only
+
+
+def test_no_storage_node_raises(folder):
+    inj = rc_injector(folder)
+    inj.f.states = [inject.State("S", {"vsup": 1.2}, {})]
+    with pytest.raises(spice.SimError, match="storage"):
+        inject.Injector(inj.f, ["n"], 20e-12, 200e-12, folder)
+
+
+def test_unknown_net_raises(folder):
+    with pytest.raises(spice.SimError, match="nothere"):
+        rc_injector(folder, nets=("n", "nothere"))
+
+
+@pytest.mark.parametrize("output", [
+    "",                                               # nothing printed
+    "r0_v0 = 1.2\nr0_ext = 1.2\n",                    # storage measures missing
+    "r0_v0 = 1.2.3\nr0_ext = 0.2\nr0_b0 = 1.2\nr0_e0 = 1.2\n",   # garbled number
+    "garbage\x00\n",
+])
+def test_garbled_ngspice_output_raises(folder, monkeypatch, output):
+    bindir = folder / "bin"
+    bindir.mkdir()
+    fake = bindir / "ngspice"
+    (folder / "out.txt").write_text(output)
+    fake.write_text(f"#!/bin/sh\ncat '{folder / 'out.txt'}'\nexit 0\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
+    inj = rc_injector(folder)
+    with pytest.raises(spice.SimError):
+        inj.run([inject.Hit("S", "n", 10.0, inject.PULL_DOWN)])
+
+
+def test_main_fails_one_line(folder, monkeypatch, capsys):
+    def boom(*a, **k):
+        raise inject.NotMoved("a 1000 fC hit on net p1 moved it only to 0.9 V")
+    monkeypatch.setattr(dicelat, "measure", boom)
+    (folder / "x.spice").write_text("* x\n")
+    assert dicelat.main(["--corner", "tt", "--netlist", str(folder / "x.spice"),
+                         "--dir", str(folder)]) == 1
+    r = capsys.readouterr()
+    assert r.out == "" and r.err.count("\n") == 1 and "net p1" in r.err
+
+
+def test_main_without_corner_exits_2(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert dicelat.main([]) == 2
