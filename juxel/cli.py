@@ -7,9 +7,10 @@
                     build/cells/CELL/ (CDL + generated sizing.param). Exit 1 on any failure.
   juxel views CELL...  copy build/lef/CELL.lef to lef/ and write cells/CELL/sizing.param (the
                     committed views, default spec only).
-  juxel loop SPEC [--jobs N]  evaluate the filter's sizing on SPEC at every corner; the default
-                    spec works in build/, any other in build/runs/RUN/. Exit 2 on a spec fault,
-                    1 on a failed build or run or an unmet row.
+  juxel loop SPEC [--jobs N]  evaluate the sizing of every cell built (juxel.loop.CELLS) on SPEC
+                    at every corner, in a pool of N workers; one table a cell. The default spec
+                    works in build/, any other in build/runs/RUN/. Exit 2 on a spec fault, 1 on
+                    a failed build or run or a row unmet or undecided (of any cell), else 0.
 """
 import argparse
 import sys
@@ -78,15 +79,19 @@ def cmd_loop(args):
         run = spec_hash(spec, sorted(spec))[:10]
         out = flow.ROOT / "build" / "runs" / run
     try:
-        result = loop.evaluate(spec, out, args.jobs)
+        results = loop.evaluate(spec, out, args.jobs)
     except Exception as e:  # a failed build or bench run is reported, never a pass
         print(f"loop: FAIL: {e}", file=sys.stderr)
         return 1
-    print(f"loop run {run} (seed {spec['loop']['seed']}; the optimiser is not built yet)")
-    print(loop.table(result))
-    unmet = [f"{c}:{r}" for c, rows in result["rows"].items() for r, ok in rows.items() if not ok]
-    if unmet:
-        print(f"loop: UNMET {' '.join(unmet)}", file=sys.stderr)
+    print(f"loop run {run} (seed {spec['loop']['seed']}; the optimiser is not built yet; "
+          f"{out.relative_to(flow.ROOT)}/loop)")
+    for result in results:
+        print()
+        print(loop.table(result))
+    bad = loop.unmet(results)
+    if bad:
+        for line in bad:
+            print(f"loop: {line}", file=sys.stderr)
         return 1
     return 0
 
@@ -102,7 +107,7 @@ def build_parser():
         p = sub.add_parser(name, help=helptext)
         p.add_argument("cells", nargs="+", metavar="CELL")
         p.set_defaults(func=fn)
-    p = sub.add_parser("loop", help="evaluate the sizing on a spec at every corner")
+    p = sub.add_parser("loop", help="evaluate every cell's sizing on a spec at every corner")
     p.add_argument("spec", metavar="SPEC")
     p.add_argument("--jobs", type=int, default=1)
     p.set_defaults(func=cmd_loop)

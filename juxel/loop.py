@@ -1,70 +1,285 @@
-"""The sizing loop. Today: evaluate jx_setfilt_1's start sizing on a spec, at every corner.
+"""The sizing loop. Today: evaluate the start sizing of every cell built, on a spec, at every corner.
 
 Contract
-  evaluate(spec, out, jobs) -> {corner: figures}
+  evaluate(spec, out, jobs) -> [result per cell of CELLS], in CELLS order
     in : a resolved spec (juxel.spec.load_spec); out the run folder (build/ for the default spec,
          build/runs/RUN/ for any other); jobs the size of the process pool.
-    does: builds the filter's sizing (cells/jx_setfilt_1/sizing.yaml, else start.yaml) into out
-         (GDS, klayout-pex netlist, LEF), then runs bench setfilt on the extracted netlist at every
-         corner of the spec, one worker a corner, one run folder a worker, one ngspice thread.
-    out: out/loop/jx_setfilt_1.json (sizing, figures per corner, the spec's set.* and a verdict per
-         spec row); the same printed as a table. A failed build or run raises; nothing is a pass
-         by default.
+    does: for each cell of CELLS (the Makefile's CELLS: jx_setfilt_1, jx_dicelat_1) builds its
+         sizing (cells/CELL/sizing.yaml, else start.yaml) into out with juxel.flow.build (GDS,
+         klayout-pex netlist, LEF), then runs the cell's bench on out/pex/CELL.spice at every
+         corner of the spec. Builds and bench runs share one process pool of `jobs` workers (a
+         cell's corners start as soon as its build ends); each bench run works in its own run
+         folder out/loop/CELL/CORNER (emptied first), one ngspice thread a process.
+         Benches: jx_setfilt_1 bench setfilt (juxel.benches.setfilt.measure, set.width_ps and
+         set.pass_factor of the spec); jx_dicelat_1 bench dicelat (juxel.benches.dicelat.measure,
+         the injection sweep and timing; the spec's injection keys reach it as the
+         SIGNOFF_INJECTION_* variables of its documented interface, set in the worker process for
+         the run; its text lines go to out/loop/jx_dicelat_1/CORNER/dicelat.txt).
+    out: out/loop/CELL.json per cell: sizing, its source, the spec keys its bench reads, figures
+         per corner, a verdict per spec row and corner, failures. The same printed by table().
+  Result of a cell: {"cell", "sizing_source", "sizing", "spec" (keys the bench read), "figures"
+    {corner: {name: number or None}}, "rows" {corner: {row: True | False | None}}, "notes"
+    {corner: [text]}, "failures" {"build" or corner: message}}. A row is met only when True:
+    False is unmet, None undecided (the corner's run failed or its figures were garbled). A failed
+    build fails every corner of its cell; a failed corner does not stop the others.
+  Rows judged (the spec rows each bench can judge; others wait for their benches):
+    jx_setfilt_1: setfilt_reject (reject_ok >= 1), setfilt_pass (pass_ok >= 1), setfilt_width
+      (width_ps >= set.width_ps). A width_ps of "> U" (None; U = search_upper_ps = pass_factor x
+      set.width_ps) is not a number: the width is at least U, so the row is met when U >=
+      set.width_ps (always, as the spec holds pass_factor > 1) and undecided (None) otherwise; the
+      table prints "> U" and a note says how the row was judged.
+    jx_dicelat_1: dicelat_seu (seu_flips == 0 at every corner, over seu_hits > 0 hits; a sweep of
+      no hit is undecided).
+  A figure of the wrong type, or a missing one, makes its corner undecided with a failure named.
   The optimiser (scipy differential_evolution over the candidates) is not built yet: signoff/pending
   row brief:loop.
 """
 import json
-from concurrent.futures import ProcessPoolExecutor
+import os
+import shutil
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
+from numbers import Real
 from pathlib import Path
 
 from juxel import flow, sizing as sz
-from juxel.benches import setfilt, spice
+from juxel.benches import spice
 
-CELL = "jx_setfilt_1"
+CELLS = ("jx_setfilt_1", "jx_dicelat_1")
+Executor = ProcessPoolExecutor        # the project's process pool (a test may put a stand-in)
+INJECTION_ENV = {"tau_rise_ps": "SIGNOFF_INJECTION_TAU_RISE_PS",
+                 "tau_fall_ps": "SIGNOFF_INJECTION_TAU_FALL_PS",
+                 "charges_fc": "SIGNOFF_INJECTION_CHARGES_FC"}
 
 
-def _bench(args):
-    corner, netlist, folder, width_ps, factor = args
+class FigureError(ValueError):
+    pass
+
+
+def _num(f, name, none_ok=False):
+    """f[name] as a number (None allowed when none_ok); a missing or garbled figure raises."""
+    if name not in f:
+        raise FigureError(f"no figure {name}")
+    v = f[name]
+    if v is None and none_ok:
+        return None
+    if isinstance(v, bool) or not isinstance(v, Real) or v != v:
+        raise FigureError(f"figure {name} = {v!r} is not a number")
+    return float(v)
+
+
+# --- benches: module-level functions, so that the process pool can send them ------------------
+
+def bench_setfilt(corner, netlist, folder, spec):
+    from juxel.benches import setfilt
     b = setfilt.Bench(spice.header(corner), netlist, corner["vdd"], folder)
-    return corner["name"], setfilt.measure(b, width_ps * 1e-12, factor)
+    return setfilt.measure(b, spec["set"]["width_ps"] * 1e-12, spec["set"]["pass_factor"])
+
+
+def bench_dicelat(corner, netlist, folder, spec):
+    from juxel.benches import dicelat
+    inj = spec["injection"]
+    saved = {k: os.environ.get(k) for k in INJECTION_ENV.values()}
+    os.environ.update({env: " ".join(f"{x:g}" for x in inj[key]) if key == "charges_fc"
+                       else f"{inj[key]:g}" for key, env in INJECTION_ENV.items()})
+    try:
+        figs, lines = dicelat.measure(dicelat.CELLS["jx_dicelat_1"], spice.header(corner), netlist,
+                                      corner["vdd"], folder)
+    finally:
+        for k, v in saved.items():
+            if v is None:
+                os.environ.pop(k, None)
+            else:
+                os.environ[k] = v
+    (Path(folder) / "dicelat.txt").write_text("\n".join(lines) + "\n")
+    return figs
+
+
+# --- verdicts --------------------------------------------------------------------------------
+
+def setfilt_rows(spec, f):
+    """({row: True/False/None}, notes) of one corner's setfilt figures."""
+    w = spec["set"]["width_ps"]
+    rows = {"setfilt_reject": _num(f, "reject_ok") >= 1, "setfilt_pass": _num(f, "pass_ok") >= 1}
+    notes = []
+    width = _num(f, "width_ps", none_ok=True)
+    if width is not None:
+        rows["setfilt_width"] = width >= w
+    else:
+        upper = _num(f, "search_upper_ps")
+        for k in ("width_pos_ps", "width_neg_ps"):
+            v = _num(f, k, none_ok=True) if k in f else None
+            if v is not None and v < upper:     # measure() gives it as the least then
+                raise FigureError(f"width_ps > {upper:g} ps but {k} = {v:g} ps lies below it")
+        rows["setfilt_width"] = True if upper >= w else None
+        notes.append(f"setfilt_width judged from width_ps > {upper:g} ps (no measured width): "
+                     + (f"met, as {upper:g} ps >= set.width_ps {w:g} ps" if upper >= w else
+                        f"undecided, as {upper:g} ps < set.width_ps {w:g} ps"))
+    return rows, notes
+
+
+def dicelat_rows(spec, f):
+    flips, hits = _num(f, "seu_flips"), _num(f, "seu_hits")
+    if hits <= 0:
+        return {"dicelat_seu": None}, ["dicelat_seu undecided: the sweep made no hit"]
+    return {"dicelat_seu": flips == 0}, []
 
 
 def verdicts(spec, figs):
-    """Rows setfilt_reject, _pass, _width (min set.width_ps) per corner: True, False."""
-    w = spec["set"]["width_ps"]
-    out = {}
-    for c, f in figs.items():
-        out[c] = {"setfilt_reject": f["reject_ok"] >= 1, "setfilt_pass": f["pass_ok"] >= 1,
-                  "setfilt_width": f["width_ps"] >= w}
-    return out
+    """Rows setfilt_reject, _pass, _width per corner: True, False or None (undecided)."""
+    return {c: setfilt_rows(spec, f)[0] for c, f in figs.items()}
 
 
-def evaluate(spec, out, jobs=1):
+@dataclass(frozen=True)
+class Family:
+    bench: object          # (corner, netlist, folder, spec) -> {name: number or None}
+    rows: object           # (spec, figures) -> ({row: True/False/None}, [note])
+    spec_keys: tuple       # spec sections the bench reads
+    row_names: tuple       # the spec rows it judges
+    columns: tuple         # figures in the table
+
+
+FAMILIES = {
+    "jx_setfilt_1": Family(bench_setfilt, setfilt_rows, ("set",),
+                           ("setfilt_reject", "setfilt_pass", "setfilt_width"),
+                           ("reject_ok", "pass_ok", "width_ps", "width_pos_ps", "width_neg_ps",
+                            "delay_ps", "energy_fj")),
+    "jx_dicelat_1": Family(bench_dicelat, dicelat_rows, ("injection",), ("dicelat_seu",),
+                           ("seu_flips", "seu_hits", "seu_unmoved", "d_q_ps", "gate_q_ps",
+                            "write_energy_fj")),
+}
+
+
+# --- pool tasks ------------------------------------------------------------------------------
+
+def _build(cell, sizing, out, src):
+    return str(flow.build(cell, sizing, out, src=src)["pex"])
+
+
+def _run(cell, corner, netlist, folder, spec):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return FAMILIES[cell].bench(corner, netlist, folder, spec)
+
+
+def _fail(e):
+    return f"{type(e).__name__}: {e}"
+
+
+def evaluate(spec, out, jobs=1, cells=CELLS):
     out = Path(out)
-    src = sz.source(CELL)
-    s = sz.load(CELL)
-    paths = flow.build(CELL, s, out, src=str(src.relative_to(flow.ROOT)))
-    work = [(c, str(paths["pex"]), str(out / "loop" / CELL / c["name"]), spec["set"]["width_ps"],
-             spec["set"]["pass_factor"]) for c in spec["corners"]]
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(work)))) as pool:
-        figs = dict(pool.map(_bench, work))
-    result = {"cell": CELL, "sizing_source": str(src.relative_to(flow.ROOT)), "sizing": s,
-              "set": spec["set"], "figures": figs, "rows": verdicts(spec, figs)}
-    (out / "loop").mkdir(parents=True, exist_ok=True)
-    (out / "loop" / f"{CELL}.json").write_text(json.dumps(result, indent=2) + "\n")
-    return result
+    corners = [c["name"] for c in spec["corners"]]
+    res = {}
+    for cell in cells:
+        fam = FAMILIES[cell]
+        res[cell] = {"cell": cell, "sizing_source": None, "sizing": None,
+                     "spec": {k: spec[k] for k in fam.spec_keys}, "figures": {}, "rows": {},
+                     "notes": {}, "failures": {}}
+    got = {}
+    workers = max(1, min(jobs, len(cells) * max(1, len(corners))))
+    with Executor(max_workers=workers) as pool:
+        builds = {}
+        for cell in cells:
+            r = res[cell]
+            try:
+                src = sz.source(cell)
+                r["sizing_source"] = str(src.relative_to(flow.ROOT))
+                r["sizing"] = sz.load(cell)
+            except Exception as e:   # a missing or garbled sizing is a failed build
+                r["failures"]["build"] = _fail(e)
+                continue
+            builds[pool.submit(_build, cell, r["sizing"], out, r["sizing_source"])] = cell
+        runs = {}
+        for fut in as_completed(builds):
+            cell = builds[fut]
+            try:
+                netlist = fut.result()
+            except Exception as e:   # any failure of a tool or a file is a failed build
+                res[cell]["failures"]["build"] = _fail(e)
+                continue
+            for c in spec["corners"]:
+                folder = out / "loop" / cell / c["name"]
+                runs[pool.submit(_run, cell, c, netlist, str(folder), spec)] = (cell, c["name"])
+        for fut in as_completed(runs):
+            cell, c = runs[fut]
+            try:
+                got[cell, c] = fut.result()
+            except Exception as e:   # a failed run is reported, never a figure
+                res[cell]["failures"][c] = _fail(e)
+    for cell in cells:
+        r, fam = res[cell], FAMILIES[cell]
+        for c in corners:
+            r["rows"][c] = dict.fromkeys(fam.row_names)      # undecided until judged
+            if (cell, c) not in got:
+                continue
+            f = got[cell, c]
+            r["figures"][c] = f
+            try:
+                rows, notes = fam.rows(spec, f)
+            except (FigureError, TypeError, KeyError) as e:
+                r["failures"][c] = f"garbled figures: {e}"
+                continue
+            r["rows"][c].update(rows)
+            if notes:
+                r["notes"][c] = notes
+        (out / "loop").mkdir(parents=True, exist_ok=True)
+        (out / "loop" / f"{cell}.json").write_text(json.dumps(r, indent=2) + "\n")
+    return [res[cell] for cell in cells]
+
+
+def unmet(results):
+    """["CELL CORNER: ROW" or "CELL CORNER: FAIL ..."] for every row not met and every failure."""
+    bad = []
+    for r in results:
+        for where, msg in r["failures"].items():
+            bad.append(f"{r['cell']} {where}: FAIL {msg}")
+        for c, rows in r["rows"].items():
+            bad += [f"{r['cell']} {c}: {row} {'undecided' if ok is None else 'unmet'}"
+                    for row, ok in rows.items() if ok is not True]
+    return bad
+
+
+def _cell(v, upper):
+    if v is None:
+        return f"> {upper:g}" if upper is not None else "> upper"
+    if isinstance(v, int) and not isinstance(v, bool):
+        return str(v)                      # counts: flips, hits, *_ok
+    if isinstance(v, float):
+        return f"{v:.1f}"
+    return repr(v)
+
+
+def _spec_text(v):
+    if isinstance(v, (list, tuple)):
+        return "[" + ", ".join(_spec_text(x) for x in v) + "]"
+    return f"{v:g}" if isinstance(v, (int, float)) and not isinstance(v, bool) else str(v)
 
 
 def table(result):
-    figs = result["figures"]
-    names = ["reject_ok", "pass_ok", "width_ps", "width_pos_ps", "width_neg_ps", "delay_ps",
-             "energy_fj"]
-    lines = [f"{result['cell']} ({result['sizing_source']}), set.width_ps = "
-             f"{result['set']['width_ps']:g}, set.pass_factor = {result['set']['pass_factor']:g}",
-             f"{'corner':8s}" + "".join(f"{n:>14s}" for n in names)]
-    for c, f in figs.items():
-        lines.append(f"{c:8s}" + "".join(f"{f[n]:14.1f}" for n in names))
+    """One cell's table: figures per corner, then the verdicts (and failures) per corner."""
+    fam = FAMILIES[result["cell"]]
+    names = fam.columns
+    head = f"{result['cell']} ({result['sizing_source']})"
+    for k, v in result["spec"].items():
+        head += ", " + ", ".join(f"{k}.{kk} = {_spec_text(vv)}" for kk, vv in v.items())
+    lines = [head, f"{'corner':8s}" + "".join(f"{n:>16s}" for n in names)]
+    if "build" in result["failures"]:
+        lines.append(f"build: FAIL {result['failures']['build']}")
+    for c, f in result["figures"].items():
+        upper = f.get("search_upper_ps")
+        lines.append(f"{c:8s}" + "".join(f"{_cell(f[n], upper) if n in f else 'missing':>16s}"
+                                          for n in names))
     for c, rows in result["rows"].items():
-        bad = [r for r, ok in rows.items() if not ok]
-        lines.append(f"{c}: " + ("all setfilt rows met" if not bad else "UNMET " + " ".join(bad)))
+        if c in result["failures"]:
+            lines.append(f"{c}: FAIL {result['failures'][c]}")
+        bad = [r for r, ok in rows.items() if ok is False]
+        und = [r for r, ok in rows.items() if ok is None]
+        msg = (f"all {result['cell']} rows met ({', '.join(rows)})" if not bad and not und else
+               " ".join((["UNMET " + " ".join(bad)] if bad else [])
+                        + (["UNDECIDED " + " ".join(und)] if und else [])))
+        lines.append(f"{c}: {msg}")
+        for n in result["notes"].get(c, []):
+            lines.append(f"{c}: {n}")
     return "\n".join(lines)

@@ -81,7 +81,7 @@ def bench(tmp_path, monkeypatch, reject_up_to):
     return b
 
 
-@pytest.mark.parametrize("thr", [1e-12, 1.2e-9, 2.4e-9 - 1e-12])
+@pytest.mark.parametrize("thr", [1e-12, 1.2e-9, 2.39e-9])
 def test_width_bisection(tmp_path, monkeypatch, thr):
     hi = 2.4e-9
     w = bench(tmp_path, monkeypatch, {1: thr, -1: thr}).width(1, hi)
@@ -90,6 +90,22 @@ def test_width_bisection(tmp_path, monkeypatch, thr):
 
 def test_width_zero_when_followed(tmp_path, monkeypatch):
     assert bench(tmp_path, monkeypatch, {1: -1.0, -1: -1.0}).width(1, 2.4e-9) == 0.0
+
+
+@pytest.mark.parametrize("thr", [2.4e-9 - 1e-12, 2.4e-9, 1.0])
+def test_width_above_upper_is_none(tmp_path, monkeypatch, thr):
+    """Every bisection pulse rejected (the last mid is 2.3977 ns) and the upper end untested:
+    "> upper", never a number, just past the last mid and far above it."""
+    assert bench(tmp_path, monkeypatch, {1: thr, -1: thr}).width(1, 2.4e-9) is None
+
+
+def test_width_one_step_below_seen_upper(tmp_path, monkeypatch):
+    """Every bisection pulse rejected, but the caller saw a pulse of the upper width leave the
+    band: the width is measured, one step below the upper end."""
+    hi, thr = 2.4e-9, 2.4e-9 - 1e-12
+    w = bench(tmp_path, monkeypatch, {1: thr, -1: thr}).width(1, hi, hi_seen=True)
+    assert w == pytest.approx(hi * (1 - 2**-setfilt.BISECT))
+    assert thr - hi / 2**setfilt.BISECT < w <= thr
 
 
 @pytest.mark.parametrize("pos, neg", [(900e-12, 850e-12), (850e-12, 900e-12)])
@@ -101,6 +117,95 @@ def test_measure_least_width(tmp_path, monkeypatch, pos, neg):
     assert out["width_ps"] == min(out["width_pos_ps"], out["width_neg_ps"])
     assert out["width_ps"] < 850.0 + 1e-9
     assert out["reject_ok"] == 1 and out["pass_ok"] == 1
+
+
+def test_measure_always_rejected_is_above_upper(tmp_path, monkeypatch):
+    """Every pulse rejected (set.width_ps 400, pass factor 3: the held-out spec's case): no width
+    is a number; the upper end 1200 ps is kept apart."""
+    out = setfilt.measure(bench(tmp_path, monkeypatch, {1: 1.0, -1: 1.0}), 400e-12, 3.0)
+    assert out["width_pos_ps"] is None and out["width_neg_ps"] is None and out["width_ps"] is None
+    assert out["search_upper_ps"] == pytest.approx(1200.0)
+    assert out["pass_ok"] == 0 and out["reject_ok"] == 1
+
+
+@pytest.mark.parametrize("clipped", [1, -1])
+def test_measure_one_polarity_clipped(tmp_path, monkeypatch, clipped):
+    """One polarity rejected at every width, the other below 850 ps, in both orders: the least is
+    the measured one; the clipped one is None."""
+    thr = {clipped: 1.0, -clipped: 850e-12}
+    out = setfilt.measure(bench(tmp_path, monkeypatch, thr), 800e-12, 3.0)
+    step = 2400.0 / 2**setfilt.BISECT
+    name = {1: "width_pos_ps", -1: "width_neg_ps"}
+    assert out[name[clipped]] is None
+    assert 850.0 - step < out[name[-clipped]] <= 850.0
+    assert out["width_ps"] == out[name[-clipped]]
+
+
+@pytest.mark.parametrize("thr, measured", [(2.4e-9 - 1e-12, True), (2.4e-9, False)])
+def test_measure_just_below_and_at_upper(tmp_path, monkeypatch, thr, measured):
+    """A threshold 1 ps below the upper end: the pass pulse (2400 ps) leaves the band, so the
+    width is measured one step below 2400 ps; at the upper end the pass pulse is rejected too."""
+    out = setfilt.measure(bench(tmp_path, monkeypatch, {1: thr, -1: 850e-12}), 800e-12, 3.0)
+    if measured:
+        assert out["width_pos_ps"] == pytest.approx(2400.0 * (1 - 2**-setfilt.BISECT))
+    else:
+        assert out["width_pos_ps"] is None
+    assert out["width_ps"] == out["width_neg_ps"]
+
+
+@pytest.mark.parametrize("ws, want", [
+    ([900.0, 850.0], 850.0), ([850.0, 900.0], 850.0),
+    ([None, 850.0], 850.0), ([850.0, None], 850.0),
+    ([None, None], None),
+    ([None, 1200.0], None), ([1200.0, None], None),     # not below the upper end: unknown
+    ([None, 1199.9], 1199.9),
+])
+def test_least_width_rule(ws, want):
+    assert setfilt.least_width(ws, 1200.0) == want
+
+
+def _main_env(tmp_path, monkeypatch, width_ps="400"):
+    (tmp_path / "head.spice").write_text("* header\n")
+    (tmp_path / "cell.spice").write_text("* netlist\n")
+    for k, v in {"SIGNOFF_HEADER": tmp_path / "head.spice", "SIGNOFF_NETLIST": tmp_path / "cell.spice",
+                 "SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": tmp_path, "SIGNOFF_SET_WIDTH_PS": width_ps,
+                 "SIGNOFF_SET_PASS_FACTOR": "3"}.items():
+        monkeypatch.setenv(k, str(v))
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+
+
+def _stub_bench(monkeypatch, reject_up_to):
+    class Stub(setfilt.Bench):
+        def pulse(self, width, pol, timing=False):
+            rejected = width <= reject_up_to[pol]
+            f = {"ystart": 0.0, "yext": 0.0 if rejected else 1.2,
+                 "tda": 1e-9, "tdy": 1.1e-9, "tdb": 11e-9, "tdz": 11.2e-9, "eq": -10e-15}
+            return not rejected, rejected, f
+    monkeypatch.setattr(setfilt, "Bench", Stub)
+
+
+@pytest.mark.parametrize("clipped", [(1, -1), (1,), (-1,), ()])
+def test_main_prints_no_figure_for_clipped_width(tmp_path, monkeypatch, capsys, clipped):
+    """main() output read with signoff's figure pattern (spice.FIG): a clipped polarity gives a text
+    line and no width figure; width_ps only when the least is known."""
+    _main_env(tmp_path, monkeypatch)
+    _stub_bench(monkeypatch, {p: (1.0 if p in clipped else 500e-12) for p in (1, -1)})
+    assert setfilt.main() == 0
+    out = capsys.readouterr().out
+    figs = dict(spice.FIG.findall(out))
+    for pol, name in ((1, "width_pos"), (-1, "width_neg")):
+        if pol in clipped:
+            assert f"{name}_ps" not in figs
+            assert f"{name} > 1200 ps (upper end of the search; not a measured width)" in out
+        else:
+            assert 500 - 1200 / 2**setfilt.BISECT < float(figs[f"{name}_ps"]) <= 500
+    if len(clipped) == 2:
+        assert "width_ps" not in figs and not any(k.startswith("width") for k in figs)
+        assert "width > 1200 ps (both polarities;" in out
+    else:
+        assert 500 - 1200 / 2**setfilt.BISECT < float(figs["width_ps"]) <= 500
+    assert "search_upper_ps" not in figs and "1198.8" not in out
+    assert figs["reject_ok"] == "1"
 
 
 SPEC = {"set": {"width_ps": 800.0, "pass_factor": 3.0}}
@@ -124,6 +229,50 @@ def test_verdicts_per_corner():
     assert v["ss"]["setfilt_width"] is False
     v = loop.verdicts(SPEC, {"tt": dict(GOOD, width_ps=700.0), "ss": GOOD})
     assert v["tt"]["setfilt_width"] is False and all(v["ss"].values())
+
+
+def test_verdict_width_above_upper():
+    """A "> upper" width is judged from what is known: at least the upper end, which is above
+    set.width_ps when pass_factor > 1; undecided (None) when the upper end is not above it."""
+    above = dict(GOOD, width_ps=None, search_upper_ps=2400.0, pass_ok=0)
+    rows, notes = loop.setfilt_rows(SPEC, above)
+    assert rows == {"setfilt_reject": True, "setfilt_pass": False, "setfilt_width": True}
+    assert "> 2400 ps" in notes[0] and "met" in notes[0]
+    rows, notes = loop.setfilt_rows(SPEC, dict(above, search_upper_ps=799.9))
+    assert rows["setfilt_width"] is None and "undecided" in notes[0]
+    rows, _ = loop.setfilt_rows(SPEC, dict(above, search_upper_ps=800.0))
+    assert rows["setfilt_width"] is True
+
+
+@pytest.mark.parametrize("bad", [
+    {"width_ps": "1198.8"}, {"width_ps": float("nan")}, {"reject_ok": None}, {"pass_ok": True},
+    {"width_ps": None},                                   # "> upper" without its upper end
+    {"width_ps": None, "search_upper_ps": 2400.0, "width_neg_ps": 1100.0},  # a polarity below it
+])
+def test_verdict_garbled_raises(bad):
+    with pytest.raises(loop.FigureError):
+        loop.setfilt_rows(SPEC, dict(GOOD, **bad))
+
+
+def test_verdict_missing_figure_raises():
+    f = dict(GOOD)
+    del f["width_ps"]
+    with pytest.raises(loop.FigureError, match="width_ps"):
+        loop.setfilt_rows(SPEC, f)
+
+
+def test_table_prints_above_upper():
+    figs = {"reject_ok": 1, "pass_ok": 0, "width_ps": None, "width_pos_ps": None,
+            "width_neg_ps": None, "search_upper_ps": 1200.0, "delay_ps": 900.0, "energy_fj": 5.0}
+    rows, notes = loop.setfilt_rows({"set": {"width_ps": 400.0, "pass_factor": 3.0}}, figs)
+    result = {"cell": "jx_setfilt_1", "sizing_source": "cells/jx_setfilt_1/start.yaml",
+              "spec": {"set": {"width_ps": 400.0, "pass_factor": 3.0}}, "figures": {"tt": figs},
+              "rows": {"tt": rows}, "notes": {"tt": notes}, "failures": {}}
+    text = loop.table(result)
+    line = next(ln for ln in text.splitlines() if ln.startswith("tt "))
+    assert line.count("> 1200") == 3 and "1198.8" not in text
+    assert "UNMET setfilt_pass" in text and "setfilt_width judged from width_ps > 1200 ps" in text
+    assert loop.unmet([result]) == ["jx_setfilt_1 tt: setfilt_pass unmet"]
 
 
 def test_main_sim_error_exits_1(tmp_path, monkeypatch, capsys):

@@ -9,13 +9,27 @@ Contract
     reject_peak_mv  the largest move of Y from its rail during those two pulses, mV
     pass_ok     1 when a pulse of set.pass_factor x set.width_ps, of either polarity, takes Y within
                 10 % of the other rail
-    width_ps    filter rejection width: the least over both polarities of the widest pulse that
-                leaves Y within 10 % of its rail; bisection between 0 and pass_factor x width_ps,
-                BISECT steps (corner runs only)
-    width_pos_ps, width_neg_ps   the same per polarity
+    width_pos_ps, width_neg_ps   filter rejection width of one polarity: the widest pulse that
+                leaves Y within 10 % of its rail, by bisection between 0 and the upper end
+                U = pass_factor x set.width_ps, BISECT steps (within U / 2**BISECT below the
+                threshold; corner runs only). A polarity whose search saw no pulse leave the
+                band (every bisection pulse rejected, and the pass pulse of width U rejected or
+                untested) has no measured width: its width is at least U, written "> U" and never
+                a number (measure() gives None; main() prints the text line
+                "width_pos > 1200 ps (upper end of the search; not a measured width)" and no
+                width_pos_ps figure). When every bisection pulse is rejected but the pass pulse of
+                width U was not, the width is measured: U (1 - 2**-BISECT), one step below U.
+    width_ps    the least over both polarities. Rule: both measured, the lesser; one measured and
+                one "> U", the measured one (a measured width always lies below U, under a
+                pulse seen to leave the band, so it is the lesser); both "> U", "> U" (text line
+                "width > U ps ...", no width_ps figure: signoff's setfilt_width rows then have no
+                figure to judge, which is no pass)
     delay_ps    A to Y, 50 % to 50 %, worst of both edges, for a LONG (10 ns) pulse (corner runs only)
     energy_fj   energy from VDD over one positive LONG pulse (Y up and down), fJ (corner runs only)
   A mismatch sample (SIGNOFF_SEED set) prints reject_ok, reject_peak_mv and pass_ok only.
+  measure(bench, width_s, factor) -> dict of those figures in ps, fJ, mV, counts; a "> U" width is
+    None, with U kept apart as search_upper_ps (not a width, and main() prints it only inside the
+    "> U" text lines).
   Set-up: under signoff, $SIGNOFF_HEADER and $SIGNOFF_NETLIST, SIGNOFF_VDD, runs in $SIGNOFF_DIR;
     the spec's set.* come from SIGNOFF_SET_WIDTH_PS / SIGNOFF_SET_PASS_FACTOR when the
     configuration gives them as corner params, else from spec/default.yaml.
@@ -91,16 +105,33 @@ class Bench:
             return f["yext"] > 0.9 * v, f["yext"] < 0.1 * v, f
         return f["yext"] < 0.1 * v, f["yext"] > 0.9 * v, f
 
-    def width(self, pol, hi):
-        lo = 0.0
+    def width(self, pol, hi, hi_seen=False):
+        """Widest pulse of polarity pol (s) that leaves Y within 10 % of its rail: BISECT steps
+        between 0 and hi. hi_seen: a pulse of width hi of this polarity was seen to leave the band
+        (not rejected). None ("> hi") when no pulse of the search left the band."""
+        lo, moved = 0.0, False
         for _ in range(BISECT):
             mid = (lo + hi) / 2
             _, rejected, _ = self.pulse(mid, pol)
             if rejected:
                 lo = mid
             else:
-                hi = mid
+                hi, moved = mid, True
+        if not (moved or hi_seen):
+            return None
         return lo
+
+
+def least_width(widths, upper):
+    """The least of per-polarity widths (None: "> upper"), or None when it is not known: a
+    measured width below upper is the least whatever the "> upper" ones are."""
+    known = [w for w in widths if w is not None]
+    if not known:
+        return None
+    m = min(known)
+    if len(known) < len(widths) and not m < upper:
+        return None
+    return m
 
 
 def measure(b, width_s, factor):
@@ -115,9 +146,13 @@ def measure(b, width_s, factor):
     out["pass_ok"] = int(all(p[0] for p in pas))
     if b.sample:
         return out
-    w = [b.width(pol, width_s * factor) for pol in (1, -1)]
-    out["width_pos_ps"], out["width_neg_ps"] = w[0] * 1e12, w[1] * 1e12
-    out["width_ps"] = min(w) * 1e12
+    upper = width_s * factor
+    # the pass pulses are the search's upper end: one that left the band bounds the search
+    w = [b.width(pol, upper, hi_seen=not p[1]) for pol, p in zip((1, -1), pas)]
+    least = least_width(w, upper)
+    ps = [None if x is None else x * 1e12 for x in w + [least]]
+    out["width_pos_ps"], out["width_neg_ps"], out["width_ps"] = ps
+    out["search_upper_ps"] = upper * 1e12
     delays, energy = [], None
     for pol in (1, -1):
         f = b.pulse(LONG, pol, timing=True)[2]
@@ -156,9 +191,27 @@ def main():
     except (spice.SimError, KeyError, ValueError, OSError) as e:
         print(f"setfilt: FAIL: {e}", file=sys.stderr)
         return 1
-    for k, v in out.items():
-        print(f"{k} = {v:.6g}")
+    for line in report(out):
+        print(line)
     return 0
+
+
+def report(out):
+    """Printed lines of measure()'s figures: "name = number", and for a "> U" width a text line
+    that signoff's figure pattern does not read."""
+    lines = []
+    upper = out.get("search_upper_ps")
+    for k, v in out.items():
+        if k == "search_upper_ps":
+            continue
+        if v is None:
+            name = k.removesuffix("_ps")
+            what = "both polarities; " if k == "width_ps" else ""
+            lines.append(f"{name} > {upper:g} ps ({what}upper end of the search; "
+                         f"not a measured width)")
+        else:
+            lines.append(f"{k} = {v:.6g}")
+    return lines
 
 
 if __name__ == "__main__":
