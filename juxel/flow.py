@@ -6,7 +6,9 @@ Contract
   out/pex/CELL.spice, out/lef/CELL.lef and out/cells/CELL/ (the CDL copied beside its generated
   sizing.param, so each candidate has its own). It writes nothing outside out: the committed views
   are copied by `juxel views` (make views).
-  Any failure raises (juxel.extract.ExtractError, juxel.views.lef.LefError, ValueError).
+  Any failure raises (juxel.extract.ExtractError, juxel.views.lef.LefError, ValueError,
+  juxel.layout.route.RouteError); the cell's earlier GDS, netlist, LEF and LVS database are
+  removed first, so a failed build leaves nothing stale to be judged.
 """
 import importlib
 import shutil
@@ -25,6 +27,11 @@ def generator(cell):
 
 def build(cell, sizing, out, src="start.yaml"):
     out = Path(out)
+    # a build that fails leaves none of the cell's earlier outputs behind to be judged
+    stale = [out / "gds" / f"{cell}.gds", out / "pex" / f"{cell}.spice", out / "lef" / f"{cell}.lef"]
+    stale += list((out / "extract" / cell).glob("kpex/*/*.lvsdb*"))
+    for p in stale:
+        p.unlink(missing_ok=True)
     gen = generator(cell)
     cdl_src = ROOT / "cells" / cell / f"{cell}.cdl"
     cdir = out / "cells" / cell

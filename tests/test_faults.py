@@ -7,7 +7,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
-LISTED = ["filter_bypass", "filter_short_chain", "template_nwell_shift"]
+LISTED = ["dice_broken_interlock", "dice_nodes_too_close", "filter_bypass", "filter_short_chain",
+          "template_nwell_shift"]
 
 
 def test_the_listed_faults_exist():
