@@ -5,7 +5,7 @@ CELLS   := jx_setfilt_1 jx_dicelat_1
 SPEC    ?= spec/default.yaml
 JOBS    ?= $(shell nproc)
 
-.PHONY: setup cells pex views lib loop block signoff test clean
+.PHONY: setup cells pex views lib loop block signoff test clean kit-dicelat
 .DELETE_ON_ERROR:
 
 setup: .venv/.juxel-stamp
@@ -32,6 +32,12 @@ block:
 
 signoff:
 	signoff run signoff/juxel.toml
+
+# the kit latch sg13g2_dlhq_1, extracted from the kit's GDS, in jx_dicelat_1's bench (docs/dicelat.md)
+kit-dicelat: setup
+	mkdir -p build/benches/dicelat
+	for c in tt ss ff; do $(PY) -m juxel.benches.dicelat --kit --corner $$c \
+	  --dir build/benches/dicelat/kit_$$c > build/benches/dicelat/kit_$$c.txt || exit 1; done
 
 test: setup cells
 	$(PY) -m pytest -q -p no:cacheprovider tests

@@ -91,10 +91,10 @@ def test_setfilt_cli_below_rule_exits_1(built, monkeypatch, capsys):
     out = capsys.readouterr().out.splitlines()
     assert re.fullmatch(r"hardening: jx_setfilt_1 n1/AD = 2\.880 um \(rule 2\.000 um\) ok", out[0])
     assert out[1].endswith("nm/pm = 1.220 um (rule 2.000 um) BELOW RULE")
-    assert out[2] == "hardening.setfilt_min_pair_um = 1.220"
+    assert out[2] == "setfilt_min_pair_um = 1.220"
     monkeypatch.setattr(h, "PAIRS", {CELL: [("nm", "pm"), ("n1", "AD")]})   # the other order
     assert h.main([CELL, "--lvsdb", str(LVSDB), "--gds", str(GDS)]) == 1
-    assert capsys.readouterr().out.splitlines()[2] == "hardening.setfilt_min_pair_um = 1.220"
+    assert capsys.readouterr().out.splitlines()[2] == "setfilt_min_pair_um = 1.220"
     monkeypatch.setattr(h, "PAIRS", {CELL: [("n1", "AD")]})
     monkeypatch.chdir(ROOT)                           # default paths, from the project's root
     assert h.main([CELL]) == 0

@@ -47,13 +47,16 @@ class RouteError(Exception):
 
 
 def track_levels(cell):
-    """Middle-band tracks a gate contact may sit on for the cell's widest devices: Cnt.e (0.14)
-    from the gate contact to Activ, i.e. 0.22 um from the track centre to either diffusion."""
-    from juxel.layout.row import G, TRACK_Y, Y_N0, Y_P1
+    """Middle-band tracks a gate contact and Metal1 may sit on for the cell's widest devices:
+    Cnt.e (0.14) from the gate contact to Activ, i.e. 0.22 um from the track centre to either
+    diffusion; and M1.b (0.18) from the track's Metal1 to a contact column's Metal1, which ends
+    0.02 um inside its Activ (Cnt.c 0.07 less M1.c1 0.05), i.e. 0.265 um, the one that binds."""
+    from juxel.layout.row import G, TRACK_H, TRACK_Y, Y_N0, Y_P1
     gates = [c for isl in cell.islands for c in isl if isinstance(c, G)]
     wn = max(g.wn for g in gates)
     wp = max(g.wp for g in gates)
-    room = R["cntpoly_act_s"] + R["cnt"] / 2
+    room = max(R["cntpoly_act_s"] + R["cnt"] / 2,
+               TRACK_H / 2 + R["m1_s"] - (R["cnt_act_enc"] - R["m1_end"]))
     out = {lv: y for lv, y in TRACK_Y.items() if Y_N0 + wn + room - 1e-9 <= y <= Y_P1 - wp - room + 1e-9}
     if not out:
         raise RouteError(f"no middle-band track clears NMOS {wn} um and PMOS {wp} um")
@@ -226,6 +229,8 @@ class Routing:
         self.pins = {}
         self.m2_keepout = set()
         for net, lv in self.pin_req:
+            if lv not in self.levels:
+                raise RouteError(f"pin {net}: track {lv} is not one of the cell's tracks {self.levels}")
             gates = [g[0][1] for g in self.terms.get(net, []) if g[0][0] in ("g", "n", "p")]
             gates += [g[0][1] for g in self.terms.get(net, []) if g[0][0] == 1]
             if not gates:
@@ -307,6 +312,8 @@ class Routing:
     def _route_net(self, net, occ, hist, pres):
         groups = [list(g) for g in self.terms[net] if g]
         if len(groups) < 2:
+            if groups and groups[0][0][0] in ("n", "p"):   # a lone contact's Metal1 misses M1.d
+                raise RouteError(f"net {net}: one contact and nothing to join it to", net)
             return []
         tree = set(groups[0])
         rest = groups[1:]

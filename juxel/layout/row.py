@@ -310,7 +310,8 @@ def _draw_island(isl, sh, pads=None, roomy=False):
                 _box(sh, "Activ", x0, Y_N0, x1, Y_N0 + wn[i])
             if col.wp > 0:
                 _box(sh, "Activ", x0, Y_P1 - wp[i], x1, Y_P1)
-            _draw_gate(col, sh, (pads or {}).get(id(col)) or default_pads(col), roomy)
+            # a routed cell's gate has the contacts its routing chose, or none (and raises)
+            _draw_gate(col, sh, default_pads(col) if pads is None else pads.get(id(col), []), roomy)
             continue
         if wn[i] > 0:
             _box(sh, "Activ", x0, Y_N0, x1, Y_N0 + wn[i])

@@ -1,0 +1,115 @@
+# jx_dicelat_1: DICE latch with preset and clear
+
+Function: transparent while GATE is high (Q follows D), opaque while GATE is low. SET_B low presets
+(Q = 1), RESET_B low clears (Q = 0), whatever GATE is; RESET_B wins when both are low. Pins D, GATE,
+SET_B, RESET_B (inputs), Q (output), VDD, VSS. Size 30.24 x 3.78 um (63 CoreSites), 114.31 um2
+(signoff CELL.area_um2), 3.71 times sg13g2_dlhq_1 (30.84 um2; goal dicelat_area_over_dlhq).
+
+## Circuit (cells/jx_dicelat_1/jx_dicelat_1.cdl, 46 devices, sg13_lv_nmos / sg13_lv_pmos)
+- Storage: DICE nodes X1..X4 after Calin 1996 ("Redundancy methods in ASICs", "Dual-Interlocked
+  Cell (DICE)"): Xi pulled up by a PMOS gated by X(i-1), down by an NMOS gated by X(i+1). Stored
+  Q = 1 is X1 = X3 = 1, X2 = X4 = 0; Q = not X2.
+- Write: clocked inverters from Z into X1 (phase G1/GB1) and X3 (phase G2/GB2), on split phases
+  ("The DF-DICE storage element for immunity to soft errors", section III, CLKB1 and CLKB2): each
+  phase has its own GATE inverter (GATEBi), NAND3(GATEBi, SET_B, RESET_B) (Gi) and inverter (GBi),
+  so a hit on any one phase net opens one writer, which reaches one DICE node only.
+- The written nodes' own DICE devices (MP1, MN1, MP3, MN3) are weak (0.30 um wide, L 0.60 um) so
+  that the writers overpower them; X2 and X4 follow through their own devices (0.30 / 0.50 um).
+- Preset and clear act on X1 and X3 through the writers: SET_B or RESET_B low opens both writers
+  whatever GATE is, and the data gate Z = not((D or not SET_B) and RESET_B) writes 1 or 0.
+  Release: the writers close one gate delay (Gi) and two (GBi) after SET_B or RESET_B rises, Z
+  follows after two; the functional deck below releases with D opposite and checks the hold.
+
+### Sized by hand, and why this circuit
+Sized at tt on the schematic, with the kit's models and rough junction areas, then checked at ss
+and ff, before any layout (scratch decks, not kept; the committed evidence is the post-layout
+runs below). Two circuits were tried and dropped on the way, and the reasons stand as design rules:
+1. Writers fighting a full-strength interlock: no write at tt, ss or ff (the stacked writer PMOS
+   loses to the DICE NMOS). Hence weak written-node devices.
+2. Writers with the written nodes' DICE devices clocked off while transparent (series devices in
+   MP1/MN1/MP3/MN3): the inner node of such a stack, hit by the plan's pull-down on a 1, swings far
+   below VSS (it has only a p+ junction, reverse biased) and couples through the DICE device's gate
+   into a second node (X4): 1000 fC flipped the cell at tt, ss and ff. Hence no clocked device
+   inside the interlock.
+3. Preset and clear as PMOS pull-ups on two nodes each, with the phase NAND3 taking SET_B and
+   RESET_B: correct and upset-free, but the layout could not be routed in one row on Metal1 and
+   Metal2 (SET_B and RESET_B must reach both ends of the cell besides the four X nets and D).
+   Hence preset and clear through the writers, which keeps every control net in one cluster.
+
+## Layout (juxel/cells/jx_dicelat_1.py on juxel/layout/row.py and juxel/layout/route.py)
+A roomy row cell: every gate and contact column 0.50 um apart, so that Via1 landings may sit on
+any of them; split gates (one GatPoly column, an NMOS half and a PMOS half on different nets and
+lengths) for the DICE nodes; three middle-band Metal1 tracks (y 1.26, 1.68, 2.10 um) for the widths
+used (widest sg13_lv_nmos 0.40 um, sg13_lv_pmos 0.74 um). The nets are joined by juxel.layout.route,
+a negotiated-congestion maze router on those tracks and eight Metal2 levels (y 0.42 to 3.36 um),
+deterministic, bounded by a pass count (92 passes of 150 for this cell). The island order was
+chosen by a seeded search over orders scored by the nets that must cross each strap column, then
+fixed in the generator. Pins: GATE, SET_B, RESET_B, D, Q on Metal1 with a Via1 landing on the
+0.48 um grid and no cell Metal2 within 0.50 um of it on its track. Metal2 is under OBS in the LEF
+(lef/jx_dicelat_1.lef). The kit's KLayout DRC deck reports no violation (signoff drc); klayout-pex's
+LVS and signoff's LVS match the CDL.
+
+### Spacing of the sensitive pairs (juxel.hardening; rule 2.0 um, drain diffusion edge to edge)
+Run: `python -m juxel.hardening jx_dicelat_1` on the build of 2026-12-22 (also signoff bench
+hardening, row dicelat_pair_spacing).
+
+| pair | distance |
+|---|---|
+| X1 / X3 | 6.375 um |
+| X2 / X4 | 6.230 um |
+
+## Figures after extraction, beside sg13g2_dlhq_1 in the same bench
+Bench juxel/benches/dicelat.py (signoff bench dicelat). Both cells after extraction by the
+project's klayout-pex flow (the kit cell from the kit's GDS and CDL). Q loads 10 fF; input edges
+100 ps (0-100 %). Write energy: charge from VDD over one 1 ns GATE pulse that writes a new value,
+worse of writing 1 and 0, leakage in the 4.1 ns window included, energy of the ideal input sources
+not counted. Injection: double-exponential current (tau 20 / 200 ps), charges 10, 30, 100, 300,
+1000 fC, pull-down on a net at 1, push-up on a net at 0, the latch opaque with D opposite the
+stored bit (review case 3), every net but VDD, VSS and the input pins, both stored states;
+a flip is a storage node on the wrong side of VDD/2 5 ns after the hit.
+
+Runs: jx_dicelat_1 from `make loop` (build/loop/jx_dicelat_1.json, 2026-12-22, start sizing);
+sg13g2_dlhq_1 from `python -m juxel.benches.dicelat --kit --corner C` (2026-12-22).
+
+| corner | cell | flips / hits | D to Q (ps) | GATE to Q (ps) | write energy (fJ) |
+|---|---|---|---|---|---|
+| tt 1.20 V 25 C | jx_dicelat_1 | 0 / 230 | 746 | 676 | 129 |
+| | sg13g2_dlhq_1 | 38 / 100 | 243 | 229 | 49 |
+| ss 1.08 V 125 C | jx_dicelat_1 | 0 / 230 | 1101 | 980 | 96 |
+| | sg13g2_dlhq_1 | 38 / 100 | 371 | 354 | 39 |
+| ff 1.32 V -40 C | jx_dicelat_1 | 0 / 230 | 472 | 418 | 154 |
+| | sg13g2_dlhq_1 | 33 / 100 | 165 | 159 | 60 |
+
+### Critical charge per storage node (fC; stored Q = 1 / Q = 0), beside 1/2 C V at tt
+Smallest list charge that flips the cell, then 8 bisection steps; "> 1000" when none flips.
+1/2 C V (C from the extracted netlist's capacitors plus a device estimate) is a comparison only
+(design review DR-4): the restoring current, not the node charge, sets Qcrit.
+
+| node | tt | ss | ff | 1/2 C V at tt |
+|---|---|---|---|---|
+| jx_dicelat_1 X1 | > 1000 / > 1000 | > 1000 / > 1000 | > 1000 / > 1000 | 4.2 |
+| jx_dicelat_1 X2 | > 1000 / > 1000 | > 1000 / > 1000 | > 1000 / > 1000 | 7.9 |
+| jx_dicelat_1 X3 | > 1000 / > 1000 | > 1000 / > 1000 | > 1000 / > 1000 | 3.9 |
+| jx_dicelat_1 X4 | > 1000 / > 1000 | > 1000 / > 1000 | > 1000 / > 1000 | 6.8 |
+| sg13g2_dlhq_1 qint | 17.2 / 28.4 | 12.1 / 18.4 | 25.3 / 41.2 | 5.2 |
+| sg13g2_dlhq_1 qint_b | 92.6 / 77.3 | 59.5 / 55.4 | 129.7 / 110.2 | 6.9 |
+
+## Checks, and what is not checked
+- Signoff: drc, lvs, pex, lef, original, abutment; spec rows dicelat_seu (max 0 flips, every
+  corner) and dicelat_pair_spacing (min 2.0 um); faults dice_broken_interlock (caught by
+  spec:dicelat_seu) and dice_nodes_too_close (caught by spec:dicelat_pair_spacing).
+- Cross-check qcrit_cv (tests/test_crosscheck.py): the injection source on a bare 10 fF capacitor
+  gives dV = Q/C within 5 % with the right sign, both polarities.
+- Not checked: hits on the input pins (a SET on D, GATE, SET_B or RESET_B flips this unfiltered
+  latch by design; the DF-DICE latch jx_dfdicelat_1 is the cell for that); charge shared between
+  two nodes (only the spacing rule stands for it); mismatch.
+- The plan's polarity rule (pull-down on a 1, push-up on a 0) drives nets with one diffusion type
+  the physically impossible way: the writers' inner nodes p1, p2, zp (p+ only) go to about -35 V,
+  n1, n2 (n+ only) to about +24 V, since their junctions are reverse biased. The cell still holds;
+  the figure is conservative there, not physical.
+- Smaller charges that do not move their net past VDD/2 (a net its driver holds) are counted
+  (seu_unmoved: 57, 40, 78 of 230 at tt, ss, ff) and are no failure; every net must move past
+  VDD/2 at 1000 fC, else the run fails.
+- No Verilog model, Liberty or datasheet yet (signoff logic, liberty, arcs open: next issue).
+- Area and speed: 3.7 times the kit latch's area and about three times its delay; the sizing is
+  the hand start point, the loop does not size this cell yet (brief:loop).
