@@ -69,7 +69,8 @@ stored bit (review case 3), every net but VDD, VSS and the input pins, both stor
 a flip is a storage node on the wrong side of VDD/2 5 ns after the hit.
 
 Runs: jx_dicelat_1 from `make loop` (build/loop/jx_dicelat_1.json, 2026-12-22, start sizing);
-sg13g2_dlhq_1 from `python -m juxel.benches.dicelat --kit --corner C` (2026-12-22).
+sg13g2_dlhq_1 from `make kit-dicelat` (build/benches/dicelat/kit_CORNER.txt, 2026-12-22). The
+signoff run of the same day (bench dicelat, spec:dicelat_seu) gave 0 flips at every corner too.
 
 | corner | cell | flips / hits | D to Q (ps) | GATE to Q (ps) | write energy (fJ) |
 |---|---|---|---|---|---|
