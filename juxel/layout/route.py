@@ -3,8 +3,10 @@
 Contract
   in : a placed juxel.layout.row.Cell with roomy = True (row.place done), and
        pins: [(net, track)] - cell pins, each to get a Metal1 piece on that track that holds a
-       Via1 landing on the 0.48 um grid, with no Metal2 of the cell within 0.50 um of the landing
-       on that track (the block router's Via1 and Metal2 pad go there).
+       Via1 landing on the 0.48 um grid, with no Metal2 node of the cell on that track within
+       0.50 um (centre to centre) of the landing, so that a 0.29 x 0.20 um Metal2 pad on the
+       landing (the block router's) keeps Mn.b to the cell's Metal2 (tests/test_route.py); a
+       taller pad, or one on a neighbouring level, is not provided for.
   out: Routing: per net the Metal1 track segments, contact stubs, gate contact tracks (pads),
        Via1 and Metal2 segments that join every terminal of the net; draw(shapes, box) draws
        them; RouteError names a net that could not be joined.

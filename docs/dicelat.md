@@ -45,7 +45,9 @@ a negotiated-congestion maze router on those tracks and eight Metal2 levels (y 0
 deterministic, bounded by a pass count (92 passes of 150 for this cell). The island order was
 chosen by a seeded search over orders scored by the nets that must cross each strap column, then
 fixed in the generator. Pins: GATE, SET_B, RESET_B, D, Q on Metal1 with a Via1 landing on the
-0.48 um grid and no cell Metal2 within 0.50 um of it on its track. Metal2 is under OBS in the LEF
+0.48 um grid, and no cell Metal2 node on its track within 0.50 um (centre to centre), so a
+0.29 x 0.20 um Metal2 pad on the landing keeps Mn.b (the drawn Metal2 comes to about 0.43 um of
+the RESET_B landing's centre; a taller pad is not provided for). Metal2 is under OBS in the LEF
 (lef/jx_dicelat_1.lef). The kit's KLayout DRC deck reports no violation (signoff drc); klayout-pex's
 LVS and signoff's LVS match the CDL.
 
