@@ -19,7 +19,7 @@ yet; such rows stay open, and the part's items stand in signoff/pending.
 | 11 | lean Liberty tables, `make lib` outside CI | not built | open: juxel:liberty:run |
 | 12 | jx_counter8 has no Liberty; bench "counter" stands in | signoff/juxel.toml [[cell]] jx_counter8 (bench, reason) | open: the cell is not built |
 | 13 | each fault rebuilds one cell, narrow item | signoff/juxel.toml [[fault]] filter_short_chain, filter_bypass, template_nwell_shift (each rebuilds jx_setfilt_1 only), dice_broken_interlock, dice_nodes_too_close (each rebuilds jx_dicelat_1 only) | closed for the five faults built (signoff faults, CI run on main) |
-| 14 | .ci/run within 100 min on two cores, stage times printed | .ci/run prints each stage's time; the two-core run below | closed for what is built (3.3 min of 100); to be run again as cells are added |
+| 14 | .ci/run within 100 min on two cores, stage times printed | .ci/run prints each stage's time; the two-core run below | closed for what is built (15.2 min of 100); to be run again as cells are added |
 
 ## Later changes of the plan, not yet reviewed (design review, "Later changes, not yet reviewed")
 
@@ -32,14 +32,18 @@ yet; such rows stay open, and the part's items stand in signoff/pending.
 
 ## DR-14: .ci/run on two cores
 
-Run: a clean clone of main at "Tests for sizing (DR-2), LEF, benches, loop; cross-check ...",
-2026-12-22, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on this 8-core machine held to
-two cores: exit 0, SIGNOFF OPEN, 200 s wall (287 s user).
+Run: a clean clone of main at "docs/dicelat.md: the kit runs' target", 2026-12-22, beside shared/,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on this 8-core machine held to two cores:
+exit 0, SIGNOFF OPEN, 913 s wall (15.2 min of the 100 min budget; 1168 s user).
 
 | stage | time |
 |---|---|
 | tools | 0 s |
-| setup (uv venv with an empty HOME, so a cold uv cache) | 14 s |
-| test (220 tests, with `make cells`) | 56 s |
-| cells | 6 s |
-| signoff (drc 24 s, abutment 25 s, spec 68 s, faults 54 s, in parallel) | 124 s |
+| setup (uv venv with an empty HOME, so a cold uv cache) | 13 s |
+| test (406 tests, with `make cells`; the kit DRC of jx_dicelat_1 inside) | 127 s |
+| cells | 30 s |
+| signoff (drc 32 s, abutment 40 s, spec 293 s, faults 450 s, in parallel) | 744 s |
+
+The first record (jx_setfilt_1 only, 200 s wall) grew by the latch's injection sweep (bench
+dicelat, about 2 min a corner on one core) and the fault dice_broken_interlock, which simulates
+spec:dicelat_seu at three corners again.
