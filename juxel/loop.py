@@ -12,9 +12,9 @@ Contract
          folder out/loop/CELL/CORNER (emptied first), one ngspice thread a process.
          Benches: jx_setfilt_1 bench setfilt (juxel.benches.setfilt.measure, set.width_ps and
          set.pass_factor of the spec); jx_dicelat_1 bench dicelat (juxel.benches.dicelat.measure,
-         the injection sweep and timing; the spec's injection keys reach it as the
-         SIGNOFF_INJECTION_* variables of its documented interface, set in the worker process for
-         the run; its text lines go to out/loop/jx_dicelat_1/CORNER/dicelat.txt).
+         the injection sweep and timing; the spec's injection keys are handed to it, checked
+         as it checks signoff's SIGNOFF_INJECTION_* params, the environment left alone; its text
+         lines go to out/loop/jx_dicelat_1/CORNER/dicelat.txt).
     out: out/loop/CELL.json per cell: sizing, its source, the spec keys its bench reads, figures
          per corner, a verdict per spec row and corner, failures. The same printed by table().
   Result of a cell: {"cell", "sizing_source", "sizing", "spec" (keys the bench read), "figures"
@@ -35,7 +35,6 @@ Contract
   row brief:loop.
 """
 import json
-import os
 import shutil
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
@@ -77,20 +76,13 @@ def bench_setfilt(corner, netlist, folder, spec):
 
 
 def bench_dicelat(corner, netlist, folder, spec):
-    from juxel.benches import dicelat
+    from juxel.benches import dicelat, inject
     inj = spec["injection"]
-    saved = {k: os.environ.get(k) for k in INJECTION_ENV.values()}
-    os.environ.update({env: " ".join(f"{x:g}" for x in inj[key]) if key == "charges_fc"
-                       else f"{inj[key]:g}" for key, env in INJECTION_ENV.items()})
-    try:
-        figs, lines = dicelat.measure(dicelat.CELLS["jx_dicelat_1"], spice.header(corner), netlist,
-                                      corner["vdd"], folder)
-    finally:
-        for k, v in saved.items():
-            if v is None:
-                os.environ.pop(k, None)
-            else:
-                os.environ[k] = v
+    # the spec's keys, read and checked as the bench reads signoff's SIGNOFF_INJECTION_* params
+    keys = inject.injection_spec({env: " ".join(f"{x:g}" for x in inj[key]) if key == "charges_fc"
+                                  else f"{inj[key]:g}" for key, env in INJECTION_ENV.items()})
+    figs, lines = dicelat.measure(dicelat.CELLS["jx_dicelat_1"], spice.header(corner), netlist,
+                                  corner["vdd"], folder, injection=keys)
     (Path(folder) / "dicelat.txt").write_text("\n".join(lines) + "\n")
     return figs
 

@@ -24,15 +24,6 @@ meas tran vfin find v(out) at=5n
 """
 
 
-@pytest.fixture
-def folder(tmp_path, monkeypatch):
-    """A run folder whose .spiceinit loads no kit models; not under signoff."""
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    return tmp_path
-
-
 def test_rc_figures(folder):
     f = spice.run(RC.format(extra=""), folder, "rc", ["tr", "vfin"])
     assert f["tr"] == pytest.approx(0.6931e-9, rel=0.01)     # tau ln 2

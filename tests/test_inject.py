@@ -203,14 +203,6 @@ C2 S VSS 10f
 """
 
 
-@pytest.fixture
-def folder(tmp_path, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    return tmp_path
-
-
 def rc_injector(folder, hold="10k", nets=("n", "s"), restore="1k"):
     (folder / "rc.spice").write_text(RC_CELL.format(hold=hold).replace("VDD 1k", f"VDD {restore}"))
     fx = inject.Fixture("* no models", folder / "rc.spice", "rc", "X1",

@@ -210,13 +210,13 @@ def test_setfilt_above_upper_not_a_number(stubs, capsys):
 
 
 def test_dicelat_injection_from_spec(monkeypatch, tmp_path):
-    """bench_dicelat hands the spec's injection keys to the bench (as its SIGNOFF_INJECTION_*
-    interface) and restores the environment after."""
-    from juxel.benches import dicelat, inject
+    """bench_dicelat hands the spec's injection keys to the bench, whatever the environment holds,
+    and leaves the environment as it was."""
+    from juxel.benches import dicelat
     seen = {}
 
-    def measure(cell, head, netlist, vdd, folder):
-        seen["inj"] = inject.injection_spec()
+    def measure(cell, head, netlist, vdd, folder, injection=None):
+        seen["inj"] = injection
         return {"seu_flips": 0}, ["a text line"]
     monkeypatch.setattr(dicelat, "measure", measure)
     monkeypatch.delenv("SIGNOFF_INJECTION_CHARGES_FC", raising=False)

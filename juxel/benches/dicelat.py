@@ -303,11 +303,12 @@ def timing_figures(f, vdd):
     return out
 
 
-def measure(cell, head, netlist, vdd, folder):
-    """(figures, text lines) of one corner."""
+def measure(cell, head, netlist, vdd, folder, injection=None):
+    """(figures, text lines) of one corner. injection: (tau_rise_s, tau_fall_s, charges_fc), by
+    default inject.injection_spec() (signoff's corner params, else the default spec)."""
     t0 = time.monotonic()
     folder = Path(folder)
-    tr, tf, charges = inject.injection_spec()
+    tr, tf, charges = injection or inject.injection_spec()
     nets = hit_nets(cell, Path(netlist).read_text())
     tfigs, rails = timing(cell, head, netlist, vdd, folder)
     inj = inject.Injector(fixture(cell, head, netlist, vdd, nets, rails), nets, tr, tf, folder)

@@ -11,8 +11,8 @@ Contract
        Via1 and Metal2 segments that join every terminal of the net; draw(shapes, box) draws
        them; RouteError names a net that could not be joined.
   Grid: a node is (layer, column, level). Metal1 levels 1..3 are the middle-band tracks
-       (row.TRACK_Y); Metal2 levels 0..5 sit at y = 0.84 + 0.42 m (over NMOS diffusion, the three
-       tracks, over PMOS diffusion). Terminals: a strap column owns every Metal1 level of its
+       (row.TRACK_Y); Metal2 levels -1..6 sit at y = 0.84 + 0.42 m (over the NMOS side, the
+       three tracks, over the PMOS side; -1 and 6 carry Metal2 only). Terminals: a strap column owns every Metal1 level of its
        column; a contact column's contact reaches Metal1 by a stub (NMOS up from level 1, PMOS
        down from level 3) or Metal2 by a Via1 on the contact (level 0 for NMOS, 4 or 5 for PMOS);
        a gate half reaches Metal1 at the tracks its poly may carry a contact on (split gates:
@@ -33,8 +33,9 @@ import itertools
 
 from juxel.layout.layers import RULES as R
 
+# Metal2 levels -1 .. 6 (0.42 .. 3.36 um); -1 and 6 take no Via1 (a Metal1 landing there would
+# crowd a rail): only levels 1..3 meet Metal1 tracks and 0, 4, 5 contacts (see _neighbours)
 M2_Y = {m: round(0.84 + 0.42 * m, 2) for m in range(-1, 7)}
-M2_TRUNK = (-1, 6)     # 0.42 and 3.36 um: Metal2 only, no Via1 (its Metal1 landing would crowd a rail)
 PASSES = 150
 PRES0, PRES_MUL, HIST_INC = 0.5, 1.3, 1.0   # negotiation: present-use factor and its growth, history step
 # Metal2 cost a um by level: trunks are cheaper over the diffusions, where no gate contact is
@@ -110,7 +111,6 @@ class Routing:
                     self.terms.setdefault(col.net, []).append([("g", k, "f")])
 
     def _gate_levels(self, k, half):
-        col = self.cols[k]
         if half == "n":
             return [self.levels[0]]
         if half == "p":
