@@ -16,13 +16,28 @@ setup: .venv/.juxel-stamp
 # touched: `make views` copies the LEF and sizing.param into the repository).
 cells: setup
 	$(PY) -m juxel cells $(CELLS)
+	@for c in $(CELLS); do $(PY) -m juxel.views.verilog $$c --lib lib/juxel_tt.lib \
+	  --out build/verilog/$$c.v || exit 1; done
 pex: cells
 
+# views: the LEF and sizing.param, then from lib/juxel_{tt,ss,ff}.lib (make lib) each cell's Verilog
+# model (hand-written body, specify from lib/juxel_tt.lib: build/verilog/CELL.v, copied to
+# cells/CELL/CELL.v) and datasheet (datasheets/CELL.md, build/datasheets/CELL.pdf).
 views: cells
 	$(PY) -m juxel views $(CELLS)
+	@for c in tt ss ff; do test -f lib/juxel_$$c.lib || { echo "make views: no lib/juxel_$$c.lib: \
+	run make lib first (signoff/pending: juxel:liberty:run)" >&2; exit 1; }; done
+	@for c in $(CELLS); do \
+	  $(PY) -m juxel.views.verilog $$c --lib lib/juxel_tt.lib --out build/verilog/$$c.v && \
+	  cp build/verilog/$$c.v cells/$$c/$$c.v && echo "views: $$c: cells/$$c/$$c.v" && \
+	  $(PY) -m juxel.views.datasheet $$c || exit 1; done
 
-lib:
-	@echo "make lib: no characteriser yet (signoff/pending: juxel:liberty:run)"; exit 1
+# Liberty of every cell at tt, ss, ff from our own ngspice runs on build/pex/CELL.spice
+# (juxel.characterise, one session a cell and corner); writes lib/juxel_CORNER.lib. Not run in CI:
+# signoff's arcs simulates the committed files again. Prints its core-minutes.
+lib: setup
+	$(PY) -m juxel cells $(CELLS)
+	$(PY) -m juxel.characterise --cells $(CELLS) --jobs $(JOBS)
 
 loop: setup
 	$(PY) -m juxel loop $(SPEC) --jobs $(JOBS)

@@ -10,12 +10,17 @@ ff the chain's falling edge is the slower by more than 100 ps, and so must be th
 which catches swapped polarities. (At ss the two widths lie within 30 ps of each other in the
 other order, so the order is not judged there.)
 Needs build/pex/jx_setfilt_1.spice (make cells); a missing netlist fails.
+
+kit_clk_q (below): GATE-to-Q delays and Q's transitions of the kit latch sg13g2_dlhq_1 from bench
+dicelat's timing deck on our extraction against the kit's Liberty tables at one grid point; its
+bounds are stated there.
 """
+import math
 from pathlib import Path
 
 import pytest
 
-from juxel.benches import chain, setfilt, spice
+from juxel.benches import chain, dicelat, kitlib, setfilt, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "pex" / "jx_setfilt_1.spice"
@@ -89,3 +94,262 @@ meas tran v1 find v(n) at={end:.6g}
     dv = f["v1"] - f["v0"]
     want = (q * 1e-15 / c) * (-1 if p == inject.PULL_DOWN else 1)
     assert dv == pytest.approx(want, rel=0.05), (dv, want)
+
+
+# kit_clk_q: GATE-to-Q of the kit latch sg13g2_dlhq_1, extracted by our flow and run in bench
+# dicelat's timing deck, against the kit's own Liberty tables (sg13g2_stdcell_typ_1p20V_25C,
+# cell sg13g2_dlhq_1, pin Q, timing() related_pin GATE, timing_type rising_edge: cell_rise,
+# cell_fall, rise_transition, fall_transition) at one grid point: input_net_transition 0.0966 ns
+# (index_1), total output net capacitance 0.0234 pF (index_2), corner tt (1.20 V, 25 C: the
+# library's nom_voltage and nom_temperature). The deck draws the edge as a straight 0-100 % ramp
+# over slew / 0.6, which holds for the library's 20 % / 80 % slew thresholds with
+# slew_derate_from_library 1; delays are 50 % to 50 % as the library's input and output
+# thresholds, and Q's transitions (gate_q_rise_tran_ps, gate_q_fall_tran_ps) 20 % to 80 % as its
+# slew thresholds. Both are asserted from the file.
+#
+# Tolerance: ours / kit within 1 / 1.25 .. 1.25 on each of the four figures. Measured (run: this
+# test, 2026-12-22, extracted build/kit/pex/sg13g2_dlhq_1.spice): delays ours 273.6 / 275.6 ps
+# rise / fall against the kit's 250.9 / 251.6 ps, ratios 1.090 / 1.096; transitions ours
+# 104.1 / 80.1 ps against the kit's 102.8 / 78.5 ps, ratios 1.012 / 1.022. The deck's ideal
+# straight-ramp GATE and our extraction are not the kit's characterisation set-up; the band
+# leaves 14 % above the highest of today's ratios and 26 % below the lowest. A factor of 2 either
+# way on any figure (ratio 2 or 0.5) lies far outside it.
+# Exchanged edges (Q's rise taken for its fall, in our bench or in the reading of the kit's
+# tables) exchange each delay together with its transition. The delays cannot show it: the
+# kit's lie 0.6 ps (0.25 %) apart at this point, so the exchanged delay ratios, 1.098 / 1.087,
+# stay in the band. The transitions do: Q rises about 1.3 x slower than it falls, in ours
+# (104.1 / 80.1 ps) and in the kit's (102.8 / 78.5 ps), so exchanging ours gives transition
+# ratios 80.1 / 102.8 = 0.780 on rise_transition (2.6 % below 0.8) and 104.1 / 78.5 = 1.326 on
+# fall_transition (6.1 % above 1.25), and exchanging the kit's gives the same two. Either one
+# alone fails the test. An exchange would pass only if both came inside at once: our fall
+# transition at or above 82.2 ps and our rise transition at or below 98.1 ps, i.e. our rise /
+# fall transition ratio down from 1.30 to 1.19 or less (against the kit's 1.31).
+# No order check on the delays: the slower delay edge (by 0.6 ps in the kit's, 2.1 ps in ours)
+# could change with a model or extraction change and no fault; the bands above do not hang on it.
+KIT_LIB_FILE = spice.KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_SLEW, KIT_LOAD = 0.0966e-9, 0.0234e-12        # s (20-80 %), F: entries of index_1, index_2
+CLK_Q_TOL = 1.25                                  # ours / kit in 1 / CLK_Q_TOL .. CLK_Q_TOL
+CLK_Q_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+KIT_THRESHOLDS = {"slew_lower_threshold_pct_rise": 20, "slew_lower_threshold_pct_fall": 20,
+                  "slew_upper_threshold_pct_rise": 80, "slew_upper_threshold_pct_fall": 80,
+                  "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
+                  "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
+                  "slew_derate_from_library": 1}
+# bench dicelat's figure for each of the kit's tables (by Q's edge)
+OUR_FIGURES = {"cell_rise": "gate_q_rise_ps", "cell_fall": "gate_q_fall_ps",
+               "rise_transition": "gate_q_rise_tran_ps", "fall_transition": "gate_q_fall_tran_ps"}
+
+
+def kit_clk_q(lib_path, slew=KIT_SLEW, load=KIT_LOAD):
+    """{table: ps} of CLK_Q_TABLES: sg13g2_dlhq_1 GATE-to-Q delays and Q transitions at a grid
+    point."""
+    lib = kitlib.load(lib_path)
+    return {k: kitlib.delay_table(lib, "sg13g2_dlhq_1", "Q", "GATE", "rising_edge", k)
+            .at(slew, load) * 1e12 for k in CLK_Q_TABLES}
+
+
+def judge_clk_q(ours, kit, tol=CLK_Q_TOL):
+    """Violations, one "TABLE: ..." per figure of CLK_Q_TABLES whose ours / kit ratio lies outside
+    1 / tol .. tol; ours and kit {table: ps}. A missing figure or a value that is not a positive
+    finite number raises ValueError."""
+    for who, d in (("ours", ours), ("kit", kit)):
+        for k in CLK_Q_TABLES:
+            x = d.get(k)
+            if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x) \
+                    or x <= 0:
+                raise ValueError(f"{who} {k} = {x!r}: not a positive time in ps")
+    bad = []
+    for k in CLK_Q_TABLES:
+        r = ours[k] / kit[k]
+        if not 1 / tol <= r <= tol:
+            bad.append(f"{k}: ours {ours[k]:.1f} ps is {r:.3f} x the kit's {kit[k]:.1f} ps "
+                       f"(want {1 / tol:.3f} .. {tol:.3f})")
+    return bad
+
+
+def test_kit_clk_q(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    lib = kitlib.load(KIT_LIB_FILE)
+    assert kitlib.thresholds(lib) == KIT_THRESHOLDS, "the deck's ramps and levels assume these"
+    c = dicelat._corner("tt")
+    assert (float(c["vdd"]), float(c["temp_c"])) == (float(lib.attr("nom_voltage")),
+                                                     float(lib.attr("nom_temperature"))), c
+    kit = kit_clk_q(KIT_LIB_FILE)
+    netlist = dicelat.kit_netlist()
+    figs, _ = dicelat.timing(dicelat.CELLS["sg13g2_dlhq_1"], spice.header(c), netlist,
+                             float(c["vdd"]), tmp_path / "kit_clk_q", KIT_SLEW, KIT_LOAD)
+    ours = {k: figs[f] for k, f in OUR_FIGURES.items()}
+    bad = judge_clk_q(ours, kit)
+    assert bad == [], (f"sg13g2_dlhq_1 GATE-to-Q at tt, slew {KIT_SLEW * 1e12:g} ps, load "
+                       f"{KIT_LOAD * 1e15:g} fF ({netlist}): "
+                       + ", ".join(f"{k} ours {ours[k]:.1f} / kit {kit[k]:.1f} ps"
+                                   for k in CLK_Q_TABLES) + f": {bad}")
+
+
+# the figures of the run above and the kit's tables, for the limit cases below
+OURS = {"cell_rise": 273.579, "cell_fall": 275.644, "rise_transition": 104.053,
+        "fall_transition": 80.150}
+KIT = {"cell_rise": 250.949, "cell_fall": 251.575, "rise_transition": 102.787,
+       "fall_transition": 78.4589}
+
+
+def _kinds(bad):
+    return sorted(b.split(":")[0] for b in bad)
+
+
+def _exchanged(d):
+    """Q's rising and falling edge exchanged: each delay together with its transition."""
+    return {"cell_rise": d["cell_fall"], "cell_fall": d["cell_rise"],
+            "rise_transition": d["fall_transition"], "fall_transition": d["rise_transition"]}
+
+
+def test_judge_clk_q_measured_and_exchanged():
+    assert judge_clk_q(OURS, KIT) == []
+    # exchanged edges, ours or the kit's: both transitions leave the band, the delays do not
+    assert _kinds(judge_clk_q(_exchanged(OURS), KIT)) == ["fall_transition", "rise_transition"]
+    assert _kinds(judge_clk_q(OURS, _exchanged(KIT))) == ["fall_transition", "rise_transition"]
+    # the delays alone exchanged stay inside: the catch rests on the transitions
+    assert judge_clk_q(dict(OURS, cell_rise=OURS["cell_fall"], cell_fall=OURS["cell_rise"]),
+                       KIT) == []
+
+
+@pytest.mark.parametrize("table", CLK_Q_TABLES)
+@pytest.mark.parametrize("side", ["upper", "lower"])
+def test_judge_clk_q_band(table, side):
+    # every figure just inside the bound, then one of them just past it
+    f = CLK_Q_TOL if side == "upper" else 1 / CLK_Q_TOL
+    inside = {k: KIT[k] * f * (0.9995 if side == "upper" else 1.0005) for k in KIT}
+    assert judge_clk_q(inside, KIT) == []
+    outside = dict(inside, **{table: KIT[table] * f * (1.0005 if side == "upper" else 0.9995)})
+    assert _kinds(judge_clk_q(outside, KIT)) == [table]
+
+
+@pytest.mark.parametrize("table", [*CLK_Q_TABLES, "all"])
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_judge_clk_q_factor_2(table, factor):
+    scaled = CLK_Q_TABLES if table == "all" else (table,)
+    ours = {k: KIT[k] * (factor if k in scaled else 1.0) for k in KIT}
+    assert _kinds(judge_clk_q(ours, KIT)) == sorted(scaled)
+    # and the kit a factor off ours (the other order)
+    kit = {k: OURS[k] * (factor if k in scaled else 1.0) for k in OURS}
+    assert _kinds(judge_clk_q(OURS, kit)) == sorted(scaled)
+
+
+@pytest.mark.parametrize("table", CLK_Q_TABLES)
+@pytest.mark.parametrize("value", [None, float("nan"), float("inf"), 0.0, -100.0, "100", True])
+def test_judge_clk_q_bad_input_raises(table, value):
+    bad = dict(KIT)
+    if value is None:
+        del bad[table]                                # missing
+    else:
+        bad[table] = value                            # garbled
+    with pytest.raises(ValueError):
+        judge_clk_q(bad, KIT)
+    with pytest.raises(ValueError):
+        judge_clk_q(OURS, bad)
+
+
+def test_transition_figures():
+    # bench dicelat's two Q transitions: ps from the deck's s; a positive value just above zero
+    # passes, zero, a negative value or nan fails the run, a missing measure raises
+    f = {"tqr": 104.053e-12, "tqf": 1e-18}
+    assert dicelat.transition_figures(f) == pytest.approx(
+        {"gate_q_rise_tran_ps": 104.053, "gate_q_fall_tran_ps": 1e-6})
+    for bad in (0.0, -1e-18, float("nan")):
+        for k in ("tqr", "tqf"):
+            with pytest.raises(spice.SimError):
+                dicelat.transition_figures(dict(f, **{k: bad}))
+    with pytest.raises(KeyError):
+        dicelat.transition_figures({"tqr": 104.053e-12})
+
+
+MINI = """/* a made-up library in the kit's form */
+library (nokit) {
+  time_unit : "1ns";
+  capacitive_load_unit (1,pf);
+  lu_table_template (T2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.1");
+    index_2 ("0.001, 0.02");
+  }
+  cell (sg13g2_dlhq_1) {
+    pin (Q) {
+      timing () {
+        related_pin : "GATE";
+        timing_type : rising_edge;
+        cell_rise (T2x2) {
+          values ( \\
+            "0.10, 0.20", \\
+            "0.30, 0.40" \\
+          );
+        }
+        cell_fall (T2x2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.02");
+          values ("0.11, 0.21", "0.31, 0.41");
+        }
+        rise_transition (T2x2) {
+          values ("0.05, 0.06", "0.07, 0.08");
+        }
+        fall_transition (T2x2) {
+          values ("0.04, 0.05", "0.06, 0.07");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def test_kitlib_reads_mini(tmp_path):
+    p = tmp_path / "mini.lib"
+    p.write_text(MINI)
+    assert kit_clk_q(p, 0.1e-9, 0.02e-12) == pytest.approx(
+        {"cell_rise": 400.0, "cell_fall": 410.0, "rise_transition": 80.0, "fall_transition": 70.0})
+    assert kit_clk_q(p, 0.01e-9, 0.001e-12) == pytest.approx(
+        {"cell_rise": 100.0, "cell_fall": 110.0, "rise_transition": 50.0, "fall_transition": 40.0})
+
+
+@pytest.mark.parametrize("change", [
+    ("library (nokit) {", "library (nokit) {\n  cell (x) {"),                  # unclosed group
+    ('"0.30, 0.40"', '"0.30"'),                                                  # short row
+    ('"0.30, 0.40"', '"0.30, 0.4x0"'),                                           # not a number
+    ('"0.30, 0.40"', '"0.30, , 0.40"'),                                          # empty entry
+    ('index_1 ("0.01, 0.1");\n    index_2', 'index_2'),                          # no index_1
+    ("variable_1 : input_net_transition;", "variable_1 : total_output_net_capacitance;"),
+    ("related_pin : \"GATE\";", "related_pin : \"D\";"),                         # no timing
+    ("cell (sg13g2_dlhq_1)", "cell (nokit_cell)"),                               # no cell
+    ("cell_rise (T2x2)", "rise_transition (T2x2)"),                              # two of a table
+    ("cell_rise (T2x2)", "nokit_rise (T2x2)"),                                   # no cell_rise
+    ("fall_transition (T2x2)", "nokit_fall (T2x2)"),                             # no fall_tr.
+    ('"0.06, 0.07"', '"0.06, 0.07", "0.08, 0.09"'),                              # a third row
+    ('time_unit : "1ns";', 'time_unit : "1s";'),
+    ("capacitive_load_unit (1,pf);", ""),
+    ("timing_type : rising_edge;", "timing_type : rising_edge\n"),               # no ';'
+    ("      timing () {", "      timing () {\n related_pin : \"GATE\";\n timing_type : rising_edge;\n"
+     "      }\n      timing () {"),                                              # two timings
+    ('"0.10, 0.20"', '"0.10, 0.20'),                                             # open quote
+])
+def test_kitlib_garbled_raises(tmp_path, change):
+    old, new = change
+    assert old in MINI
+    p = tmp_path / "bad.lib"
+    p.write_text(MINI.replace(old, new, 1))
+    with pytest.raises(kitlib.LibError):
+        kit_clk_q(p, 0.1e-9, 0.02e-12)
+
+
+def test_kitlib_missing_raises(tmp_path):
+    with pytest.raises(kitlib.LibError):
+        kit_clk_q(tmp_path / "nokit.lib")
+    p = tmp_path / "mini.lib"
+    p.write_text(MINI)
+    with pytest.raises(kitlib.LibError):              # not a grid point
+        kit_clk_q(p, 0.05e-9, 0.02e-12)
+    with pytest.raises(kitlib.LibError):              # another pin's table
+        kitlib.delay_table(kitlib.load(p), "sg13g2_dlhq_1", "QN", "GATE", "rising_edge", "cell_rise")
+    p.write_text("")
+    with pytest.raises(kitlib.LibError):              # empty file
+        kit_clk_q(p)

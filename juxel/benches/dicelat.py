@@ -27,12 +27,25 @@ Contract
     d_q_rise_ps, d_q_fall_ps   the two edges (by D's edge; Q follows D)
     gate_q_ps        GATE rising to Q, 50 % to 50 %, worst of Q rising and falling, D set to the
                      new value 2 ns before; gate_q_rise_ps, gate_q_fall_ps by Q's edge
+    gate_q_rise_tran_ps, gate_q_fall_tran_ps   Q's output transition on those two edges, 20 %
+                     to 80 % of VDD (the kit Liberty's slew thresholds, no derating): Q rising
+                     after the GATE edge at 8 ns, Q falling after the one at 14 ns, each from
+                     Q's first crossing of the start level after 7.5 ns (13.5 ns) to its first
+                     crossing of the end level; no worst-of figure. Measured after the
+                     transient, so no other figure moves with them.
     write_energy_fj  energy drawn from VDD (VDD x charge out of the VDD source, nothing
                      subtracted: leakage in the window is included) over WINDOW (4.1 ns, from
                      0.1 ns before GATE starts to rise to 2.9 ns after it has fallen) for one
                      GATE pulse of GATE_W (1 ns) that writes a new value; the greater of writing
                      a 1 and writing a 0 (write1_energy_fj, write0_energy_fj). The energy the
                      ideal D and GATE sources put into the pins is not counted.
+  Timing deck parameters (timing_deck and timing only; the run above and signoff use the
+    defaults): slew, the 20-80 % time in s of every D and GATE edge (the kit Liberty's slew
+    thresholds, slew_derate_from_library 1), drawn as a straight ramp from 0 to 100 % over
+    slew / 0.6 (default: EDGE, 100 ps 0-100 %, i.e. 60 ps 20-80 %); cload, the load on Q in F
+    (default CLOAD). Delays stay 50 % to 50 % and Q's transitions 20 % to 80 %; the check and
+    measure times and WINDOW stay where they are. A ramp outside 0 < slew / 0.6 <= 0.5 ns (half
+    of GATE_W) or a negative cload raises SimError.
   Text lines (no "name =" form, so never read as figures):
     "seu NET STATE idle V POLARITY: extreme ... V at ... fC; flips ..." per net and state;
     "qcrit NODE STATE: Q fC | > Qmax (QMAX fC); 1/2 C V = ... fC (C ...)" per storage node and
@@ -41,11 +54,12 @@ Contract
     netlist it cannot read for that (a schematic without AS/AD/PS/PD) the line says "1/2 C V not
     estimated (reason)" and the run goes on: the figure is no check.
   Checks that fail the run (exit 1, one line "dicelat: FAIL: ..." on stderr): any ngspice fault
-    or missing measurement, a netlist port set other than the cell's, a CDL net or storage node
-    missing from the netlist, a storage node off its rail (held phase or before a hit) or on the
-    same rail in both stored states, a hit at the largest charge that leaves its net short of
-    VDD/2 (named), a latch that does not follow D while transparent or does not hold while opaque
-    (timing deck). A net idling within 5 % of VDD of VDD/2 is hit both ways (inject's contract).
+    or missing measurement, a Q transition that is not positive, a netlist port set other than
+    the cell's, a CDL net or storage node missing from the netlist, a storage node off its rail
+    (held phase or before a hit) or on the same rail in both stored states, a hit at the largest
+    charge that leaves its net short of VDD/2 (named), a latch that does not follow D while
+    transparent or does not hold while opaque (timing deck). A net idling within 5 % of VDD of
+    VDD/2 is hit both ways (inject's contract).
   Set-up: under signoff ($SIGNOFF_HEADER and $SIGNOFF_NETLIST set) it includes both, takes
     SIGNOFF_VDD and works in $SIGNOFF_DIR; elsewhere `python -m juxel.benches.dicelat --corner tt
     [--netlist PATH | --kit] [--dir DIR]` writes its own header (spice.header of the default
@@ -220,8 +234,17 @@ def seu(inj, charges):
     return figs, lines, outs
 
 
-def timing_deck(cell, head, netlist, vdd):
-    e = EDGE
+def timing_deck(cell, head, netlist, vdd, slew=None, cload=None):
+    """(deck text, Q checks {name: (time s, rail 0/1)}). slew: the input edges' 20-80 % time in s
+    (the kit Liberty's slew thresholds, no derating), drawn as a straight 0-100 % ramp over
+    slew / 0.6; None: EDGE 0-100 %. cload: the load on Q in F; None: CLOAD."""
+    e = EDGE if slew is None else slew / 0.6
+    cl = CLOAD if cload is None else cload
+    if not 0 < e <= GATE_W / 2:
+        raise spice.SimError(f"timing deck: slew {slew!r} s gives a {e!r} s ramp, want 0 < ramp "
+                             f"<= {GATE_W / 2:g} s")
+    if not cl >= 0:
+        raise spice.SimError(f"timing deck: load on Q {cload!r} F, want >= 0")
     v = vdd
 
     def pwl(points):
@@ -239,11 +262,18 @@ def timing_deck(cell, head, netlist, vdd):
     g = steps(v, [(5e-9, 0), (8e-9, v), (8e-9 + GATE_W, 0), (14e-9, v), (14e-9 + GATE_W, 0)])
     stop = 14e-9 - 0.1e-9 + WINDOW
     h = v / 2
+    lo, hi = 0.2 * v, 0.8 * v
     meas = [
         f"meas tran dqr trig v(d) val={h} td=0.5n rise=1 targ v(q) val={h} td=0.5n rise=1",
         f"meas tran dqf trig v(d) val={h} td=2.5n fall=1 targ v(q) val={h} td=2.5n fall=1",
         f"meas tran gqr trig v(gate) val={h} td=7.5n rise=1 targ v(q) val={h} td=7.5n rise=1",
         f"meas tran gqf trig v(gate) val={h} td=13.5n rise=1 targ v(q) val={h} td=13.5n fall=1",
+        # Q's 20-80 % transitions on the GATE-to-Q edges just above (post-processing only: the
+        # transient and every other figure are the same with or without these two lines)
+        f"meas tran tqr trig v(q) val={lo:.6g} td=7.5n rise=1 "
+        f"targ v(q) val={hi:.6g} td=7.5n rise=1",
+        f"meas tran tqf trig v(q) val={hi:.6g} td=13.5n fall=1 "
+        f"targ v(q) val={lo:.6g} td=13.5n fall=1",
         f"meas tran ew1 integ i(vdd) from=7.9n to={7.9e-9 + WINDOW:.6g}",
         f"meas tran ew0 integ i(vdd) from=13.9n to={13.9e-9 + WINDOW:.6g}",
     ]
@@ -265,7 +295,7 @@ VSS vss 0 0
 VD d 0 {d}
 VG gate 0 {g}
 {idle}
-CL q 0 {CLOAD:.6g}
+CL q 0 {cl:.6g}
 {instance_line(cell, text)}
 .tran 5p {stop:.6g}
 .control
@@ -277,11 +307,12 @@ run
     return deck, checks
 
 
-def timing(cell, head, netlist, vdd, folder):
-    """(timing figures, stored rails {state: {node: 0/1}} read in the held phases)."""
-    deck, checks = timing_deck(cell, head, netlist, vdd)
+def timing(cell, head, netlist, vdd, folder, slew=None, cload=None):
+    """(timing figures with the two Q transitions, stored rails {state: {node: 0/1}} read in the
+    held phases); slew and cload as for timing_deck."""
+    deck, checks = timing_deck(cell, head, netlist, vdd, slew, cload)
     held = [f"h{i}_{j}" for i in (0, 1) for j in range(len(cell.storage))]
-    want = ["dqr", "dqf", "gqr", "gqf", "ew1", "ew0", *checks, *held]
+    want = ["dqr", "dqf", "gqr", "gqf", "ew1", "ew0", "tqr", "tqf", *checks, *held]
     f = spice.run(deck, folder, "timing", want)
     for k, (t, rail) in checks.items():
         if abs(f[k] - rail * vdd) > 0.1 * vdd:
@@ -290,7 +321,9 @@ def timing(cell, head, netlist, vdd, folder):
                                  f"{Path(folder) / 'timing.log'})")
     levels = {st: {n: f[f"h{i}_{j}"] for j, n in enumerate(cell.storage)}
               for st, i in (("Q=1", 1), ("Q=0", 0))}
-    return timing_figures(f, vdd), stored_rails(levels, vdd)
+    figs = timing_figures(f, vdd)
+    figs.update(transition_figures(f, Path(folder) / "timing.log"))
+    return figs, stored_rails(levels, vdd)
 
 
 def timing_figures(f, vdd):
@@ -300,6 +333,16 @@ def timing_figures(f, vdd):
     out["d_q_ps"] = max(out["d_q_rise_ps"], out["d_q_fall_ps"])
     out["gate_q_ps"] = max(out["gate_q_rise_ps"], out["gate_q_fall_ps"])
     out["write_energy_fj"] = max(out["write1_energy_fj"], out["write0_energy_fj"])
+    return out
+
+
+def transition_figures(f, log="the timing run"):
+    """Q's 20-80 % transitions on the GATE-to-Q edges in ps (tqr Q rising, tqf Q falling, in s);
+    a value that is not positive raises SimError."""
+    out = {"gate_q_rise_tran_ps": f["tqr"] * 1e12, "gate_q_fall_tran_ps": f["tqf"] * 1e12}
+    for k, x in out.items():
+        if not x > 0:
+            raise spice.SimError(f"timing: {k} = {x!r}, not a positive transition ({log})")
     return out
 
 

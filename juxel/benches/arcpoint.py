@@ -1,0 +1,62 @@
+"""Bench arcpoint: one delay arc of a cell at one grid point, by a deck of its own (the second
+simulation beside juxel.characterise, written apart from it).
+
+Contract
+  point(cell, netlist, corner, pins, moved, edge, out_rises, slew, load, folder, out=None,
+        settle=10e-9)
+    cell: subcircuit name; netlist: its file (ports taken from the .subckt line); corner: the
+    spec's corner dict; pins: {input pin: 0/1} levels held from t = 0 (the DC operating point
+    there must set the state); moved: the input that makes the edge (edge 1 rising, 0 falling)
+    at 2 ns, a straight ramp of slew / 0.6 (slew 20 %-80 %); out_rises: the output edge the caller
+    expects (stated by the caller, not derived); load: F on the output 'out' (default the cell's
+    only port that is no supply, no held pin and not moved).
+    Returns {"delay": s, "slew": s}: 50 % to 50 % (ngspice's meas, the output's first crossing in
+    its new direction), 20 %-80 % of the output.
+  Raises spice.SimError on any ngspice fault, a measure that failed, or an output that did not
+  switch. One ngspice process, one thread.
+"""
+import re
+from pathlib import Path
+
+from juxel.benches import spice
+
+
+def _ports(netlist, cell):
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", Path(netlist).read_text(), re.I | re.M)
+    if not m:
+        raise spice.SimError(f"{netlist}: no .subckt {cell}")
+    return m.group(1).split()
+
+
+def point(cell, netlist, corner, pins, moved, edge, out_rises, slew, load, folder, out=None, settle=10e-9):
+    vdd = float(corner["vdd"])
+    ports = _ports(netlist, cell)
+    sup = {"VDD", "VSS"}
+    if out is None:
+        rest = [p for p in ports if p.upper() not in sup and p not in pins and p != moved]
+        if len(rest) != 1:
+            raise spice.SimError(f"{cell}: cannot tell the output among {rest}")
+        out = rest[0]
+    ramp = slew / 0.6
+    t_edge = 2e-9
+    lines = [f"* arcpoint: {cell} {moved} {'rise' if edge else 'fall'} slew {slew:g} load {load:g}",
+             spice.header(corner).rstrip(), f".include {Path(netlist).resolve()}",
+             f"xdut {' '.join(p.lower() for p in ports)} {cell}",
+             f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"cl {out.lower()} 0 {load:.6e}"]
+    for p, lv in pins.items():
+        lines.append(f"v_{p.lower()} {p.lower()} 0 {lv * vdd}")
+    a, b = (0, vdd) if edge else (vdd, 0)
+    lines.append(f"v_{moved.lower()} {moved.lower()} 0 pwl(0 {a} {t_edge - ramp / 2:.6e} {a} "
+                 f"{t_edge + ramp / 2:.6e} {b})")
+    ydir = "RISE" if out_rises else "FALL"
+    stop = t_edge + ramp + settle
+    o, m = out.lower(), moved.lower()
+    lines += [".control", f"tran 1e-12 {stop:.6e} 0 5e-12",
+              f"meas tran delay trig v({m}) val={vdd / 2} {'rise' if edge else 'fall'}=1 "
+              f"targ v({o}) val={vdd / 2} {ydir.lower()}=1",
+              f"meas tran t20 when v({o})={0.2 * vdd} {ydir.lower()}=1",
+              f"meas tran t80 when v({o})={0.8 * vdd} {ydir.lower()}=1",
+              "let slew = abs(t80 - t20)", 'echo "delay = $&delay"', 'echo "slew = $&slew"',
+              "quit", ".endc", ".end"]
+    figs = spice.run("\n".join(lines) + "\n", folder, f"{cell}_{moved}_{edge}", want=("delay", "slew"))
+    return {"delay": figs["delay"], "slew": figs["slew"]}

@@ -8,7 +8,7 @@ yet; such rows stay open, and the part's items stand in signoff/pending.
 |---|---|---|---|
 | 1 | the routed block must place jx_cntslice_1 as row cells; dont_touch / dont_use | block/ (not built) | open: brief:block, juxel:routed:* |
 | 2 | a loop-changed size must reach the CDL; nothing read back from layout | tests/test_sizing.py: a changed sizing.yaml gives the changed .param in the generated sizing.param, the resolved CDL and the generated GDS's device width, with no layout in the folder; test_committed_param_is_current holds the committed cells/jx_setfilt_1/sizing.param to start.yaml; signoff lvs of jx_setfilt_1 reads the sizes through the CDL's .include | closed for jx_setfilt_1 (CI run on main) |
-| 3 | the specify block must be written from lib/juxel_tt.lib | no Liberty yet | open: juxel:liberty:run |
+| 3 | the specify block must be written from lib/juxel_tt.lib | juxel.views.verilog writes cells/CELL/CELL.v's specify block from lib/juxel_tt.lib (path delays at the middle grid point, $setuphold from the scalar constraints); `make cells` writes build/verilog/CELL.v and [[rebuilt]] holds the committed file equal to it; signoff liberty's "specify" item (each delay and limit within its table's range) passed for both cells (docs/liberty.md, Runs); tests/test_views.py (numbers within the tables, ports against Liberty's pins, iverilog compiles) | closed for jx_setfilt_1 and jx_dicelat_1 |
 | 4 | Qcrit is not 1/2 C V; the injection source is checked on a bare capacitor | tests/test_crosscheck.py test_qcrit_cv (bare 10 fF, 30 fC, both polarities, dV = Q/C within 5 %); the bisection alone on a stub (tests/test_inject.py); bench dicelat prints 1/2 C V beside Qcrit as text only (docs/dicelat.md) | closed for jx_dicelat_1 |
 | 5 | injections at every net, both states, dual-output filters in storage cells | bench dicelat: every net of jx_dicelat_1 but VDD, VSS and the input pins, both states, every charge, D opposite the stored bit, the latch opaque; a 1000 fC hit that leaves its net short of VDD/2 fails the run (tests/test_inject.py); spec:dicelat_seu at tt, ss, ff; fault dice_broken_interlock caught. Dual-output filters come with the DF-DICE cells | closed for jx_dicelat_1; open for the DF-DICE cells (juxel:spec:dfdice*_seu*) |
 | 6 | a user's spec writes only under build/runs/RUN/ with its own configuration | `juxel loop` writes a non-default spec's run under build/runs/RUN/ (tests/test_loop.py); the generated signoff configuration is not written yet | open (configuration part): brief:loop |
@@ -16,9 +16,9 @@ yet; such rows stay open, and the part's items stand in signoff/pending.
 | 8 | cache key of sizing, spec fields, sources and tool versions | no cache yet | open: brief:loop |
 | 9 | the chain's L solved per candidate; at most five free widths; pass-factor pre-check | start sizing only; the 1-D L search and the pre-check are not built | open: brief:loop |
 | 10 | two tiers of evaluation (screen, confirmation) | not built | open: brief:loop |
-| 11 | lean Liberty tables, `make lib` outside CI | not built | open: juxel:liberty:run |
+| 11 | lean Liberty tables, `make lib` outside CI | juxel.characterise: 3 x 3 tables, scalar setup and hold by bisection, one ngspice session a cell and corner; `make lib` is not run in CI, where signoff's arcs simulates the committed files again; `make test` characterises jx_setfilt_1 at tt only. `make lib`: RUN_CORE core-min for 2 cells x 3 corners (docs/liberty.md, Runs; budget 60) | closed for the two cells built |
 | 12 | jx_counter8 has no Liberty; bench "counter" stands in | signoff/juxel.toml [[cell]] jx_counter8 (bench, reason) | open: the cell is not built |
-| 13 | each fault rebuilds one cell, narrow item | signoff/juxel.toml [[fault]] filter_short_chain, filter_bypass, template_nwell_shift (each rebuilds jx_setfilt_1 only), dice_broken_interlock, dice_nodes_too_close (each rebuilds jx_dicelat_1 only) | closed for the five faults built (signoff faults, CI run on main) |
+| 13 | each fault rebuilds one cell, narrow item | signoff/juxel.toml [[fault]] filter_short_chain, filter_bypass, template_nwell_shift (each rebuilds jx_setfilt_1 only), dice_broken_interlock, dice_nodes_too_close (each rebuilds jx_dicelat_1 only), liberty_edges_swapped (rebuilds jx_setfilt_1, then a pytest command characterising it at tt alone and comparing with a second simulation) | closed for the six faults built (signoff faults, CI run on main) |
 | 14 | .ci/run within 100 min on two cores, stage times printed | .ci/run prints each stage's time; the two-core run below | closed for what is built (15.2 min of 100); to be run again as cells are added |
 
 ## Later changes of the plan, not yet reviewed (design review, "Later changes, not yet reviewed")

@@ -1,0 +1,101 @@
+# Liberty, Verilog models and datasheets
+
+Views of the built cells (jx_setfilt_1, jx_dicelat_1) that timing tools read, all made from the
+project's own ngspice runs on the klayout-pex netlist that signoff judges ([library] extracted).
+
+| view | path | made by | in CI |
+|---|---|---|---|
+| Liberty, one library a corner | lib/juxel_tt.lib, juxel_ss.lib, juxel_ff.lib | `make lib` (juxel.characterise) | not rebuilt; signoff's arcs simulates the committed files again |
+| Verilog model | cells/CELL/CELL.v | body: source; specify block: juxel.views.verilog from lib/juxel_tt.lib | `make cells` writes build/verilog/CELL.v; [[rebuilt]] holds it equal |
+| datasheet | datasheets/CELL.md (committed), build/datasheets/CELL.pdf | juxel.views.datasheet (`make views`), groff ms + tbl | not run |
+
+## Contract of the Liberty files
+- Kit units and conventions (those of the kit's sg13g2_stdcell libraries): time 1 ns, capacitance
+  1 pF, energy pJ, leakage 1 pW; thresholds 50 % (delay), 20 % / 80 % (slew), slew_derate 1;
+  inputs driven as straight ramps (the whole ramp is slew / 0.6); one output load, a capacitor.
+- Tables 3 x 3: input slew 0.0186, 0.3294, 1.263 ns by load 0.001, 0.0234, 0.108 pF, all values of
+  the kit's own index, so that a kit figure sits beside ours with no interpolation.
+  max_capacitance 0.108 pF, max_transition 1.263 ns.
+- A delay is that of the slowest side state: every stable state from which the related pin's edge
+  makes the output edge is simulated at every grid point, and the slowest is written; its output
+  slew beside it. Arc energy (rise_power, fall_power) is the mean over those states of what VDD
+  delivers over the trial, less the standing current, less C_load x VDD^2 on a rising output.
+- Pin energy (an input edge that leaves the output) is written per side state (`when`), by input
+  slew (3 x 1).
+- Pin capacitance: charge of the pin's source over the swing, every edge at 18.6 ps and 1 fF;
+  rise_ and fall_capacitance the means of each edge, capacitance theirs.
+- Leakage: VDD x the VDD current of each stable state after a 2 us hold (mean of the last 100 ns;
+  the long-L devices of the filter settle for about 1 us after an edge: 1.22 nA at 20 ns,
+  0.65 nA at 1 us, 0.64 nA at 4 us, against 0.637 nA from a DC operating point, jx_setfilt_1 at
+  tt); cell_leakage_power the mean of the states.
+- Setup and hold of the latch: scalar, D against GATE falling, by bisection (11 steps over
+  -1.5 to 2.5 ns, about 2 ps) at 50 ps edges and 1 fF; a trial works when Q ends within 30 % of
+  the swing of the right rail and, for hold, Q never passes 50 % of the swing. The figure is the
+  least offset that works. Both ends of the search are run first; a search whose ends do not
+  bracket fails the session.
+- jx_dicelat_1's arcs follow its function, not only the kit latch's set: D (combinational),
+  GATE (rising_edge, non_unate), SET_B falling (preset), RESET_B falling (clear), and the two
+  releases: SET_B rising makes Q fall while the latch is transparent with D low (clear type,
+  negative_unate), RESET_B rising makes Q rise under SET_B low or while transparent with D high
+  (preset type, positive_unate). signoff's liberty check ("complete") asks for every change the
+  function allows.
+- Not written: recovery and removal of SET_B and RESET_B against GATE, and minimum pulse widths
+  (signoff does not ask for them; its arcs check would simulate them if present). jx_setfilt_1 is
+  written as a buffer (Y = A): Liberty has no form for its rejection of short pulses; the
+  rejection width is in docs/setfilt.md and the spec rows.
+- Every figure is of the typical extraction: the kit's res/cap corners (wcs at ss, bcs at ff) are
+  not applied to the klayout-pex netlist (as for every bench of the project).
+
+## One session a cell and corner
+juxel.characterise writes one ngspice deck per cell and corner (one thread): an ideal source on
+every pin and supply, a capacitor on the output, and a .control part that runs every trial in turn
+(alter the PWL sources and the load, tran, wrdata) and then the bisections in ngspice's control
+language. Each trial starts from the DC operating point of a vector that sets the state (the
+latch transparent) and walks to its start state with 50 ps edges 5 ns apart (10 ns for the
+filter), found by a breadth-first search of the cell's logic model. Trials per corner:
+jx_setfilt_1 20 (18 arc trials over 2 start states, 2 leakage holds); jx_dicelat_1 354 (180 arc
+trials over 20 start states, 156 pin-energy trials, 18 leakage holds) and 4 bisections of 13 runs. The time step is at most 100 ps (against 20 ps and
+5 ps on 60 arc trials: delays within 0.14 %, slews 0.4 %, energies 0.4 %).
+
+## Runs
+- `make lib` (RUN_LIB): see the table below and the `comment` of each library.
+- signoff, `signoff run signoff/juxel.toml --only logic,liberty,arcs` on the committed files
+  (RUN_SO): every item of jx_setfilt_1 and jx_dicelat_1 passed at tt, ss and ff: logic (Liberty's
+  function and the Verilog model against the transistors), liberty (pins, area 32.659 and
+  114.31 um2, senses, completeness, specify within the tables), arcs (one grid point of every
+  delay and slew table within 5 % or 2 ps, each setup and hold works and is disturbed 30 %
+  short, capacitance, three leakage states and pin energies within a factor of 1.35).
+
+| session | wall |
+|---|---|
+| RUN_TABLE |
+
+## Tests and cross-checks
+- `make test` characterises jx_setfilt_1 at tt (tests/test_characterise.py, about 6 s): two 3 x 3
+  delay and slew tables on the kit's index values, each row growing with the load, delays between
+  1 and 3 ns; the Liberty rise and fall delay and slew at the middle grid point against a second
+  simulation (juxel.benches.arcpoint, a plain deck with ngspice's meas) within 3 %. Missing,
+  garbled or short wrdata files, an output that never crosses its thresholds, a bisection with no
+  result or whose ends do not bracket (both orders), a missing grid point or capacitance edge, a
+  missing or foreign netlist all fail; the slowest side state is taken in both orders.
+- Fault liberty_edges_swapped (tests/faults/liberty_edges_swapped.patch, a deliberate test bug):
+  the writer files each arc's rise under fall and its fall under rise. signoff plants it in a copy,
+  rebuilds jx_setfilt_1 and runs the test above, which fails (the filter's rise and fall delays
+  at the middle point differ by more than 6 %: test_setfilt_rise_fall_apart). It rebuilds one cell
+  and characterises one corner (review DR-13).
+- Cross-check kit_clk_q (tests/test_crosscheck.py test_kit_clk_q): the kit latch sg13g2_dlhq_1,
+  extracted by our flow, in bench dicelat's timing deck at tt with a 96.6 ps GATE edge and 23.4 fF
+  on Q: GATE-to-Q 273.6 ps (Q rising) and 275.6 ps (Q falling), Q transitions 104.05 ps and
+  80.15 ps, against the kit's own Liberty table at that grid point: 250.9, 251.6, 102.79 and
+  78.46 ps (ours / kit 1.090, 1.096, 1.012, 1.022; tolerance 1/1.25 to 1.25 each; run 2026-12-22
+  21:28 UTC). A factor of 2 on any figure fails. Exchanged edges are caught by the transitions
+  (ratios 0.780 and 1.326 when exchanged), not by the delays, whose rise and fall lie 0.6 ps
+  apart in the kit's table.
+
+## Datasheets
+datasheets/CELL.md (generated, committed) and build/datasheets/CELL.pdf (one page, `make views`):
+pins, function, area, the Liberty figures at the middle grid point at tt, ss and ff, and the kit
+reference's figures from its own Liberty at the same corner and grid point (sg13g2_dlygate4sd3_1
+beside jx_setfilt_1, sg13g2_dlhq_1 beside jx_dicelat_1; kit constraints at its first grid point,
+0.0186 ns, ours at 50 ps edges). The PDF needs groff's pdf device (Debian package groff; .ci/run
+installs it where missing).
