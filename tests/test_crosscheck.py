@@ -12,15 +12,17 @@ other order, so the order is not judged there.)
 Needs build/pex/jx_setfilt_1.spice (make cells); a missing netlist fails.
 
 kit_clk_q (below): GATE-to-Q delays and Q's transitions of the kit latch sg13g2_dlhq_1 from bench
-dicelat's timing deck on our extraction against the kit's Liberty tables at one grid point; its
-bounds are stated there.
+dicelat's timing deck on our extraction against the kit's Liberty tables at one grid point, read
+through juxel.views.liberty (grid_table, Table.at: no interpolation); its bounds are stated there.
 """
 import math
+import re
 from pathlib import Path
 
 import pytest
 
-from juxel.benches import chain, dicelat, kitlib, setfilt, spice
+from juxel.benches import chain, dicelat, setfilt, spice
+from juxel.views import liberty as L
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "pex" / "jx_setfilt_1.spice"
@@ -105,7 +107,12 @@ meas tran v1 find v(n) at={end:.6g}
 # over slew / 0.6, which holds for the library's 20 % / 80 % slew thresholds with
 # slew_derate_from_library 1; delays are 50 % to 50 % as the library's input and output
 # thresholds, and Q's transitions (gate_q_rise_tran_ps, gate_q_fall_tran_ps) 20 % to 80 % as its
-# slew thresholds. Both are asserted from the file.
+# slew thresholds. Both are asserted from the file. The tables are read through
+# juxel.views.liberty: grid_table (the table must be there, variable_1 input_net_transition,
+# variable_2 total_output_net_capacitance, written row by row with no empty entry) and Table.at
+# (a point off the grid raises; no interpolation), in the library's time_unit and
+# capacitive_load_unit, converted here to s and F (a missing time_unit or capacitive_load_unit
+# raises).
 #
 # Tolerance: ours / kit within 1 / 1.25 .. 1.25 on each of the four figures. Measured (run: this
 # test, 2026-12-22, extracted build/kit/pex/sg13g2_dlhq_1.spice): delays ours 273.6 / 275.6 ps
@@ -140,12 +147,55 @@ OUR_FIGURES = {"cell_rise": "gate_q_rise_ps", "cell_fall": "gate_q_fall_ps",
                "rise_transition": "gate_q_rise_tran_ps", "fall_transition": "gate_q_fall_tran_ps"}
 
 
+KIT_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+
+
+def lib_number(lib, name):
+    """A simple attribute of the library group as a float; a missing or unreadable one raises
+    LibertyError."""
+    v = L.attr_float(lib, name)
+    if v is None:
+        raise L.LibertyError(f"{lib.path}: no {name} in library {lib.name}")
+    return v
+
+
+def kit_thresholds(lib):
+    """{name: float} of the library's slew and delay thresholds named in KIT_THRESHOLDS."""
+    return {n: lib_number(lib, n) for n in KIT_THRESHOLDS}
+
+
+def kit_si_units(lib):
+    """(s, F) of one time unit and one capacitance unit of the library; no time_unit (the Liberty
+    default of 1ns is not taken) or no capacitive_load_unit raises LibertyError."""
+    if "time_unit" not in lib.attrs:
+        raise L.LibertyError(f"{lib.path}: no time_unit in library {lib.name}")
+    u = L.units(lib)
+    return u.ns * 1e-9, u.need("pf") * 1e-12
+
+
+def kit_arc(lib):
+    """The one timing() group of sg13g2_dlhq_1 pin Q with related_pin GATE and timing_type
+    rising_edge; no cell, no pin or other than one such group raises LibertyError."""
+    c = L.cell(lib, "sg13g2_dlhq_1")
+    q = L.pins(c).get("Q")
+    if q is None:
+        raise c.error("no pin Q in cell sg13g2_dlhq_1")
+    ts = L.timings(q, "GATE", "rising_edge")
+    if len(ts) != 1:
+        raise q.error(f"{len(ts)} timing () groups with related_pin GATE and timing_type "
+                      f"rising_edge, want 1")
+    return ts[0]
+
+
 def kit_clk_q(lib_path, slew=KIT_SLEW, load=KIT_LOAD):
     """{table: ps} of CLK_Q_TABLES: sg13g2_dlhq_1 GATE-to-Q delays and Q transitions at a grid
-    point."""
-    lib = kitlib.load(lib_path)
-    return {k: kitlib.delay_table(lib, "sg13g2_dlhq_1", "Q", "GATE", "rising_edge", k)
-            .at(slew, load) * 1e12 for k in CLK_Q_TABLES}
+    point, slew in s and load in F; a point off the grid or any fault of the file raises
+    LibertyError."""
+    lib = L.read(lib_path)
+    ts, cs = kit_si_units(lib)
+    arc = kit_arc(lib)
+    return {k: L.grid_table(arc, k, KIT_VARIABLES).at(slew / ts, load / cs) * ts * 1e12
+            for k in CLK_Q_TABLES}
 
 
 def judge_clk_q(ours, kit, tol=CLK_Q_TOL):
@@ -170,16 +220,18 @@ def judge_clk_q(ours, kit, tol=CLK_Q_TOL):
 def test_kit_clk_q(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    lib = kitlib.load(KIT_LIB_FILE)
-    assert kitlib.thresholds(lib) == KIT_THRESHOLDS, "the deck's ramps and levels assume these"
+    lib = L.read(KIT_LIB_FILE)
+    assert kit_thresholds(lib) == KIT_THRESHOLDS, "the deck's ramps and levels assume these"
     c = dicelat._corner("tt")
-    assert (float(c["vdd"]), float(c["temp_c"])) == (float(lib.attr("nom_voltage")),
-                                                     float(lib.attr("nom_temperature"))), c
+    assert (float(c["vdd"]), float(c["temp_c"])) == (lib_number(lib, "nom_voltage"),
+                                                     lib_number(lib, "nom_temperature")), c
     kit = kit_clk_q(KIT_LIB_FILE)
     netlist = dicelat.kit_netlist()
     figs, _ = dicelat.timing(dicelat.CELLS["sg13g2_dlhq_1"], spice.header(c), netlist,
                              float(c["vdd"]), tmp_path / "kit_clk_q", KIT_SLEW, KIT_LOAD)
     ours = {k: figs[f] for k, f in OUR_FIGURES.items()}
+    print("kit_clk_q sg13g2_dlhq_1 tt: " + ", ".join(
+        f"{k} ours {ours[k]:.2f} / kit {kit[k]:.2f} ps" for k in CLK_Q_TABLES))
     bad = judge_clk_q(ours, kit)
     assert bad == [], (f"sg13g2_dlhq_1 GATE-to-Q at tt, slew {KIT_SLEW * 1e12:g} ps, load "
                        f"{KIT_LOAD * 1e15:g} fF ({netlist}): "
@@ -264,6 +316,10 @@ def test_transition_figures():
         dicelat.transition_figures({"tqr": 104.053e-12})
 
 
+# kit_clk_q's reading of the Liberty (kit_clk_q, kit_arc, kit_si_units, kit_thresholds) on a
+# made-up library in the kit's form; what juxel.views.liberty's read() and table() refuse on their
+# own (braces, strings, ';', unreadable numbers, value counts, a missing file, unreadable units)
+# is tested in tests/test_views.py and not again here.
 MINI = """/* a made-up library in the kit's form */
 library (nokit) {
   time_unit : "1ns";
@@ -301,55 +357,112 @@ library (nokit) {
   }
 }
 """
+MINI_AT_HI = {"cell_rise": 400.0, "cell_fall": 410.0, "rise_transition": 80.0,
+              "fall_transition": 70.0}                  # ps at 0.1 ns, 0.02 pF
+MINI_AT_LO = {"cell_rise": 100.0, "cell_fall": 110.0, "rise_transition": 50.0,
+              "fall_transition": 40.0}                  # ps at 0.01 ns, 0.001 pF
 
 
-def test_kitlib_reads_mini(tmp_path):
+def test_kit_clk_q_reads_mini(tmp_path):
     p = tmp_path / "mini.lib"
     p.write_text(MINI)
-    assert kit_clk_q(p, 0.1e-9, 0.02e-12) == pytest.approx(
-        {"cell_rise": 400.0, "cell_fall": 410.0, "rise_transition": 80.0, "fall_transition": 70.0})
-    assert kit_clk_q(p, 0.01e-9, 0.001e-12) == pytest.approx(
-        {"cell_rise": 100.0, "cell_fall": 110.0, "rise_transition": 50.0, "fall_transition": 40.0})
+    assert kit_clk_q(p, 0.1e-9, 0.02e-12) == pytest.approx(MINI_AT_HI)
+    assert kit_clk_q(p, 0.01e-9, 0.001e-12) == pytest.approx(MINI_AT_LO)
+
+
+def _mini_in(time_unit, cap_unit, per_ns, per_pf):
+    """MINI in other units: index_2 scaled by per_pf, index_1 and the values by per_ns."""
+    out = []
+    for line in MINI.replace('"1ns"', f'"{time_unit}"').replace("(1,pf)", f"({cap_unit})") \
+            .splitlines(keepends=True):
+        f = per_pf if "index_2" in line else per_ns
+        out.append(re.sub(r'"([0-9., ]+)"', lambda m: '"' + ", ".join(
+            f"{float(x) * f:g}" for x in m.group(1).split(",")) + '"', line))
+    return "".join(out)
+
+
+@pytest.mark.parametrize("time_unit, cap_unit, per_ns, per_pf",
+                         [("1ps", "1,ff", 1000, 1000), ("100ps", "10,ff", 10, 100)])
+def test_kit_clk_q_units(tmp_path, time_unit, cap_unit, per_ns, per_pf):
+    # the same library in other units gives the same figures in ps
+    p = tmp_path / "mini.lib"
+    p.write_text(_mini_in(time_unit, cap_unit, per_ns, per_pf))
+    assert '"0.01, 0.1"' not in p.read_text()
+    assert kit_clk_q(p, 0.1e-9, 0.02e-12) == pytest.approx(MINI_AT_HI)
+    assert kit_clk_q(p, 0.01e-9, 0.001e-12) == pytest.approx(MINI_AT_LO)
 
 
 @pytest.mark.parametrize("change", [
-    ("library (nokit) {", "library (nokit) {\n  cell (x) {"),                  # unclosed group
-    ('"0.30, 0.40"', '"0.30"'),                                                  # short row
-    ('"0.30, 0.40"', '"0.30, 0.4x0"'),                                           # not a number
-    ('"0.30, 0.40"', '"0.30, , 0.40"'),                                          # empty entry
-    ('index_1 ("0.01, 0.1");\n    index_2', 'index_2'),                          # no index_1
-    ("variable_1 : input_net_transition;", "variable_1 : total_output_net_capacitance;"),
-    ("related_pin : \"GATE\";", "related_pin : \"D\";"),                         # no timing
-    ("cell (sg13g2_dlhq_1)", "cell (nokit_cell)"),                               # no cell
-    ("cell_rise (T2x2)", "rise_transition (T2x2)"),                              # two of a table
-    ("cell_rise (T2x2)", "nokit_rise (T2x2)"),                                   # no cell_rise
-    ("fall_transition (T2x2)", "nokit_fall (T2x2)"),                             # no fall_tr.
-    ('"0.06, 0.07"', '"0.06, 0.07", "0.08, 0.09"'),                              # a third row
-    ('time_unit : "1ns";', 'time_unit : "1s";'),
-    ("capacitive_load_unit (1,pf);", ""),
-    ("timing_type : rising_edge;", "timing_type : rising_edge\n"),               # no ';'
-    ("      timing () {", "      timing () {\n related_pin : \"GATE\";\n timing_type : rising_edge;\n"
-     "      }\n      timing () {"),                                              # two timings
-    ('"0.10, 0.20"', '"0.10, 0.20'),                                             # open quote
+    # (text, its replacement, words the message must hold)
+    ('"0.30, 0.40"', '"0.30, , 0.40"', "cell_rise: values: an empty entry"),
+    ('values ("0.11, 0.21", "0.31, 0.41")', 'values ("0.11, 0.21, 0.31", "0.41")',
+     "cell_fall: values written as 2 rows of 3, 1 entries"),
+    ('index_2 ("0.001, 0.02");', 'index_2 ("0.001, , 0.02");', ":9: cell_rise: index_2: an empty"),
+    ('index_1 ("0.01, 0.1");\n    index_2', "index_2", "4 values for a scalar table"),
+    ("variable_1 : input_net_transition;", "variable_1 : total_output_net_capacitance;",
+     "variables total_output_net_capacitance, total_output_net_capacitance, want"),
+    ('related_pin : "GATE";', 'related_pin : "D";', "0 timing () groups"),
+    ("timing_type : rising_edge;", "timing_type : falling_edge;", "0 timing () groups"),
+    ("      timing () {", '      timing () {\n related_pin : "GATE";\n timing_type : rising_edge;\n'
+     "      }\n      timing () {", "2 timing () groups"),
+    ("cell (sg13g2_dlhq_1)", "cell (nokit_cell)", "no cell sg13g2_dlhq_1"),
+    ("pin (Q)", "pin (QN)", "no pin Q in cell"),
+    ("fall_transition (T2x2)", "rise_transition (T2x2)", "rise_transition given twice"),
+    ("cell_rise (T2x2)", "nokit_rise (T2x2)", "no cell_rise table"),
+    ("fall_transition (T2x2)", "nokit_fall (T2x2)", "no fall_transition table"),
+    ('time_unit : "1ns";', "", "no time_unit"),
+    ("capacitive_load_unit (1,pf);", "", "no capacitive_load_unit"),
 ])
-def test_kitlib_garbled_raises(tmp_path, change):
-    old, new = change
+def test_kit_clk_q_garbled_raises(tmp_path, change):
+    old, new, words = change
     assert old in MINI
     p = tmp_path / "bad.lib"
     p.write_text(MINI.replace(old, new, 1))
-    with pytest.raises(kitlib.LibError):
+    with pytest.raises(L.LibertyError) as e:
         kit_clk_q(p, 0.1e-9, 0.02e-12)
+    assert words in str(e.value)
 
 
-def test_kitlib_missing_raises(tmp_path):
-    with pytest.raises(kitlib.LibError):
-        kit_clk_q(tmp_path / "nokit.lib")
+@pytest.mark.parametrize("slew, load", [(0.05e-9, 0.02e-12), (0.1e-9, 0.01e-12),
+                                        (0.2e-9, 0.02e-12), (0.1e-9, 0.04e-12)])
+def test_kit_clk_q_off_grid_raises(tmp_path, slew, load):
+    # between grid points and beyond the grid, on each axis: no interpolation, no extrapolation
     p = tmp_path / "mini.lib"
     p.write_text(MINI)
-    with pytest.raises(kitlib.LibError):              # not a grid point
-        kit_clk_q(p, 0.05e-9, 0.02e-12)
-    with pytest.raises(kitlib.LibError):              # another pin's table
-        kitlib.delay_table(kitlib.load(p), "sg13g2_dlhq_1", "QN", "GATE", "rising_edge", "cell_rise")
+    with pytest.raises(L.LibertyError, match="no grid point"):
+        kit_clk_q(p, slew, load)
+
+
+def test_kit_clk_q_kit_off_grid_and_empty_raise(tmp_path):
+    with pytest.raises(L.LibertyError, match="0.1 is no grid point of index_1"):
+        kit_clk_q(KIT_LIB_FILE, 0.1e-9, KIT_LOAD)      # between 0.0966 and 0.174 ns
+    p = tmp_path / "empty.lib"
     p.write_text("")
-    with pytest.raises(kitlib.LibError):              # empty file
+    with pytest.raises(L.LibertyError):
         kit_clk_q(p)
+
+
+THRESH = "".join(f"  {n} : {v};\n" for n, v in KIT_THRESHOLDS.items()) + \
+    "  nom_voltage : 1.2;\n  nom_temperature : 25;\n"
+
+
+def test_kit_thresholds(tmp_path):
+    p = tmp_path / "t.lib"
+    p.write_text(MINI.replace("  time_unit", THRESH + "  time_unit", 1))
+    lib = L.read(p)
+    assert kit_thresholds(lib) == KIT_THRESHOLDS
+    assert (lib_number(lib, "nom_voltage"), lib_number(lib, "nom_temperature")) == (1.2, 25.0)
+    p = tmp_path / "none.lib"
+    p.write_text(MINI)
+    with pytest.raises(L.LibertyError, match="no slew_lower_threshold_pct_rise"):
+        kit_thresholds(L.read(p))
+    for i, n in enumerate([*KIT_THRESHOLDS, "nom_voltage", "nom_temperature"]):
+        line = f"  {n} : {KIT_THRESHOLDS.get(n, 1.2 if n == 'nom_voltage' else 25)};\n"
+        assert line in THRESH
+        for how, text in (("missing", ""), ("garbled", f"  {n} : 2O;\n")):
+            p = tmp_path / f"{how}{i}.lib"
+            p.write_text(MINI.replace("  time_unit", THRESH.replace(line, text) + "  time_unit"))
+            lib = L.read(p)
+            with pytest.raises(L.LibertyError, match=n):
+                kit_thresholds(lib), lib_number(lib, "nom_voltage"), \
+                    lib_number(lib, "nom_temperature")

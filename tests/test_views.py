@@ -286,6 +286,57 @@ def test_missing_file(tmp_path):
     assert r.returncode == 1 and len(r.stderr.strip().splitlines()) == 1
 
 
+DELAY_VARS = ("input_net_transition", "total_output_net_capacitance")
+
+
+def test_grid_table_kit_and_fixture():
+    lib = L.read(KIT_TT)
+    (t,) = L.timings(L.pins(L.cell(lib, "sg13g2_dlhq_1"))["Q"], "GATE", "rising_edge")
+    tb = L.grid_table(t, "cell_rise", DELAY_VARS)
+    assert tb == L.table(t, "cell_rise")
+    assert tb.at(0.0966, 0.0234) == 0.250949          # row 0.0966 ns, column 0.0234 pF
+    gate = L.pins(L.cell(lib, "sg13g2_dlhq_1"))["GATE"]
+    (mpw,) = L.timings(gate, "GATE", "min_pulse_width")  # a 1-D table: one row
+    assert L.grid_table(mpw, "rise_constraint", ["constrained_pin_transition"]).at(0.0186) \
+        == 0.0798035
+    d = L.pins(L.cell(L.read(TT), "jx_dicelat_1"))["D"]
+    (hold,) = L.timings(d, "GATE", "hold_falling")    # a scalar table
+    assert L.grid_table(hold, "rise_constraint", ()).at() == -0.05
+
+
+@pytest.mark.parametrize("old, new, line, words", [
+    ('"1, 2", "3, 4"', '"1, 2, 3", "4"', 15, "values written as 2 rows of 3, 1 entries, want 2 "
+                                             "rows of 2"),
+    ('"1, 2", "3, 4"', '"1, , 2", "3, 4"', 15, "values: an empty entry"),
+    ('"1, 2", "3, 4"', '"1 2", "3, 4"', 15, "entries not parted by commas in '1 2'"),
+    ('"1, 2", "3, 4"', '"1, 2", "3, 4,"', 15, "values: an empty entry"),
+    ('index_1 ("0.1, 0.2")', 'index_1 ("0.1, , 0.2")', 5, "index_1: an empty entry"),
+])
+def test_grid_table_rows_and_entries(tmp_path, old, new, line, words):
+    # table() reads each of these as the 2 x 2 table [[1, 2], [3, 4]]; grid_table refuses it
+    p = tmp_path / "g.lib"
+    p.write_text(GOOD.replace(old, new, 1))
+    assert _rise(p).values == [[1.0, 2.0], [3.0, 4.0]]
+    (t,) = L.pins(L.cell(L.read(p), "c"))["Y"].groups("timing")
+    with pytest.raises(L.LibertyError) as e:
+        L.grid_table(t, "cell_rise", DELAY_VARS)
+    assert str(e.value).startswith(f"{p}:{line}: "), str(e.value)
+    assert words in str(e.value)
+
+
+def test_grid_table_missing_and_variables(tmp_path):
+    p = tmp_path / "g.lib"
+    p.write_text(GOOD)
+    (t,) = L.pins(L.cell(L.read(p), "c"))["Y"].groups("timing")
+    assert L.grid_table(t, "cell_rise", list(DELAY_VARS)).values == [[1.0, 2.0], [3.0, 4.0]]
+    with pytest.raises(L.LibertyError, match=r"g\.lib:12: no cell_fall table in timing \(\)"):
+        L.grid_table(t, "cell_fall", DELAY_VARS)
+    for want in (DELAY_VARS[::-1], DELAY_VARS[:1], ("input_net_transition", "nokit")):
+        with pytest.raises(L.LibertyError, match=r"g\.lib:14: cell_rise \(t2\): variables "
+                                                 r"input_net_transition, total_output_net_cap"):
+            L.grid_table(t, "cell_rise", want)
+
+
 # --- verilog -------------------------------------------------------------------------------------
 
 BEGIN_LINE = V.BEGIN.format(lib="lib/juxel_tt.lib")

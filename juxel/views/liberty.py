@@ -10,6 +10,11 @@ Contract
        timings(pin, related_pin=, type=); table(group, kind) -> Table or None (its template from
        the library group, the predefined "scalar" too); units(lib) -> Units (ns, pF, pW a unit);
        parse_expr(text) -> a Boolean expression tree (expr_text() writes it back).
+       grid_table(group, kind, variables) -> Table: table() held to what an exact-grid look-up
+       (Table.at) needs; the table must be there, its variables must be `variables`, and its
+       index_k and values must be written entry by entry: no empty entry between commas (table()
+       reads "1, , 2" as two numbers), values one quoted row per index_1 entry of len(index_2)
+       numbers (a 1-D or scalar table: one row of all its values; table() counts only the total).
   Table: kind, template, variables (variable_1, variable_2 of its template; () for a scalar),
        index (index_1[, index_2], floats), values (rows along index_1, floats; a 1-D table is one
        row, a scalar table [[v]]). at(x1[, x2]) is the value at a grid point (no interpolation),
@@ -433,6 +438,41 @@ def table(group, kind):
         values = [flat]
     line = g.clines["values"][-1]
     return Table(kind, tname, tuple(variables), index, values, g.path, line)
+
+
+def grid_table(group, kind, variables):
+    """table(group, kind), which must be there, with template variables `variables` (a tuple or
+    list) and every index_k and the values written entry by entry (see the contract)."""
+    tb = table(group, kind)
+    if tb is None:
+        raise group.error(f"no {kind} table in {group.label()}")
+    g = group.groups(kind)[0]
+    if tb.variables != tuple(variables):
+        have = ", ".join(map(str, tb.variables)) or "none"
+        raise g.error(f"{kind} ({tb.template}): variables {have}, want {', '.join(variables)}")
+    tpl = _template(library(group), tb.template) if tb.template != "scalar" else None
+
+    def rows(src, attr):
+        out = []
+        for arg in src.cplx[attr][-1]:
+            parts = [p.strip() for p in arg.split(",")]
+            if any(not p or re.search(r"\s", p) for p in parts):
+                raise src.error(f"{kind}: {attr}: an empty entry or entries not parted by commas "
+                                f"in {arg!r}", attr)
+            out.append(len(parts))
+        return out
+    for k in range(1, len(tb.index) + 1):
+        rows(g if f"index_{k}" in g.cplx else tpl, f"index_{k}")
+    got = rows(g, "values")
+    if len(tb.index) == 2:
+        want = [len(tb.index[1])] * len(tb.index[0])
+    else:
+        want = [len(tb.index[0]) if tb.index else 1]
+    if got != want:
+        raise g.error(f"{kind}: values written as {len(got)} rows of {', '.join(map(str, got))} "
+                      f"entries, want {len(want)} rows of {want[0]} (one per index_1 entry)",
+                      "values")
+    return tb
 
 
 # --- units ------------------------------------------------------------------------------------

@@ -38,7 +38,7 @@ never writes a committed path; `.venv/bin/juxel spec my.yaml` checks it.
                  hardening.py (spacing of sensitive DICE node pairs, from the GDS)
                  layout/ (layer map, row-cell builder, router) cells/ (one generator a cell)
                  characterise.py (Liberty from ngspice runs: `make lib`)
-                 benches/ (ngspice benches: setfilt, dicelat, injection, arcpoint, kitlib)
+                 benches/ (ngspice benches: setfilt, dicelat, injection, arcpoint)
                  views/ (LEF, Liberty reader, Verilog specify block, datasheet)
     cells/CELL/  CELL.cdl (source, sizes named), start.yaml, sizing.param (generated),
                  CELL.v (behavioural body as source, specify block generated from lib/juxel_tt.lib)
