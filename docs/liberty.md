@@ -58,9 +58,13 @@ trials over 20 start states, 156 pin-energy trials, 18 leakage holds) and 4 bise
 5 ps on 60 arc trials: delays within 0.14 %, slews 0.4 %, energies 0.4 %).
 
 ## Runs
-- `make lib` (RUN_LIB): see the table below and the `comment` of each library.
+- `make lib JOBS=6` at commit be23cab, 2026-12-22 22:25 UTC (the `comment` of each library):
+  6 sessions side by side on an 8-core host, 12.7 core-minutes, 4.3 min wall (budget 60
+  core-minutes). Three runs of the day (ea6b0e3 with the characteriser uncommitted, eb8b6ce,
+  be23cab) wrote the same tables, byte for byte but the comment.
 - signoff, `signoff run signoff/juxel.toml --only logic,liberty,arcs` on the committed files
-  (RUN_SO): every item of jx_setfilt_1 and jx_dicelat_1 passed at tt, ss and ff: logic (Liberty's
+  (2026-12-22 21:50 UTC, on the tables above; the full `signoff run signoff/juxel.toml` of
+  22:06 UTC gave the same, with faults 6 of 6 caught, verdict SIGNOFF OPEN): every item of jx_setfilt_1 and jx_dicelat_1 passed at tt, ss and ff: logic (Liberty's
   function and the Verilog model against the transistors), liberty (pins, area 32.659 and
   114.31 um2, senses, completeness, specify within the tables), arcs (one grid point of every
   delay and slew table within 5 % or 2 ps, each setup and hold works and is disturbed 30 %
@@ -68,7 +72,8 @@ trials over 20 start states, 156 pin-energy trials, 18 leakage holds) and 4 bise
 
 | session | wall |
 |---|---|
-| RUN_TABLE |
+| jx_setfilt_1 tt / ss / ff | 3 / 3 / 3 s |
+| jx_dicelat_1 tt / ss / ff | 252 / 247 / 258 s |
 
 ## Tests and cross-checks
 - `make test` characterises jx_setfilt_1 at tt (tests/test_characterise.py, about 6 s): two 3 x 3
