@@ -113,6 +113,8 @@ Smallest list charge that flips the cell, then 8 bisection steps; "> 1000" when 
 - Smaller charges that do not move their net past VDD/2 (a net its driver holds) are counted
   (seu_unmoved: 57, 40, 78 of 230 at tt, ss, ff) and are no failure; every net must move past
   VDD/2 at 1000 fC, else the run fails.
-- No Verilog model, Liberty or datasheet yet (signoff logic, liberty, arcs open: next issue).
+- Liberty, Verilog model and datasheet: docs/liberty.md (signoff logic, liberty and arcs pass at
+  tt, ss and ff). Setup and hold there are scalar, at 50 ps edges; recovery, removal and pulse
+  widths are not characterised.
 - Area and speed: 3.7 times the kit latch's area and about three times its delay; the sizing is
   the hand start point, the loop does not size this cell yet (brief:loop).

@@ -53,5 +53,6 @@ gave the same widths)
   690 / 843 ps (ratios 1.13 to 1.24).
 
 ## Not done
-Verilog model, Liberty, datasheet PDF: signoff/pending (brief:views:jx_setfilt_1 and the logic,
-liberty and arcs rows). Antenna rules are not run by signoff.
+Antenna rules are not run by signoff. Liberty, Verilog model and datasheet: docs/liberty.md (the
+Liberty writes the filter as a buffer, A to Y about 1.4 to 1.6 ns at tt; it has no form for the
+rejection of short pulses).
