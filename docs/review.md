@@ -19,7 +19,7 @@ yet; such rows stay open, and the part's items stand in signoff/pending.
 | 11 | lean Liberty tables, `make lib` outside CI | juxel.characterise: 3 x 3 tables, scalar setup and hold by bisection, one ngspice session a cell and corner; `make lib` is not run in CI, where signoff's arcs simulates the committed files again; `make test` characterises jx_setfilt_1 at tt only. `make lib` at be23cab: 12.7 core-min, 4.3 min wall on 6 of 8 cores, for 2 cells x 3 corners (docs/liberty.md, Runs; budget 60) | closed for the two cells built |
 | 12 | jx_counter8 has no Liberty; bench "counter" stands in | signoff/juxel.toml [[cell]] jx_counter8 (bench, reason) | open: the cell is not built |
 | 13 | each fault rebuilds one cell, narrow item | signoff/juxel.toml [[fault]] filter_short_chain, filter_bypass, template_nwell_shift (each rebuilds jx_setfilt_1 only), dice_broken_interlock, dice_nodes_too_close (each rebuilds jx_dicelat_1 only), liberty_edges_swapped (rebuilds jx_setfilt_1, then a pytest command characterising it at tt alone and comparing with a second simulation) | closed for the six faults built (signoff faults, CI run on main) |
-| 14 | .ci/run within 100 min on two cores, stage times printed | .ci/run prints each stage's time; the two-core run below | closed for what is built (15.2 min of 100); to be run again as cells are added |
+| 14 | .ci/run within 100 min on two cores, stage times printed | .ci/run prints each stage's time; the two-core run below | closed for what is built (17.8 min of 100); to be run again as cells are added |
 
 ## Later changes of the plan, not yet reviewed (design review, "Later changes, not yet reviewed")
 
@@ -32,18 +32,19 @@ yet; such rows stay open, and the part's items stand in signoff/pending.
 
 ## DR-14: .ci/run on two cores
 
-Run: a clean clone of main at "docs/dicelat.md: the kit runs' target", 2026-12-22, beside shared/,
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on this 8-core machine held to two cores:
-exit 0, SIGNOFF OPEN, 913 s wall (15.2 min of the 100 min budget; 1168 s user).
+Run: a clean clone of main at "pyproject: numpy, which juxel.characterise imports" (67c433b),
+2026-12-22, beside shared/, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on this 8-core
+machine held to two cores: exit 0, SIGNOFF OPEN, 1068 s wall (17.8 min of the 100 min budget).
 
 | stage | time |
 |---|---|
-| tools | 0 s |
+| tools | 1 s |
 | setup (uv venv with an empty HOME, so a cold uv cache) | 13 s |
-| test (406 tests, with `make cells`; the kit DRC of jx_dicelat_1 inside) | 127 s |
-| cells | 30 s |
-| signoff (drc 32 s, abutment 40 s, spec 293 s, faults 450 s, in parallel) | 744 s |
+| test (597 tests, with `make cells`; the kit DRC of jx_dicelat_1 and the tt characterisation of jx_setfilt_1 inside) | 157 s |
+| cells (with the Verilog models) | 34 s |
+| signoff (drc 32 s, abutment 44 s, logic 70 s, arcs 102 s, spec 364 s, faults 498 s, in parallel) | 863 s |
 
-The first record (jx_setfilt_1 only, 200 s wall) grew by the latch's injection sweep (bench
-dicelat, about 2 min a corner on one core) and the fault dice_broken_interlock, which simulates
-spec:dicelat_seu at three corners again.
+Earlier records: jx_setfilt_1 only, 200 s wall; with jx_dicelat_1, 913 s (at "docs/dicelat.md:
+the kit runs' target"). This one adds signoff's logic, liberty and arcs on the two cells' Liberty
+at three corners, and the fault liberty_edges_swapped (a rebuild of jx_setfilt_1 and one
+characterisation at tt).
