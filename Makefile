@@ -20,15 +20,14 @@ cells: setup
 	  --out build/verilog/$$c.v || exit 1; done
 pex: cells
 
-# views: the LEF and sizing.param, then from lib/juxel_{tt,ss,ff}.lib (make lib) each cell's Verilog
-# model (hand-written body, specify from lib/juxel_tt.lib: build/verilog/CELL.v, copied to
-# cells/CELL/CELL.v) and datasheet (datasheets/CELL.md, build/datasheets/CELL.pdf).
+# views: the LEF and sizing.param, then each cell's Verilog model (build/verilog/CELL.v, written by
+# `make cells` with its specify block from lib/juxel_tt.lib, copied to cells/CELL/CELL.v) and
+# datasheet from lib/juxel_{tt,ss,ff}.lib (datasheets/CELL.md, build/datasheets/CELL.pdf).
 views: cells
 	$(PY) -m juxel views $(CELLS)
 	@for c in tt ss ff; do test -f lib/juxel_$$c.lib || { echo "make views: no lib/juxel_$$c.lib: \
-	run make lib first (signoff/pending: juxel:liberty:run)" >&2; exit 1; }; done
+	run make lib first" >&2; exit 1; }; done
 	@for c in $(CELLS); do \
-	  $(PY) -m juxel.views.verilog $$c --lib lib/juxel_tt.lib --out build/verilog/$$c.v && \
 	  cp build/verilog/$$c.v cells/$$c/$$c.v && echo "views: $$c: cells/$$c/$$c.v" && \
 	  $(PY) -m juxel.views.datasheet $$c || exit 1; done
 

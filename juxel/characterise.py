@@ -51,6 +51,9 @@ from pathlib import Path
 import numpy as np
 
 from juxel.benches import spice
+from juxel.extract import ExtractError, subckt_ports
+from juxel.spec import default_corner
+from juxel.views.lef import LefError, read_macro
 
 ROOT = Path(__file__).resolve().parents[1]
 GRID_SLEW = (0.0186e-9, 0.3294e-9, 1.263e-9)  # s, 20 %-80 % (values of the kit's own index)
@@ -220,11 +223,11 @@ def deck(cell, corner, netlist, trials, bisections, step):
 
 
 def _ports_in_order(netlist, cell, ports):
-    text = Path(netlist).read_text(errors="replace")
-    m = re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s+(.*)$", text, re.I | re.M)
-    if not m:
-        raise CharError(f"{netlist}: no .subckt {cell.name}")
-    found = m.group(1).split()
+    """The .subckt's ports (juxel.extract.subckt_ports), which must be the cell's pins and supplies."""
+    try:
+        found = subckt_ports(Path(netlist).read_text(errors="replace"), cell.name, str(netlist))
+    except ExtractError as e:
+        raise CharError(str(e)) from None
     if sorted(p.upper() for p in found) != sorted(p.upper() for p in ports):
         raise CharError(f"{netlist}: ports {' '.join(found)}, expected {' '.join(ports)}")
     return found
@@ -258,7 +261,6 @@ class Bisection:
     path: list           # to the start state
     first: str           # pin of the first event
     second: str          # pin of the second event (at offset x after the first)
-    sign: int            # +1: larger offsets work (the figure is x); events drawn at +x
     lo: float
     hi: float
     target: int          # the output level that must hold at the end
@@ -362,9 +364,9 @@ def latch_bisections(cell, paths):
     for edge in (1, 0):
         # setup: GATE high, Q = not edge; D moves to edge, GATE falls x later: Q must end at edge
         start = ((1 - edge, 1, 1, 1), 1 - edge)
-        out.append(Bisection(("D", "setup", edge), paths[start], "D", "GATE", 1, -1.5e-9, 2.5e-9, edge, False))
+        out.append(Bisection(("D", "setup", edge), paths[start], "D", "GATE", -1.5e-9, 2.5e-9, edge, False))
         # hold: GATE high, Q = not edge; GATE falls, D moves to edge x later: Q must stand
-        out.append(Bisection(("D", "hold", edge), paths[start], "GATE", "D", 1, -1.5e-9, 2.5e-9, 1 - edge, True))
+        out.append(Bisection(("D", "hold", edge), paths[start], "GATE", "D", -1.5e-9, 2.5e-9, 1 - edge, True))
     return out
 
 
@@ -395,7 +397,7 @@ def crossing(t, y, level, rising, after=-np.inf):
     return float(times[-1]) if len(times) else None
 
 
-def measure(cell, tr, data, vdd, step):
+def measure(cell, tr, data, vdd):
     """{delay, slew, energy, charge, leak} of one trial (SI units); raises CharError."""
     n = len(cell.inputs)
     t = data[0]
@@ -496,7 +498,7 @@ def characterise(cell_name, corner, folder, netlist=None, slews=GRID_SLEW, loads
     meas = []
     for k, tr in enumerate(trials):
         data = read_wave(folder / f"t{k}.txt", ncols)
-        meas.append((tr, measure(cell, tr, data, vdd, cell.step)))
+        meas.append((tr, measure(cell, tr, data, vdd)))
     cons = parse_bisections(log, bis)
     res = reduce(cell, corner, meas, cons, slews, loads)
     res["wall_s"] = wall
@@ -582,11 +584,11 @@ def _table(name, template, idx, values, ind):
 
 
 def lef_area(cell):
-    text = (ROOT / "lef" / f"{cell}.lef").read_text()
-    m = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
-    if not m:
-        raise CharError(f"lef/{cell}.lef has no SIZE")
-    return float(m.group(1)) * float(m.group(2))
+    try:
+        w, h, _ = read_macro(ROOT / "lef" / f"{cell}.lef", cell)
+    except LefError as e:
+        raise CharError(str(e)) from None
+    return w * h
 
 
 def liberty(corner, results, comment):
@@ -655,7 +657,7 @@ def _cell(res, sl, ld, ns, pf, pj):
             ttype, when = "combinational", None
         groups.setdefault((a["related"], ttype, when), []).append(a)
     for (rel, ttype, when), arcs in groups.items():
-        sense = _sense(cell, rel, ttype, arcs)
+        sense = _sense(arcs)
         o += ["      timing () {", f'        related_pin : "{rel}";', f"        timing_sense : {sense};",
               f"        timing_type : {ttype};"]
         if when:
@@ -707,7 +709,7 @@ def _cell(res, sl, ld, ns, pf, pj):
     return o
 
 
-def _sense(cell, rel, ttype, arcs):
+def _sense(arcs):
     """From the runs: the related pin's edges against the output's."""
     same = {m == a["edge"] for a in arcs for m in a["related_edges"]}
     return "non_unate" if len(same) > 1 else "positive_unate" if same == {True} else "negative_unate"
@@ -720,11 +722,10 @@ def _sdf(when):
 # --- command ------------------------------------------------------------------------------
 
 def _corner(name):
-    from juxel.spec import DEFAULT_PATH, load_spec
-    for c in load_spec(DEFAULT_PATH)["corners"]:
-        if c["name"] == name:
-            return c
-    raise CharError(f"no corner {name} in the default spec")
+    try:
+        return default_corner(name)
+    except ValueError as e:
+        raise CharError(str(e)) from None
 
 
 def _job(args):

@@ -214,3 +214,12 @@ def spec_hash(spec, keys):
         picked[key] = node
     blob = json.dumps(picked, sort_keys=True, separators=(",", ":"))
     return hashlib.sha256(blob.encode()).hexdigest()
+
+
+def default_corner(name):
+    """The corner `name` of the default spec (dict: name, process, vdd, temp_c); ValueError if
+    it has none."""
+    for c in load_spec(DEFAULT_PATH)["corners"]:
+        if c["name"] == name:
+            return c
+    raise ValueError(f"no corner {name!r} in {DEFAULT_PATH}")

@@ -1,5 +1,5 @@
 """juxel.characterise: the logic models, the reading of ngspice's output, the Liberty writer, and
-one small cell (jx_setfilt_1) characterised at one corner (tt) against a hand-written expectation
+one small cell (jx_setfilt_1) characterised at one corner (tt) against an expectation written in the test
 of its tables and against a second simulation (juxel.benches.arcpoint, a deck of its own).
 
 The test `test_setfilt_tt_second_simulation` is the one the planted fault liberty_edges_swapped
@@ -118,7 +118,7 @@ def test_read_wave_faults(tmp_path):
 
 
 def _bis():
-    return [ch.Bisection(("D", "setup", 1), [], "D", "GATE", 1, -1e-9, 2e-9, 1, False)]
+    return [ch.Bisection(("D", "setup", 1), [], "D", "GATE", -1e-9, 2e-9, 1, False)]
 
 
 def test_parse_bisections():
@@ -152,7 +152,7 @@ def _wave(vdd, out_rises, cross=True):
 def test_measure_delay_and_slew():
     cell = ch.CELLS["jx_setfilt_1"]
     tr = ch.Trial(("arc", "A", 1), [(0,)], [("A", 0.0, 60e-12)], 1e-15, 5e-9, ((0,), 0), 1)
-    m = ch.measure(cell, tr, _wave(1.2, True), 1.2, 10e-9)
+    m = ch.measure(cell, tr, _wave(1.2, True), 1.2)
     assert m["delay"] == pytest.approx(1e-9, rel=1e-3)
     assert m["slew"] == pytest.approx(0.3e-9, rel=1e-3)
     # rising output energy: the load's C V^2 is taken out
@@ -163,14 +163,14 @@ def test_measure_output_that_does_not_switch_fails():
     cell = ch.CELLS["jx_setfilt_1"]
     tr = ch.Trial(("arc", "A", 1), [(0,)], [("A", 0.0, 60e-12)], 1e-15, 5e-9, ((0,), 0), 1)
     with pytest.raises(ch.CharError, match="never crosses"):
-        ch.measure(cell, tr, _wave(1.2, True, cross=False), 1.2, 10e-9)
+        ch.measure(cell, tr, _wave(1.2, True, cross=False), 1.2)
 
 
 def test_measure_wrong_direction_fails():
     cell = ch.CELLS["jx_setfilt_1"]
     tr = ch.Trial(("arc", "A", 1), [(0,)], [("A", 0.0, 60e-12)], 1e-15, 5e-9, ((0,), 0), 1)
     with pytest.raises(ch.CharError):
-        ch.measure(cell, tr, _wave(1.2, False), 1.2, 10e-9)
+        ch.measure(cell, tr, _wave(1.2, False), 1.2)
 
 
 # --- reduce: the slowest side state, in both orders ------------------------------------------

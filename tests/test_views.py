@@ -1,5 +1,5 @@
 """juxel.views.liberty, .verilog and .datasheet: the Liberty reader on the kit's Liberty (sg13g2_buf_1,
-sg13g2_dlhrq_1, sg13g2_dlhq_1) and on the hand-written fixtures tests/fixtures/juxel_{tt,ss,ff}.lib
+sg13g2_dlhrq_1, sg13g2_dlhq_1) and on the composed fixtures tests/fixtures/juxel_{tt,ss,ff}.lib
 (test data, not characterised), garbled Liberty written in tmp_path; Verilog models compiled and a
 latch bench run with iverilog; datasheets from the fixtures. Nothing is written under build/ or
 into committed paths: every output goes to tmp_path.
@@ -112,7 +112,7 @@ def test_kit_cell_missing():
 def test_fixture_reads():
     lib = L.read(TT)
     assert lib.kind == "library" and lib.name == "juxel_tt_fixture"
-    assert lib.attrs["comment"].startswith("hand-written fixture")
+    assert lib.attrs["comment"].startswith("composed fixture")
     c = L.cell(lib, "jx_setfilt_1")
     (t,) = L.timings(L.pins(c)["Y"], "A")
     assert L.related(t) == ["A"]  # a // comment after the statement is read as space
@@ -449,7 +449,7 @@ def test_every_number_within_its_table(lib, cell):
     assert set(written) == {v for v, _ in values}
 
 
-# a hand-written body for a kit cell, as the kit's own model declares it (for form checks only)
+# a module body for a kit cell, as the kit's own model declares it (for form checks only)
 KIT_BODY = """`timescale 1ns/1ps
 module {cell} ({ports});
 \toutput {outs};
@@ -549,7 +549,7 @@ def test_cli_writes_and_iverilog_compiles(cell, tmp_path):
     text = out.read_text()
     src = (ROOT / "cells" / cell / f"{cell}.v").read_text()
     head, _, tail = V.split(src)
-    assert text.startswith(head) and text.endswith(tail)   # the hand-written body is kept as is
+    assert text.startswith(head) and text.endswith(tail)   # the source body is kept as is
     r = subprocess.run([iverilog(), "-g2012", "-Wall", "-o", os.devnull, str(out)],
                        capture_output=True, text=True, timeout=120)
     assert r.returncode == 0 and r.stderr == "", r.stderr
@@ -706,7 +706,7 @@ def test_datasheet_markdown_figures():
     assert "| cell leakage | pW | 950.5 |" in md
     assert "| capacitance A | fF | 2.10 |" in md
     assert "| A | input | 2.10 |" in md and "| VDD | inout (power, LEF only) | - |" in md
-    assert "- Run tt (tests/fixtures/juxel_tt.lib): hand-written fixture" in md
+    assert "- Run tt (tests/fixtures/juxel_tt.lib): composed fixture" in md
     assert "- Run ss (tests/fixtures/juxel_ss.lib): no run named" in md
     assert "Y follows A (a buffer)" in md and "`Y = A`" in md
     assert "Liberty area 32.6592 um2; LEF SIZE 8.640 x 3.780 um = 32.6592 um2 (they agree)." in md

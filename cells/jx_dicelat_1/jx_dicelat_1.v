@@ -1,5 +1,5 @@
 // jx_dicelat_1: DICE latch with preset and clear (Juxel), behavioural model.
-// The module body is source, written by hand; the specify block between the two marker lines is
+// The module body is source; the specify block between the two marker lines is
 // generated from Liberty by juxel.views.verilog (make views), which checks that the ports below
 // are Liberty's pins. No power ports, as the kit's models (VDD and VSS are in the LEF and CDL).
 // Function (Liberty: latch (IQ,IQN), enable GATE, data_in D, preset !SET_B, clear !RESET_B,

@@ -1,5 +1,5 @@
 // jx_setfilt_1: SET filter, Y follows A after the filter's delay (Juxel), behavioural model.
-// The module body is source, written by hand; the specify block between the two marker lines is
+// The module body is source; the specify block between the two marker lines is
 // generated from Liberty by juxel.views.verilog (make views), which checks that the ports below
 // are Liberty's pins. No power ports, as the kit's models (VDD and VSS are in the LEF and CDL).
 // Not modelled: the filter's rejection width. In the circuit a pulse on A shorter than it leaves Y

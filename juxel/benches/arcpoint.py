@@ -15,17 +15,17 @@ Contract
   Raises spice.SimError on any ngspice fault, a measure that failed, or an output that did not
   switch. One ngspice process, one thread.
 """
-import re
 from pathlib import Path
 
 from juxel.benches import spice
+from juxel.extract import ExtractError, subckt_ports
 
 
 def _ports(netlist, cell):
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", Path(netlist).read_text(), re.I | re.M)
-    if not m:
-        raise spice.SimError(f"{netlist}: no .subckt {cell}")
-    return m.group(1).split()
+    try:
+        return subckt_ports(Path(netlist).read_text(), cell, str(netlist))
+    except ExtractError as e:
+        raise spice.SimError(str(e)) from None
 
 
 def point(cell, netlist, corner, pins, moved, edge, out_rises, slew, load, folder, out=None, settle=10e-9):

@@ -379,11 +379,8 @@ def kit_netlist(force=False):
 
 
 def _corner(name):
-    from juxel.spec import DEFAULT_PATH, load_spec
-    for c in load_spec(DEFAULT_PATH)["corners"]:
-        if c["name"] == name:
-            return c
-    raise ValueError(f"no corner {name!r} in {DEFAULT_PATH}")
+    from juxel.spec import default_corner
+    return default_corner(name)
 
 
 def main(argv=None):

@@ -33,6 +33,7 @@ import sys
 from pathlib import Path
 
 from juxel.views import liberty as L
+from juxel.views.lef import LefError, read_macro
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 SLEW_NS = 0.3294
@@ -291,26 +292,14 @@ def function(lib, cell_name):
 # --- LEF ----------------------------------------------------------------------------------------
 
 def lef_view(path, cell_name):
-    """(width um, height um, {pin: (direction, use)}) of MACRO cell_name."""
+    """(width um, height um, {pin: (direction, use)}) of MACRO cell_name (juxel.views.lef)."""
     p = Path(path)
     if not p.is_file():
         raise DatasheetError(f"{_label(p)}: no such file (make views copies the LEF)")
-    text = p.read_text()
-    m = re.search(rf"^\s*MACRO\s+{re.escape(cell_name)}\s*$(.*?)^\s*END\s+{re.escape(cell_name)}",
-                  text, re.M | re.S)
-    if not m:
-        raise DatasheetError(f"{_label(p)}: no MACRO {cell_name}")
-    body = m.group(1)
-    s = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", body, re.M)
-    if not s:
-        raise DatasheetError(f"{_label(p)}: MACRO {cell_name} has no SIZE")
-    pins = {}
-    for pm in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", body, re.M | re.S):
-        d = re.search(r"DIRECTION\s+(\w+)", pm.group(2))
-        use = re.search(r"USE\s+(\w+)", pm.group(2))
-        pins[pm.group(1)] = ((d.group(1) if d else "?").lower(),
-                             (use.group(1) if use else "SIGNAL").upper())
-    return float(s.group(1)), float(s.group(2)), pins
+    try:
+        return read_macro(p, cell_name)
+    except LefError as e:
+        raise DatasheetError(str(e)) from None
 
 
 # --- the sheet ----------------------------------------------------------------------------------

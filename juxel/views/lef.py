@@ -137,5 +137,28 @@ def main(argv=None):
     return 0
 
 
+def read_macro(path, cell_name):
+    """(width um, height um, {pin: (direction, use)}) of MACRO cell_name in a LEF file; LefError
+    when the file, the macro or its SIZE is missing."""
+    p = Path(path)
+    if not p.is_file():
+        raise LefError(f"{p}: no such file")
+    m = re.search(rf"^\s*MACRO\s+{re.escape(cell_name)}\s*$(.*?)^\s*END\s+{re.escape(cell_name)}",
+                  p.read_text(), re.M | re.S)
+    if not m:
+        raise LefError(f"{p.name}: no MACRO {cell_name}")
+    body = m.group(1)
+    s = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", body, re.M)
+    if not s:
+        raise LefError(f"{p.name}: MACRO {cell_name} has no SIZE")
+    pins = {}
+    for pm in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", body, re.M | re.S):
+        d = re.search(r"DIRECTION\s+(\w+)", pm.group(2))
+        use = re.search(r"USE\s+(\w+)", pm.group(2))
+        pins[pm.group(1)] = ((d.group(1) if d else "?").lower(),
+                             (use.group(1) if use else "SIGNAL").upper())
+    return float(s.group(1)), float(s.group(2)), pins
+
+
 if __name__ == "__main__":
     sys.exit(main())

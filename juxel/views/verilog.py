@@ -1,4 +1,4 @@
-"""Verilog model of a Juxel cell: the module body is source (cells/CELL/CELL.v, written by hand);
+"""Verilog model of a Juxel cell: the module body is source (cells/CELL/CELL.v, written as source);
 the specify block between its two marker lines is generated here from Liberty.
 
 Contract
@@ -362,7 +362,7 @@ def _label(path):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m juxel.views.verilog",
-                                 description="Verilog model: hand-written body + specify from Liberty")
+                                 description="Verilog model: source body + specify from Liberty")
     ap.add_argument("cell")
     ap.add_argument("--lib", default=str(ROOT / "lib" / "juxel_tt.lib"))
     ap.add_argument("--out", default=None)
@@ -372,7 +372,7 @@ def main(argv=None):
     out = Path(a.out) if a.out else ROOT / "build" / "verilog" / f"{a.cell}.v"
     try:
         if not src.is_file():
-            raise VerilogError(f"{_label(src)}: no such file (the hand-written module of {a.cell})")
+            raise VerilogError(f"{_label(src)}: no such file (the module source of {a.cell})")
         if not Path(a.lib).is_file():
             raise VerilogError(f"{_label(a.lib)}: no such file (make lib writes it)")
         text = generate(src.read_text(), a.lib, a.cell, _label(a.lib), _label(src))

@@ -20,7 +20,7 @@ SET_B, RESET_B (inputs), Q (output), VDD, VSS. Size 30.24 x 3.78 um (63 CoreSite
   Release: the writers close one gate delay (Gi) and two (GBi) after SET_B or RESET_B rises, Z
   follows after two; the functional deck below releases with D opposite and checks the hold.
 
-### Sized by hand, and why this circuit
+### Start sizing (before the loop), and why this circuit
 Sized at tt on the schematic, with the kit's models and rough junction areas, then checked at ss
 and ff, before any layout (scratch decks, not kept; the committed evidence is the post-layout
 runs below). Two circuits were tried and dropped on the way, and the reasons stand as design rules:
