@@ -41,12 +41,12 @@ def nm(v):
 
 
 # -- building --------------------------------------------------------------------------------
-def routed(name, islands, pins=()):
+def routed(name, islands, pins=(), m3=None):
     """A roomy cell placed and routed; pins as jx_dicelat_1 sets them (a landing at the grid point
     the router chose). RouteError comes out of route() before anything is assigned."""
     cell = Cell(name, islands, roomy=True)
     row.place(cell)
-    r = route.Routing(cell, route.track_levels(cell), pins=list(pins)).route()
+    r = route.Routing(cell, route.track_levels(cell), pins=list(pins), m3=m3).route()
     cell.routed = r
     cell.pins = {n: (lv, xg - route.PAD, xg + route.PAD) for n, (lv, xg, _, _) in r.pins.items()}
     return cell
@@ -72,14 +72,14 @@ def chain(wp=0.74, track=2):
                   [("A", track), ("Y", track)])
 
 
-def crossing(n):
+def crossing(n, m3=None):
     """n nets a0.. from gates left of a strap column (net s) to gates right of it: every one must
-    cross the strap on Metal2, which has 8 levels there."""
+    cross the strap on Metal2, which has 8 levels there (or on Metal3, for the nets m3 names)."""
     left, right = [C("VSS", "VDD")], [C("VSS", "VDD")]
     for i in range(n):
         left += [g(f"a{i}"), C("VSS", "VDD")]
         right += [g(f"a{i}"), C("VSS", "VDD")]
-    return routed(f"jx_cross{n}", [left, [C("s", "s"), g("s"), C("VSS", "VDD")], right])
+    return routed(f"jx_cross{n}", [left, [C("s", "s"), g("s"), C("VSS", "VDD")], right], m3=m3)
 
 
 # -- checks of the drawing -------------------------------------------------------------------
@@ -118,13 +118,13 @@ def net_problems(cell, ly, top):
     terminals are one cluster and no cluster holds two nets)."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
     lay = {n: l2n.make_polygon_layer(ly.layer(*LAYERS[n]), n)
-           for n in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")}
+           for n in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")}
     lay["sd"] = lay["Activ"] - lay["GatPoly"]
     l2n.register(lay["sd"], "sd")
-    for n in ("GatPoly", "sd", "Cont", "Metal1", "Via1", "Metal2"):
+    for n in ("GatPoly", "sd", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"):
         l2n.connect(lay[n])
     for a, b in (("GatPoly", "Cont"), ("sd", "Cont"), ("Cont", "Metal1"), ("Metal1", "Via1"),
-                 ("Via1", "Metal2")):
+                 ("Via1", "Metal2"), ("Metal2", "Via2"), ("Via2", "Metal3")):
         l2n.connect(lay[a], lay[b])
     l2n.extract_netlist()
     problems, clusters, owner = [], {}, {}
@@ -141,8 +141,9 @@ def net_problems(cell, ly, top):
     return sorted(problems)
 
 
-RULES = [("Metal1", "M1.b", 0.18), ("Metal2", "Mn.b", 0.21), ("GatPoly", "Gat.b", 0.18)]
-AREAS = [("Metal1", "M1.d", 0.09), ("Metal2", "Mn.d", 0.144)]
+RULES = [("Metal1", "M1.b", 0.18), ("Metal2", "Mn.b", 0.21), ("Metal3", "Mn.b", 0.21),
+         ("Via2", "Vn.b", 0.22), ("GatPoly", "Gat.b", 0.18)]
+AREAS = [("Metal1", "M1.d", 0.09), ("Metal2", "Mn.d", 0.144), ("Metal3", "Mn.d", 0.144)]
 
 
 def rule_problems(ly, top):
@@ -272,6 +273,58 @@ def test_crossing_past_the_metal2_level_count_raises_naming_a_net(tmp_path):
         row.write(cell, tmp_path / "jx_cross9.gds")
     assert "still contested" in str(e.value)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_crossing_past_the_metal2_levels_routes_with_one_net_on_metal3(tmp_path):
+    """9 nets across one strap column, a0 given Metal3 level 1: it rises by Via2 on both sides,
+    never straight off a Via1 (a Metal2 run between them), and the drawing joins every net with
+    the rules kept; only a0 is on Metal3."""
+    cell = crossing(9, m3={"a0": 1})
+    ly, top, _ = write_read(cell, tmp_path)
+    assert net_problems(cell, ly, top) == []
+    assert rule_problems(ly, top) == []
+    r = cell.routed
+    assert len(r.vias2) >= 2 and {m for _, m in r.vias2} == {1}
+    _, _, _, _, vias, _, _, cvias = r._edges()
+    assert not r.vias2 & (vias | {(k, m) for k, m, _ in cvias}) and r.extra_m2 == []
+    assert not region(ly, top, "Metal3").is_empty()
+    on_m3 = {n for n, ps in r.paths.items() for p in ps for nd in p if nd[0] == 3}
+    assert on_m3 == {"a0"}
+
+
+def test_stacked_via2_without_its_metal2_run_misses_mnd(tmp_path):
+    """The check sees the Metal2 pad alone (0.29 x 0.20 um) under a Via2 stacked on a Via1."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("x")
+    top.shapes(ly.layer(*LAYERS["Metal2"])).insert(db.Box(0, 0, 290, 200))
+    assert [p.split(":")[0] for p in rule_problems(ly, top)] == ["Mn.d"]
+    top.shapes(ly.layer(*LAYERS["Metal2"])).insert(db.Box(0, 0, 790, 200))   # run on 0.50 um
+    assert rule_problems(ly, top) == []
+
+
+@pytest.mark.parametrize("nb, came, tree, stacked", [
+    ((3, 5, 1), (1, 5, 1), set(), True),           # up a Via1, then straight up a Via2
+    ((3, 5, 1), ("n", 5), set(), True),            # up from a contact, then a Via2
+    ((3, 5, 1), (2, 4, 1), set(), False),          # along Metal2 first
+    ((3, 5, 1), (2, 5, 2), set(), False),          # a Metal2 jog first
+    ((1, 5, 1), (3, 5, 1), set(), True),           # down a Via2, then straight down a Via1
+    ((1, 5, 1), (2, 6, 1), set(), False),
+    ((3, 5, 1), None, {(1, 5, 1)}, True),          # a tree node its net reached by Via1
+    ((3, 5, 1), None, {(1, 4, 1)}, False),
+    ((1, 5, 1), None, {(3, 5, 1)}, True),
+    ((2, 6, 1), (1, 5, 1), set(), False),          # along Metal2 is never stacking
+])
+def test_stacked_via_rule(nb, came, tree, stacked):
+    assert route.Routing._stacked((2, 5, 1), nb, came, tree) is stacked
+
+
+@pytest.mark.parametrize("m3, match", [({"a0": 3, "a1": 3}, "one Metal3 level 3"),
+                                       ({"a0": 7}, "level 7 is not one of"),
+                                       ({"a0": -2}, "level -2 is not one of")])
+def test_metal3_levels_shared_or_off_the_grid_raise(m3, match):
+    with pytest.raises(RouteError, match=match):
+        crossing(2, m3=m3)
 
 
 def test_gate_its_routing_left_without_contact_is_not_drawn(tmp_path):
@@ -627,3 +680,15 @@ def test_layout_digest_fixture_missing_or_garbled_fails(tmp_path, edit):
         p.write_text("\n".join(lines) + "\n")
     with pytest.raises(LD.FixtureError):
         LD.read_fixture(p)
+
+
+def test_dfdiceff_joins_every_net_and_keeps_the_rules(tmp_path):
+    """jx_dfdiceff_1 from start.yaml (about 60 s): every net joined, Metal3 only on the nets its
+    generator reserves levels for, the rules measured here kept."""
+    from juxel.cells import jx_dfdiceff_1 as m
+    cell = m.build(sizing.load(m.NAME, path=ROOT / "cells" / m.NAME / "start.yaml"))
+    ly, top, _ = write_read(cell, tmp_path)
+    assert net_problems(cell, ly, top) == []
+    assert rule_problems(ly, top) == []
+    on_m3 = {n for n, ps in cell.routed.paths.items() for p in ps for nd in p if nd[0] == 3}
+    assert on_m3 and on_m3 <= set(m.METAL3)

@@ -13,6 +13,8 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
     "NWell": (31, 0),
     "prBoundary": (189, 4),
 }
@@ -42,4 +44,6 @@ RULES = {
     "m2_area": 0.144,    # Mn.d (um2)
     "m2_w": 0.20,        # Mn.a
     "m2_s": 0.21,        # Mn.b
+    "v2": 0.19,          # Vn.a
+    "v2_s": 0.22,        # Vn.b
 }

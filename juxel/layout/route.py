@@ -24,6 +24,14 @@ Contract
        Metal2 never sit on one level in neighbouring columns closer than 0.50 um (Mn.b with two
        0.145 um Via1 landings); every Metal1 piece reaches M1.d (0.09 um2), a lone gate contact
        being lengthened along its track onto a free neighbour column, or the routing fails.
+  Metal3 (optional, m3={net: level}): a net given a level owns a horizontal Metal3 line at that
+       Metal2 level's y over the whole cell; it reaches it by a Via2 on any of its own Metal2
+       nodes at that level (not over a series diffusion) and runs along it; no other net may use
+       the level on Metal3. A Via2 carries a 0.29 x 0.20 um pad on Metal2 and on Metal3 (Vn.c,
+       Vn.c1). Metal3 is never a terminal, so every Metal3 piece joins two or more Via2. A path
+       never stacks a Via2 on a Via1 at one Metal2 node (its pad alone would miss Mn.d); where
+       two paths of a net still do, the Metal2 runs on to a free neighbouring column, or routing
+       raises.
   Deterministic: negotiated congestion (PathFinder-like): nets in a fixed order (most spread
   first), each pass routes every net again with costs raised on shared and once-shared nodes,
   at most PASSES passes (a count); still shared after that is a RouteError.
@@ -41,6 +49,7 @@ PRES0, PRES_MUL, HIST_INC = 0.5, 1.3, 1.0   # negotiation: present-use factor an
 # Metal2 cost a um by level: trunks are cheaper over the diffusions, where no gate contact is
 M2_COST = {-1: 1.05, 0: 1.1, 1: 1.6, 2: 1.6, 3: 1.6, 4: 1.1, 5: 1.1, 6: 1.05}
 M2_GAP = 0.50          # least x step between two nets' Metal2 on one level
+M3_COST, V2_COST = 0.9, 1.5   # Metal3 a um (cheaper than Metal2: it is one net's alone), a Via2
 PAD = 0.145            # Via1 landing half-width (V1.c1: 0.095 + 0.05)
 SUPPLIES = ("VSS", "VDD")
 
@@ -72,8 +81,16 @@ def columns(cell):
 
 
 class Routing:
-    def __init__(self, cell, track_y, pins=()):
+    def __init__(self, cell, track_y, pins=(), m3=None):
         from juxel.layout.row import C, G, M   # noqa: F401 (types)
+        self.m3 = dict(m3 or {})
+        self.m3_level = {}
+        for net, lv in self.m3.items():
+            if lv not in M2_Y:
+                raise RouteError(f"net {net}: Metal3 level {lv} is not one of {sorted(M2_Y)}")
+            if lv in self.m3_level:
+                raise RouteError(f"nets {self.m3_level[lv]} and {net} given one Metal3 level {lv}")
+            self.m3_level[lv] = net
         self.C, self.G, self.M = C, G, M
         self.cell = cell
         self.track_y = track_y
@@ -143,7 +160,10 @@ class Routing:
             j = k + dk
             if 0 <= j < n:
                 dx = abs(self.xs[j] - self.xs[k])
-                yield (layer, j, lv), dx * (1.0 if layer == 1 else M2_COST[lv])
+                yield (layer, j, lv), dx * {1: 1.0, 2: M2_COST.get(lv), 3: M3_COST}[layer]
+        if layer == 3:
+            yield (2, k, lv), V2_COST
+            return
         col = self.cols[k]
         strap = isinstance(col, C) and col.n and col.n == col.p
         via_ok = not isinstance(col, M)
@@ -166,6 +186,8 @@ class Routing:
                     yield (2, k, lv + dm), 0.5
             if lv in self.levels and via_ok:
                 yield (1, k, lv), 1.0
+            if self.m3_level.get(lv) == net and via_ok:
+                yield (3, k, lv), V2_COST
             if isinstance(col, C):
                 if lv == 0 and col.n == net and col.n != col.p:
                     yield ("n", k), 1.0
@@ -177,6 +199,8 @@ class Routing:
         pin landing."""
         if nd[0] in ("g", "n", "p"):
             return False
+        if nd[0] == 3:
+            return self.m3_level.get(nd[2]) != net
         o = self.hard.get(nd)
         if o is not None and o != net:
             return True
@@ -186,7 +210,7 @@ class Routing:
 
     def _conflicts(self, nd, net, occ):
         """Other nets on the node, and for Metal2 on a neighbouring column closer than M2_GAP."""
-        if nd[0] in ("g", "n", "p"):
+        if nd[0] in ("g", "n", "p", 3):
             return 0
         n = len(occ.get(nd, set()) - {net})
         if nd[0] == 2:
@@ -196,6 +220,19 @@ class Routing:
                         and not isinstance(self.cols[j], self.M) and not isinstance(self.cols[k], self.M):
                     n += len(occ.get((2, j, lv), set()) - {net})
         return n
+
+    @staticmethod
+    def _stacked(nd, nb, came, tree):
+        """True when going from Metal2 node nd to nb would stack a Via2 on a Via1 (or a Via1 under
+        a Via2) with no Metal2 run between them: such a pad alone misses Mn.d. came is the node
+        the search reached nd from (None for a node of the net's tree, judged by the tree)."""
+        _, k, lv = nd
+        down = {(1, k, lv), ("n", k), ("p", k)}
+        if nb[0] == 3:
+            return came in down if came is not None else bool(down & tree)
+        if nb in down:
+            return came == (3, k, lv) if came is not None else (3, k, lv) in tree
+        return False
 
     def _connect(self, net, tree, targets, occ, hist, pres):
         """Least-cost path from the tree to any node of targets (negotiated costs)."""
@@ -215,6 +252,8 @@ class Routing:
                 return path[::-1]
             for nb, w in self._neighbours(nd, net):
                 if self._blocked(nb, net):
+                    continue
+                if nd[0] == 2 and self._stacked(nd, nb, prev.get(nd), tree):
                     continue
                 c = (w + hist.get(nb, 0.0)) * (1.0 + pres * self._conflicts(nb, net, occ))
                 nd2 = d + c
@@ -335,6 +374,7 @@ class Routing:
     def _edges(self):
         """Sets of drawn pieces from the paths."""
         m1h, m1v, m2h, m2v, vias, pads, stubs, cvias = set(), set(), set(), set(), set(), {}, {}, set()
+        self.m3h, self.vias2 = set(), set()
         for net, paths in self.paths.items():
             for path in paths:
                 for a, b in zip(path, path[1:]):
@@ -358,6 +398,10 @@ class Routing:
                             m2v.add((a[1], min(a[2], b[2])))
                         else:
                             m2h.add((min(a[1], b[1]), a[2]))
+                    elif ka == kb == 3:
+                        self.m3h.add((min(a[1], b[1]), a[2]))
+                    elif {ka, kb} == {2, 3}:
+                        self.vias2.add((a[1], a[2]))
                     else:
                         vias.add((a[1], a[2]))
         for net, (lv, xg, x0, x1) in self.pins.items():
@@ -379,8 +423,25 @@ class Routing:
     def _min_area(self):
         """Lengthen a lone gate contact (no Metal1 neighbour of its net) onto a free neighbour
         column so that its Metal1 reaches M1.d."""
-        m1h, m1v, _, _, vias, pads, stubs, _ = self._edges()
-        self.extra_m1, self.tall = [], []
+        m1h, m1v, m2h, m2v, vias, pads, stubs, _ = self._edges()
+        self.extra_m1, self.tall, self.extra_m2 = [], [], []
+        # a Via2 stacked on a Via1 with no Metal2 segment: its pad alone misses Mn.d; run the
+        # Metal2 on to a neighbouring column that no other net's Metal2 comes near
+        for k, m in sorted(self.vias2):
+            if (k - 1, m) in m2h or (k, m) in m2h or (k, m) in m2v or (k, m - 1) in m2v:
+                continue
+            net = self.own.get((2, k, m))
+            for j in (k + 1, k - 1):
+                if not 0 <= j < len(self.cols) or isinstance(self.cols[j], self.M):
+                    continue
+                near = [(2, i, m) for i in (j - 1, j, j + 1) if 0 <= i < len(self.cols)
+                        and (i == j or abs(self.xs[i] - self.xs[j]) < M2_GAP - 1e-9)]
+                if all(self.own.get(nd, net) == net for nd in near) and (m, j) not in self.m2_keepout:
+                    self.own[(2, j, m)] = net
+                    self.extra_m2.append((min(j, k), m))
+                    break
+            else:
+                raise RouteError(f"net {net}: Via2 in column {k} on level {m} cannot reach Mn.d", net)
         for k, s in pads.items():
             for half, lv in s:
                 joined = (k - 1, lv) in m1h or (k, lv) in m1h
@@ -475,7 +536,15 @@ class Routing:
             box(sh, "Metal2", xs[k] - PAD, y - 0.10, xs[k] + PAD, y + 0.10)
         # segments run half a width past their nodes, so that a corner has no notch (Mn.a)
         w2 = R["m2_w"] / 2
-        for k, m in m2h:
+        for k, m in list(m2h) + self.extra_m2:
             box(sh, "Metal2", xs[k] - w2, M2_Y[m] - w2, xs[k + 1] + w2, M2_Y[m] + w2)
         for k, m in m2v:
             box(sh, "Metal2", xs[k] - w2, M2_Y[m] - w2, xs[k] + w2, M2_Y[m + 1] + w2)
+        v2 = R["v2"] / 2
+        for k, m in self.vias2:
+            y = M2_Y[m]
+            box(sh, "Via2", xs[k] - v2, y - v2, xs[k] + v2, y + v2)
+            for layer in ("Metal2", "Metal3"):
+                box(sh, layer, xs[k] - PAD, y - 0.10, xs[k] + PAD, y + 0.10)
+        for k, m in self.m3h:
+            box(sh, "Metal3", xs[k] - w2, M2_Y[m] - w2, xs[k + 1] + w2, M2_Y[m] + w2)

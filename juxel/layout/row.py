@@ -202,7 +202,7 @@ def draw(cell, layout):
     for net, y0, y1 in (("VSS", -0.22, 0.22), ("VDD", 3.56, 4.00)):
         _box(sh, "Metal1.pin", 0, y0, w, y1)
         sh("Metal1.text").insert(db.Text(net, db.Trans(nm(w / 2), nm((y0 + y1) / 2))))
-    for k in ("Metal1", "Activ", "GatPoly", "Metal2"):
+    for k in ("Metal1", "Activ", "GatPoly", "Metal2", "Metal3"):
         merged = db.Region(top.shapes(L[k])).merged()
         top.shapes(L[k]).clear()
         top.shapes(L[k]).insert(merged)

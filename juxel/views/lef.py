@@ -4,8 +4,10 @@ Contract
   in : build/gds/CELL.gds (cell CELL), cells/CELL/CELL.cdl for pin directions (*.PININFO).
   out: lef/CELL.lef: MACRO CELL, CLASS CORE, SITE CoreSite, SIZE from prBoundary, SYMMETRY X Y;
        a PIN per labelled Metal1.pin: every merged Metal1 polygon it touches is its PORT (VDD and
-       VSS: USE POWER / GROUND, SHAPE ABUTMENT); all other Metal1 and all Metal2 go under OBS.
-  invariants: every Metal1/Metal2 shape of the GDS lies under a PIN or OBS; a label with no pin
+       VSS: USE POWER / GROUND, SHAPE ABUTMENT); all other Metal1, all Metal2 and all Metal3 (a
+       cell whose router reserved Metal3 levels, juxel.layout.route) go under OBS, Via2 under
+       Metal2 and Metal3.
+  invariants: every Metal1/Metal2/Metal3 shape of the GDS lies under a PIN or OBS; a label with no pin
        shape, a pin shape with no label or two labels, or a pin named in the CDL but missing in the
        GDS raises LefError. Coordinates in um, 3 decimals (the 1 nm grid).
   python -m juxel.views.lef GDS CELL CDL OUT
@@ -107,9 +109,10 @@ def lef_text(gds, cell, cdl):
         out += ["    END", f"  END {n}"]
     obs1 = m1 - used
     obs2 = reg("Metal2").merged()
-    if not obs1.is_empty() or not obs2.is_empty():
+    obs3 = reg("Metal3").merged()
+    if not obs1.is_empty() or not obs2.is_empty() or not obs3.is_empty():
         out.append("  OBS")
-        for name, r in (("Metal1", obs1), ("Metal2", obs2)):
+        for name, r in (("Metal1", obs1), ("Metal2", obs2), ("Metal3", obs3)):
             if r.is_empty():
                 continue
             out.append(f"    LAYER {name} ;")
