@@ -46,6 +46,7 @@ from pathlib import Path
 RULE_UM = 2.0
 PAIRS: dict[str, list[tuple[str, str]]] = {
     "jx_dicelat_1": [("X1", "X3"), ("X2", "X4")],
+    "jx_dfdiceff_1": [("XM1", "XM3"), ("XM2", "XM4"), ("XS1", "XS3"), ("XS2", "XS4")],
 }
 DBU = 0.001                          # um per database unit of the regions handled here
 SD_LAYERS = ("nsd_fet", "psd_fet")   # the kit LVS deck's NMOS / PMOS source-drain layers

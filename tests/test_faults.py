@@ -7,8 +7,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
-LISTED = ["dice_broken_interlock", "dice_nodes_too_close", "filter_bypass", "filter_short_chain",
-          "liberty_edges_swapped",
+LISTED = ["dice_broken_interlock", "dice_nodes_too_close", "ff_clock_filter_bypassed",
+          "filter_bypass", "filter_short_chain", "liberty_edges_swapped",
           "template_nwell_shift"]
 
 

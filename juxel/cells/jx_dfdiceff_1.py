@@ -1,0 +1,139 @@
+"""jx_dfdiceff_1: DF-DICE flip-flop with preset and clear; Q takes D at the rising edge of CLK.
+
+Circuit (cells/jx_dfdiceff_1/jx_dfdiceff_1.cdl): a dual-output SET filter on each of CLK, D,
+SET_B and RESET_B (a chain of two long-L inverters feeding two inverting
+C-elements, each with its weak long-L keeper and restoring inverter; outputs C1 C2, D1 D2, S1 S2,
+R1 R2); SBNi = not Si; master (transparent while CLK is low): GMi = NAND3(Ci, Si, Ri),
+GBMi = not GMi, ZMi = not((Di or SBNi) and Ri), clocked inverters ZM1 -> XM1 and ZM2 -> XM3, DICE
+XM1..XM4; slave (transparent while CLK is high): CBi = not Ci, GSi = NAND3(CBi, Si, Ri),
+GBSi = not GSi, ZS1 = not((XM1 or SBN1) and R1), ZS2 = not((XM3 or SBN2) and R2), clocked
+inverters ZS1 -> XS1 and ZS2 -> XS3, DICE XS1..XS4; Q = not XS2.
+
+Layout: a routed, roomy row cell (juxel.layout.route joins the nets on the three middle-band
+Metal1 tracks and on Metal2). Pieces (each one or more islands, drawn left to right in ORDER):
+  FC FD FS FR   the four filters (the chain; the two C-elements with their keepers and
+                restoring inverters)
+  SN1 SN2       SBN1, SBN2 inverters
+  PM1 PM2       master phases GMi (NAND3); IM1 IM2 their inverters GBMi
+  ZM1 ZM2       master data gates
+  PS1 PS2       slave phases GSi (CBi inverter and NAND3); IS1 IS2 their inverters GBSi
+  ZS1 ZS2       slave data gates
+  BM CM EM FM   master DICE nodes XM1 (with writer 1), XM2, XM3 (with writer 2), XM4
+  BS CS ES FS   slave DICE nodes XS1, XS2 (with the output inverter), XS3, XS4
+The sensitive pairs (XM1/XM3, XM2/XM4, XS1/XS3, XS2/XS4) sit in pieces at least one piece apart, so
+their drain diffusions keep the spacing rule (juxel.hardening: 2.0 um).
+"""
+from juxel.layout.row import C, G, M, Cell, place
+from juxel.layout import route
+
+NAME = "jx_dfdiceff_1"
+PINS = ["D", "CLK", "SET_B", "RESET_B", "Q"]
+SENSITIVE_PAIRS = [("XM1", "XM3"), ("XM2", "XM4"), ("XS1", "XS3"), ("XS2", "XS4")]
+L = 0.13
+
+# floorplan: piece order and which pieces are mirrored (found by a seeded search over orders scored
+# by the nets crossing each strap column, then routed; fixed here)
+ORDER = ["FR", "IS1", "PS1", "FS4", "BS", "CS", "ES", "PS2", "IS2", "FS", "ZS2", "ZS1", "CM", "PM2",
+         "FM4", "IM2", "EM", "ZM2", "SN2", "BM", "IM1", "ZM1", "PM1", "FD", "SN1", "FC"]
+FLIP = {"BM", "CM", "EM", "FC", "FD", "FM4", "FS", "FS4", "IM2", "IS1", "PM1", "PS1", "SN2"}
+PIN_TRACKS = [("CLK", 1), ("D", 1), ("SET_B", 1), ("RESET_B", 1), ("Q", 2)]
+# the filter outputs that every phase gate takes run on Metal3, one reserved level each (away from
+# the pin tracks' levels 1 and 2); juxel.layout.route drops to them by Via2 where it pays
+METAL3 = {"C1": -1, "C2": 0, "S1": 3, "S2": 4, "R1": 5, "R2": 6, "SBN1": 1, "SBN2": 2}
+
+
+def _filter(s, inp, p):
+    """Dual-output filter on input inp; nets pN1, pAD, pX1, pX2 and outputs p1, p2."""
+    n1, ad, x1, x2, o1, o2 = f"{p}N1", f"{p}AD", f"{p}X1", f"{p}X2", f"{p}1", f"{p}2"
+    ld, wn, wp = s["l_dly"], s["wn_dly"], s["wp_dly"]
+    chain = [C(n1, n1), G(inp, ld, wn, wp), C("VSS", "VDD"), G(n1, ld, wn, wp), C(ad, ad)]
+    c = (s["wn_c"], s["wp_c"])
+    k = (s["l_k"], s["wn_k"], s["wp_k"])
+    r = (L, s["wn_r"], s["wp_r"])
+    cel = [C(o1, o1), G(x1, *r), C("VSS", "VDD"), G(o1, *k), C(x1, x1),
+           G(ad, L, *c), M(), G(inp, L, *c), C("VSS", "VDD"), G(inp, L, *c), M(), G(ad, L, *c),
+           C(x2, x2), G(o2, *k), C("VSS", "VDD"), G(x2, *r), C(o2, o2)]
+    return [chain, cel]
+
+
+def _inv(s, out, inp):
+    return [[C(out, out), G(inp, L, s["wn_ph"], s["wp_ph"]), C("VSS", "VDD")]]
+
+
+def _nand3(s, g, a, sb, rb):
+    """G = NAND3(a, sb, rb): NMOS G - a - sb - rb - VSS."""
+    ph = (s["wn_ph"], s["wp_ph"])
+    return [C("VSS", "VDD"), G(rb, L, *ph), C(None, g), G(sb, L, *ph), C(None, "VDD"),
+            G(a, L, *ph), C(g, g)]
+
+
+def _data(s, z, d, sbn, rb):
+    """Z = not((d or sbn) and rb)."""
+    w = (s["wn_z"], s["wp_z"])
+    return [[C(z, z), G(rb, L, *w), C(z + "n", "VDD"), G(d, L, *w), C("VSS", None),
+             G(sbn, L, *w), C(z + "n", z)]]
+
+
+def _writer_node(s, x, z, g, gb, x_pgate, x_ngate):
+    """Node x with its writer (clocked inverter from z on phase g/gb) and its weak DICE devices."""
+    return [[C("VSS", None),
+             G(z, L, s["wn_w"], 0.0),
+             C(None, "VDD"),
+             G(g, L, s["wn_w"], s["wp_xw"], netp=x_pgate, lp=s["l_xw"]),
+             C(x, x),
+             G(x_ngate, s["l_xw"], s["wn_xw"], s["wp_w"], netp=gb, lp=L),
+             C("VSS", None),
+             G(z, L, 0.0, s["wp_w"]),
+             C(None, "VDD")]]
+
+
+def _node(s, x, x_pgate, x_ngate, q=None):
+    isl = [C(x, x), G(x_ngate, L, s["wn_x"], s["wp_x"], netp=x_pgate, lp=L), C("VSS", "VDD")]
+    if q:
+        isl += [G(x, L, s["wn_q"], s["wp_q"]), C(q, q)]
+    return [isl]
+
+
+def pieces(s):
+    p = {"FC": _filter(s, "CLK", "C"), "FD": _filter(s, "D", "D"),
+         "FS": _filter(s, "SET_B", "S"), "FR": _filter(s, "RESET_B", "R")}
+    for i in (1, 2):
+        p[f"SN{i}"] = _inv(s, f"SBN{i}", f"S{i}")
+        p[f"PM{i}"] = [_nand3(s, f"GM{i}", f"C{i}", f"S{i}", f"R{i}")]
+        p[f"IM{i}"] = _inv(s, f"GBM{i}", f"GM{i}")
+        p[f"ZM{i}"] = _data(s, f"ZM{i}", f"D{i}", f"SBN{i}", f"R{i}")
+        p[f"PS{i}"] = _inv(s, f"CB{i}", f"C{i}") + [_nand3(s, f"GS{i}", f"CB{i}", f"S{i}", f"R{i}")]
+        p[f"IS{i}"] = _inv(s, f"GBS{i}", f"GS{i}")
+    p["ZS1"] = _data(s, "ZS1", "XM1", "SBN1", "R1")
+    p["ZS2"] = _data(s, "ZS2", "XM3", "SBN2", "R2")
+    for t, q in (("M", None), ("S", "Q")):
+        x = [f"X{t}{i}" for i in range(1, 5)]
+        p[f"B{t}"] = _writer_node(s, x[0], f"Z{t}1", f"G{t}1", f"GB{t}1", x[3], x[1])
+        p[f"C{t}"] = _node(s, x[1], x[0], x[2], q)
+        p[f"E{t}"] = _writer_node(s, x[2], f"Z{t}2", f"G{t}2", f"GB{t}2", x[1], x[3])
+        p[f"F{t}4"] = _node(s, x[3], x[2], x[0])
+    return p
+
+
+def islands(s, order=None, flip=None):
+    p = pieces(s)
+    order = ORDER if order is None else order
+    flip = FLIP if flip is None else flip
+    if sorted(order) != sorted(p):
+        raise ValueError(f"{NAME}: floorplan pieces {sorted(order)} != {sorted(p)}")
+    out = []
+    for k in order:
+        isl = p[k]
+        if k in flip:
+            isl = [i[::-1] for i in isl[::-1]]
+        out += isl
+    return out
+
+
+def build(s, order=None, flip=None):
+    cell = Cell(NAME, islands(s, order, flip), roomy=True)
+    place(cell)
+    r = route.Routing(cell, route.track_levels(cell), pins=PIN_TRACKS, m3=METAL3)
+    cell.routed = r.route()
+    cell.pins = {net: (lv, xg - route.PAD, xg + route.PAD) for net, (lv, xg, _, _) in r.pins.items()}
+    return cell
