@@ -1,0 +1,979 @@
+"""Bench dfdiceff: single-node injection, SET pulses, clock-to-Q and energy of the DF-DICE
+flip-flop jx_dfdiceff_1, one corner a run; the same bench on the kit flip-flop sg13g2_dfrbp_1
+(--kit) for the comparison.
+
+Contract
+  Cell: jx_dfdiceff_1 (D CLK SET_B RESET_B Q VDD VSS; master DICE XM1..XM4, transparent while
+    CLK is low; slave DICE XS1..XS4, transparent while CLK is high) or, with --kit,
+    sg13g2_dfrbp_1 (Q Q_N CLK D RESET_B VDD VSS; from the kit's CDL, master net6/net4 and slave
+    net5/net2; RESET_B but no SET_B, so its SET_B pulses are skipped and a text line says so).
+    Which rail each storage node holds is read from the clean run, never assumed: each node
+    within RAIL_BAND (10 %) of VDD of a rail, on the other rail in the other state, and the
+    slave's rails the same in both clock phases, else the run fails. The kit cell is judged
+    after extraction: build/kit/pex/sg13g2_dfrbp_1.spice, made by juxel.extract from the kit's
+    GDS and CDL when it is missing or --extract is given.
+  Spec: VDD from the corner; W = set.width_ps and T = 1 / clock.rate_mhz (H = T / 2) from
+    SIGNOFF_SET_WIDTH_PS / SIGNOFF_CLOCK_RATE_MHZ, else spec/default.yaml; the injection keys
+    from inject.injection_spec. A value that is not a finite number > 0 fails the run.
+  Inputs: ideal sources; every edge a straight ramp of EDGE (100 ps, 0-100 %) centred on its
+    50 % time; SET_B and RESET_B at VDD but for their pulses; Q loaded by CLOAD (10 fF), Q_N of
+    the kit cell unloaded. A pulse of width W has its 50 % points W apart; a positive pulse
+    forces its pin high (the pin is the greater of its own waveform and the pulse), a negative
+    one low (the lesser): a SET pulls a line one way only, and does nothing where the line is
+    already there.
+  Judging: a judged node is right when it sits within RAIL_BAND of VDD of its expected rail,
+    and wrong otherwise, also between the bands (undecided is never a pass): wrong().
+
+  Clean run (always made first): CLK low at 0 and rising at r_k = k T + H, k = 0..4; D changes
+    at k T + 1 ns and is 0 1 1 0 0 in cycles k = 0..4 (cycle k = [k T, (k+1) T), from one CLK
+    fall to the next); transient to 5 T with a 10 ps step (CLEAN_STEP; against 5 ps on the
+    schematic of 2026-12-22 23:54 at tt: energies within 1.2 %, clock-to-Q within 1 ps; 20 ps
+    was 7 % off). Checks: Q right at r_k - 0.1 ns (the value captured before, k >= 1) and at
+    (k + 1) T - 0.1 ns (the one just captured), else the run fails ("does not capture").
+    Rails: CLK high (master and slave) of Q = 1 at 2 T - 0.2 ns and of Q = 0 at 4 T - 0.2 ns;
+    CLK low (slave, with D opposite and the master following it) of Q = 0 at r_1 - 0.2 ns and
+    of Q = 1 at r_3 - 0.2 ns. Figures:
+    clk_q_rise_ps, clk_q_fall_ps  CLK 50 % at the pin to Q 50 %, at r_1 (Q rising) and r_3 (Q
+                     falling), D set 11.5 ns before (setup covered); not positive fails
+    clk_q_ps         the worse of the two
+    write1_energy_fj, clock1_energy_fj, write0_energy_fj, clock0_energy_fj   energy of the
+                     whole cycles 1 (Q 0 -> 1), 2 (D = Q = 1), 3 (Q 1 -> 0) and 4 (D = Q = 0):
+                     VDD x the charge out of the VDD source plus VDD x the positive charge the
+                     CLK source delivers into CLK (design review, case 4); leakage included
+    write_energy_fj  the greater of write1 and write0; clock_energy_fj the greater of clock0
+                     and clock1. The D source is not counted: a text line gives its VDD x
+                     positive charge per cycle for comparison; SET_B and RESET_B sit at VDD.
+  Sessions: the SEU, SET and mid-phase runs are ngspice sessions of at most CHUNK (200) runs,
+    one per condition (clock phase, stored value, D): one deck with .ic on the storage nodes
+    that hold in that phase, at their rails, and .nodeset of every hit net at its level in the
+    probe of that condition (inject.Injector.probe: a run from .ic to 1 ns, one process a
+    phase); each run is its own transient from the operating point (tran TSTEP 100 ps, TMAX
+    500 ps largest step), its waveforms and hit source put in by alter and taken out after, so
+    no run sees another. Cross-check (one run, 2026-12-23, tt, the schematic netlist of the CDL
+    of 2026-12-22 23:54): 80 hits on XM1, C1, cxp1 and GM2 in both phases and
+    states against inject.Injector.run (a process of alterparam and reset, TSTEP 20 ps, hit at
+    1 ns): the same moved and flipped verdicts, extremes within 22.7 mV, judged levels within
+    4.6 mV, 38.5 s against 174.6 s.
+  SEU (figures seu_flips, seu_unmoved, seu_hits): inject's double-exponential source (tau and
+    charges from the spec) at every net of the subcircuit but VDD, VSS and the input pins (Q is
+    hit; every filter, phase and series node is), every charge, both stored states, D held
+    opposite to the stored value (design review, case 3), in both clock phases: CLK high
+    (master opaque; judged XM1..XM4, XS1..XS4 and Q) and CLK low (slave opaque, master
+    following D; judged XS1..XS4 and Q). Polarity by inject's rule from the probe level
+    (pull-down above VDD/2, push-up below, both ways within MID_BAND of VDD/2). Each run: level
+    before the hit at T_PRE (0.29 ns), hit at T_HIT (0.3 ns), judged at T_HIT + 5 ns; before
+    the hit every judged node must be right and the hit net within PROBE_BAND (5 %) of VDD of
+    its probe level, else the run fails.
+    seu_flips   hits after which a judged node is wrong 5 ns after the hit
+    seu_unmoved hits below the largest charge whose net's extreme (min for a pull-down, max for
+                a push-up, over the 5 ns) stays short of VDD/2; a hit at the largest charge
+                that does so fails the run (inject.check_moved, named)
+    seu_hits    hits simulated
+    Text line per net, phase, state and polarity ("seu NET clk-high Q=1 idle V pull-down:
+    extreme ... V at ... fC; flips ..."), also in seu_table.txt of the run folder.
+  SET (set_flips, set_runs): pulses of W at 9 offsets (the pulse's centre minus the CLK edge's
+    50 % time: -2 to +2 ns by 0.5 ns) around a rising CLK edge: CLK up and down, D up and down,
+    SET_B down, RESET_B down (kit: SET_B skipped, said in a text line). Per kind, the value d
+    that D holds: CLK up 1, CLK down 0, D up 0, D down 1, SET_B down 0, RESET_B down 1, and the
+    flip-flop stores not d before the edge, so the edge writes and a pulse that gets through
+    can only leave a wrong Q. Each run starts from the operating point with CLK low, D = d and
+    the slave at not d (checked at 0.3 ns), the earliest pulse starts at 0.5 ns, CLK rises at
+    t_e = 2.5 ns + W/2 and Q is judged at t_e + 2 ns + W/2 + 5 ns, 5 ns after the latest pulse
+    ends (the same time for every offset). Expected Q: a clean run (no pulse) for each d in the
+    same session; its Q must be right for d, else the run fails, and that value is the
+    expected one. D equal at an early and the real capture is allowed here (review case 1 is
+    set_mid). set_flips: pulse runs with a wrong Q; set_runs: pulse runs. Text line per kind
+    ("set KIND d=D: Q ... V at offsets ... ns; wrong ...").
+  Mid-phase SET (set_mid_flips, set_mid_runs; design review, case 1): from the operating point
+    of a phase with the stored value S and D = not S: CLK high phase [0, H) (master and slave
+    at S by .ic), a low-going pulse of W centred at H/2, CLK falls at H and rises at T, Q
+    judged at T - 0.1 ns; CLK low phase [0, H) (slave at S by .ic, master following D), a
+    high-going pulse centred at H/2, CLK rises at H, Q judged at H - 0.1 ns; S = 1 and 0: 4
+    runs. The judged nodes must be right 0.5 ns before the pulse starts. A clock that reaches a
+    DICE unfiltered makes its opaque latch take D for W, and Q flips.
+  Qcrit (text lines "qcrit NODE STATE (PHASE): ..." as dicelat): per storage node and stored
+    value, the node hit in its latch's opaque phase (master with CLK high, slave with CLK low)
+    and judged as in the sweep; inject.qcrit_batch over the list then BISECT (8) steps, the
+    list charges answered from the sweep; 1/2 C V beside it as in dicelat (a comparison only).
+  Processes per corner: the clean run, 2 probes, 12 SEU sessions (4 conditions, 3 of at most
+    CHUNK runs each), 2 SET and 4 mid-phase sessions, and per Qcrit bisection step one session
+    per condition still open (none when nothing flips at the list charges). Wall time
+    (2026-12-23, up to three runs side by side on a shared 8-core host, one thread each; each
+    run prints its own "wall" line): extracted jx_dfdiceff_1 (klayout-pex of 00:29, 170
+    devices, 825 capacitors, 85 nets, 1700 hits) 492 to 562 s a corner on one core (SEU 413 to
+    472 s, 0.24 to 0.28 s a hit), 235 s at tt with --jobs 3, the same figures; the layout of
+    02:44 (178 devices, 89 nets, 1780 hits) 821 to 857 s beside six characterisation sessions;
+    the schematic
+    netlist of the CDL of 2026-12-22 23:54 (216 devices, 89 nets, 1780 hits) 477 to 534 s;
+    the kit's sg13g2_dfrbp_1 44 to 46 s.
+  Checks that fail the run (exit 1, one line "dfdiceff: FAIL: ..." on stderr): any ngspice fault
+    or missing or non-finite measurement, a netlist port set other than the cell's, a CDL net or
+    storage node missing from the netlist, a storage node off its rail or on one rail in both
+    states, a clean run that does not capture, a clock-to-Q that is not positive, a judged node
+    wrong or a hit net off its probe level before a hit or pulse, a hit at the largest charge
+    that leaves its net short of VDD/2, a spec value that is not a number > 0, a pulse plan that
+    does not fit the clock phases.
+  Set-up: under signoff ($SIGNOFF_HEADER and $SIGNOFF_NETLIST set) it includes both, takes
+    SIGNOFF_VDD and works in $SIGNOFF_DIR; elsewhere `python -m juxel.benches.dfdiceff --corner
+    tt [--netlist PATH | --kit] [--dir DIR] [--only seu,set,mid,timing,energy,qcrit]
+    [--jobs N]` writes its own header (spice.header of the default spec's corner) and works in
+    DIR (default build/benches/dfdiceff/CELL/CORNER). --only picks the figures made and
+    printed; the clean run is always made (rails and the capture check); qcrit without seu
+    simulates the list charges too. --jobs runs up to N sessions side by side (default 1; one
+    thread each).
+  Output: bare "name = number" figure lines (signoff names them dfdiceff.NAME) and text lines
+    that do not have that form, "wall ... s" per part and for the corner among them.
+"""
+import argparse
+import math
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from juxel.benches import dicelat, inject, spice
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+CLOAD = 10e-15
+EDGE = 100e-12
+RAIL_BAND = inject.RAIL_BAND        # a judged node is right within 10 % of VDD of its rail
+PROBE_BAND = 0.05                   # a hit net within 5 % of VDD of its probe level before a hit
+TSTEP = 100e-12                     # tran step of the SEU, SET and mid-phase runs
+TMAX = 500e-12                      # their largest time step (given: ngspice's default is stop / 50)
+CLEAN_STEP = 10e-12                 # largest time step of the clean run
+CHUNK = 200                         # runs per ngspice session
+BISECT = 8
+OFFSETS = tuple(x * 0.5e-9 for x in range(-4, 5))     # -2 .. +2 ns
+T_PRE = 290e-12                     # SEU: the level "before the hit" is read here
+T_HIT = 300e-12                     # SEU: the hit's start
+T_JUDGE = T_HIT + 5e-9              # SEU: judged 5 ns after the hit
+SET_CHECK = 0.3e-9                  # SET: stored value checked before the earliest pulse
+SET_LEAD = 0.5e-9                   # SET: the earliest pulse's start (50 %)
+SET_JUDGE_AFTER = 5e-9              # SET: Q judged this long after the latest pulse ends
+KIT_LIB = dicelat.KIT_LIB
+HIGH, LOW = "clk-high", "clk-low"
+STATES = ("Q=1", "Q=0")
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    inputs: tuple          # driven pins
+    idle_high: tuple       # inputs held at VDD (preset and clear, active low)
+    master: tuple          # storage nodes of the master latch (transparent while CLK is low)
+    slave: tuple           # storage nodes of the slave latch (transparent while CLK is high)
+    cdl: Path
+    netlist: Path
+
+    @property
+    def storage(self):
+        return self.master + self.slave
+
+
+CELLS = {
+    "jx_dfdiceff_1": Cell("jx_dfdiceff_1", ("D", "CLK", "SET_B", "RESET_B", "Q", "VDD", "VSS"),
+                          ("D", "CLK", "SET_B", "RESET_B"), ("SET_B", "RESET_B"),
+                          ("XM1", "XM2", "XM3", "XM4"), ("XS1", "XS2", "XS3", "XS4"),
+                          ROOT / "cells" / "jx_dfdiceff_1" / "jx_dfdiceff_1.cdl",
+                          ROOT / "build" / "pex" / "jx_dfdiceff_1.spice"),
+    "sg13g2_dfrbp_1": Cell("sg13g2_dfrbp_1", ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"),
+                           ("CLK", "D", "RESET_B"), ("RESET_B",),
+                           ("net6", "net4"), ("net5", "net2"),
+                           KIT_LIB / "cdl" / "sg13g2_stdcell.cdl",
+                           ROOT / "build" / "kit" / "pex" / "sg13g2_dfrbp_1.spice"),
+}
+PARTS = ("seu", "set", "mid", "timing", "energy", "qcrit")
+# SET pulse kinds: (name, pin, polarity, d = the value D holds)
+KINDS = (("clk_up", "CLK", 1, 1), ("clk_down", "CLK", -1, 0), ("d_up", "D", 1, 0),
+         ("d_down", "D", -1, 1), ("setb_down", "SET_B", -1, 0), ("resetb_down", "RESET_B", -1, 1))
+
+
+def _top(port):
+    return port.lower()
+
+
+def wrong(v, rail, vdd):
+    """A judged node at v volts is wrong unless within RAIL_BAND of VDD of rail (0 or 1)."""
+    if not math.isfinite(v):
+        raise spice.SimError(f"judged level {v!r} is not a number")
+    return abs(v - rail * vdd) > RAIL_BAND * vdd
+
+
+def spec_value(key, environ=None):
+    """set.width_ps or clock.rate_mhz: SIGNOFF_SET_WIDTH_PS / SIGNOFF_CLOCK_RATE_MHZ, else the
+    default spec. Not a finite number > 0: ValueError."""
+    env = os.environ if environ is None else environ
+    raw = env.get("SIGNOFF_" + key.replace(".", "_").upper())
+    if raw in (None, ""):
+        from juxel.spec import DEFAULT_PATH, load_spec
+        sec, k = key.split(".")
+        raw = load_spec(DEFAULT_PATH)[sec][k]
+    try:
+        v = float(raw)
+    except (TypeError, ValueError):
+        raise ValueError(f"{key} = {raw!r}: not a number") from None
+    if not (math.isfinite(v) and v > 0):
+        raise ValueError(f"{key} = {raw!r}: want a finite number > 0")
+    return v
+
+
+# --- piecewise-linear waveforms ----------------------------------------------------------------
+
+def ramps(level, edges, length, edge=EDGE):
+    """[(t, v)] over [0, length]: start at level, each (t50, new) a straight ramp of `edge`
+    centred on t50. Edges must lie inside [0, length] and not overlap."""
+    pts, cur = [(0.0, float(level))], float(level)
+    for t50, new in sorted(edges):
+        a, b = t50 - edge / 2, t50 + edge / 2
+        if a < pts[-1][0] - 1e-18 or b > length + 1e-18:
+            raise ValueError(f"edge at {t50:.4g} s does not fit in [{pts[-1][0]:.4g}, {length:.4g}] s")
+        if new == cur:
+            continue
+        if a > pts[-1][0]:
+            pts.append((a, cur))
+        pts.append((b, float(new)))
+        cur = float(new)
+    if length > pts[-1][0]:
+        pts.append((length, cur))
+    return pts
+
+
+def pwl_at(pts, t):
+    if t <= pts[0][0]:
+        return pts[0][1]
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        if t <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return pts[-1][1]
+
+
+def pwl_combine(a, b, op):
+    """op (max or min) of two waveforms, exact: their breakpoints and their crossings."""
+    times = sorted({t for t, _ in a} | {t for t, _ in b})
+    out = []
+    for t0, t1 in zip(times, times[1:] + [None]):
+        out.append((t0, op(pwl_at(a, t0), pwl_at(b, t0))))
+        if t1 is None:
+            break
+        d0 = pwl_at(a, t0) - pwl_at(b, t0)
+        d1 = pwl_at(a, t1) - pwl_at(b, t1)
+        if d0 * d1 < 0:
+            tc = t0 + (t1 - t0) * d0 / (d0 - d1)
+            out.append((tc, pwl_at(a, tc)))
+    # drop points on a straight line through their neighbours (to 1e-9 of the span's scale)
+    keep = [out[0]]
+    for p, n in zip(out[1:], out[2:] + [None]):
+        if n is not None:
+            (t0, v0), (t1, v1), (t2, v2) = keep[-1], p, n
+            scale = (t2 - t0) * max(abs(v0), abs(v1), abs(v2), 1e-3)
+            if abs((v1 - v0) * (t2 - t0) - (v2 - v0) * (t1 - t0)) <= 1e-9 * scale:
+                continue
+        keep.append(p)
+    return keep
+
+
+def pulse_wave(centre, width, pol, vdd, length, edge=EDGE):
+    """A pulse of `width` between its 50 % points, centred on `centre`: pol +1 idles at 0 and
+    rises to vdd, -1 idles at vdd and falls to 0."""
+    idle, on = (0.0, vdd) if pol > 0 else (vdd, 0.0)
+    return ramps(idle, [(centre - width / 2, on), (centre + width / 2, idle)], length, edge)
+
+
+def _pwl_text(pts):
+    return "PWL(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in pts) + ")"
+
+
+# --- sessions: many runs in one ngspice process -------------------------------------------------
+
+@dataclass
+class Run:
+    """One transient from the operating point; times from 0."""
+    stop: float
+    waves: dict = field(default_factory=dict)   # pin -> PWL points, this run only
+    hit: tuple = None                           # (net, amplitude A): inject's source at T_HIT
+    finds: list = field(default_factory=list)   # [(key, net, t)]
+    extremes: list = field(default_factory=list)  # [(key, net, "min" | "max", t0, t1)]
+
+
+@dataclass
+class Job:
+    """Runs of one condition: every driven pin's level outside its runs' waves, .ic rails of the
+    storage nodes, .nodeset levels, a title for the decks."""
+    runs: list
+    levels: dict
+    ic: dict
+    nodeset: dict
+    title: str
+
+
+@dataclass
+class Bench:
+    """One cell at one corner: what every deck of the run shares."""
+    cell: Cell
+    head: str
+    netlist: Path
+    vdd: float
+    folder: Path
+    tau_rise: float = 20e-12
+    tau_fall: float = 200e-12
+    jobs: int = 1
+    n: int = 0
+
+    def node(self, net):
+        ports = {p.upper() for p in self.cell.ports}
+        return _top(net) if net.upper() in ports else f"x1.{net}".lower()
+
+    def instance(self):
+        return dicelat.instance_line(self.cell, Path(self.netlist).read_text())
+
+    def deck(self, job):
+        """(deck text, wanted measure names, {name: (run index, key)})."""
+        v, pins = self.vdd, self.cell.inputs
+        if set(job.levels) != set(pins):
+            raise spice.SimError(f"{job.title}: levels for {sorted(job.levels)}, want {sorted(pins)}")
+        lines = [f"* {job.title}: {self.cell.name}", self.head,
+                 f".include {Path(self.netlist).resolve()}", f"VDD vdd 0 {v}", "VSS vss 0 0"]
+        default = {p: f"[ 0 {job.levels[p]:.6g} 1 {job.levels[p]:.6g} ]" for p in pins}
+        lines += [f"V{p} {_top(p)} 0 PWL(0 {job.levels[p]:.6g} 1 {job.levels[p]:.6g})"
+                  for p in pins]
+        lines += [f"CL q 0 {CLOAD:.6g}", self.instance()]
+        hnets = sorted({r.hit[0] for r in job.runs if r.hit}, key=str.lower)
+        src = {n: f"hit{j}" for j, n in enumerate(hnets)}
+
+        def exp(i0):
+            return (f"[ 0 {i0:.6g} {T_HIT:.6g} {self.tau_rise:.6g} {T_HIT:.6g} "
+                    f"{self.tau_fall:.6g} ]")
+        for n in hnets:
+            lines.append(inject.source_line(src[n], self.node(n), 0.0, self.tau_rise,
+                                            self.tau_fall, T_HIT))
+        if hnets:   # time points at T_PRE and T_HIT (ngspice sets no breakpoint at an EXP delay)
+            lines += [f"Vbrk brk 0 PWL(0 0 {T_PRE:.6g} 0 {T_HIT:.6g} 1)", "Rbrk brk 0 1meg"]
+        if job.ic:
+            lines.append(".ic " + " ".join(f"v({self.node(n)})={r * v:.6g}"
+                                           for n, r in job.ic.items()))
+        if job.nodeset:
+            lines.append(".nodeset " + " ".join(f"v({self.node(n)})={x:.6g}"
+                                                for n, x in job.nodeset.items()))
+        saved = sorted({self.node(net) for r in job.runs for _, net, *_ in r.finds + r.extremes})
+        body, want, keys = [f"save {' '.join(f'v({x})' for x in saved)}"], [], {}
+        for k, r in enumerate(job.runs):
+            for p, pts in r.waves.items():
+                if p not in pins:
+                    raise spice.SimError(f"{job.title}: run {k} drives {p}, not an input of "
+                                         f"{self.cell.name}")
+                body.append(f"alter @v{p.lower()}[pwl] = [ "
+                            + " ".join(f"{t:.9g} {x:.6g}" for t, x in pts) + " ]")
+            if r.hit:
+                body.append(f"alter @i{src[r.hit[0]]}[exp] = {exp(r.hit[1])}")
+            body.append(f"tran {TSTEP:.6g} {r.stop:.9g} 0 {TMAX:.6g}")
+            for key, net, tt in r.finds:
+                name = f"r{k}_{key}"
+                body.append(f"meas tran {name} find v({self.node(net)}) at={tt:.9g}")
+                want.append(name)
+                keys[name] = (k, key)
+            for key, net, kind, a, b in r.extremes:
+                name = f"r{k}_{key}"
+                body.append(f"meas tran {name} {kind} v({self.node(net)}) from={a:.9g} to={b:.9g}")
+                want.append(name)
+                keys[name] = (k, key)
+            body += [f"alter @v{p.lower()}[pwl] = {default[p]}" for p in r.waves]
+            if r.hit:
+                body.append(f"alter @i{src[r.hit[0]]}[exp] = {exp(0.0)}")
+            body.append("destroy all")
+        nl = "\n"
+        deck = "\n".join(lines) + f"\n.control\n{nl.join(body)}\n.endc\n.end\n"
+        return deck, want, keys
+
+    def _session(self, job, name):
+        deck, want, keys = self.deck(job)
+        figs = spice.run(deck, self.folder, name, want)
+        out = [{} for _ in job.runs]
+        for w in want:
+            k, key = keys[w]
+            val = figs[w.lower()]
+            if not math.isfinite(val):
+                raise spice.SimError(f"{name}: {w} = {val!r} ({Path(self.folder) / name}.log)")
+            out[k][key] = val
+        return out
+
+    def batch(self, jobs):
+        """[[{key: value} per run] per job]: each job in sessions of at most CHUNK runs, up to
+        self.jobs sessions side by side."""
+        parts = []
+        for i, j in enumerate(jobs):
+            for a in range(0, len(j.runs), CHUNK):
+                self.n += 1
+                parts.append((i, Job(j.runs[a:a + CHUNK], j.levels, j.ic, j.nodeset, j.title),
+                              f"{j.title}{self.n:03d}"))
+        if self.jobs > 1 and len(parts) > 1:
+            with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+                res = list(pool.map(lambda p: self._session(p[1], p[2]), parts))
+        else:
+            res = [self._session(p[1], p[2]) for p in parts]
+        out = [[] for _ in jobs]
+        for (i, _, _), r in zip(parts, res):
+            out[i] += r
+        return out
+
+
+# --- netlist and the clean run -------------------------------------------------------------------
+
+def hit_nets(cell, netlist_text):
+    """Every net of the netlist's subcircuit but the supplies and the input pins; every CDL net
+    (but those) and every storage node must be there (dicelat.hit_nets)."""
+    return dicelat.hit_nets(cell, netlist_text)
+
+
+CLEAN_D = (0, 1, 1, 0, 0)          # D in cycles 0..4 of the clean run
+# energy cycles of the clean run: write 0 -> 1, D = Q = 1, write 1 -> 0, D = Q = 0
+ENERGY_CYCLES = {"write1": 1, "clock1": 2, "write0": 3, "clock0": 4}
+
+
+def clean_plan(period):
+    """(CLK edges, D edges, D per cycle, stop) of the clean run; times in s."""
+    t, h, n = period, period / 2, len(CLEAN_D)
+    clk = []
+    for k in range(n):
+        clk += [(k * t + h, 1), ((k + 1) * t, 0)]
+    d = [(k * t + 1e-9, CLEAN_D[k]) for k in range(1, n) if CLEAN_D[k] != CLEAN_D[k - 1]]
+    return clk, d, CLEAN_D, n * t
+
+
+def timing_deck(b, period):
+    """(deck, Q checks {name: (t, rail)}, held-level names {(phase, state): {node: name}})."""
+    v, t, h = b.vdd, period, period / 2
+    if h < 4e-9:
+        raise spice.SimError(f"clean run: clock period {period * 1e9:.3g} ns leaves less than "
+                             "4 ns a phase (D changes 1 ns after the CLK fall)")
+    clk, d, dvals, stop = clean_plan(period)
+    cw = ramps(0, [(a, x * v) for a, x in clk[:-1]], stop)
+    dw = ramps(0, [(a, x * v) for a, x in d], stop)
+    src = {"CLK": cw, "D": dw}
+    lines = [f"* dfdiceff clean run: {b.cell.name}", b.head, f".include {Path(b.netlist).resolve()}",
+             f"VDD vdd 0 {v}", "VSS vss 0 0"]
+    for p in b.cell.inputs:
+        lines.append(f"V{p} {_top(p)} 0 " + (_pwl_text(src[p]) if p in src else f"{v}"))
+    lines += [f"CL q 0 {CLOAD:.6g}", b.instance()]
+    hv = v / 2
+    r = [k * t + h for k in range(len(dvals))]
+    meas = [
+        f"meas tran cqr trig v(clk) val={hv:.6g} td={r[1] - 1e-9:.9g} rise=1 "
+        f"targ v(q) val={hv:.6g} td={r[1] - 1e-9:.9g} rise=1",
+        f"meas tran cqf trig v(clk) val={hv:.6g} td={r[3] - 1e-9:.9g} rise=1 "
+        f"targ v(q) val={hv:.6g} td={r[3] - 1e-9:.9g} fall=1",
+        "let iclk = -i(vclk)", "let iclkp = (iclk + abs(iclk)) / 2",
+        "let idat = -i(vd)", "let idatp = (idat + abs(idat)) / 2",
+    ]
+    for k in sorted(ENERGY_CYCLES.values()):
+        a, z = k * t, (k + 1) * t
+        meas += [f"meas tran qv{k} integ i(vdd) from={a:.9g} to={z:.9g}",
+                 f"meas tran qc{k} integ iclkp from={a:.9g} to={z:.9g}",
+                 f"meas tran qd{k} integ idatp from={a:.9g} to={z:.9g}"]
+    checks = {}
+    for k in range(len(dvals)):
+        if k:
+            checks[f"qb{k}"] = (r[k] - 0.1e-9, dvals[k - 1])
+        checks[f"qa{k}"] = ((k + 1) * t - 0.1e-9, dvals[k])
+    meas += [f"meas tran {n} find v(q) at={a:.9g}" for n, (a, _) in checks.items()]
+    held = {}
+    # held: CLK high after capturing 1 (r_1) and 0 (r_3); CLK low with D opposite: Q = 0 and D
+    # = 1 before r_1, Q = 1 and D = 0 before r_3
+    when = {(HIGH, "Q=1"): 2 * t - 0.2e-9, (HIGH, "Q=0"): 4 * t - 0.2e-9,
+            (LOW, "Q=1"): r[3] - 0.2e-9, (LOW, "Q=0"): r[1] - 0.2e-9}
+    for (ph, st), at in when.items():
+        nodes = b.cell.storage if ph == HIGH else b.cell.slave
+        held[ph, st] = {}
+        for j, n in enumerate(nodes):
+            name = f"h{'h' if ph == HIGH else 'l'}{st[-1]}_{j}"
+            meas.append(f"meas tran {name} find v({b.node(n)}) at={at:.9g}")
+            held[ph, st][n] = name
+    nl = "\n"
+    deck = "\n".join(lines) + f"""
+.tran {CLEAN_STEP:.6g} {stop:.9g}
+.control
+run
+{nl.join(meas)}
+.endc
+.end
+"""
+    return deck, checks, held
+
+
+def clean(b, period):
+    """(figures, text lines, rails {phase: {state: {node: 0/1}}}) of the clean run."""
+    deck, checks, held = timing_deck(b, period)
+    want = ["cqr", "cqf", *checks, *(x for hv in held.values() for x in hv.values())]
+    want += [f"q{c}{k}" for k in sorted(ENERGY_CYCLES.values()) for c in "vcd"]
+    f = spice.run(deck, b.folder, "clean", want)
+    log = Path(b.folder) / "clean.log"
+    for k, (at, rail) in checks.items():
+        if wrong(f[k], rail, b.vdd):
+            raise spice.SimError(f"clean run: Q = {f[k]:.3f} V at {at * 1e9:.2f} ns, want "
+                                 f"{rail * b.vdd:.3g} V (the flip-flop does not capture; {log})")
+    rails = {}
+    for ph in (HIGH, LOW):
+        levels = {st: {n: f[name] for n, name in held[ph, st].items()} for st in ("Q=1", "Q=0")}
+        rails[ph] = dicelat.stored_rails(levels, b.vdd)
+    for st in ("Q=1", "Q=0"):
+        for n in b.cell.slave:
+            if rails[HIGH][st][n] != rails[LOW][st][n]:
+                raise spice.SimError(f"clean run: slave node {n} holds rail {rails[HIGH][st][n]} "
+                                     f"with CLK high and {rails[LOW][st][n]} with CLK low in {st}")
+    figs = clean_figures(f, b.vdd, log)
+    lines = ["clean: energy per cycle (fJ, VDD part + CLK part; D's VDD x positive charge not "
+             "counted): " + ", ".join(
+                 f"cycle {k} {-f[f'qv{k}'] * b.vdd * 1e15:.2f} + {f[f'qc{k}'] * b.vdd * 1e15:.2f}"
+                 f" (D {f[f'qd{k}'] * b.vdd * 1e15:.2f})" for k in sorted(ENERGY_CYCLES.values()))]
+    lines.append("stored Q=1: " + " ".join(f"{n}={r}" for n, r in rails[HIGH]["Q=1"].items())
+                 + " (rails held in the clean run, CLK high)")
+    return figs, lines, rails
+
+
+def clean_figures(f, vdd, log="the clean run"):
+    """Figures of the clean run's measurements (s, C); a clock-to-Q that is not positive fails."""
+    out = {"clk_q_rise_ps": f["cqr"] * 1e12, "clk_q_fall_ps": f["cqf"] * 1e12}
+    for k, x in out.items():
+        if not x > 0:
+            raise spice.SimError(f"clean run: {k} = {x!r}, not positive ({log})")
+    out["clk_q_ps"] = max(out["clk_q_rise_ps"], out["clk_q_fall_ps"])
+
+    for name, k in ENERGY_CYCLES.items():
+        out[f"{name}_energy_fj"] = (-f[f"qv{k}"] + f[f"qc{k}"]) * vdd * 1e15
+    out["write_energy_fj"] = max(out["write1_energy_fj"], out["write0_energy_fj"])
+    out["clock_energy_fj"] = max(out["clock0_energy_fj"], out["clock1_energy_fj"])
+    return out
+
+
+# --- conditions and probes -----------------------------------------------------------------------
+
+def phase_levels(cell, phase, state, vdd):
+    """Driven pins' levels in a condition: CLK by phase, D opposite the stored value."""
+    lv = {p: vdd for p in cell.idle_high}
+    lv["CLK"] = vdd if phase == HIGH else 0.0
+    lv["D"] = 0.0 if state == "Q=1" else vdd
+    return lv
+
+
+def judged(cell, phase):
+    """Nodes judged in a phase: CLK high master, slave and Q; CLK low slave and Q."""
+    return (cell.storage if phase == HIGH else cell.slave) + ("Q",)
+
+
+def storage_rails(rails, phase, state):
+    """{node: rail} judged in phase and state: storage from the clean run, Q the stored value."""
+    out = dict(rails[phase][state])
+    out["Q"] = 1 if state == "Q=1" else 0
+    return out
+
+
+def ic_rails(cell, rails, phase, state):
+    """.ic of a condition: the storage nodes that hold in the phase (CLK low: the slave only)."""
+    return {n: rails[phase][state][n] for n in (cell.storage if phase == HIGH else cell.slave)}
+
+
+def probe(b, nets, rails, phase):
+    """{state: {net: volts}}: inject.Injector.probe in this phase (a run from .ic to 1 ns)."""
+    lines = [f"VDD vdd 0 {b.vdd}", "VSS vss 0 0", "VD d 0 {dv}",
+             f"VCLK clk 0 {b.vdd if phase == HIGH else 0}"]
+    lines += [f"V{p} {_top(p)} 0 {b.vdd}" for p in b.cell.idle_high]
+    lines += [f"CL q 0 {CLOAD:.6g}", b.instance()]
+    states = [inject.State(st, {"dv": phase_levels(b.cell, phase, st, b.vdd)["D"]},
+                           storage_rails(rails, phase, st)) for st in STATES]
+    fx = inject.Fixture(b.head, Path(b.netlist), b.cell.name, "X1", "\n".join(lines), b.vdd,
+                        states, {p: _top(p) for p in b.cell.ports})
+    inj = inject.Injector(fx, nets, b.tau_rise, b.tau_fall, Path(b.folder) / f"probe_{phase}")
+    return inj.probe()
+
+
+def _tag(phase, state):
+    return f"{'h' if phase == HIGH else 'l'}{state[-1]}"
+
+
+# --- SEU ---------------------------------------------------------------------------------------
+
+def polarities(v0, vdd):
+    """inject's rule: pull-down above VDD/2, push-up below, both within MID_BAND of VDD/2."""
+    if abs(v0 - vdd / 2) < inject.MID_BAND * vdd:
+        return [inject.PULL_DOWN, inject.PUSH_UP]
+    return [inject.PULL_DOWN] if v0 > vdd / 2 else [inject.PUSH_UP]
+
+
+@dataclass
+class Hit:
+    phase: str
+    state: str
+    net: str
+    charge_fc: float
+    pol: int
+
+
+def seu_run(b, hit, nodes):
+    i0 = inject.amplitude(hit.charge_fc, hit.pol, b.tau_rise, b.tau_fall)
+    finds = [("v0", hit.net, T_PRE)]
+    for j, n in enumerate(nodes):
+        finds += [(f"b{j}", n, T_PRE), (f"e{j}", n, T_JUDGE)]
+    ext = "min" if hit.pol == inject.PULL_DOWN else "max"
+    return Run(T_JUDGE, hit=(hit.net, i0), finds=finds,
+               extremes=[("ext", hit.net, ext, T_HIT, T_JUDGE)])
+
+
+def outcome(hit, got, probe_level, rails, nodes, vdd, where="seu"):
+    """inject.Outcome of one run's values {v0, ext, b<j>, e<j>}; the checks before the hit
+    raise SimError."""
+    v0, ext = got["v0"], got["ext"]
+    for j, n in enumerate(nodes):
+        if wrong(got[f"b{j}"], rails[n], vdd):
+            raise spice.SimError(f"{where}: {n} at {got[f'b{j}']:.3f} V before the hit on "
+                                 f"{hit.net} ({hit.phase}, {hit.state}), not at its rail "
+                                 f"{rails[n] * vdd:.3g} V")
+    if abs(v0 - probe_level) > PROBE_BAND * vdd:
+        raise spice.SimError(f"{where}: net {hit.net} at {v0:.3f} V before the hit "
+                             f"({hit.phase}, {hit.state}), {probe_level:.3f} V in the probe")
+    if abs(v0 - vdd / 2) >= inject.MID_BAND * vdd and \
+            (v0 > vdd / 2) != (hit.pol == inject.PULL_DOWN):
+        raise spice.SimError(f"{where}: net {hit.net} at {v0:.3f} V before the hit, not on the "
+                             "side its polarity was chosen for")
+    end = {n: got[f"e{j}"] for j, n in enumerate(nodes)}
+    moved = ext < vdd / 2 if hit.pol == inject.PULL_DOWN else ext > vdd / 2
+    flipped = any(wrong(end[n], rails[n], vdd) for n in nodes)
+    return inject.Outcome(hit, v0, ext, moved, flipped, end)
+
+
+def run_hits(b, hits, probes, rails):
+    """[inject.Outcome] of hits: one job per phase and state."""
+    groups = {}
+    for i, h in enumerate(hits):
+        groups.setdefault((h.phase, h.state), []).append(i)
+    jobs = []
+    for (ph, st), idx in groups.items():
+        nodes = judged(b.cell, ph)
+        jobs.append(Job([seu_run(b, hits[i], nodes) for i in idx],
+                        phase_levels(b.cell, ph, st, b.vdd), ic_rails(b.cell, rails, ph, st),
+                        probes[ph][st], f"seu_{_tag(ph, st)}_"))
+    out = [None] * len(hits)
+    for ((ph, st), idx), got in zip(groups.items(), b.batch(jobs)):
+        rl = storage_rails(rails, ph, st)
+        nodes = judged(b.cell, ph)
+        for i, g in zip(idx, got):
+            out[i] = outcome(hits[i], g, probes[ph][st][hits[i].net], rl, nodes, b.vdd)
+    return out
+
+
+def seu(b, nets, rails, charges, probes):
+    """(figures, text lines, outcomes by (phase, state, net, charge, polarity)) of the sweep."""
+    hits, pol = [], {}
+    for ph in (HIGH, LOW):
+        for st in STATES:
+            for n in nets:
+                pol[ph, st, n] = polarities(probes[ph][st][n], b.vdd)
+                hits += [Hit(ph, st, n, q, p) for p in pol[ph, st, n] for q in charges]
+    outs = run_hits(b, hits, probes, rails)
+    table = {(o.hit.phase, o.hit.state, o.hit.net, o.hit.charge_fc, o.hit.pol): o for o in outs}
+    lines = []
+    for n in nets:
+        for ph in (HIGH, LOW):
+            for st in STATES:
+                for p in pol[ph, st, n]:
+                    row = [table[ph, st, n, q, p] for q in charges]
+                    lines.append(f"seu {n} {ph} {st} idle {probes[ph][st][n]:.3f} V "
+                                 f"{'pull-down' if p == inject.PULL_DOWN else 'push-up'}: extreme "
+                                 + " ".join(f"{o.extreme:.3f}" for o in row) + " V at "
+                                 + " ".join(f"{q:g}" for q in charges) + " fC; flips "
+                                 + " ".join(str(int(o.flipped)) for o in row))
+    Path(b.folder).mkdir(parents=True, exist_ok=True)
+    (Path(b.folder) / "seu_table.txt").write_text("\n".join(lines) + "\n")
+    inject.check_moved(outs, charges[-1])
+    return seu_figures(outs, charges[-1]), lines, table
+
+
+def seu_figures(outs, qmax):
+    return {"seu_flips": sum(o.flipped for o in outs),
+            "seu_unmoved": sum(not o.moved for o in outs if o.hit.charge_fc < qmax),
+            "seu_hits": len(outs)}
+
+
+def qcrit_lines(b, rails, charges, probes, table=None):
+    """Text lines "qcrit NODE STATE (PHASE): ..." (see the contract)."""
+    jobs, pol = {}, {}
+    for ph, nodes in ((HIGH, b.cell.master), (LOW, b.cell.slave)):
+        for n in nodes:
+            for st in STATES:
+                (p,) = polarities(probes[ph][st][n], b.vdd)     # a storage node sits at a rail
+                jobs[ph, st, n] = charges
+                pol[ph, st, n] = p
+
+    def known(key, q):
+        o = None if table is None else table.get((*key, q, pol[key]))
+        return None if o is None else o.flipped
+
+    def flips_many(asks):
+        keys = list(asks)
+        outs = run_hits(b, [Hit(*k, asks[k], pol[k]) for k in keys], probes, rails)
+        return {k: o.flipped for k, o in zip(keys, outs)}
+
+    qc = inject.qcrit_batch(jobs, flips_many, BISECT, known)
+    text = Path(b.netlist).read_text()
+    qmax, lines = charges[-1], []
+    for (ph, st, n), q in qc.items():
+        try:
+            caps, devs = inject.node_capacitance(text, b.cell.name, n)
+            cv = (f"1/2 C V = {0.5 * (caps + devs) * b.vdd * 1e15:.2f} fC (comparison only: C "
+                  f"{(caps + devs) * 1e15:.2f} fF, {caps * 1e15:.2f} fF netlist capacitors "
+                  f"+ {devs * 1e15:.2f} fF device estimate)")
+        except spice.SimError as e:
+            cv = f"1/2 C V not estimated ({e})"
+        got = f"{q} ({qmax:g} fC)" if q == inject.ABOVE else f"{q:.1f} fC"
+        lines.append(f"qcrit {n} {st} ({ph}): {got}; {cv}")
+    return lines
+
+
+# --- SET pulses --------------------------------------------------------------------------------
+
+def set_plan(cell):
+    """[(kind, pin, pol, d, offset)] of the pulse runs, and a text line per kind skipped."""
+    plan, skipped = [], []
+    for kind, pin, pol, d in KINDS:
+        if pin not in cell.inputs:
+            skipped.append(f"set: {kind} pulses skipped: {cell.name} has no {pin} pin")
+            continue
+        plan += [(kind, pin, pol, d, o) for o in OFFSETS]
+    return plan, skipped
+
+
+def set_times(width):
+    """(CLK edge t_e, judge time) of a SET run: the earliest pulse starts at SET_LEAD; Q is
+    judged SET_JUDGE_AFTER after the latest pulse ends."""
+    te = SET_LEAD + 2e-9 + width / 2
+    return te, te + 2e-9 + width / 2 + SET_JUDGE_AFTER
+
+
+def set_run(cell, vdd, width, d, pulse=None):
+    """One SET run from the operating point (CLK low, D = d, the slave holding not d); pulse
+    (pin, pol, offset) or None for the clean run."""
+    te, tj = set_times(width)
+    stop = tj + 0.01e-9
+    waves = {"CLK": ramps(0.0, [(te, vdd)], stop)}
+    if pulse:
+        pin, pol, off = pulse
+        idle = {"CLK": 0.0, "D": d * vdd}.get(pin, vdd)
+        base = waves.get(pin) or ramps(idle, [], stop)
+        waves[pin] = pwl_combine(base, pulse_wave(te + off, width, pol, vdd, stop),
+                                 max if pol > 0 else min)
+    finds = [("pre_q", "Q", SET_CHECK)]
+    finds += [(f"pre{j}", n, SET_CHECK) for j, n in enumerate(cell.slave)]
+    finds.append(("q", "Q", tj))
+    return Run(stop, waves, finds=finds)
+
+
+def set_runs(b, width, rails, probes):
+    """(figures, text lines): SET pulses at the nine offsets, one job per value of d with its
+    clean run first."""
+    plan, skipped = set_plan(b.cell)
+    todo, jobs = {}, []
+    for d in (0, 1):
+        todo[d] = [None] + [x for x in plan if x[3] == d]
+        st = "Q=1" if d == 0 else "Q=0"           # stored before the edge: not d
+        runs = [set_run(b.cell, b.vdd, width, d, None if x is None else (x[1], x[2], x[4]))
+                for x in todo[d]]
+        jobs.append(Job(runs, phase_levels(b.cell, LOW, st, b.vdd),
+                        ic_rails(b.cell, rails, LOW, st), probes[LOW][st], f"set_d{d}_"))
+    got = {}
+    for d, res in zip((0, 1), b.batch(jobs)):
+        st = "Q=1" if d == 0 else "Q=0"
+        for x, g in zip(todo[d], res):
+            what = "the clean run" if x is None else f"{x[0]} at {x[4] * 1e9:+.1f} ns"
+            if wrong(g["pre_q"], 1 - d, b.vdd) or any(
+                    wrong(g[f"pre{j}"], rails[LOW][st][n], b.vdd)
+                    for j, n in enumerate(b.cell.slave)):
+                raise spice.SimError(f"set: {what} (d = {d}) does not start from a stored "
+                                     f"{1 - d}: Q = {g['pre_q']:.3f} V at "
+                                     f"{SET_CHECK * 1e9:.1f} ns")
+        expected = set_expected(res[0]["q"], d, b.vdd)
+        for x, g in zip(todo[d][1:], res[1:]):
+            got[x] = (g["q"], wrong(g["q"], expected, b.vdd))
+    lines = list(skipped)
+    for kind, _, _, d in KINDS:
+        row = [(x[4], *got[x]) for x in plan if x[0] == kind]
+        if row:
+            lines.append(f"set {kind} d={d}: Q " + " ".join(f"{q:.3f}" for _, q, _ in row)
+                         + " V at offsets " + " ".join(f"{o * 1e9:+.1f}" for o, _, _ in row)
+                         + " ns; wrong " + " ".join(str(int(w)) for _, _, w in row))
+    return {"set_flips": sum(w for _, w in got.values()), "set_runs": len(plan)}, lines
+
+
+def set_expected(q, d, vdd):
+    """The expected Q (rail) from the clean run's Q; one that is not right for d fails."""
+    if wrong(q, d, vdd):
+        raise spice.SimError(f"set: the clean run with D = {d} leaves Q = {q:.3f} V, want "
+                             f"{d * vdd:.3g} V (the flip-flop does not capture)")
+    return d
+
+
+# --- mid-phase pulses ----------------------------------------------------------------------------
+
+def mid_run(cell, vdd, width, period, phase):
+    """One mid-phase run (see the contract); the judged nodes are read before the pulse."""
+    h = period / 2
+    if width / 2 + EDGE + 0.5e-9 > h / 2:
+        raise spice.SimError(f"mid: a {width * 1e12:.0f} ps pulse does not fit in the middle of a "
+                             f"{h * 1e9:.3g} ns phase")
+    if phase == HIGH:
+        tj, stop = period - 0.1e-9, period + EDGE
+        clk = pwl_combine(ramps(vdd, [(h, 0.0), (period, vdd)], stop),
+                          pulse_wave(h / 2, width, -1, vdd, stop), min)
+    else:
+        tj, stop = h - 0.1e-9, h + EDGE
+        clk = pwl_combine(ramps(0.0, [(h, vdd)], stop), pulse_wave(h / 2, width, 1, vdd, stop),
+                          max)
+    pre = h / 2 - width / 2 - 0.5e-9
+    finds = [(f"pre{j}", n, pre) for j, n in enumerate(judged(cell, phase))] + [("q", "Q", tj)]
+    return Run(stop, {"CLK": clk}, finds=finds)
+
+
+def mid_runs(b, width, period, rails, probes):
+    conds = [(ph, st) for ph in (HIGH, LOW) for st in STATES]
+    jobs = [Job([mid_run(b.cell, b.vdd, width, period, ph)], phase_levels(b.cell, ph, st, b.vdd),
+                ic_rails(b.cell, rails, ph, st), probes[ph][st], f"mid_{_tag(ph, st)}_")
+            for ph, st in conds]
+    flips, lines = 0, []
+    for (ph, st), (g,) in zip(conds, b.batch(jobs)):
+        rl = storage_rails(rails, ph, st)
+        for j, node in enumerate(judged(b.cell, ph)):
+            if wrong(g[f"pre{j}"], rl[node], b.vdd):
+                raise spice.SimError(f"mid {ph} {st}: {node} at {g[f'pre{j}']:.3f} V before "
+                                     "the pulse, not at its rail")
+        bad = wrong(g["q"], rl["Q"], b.vdd)
+        flips += bad
+        lines.append(f"mid {ph} {st} D={1 - rl['Q']}: {'low' if ph == HIGH else 'high'}-going "
+                     f"{width * 1e12:.0f} ps CLK pulse at mid-phase; Q = {g['q']:.3f} V just "
+                     f"before the next capture edge: {'wrong' if bad else 'right'}")
+    return {"set_mid_flips": flips, "set_mid_runs": len(conds)}, lines
+
+
+# --- the corner ----------------------------------------------------------------------------------
+
+def measure(cell, head, netlist, vdd, folder, only=PARTS, injection=None, width=None,
+            period=None, jobs=1):
+    """(figures, text lines) of one corner."""
+    t0 = time.monotonic()
+    folder = Path(folder)
+    tr, tf, charges = injection or inject.injection_spec()
+    width = width if width is not None else spec_value("set.width_ps") * 1e-12
+    period = period if period is not None else 1e-6 / spec_value("clock.rate_mhz")
+    b = Bench(cell, head, Path(netlist), float(vdd), folder, tr, tf, jobs)
+    nets = hit_nets(cell, Path(netlist).read_text())
+    figs, lines, walls = {}, [], []
+    cf, cl, rails = clean(b, period)
+    walls.append(f"clean {time.monotonic() - t0:.1f} s")
+    lines += cl
+    if "timing" in only:
+        figs.update({k: v for k, v in cf.items() if k.startswith("clk_q")})
+    if "energy" in only:
+        figs.update({k: v for k, v in cf.items() if k.endswith("energy_fj")})
+    probes = {}
+    if {"seu", "qcrit", "set", "mid"} & set(only):
+        t = time.monotonic()
+        probes = {ph: probe(b, nets, rails, ph) for ph in (HIGH, LOW)}
+        walls.append(f"probes {time.monotonic() - t:.1f} s")
+    table = None
+    if "seu" in only:
+        t = time.monotonic()
+        sf, sl, table = seu(b, nets, rails, charges, probes)
+        figs.update(sf)
+        lines += sl
+        walls.append(f"seu {time.monotonic() - t:.1f} s ({sf['seu_hits']} hits)")
+    if "set" in only:
+        t = time.monotonic()
+        sf, sl = set_runs(b, width, rails, probes)
+        figs.update(sf)
+        lines += sl
+        walls.append(f"set {time.monotonic() - t:.1f} s")
+    if "mid" in only:
+        t = time.monotonic()
+        mf, ml = mid_runs(b, width, period, rails, probes)
+        figs.update(mf)
+        lines += ml
+        walls.append(f"mid {time.monotonic() - t:.1f} s")
+    if "qcrit" in only:
+        t = time.monotonic()
+        lines += qcrit_lines(b, rails, charges, probes, table)
+        walls.append(f"qcrit {time.monotonic() - t:.1f} s")
+    lines.append(f"wall {time.monotonic() - t0:.1f} s ({', '.join(walls)}; {jobs} at a time), "
+                 f"{1 + 2 * bool(probes) + b.n} ngspice processes, {len(nets)} nets, charges "
+                 f"{' '.join(f'{q:g}' for q in charges)} fC, taus {tr * 1e12:g} / {tf * 1e12:g} ps, "
+                 f"W {width * 1e12:g} ps, T {period * 1e9:g} ns, TMAX {TMAX * 1e12:g} ps ({folder})")
+    return figs, lines
+
+
+def kit_netlist(force=False):
+    """build/kit/pex/sg13g2_dfrbp_1.spice, extracted when missing (or force)."""
+    cell = CELLS["sg13g2_dfrbp_1"]
+    if cell.netlist.is_file() and not force:
+        return cell.netlist
+    from juxel.extract import ExtractError, extract
+    try:
+        return extract(KIT_LIB / "gds" / "sg13g2_stdcell.gds", cell.name, cell.cdl, cell.netlist,
+                       ROOT / "build" / "kit" / "extract" / cell.name)
+    except ExtractError as e:
+        raise spice.SimError(f"extraction of the kit cell {cell.name} failed: {e}") from e
+
+
+def parse_only(text):
+    parts = tuple(p.strip() for p in text.split(",") if p.strip())
+    bad = [p for p in parts if p not in PARTS]
+    if bad or not parts:
+        raise ValueError(f"--only {text!r}: want a comma list of {', '.join(PARTS)}")
+    return parts
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(prog="python -m juxel.benches.dfdiceff",
+                                description=__doc__.splitlines()[0])
+    p.add_argument("--corner", help="a corner of spec/default.yaml (outside signoff)")
+    p.add_argument("--netlist", type=Path, help="the cell's netlist (outside signoff)")
+    p.add_argument("--kit", action="store_true", help="bench the kit flip-flop sg13g2_dfrbp_1")
+    p.add_argument("--extract", action="store_true", help="extract the kit cell again")
+    p.add_argument("--dir", type=Path, help="run folder")
+    p.add_argument("--only", default=",".join(PARTS), help="comma list of " + ", ".join(PARTS))
+    p.add_argument("--jobs", type=int, default=1, help="ngspice sessions side by side (default 1)")
+    a = p.parse_args(argv)
+    from juxel.spec import SpecError
+    cell = CELLS["sg13g2_dfrbp_1" if a.kit else "jx_dfdiceff_1"]
+    env = spice.signoff_env()
+    try:
+        only = parse_only(a.only)
+        if env:
+            head, netlist = f".include {env[0]}", env[1]
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+            if a.kit:
+                netlist = kit_netlist(a.extract)
+        else:
+            if not a.corner:
+                print("dfdiceff: outside signoff give --corner (and --netlist or --kit)",
+                      file=sys.stderr)
+                return 2
+            c = dicelat._corner(a.corner)
+            head, vdd = spice.header(c), float(c["vdd"])
+            netlist = kit_netlist(a.extract) if a.kit else (a.netlist or cell.netlist)
+            folder = a.dir or ROOT / "build" / "benches" / "dfdiceff" / cell.name / c["name"]
+        if not Path(netlist).is_file():
+            raise spice.SimError(f"no netlist {netlist}")
+        if a.jobs < 1:
+            raise ValueError(f"--jobs {a.jobs}: want >= 1")
+        figs, lines = measure(cell, head, netlist, vdd, folder, only, jobs=a.jobs)
+    except (spice.SimError, SpecError, KeyError, ValueError, OSError) as e:
+        print(f"dfdiceff: FAIL: {e}", file=sys.stderr)
+        return 1
+    for ln in lines:
+        print(ln)
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
