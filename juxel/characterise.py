@@ -1,9 +1,10 @@
 """juxel.characterise: Liberty from the project's own ngspice runs on the klayout-pex netlist.
 
 Contract
-  Input: a cell of CELLS (its logic model below), a corner of the spec (name, process, vdd,
-    temp_c), the extracted netlist build/pex/CELL.spice (the one signoff's arcs simulates:
-    [library] extracted) and lef/CELL.lef (the area).
+  Input: a cell of CELLS (its logic model below: a buffer, a latch, or an ff, edge-triggered on
+    CLK rising, with preset SET_B and clear RESET_B active low, clear winning), a corner of the
+    spec (name, process, vdd, temp_c), the extracted netlist build/pex/CELL.spice (the one
+    signoff's arcs simulates: [library] extracted) and lef/CELL.lef (the area).
   One ngspice session per cell and corner (one thread): a deck with the cell, an ideal source on
     every pin and supply, a capacitor on the output, and a .control part that runs every trial
     in turn (alter the PWL sources and the load, tran, wrdata) and the constraint bisections.
@@ -11,7 +12,8 @@ Contract
     slew (the whole ramp is slew / 0.6), delays 50 % to 50 %, output slews 20 %-80 %
     (slew_derate_from_library 1), time in ns, capacitance in pF, energy in pJ, leakage in pW.
   Each trial starts from the DC operating point of a vector that sets the state (a latch
-    transparent), walks to its start state with 50 ps edges STEP apart, then makes its event.
+    transparent; an ff with clear or preset low), walks to its start state with 50 ps edges STEP
+    apart, then makes its event.
   Tables: 3 x 3 (GRID_SLEW x GRID_LOAD). A delay is that of the slowest side state (every start
     state from which the related pin's edge makes the output edge); its transition is that
     state's; internal energy is the mean over those states. Internal energy of an arc is what
@@ -24,14 +26,19 @@ Contract
   Constraints (scalar): by bisection, BISECT steps over [lo, hi], at 50 ps slews and the
     lightest load; a trial "works" when the output ends within 30 % of the swing of the right
     rail and an output that should stand never passes 50 % of the swing. The figure is the
-    least offset that works (the last step that worked).
+    least offset that works (the last step that worked). An ff's setup and hold (D against CLK
+    rising) are searched from both stored levels with CLK low and D at the other level (one where
+    Q switches, one where Q stands); the greater of the two is written.
   Failures raise CharError: ngspice missing or failing, a trial file missing, short or not
     numbers, an edge that never crosses its thresholds, a bisection whose ends do not bracket.
     Nothing is written for a failed cell and corner.
 
   python -m juxel.characterise [--cells C ...] [--corners tt ss ff] [--jobs N] [--out DIR]
-    writes DIR/juxel_CORNER.lib (default lib/) from build/lib/CELL/CORNER/result.json, and
-    prints each session's wall time and the core-minutes of the whole (one core a session).
+      [--netlist-dir DIR] [--lef-dir DIR] [--work DIR]
+    writes DIR/juxel_CORNER.lib (default lib/) from WORK/CELL/CORNER/result.json (default
+    build/lib), netlists NETLIST-DIR/CELL.spice (default build/pex), areas LEF-DIR/CELL.lef
+    (default lef/), and prints each session's wall time and the core-minutes of the whole (one
+    core a session). A failed session or a missing LEF writes no library.
 """
 import argparse
 import concurrent.futures
@@ -78,16 +85,19 @@ class Cell:
     output: str
     step: float          # s between lead-in edges, and the settle time after an event
     starts: tuple        # vectors whose DC operating point is unique
-    kind: str            # "buffer" or "latch"
+    kind: str            # "buffer", "latch" or "ff"
 
-    def next_q(self, v, q):
-        """v: dict pin -> 0/1; q: stored level (None for a buffer). The settled output."""
+    def next_q(self, v, q, prev=None):
+        """v: dict pin -> 0/1; q: stored level (None for a buffer); prev: the vector before v (an
+        ff's clock edge; None at a start vector). The settled output."""
         if self.kind == "buffer":
             return v[self.inputs[0]]
         if not v["RESET_B"]:
             return 0
         if not v["SET_B"]:
             return 1
+        if self.kind == "ff":
+            return v["D"] if prev is not None and not prev["CLK"] and v["CLK"] else q
         return v["D"] if v["GATE"] else q
 
 
@@ -95,6 +105,9 @@ CELLS = {
     "jx_setfilt_1": Cell("jx_setfilt_1", ("A",), "Y", 10e-9, ((0,), (1,)), "buffer"),
     "jx_dicelat_1": Cell("jx_dicelat_1", ("D", "GATE", "SET_B", "RESET_B"), "Q", 5e-9,
                          ((0, 1, 1, 1), (1, 1, 1, 1)), "latch"),
+    # starts: clear, and preset, asserted (both write master and slave whatever CLK is)
+    "jx_dfdiceff_1": Cell("jx_dfdiceff_1", ("D", "CLK", "SET_B", "RESET_B"), "Q", 8e-9,
+                          ((0, 0, 1, 0), (0, 0, 0, 1)), "ff"),
 }
 # Liberty timing group of an arc, by (related pin, output edge): (timing_type, when or None).
 LATCH_ARCS = {
@@ -108,6 +121,20 @@ LATCH_ARCS = {
 LEAK_HOLD = 2e-6   # s: a stable state is held this long (the last 100 ns are averaged) for leakage
 # Scalar constraints of the latch: (pin, kind, timing_type, related).
 LATCH_CONSTRAINTS = (("D", "setup", "setup_falling", "GATE"), ("D", "hold", "hold_falling", "GATE"))
+# The flip-flop: Q changes only on CLK rising, SET_B falling (preset), RESET_B falling (clear) and
+# RESET_B rising under SET_B low (the preset takes over; signoff's model leaves both-low unjudged).
+FF_ARCS = {
+    ("CLK", 1): ("rising_edge", None), ("CLK", 0): ("rising_edge", None),
+    ("SET_B", 1): ("preset", None),
+    ("RESET_B", 0): ("clear", None),
+    ("RESET_B", 1): ("preset", None),
+}
+FF_CONSTRAINTS = (("D", "setup", "setup_rising", "CLK"), ("D", "hold", "hold_rising", "CLK"))
+FF_GROUP = ['    ff (IQ,IQN) {', '      next_state : "D";', '      clocked_on : "CLK";',
+            '      preset : "!SET_B";', '      clear : "!RESET_B";',
+            '      clear_preset_var1 : L;', '      clear_preset_var2 : H;', '    }']
+CONSTRAINTS = {"latch": LATCH_CONSTRAINTS, "ff": FF_CONSTRAINTS}
+CLOCK = {"latch": "GATE", "ff": "CLK"}
 
 
 def states(cell):
@@ -117,13 +144,15 @@ def states(cell):
     queue = deque()
     for v in cell.starts:
         q = cell.next_q(dict(zip(cell.inputs, v)), None)
+        if q is None:
+            raise CharError(f"{cell.name}: start vector {v} sets no state")
         seen[(v, q)] = [v]
         queue.append((v, q))
     while queue:
         v, q = queue.popleft()
         for i in range(len(v)):
             w = tuple(b ^ (k == i) for k, b in enumerate(v))
-            s = (w, cell.next_q(dict(zip(cell.inputs, w)), q))
+            s = (w, cell.next_q(dict(zip(cell.inputs, w)), q, dict(zip(cell.inputs, v))))
             if s not in seen:
                 seen[s] = seen[(v, q)] + [w]
                 queue.append(s)
@@ -136,7 +165,8 @@ def changes(cell):
     for (v, q) in states(cell):
         for i, pin in enumerate(cell.inputs):
             w = tuple(b ^ (k == i) for k, b in enumerate(v))
-            out.append(((v, q), pin, (w, cell.next_q(dict(zip(cell.inputs, w)), q))))
+            out.append(((v, q), pin, (w, cell.next_q(dict(zip(cell.inputs, w)), q,
+                                                     dict(zip(cell.inputs, v))))))
     return out
 
 
@@ -356,6 +386,8 @@ def plan(cell, slews=GRID_SLEW, loads=GRID_LOAD):
                             (v, q), None, 0, 0))
     if cell.kind == "latch":
         bis = latch_bisections(cell, paths)
+    elif cell.kind == "ff":
+        bis = ff_bisections(cell, paths)
     return trials, bis
 
 
@@ -367,6 +399,41 @@ def latch_bisections(cell, paths):
         out.append(Bisection(("D", "setup", edge), paths[start], "D", "GATE", -1.5e-9, 2.5e-9, edge, False))
         # hold: GATE high, Q = not edge; GATE falls, D moves to edge x later: Q must stand
         out.append(Bisection(("D", "hold", edge), paths[start], "GATE", "D", -1.5e-9, 2.5e-9, 1 - edge, True))
+    return out
+
+
+FF_WINDOW = (-3e-9, 3e-9)  # s: the ff's search (the extracted cell at tt: setup up to 0.71 ns)
+
+
+def ff_bisections(cell, paths):
+    """Setup and hold of D against CLK rising, each edge from both stored levels (CLK low,
+    D = not edge, SET_B = RESET_B = 1): the key's fourth entry is Q before; the figure is the
+    greater of the two (worst_constraints). Searched over FF_WINDOW."""
+    lo, hi = FF_WINDOW
+    out = []
+    for edge in (1, 0):
+        for q0 in (1 - edge, edge):
+            start = ((1 - edge, 0, 1, 1), q0)
+            # setup: D moves to edge, CLK rises x later: Q must end at edge (and stand where it
+            # was edge already)
+            out.append(Bisection(("D", "setup", edge, q0), paths[start], "D", "CLK", lo, hi, edge,
+                                 q0 == edge))
+            # hold: CLK rises (Q takes not edge), D moves to edge x later: Q must end at not edge
+            # (and stand where it was not edge already)
+            out.append(Bisection(("D", "hold", edge, q0), paths[start], "CLK", "D", lo, hi, 1 - edge,
+                                 q0 != edge))
+    return out
+
+
+def worst_constraints(cons):
+    """{(pin, kind, edge): offset}: the greatest over the side states of keys (pin, kind, edge,
+    side); keys (pin, kind, edge) pass as they are."""
+    out = {}
+    for key, x in cons.items():
+        if len(key) not in (3, 4):
+            raise CharError(f"constraint key {key}: (pin, kind, edge[, side]) wanted")
+        k = tuple(key[:3])
+        out[k] = x if k not in out else max(out[k], x)
     return out
 
 
@@ -500,7 +567,13 @@ def characterise(cell_name, corner, folder, netlist=None, slews=GRID_SLEW, loads
         data = read_wave(folder / f"t{k}.txt", ncols)
         meas.append((tr, measure(cell, tr, data, vdd)))
     cons = parse_bisections(log, bis)
+    sides = None
+    if cell.kind == "ff":  # two side states a constraint: the Liberty takes the greater
+        sides, cons = cons, worst_constraints(cons)
     res = reduce(cell, corner, meas, cons, slews, loads)
+    if sides is not None:
+        res["constraint_sides"] = [{"pin": k[0], "kind": k[1], "edge": k[2], "q_before": k[3],
+                                    "value": x} for k, x in sorted(sides.items())]
     res["wall_s"] = wall
     res["netlist"] = str(netlist.relative_to(ROOT)) if netlist.is_relative_to(ROOT) else str(netlist)
     (folder / "result.json").write_text(json.dumps(res, indent=1))
@@ -583,16 +656,17 @@ def _table(name, template, idx, values, ind):
     return out
 
 
-def lef_area(cell):
+def lef_area(cell, lef_dir=None):
     try:
-        w, h, _ = read_macro(ROOT / "lef" / f"{cell}.lef", cell)
+        w, h, _ = read_macro(Path(lef_dir or ROOT / "lef") / f"{cell}.lef", cell)
     except LefError as e:
         raise CharError(str(e)) from None
     return w * h
 
 
-def liberty(corner, results, comment):
-    """Text of one library: the given cells' results at one corner (kit units)."""
+def liberty(corner, results, comment, lef_dir=None):
+    """Text of one library: the given cells' results at one corner (kit units); areas from
+    lef_dir/CELL.lef (default lef/)."""
     ns, pf, pj = 1e9, 1e12, 1e12
     name = f"juxel_{corner['name']}"
     vdd, temp = float(corner["vdd"]), float(corner["temp_c"])
@@ -624,7 +698,7 @@ def liberty(corner, results, comment):
          "  power_lut_template (passive_3) {", "    variable_1 : input_transition_time;",
          f"    index_1 ({_row(sl)});", "  }"]
     for res in results:
-        o += _cell(res, sl, ld, ns, pf, pj)
+        o += _cell(res, sl, ld, ns, pf, pj, lef_dir)
     o.append("}")
     return "\n".join(o) + "\n"
 
@@ -634,9 +708,9 @@ LATCH_GROUP = ['    latch (IQ,IQN) {', '      enable : "GATE";', '      data_in 
                '      clear_preset_var1 : L;', '      clear_preset_var2 : H;', '    }']
 
 
-def _cell(res, sl, ld, ns, pf, pj):
+def _cell(res, sl, ld, ns, pf, pj, lef_dir=None):
     cell = CELLS[res["cell"]]
-    o = [f"  cell ({cell.name}) {{", f"    area : {lef_area(cell.name):.4f};",
+    o = [f"  cell ({cell.name}) {{", f"    area : {lef_area(cell.name, lef_dir):.4f};",
          f'    cell_footprint : "{cell.name.rsplit("_", 1)[0]}";']
     leaks = res["leakage"]
     o.append(f"    cell_leakage_power : {_fmt(np.mean([x['value'] for x in leaks]) * 1e12)};")
@@ -645,14 +719,21 @@ def _cell(res, sl, ld, ns, pf, pj):
               f'      when : "{x["when"]}";', "    }"]
     if cell.kind == "latch":
         o += LATCH_GROUP
+    elif cell.kind == "ff":
+        o += FF_GROUP
     # output pin
     o += [f"    pin ({cell.output}) {{", "      direction : output;",
-          f'      function : "{"IQ" if cell.kind == "latch" else cell.inputs[0]}";',
+          f'      function : "{"IQ" if cell.kind in ("latch", "ff") else cell.inputs[0]}";',
           f"      min_capacitance : {_fmt(ld[0])};", f"      max_capacitance : {_fmt(ld[-1])};"]
     groups = {}
     for a in res["arcs"]:
         if cell.kind == "latch":
             ttype, when = LATCH_ARCS[(a["related"], a["edge"])]
+        elif cell.kind == "ff":
+            if (a["related"], a["edge"]) not in FF_ARCS:
+                raise CharError(f"{cell.name}: an arc {a['related']} -> {cell.output} "
+                                f"{'rise' if a['edge'] else 'fall'} has no timing type here")
+            ttype, when = FF_ARCS[(a["related"], a["edge"])]
         else:
             ttype, when = "combinational", None
         groups.setdefault((a["related"], ttype, when), []).append(a)
@@ -683,13 +764,13 @@ def _cell(res, sl, ld, ns, pf, pj):
               f"      rise_capacitance : {_fmt(c['rise'] * pf)};",
               f"      fall_capacitance : {_fmt(c['fall'] * pf)};",
               f"      max_transition : {_fmt(sl[-1])};"]
-        if pin == "GATE":
+        if pin == CLOCK.get(cell.kind):
             o.append("      clock : true;")
         for con in ("setup", "hold"):
             rows = [x for x in res["constraints"] if x["pin"] == pin and x["kind"] == con]
             if not rows:
                 continue
-            rel = [c for c in LATCH_CONSTRAINTS if c[0] == pin and c[1] == con][0]
+            rel = [c for c in CONSTRAINTS[cell.kind] if c[0] == pin and c[1] == con][0]
             o += ["      timing () {", f'        related_pin : "{rel[3]}";', f"        timing_type : {rel[2]};"]
             for x in sorted(rows, key=lambda x: -x["edge"]):
                 e = "rise" if x["edge"] else "fall"
@@ -729,11 +810,11 @@ def _corner(name):
 
 
 def _job(args):
-    cell, corner = args
-    folder = ROOT / "build" / "lib" / cell / corner["name"]
+    cell, corner, netlist_dir, work = args
+    folder = Path(work) / cell / corner["name"]
     t0 = time.time()
     try:
-        res = characterise(cell, corner, folder)
+        res = characterise(cell, corner, folder, Path(netlist_dir) / f"{cell}.spice")
     except CharError as e:
         return cell, corner["name"], None, str(e), time.time() - t0
     return cell, corner["name"], res, None, time.time() - t0
@@ -751,17 +832,22 @@ def _git_commit():
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="juxel.characterise")
-    ap.add_argument("--cells", nargs="+", default=list(CELLS))
+    ap.add_argument("--cells", nargs="+", default=list(CELLS), choices=list(CELLS))
     ap.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     ap.add_argument("--out", default=str(ROOT / "lib"))
+    ap.add_argument("--netlist-dir", default=str(ROOT / "build" / "pex"),
+                    help="folder of CELL.spice (default build/pex, the klayout-pex netlists)")
+    ap.add_argument("--lef-dir", default=str(ROOT / "lef"), help="folder of CELL.lef (the area)")
+    ap.add_argument("--work", default=str(ROOT / "build" / "lib"),
+                    help="session folders WORK/CELL/CORNER (default build/lib)")
     a = ap.parse_args(argv)
     try:
         corners = [_corner(c) for c in a.corners]
     except CharError as e:
         print(f"characterise: FAIL: {e}", file=sys.stderr)
         return 1
-    jobs = [(c, k) for k in corners for c in a.cells]
+    jobs = [(c, k, a.netlist_dir, a.work) for k in corners for c in a.cells]
     t0 = time.time()
     results, failed, core_s = {}, [], 0.0
     with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, a.jobs)) as pool:
@@ -779,12 +865,22 @@ def main(argv=None):
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
-    for k in corners:
-        comment = (f"juxel.characterise (make lib) {stamp}, commit {_git_commit()}, "
-                   f"{k['name']} {k['vdd']} V {k['temp_c']} C, klayout-pex netlists build/pex/CELL.spice")
-        text = liberty(k, [results[(c, k["name"])] for c in a.cells], comment)
-        (out / f"juxel_{k['name']}.lib").write_text(text)
-        print(f"characterise: wrote {out / ('juxel_' + k['name'] + '.lib')}")
+    nd = Path(a.netlist_dir).resolve()
+    nets = ("klayout-pex netlists build/pex/CELL.spice" if nd == (ROOT / "build" / "pex").resolve()
+            else f"netlists {nd.relative_to(ROOT) if nd.is_relative_to(ROOT) else nd}/CELL.spice")
+    texts = {}
+    try:  # every library composed before any is written
+        for k in corners:
+            comment = (f"juxel.characterise (make lib) {stamp}, commit {_git_commit()}, "
+                       f"{k['name']} {k['vdd']} V {k['temp_c']} C, {nets}")
+            texts[k["name"]] = liberty(k, [results[(c, k["name"])] for c in a.cells], comment,
+                                       a.lef_dir)
+    except CharError as e:
+        print(f"characterise: FAIL: {e} (no Liberty written; results in {a.work})", file=sys.stderr)
+        return 1
+    for name, text in texts.items():
+        (out / f"juxel_{name}.lib").write_text(text)
+        print(f"characterise: wrote {out / ('juxel_' + name + '.lib')}")
     return 0
 
 

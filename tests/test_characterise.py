@@ -300,3 +300,184 @@ def test_characterise_wrong_ports(tmp_path):
     bad.write_text(".SUBCKT jx_setfilt_1 A Z VDD VSS\n.ENDS\n")
     with pytest.raises(ch.CharError, match="ports"):
         ch.characterise("jx_setfilt_1", TT, tmp_path / "x", bad)
+
+
+# --- the flip-flop (jx_dfdiceff_1): logic model, plan, constraints, writer, command ------------
+
+FF = ch.CELLS["jx_dfdiceff_1"]
+
+
+def _v(d, clk, s, r):
+    return {"D": d, "CLK": clk, "SET_B": s, "RESET_B": r}
+
+
+def test_ff_next_q_takes_d_only_at_clk_rising():
+    # the edge 0 -> 1 takes D; CLK already high (just past the edge), falling, or no previous
+    # vector (a start) keep q
+    assert FF.next_q(_v(1, 1, 1, 1), 0, _v(1, 0, 1, 1)) == 1
+    assert FF.next_q(_v(1, 1, 1, 1), 0, _v(0, 1, 1, 1)) == 0      # D moved with CLK high
+    assert FF.next_q(_v(1, 0, 1, 1), 0, _v(1, 1, 1, 1)) == 0      # CLK falling
+    assert FF.next_q(_v(1, 1, 1, 1), 0, None) == 0
+    assert FF.next_q(_v(0, 1, 1, 1), 1, _v(0, 0, 1, 1)) == 0
+    # preset and clear whatever CLK does; clear wins
+    assert FF.next_q(_v(0, 1, 0, 1), 0, _v(0, 0, 0, 1)) == 1
+    assert FF.next_q(_v(1, 1, 1, 0), 1, _v(1, 0, 1, 0)) == 0
+    assert FF.next_q(_v(1, 1, 0, 0), 1, _v(1, 0, 0, 0)) == 0
+
+
+def test_ff_states_and_changes():
+    st = ch.states(FF)
+    # RESET_B low: 8 vectors, Q = 0; SET_B low (RESET_B high): 4, Q = 1; both high: 4 vectors
+    # x 2 stored levels (an edge-triggered cell stores in every vector)
+    assert len(st) == 8 + 4 + 8
+    for (v, q), path in st.items():
+        assert path[-1] == v and path[0] in FF.starts
+    moves = {(s0, pin): s1 for s0, pin, s1 in ch.changes(FF)}
+    s0 = ((1, 0, 1, 1), 0)
+    assert moves[(s0, "CLK")] == ((1, 1, 1, 1), 1)            # rising edge writes D
+    assert moves[(s0, "D")] == ((0, 0, 1, 1), 0)              # D alone: no change
+    s1 = ((0, 1, 1, 1), 1)
+    assert moves[(s1, "CLK")] == ((0, 0, 1, 1), 1)            # falling edge: holds
+    both = ((0, 0, 0, 0), 0)
+    assert moves[(both, "RESET_B")][1] == 1                   # the preset takes over
+    assert moves[(both, "SET_B")][1] == 0
+    assert moves[(((1, 1, 0, 1), 1), "SET_B")] == ((1, 1, 1, 1), 1)   # released: holds 1
+
+
+def test_ff_start_that_sets_no_state_fails():
+    bad = ch.Cell("nokit_ff", FF.inputs, "Q", 8e-9, ((0, 0, 1, 1),), "ff")
+    with pytest.raises(ch.CharError, match="sets no state"):
+        ch.states(bad)
+
+
+def test_when_text_ff():
+    assert ch.when_text(FF, (1, 0, 1, 1), 0, "CLK") == "D*SET_B*RESET_B*!Q"
+
+
+def test_plan_ff():
+    t, b = ch.plan(FF)
+    groups = {}
+    for x in t:
+        if x.key[0] == "arc":
+            groups.setdefault((x.key, x.start), set()).add((x.i, x.j))
+    assert all(len(v) == 9 for v in groups.values())
+    assert {k[0][1:] for k in groups} == set(ch.FF_ARCS)
+    sides = {}
+    for (key, start) in groups:
+        sides.setdefault(key[1:], set()).add(start)
+    assert {k: len(v) for k, v in sides.items()} == {("CLK", 1): 1, ("CLK", 0): 1, ("SET_B", 1): 4,
+                                                     ("RESET_B", 0): 8, ("RESET_B", 1): 4}
+    assert len([x for x in t if x.key[0] == "leak"]) == 20
+    # setup and hold of D, each edge from both stored levels; CLK low, D the other level
+    assert {x.key for x in b} == {("D", k, e, q) for k in ("setup", "hold") for e in (0, 1) for q in (0, 1)}
+    for x in b:
+        _, kind, edge, q0 = x.key
+        assert x.path[-1] == (1 - edge, 0, 1, 1)
+        assert (x.first, x.second) == (("D", "CLK") if kind == "setup" else ("CLK", "D"))
+        assert x.target == (edge if kind == "setup" else 1 - edge)
+        assert x.stands == (q0 == x.target)          # Q must stand where it is already the target
+        assert x.lo < 0 < x.hi and x.hi - x.lo >= 4e-9
+
+
+def test_ff_windows_cover_the_slow_corner():
+    """The trial after an event lasts the cell's step: the extracted cell at ss, slew 1.263 ns and
+    0.108 pF, brings Q within 10 % of its rail 7.23 ns after SET_B's 50 % point (its slowest arc;
+    one-off deck of 2026-12-23), and the trial runs the rest of the ramp and the step after it.
+    The search of setup and hold reaches past twice the extracted cell's largest figure at tt
+    (setup 0.71 ns, hold -0.70 ns) on both sides, so that it brackets at ss."""
+    assert 1.263e-9 / ch.SLEW_SPAN + FF.step > 7.23e-9 + 2e-9
+    lo, hi = ch.FF_WINDOW
+    assert lo < -2 * 0.71e-9 and hi > 2 * 0.71e-9
+
+
+@pytest.mark.parametrize("a, b", [(120e-12, 180e-12), (180e-12, 120e-12)])
+def test_worst_constraints_takes_the_greater(a, b):
+    cons = {("D", "setup", 1, 0): a, ("D", "setup", 1, 1): b, ("D", "hold", 0, 0): -a,
+            ("D", "hold", 0, 1): -b}
+    w = ch.worst_constraints(cons)
+    assert w == {("D", "setup", 1): 180e-12, ("D", "hold", 0): -120e-12}
+    # just apart: the greater by one femtosecond
+    assert ch.worst_constraints({("D", "hold", 1, 0): 1e-10, ("D", "hold", 1, 1): 1e-10 + 1e-15}) == {
+        ("D", "hold", 1): 1e-10 + 1e-15}
+
+
+def test_worst_constraints_latch_keys_pass_and_garbled_fails():
+    assert ch.worst_constraints({("D", "setup", 1): 3e-10}) == {("D", "setup", 1): 3e-10}
+    with pytest.raises(ch.CharError, match="key"):
+        ch.worst_constraints({("D", "setup"): 3e-10})
+
+
+def _ff_result(arcs=None):
+    grid = [[1e-9 + 1e-10 * i + 1e-11 * j for j in range(3)] for i in range(3)]
+
+    def arc(rel, edge, moves):
+        return {"related": rel, "edge": edge, "delay": grid, "slew": grid, "energy": grid,
+                "states": [], "related_edges": moves}
+    return {"cell": "jx_dfdiceff_1", "corner": "tt", "vdd": 1.2, "temp": 25,
+            "arcs": arcs if arcs is not None else [arc("CLK", 0, [1]), arc("CLK", 1, [1]),
+                                                   arc("RESET_B", 0, [0]), arc("RESET_B", 1, [1]),
+                                                   arc("SET_B", 1, [0])],
+            "pins": [], "leakage": [{"when": "D*!CLK*SET_B*RESET_B*Q", "value": 1e-9}],
+            "caps": {p: {"rise": 2e-15, "fall": 3e-15} for p in FF.inputs},
+            "constraints": [{"pin": "D", "kind": k, "edge": e, "value": v}
+                            for k, e, v in (("setup", 1, 2.1e-10), ("setup", 0, 1.8e-10),
+                                            ("hold", 1, -1.2e-10), ("hold", 0, -0.9e-10))]}
+
+
+FIXLEF = ROOT / "tests" / "fixtures" / "dfdiceff"
+
+
+def test_ff_liberty_writer(tmp_path):
+    text = ch.liberty(TT, [_ff_result()], "test", FIXLEF)
+    p = tmp_path / "ff.lib"
+    p.write_text(text)
+    c = libread.cell(libread.read(p), "jx_dfdiceff_1")
+    (ff,) = c.groups("ff")
+    assert ff.names == ["IQ", "IQN"]
+    assert {k: ff.attrs[k] for k in ("next_state", "clocked_on", "preset", "clear",
+                                     "clear_preset_var1", "clear_preset_var2")} == {
+        "next_state": "D", "clocked_on": "CLK", "preset": "!SET_B", "clear": "!RESET_B",
+        "clear_preset_var1": "L", "clear_preset_var2": "H"}
+    assert not c.groups("latch")
+    pins = libread.pins(c)
+    assert pins["Q"].attrs["function"] == "IQ"
+    got = [(libread.related(t)[0], libread.timing_type(t), t.attrs["timing_sense"],
+            libread.table(t, "cell_rise") is not None, libread.table(t, "cell_fall") is not None)
+           for t in pins["Q"].groups("timing")]
+    assert got == [("CLK", "rising_edge", "non_unate", True, True),
+                   ("RESET_B", "clear", "positive_unate", False, True),
+                   ("RESET_B", "preset", "positive_unate", True, False),
+                   ("SET_B", "preset", "negative_unate", True, False)]
+    assert pins["CLK"].attrs.get("clock") == "true"
+    assert all("clock" not in pins[p].attrs for p in ("D", "SET_B", "RESET_B"))
+    for tt, rise, fall in (("setup_rising", 0.21, 0.18), ("hold_rising", -0.12, -0.09)):
+        (t,) = libread.timings(pins["D"], "CLK", tt)
+        assert libread.table(t, "rise_constraint").at() == pytest.approx(rise)
+        assert libread.table(t, "fall_constraint").at() == pytest.approx(fall)
+    assert libread.attr_float(c, "area") == pytest.approx(60.48 * 3.78)
+
+
+def test_ff_liberty_writer_unknown_arc_fails():
+    res = _ff_result()
+    res["arcs"].append(dict(res["arcs"][0], related="D", edge=1))   # D never moves Q
+    with pytest.raises(ch.CharError, match="D -> Q rise has no timing type"):
+        ch.liberty(TT, [res], "test", FIXLEF)
+
+
+def test_liberty_writer_missing_lef_fails(tmp_path):
+    with pytest.raises(ch.CharError, match="no such file"):
+        ch.liberty(TT, [_ff_result()], "test", tmp_path)
+
+
+def test_cli_netlist_dir_missing_netlist(tmp_path, capsys):
+    out = tmp_path / "out"
+    rc = ch.main(["--cells", "jx_dfdiceff_1", "--corners", "tt", "--jobs", "1", "--out", str(out),
+                  "--netlist-dir", str(tmp_path / "nonet"), "--work", str(tmp_path / "work")])
+    err = capsys.readouterr().err
+    assert rc == 1 and "jx_dfdiceff_1 tt: FAIL: no netlist" in err and "nonet" in err
+    assert not out.exists()
+
+
+def test_cli_unknown_cell(tmp_path):
+    with pytest.raises(SystemExit):
+        ch.main(["--cells", "nokit_inv_1", "--out", str(tmp_path)])

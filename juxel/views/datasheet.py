@@ -2,7 +2,9 @@
 
 Contract
   in : LIBDIR/juxel_{tt,ss,ff}.lib (default lib/), each holding CELL; LEF (default lef/CELL.lef);
-       the kit's Liberty for the reference cell, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/
+       the kit's Liberty for the reference cell of CELLS (sg13g2_dlygate4sd3_1, sg13g2_dlhq_1,
+       sg13g2_dfrbp_1 beside jx_setfilt_1, jx_dicelat_1, jx_dfdiceff_1),
+       $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/
        sg13g2_stdcell_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib for tt, ss, ff.
   out: MD (default datasheets/CELL.md, committed; its first line names its generator and sources),
        build/datasheets/CELL.ms (groff ms + tbl source) and PDF (default build/datasheets/CELL.pdf,
@@ -53,6 +55,10 @@ CELLS = {
                      "transparent while GATE is high; SET_B low presets, RESET_B low clears "
                      "(RESET_B wins).",
                      "sg13g2_dlhq_1", {"D": "D", "GATE": "GATE", "Q": "Q"}),
+    "jx_dfdiceff_1": ("DICE flip-flop with preset and clear, hardened against single-node upsets, "
+                      "with a SET filter on every input: Q takes D at the rising edge of CLK; SET_B "
+                      "low presets, RESET_B low clears (RESET_B wins).",
+                      "sg13g2_dfrbp_1", {"D": "D", "CLK": "CLK", "RESET_B": "RESET_B", "Q": "Q"}),
 }
 
 SLEW_VARS = ("input_net_transition", "constrained_pin_transition", "related_pin_transition",
