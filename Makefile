@@ -1,11 +1,11 @@
 # Juxel entry points. Python 3.12 venv in .venv (scripts/setup-venv.sh); every other tool is the
 # machine's (ngspice, klayout, signoff). Only the default spec writes the committed paths.
 PY      := .venv/bin/python
-CELLS   := jx_setfilt_1 jx_dicelat_1
+CELLS   := jx_setfilt_1 jx_dicelat_1 jx_dfdiceff_1
 SPEC    ?= spec/default.yaml
 JOBS    ?= $(shell nproc)
 
-.PHONY: setup cells pex views lib loop block signoff test clean kit-dicelat
+.PHONY: setup cells pex views lib loop block signoff test clean kit-dicelat kit-dfdiceff
 .DELETE_ON_ERROR:
 
 setup: .venv/.juxel-stamp
@@ -52,6 +52,12 @@ kit-dicelat: setup
 	mkdir -p build/benches/dicelat
 	for c in tt ss ff; do $(PY) -m juxel.benches.dicelat --kit --corner $$c \
 	  --dir build/benches/dicelat/kit_$$c > build/benches/dicelat/kit_$$c.txt || exit 1; done
+
+# the kit flip-flop sg13g2_dfrbp_1, extracted from the kit's GDS, in jx_dfdiceff_1's bench ("jx_dfdiceff_1: DF-DICE flip-flop")
+kit-dfdiceff: setup
+	mkdir -p build/benches/dfdiceff
+	for c in tt ss ff; do $(PY) -m juxel.benches.dfdiceff --kit --corner $$c \
+	  --dir build/benches/dfdiceff/kit_$$c > build/benches/dfdiceff/kit_$$c.txt || exit 1; done
 
 test: setup cells
 	$(PY) -m pytest -q -p no:cacheprovider tests

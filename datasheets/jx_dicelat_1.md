@@ -27,9 +27,9 @@ Liberty area 114.3072 um2; LEF SIZE 30.240 x 3.780 um = 114.3072 um2 (they agree
 
 ## Figures
 
-- Run tt (lib/juxel_tt.lib): juxel.characterise (make lib) 2026-12-22 22:25 UTC, commit be23cab, tt 1.2 V 25.0 C, klayout-pex netlists build/pex/CELL.spice
-- Run ss (lib/juxel_ss.lib): juxel.characterise (make lib) 2026-12-22 22:25 UTC, commit be23cab-dirty, ss 1.08 V 125.0 C, klayout-pex netlists build/pex/CELL.spice
-- Run ff (lib/juxel_ff.lib): juxel.characterise (make lib) 2026-12-22 22:25 UTC, commit be23cab-dirty, ff 1.32 V -40.0 C, klayout-pex netlists build/pex/CELL.spice
+- Run tt (lib/juxel_tt.lib): juxel.characterise (make lib) 2026-12-23 03:47 UTC, commit e2fe1c2-dirty, tt 1.2 V 25.0 C, klayout-pex netlists build/pex/CELL.spice
+- Run ss (lib/juxel_ss.lib): juxel.characterise (make lib) 2026-12-23 03:47 UTC, commit e2fe1c2-dirty, ss 1.08 V 125.0 C, klayout-pex netlists build/pex/CELL.spice
+- Run ff (lib/juxel_ff.lib): juxel.characterise (make lib) 2026-12-23 03:47 UTC, commit e2fe1c2-dirty, ff 1.32 V -40.0 C, klayout-pex netlists build/pex/CELL.spice
 - Kit reference: sg13g2_dlhq_1 from the kit's sg13g2_stdcell_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib (IHP Microelectronics GmbH, 2025, Revision: 0.1.4)
 
 | figure | unit | tt | kit tt | ss | kit ss | ff | kit ff |

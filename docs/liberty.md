@@ -46,6 +46,95 @@ project's own ngspice runs on the klayout-pex netlist that signoff judges ([libr
 - Every figure is of the typical extraction: the kit's res/cap corners (wcs at ss, bcs at ff) are
   not applied to the klayout-pex netlist (as for every bench of the project).
 
+## Flip-flop jx_dfdiceff_1
+In lib/ since the run of 2026-12-23 02:45 to 03:47 UTC (figures: "jx_dfdiceff_1: DF-DICE flip-flop",
+section "Liberty figures"; 201 core-minutes for the three cells, over the 60 core-minute budget).
+Contract of its Liberty group (juxel.characterise kind "ff"):
+- Inputs D, CLK, SET_B, RESET_B; output Q; `ff (IQ,IQN)` with next_state D, clocked_on CLK,
+  preset !SET_B, clear !RESET_B, clear_preset_var1 L, clear_preset_var2 H (clear wins);
+  Q's function IQ; CLK carries `clock : true`.
+- Arcs (3 x 3, slowest side state): CLK (rising_edge, non_unate; cell_rise and cell_fall),
+  SET_B falling (preset, negative_unate), RESET_B falling (clear, positive_unate), and the release
+  RESET_B rising under SET_B low (preset, positive_unate), which the cell makes and Liberty's
+  clear_preset_var1 L implies.
+- Constraints: setup_rising and hold_rising of D against CLK, scalar, rise_ and fall_constraint,
+  by bisection as for the latch but over -3 to 3 ns (FF_WINDOW; 11 steps, about 3 ps; 50 ps
+  edges, 1 fF; the extracted cell's setup reaches 0.71 ns at tt), each from both
+  stored levels with CLK low and D at the other level: Q switches at the edge (setup: Q must end
+  at D's new level; hold: at its old one) or Q stands (it must also never pass 50 % of the
+  swing). The greater of the two is written; both are kept in result.json (constraint_sides).
+- Trials walk from the DC operating point of a vector with clear (0, 0, 1, 0) or preset
+  (0, 0, 0, 1) low, 8 ns between lead-in edges and after the event. Check (a one-off deck, not
+  kept in the repository, 2026-12-23): the extracted cell at ss, slew 1.263 ns, 0.108 pF,
+  brings Q within 10 % of its rail 7.23 ns after SET_B's 50 % point (its slowest arc; CLK
+  5.81 ns); a trial runs 10.1 ns past that point (the rest of the ramp and 8 ns). Per corner:
+  368 trials (162 arc trials over 18 start states, 186 pin-energy trials, 20 leakage holds of
+  2 us) and 8 bisections of 13 runs.
+- What signoff asks of an ff (liberty "complete" and "senses", from its own state machine, in
+  which both preset and clear low is left unjudged): CLK rise to Q rise and fall, SET_B fall to Q
+  rise, RESET_B fall to Q fall, each with its transition table, and setup and hold of D (the
+  next_state pins not in clocked_on) with a rise_ and a fall_constraint; a capacitance on every
+  input. Recovery and removal are not asked for, nor minimum pulse widths: neither is written
+  (the kit's sg13g2_dfrbp_1 has both). The release arc RESET_B rising has no change in signoff's
+  model, so its arcs check lists it as not simulated.
+- Verilog (cells/jx_dfdiceff_1/jx_dfdiceff_1.v, source body): Q takes delayed_D on delayed_CLK
+  0 to 1, an edge from or to x keeps Q only where Q equals D, SET_B / RESET_B act undelayed, clear
+  wins; juxel.views.verilog writes `(posedge CLK => (Q : D))`, the preset and clear paths and
+  `$setuphold (posedge CLK, posedge|negedge D, ...)` driving delayed_CLK and delayed_D. The
+  specify block is written from lib/juxel_tt.lib like the other cells'.
+- Datasheet kit reference: sg13g2_dfrbp_1 (D, CLK, RESET_B, Q; it has no SET_B and no release
+  arc, shown as "-").
+- `python -m juxel.characterise` takes --netlist-dir (default build/pex), --lef-dir (default lef/)
+  and --work (default build/lib); a missing LEF writes no library. `make lib` characterises the
+  cells of the Makefile's CELLS.
+
+Try run at tt (not committed; build/lib_try/), `python -m juxel.characterise --cells
+jx_dfdiceff_1 --corners tt --jobs 1 --netlist-dir build/lib_try/netlist --lef-dir build/lef
+--work build/lib_try/work --out build/lib_try`, 2026-12-23 00:24-01:12 UTC at 3f16596 with
+the flip-flop's changes uncommitted: schematic netlist (a copy of the scratch file
+jx_dfdiceff_1_sch.spice, sha256 85a6430a...; no AS/AD, no parasitics), area from the LEF of
+build/lef (110.88 x 3.78 um). One session, 2926 s wall, 48.8 core-minutes. At slew 0.3294 ns,
+load 0.0234 pF:
+
+| figure | schematic |
+|---|---|
+| CLK -> Q rise / fall | 1736.7 / 1595.8 ps |
+| SET_B -> Q rise (preset) | 1962.3 ps (side states 1892.6 to 1962.3 ps) |
+| RESET_B -> Q fall (clear) | 1781.6 ps (SET_B low side states 1760.7 to 1761.2 ps) |
+| RESET_B rising -> Q rise (release under SET_B low) | 1754.8 ps |
+| Q transitions | 145.2 to 150.3 ps |
+| setup D rise / fall | 269.5 / 273.4 ps (the two stored levels within 2 ps) |
+| hold D rise / fall | -265.6 / -269.5 ps |
+| pin capacitance D, CLK, SET_B, RESET_B | 21.59, 21.58, 21.60, 21.61 fF |
+| cell leakage | 4404 pW (20 states, 4186 to 4739 pW) |
+
+That session searched setup and hold over -1.5 to 2.5 ns; the bisections alone, rerun over the
+final -3 to 3 ns (a one-off deck of the same bisections, 798 s), gave setup 269.5 / 272.5 ps
+and hold -266.6 / -269.5 ps, within the 3 ps step.
+
+A second simulation of CLK -> Q at that point (a plain deck with ngspice's meas, 5 ps steps,
+a one-off deck not kept in the repository) gave 1737.6 / 1595.7 ps and transitions 149.7 /
+145.0 ps (Liberty 150.3 / 145.2 ps). The try Liberty reads in OpenSTA with no warning and in
+Yosys; signoff's "complete" and "senses" logic, run on it with signoff's own reader and state
+machine, finds no arc missing or against the function.
+
+Try run at tt on the extracted netlist (klayout-pex, build/pex/jx_dfdiceff_1.spice of 00:34 UTC,
+sha256 44f2c59a...; copied to build/lib_try/pex/netlist, LEF of the same build), 00:55-01:50
+UTC, 55.2 core-minutes: FAILED, no Liberty written. SET_B falling from D = 0, CLK = 0,
+RESET_B = 1, Q = 1 (Q set by a preset, then SET_B released) must leave Q at 1; Q falls to
+-0.013 V and stays below 50 % of the swing for 0.86 ns (about 2.5 to 3.4 ns after SET_B's 50 %
+point), then returns to 1.2 V, at all three input slews. The schematic netlist dips 4 mV in the
+same trial. The other figures of that session (measured as the characteriser does, the three
+trials left out; not a Liberty), slew 0.3294 ns, 0.0234 pF:
+CLK -> Q 2547.4 / 2297.1 ps (rise / fall), SET_B -> Q 3595.8 ps, RESET_B -> Q 3027.4 ps, the
+release 3090.1 ps, setup 466.8 / 705.1 ps, hold -462.9 / -701.2 ps (rerun over -3 to 3 ns:
+468.7 / 706.1 and -462.9 / -700.2 ps), pin capacitances 20.5 to 21.5 fF, leakage 4780 pW; a
+second simulation of CLK -> Q gave 2548.8 / 2296.9 ps.
+
+Not done: ss and ff, signoff's own run (it needs the cell in lib/ and a clean extracted
+netlist), the datasheet of the real cell (it needs all three corners), recovery, removal and
+minimum pulse widths.
+
 ## One session a cell and corner
 juxel.characterise writes one ngspice deck per cell and corner (one thread): an ideal source on
 every pin and supply, a capacitor on the output, and a .control part that runs every trial in turn

@@ -1,0 +1,178 @@
+# jx_dfdiceff_1: DF-DICE flip-flop
+
+Function: Q takes D at the rising edge of CLK. SET_B low presets (Q = 1), RESET_B low clears
+(Q = 0), whatever CLK is; RESET_B wins when both are low. Every input passes a SET filter first, so
+a pulse on any input shorter than the filter's rejection width does nothing. Pins D, CLK, SET_B,
+RESET_B (inputs), Q (output), VDD, VSS. Size 115.20 x 3.78 um (240 CoreSites), 435.46 um2 (prBoundary;
+signoff CELL.area_um2), 8.28 times sg13g2_dfrbp_1 (52.62 um2; goal dfdiceff_area_over_dfrbp).
+
+## Circuit (cells/jx_dfdiceff_1/jx_dfdiceff_1.cdl, 178 devices, sg13_lv_nmos / sg13_lv_pmos)
+- Filters ("Juxel: architecture", section 3, "Dual-output filters inside storage cells"; "The
+  DF-DICE storage element for immunity to soft errors", sections III and IV): each of CLK, D,
+  SET_B, RESET_B drives one chain of two long-L inverters (l_dly 1.45 um) and two inverting
+  C-elements of the input and the chain's output, each with its weak long-L keeper (L 1.00 um) and
+  restoring inverter. Outputs C1 C2, D1 D2, S1 S2, R1 R2: output 1 drives half 1 of both DICE
+  (the writer into X1, phase 1), output 2 half 2 (the writer into X3, phase 2). A hit on one filter
+  net reaches one half only, which the interlock restores.
+- Master, transparent while CLK is low: GMi = NAND3(Ci, Si, Ri) and GBMi = not GMi open the
+  clocked inverter from ZMi = not((Di or SBNi) and Ri) (SBNi = not Si) into XM1 (i = 1) or XM3
+  (i = 2). DICE XM1..XM4 after Calin 1996 ("Redundancy methods in ASICs", "Dual-Interlocked Cell
+  (DICE)"), as in jx_dicelat_1, with weak written nodes XM1 and XM3.
+- Slave, transparent while CLK is high: CBi = not Ci, GSi = NAND3(CBi, Si, Ri), GBSi = not GSi
+  open the clocked inverter from ZS1 = not((XM1 or SBN1) and R1) into XS1 and from
+  ZS2 = not((XM3 or SBN2) and R2) into XS3. DICE XS1..XS4; Q = not XS2.
+- Preset and clear: Si or Ri low opens all four writers whatever CLK is, and every data gate, the
+  slave's too, writes 1 (preset) or 0 (clear); RESET_B wins when both are low.
+- Dropped on the way: slave data gates that only invert the master (ZSi = not XM1 / XM3, the
+  forced master reaching the slave). Preset opens the slave before the master is forced, so the
+  slave took the master's old value: with CLK low, D = 0 and Q = 1, a second SET_B fall pulled Q
+  to -0.013 V for 0.86 ns on the extracted cell (found by `make lib`'s characterisation at tt,
+  whose trial stops on an output that moves when it should stand). With the forced slave data
+  gates the same deck (SET_B, and RESET_B with D = 1 and Q = 0, each asserted a second time) keeps
+  Q at 1.185 / 0.001 V at tt, 1.070 / 0.001 V at ss and 1.301 / 0.001 V at ff (scratch deck on the
+  extraction of 2026-12-23 02:44 UTC, not kept).
+
+### Start sizing (before the loop)
+The DICE latches take jx_dicelat_1's start sizing. The filters keep every PMOS at 0.74 um or less,
+the widest that leaves the cell its three middle-band Metal1 tracks (jx_setfilt_1's chain PMOS is
+1.20 um and its cell has two tracks). The keeper is jx_setfilt_1's W/L ratio in half the length
+(0.30 / 1.00 um against 0.30 / 2.00 um is twice as strong, still five times weaker than the
+C-element's NMOS stack).
+
+### Filter length
+With the chain's PMOS at 0.74 um, the chain's falling-then-rising path is the fast one, so a
+positive pulse on an input is the one the filter rejects least. l_dly was chosen by a scratch
+bisection (10 steps between 300 and 2400 ps, a pulse on CLK judged at C1 within 10 % of its rail)
+on the schematic of this CDL at ff and ss, 2026-12-23 (scratch deck, not kept):
+
+| l_dly | ff, positive | ff, negative | ss, positive | ss, negative |
+|---|---|---|---|---|
+| 1.25 um | 681 ps | 907 ps | 1727 ps | 2064 ps |
+| 1.35 um | 768 ps | 1030 ps | 1941 ps | 2330 ps |
+| 1.45 um | 858 ps | 1161 ps | 2166 ps | > 2400 ps |
+| 1.50 um | 903 ps | 1231 ps | 2281 ps | > 2400 ps |
+
+1.45 um is the least of these that rejects 800 ps (set.width_ps) of both polarities at ff on the
+schematic, with 7 % margin; extraction adds wiring capacitance and lengthens it. The price is a
+negative pulse of up to about 2.4 ns rejected at ss, i.e. a slower filter than jx_setfilt_1 there
+(the cell has no *_pass row; its clock phases are 12.5 ns).
+
+## Layout (juxel/cells/jx_dfdiceff_1.py on juxel/layout/row.py and juxel/layout/route.py)
+A roomy routed row cell like jx_dicelat_1: 26 pieces (four filters, the phase and data gates of
+each half, the eight DICE node pieces) in an order chosen by a seeded search over orders and
+mirrorings scored by the nets that must cross each strap column, with the sensitive pairs' pieces
+kept at least 2.7 um apart (column centres), then routed and fixed in the generator. The router
+joined it in 22 passes of 150.
+
+Metal3: a search over orders with every net on Metal1 and Metal2 found no order with fewer than 9
+nets across some strap column (a strap column leaves a net only the eight Metal2 levels). The eight
+nets that the phase and data gates of both latches take (C1, C2, S1, S2, R1, R2, SBN1, SBN2) each
+got a Metal3 level of their own, all eight levels (y 0.42 to 3.36 um; SBN1 and SBN2 on the levels
+of the pin tracks, 1.26 and 1.68 um, added when the forced slave data gates came in and no order
+routed without them): the router may rise to a net's level by a Via2 on any of its Metal2 nodes
+on that level and run along it, and no other net may use it. Each Via2 has a 0.29 x 0.20 um pad
+on Metal2 and Metal3 (Vn.c, Vn.c1), and no path puts a Via2 straight on a Via1 (that pad alone
+would miss Mn.d). Metal3 goes under OBS in the LEF
+(lef/jx_dfdiceff_1.lef) with Metal1 and Metal2, so a block router sees the Metal3 lines it must
+avoid over this cell. That is a cost to a block's routing over rows of this cell, not
+measured yet (no block is built: signoff/pending brief:block).
+
+Width: 115.20 um, 4.8 um more than the slice pitch (slice.pitch_um 110.4). The flip-flop alone
+does not leave room for the toggle and carry gates of jx_cntslice_1 in that pitch; the four
+filters take about 50 um of it (12.48 um each as pieces).
+
+Run: `python -m juxel cells jx_dfdiceff_1` and signoff `--only drc,lvs,pex,lef,original,abutment` on
+2026-12-23 (02:57 UTC): the kit's KLayout DRC deck reports no violation; signoff's LVS matches 178
+devices and 7 ports, and its port order is the LEF's; pex 148.1 fF of wiring; LEF covers every piece of metal; the
+layout differs from all 168 kit cells; abutment: no violation on 57 side-by-side junctions in 10
+rows.
+
+### Spacing of the sensitive pairs (juxel.hardening; rule 2.0 um, drain diffusion edge to edge)
+Run: `python -m juxel.hardening jx_dfdiceff_1` on the build of 2026-12-23 (also signoff bench
+hardening_ff, row dfdiceff_pair_spacing).
+
+| pair | distance |
+|---|---|
+| XM1 / XM3 | 8.821 um |
+| XM2 / XM4 | 4.435 um |
+| XS1 / XS3 | 6.375 um |
+| XS2 / XS4 | 4.720 um |
+
+## Figures after extraction, beside sg13g2_dfrbp_1 in the same bench
+Bench juxel/benches/dfdiceff.py (signoff benches dfdiceff and dfdiceff_mid). Both cells after
+extraction by the project's klayout-pex flow (the kit cell from the kit's GDS and CDL). Q loads
+10 fF; CLK and D edges 100 ps (0-100 %); clock at clock.rate_mhz (40 MHz, 25 ns). Energy per
+cycle over whole cycles: VDD's energy plus the CLK source's counted as VDD x the positive charge it
+delivers (review case 4); D's source not counted. Clock energy: a cycle in which Q stays; write energy: one in which Q
+changes, the worse of 0 -> 1 and 1 -> 0. Injection: double-exponential current (tau 20 / 200 ps),
+charges 10, 30, 100, 300, 1000 fC, at every net but VDD, VSS and the input pins, both stored
+states, both clock phases, D opposite the stored bit (review case 3); a flip is a judged storage
+node or Q off its rail (10 % of VDD) 5 ns after the hit (CLK high: master and slave judged; CLK
+low: the slave). SET: 800 ps (set.width_ps) pulses at nine offsets from -2 to +2 ns around the
+rising CLK edge, on CLK and D both ways, on SET_B and RESET_B low-going; mid-phase: 800 ps CLK
+pulses in the middle of each phase, both stored values, D opposite (review case 1).
+
+Runs: jx_dfdiceff_1 `python -m juxel.benches.dfdiceff --corner C --dir
+build/benches/dfdiceff/cell2_C` on build/pex/jx_dfdiceff_1.spice of 2026-12-23 02:44 UTC (the
+layout signed off above), 821 to 857 s a corner on one core beside `make lib`; sg13g2_dfrbp_1
+`make kit-dfdiceff` (build/benches/dfdiceff/kit_C.txt, 01:11 UTC), 45 s a corner.
+
+| corner | cell | SEU flips / hits | SET flips / runs | mid-phase flips / runs | clock-to-Q rise / fall (ps) | clock energy (fJ) | write energy (fJ) |
+|---|---|---|---|---|---|---|---|
+| tt 1.20 V 25 C | jx_dfdiceff_1 | 0 / 1780 | 0 / 54 | 0 / 4 | 2429 / 2150 | 277.2 | 533.3 |
+| | sg13g2_dfrbp_1 | 84 / 340 | 10 / 45 | 4 / 4 | 247.8 / 230.7 | 32.9 | 78.8 |
+| ss 1.08 V 125 C | jx_dfdiceff_1 | 0 / 1780 | 0 / 54 | 0 / 4 | 3930 / 3588 | 215.2 | 401.4 |
+| | sg13g2_dfrbp_1 | 89 / 340 | 10 / 45 | 4 / 4 | 376.6 / 356.8 | 25.5 | 62.9 |
+| ff 1.32 V -40 C | jx_dfdiceff_1 | 0 / 1780 | 0 / 54 | 0 / 4 | 1592 / 1438 | 351.8 | 657.6 |
+| | sg13g2_dfrbp_1 | 70 / 340 | 7 / 45 | 4 / 4 | 168.5 / 161.0 | 39.7 | 97.0 |
+
+- Spec rows: dfdiceff_seu, dfdiceff_set and dfdiceff_set_midphase (max 0 flips) are met at every
+  corner. dfdiceff_clk_q_tt (max 1200 ps at tt, a stretch row) is not met: 2429 ps. It stays in
+  signoff/pending with the figure. Most of it is the CLK filter (jx_setfilt_1, with a shorter
+  chain, takes 1.5 ns from A to Y at tt), and the extraction adds about 0.5 ns to the schematic's
+  1887 ps (a partial run of the same bench on the schematic of the CDL with inverting slave data
+  gates; 148.1 fF of wiring).
+- The kit cell's SET flips: D pulses at -0.5 and 0 ns (0 ns only at ff) and RESET_B pulses from
+  -0.5 ns on; CLK pulses at the edge do not flip it, mid-phase CLK pulses do (4 of 4).
+- The kit bench's clock-to-Q reads 6 to 9 % above the kit's own Liberty table at its 60 ps
+  (20-80 %) slew and 10 fF (tt: 247.8 / 230.7 ps against 233.6 / 213.0 ps).
+- SEU runs that left their net short of VDD/2 at a charge below 1000 fC (a net its driver holds):
+  483 / 313 / 558 of 1780 at tt / ss / ff; no 1000 fC hit did.
+
+### Critical charge per storage node (bench dfdiceff; the smallest charge of the list, then 8 bisection steps)
+Each node in its opaque phase (master nodes with CLK high, slave nodes with CLK low), both stored
+states. jx_dfdiceff_1: every one of its 16 node-state pairs is above the list's largest charge at
+every corner ("> Qmax (1000 fC)"); 1/2 C V, printed beside it as a comparison only, is 3.7 to 8.7 fC.
+Energy of the cell's D input, not counted above: 24 to 43 fJ in a write cycle (bench text line).
+sg13g2_dfrbp_1 (nodes of its CDL; the lesser of the two stored states):
+
+| corner | net6 (master) | net4 (master) | net5 (slave) | net2 (slave) |
+|---|---|---|---|---|
+| tt | 18.4 fC | 81.1 fC | 23.2 fC | 27.6 fC |
+| ss | 13.1 fC | 60.9 fC | 17.0 fC | 17.3 fC |
+| ff | 26.7 fC | 113.3 fC | 32.7 fC | 39.8 fC |
+
+## Liberty figures (lib/juxel_CORNER.lib, `make lib`'s characteriser)
+Run: `python -m juxel.characterise --cells jx_setfilt_1 jx_dicelat_1 jx_dfdiceff_1 --jobs 9`,
+2026-12-23 02:45 to 03:47 UTC on the extraction of 02:44 UTC (the lib files' comment says commit
+e2fe1c2-dirty: the characteriser was committed as e2fe1c2 during the run, unchanged). At slew
+0.3294 ns and load 0.0234 pF; setup and hold scalar (50 ps edges), D rising / falling:
+
+| corner | CLK -> Q rise / fall | setup | hold | SET_B -> Q | RESET_B -> Q | leakage | CLK capacitance |
+|---|---|---|---|---|---|---|---|
+| tt | 2549 / 2275 ps | 489 / 706 ps | -486 / -700 ps | 3224 ps | 2783 ps | 4847 pW | 20.74 fF |
+| ss | 4075 / 3744 ps | 650 / 943 ps | -645 / -938 ps | 4969 ps | 4357 ps | 15971 pW | 19.54 fF |
+| ff | 1690 / 1539 ps | 287 / 492 ps | -284 / -489 ps | 2167 ps | 1908 ps | 12677 pW | 22.35 fF |
+
+The kit's sg13g2_dfrbp_1 at the same point is in its datasheet's kit column
+(datasheets/jx_dfdiceff_1.md). Cost: 61 / 55 / 62 core-minutes at tt / ss / ff for this cell, 201
+core-minutes for the three cells, 62 min wall: over the 60 core-minute budget of `make lib`
+(design review, finding 11), by this cell alone. Not run in CI.
+
+Cross-check (tests/test_crosscheck_dfdiceff.py, second simulation): the bench's clock-to-Q at tt
+(2429 / 2150 ps) against the Liberty at 60 ps and 10 fF (2422 / 2146 ps), its clock cycles' VDD
+energy (245.2 / 238.3 fJ) against the Liberty's CLK pin energy (245.1 / 244.1 fJ), and the CLK
+source's energy (31.95 fJ) against C_CLK x VDD^2 (29.87 fJ): within 5 %, 15 % and 10 %.
+
+Not characterised: recovery and removal of SET_B and RESET_B against CLK, minimum pulse widths
+(signoff does not ask for them; the filters reject pulses under about 0.86 ns at ff).
