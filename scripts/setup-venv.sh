@@ -49,8 +49,9 @@ fi
 rm -f "$STAMP"
 "$UV" venv --quiet --allow-existing --python "$PY312" "$VENV"
 export VIRTUAL_ENV="$VENV"
-# Only what the project imports or runs: klayout (klayout.db), klayout-pex (kpex), pyyaml, pytest.
-"$UV" pip install --python "$VENV/bin/python" klayout klayout-pex pyyaml pytest
+# Only what the project imports or runs: klayout (klayout.db), klayout-pex (kpex), pyyaml, pytest,
+# numpy; klayout and klayout-pex at the versions of pyproject.toml (the committed runs' versions).
+"$UV" pip install --python "$VENV/bin/python" klayout==0.30.12 klayout-pex==0.6.12 pyyaml pytest numpy
 "$UV" pip install --python "$VENV/bin/python" --no-deps -e .
 
 "$VENV/bin/python" -c 'import klayout.db, juxel, yaml, pytest' 
