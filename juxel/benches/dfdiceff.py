@@ -946,7 +946,9 @@ def main(argv=None):
     try:
         only = parse_only(a.only)
         if env:
-            head, netlist = f".include {env[0]}", env[1]
+            # signoff's header sets no reltol; the project's own header sets 1e-4, and without
+            # it a 1000 fC hit on Q at tt stopped with "timestep too small" (CI, 2026-12-23)
+            head, netlist = f".include {env[0]}\n.option reltol=1e-4", env[1]
             vdd = float(os.environ["SIGNOFF_VDD"])
             folder = Path(os.environ.get("SIGNOFF_DIR", "."))
             if a.kit:
