@@ -910,15 +910,7 @@ def measure(cell, head, netlist, vdd, folder, only=PARTS, injection=None, width=
 
 def kit_netlist(force=False):
     """build/kit/pex/sg13g2_dfrbp_1.spice, extracted when missing (or force)."""
-    cell = CELLS["sg13g2_dfrbp_1"]
-    if cell.netlist.is_file() and not force:
-        return cell.netlist
-    from juxel.extract import ExtractError, extract
-    try:
-        return extract(KIT_LIB / "gds" / "sg13g2_stdcell.gds", cell.name, cell.cdl, cell.netlist,
-                       ROOT / "build" / "kit" / "extract" / cell.name)
-    except ExtractError as e:
-        raise spice.SimError(f"extraction of the kit cell {cell.name} failed: {e}") from e
+    return dicelat.extract_kit(CELLS["sg13g2_dfrbp_1"], force)
 
 
 def parse_only(text):

@@ -367,7 +367,12 @@ def measure(cell, head, netlist, vdd, folder, injection=None):
 
 def kit_netlist(force=False):
     """build/kit/pex/sg13g2_dlhq_1.spice, extracted when missing (or force)."""
-    cell = CELLS["sg13g2_dlhq_1"]
+    return extract_kit(CELLS["sg13g2_dlhq_1"], force)
+
+
+def extract_kit(cell, force=False):
+    """cell.netlist of a kit cell (name, cdl, netlist), extracted by juxel.extract from the kit's
+    GDS and cell.cdl when missing (or force); SimError when the extraction fails."""
     if cell.netlist.is_file() and not force:
         return cell.netlist
     from juxel.extract import ExtractError, extract
