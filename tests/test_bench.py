@@ -1,6 +1,6 @@
 """juxel.benches.spice (ngspice runs), juxel.benches.setfilt (bisection, least width, main) and
 juxel.loop.verdicts. The spice decks are an RC (1 kOhm, 1 pF: tau 1 ns) with no kit models; the
-setfilt cases use a fake pulse, so no ngspice run is made for them.
+setfilt cases use a fake pulse or fake ngspice figures, so no ngspice run is made for them.
 """
 from pathlib import Path
 
@@ -153,6 +153,88 @@ def test_measure_just_below_and_at_upper(tmp_path, monkeypatch, thr, measured):
 ])
 def test_least_width_rule(ws, want):
     assert setfilt.least_width(ws, 1200.0) == want
+
+
+# BAND EDGES
+
+MV = 1e-3
+
+
+def waveform_bench(tmp_path, monkeypatch, vdd, move, idle=0.0):
+    """A Bench whose ngspice run is replaced by figures: Y idles `idle` (V) off its rail and its
+    extreme lies move(width, pol) (V) off that rail, towards the other one."""
+    def run(deck, folder, name, want=()):
+        width, pol = deck
+        rail = 0.0 if pol > 0 else vdd
+        return {"ystart": rail + pol * idle, "yext": rail + pol * move(width, pol),
+                "tda": 1e-9, "tdy": 1.1e-9, "tdb": 11e-9, "tdz": 11.2e-9, "eq": -10e-15}
+    monkeypatch.setattr(setfilt, "deck", lambda head, netlist, vdd, width, pol, timing=False:
+                        (width, pol))
+    monkeypatch.setattr(spice, "run", run)
+    return setfilt.Bench("* no header", tmp_path / "none.spice", vdd, tmp_path)
+
+
+@pytest.mark.parametrize("vdd", [1.08, 1.32])
+@pytest.mark.parametrize("pol", [1, -1])
+@pytest.mark.parametrize("fraction, offset, followed, rejected", [
+    (0.1, -MV, False, True),
+    (0.1, MV, False, False),
+    (0.9, -MV, False, False),
+    (0.9, MV, True, False),
+])
+def test_pulse_band_edges(tmp_path, monkeypatch, vdd, pol, fraction, offset, followed, rejected):
+    """Rejected while Y stays within 10 % of VDD of its rail, followed once it comes within 10 % of
+    the other rail: 1 mV either side of each edge, both polarities, two supplies."""
+    b = waveform_bench(tmp_path, monkeypatch, vdd, lambda w, p: fraction * vdd + offset)
+    assert b.pulse(800e-12, pol)[:2] == (followed, rejected)
+
+
+@pytest.mark.parametrize("pol", [1, -1])
+def test_pulse_idle_edge(tmp_path, monkeypatch, pol):
+    idle = 0.1 * 1.2 - MV
+    b = waveform_bench(tmp_path, monkeypatch, 1.2, lambda w, p: idle, idle=idle)
+    assert b.pulse(800e-12, pol)[:2] == (False, True)
+    b = waveform_bench(tmp_path, monkeypatch, 1.2, lambda w, p: idle + 2 * MV, idle=idle + 2 * MV)
+    with pytest.raises(spice.SimError, match="idles at"):
+        b.pulse(800e-12, pol)
+
+
+@pytest.mark.parametrize("pol", [1, -1])
+@pytest.mark.parametrize("row, offset, met", [
+    ("setfilt_reject", -MV, True), ("setfilt_reject", MV, False),
+    ("setfilt_pass", MV, True), ("setfilt_pass", -MV, False),
+])
+def test_rows_at_band_edges(tmp_path, monkeypatch, pol, row, offset, met):
+    """One polarity's set.width_ps pulse (setfilt_reject) or pass pulse (setfilt_pass) ends 1 mV
+    either side of its band edge; every other pulse lies well inside its band."""
+    vdd = 1.2
+
+    def move(width, p):
+        if width <= 800e-12:
+            return 0.1 * vdd + offset if (row, p) == ("setfilt_reject", pol) else 0.05 * vdd
+        return 0.9 * vdd + offset if (row, p) == ("setfilt_pass", pol) else 0.97 * vdd
+    out = setfilt.measure(waveform_bench(tmp_path, monkeypatch, vdd, move), 800e-12, 3.0)
+    rows, _ = loop.setfilt_rows(SPEC, out)
+    other = {"setfilt_reject": "setfilt_pass", "setfilt_pass": "setfilt_reject"}[row]
+    assert rows[row] is met and rows[other] is True
+
+
+@pytest.mark.parametrize("pos, neg, met", [
+    (805.0, 810.0, True), (810.0, 805.0, True),
+    (799.0, 810.0, False), (810.0, 799.0, False),
+])
+def test_width_at_band_edge(tmp_path, monkeypatch, pos, neg, met):
+    """Y moves in proportion to the pulse width and leaves its 10 % band at pos or neg (ps): the
+    width of each polarity lands within one bisection step below that point, in both orders."""
+    vdd, edge = 1.2, {1: pos * 1e-12, -1: neg * 1e-12}
+    b = waveform_bench(tmp_path, monkeypatch, vdd, lambda w, p: 0.1 * vdd * w / edge[p])
+    out = setfilt.measure(b, 800e-12, 3.0)
+    step = 2400.0 / 2**setfilt.BISECT
+    assert out["width_pos_ps"] is not None and out["width_neg_ps"] is not None, out
+    assert pos - step < out["width_pos_ps"] <= pos
+    assert neg - step < out["width_neg_ps"] <= neg
+    assert out["width_ps"] == min(out["width_pos_ps"], out["width_neg_ps"])
+    assert loop.setfilt_rows(SPEC, out)[0]["setfilt_width"] is met
 
 
 def _main_env(tmp_path, monkeypatch, width_ps="400"):

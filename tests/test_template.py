@@ -1,5 +1,6 @@
-"""juxel.template: synthetic cells one step past each template limit, device checks, and every
-generated GDS in build/gds against the locked spec/template.yaml."""
+"""juxel.template: synthetic cells one step past each template limit, device checks, and the GDS
+of every cell the Makefile builds (a missing one fails) against the locked spec/template.yaml."""
+import os
 import random
 import subprocess
 import sys
@@ -331,10 +332,55 @@ def test_devices_missing_file(tmp_path):
 
 # --- every generated GDS ---------------------------------------------------------------------
 
-GENERATED = sorted((ROOT / "build" / "gds").glob("*.gds"))
+def made_cells(makefile):
+    """CELLS of a Makefile, as make expands it."""
+    # drop a calling make's flags: `make test CELLS=x` would otherwise shorten the list
+    env = {k: v for k, v in os.environ.items()
+           if k not in ("MAKEFLAGS", "MFLAGS", "MAKEOVERRIDES", "MAKELEVEL")}
+    r = subprocess.run(["make", "-s", "--no-print-directory", "-f", str(makefile),
+                        "--eval=juxel-print-cells: ; @echo $(CELLS)", "juxel-print-cells"],
+                       cwd=Path(makefile).parent, env=env, capture_output=True, text=True,
+                       timeout=60)
+    if r.returncode != 0:
+        raise RuntimeError(f"make could not read CELLS from {makefile}: {r.stderr.strip()}")
+    cells = r.stdout.split()
+    if not cells:
+        raise RuntimeError(f"{makefile} builds no cell (CELLS is empty)")
+    return cells
 
 
-@pytest.mark.parametrize("gds", GENERATED or [None], ids=[p.stem for p in GENERATED] or ["none"])
-def test_generated_gds(gds):
-    assert gds is not None, "no generated GDS in build/gds: run make cells first"
-    assert check_gds(gds, gds.stem, TEMPLATE) == []
+def test_made_cells_reads_makefile(tmp_path):
+    (tmp_path / "Makefile").write_text("CELLS := jx_a_1 \\\n\tjx_b_1\nCELLS += jx_c_1\n"
+                                       "all:\n\t@false\n")
+    assert made_cells(tmp_path / "Makefile") == ["jx_a_1", "jx_b_1", "jx_c_1"]
+
+
+@pytest.mark.parametrize("text", ["all:\n\t@false\n", "CELLS :=\n", "CELLS := $(error broken)\n"],
+                         ids=["no CELLS", "empty CELLS", "make error"])
+def test_made_cells_none_fails(tmp_path, text):
+    (tmp_path / "Makefile").write_text(text)
+    with pytest.raises(RuntimeError):
+        made_cells(tmp_path / "Makefile")
+
+
+def test_made_cells_no_makefile_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="make could not read CELLS"):
+        made_cells(tmp_path / "Makefile")
+
+
+# every cell the Makefile builds, then any other GDS found in build/gds
+try:
+    MADE, MADE_ERROR = made_cells(ROOT / "Makefile"), None
+except (RuntimeError, OSError, subprocess.SubprocessError) as e:
+    MADE, MADE_ERROR = [], str(e)
+BUILT = sorted(p.stem for p in (ROOT / "build" / "gds").glob("*.gds"))
+GENERATED = MADE + [c for c in BUILT if c not in MADE]
+
+
+@pytest.mark.parametrize("cell", GENERATED or [None], ids=GENERATED or ["none"])
+def test_generated_gds(cell):
+    assert MADE_ERROR is None, MADE_ERROR
+    assert cell is not None, "no cell in the Makefile's CELLS and no GDS in build/gds"
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    assert gds.is_file(), f"{cell}: no build/gds/{cell}.gds: run make cells first"
+    assert check_gds(gds, cell, TEMPLATE) == []
