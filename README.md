@@ -40,6 +40,7 @@ never writes a committed path; `.venv/bin/juxel spec my.yaml` checks it.
                  layout/ (layer map, row-cell builder, router on Metal1, Metal2 and reserved
                  Metal3 levels) cells/ (one generator a cell)
                  characterise.py (Liberty from ngspice runs: `make lib`)
+                 pexcompare.py (capacitance per net, klayout-pex against Magic)
                  benches/ (ngspice benches: setfilt, dicelat, dfdiceff, injection, arcpoint)
                  views/ (LEF, Liberty reader, Verilog specify block, datasheet)
     cells/CELL/  CELL.cdl (source, sizes named), start.yaml, sizing.param (generated),
