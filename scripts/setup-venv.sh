@@ -4,8 +4,8 @@
 # Contract
 #   in : pyproject.toml, this script; a Python 3.12 interpreter
 #        (/root/.pyenv/versions/3.12.1/bin/python, else python3.12 on PATH).
-#   out: .venv with klayout, klayout-pex, pyyaml, pytest (what Juxel imports or
-#        runs); juxel itself editable (--no-deps).
+#   out: .venv with klayout, klayout-pex, pyyaml, pytest, numpy, matplotlib (what
+#        Juxel imports or runs); juxel itself editable (--no-deps).
 #   invariant: .venv/.juxel-stamp holds sha256(pyproject.toml + this script);
 #        when it matches, nothing is installed (idempotent). uv comes from PATH
 #        or from a bootstrap venv in .venv-tools/ (git-ignored); no HOME needed.
@@ -50,11 +50,12 @@ rm -f "$STAMP"
 "$UV" venv --quiet --allow-existing --python "$PY312" "$VENV"
 export VIRTUAL_ENV="$VENV"
 # Only what the project imports or runs: klayout (klayout.db), klayout-pex (kpex), pyyaml, pytest,
-# numpy; klayout and klayout-pex at the versions of pyproject.toml (the committed runs' versions).
-"$UV" pip install --python "$VENV/bin/python" klayout==0.30.12 klayout-pex==0.6.12 pyyaml pytest numpy
+# numpy, matplotlib (the datasheet PDF); klayout and klayout-pex at the versions of pyproject.toml
+# (the committed runs' versions).
+"$UV" pip install --python "$VENV/bin/python" klayout==0.30.12 klayout-pex==0.6.12 pyyaml pytest numpy matplotlib
 "$UV" pip install --python "$VENV/bin/python" --no-deps -e .
 
-"$VENV/bin/python" -c 'import klayout.db, juxel, yaml, pytest' 
+"$VENV/bin/python" -c 'import klayout.db, juxel, yaml, pytest, matplotlib.backends.backend_pdf'
 test -x "$VENV/bin/kpex" || { echo "setup-venv: kpex not found in .venv/bin" >&2; exit 1; }
 
 echo "$want" > "$STAMP"

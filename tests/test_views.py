@@ -781,51 +781,277 @@ def test_datasheet_cli_faults(tmp_path, case, words):
     assert not md.exists() and not pdf.exists()   # nothing written, the stale PDF removed
 
 
-def _fake_groff(tmp_path, body):
-    """A groff on PATH that writes body (bytes) to stdout, for the PDF checks."""
-    d = tmp_path / "fakebin"
-    d.mkdir()
-    (d / "payload").write_bytes(body)
-    g = d / "groff"
-    g.write_text(f"#!/bin/sh\ncat '{d / 'payload'}'\n")
-    g.chmod(0o755)
-    return {"PATH": f"{d}:{os.environ['PATH']}"}
+def _write(tmp_path, cell="jx_setfilt_1", lib_dir=FIX, lef=None, pdf=None):
+    md, pdf = tmp_path / "x.md", pdf or tmp_path / "x.pdf"
+    ds.write(cell, lib_dir, lef, md, pdf, os.environ["PDK_ROOT"])
+    return md, pdf
+
+
+def _stale(tmp_path):
+    (tmp_path / "x.pdf").write_bytes(b"%PDF stale")
+
+
+def _nothing_left(tmp_path):
+    assert sorted(p.name for p in tmp_path.iterdir()) == []
+
+
+def _savefig_writes(monkeypatch, body):
+    """matplotlib's savefig stubbed to write body (bytes, or None: no file at all)."""
+    import matplotlib.figure
+
+    def savefig(fig, fname, **kw):
+        if body is not None:
+            Path(fname).write_bytes(body)
+    monkeypatch.setattr(matplotlib.figure.Figure, "savefig", savefig)
 
 
 @pytest.mark.parametrize("payload, words", [
-    (b"", "wrote 0 bytes that are no PDF"),
+    (None, "matplotlib wrote 0 bytes that are no PDF"),
+    (b"", "matplotlib wrote 0 bytes that are no PDF"),
+    (b"<html>", "matplotlib wrote 6 bytes that are no PDF"),
+    (b"%PDF-1.4\n%%EOF\n", "runs to 0 pages, one wanted"),
     (b"%PDF-1.4\n1 0 obj << /Type /Page >>\n2 0 obj << /Type /Page >>\n3 0 obj << /Type /Pages >>\n",
      "runs to 2 pages, one wanted"),
 ])
-def test_datasheet_pdf_checked(tmp_path, payload, words):
-    r, md, pdf = _ds_cli(tmp_path, "jx_setfilt_1", "--lib-dir", str(FIX),
-                         env=_fake_groff(tmp_path, payload))
-    assert r.returncode == 1 and words in r.stderr, r.stderr
-    assert not pdf.exists() and not md.exists()
+def test_datasheet_pdf_checked(tmp_path, monkeypatch, payload, words):
+    _savefig_writes(monkeypatch, payload)
+    _stale(tmp_path)
+    with pytest.raises(ds.DatasheetError, match=re.escape(words)):
+        _write(tmp_path)
+    _nothing_left(tmp_path)   # no MD, no temporary file, the stale PDF removed
 
 
-def test_datasheet_no_groff(tmp_path):
-    empty = tmp_path / "empty"
-    empty.mkdir()
-    r, md, pdf = _ds_cli(tmp_path, "jx_setfilt_1", "--lib-dir", str(FIX), env={"PATH": str(empty)})
-    assert r.returncode == 1 and "groff not found (Debian package groff)" in r.stderr
-    assert not pdf.exists() and not md.exists()
+def test_datasheet_pdf_savefig_raises(tmp_path, monkeypatch):
+    import matplotlib.figure
+
+    def savefig(fig, fname, **kw):
+        Path(fname).write_bytes(b"%PDF-1.4\n")   # a half-written file first
+        raise OSError(28, "No space left on device")
+    monkeypatch.setattr(matplotlib.figure.Figure, "savefig", savefig)
+    _stale(tmp_path)
+    with pytest.raises(ds.DatasheetError, match=r"x\.pdf: the PDF cannot be written: OSError: "
+                                                r"\[Errno 28\] No space left on device"):
+        _write(tmp_path)
+    _nothing_left(tmp_path)
+
+
+def test_datasheet_pdf_folder_is_a_file(tmp_path):
+    (tmp_path / "afile").write_text("")
+    with pytest.raises(ds.DatasheetError, match="afile: no folder for the PDF: File exists"):
+        _write(tmp_path, pdf=tmp_path / "afile" / "x.pdf")
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["afile"]
+    r = run("juxel.views.datasheet", "jx_setfilt_1", "--lib-dir", str(FIX), "--md",
+            str(tmp_path / "x.md"), "--pdf", str(tmp_path / "afile" / "x.pdf"))
+    assert r.returncode == 1 and len(r.stderr.strip().splitlines()) == 1, r.stderr
+    assert "afile: no folder for the PDF" in r.stderr
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["afile"]
+
+
+def test_datasheet_pdf_target_unwritable(tmp_path):
+    """The PDF's folder exists but the temporary file cannot be made in it (a folder in its
+    place): savefig's own error, as DatasheetError."""
+    (tmp_path / "x.pdf.partial").mkdir()
+    with pytest.raises(ds.DatasheetError, match=r"x\.pdf: the PDF cannot be written: "
+                                                r"IsADirectoryError"):
+        _write(tmp_path)
+    assert not (tmp_path / "x.pdf").exists() and not (tmp_path / "x.md").exists()
+
+
+def test_datasheet_pdf_is_a_folder(tmp_path):
+    (tmp_path / "x.pdf").mkdir()
+    with pytest.raises(ds.DatasheetError, match=r"x\.pdf: the PDF cannot be written: "
+                                                r"IsADirectoryError"):
+        _write(tmp_path)
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["x.pdf"]   # no partial file left
+
+
+def test_datasheet_no_matplotlib(tmp_path, monkeypatch):
+    monkeypatch.setitem(sys.modules, "matplotlib", None)
+    _stale(tmp_path)
+    with pytest.raises(ds.DatasheetError, match="matplotlib cannot be imported .* make setup "
+                                                "installs it"):
+        _write(tmp_path)
+    _nothing_left(tmp_path)
 
 
 def test_pdf_page_count():
     assert ds.pdf_pages(b"<< /Type /Page >> << /Type /Pages >> << /Type/Page >>") == 2
 
 
+def _one_page(pdf):
+    data = pdf.read_bytes()
+    assert data.startswith(b"%PDF") and data.rstrip().endswith(b"%%EOF")
+    assert ds.pdf_pages(data) == 1
+    assert re.search(rb"/MediaBox\s*\[\s*0 0 595\.28 841\.89\s*\]", data), "not A4"
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_datasheet_pdf(tmp_path, cell):
-    """The real thing: needs `groff -Tpdf` (Debian package groff: gropdf and the ms macros)."""
+    """The real thing: matplotlib's pdf backend writes the sheet, read back from the file."""
     r, md, pdf = _ds_cli(tmp_path, cell, "--lib-dir", str(FIX))
-    assert r.returncode == 0, f"datasheet failed (is the Debian package groff installed?): {r.stderr}"
-    data = pdf.read_bytes()
-    assert data.startswith(b"%PDF")
-    assert ds.pdf_pages(data) == 1
+    assert r.returncode == 0, f"datasheet failed: {r.stderr}"
+    _one_page(pdf)
     assert md.read_text().startswith("Generated by juxel.views.datasheet")
-    assert (tmp_path / "x.ms").is_file()
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["x.md", "x.pdf"]
+
+
+def test_datasheet_pdf_without_groff(tmp_path):
+    """No tool on PATH at all (groff, gs, nothing): the PDF is still written."""
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    assert shutil.which("groff", path=str(empty)) is None
+    r, md, pdf = _ds_cli(tmp_path, "jx_setfilt_1", "--lib-dir", str(FIX), env={"PATH": str(empty)})
+    assert r.returncode == 0, r.stderr
+    _one_page(pdf)
+
+
+def test_datasheet_pdf_same_bytes(tmp_path):
+    one, two = tmp_path / "one", tmp_path / "two"
+    one.mkdir()
+    two.mkdir()
+    assert _write(one)[1].read_bytes() == _write(two)[1].read_bytes()
+
+
+def _sheet(cell="jx_setfilt_1"):
+    return ds.sheet(cell, FIX, ROOT / "lef" / f"{cell}.lef", os.environ["PDK_ROOT"])
+
+
+def test_datasheet_page_full(tmp_path):
+    """Rows added to the figures table until the page is full: the last that fits is written as
+    one page, one more fails."""
+    s = _sheet()
+    extra = ("added row", "ps", ["1.0"] * 6)
+
+    def fits(n):
+        try:
+            ds.page(dict(s, table=s["table"] + [extra] * n))
+        except ds.DatasheetError as e:
+            assert "runs" in str(e) and "pt past the foot of one A4 page" in str(e), str(e)
+            return False
+        return True
+    fitting, failing = 0, 120
+    assert fits(fitting) and not fits(failing)
+    while failing - fitting > 1:
+        middle = (fitting + failing) // 2
+        fitting, failing = (middle, failing) if fits(middle) else (fitting, middle)
+    with pytest.raises(ds.DatasheetError, match=r"runs [0-9]+ pt past the foot"):
+        ds.page(dict(s, table=s["table"] + [extra] * failing))
+    assert fitting > 20   # the fixture's sheet leaves room below its plot
+    ds.make_pdf(dict(s, table=s["table"] + [extra] * fitting), tmp_path / "x.pdf")
+    _one_page(tmp_path / "x.pdf")
+
+
+def test_datasheet_page_full_writes_one_page(tmp_path):
+    s = _sheet("jx_dicelat_1")   # the fullest sheet of the fixtures
+    pdf = tmp_path / "x.pdf"
+    ds.make_pdf(s, pdf)
+    _one_page(pdf)
+
+
+@pytest.mark.parametrize("where, words", [
+    ("table", "the table 'figure, ...' is wider than the datasheet's line"),
+    ("desc", "is wider than the datasheet's line"),
+])
+def test_datasheet_line_too_wide(where, words):
+    s = _sheet()
+    long = "x" * 160
+    if where == "table":
+        s = dict(s, table=s["table"] + [(f"label {long}", "ps", ["1.0"] * 6)])
+    else:
+        s = dict(s, desc=f"a word {long} no line holds")
+    with pytest.raises(ds.DatasheetError, match=re.escape(words)):
+        ds.page(s)
+
+
+def test_datasheet_curves_fixture():
+    (arc, lines), = _sheet()["curves"]
+    assert arc == "A -> Y"
+    assert [(c, e) for c, e, *_ in lines] == [("tt", "rise"), ("ss", "rise"), ("ff", "rise"),
+                                             ("tt", "fall"), ("ss", "fall"), ("ff", "fall")]
+    corner, edge, slew, loads, delays = lines[0]
+    assert slew == 0.3294 and loads == pytest.approx([1.0, 23.4, 108.0])
+    assert delays == pytest.approx([1452.0, 1503.0, 1652.0])   # the middle row of cell_rise
+    assert lines[3][4] == pytest.approx([1398.0, 1439.0, 1560.0])
+
+
+def test_datasheet_curves_latch_arcs():
+    arcs = dict(_sheet("jx_dicelat_1")["curves"])
+    assert list(arcs) == ["D -> Q", "GATE (rise) -> Q", "SET_B (preset) -> Q",
+                          "RESET_B (clear) -> Q"]
+    assert [e for _, e, *_ in arcs["SET_B (preset) -> Q"]] == ["rise"] * 3   # cell_rise only
+    assert [e for _, e, *_ in arcs["RESET_B (clear) -> Q"]] == ["fall"] * 3
+
+
+CURVE_LIB = """library (g) {
+  time_unit : "1ns";
+  capacitive_load_unit (1,pf);
+  lu_table_template (t) {
+    variable_1 : VAR1;
+    variable_2 : VAR2;
+    index_1 ("0.1, 0.2, 0.3");
+    index_2 ("0.001, 0.01, 0.1");
+  }
+  lu_table_template (one) {
+    variable_1 : VAR1;
+    index_1 ("0.001, 0.01, 0.1");
+  }
+  cell (c) {
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        cell_rise (TEMPLATE) {
+          VALUES;
+        }
+      }
+    }
+  }
+}
+"""
+KEY = ("arc", "Y", "A", "combinational", None, "cell_rise")
+TWO = 'values ("1, 2, 3", "4, 5, 6", "7, 8, 9")'
+
+
+def _curve(tmp_path, template, var1, var2, values):
+    p = tmp_path / "c.lib"
+    p.write_text(CURVE_LIB.replace("VAR1", var1).replace("VAR2", var2)
+                 .replace("TEMPLATE", template).replace("VALUES", values))
+    return ds.curve(L.read(p), "c", KEY)
+
+
+def test_curve_slew_first(tmp_path):
+    slew, loads, delays = _curve(tmp_path, "t", "input_net_transition",
+                                 "total_output_net_capacitance", TWO)
+    assert slew == 0.2 and loads == pytest.approx([1.0, 10.0, 100.0])
+    assert delays == pytest.approx([4000.0, 5000.0, 6000.0])   # the middle row
+
+
+def test_curve_load_first(tmp_path):
+    slew, loads, delays = _curve(tmp_path, "t", "total_output_net_capacitance",
+                                 "input_net_transition", TWO)
+    assert slew == pytest.approx(0.01)                     # the middle of index_2
+    assert loads == pytest.approx([100.0, 200.0, 300.0])   # index_1, pF as fF
+    assert delays == pytest.approx([2000.0, 5000.0, 8000.0])   # the middle column
+
+
+def test_curve_load_only(tmp_path):
+    slew, loads, delays = _curve(tmp_path, "one", "total_output_net_capacitance", "x",
+                                 'values ("1, 2, 3")')
+    assert slew is None and loads == pytest.approx([1.0, 10.0, 100.0])
+    assert delays == pytest.approx([1000.0, 2000.0, 3000.0])
+
+
+@pytest.mark.parametrize("template, var1, var2, values, have", [
+    ("scalar", "x", "x", 'values ("1")', "none (a scalar table)"),
+    ("one", "input_net_transition", "x", 'values ("1, 2, 3")', "input_net_transition"),
+    ("t", "total_output_net_capacitance", "total_output_net_capacitance", TWO,
+     "total_output_net_capacitance, total_output_net_capacitance"),
+    ("t", "input_net_transition", "nokit_axis", TWO, "input_net_transition, nokit_axis"),
+])
+def test_curve_no_load_axis(tmp_path, template, var1, var2, values, have):
+    with pytest.raises(ds.DatasheetError, match=re.escape(f"variables {have}: the delay-versus-"
+                                                          f"load plot wants a load axis")):
+        _curve(tmp_path, template, var1, var2, values)
 
 
 # --- the flip-flop jx_dfdiceff_1: Verilog from the composed fixtures tests/fixtures/dfdiceff/ ---
@@ -1060,8 +1286,8 @@ def test_datasheet_ff_figures():
 
 def test_datasheet_ff_pdf(tmp_path):
     r, md, pdf = _ds_cli(tmp_path, "jx_dfdiceff_1", "--lib-dir", str(FFFIX), "--lef", str(FF_LEF))
-    assert r.returncode == 0, f"datasheet failed (is the Debian package groff installed?): {r.stderr}"
-    assert ds.pdf_pages(pdf.read_bytes()) == 1
+    assert r.returncode == 0, f"datasheet failed: {r.stderr}"
+    _one_page(pdf)
     assert "| CLK (rise) -> Q, delay fall | ps | 1604.1 |" in md.read_text()
 
 

@@ -1,36 +1,12 @@
-"""Datasheet of a Juxel cell from its Liberty files and LEF: datasheets/CELL.md and a one-page PDF.
+"""Datasheet of a Juxel cell from its Liberty at tt, ss and ff, its LEF and the kit reference
+cell's Liberty: datasheets/CELL.md (committed) and a one-page A4 PDF drawn with matplotlib.
 
-Contract
-  in : LIBDIR/juxel_{tt,ss,ff}.lib (default lib/), each holding CELL; LEF (default lef/CELL.lef);
-       the kit's Liberty for the reference cell of CELLS (sg13g2_dlygate4sd3_1, sg13g2_dlhq_1,
-       sg13g2_dfrbp_1 beside jx_setfilt_1, jx_dicelat_1, jx_dfdiceff_1),
-       $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/
-       sg13g2_stdcell_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib for tt, ss, ff.
-  out: MD (default datasheets/CELL.md, committed; its first line names its generator and sources),
-       build/datasheets/CELL.ms (groff ms + tbl source) and PDF (default build/datasheets/CELL.pdf,
-       one page, from `groff -t -ms -Tpdf`).
-  Content: title and one-line description; pins (Liberty direction, capacitance at tt in fF; the
-       LEF's power pins added); function from Liberty (function, latch or ff group) in words and as
-       the expression; area from Liberty and from the LEF SIZE; the figures at tt, ss and ff beside
-       the kit reference cell's at the same corner: each delay arc's rise and fall delay and output
-       slew at input slew 0.3294 ns and load 0.0234 pF (ps), each setup, hold, recovery, removal
-       and pulse width (ps; a table at 0.0186 ns on each slew axis), cell leakage (pW), pin
-       capacitances (fF); a line naming the run that made each corner's figures (the library's
-       comment attribute, or "no run named").
-  Invariants: a figure off its table's grid is interpolated (bilinear, inside the grid only) and
-       marked "*"; a kit figure is "-" where the reference cell has no such arc or pin; every
-       corner file holds every arc of tt's.
-  Faults (DatasheetError or LibertyError; the CLI prints one line, exit 1, and writes no MD and
-       no PDF, and removes a stale PDF): a missing Liberty file, cell or LEF, no PDK_ROOT, a cell
-       with no entry in CELLS, pins of the LEF and Liberty that differ, no groff or no pdf device
-       (Debian package groff), a PDF that is empty, not a PDF or not one page.
-  python -m juxel.views.datasheet CELL [--lib-dir DIR] [--lef LEF] [--md MD] [--pdf PDF]
+    python -m juxel.views.datasheet CELL [--lib-dir DIR] [--lef LEF] [--md MD] [--pdf PDF]
 """
 import argparse
+import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -79,7 +55,7 @@ def _label(path):
         return str(path)
 
 
-# --- figures ------------------------------------------------------------------------------------
+# --- FIGURES ------------------------------------------------------------------------------------
 
 def _point(tb, units, slew_ns=SLEW_NS):
     """(value, interpolated) of a table at slew slew_ns (default SLEW_NS) and load LOAD_PF."""
@@ -155,6 +131,17 @@ def rows(lib, cell_name):
     return out
 
 
+def _arc_table(pin, key, m):
+    _, _, rel, tt, when, kind = key
+    rel = m(rel)
+    if rel is None:
+        return None
+    for t in L.timings(pin, rel, tt):
+        if t.attrs.get("when") == when:
+            return L.table(t, kind)
+    return None
+
+
 def figure(lib, cell_name, key, pinmap=None):
     """(value in the row's unit, interpolated) of one row in one library, or None where absent.
     pinmap renames our pins to the library cell's (a pin not in it: None)."""
@@ -173,18 +160,11 @@ def figure(lib, cell_name, key, pinmap=None):
     if pin is None:
         return None
     if key[0] == "arc":
-        _, _, rel, tt, when, kind = key
-        rel = m(rel)
-        if rel is None:
+        tb = _arc_table(pin, key, m)
+        if tb is None:
             return None
-        for t in L.timings(pin, rel, tt):
-            if t.attrs.get("when") == when:
-                tb = L.table(t, kind)
-                if tb is None:
-                    return None
-                v, interp = _point(tb, u)
-                return v * u.ns * 1000.0, interp
-        return None
+        v, interp = _point(tb, u)
+        return v * u.ns * 1000.0, interp
     _, _, rel, tt, k = key
     rel = tuple(m(r) for r in rel)
     for t in L.timings(pin, None, tt):
@@ -205,7 +185,7 @@ def _fmt(fig, unit):
     return s + ("*" if interp else "")
 
 
-# --- function in words ------------------------------------------------------------------------
+# --- FUNCTION IN WORDS ------------------------------------------------------------------------
 
 def _words(e):
     k = e[0]
@@ -295,6 +275,43 @@ def function(lib, cell_name):
     return out
 
 
+# --- DELAY AGAINST LOAD -----------------------------------------------------------------------
+
+def curve(lib, cell_name, key):
+    """(input slew ns, [load fF], [delay ps]) of a delay row at its table's middle input slew."""
+    tb = _arc_table(L.pins(L.cell(lib, cell_name))[key[1]], key, lambda n: n)
+    u = L.units(lib)
+    loads = [k for k, v in enumerate(tb.variables) if v in LOAD_VARS]
+    slews = [k for k, v in enumerate(tb.variables) if v in SLEW_VARS]
+    if len(loads) != 1 or len(slews) + len(loads) != len(tb.variables):
+        have = ", ".join(map(str, tb.variables)) or "none (a scalar table)"
+        raise DatasheetError(f"{tb.path}:{tb.line}: {tb.kind} ({tb.template}): variables {have}: "
+                             f"the delay-versus-load plot wants a load axis and at most a slew "
+                             f"axis")
+    load_axis = loads[0]
+    loads_ff = [x * u.need("pf") * 1000.0 for x in tb.index[load_axis]]
+    if len(tb.index) == 1:
+        return None, loads_ff, [v * u.ns * 1000.0 for v in tb.values[0]]
+    k = (len(tb.index[1 - load_axis]) - 1) // 2
+    slew = tb.index[1 - load_axis][k] * u.ns
+    row = tb.values[k] if load_axis == 1 else [r[k] for r in tb.values]
+    return slew, loads_ff, [v * u.ns * 1000.0 for v in row]
+
+
+def curves(libs, cell_name):
+    """[(arc label, [(corner, edge, slew ns, [load fF], [delay ps])])], one entry per delay arc
+    of tt, in datasheet order."""
+    out = {}
+    for r in rows(libs["tt"], cell_name):
+        if r.key[0] != "arc" or r.key[5] not in ("cell_rise", "cell_fall"):
+            continue
+        arc = r.label.rsplit(", ", 1)[0]
+        edge = "rise" if r.key[5] == "cell_rise" else "fall"
+        for corner, _ in CORNERS:
+            out.setdefault(arc, []).append((corner, edge, *curve(libs[corner], cell_name, r.key)))
+    return list(out.items())
+
+
 # --- LEF ----------------------------------------------------------------------------------------
 
 def lef_view(path, cell_name):
@@ -308,7 +325,7 @@ def lef_view(path, cell_name):
         raise DatasheetError(str(e)) from None
 
 
-# --- the sheet ----------------------------------------------------------------------------------
+# --- THE SHEET ----------------------------------------------------------------------------------
 
 def _run(lib):
     c = lib.attrs.get("comment")
@@ -381,6 +398,7 @@ def sheet(cell_name, lib_dir, lef_path, pdk_root):
         "kit_files": "sg13g2_stdcell_{" + ",".join(k for _, k in CORNERS) + "}.lib",
         "kit_run": kit_run, "pinmap": pinmap, "table": table,
         "interp": any(x.endswith("*") for _, _, cs in table for x in cs),
+        "curves": curves(libs, cell_name),
     }
 
 
@@ -425,42 +443,203 @@ def markdown(s):
     return "\n".join(out) + "\n"
 
 
-def _g(text):
-    """groff-safe text: backslashes, leading dots and quotes, the arrow."""
-    t = str(text).replace("\\", "\\e").replace("->", "\\(->")
-    t = t.encode("ascii", "replace").decode()
-    return "\\&" + t if t[:1] in (".", "'") else t
+# --- THE PDF ------------------------------------------------------------------------------------
+
+A4_PT = (595.28, 841.89)
+SIDE_PT, TOP_PT = 40.0, 32.0
+BODY_PT, SMALL_PT, TABLE_PT = 8.0, 6.5, 7.0
+LEAD = 1.18
+PINS_SHARE = 0.5   # of the line: pins on the left, function and area on the right
+SANS, MONO = "DejaVu Sans", "DejaVu Sans Mono"  # both ship inside matplotlib: no system fonts
+PLOT_ROW_PT = 120.0   # one row of delay panels with its titles and tick labels
+PANELS_PER_ROW = 4
+CORNER_COLOURS = {"tt": "#1f4e9c", "ss": "#c0392b", "ff": "#2e8b3a"}
+EDGE_STYLES = {"rise": ("-", "o"), "fall": ("--", "s")}
 
 
-def groff(s):
+def _matplotlib():
+    try:
+        import matplotlib
+        from matplotlib.figure import Figure
+        from matplotlib.font_manager import FontProperties
+        from matplotlib.lines import Line2D
+        from matplotlib.textpath import TextToPath
+    except ImportError as e:
+        raise DatasheetError(f"matplotlib cannot be imported in {sys.executable} ({e}): "
+                             f"make setup installs it") from None
+    return matplotlib, Figure, FontProperties, Line2D, TextToPath
+
+
+def _pdf_text(text):
+    return str(text).replace("->", "\u2192")
+
+
+class Page:
+    """An A4 figure filled from the top in points; what would run past the foot or a line fails."""
+
+    def __init__(self):
+        _, Figure, self.Font, self.Line2D, TextToPath = _matplotlib()
+        self.fig = Figure(figsize=(A4_PT[0] / 72.0, A4_PT[1] / 72.0))
+        self.measure = TextToPath()
+        self.left, self.right = SIDE_PT, A4_PT[0] - SIDE_PT
+        self.y = A4_PT[1] - TOP_PT
+        self.lowest = self.y
+
+    def font(self, size, bold=False, mono=False):
+        return self.Font(family=MONO if mono else SANS, size=size,
+                         weight="bold" if bold else "normal")
+
+    def width(self, text, font):
+        return self.measure.get_text_width_height_descent(text, font, ismath=False)[0]
+
+    def down(self, dy):
+        self.y -= dy
+        self.lowest = min(self.lowest, self.y)
+
+    def put(self, x, text, font, ha="left", colour="black"):
+        self.fig.text(x / A4_PT[0], self.y / A4_PT[1], text, fontproperties=font, ha=ha,
+                      va="baseline", color=colour, parse_math=False)
+
+    def rule(self, x0, x1, y, width=0.5):
+        self.fig.add_artist(self.Line2D([x0 / A4_PT[0], x1 / A4_PT[0]],
+                                        [y / A4_PT[1], y / A4_PT[1]],
+                                        transform=self.fig.transFigure, linewidth=width,
+                                        color="black"))
+
+    def wrap(self, text, font, width):
+        lines, line = [], ""
+        for word in text.split(" "):
+            if self.width(word, font) > width:
+                raise DatasheetError(f"'{word}' is wider than the datasheet's line")
+            trial = f"{line} {word}" if line else word
+            if line and self.width(trial, font) > width:
+                lines.append(line)
+                trial = word
+            line = trial
+        return lines + [line]
+
+    def para(self, text, size=BODY_PT, bold=False, mono=False, indent=0.0, colour="black",
+             after=0.0):
+        font = self.font(size, bold, mono)
+        for line in self.wrap(_pdf_text(text), font, self.right - self.left - indent):
+            self.down(size * LEAD)
+            self.put(self.left + indent, line, font, colour=colour)
+        self.down(after)
+
+    def heading(self, text):
+        self.down(4.0)
+        self.para(text, size=10.0, bold=True, after=1.0)
+
+    def table(self, head, rows, right, size=TABLE_PT):
+        """head and rows of strings; right: the columns set flush right."""
+        plain, bold = self.font(size), self.font(size, bold=True)
+        rows = [[_pdf_text(x) for x in r] for r in rows]
+        gap = 10.0
+        widths = [max([self.width(head[k], bold)] + [self.width(r[k], plain) for r in rows])
+                  for k in range(len(head))]
+        if sum(widths) + gap * (len(head) - 1) > self.right - self.left:
+            raise DatasheetError(f"the table '{head[0]}, ...' is wider than the datasheet's line")
+        xs, x = [], self.left
+        for w in widths:
+            xs.append(x)
+            x += w + gap
+        end = x - gap
+        step = size * LEAD
+        self.down(2.0)
+        self.rule(self.left, end, self.y)
+        for k, (cells, font) in enumerate([(head, bold)] + [(r, plain) for r in rows]):
+            self.down(step)
+            for col, text in enumerate(cells):
+                if col in right:
+                    self.put(xs[col] + widths[col], text, font, ha="right")
+                else:
+                    self.put(xs[col], text, font)
+            if k == 0:
+                self.rule(self.left, end, self.y - 0.35 * step)
+                self.down(0.35 * step)
+        self.rule(self.left, end, self.y - 0.35 * step)
+        self.down(0.35 * step + 2.0)
+
+    def plot(self, arcs):
+        """One panel of delay against load per arc: a colour per corner, a line per edge."""
+        n = len(arcs)
+        panel_rows = math.ceil(n / PANELS_PER_ROW)
+        cols = math.ceil(n / panel_rows)
+        legend_pt, title_pt, foot_pt, tick_pt, gap_pt = 14.0, 12.0, 24.0, 28.0, 12.0
+        self.down(legend_pt)
+        legend_y = self.y
+        slots = max(cols, 3)  # one or two panels keep a third of the line each
+        width = (self.right - self.left - tick_pt - (slots - 1) * (tick_pt + gap_pt)) / slots
+        height = PLOT_ROW_PT - title_pt - foot_pt
+        for k, (arc, lines) in enumerate(arcs):
+            row, col = divmod(k, cols)
+            x0 = self.left + tick_pt + col * (width + tick_pt + gap_pt)
+            top = legend_y - row * PLOT_ROW_PT - title_pt
+            ax = self.fig.add_axes([x0 / A4_PT[0], (top - height) / A4_PT[1],
+                                    width / A4_PT[0], height / A4_PT[1]])
+            for corner, edge, _, loads, delays in lines:
+                style, marker = EDGE_STYLES[edge]
+                ax.plot(loads, delays, linestyle=style, marker=marker, markersize=3,
+                        linewidth=1.0, color=CORNER_COLOURS[corner])
+            ax.axvline(LOAD_PF * 1000.0, color="grey", linewidth=0.6, linestyle=":")
+            ax.set_title(_pdf_text(arc), fontsize=7.5, pad=3)
+            ax.tick_params(labelsize=6.5, length=2.5, pad=1.5)
+            ax.set_xlabel("load (fF)", fontsize=7, labelpad=1.5)
+            if col == 0:
+                ax.set_ylabel("delay (ps)", fontsize=7, labelpad=1.5)
+            ax.grid(True, linewidth=0.3, color="#cccccc")
+        handles = [self.Line2D([], [], color=CORNER_COLOURS[c], linewidth=1.0) for c, _ in CORNERS]
+        handles += [self.Line2D([], [], color="black", linestyle=s, marker=m, markersize=3,
+                                linewidth=1.0) for s, m in EDGE_STYLES.values()]
+        handles.append(self.Line2D([], [], color="grey", linewidth=0.6, linestyle=":"))
+        labels = [c for c, _ in CORNERS] + list(EDGE_STYLES) + [f"table load {LOAD_PF} pF"]
+        self.fig.legend(handles, labels, loc="lower left", ncols=len(labels), frameon=False,
+                        fontsize=7, handlelength=2.2, columnspacing=1.4, borderaxespad=0.0,
+                        bbox_to_anchor=(self.left / A4_PT[0], legend_y / A4_PT[1]))
+        self.down(panel_rows * PLOT_ROW_PT)
+
+
+def page(s):
+    """The datasheet laid out on one A4 figure; DatasheetError where it runs past the page."""
     lib_src, lef_src = s["sources"]
-    tab = "@"
-    for label, unit, cells in s["table"]:
-        if tab in label or any(tab in c for c in cells):
-            raise DatasheetError(f"'{tab}' in a table cell: {label}")
-    out = [f'.\\" Generated by juxel.views.datasheet from {lib_src} and {lef_src}; do not edit.',
-           ".nr PS 8", ".nr VS 9.5", ".nr PO 0.6i", ".nr LL 7.1i", ".nr HM 0.4i", ".nr FM 0.4i",
-           ".ds CH", ".nh", ".TL", _g(s["cell"]), ".LP", _g(s["desc"]), ".br",
-           _g(f"Generated by juxel.views.datasheet from {lib_src} and {lef_src}."),
-           ".SH", "Pins", ".LP", ".TS", f"tab({tab});", "l l r.",
-           f"pin{tab}direction{tab}capacitance at tt (fF)", "_"]
-    out += [tab.join(_g(x) for x in row) for row in s["pins"]]
-    out += [".TE", ".SH", "Function", ".LP"]
+    paper = Page()
+    paper.para(s["cell"], size=16.0, bold=True, after=2.0)
+    paper.para(s["desc"], size=9.0)
+    paper.para(f"Generated by juxel.views.datasheet from {lib_src} and {lef_src}.",
+               size=SMALL_PT, colour="#555555")
+    # two columns
+    top, left, right = paper.y, paper.left, paper.right
+    paper.right = left + PINS_SHARE * (right - left)
+    paper.heading("Pins")
+    paper.table(["pin", "direction", "capacitance at tt (fF)"], s["pins"], right={2})
+    foot = paper.y
+    paper.y, paper.left, paper.right = top, paper.right + 14.0, right
+    paper.heading("Function")
     for name, words, expr in s["function"]:
-        out += [_g(words), ".br", ".ft CR", _g(expr), ".ft R", ".br"]
-    out += [".SH", "Area", ".LP", _g(_area_line(*s["area"])), ".SH", "Figures", ".LP"]
+        paper.para(words)
+        paper.para(expr, size=7.5, mono=True, indent=8.0)
+    paper.heading("Area")
+    paper.para(_area_line(*s["area"]))
+    paper.y, paper.left = min(foot, paper.y), left
+    paper.heading("Figures")
     for c, p, r in s["runs"]:
-        out += [_g(f"Run {c} ({p}): {r}"), ".br"]
-    out += [_g(f"Kit reference: {s['kit']} from the kit's {s['kit_files']} ({s['kit_run']})"),
-            ".TS", f"tab({tab});", "l l" + " r" * (2 * len(CORNERS)) + "."]
-    out.append(tab.join(["figure", "unit"] + [x for c, _ in CORNERS for x in (c, f"kit {c}")]))
-    out.append("_")
-    out += [tab.join([_g(label), unit] + [_g(c) for c in cells]) for label, unit, cells in
-            s["table"]]
-    out += [".TE", ".LP"]
+        paper.para(f"Run {c} ({p}): {r}", size=SMALL_PT)
+    paper.para(f"Kit reference: {s['kit']} from the kit's {s['kit_files']} ({s['kit_run']})",
+               size=SMALL_PT)
+    head = ["figure", "unit"] + [x for c, _ in CORNERS for x in (c, f"kit {c}")]
+    paper.table(head, [[label, unit] + cells for label, unit, cells in s["table"]],
+                right=set(range(2, len(head))))
     for n in _notes(s):
-        out += [_g(n), ".br"]
-    return "\n".join(out) + "\n"
+        paper.para(n, size=SMALL_PT, after=1.0)
+    slews = sorted({f"{slew:g} ns" for _, lines in s["curves"] for _, _, slew, _, _ in lines
+                    if slew is not None})
+    at = f" at the middle input slew ({', '.join(slews)})" if slews else ""
+    paper.heading(f"Delay against load{at}")
+    paper.plot(s["curves"])
+    if paper.lowest < TOP_PT:
+        raise DatasheetError(f"the datasheet of {s['cell']} runs {TOP_PT - paper.lowest:.0f} pt "
+                             f"past the foot of one A4 page")
+    return paper.fig
 
 
 PAGE_RE = re.compile(rb"/Type\s*/Page(?![A-Za-z])")
@@ -470,31 +649,37 @@ def pdf_pages(data):
     return len(PAGE_RE.findall(data))
 
 
-def make_pdf(ms_path, pdf_path):
-    """groff -t -ms -Tpdf ms_path into pdf_path (through a temporary file); checks one page."""
-    if shutil.which("groff") is None:
-        raise DatasheetError("groff not found (Debian package groff)")
-    tmp = Path(str(pdf_path) + ".tmp")
-    with open(tmp, "wb") as f:
-        r = subprocess.run(["groff", "-t", "-ms", "-Tpdf", "-dpaper=a4", "-P-pa4", str(ms_path)],
-                           stdout=f, stderr=subprocess.PIPE, text=False, timeout=120)
-    err = r.stderr.decode(errors="replace").strip()
-    data = tmp.read_bytes()
-    try:
-        if r.returncode != 0 or err:  # a warning (a table too wide, say) fails too
-            first = err.splitlines()[0] if err else f"exit {r.returncode}"
-            hint = (" (no pdf device or ms macros here: Debian package groff)"
-                    if "DESC" in err or "macro file" in err else "")
-            raise DatasheetError(f"groff -Tpdf failed: {first}{hint}")
-        if not data.startswith(b"%PDF"):
-            raise DatasheetError(f"groff -Tpdf wrote {len(data)} bytes that are no PDF")
-        n = pdf_pages(data)
-        if n != 1:
-            raise DatasheetError(f"{_label(ms_path)}: the datasheet runs to {n} pages, one wanted")
-    except DatasheetError:
-        tmp.unlink(missing_ok=True)
-        raise
-    tmp.replace(pdf_path)
+def make_pdf(s, pdf_path):
+    """page(s) saved to pdf_path (through a temporary file); the file read back: one page."""
+    matplotlib = _matplotlib()[0]
+    partial = Path(str(pdf_path) + ".partial")
+    # rc_context: a user's matplotlibrc changes neither the fonts nor their embedding
+    with matplotlib.rc_context({"pdf.fonttype": 42, "pdf.compression": 6, "axes.linewidth": 0.6}):
+        fig = page(s)
+        try:
+            try:
+                # no CreationDate: the same sheet gives the same bytes
+                fig.savefig(partial, format="pdf",
+                            metadata={"Creator": "juxel.views.datasheet", "CreationDate": None})
+            except Exception as e:
+                raise DatasheetError(f"{_label(pdf_path)}: the PDF cannot be written: "
+                                     f"{type(e).__name__}: {e}") from None
+            data = partial.read_bytes() if partial.is_file() else b""
+            if not data.startswith(b"%PDF"):
+                raise DatasheetError(f"matplotlib wrote {len(data)} bytes that are no PDF")
+            n = pdf_pages(data)
+            if n != 1:
+                raise DatasheetError(f"{_label(pdf_path)}: the datasheet runs to {n} pages, "
+                                     f"one wanted")
+            try:
+                partial.replace(pdf_path)
+            except OSError as e:
+                raise DatasheetError(f"{_label(pdf_path)}: the PDF cannot be written: "
+                                     f"{type(e).__name__}: {e}") from None
+        except DatasheetError:
+            if partial.is_file():
+                partial.unlink()
+            raise
 
 
 def write(cell_name, lib_dir=None, lef=None, md=None, pdf=None, pdk_root=None):
@@ -503,14 +688,16 @@ def write(cell_name, lib_dir=None, lef=None, md=None, pdf=None, pdk_root=None):
     md = Path(md) if md else ROOT / "datasheets" / f"{cell_name}.md"
     pdf = Path(pdf) if pdf else ROOT / "build" / "datasheets" / f"{cell_name}.pdf"
     pdk_root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", "")
-    pdf.parent.mkdir(parents=True, exist_ok=True)
     try:
+        try:
+            pdf.parent.mkdir(parents=True, exist_ok=True)
+        except OSError as e:
+            raise DatasheetError(f"{_label(pdf.parent)}: no folder for the PDF: {e.strerror}")
         s = sheet(cell_name, lib_dir, lef, pdk_root)
-        ms = pdf.with_suffix(".ms")
-        ms.write_text(groff(s))
-        make_pdf(ms, pdf)
+        make_pdf(s, pdf)
     except Exception:
-        pdf.unlink(missing_ok=True)  # no stale sheet stands for a failed one
+        if pdf.is_file():
+            pdf.unlink()  # no stale sheet stands for a failed one
         raise
     md.parent.mkdir(parents=True, exist_ok=True)
     md.write_text(markdown(s))
@@ -528,7 +715,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         md, pdf = write(a.cell, a.lib_dir, a.lef, a.md, a.pdf)
-    except (DatasheetError, L.LibertyError, OSError, subprocess.SubprocessError) as e:
+    except (DatasheetError, L.LibertyError, OSError) as e:
         print(f"datasheet: {a.cell}: FAIL: {e}", file=sys.stderr)
         return 1
     print(f"datasheet: {a.cell}: {_label(md)} {_label(pdf)}")
