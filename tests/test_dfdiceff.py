@@ -27,6 +27,22 @@ def schematic_text(cell=JX):
     return re.sub(r"(?m)^M", "XM", resolve_cdl(cell.cdl))
 
 
+def magic_text():
+    """The schematic netlist as Magic writes it: ports as the CDL spells them, internal nets in
+    lower case (xm1, not XM1)."""
+    out = []
+    for ln in schematic_text().splitlines():
+        tok = ln.split()
+        if tok and tok[0].startswith("X"):
+            bare = [i for i, t in enumerate(tok) if "=" not in t]
+            for i in bare[1:-1]:
+                if tok[i] not in JX.ports:
+                    tok[i] = tok[i].lower()
+            ln = " ".join(tok)
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
 def kit_text():
     text = KIT.cdl.read_text()
     m = re.search(r"(?ms)^\.SUBCKT sg13g2_dfrbp_1 .*?^\.ENDS", text)
@@ -197,6 +213,38 @@ def test_hit_nets_missing_net_fails(lost):
                      if f" {lost} " not in f" {ln} ") + "\n"
     with pytest.raises(spice.SimError, match=lost):
         D.hit_nets(JX, text)
+
+
+@pytest.mark.parametrize("lost", ["xm2", "cxn1", "xs3"])
+def test_hit_nets_missing_net_fails_on_lower_case_nets(lost):
+    """Magic's spelling does not hide a storage node or a CDL net that is truly missing."""
+    text = "\n".join(ln for ln in magic_text().splitlines()
+                     if f" {lost} " not in f" {ln} ") + "\n"
+    with pytest.raises(spice.SimError, match=lost.upper() if lost.startswith("x") else lost):
+        D.hit_nets(JX, text)
+
+
+def test_netlist_cell_lower_case_internal_nets():
+    text = magic_text()
+    nets = D.inject.subckt_nets(text, JX.name)
+    assert "xm1" in nets and "XM1" not in nets and "Q" in nets
+    cell = D.netlist_cell(JX, D.hit_nets(JX, text))
+    assert cell.master == ("xm1", "xm2", "xm3", "xm4")
+    assert cell.slave == ("xs1", "xs2", "xs3", "xs4")
+    assert (cell.ports, cell.inputs, cell.name) == (JX.ports, JX.inputs, JX.name)
+
+
+def test_netlist_cell_keeps_the_cdl_case():
+    assert D.netlist_cell(JX, D.hit_nets(JX, schematic_text())) == JX
+
+
+@pytest.mark.parametrize("nets, match", [
+    (["Q", "xm1", "xm2", "xm3", "xs1", "xs2", "xs3", "xs4"], "XM4 is not in"),
+    (["Q", "xm1", "XM1", "xm2", "xm3", "xm4", "xs1", "xs2", "xs3", "xs4"], "spelt xm1 and XM1"),
+])
+def test_netlist_cell_missing_or_twice_fails(nets, match):
+    with pytest.raises(spice.SimError, match=match):
+        D.netlist_cell(JX, nets)
 
 
 def test_hit_nets_of_the_kit_cell():
@@ -403,6 +451,52 @@ def test_batch_keeps_order_side_by_side(tmp_path, monkeypatch):
     out = b.batch(jobs)
     assert [[g["k"] for g in r] for r in out] == [[0, 1, 2, 3, 4], [10], [20, 21, 22]]
     assert b.n == 3 + 1 + 2
+
+
+# --- a corner on fake runs: storage nodes by the netlist's spelling ------------------------------
+
+def fake_corner(monkeypatch, calls):
+    """clean, probe and run_hits that key their answers as the real ones do: rails by the
+    bench's storage names, probe levels by the hit nets, nothing flips."""
+    def clean(b, period):
+        q1 = {n: RAILS_Q1[n.upper()] for n in b.cell.storage}
+        slave = {n: r for n, r in q1.items() if n in b.cell.slave}
+        rails = {D.HIGH: {"Q=1": q1, "Q=0": {n: 1 - r for n, r in q1.items()}},
+                 D.LOW: {"Q=1": slave, "Q=0": {n: 1 - r for n, r in slave.items()}}}
+        return {}, [], rails
+
+    def probe(b, nets, rails, phase):
+        return {st: {n: rails[phase][st].get(n, 0) * V for n in nets} for st in D.STATES}
+
+    def run_hits(b, hits, probes, rails):
+        calls.append(hits)
+        return [D.inject.Outcome(h, probes[h.phase][h.state][h.net], V / 2 - h.pol * 0.1, True,
+                                 False, {}) for h in hits]
+    monkeypatch.setattr(D, "clean", clean)
+    monkeypatch.setattr(D, "probe", probe)
+    monkeypatch.setattr(D, "run_hits", run_hits)
+
+
+@pytest.mark.parametrize("text, xm1", [(schematic_text, "XM1"), (magic_text, "xm1")])
+@pytest.mark.parametrize("only", [("qcrit",), ("seu", "qcrit")])
+def test_measure_qcrit_on_either_spelling(tmp_path, monkeypatch, text, xm1, only):
+    """Magic's netlist (xm1) failed here with KeyError 'XM1': Qcrit looked its storage nodes up
+    by the cell table's spelling in probes keyed by the netlist's."""
+    (tmp_path / "cell.spice").write_text(text())
+    calls = []
+    fake_corner(monkeypatch, calls)
+    figs, lines = D.measure(JX, "*", tmp_path / "cell.spice", V, tmp_path, only,
+                            injection=(20e-12, 200e-12, [10.0, 100.0]), width=0.8e-9,
+                            period=25e-9)
+    qc = [ln for ln in lines if ln.startswith("qcrit ")]
+    assert len(qc) == 16 and qc[0].startswith(f"qcrit {xm1} Q=1 (clk-high): > Qmax (100 fC)")
+    assert {h.net for hs in calls for h in hs} >= set(D.netlist_cell(
+        JX, D.hit_nets(JX, text())).storage)
+    if "seu" in only:
+        # list charges answered from the sweep: nothing flips, so no Qcrit run at all
+        assert len(calls) == 1 and figs["seu_flips"] == 0
+    else:
+        assert len(calls) == 2       # the two list charges, all 16 searches in each
 
 
 # --- main --------------------------------------------------------------------------------------

@@ -171,6 +171,51 @@ def test_hit_nets_of_dicelat():
         dicelat.hit_nets(cell, lost)
 
 
+@pytest.mark.parametrize("nets, want", [
+    (["Q", "x1", "x2", "n2"], ("x1", "x2")),         # Magic: internal nets in lower case
+    (["Q", "X1", "X2", "n2"], ("X1", "X2")),         # klayout-pex and the CDL
+])
+def test_spelt_ignores_case(nets, want):
+    assert dicelat.spelt(("X1", "X2"), nets) == want
+
+
+@pytest.mark.parametrize("nets, match", [
+    (["Q", "x1", "n2"], "X2 is not in"),
+    (["Q", "x1", "X1", "x2"], "X1 is spelt x1 and X1"),
+])
+def test_spelt_missing_or_twice_fails(nets, match):
+    with pytest.raises(spice.SimError, match=match):
+        dicelat.spelt(("X1", "X2"), nets)
+
+
+def test_fixture_storage_in_the_netlists_spelling(tmp_path):
+    cell = dicelat.CELLS["jx_dicelat_1"]
+    text = lower_internal(resolve_cdl(cell.cdl), cell.ports)
+    (tmp_path / "magic.spice").write_text(text)
+    nets = dicelat.hit_nets(cell, text)
+    rails = {"Q=1": {"X1": 1, "X2": 0, "X3": 1, "X4": 0},
+             "Q=0": {"X1": 0, "X2": 1, "X3": 0, "X4": 1}}
+    fx = dicelat.fixture(cell, "*", tmp_path / "magic.spice", 1.2, nets, rails)
+    assert fx.states[0].storage == {"x1": 1, "x2": 0, "x3": 1, "x4": 0}
+    inject.Injector(fx, nets, 20e-12, 200e-12, tmp_path)      # every net found in the netlist
+
+
+def lower_internal(text, ports):
+    """A netlist as Magic writes it: ports as the CDL spells them, internal nets in lower
+    case (devices as X or M lines, bare words between the name and the model being nets)."""
+    out = []
+    for ln in text.splitlines():
+        tok = ln.split()
+        if tok and tok[0][0] in "XxMm":
+            bare = [i for i, t in enumerate(tok) if "=" not in t]
+            for i in bare[1:-1]:
+                if tok[i] not in ports:
+                    tok[i] = tok[i].lower()
+            ln = " ".join(tok)
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
 def test_stored_rails():
     ok = {"Q=1": {"X1": 1.19, "X2": 0.01}, "Q=0": {"X1": 0.0, "X2": 1.2}}
     assert dicelat.stored_rails(ok, 1.2) == {"Q=1": {"X1": 1, "X2": 0}, "Q=0": {"X1": 0, "X2": 1}}

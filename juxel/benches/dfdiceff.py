@@ -9,9 +9,11 @@ Contract
     net5/net2; RESET_B but no SET_B, so its SET_B pulses are skipped and a text line says so).
     Which rail each storage node holds is read from the clean run, never assumed: each node
     within RAIL_BAND (10 %) of VDD of a rail, on the other rail in the other state, and the
-    slave's rails the same in both clock phases, else the run fails. The kit cell is judged
-    after extraction: build/kit/pex/sg13g2_dfrbp_1.spice, made by juxel.extract from the kit's
-    GDS and CDL when it is missing or --extract is given.
+    slave's rails the same in both clock phases, else the run fails. Storage nodes go by the
+    netlist's spelling, matched without case (Magic writes xm1, klayout-pex keeps the CDL's XM1),
+    and the text lines name them so. The kit cell is judged after extraction:
+    build/kit/pex/sg13g2_dfrbp_1.spice, made by juxel.extract from the kit's GDS and CDL when it
+    is missing or --extract is given.
   Spec: VDD from the corner; W = set.width_ps and T = 1 / clock.rate_mhz (H = T / 2) from
     SIGNOFF_SET_WIDTH_PS / SIGNOFF_CLOCK_RATE_MHZ, else spec/default.yaml; the injection keys
     from inject.injection_spec. A value that is not a finite number > 0 fails the run.
@@ -130,7 +132,7 @@ import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from juxel.benches import dicelat, inject, spice
@@ -425,6 +427,14 @@ def hit_nets(cell, netlist_text):
     """Every net of the netlist's subcircuit but the supplies and the input pins; every CDL net
     (but those) and every storage node must be there (dicelat.hit_nets)."""
     return dicelat.hit_nets(cell, netlist_text)
+
+
+def netlist_cell(cell, nets):
+    """cell with its storage nodes spelt as the netlist spells them (dicelat.spelt): the rails,
+    the probes and the sweep's table are then keyed alike, xm1 on Magic's netlist, XM1 on the
+    CDL's and klayout-pex's."""
+    return replace(cell, master=dicelat.spelt(cell.master, nets),
+                   slave=dicelat.spelt(cell.slave, nets))
 
 
 CLEAN_D = (0, 1, 1, 0, 0)          # D in cycles 0..4 of the clean run
@@ -863,8 +873,9 @@ def measure(cell, head, netlist, vdd, folder, only=PARTS, injection=None, width=
     tr, tf, charges = injection or inject.injection_spec()
     width = width if width is not None else spec_value("set.width_ps") * 1e-12
     period = period if period is not None else 1e-6 / spec_value("clock.rate_mhz")
-    b = Bench(cell, head, Path(netlist), float(vdd), folder, tr, tf, jobs)
     nets = hit_nets(cell, Path(netlist).read_text())
+    cell = netlist_cell(cell, nets)
+    b = Bench(cell, head, Path(netlist), float(vdd), folder, tr, tf, jobs)
     figs, lines, walls = {}, [], []
     cf, cl, rails = clean(b, period)
     walls.append(f"clean {time.monotonic() - t0:.1f} s")

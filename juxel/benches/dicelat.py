@@ -143,8 +143,25 @@ def hit_nets(cell, netlist_text):
     missing += [n for n in cell.storage if n.upper() not in have and n not in missing]
     if missing:
         raise spice.SimError(f"nets {missing} of {cell.name} are not in the netlist")
-    # the storage nodes spelt as the netlist spells them
     return nets
+
+
+def spelt(names, nets):
+    """names (the cell table's, e.g. XM1) as the netlist spells them among nets. Magic writes
+    internal nets in lower case, klayout-pex keeps the CDL's case, and ngspice reads either, so
+    the match ignores case; a name missing from nets or spelt there two ways fails."""
+    by_upper = {}
+    for n in nets:
+        by_upper.setdefault(n.upper(), []).append(n)
+    out = []
+    for n in names:
+        got = by_upper.get(n.upper(), [])
+        if not got:
+            raise spice.SimError(f"net {n} is not in the netlist")
+        if len(got) > 1:
+            raise spice.SimError(f"net {n} is spelt {' and '.join(got)} in the netlist")
+        out.append(got[0])
+    return tuple(out)
 
 
 def stored_rails(levels, vdd):
@@ -167,12 +184,12 @@ def stored_rails(levels, vdd):
 def fixture(cell, head, netlist, vdd, nets, rails):
     """rails: stored_rails of the timing run, by the cell table's storage names."""
     text = Path(netlist).read_text()
-    spelt = {n.upper(): n for n in nets}
-    q1 = {spelt[n.upper()]: r for n, r in rails["Q=1"].items()}
+    names = dict(zip(cell.storage, spelt(cell.storage, nets)))
+    q1 = {names[n]: r for n, r in rails["Q=1"].items()}
     lines = [f"VDD vdd 0 {vdd}", "VSS vss 0 0", "VD d 0 {dv}", "VG gate 0 0"]
     lines += [f"V{p} {_top(p)} 0 {vdd}" for p in cell.idle_high]
     lines += [f"CL q 0 {CLOAD:.6g}", instance_line(cell, text)]
-    q0 = {spelt[n.upper()]: r for n, r in rails["Q=0"].items()}
+    q0 = {names[n]: r for n, r in rails["Q=0"].items()}
     states = [inject.State("Q=1", {"dv": 0.0}, q1), inject.State("Q=0", {"dv": vdd}, q0)]
     return inject.Fixture(head, Path(netlist), cell.name, "X1", "\n".join(lines), vdd, states,
                           {p: _top(p) for p in cell.ports})
