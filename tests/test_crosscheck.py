@@ -3,8 +3,10 @@ chain's own delay, A to AD, measured alone on the same extracted netlist (juxel.
 
 A pulse on A is rejected while the delayed copy AD has not crossed before A returns, so each
 polarity's rejection width lies a little above the chain delay of the same edge: the C-element
-needs some overlap to switch X. Measured (run: this test, 2026-12-22, start sizing): tt 1254 /
-1345 ps widths against 1018 / 1175 ps chain delays, ff 851 / 952 against 690 / 843 ps.
+needs some overlap to switch X. Measured (run: this test's two simulations on build/pex from
+`make cells`, 2026-12-23, start sizing with l_dly 1.31 um): tt 1343 / 1448 ps widths against
+1099 / 1274 ps chain delays, ff 909 / 1024 against 745 / 915 ps, ss 2266 / 2245 against
+1871 / 1962 ps. test_judge_limits keeps the figures of the 2026-12-22 run at l_dly 1.25 um.
 Bounds: width / chain delay in 1.0..1.5 per polarity catches a factor of 2 either way; at tt and
 ff the chain's falling edge is the slower by more than 100 ps, and so must be the negative width,
 which catches swapped polarities. (At ss the two widths lie within 30 ps of each other in the
