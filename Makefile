@@ -20,22 +20,23 @@ cells: setup
 	  --out build/verilog/$$c.v || exit 1; done
 pex: cells
 
-# views: the LEF and sizing.param, then each cell's Verilog model (build/verilog/CELL.v, written by
-# `make cells` with its specify block from lib/juxel_tt.lib, copied to cells/CELL/CELL.v) and
-# datasheet from lib/juxel_{tt,ss,ff}.lib (datasheets/CELL.md, build/datasheets/CELL.pdf).
+# views: the LEF and sizing.param, the Liberty of `make lib` (build/lib/juxel_CORNER.lib to lib/),
+# then each cell's Verilog model (its specify block written again from the new lib/juxel_tt.lib,
+# copied to cells/CELL/CELL.v) and datasheet (datasheets/CELL.md, build/datasheets/CELL.pdf).
 views: cells
 	$(PY) -m juxel views $(CELLS)
-	@for c in tt ss ff; do test -f lib/juxel_$$c.lib || { echo "make views: no lib/juxel_$$c.lib: \
-	run make lib first" >&2; exit 1; }; done
-	@for c in $(CELLS); do \
-	  cp build/verilog/$$c.v cells/$$c/$$c.v && echo "views: $$c: cells/$$c/$$c.v" && \
-	  $(PY) -m juxel.views.datasheet $$c || exit 1; done
+	@for c in tt ss ff; do test -f build/lib/juxel_$$c.lib || { echo "make views: no \
+	build/lib/juxel_$$c.lib: run make lib first" >&2; exit 1; }; cp build/lib/juxel_$$c.lib lib/ || exit 1; done
+	@for c in $(CELLS); do $(PY) -m juxel.views.verilog $$c --lib lib/juxel_tt.lib \
+	  --out build/verilog/$$c.v && cp build/verilog/$$c.v cells/$$c/$$c.v && \
+	  echo "views: $$c: cells/$$c/$$c.v" && $(PY) -m juxel.views.datasheet $$c || exit 1; done
 
-# Liberty of every cell at tt, ss, ff from our own ngspice runs on build/pex/CELL.spice
-# (juxel.characterise, one session a cell and corner); writes lib/juxel_CORNER.lib. Not run in CI:
-# signoff's arcs simulates the committed files again. Prints its core-minutes.
+# Liberty of every cell at tt, ss, ff from our own ngspice runs on the netlists that `signoff
+# extract` writes (Magic's, the ones every signoff check simulates), into build/lib/ (juxel.characterise,
+# one worker a job). CI runs it after `make cells`; [[rebuilt]] holds lib/ equal to build/lib/.
 lib: setup
-	$(PY) -m juxel cells $(CELLS)
+	@for c in $(CELLS); do test -f build/gds/$$c.gds || { $(MAKE) cells && break; } || exit 1; done
+	signoff extract signoff/juxel.toml $(CELLS)
 	$(PY) -m juxel.characterise --cells $(CELLS) --jobs $(JOBS)
 
 loop: setup

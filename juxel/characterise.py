@@ -1,50 +1,60 @@
-"""juxel.characterise: Liberty from the project's own ngspice runs on the klayout-pex netlist.
+"""juxel.characterise: Liberty from the project's own ngspice runs on the netlist that `signoff
+extract` writes (Magic), the one every signoff check simulates.
 
 Contract
   Input: a cell of CELLS (its logic model below: a buffer, a latch, or an ff, edge-triggered on
     CLK rising, with preset SET_B and clear RESET_B active low, clear winning), a corner of the
-    spec (name, process, vdd, temp_c), the extracted netlist build/pex/CELL.spice (the one
-    signoff's arcs simulates: [library] extracted) and lef/CELL.lef (the area).
-  One ngspice session per cell and corner (one thread): a deck with the cell, an ideal source on
-    every pin and supply, a capacitor on the output, and a .control part that runs every trial
-    in turn (alter the PWL sources and the load, tran, wrdata) and the constraint bisections.
+    spec (name, process, vdd, temp_c), the extracted netlist NETLIST-DIR/CELL.spice and
+    lef/CELL.lef (the area).
+  Work is split into jobs, one ngspice process (one thread) each, run side by side:
+    edges PIN LOAD  one transient at one output load that walks the cell's logic model from the
+                    DC operating point of a start vector through every toggle of PIN at every
+                    input slew: each toggle that moves the output (an arc, from each of its side
+                    states) and, at the lightest load, each toggle that leaves it (pin energy per
+                    `when`, and pin capacitance). Between them the walk takes the shortest path
+                    of quick lead-in edges (QUICK slew) through the logic model.
+    leak            one transient that walks to every stable state and holds it LEAK_HOLD.
+    constraints     the setup and hold bisections in ngspice's control language, each search
+                    after the first of its kind seeded from a neighbouring search.
   Conventions (those of the kit's Liberty): inputs are straight ramps whose 20 %-80 % time is the
     slew (the whole ramp is slew / 0.6), delays 50 % to 50 %, output slews 20 %-80 %
     (slew_derate_from_library 1), time in ns, capacitance in pF, energy in pJ, leakage in pW.
-  Each trial starts from the DC operating point of a vector that sets the state (a latch
-    transparent; an ff with clear or preset low), walks to its start state with 50 ps edges STEP
-    apart, then makes its event.
-  Tables: 3 x 3 (GRID_SLEW x GRID_LOAD). A delay is that of the slowest side state (every start
-    state from which the related pin's edge makes the output edge); its transition is that
-    state's; internal energy is the mean over those states. Internal energy of an arc is what
-    VDD delivers over the window, less the standing current, less C_load VDD^2 on a rising
-    output. Pin energy (no output change) is per side state (`when`), by input slew.
+  Windows: a measured edge owns the time from the start of its ramp to the start of the next
+    edge's ramp (its ramp and the cell's settle time at the corner's process); a lead-in edge
+    is followed by the cell's lead time. At the end of every window the output must lie within
+    END_BAND of the swing of the level the logic model gives, else the job fails.
+  Tables: 3 x 3 (GRID_SLEW x GRID_LOAD). A delay is that of the slowest side state; its
+    transition is that state's; internal energy is the mean over the side states. Internal
+    energy of an edge is what VDD delivers over its window, less the standing current (the mean
+    of the window's last LEAK_WINDOW), less C_load VDD^2 on a rising output. Pin energy (no
+    output change) is per side state (`when`), by input slew; the output may not move past
+    STAND_BAND of the swing there.
   Capacitance: charge of the pin's source over the swing, every edge at the first slew and the
     lightest load; rise_ and fall_capacitance are the means of each edge, capacitance theirs.
-  Leakage: VDD x the standing VDD current at the end of a trial, per stable state (mean of the
-    last LEAK_WINDOW of the run); cell_leakage_power the mean of the states.
-  Constraints (scalar): by bisection, BISECT steps over [lo, hi], at 50 ps slews and the
-    lightest load; a trial "works" when the output ends within 30 % of the swing of the right
-    rail and an output that should stand never passes 50 % of the swing. The figure is the
-    least offset that works (the last step that worked). An ff's setup and hold (D against CLK
-    rising) are searched from both stored levels with CLK low and D at the other level (one where
-    Q switches, one where Q stands); the greater of the two is written.
-  Failures raise CharError: ngspice missing or failing, a trial file missing, short or not
-    numbers, an edge that never crosses its thresholds, a bisection whose ends do not bracket.
-    Nothing is written for a failed cell and corner.
+  Leakage: VDD x the mean VDD current over the last LEAK_AVERAGE of each hold.
+  Constraints (scalar): by bisection at QUICK slews and the lightest load; a trial works when
+    the output ends within END_BAND of the swing of the right rail and, where it should stand,
+    never passes STAND_BAND. The figure is the least offset that works (the last step that
+    worked). A search seeded from a neighbour starts on a bracket of +-SEED_SPAN around the
+    neighbour's figure and bisects BISECT_SEEDED times; where that bracket does not hold, it
+    falls back to the whole window and BISECT steps. An ff's setup and hold (D against CLK
+    rising) are searched from both stored levels; the greater of the two is written.
+  Failures raise CharError: ngspice missing or failing, a run file missing, short or not
+    numbers, an edge that never crosses its thresholds, a window that ends off its level, a
+    bisection whose ends do not bracket. Nothing is written for a failed cell and corner.
 
   python -m juxel.characterise [--cells C ...] [--corners tt ss ff] [--jobs N] [--out DIR]
       [--netlist-dir DIR] [--lef-dir DIR] [--work DIR]
-    writes DIR/juxel_CORNER.lib (default lib/) from WORK/CELL/CORNER/result.json (default
-    build/lib), netlists NETLIST-DIR/CELL.spice (default build/pex), areas LEF-DIR/CELL.lef
-    (default lef/), and prints each session's wall time and the core-minutes of the whole (one
-    core a session). A failed session or a missing LEF writes no library.
+    writes DIR/juxel_CORNER.lib (default build/lib) from netlists NETLIST-DIR/CELL.spice
+    (default build/extracted), areas LEF-DIR/CELL.lef (default lef/), job folders
+    WORK/CELL/CORNER/JOB (default build/char), and prints each job's wall time and each cell's
+    and corner's core-seconds. A failed job or a missing LEF writes no library.
 """
 import argparse
 import concurrent.futures
-import datetime
 import itertools
 import json
+import math
 import os
 import re
 import shutil
@@ -52,7 +62,7 @@ import subprocess
 import sys
 import time
 from collections import deque
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -67,9 +77,26 @@ GRID_SLEW = (0.0186e-9, 0.3294e-9, 1.263e-9)  # s, 20 %-80 % (values of the kit'
 GRID_LOAD = (0.001e-12, 0.0234e-12, 0.108e-12)  # F (values of the kit's own index)
 QUICK = 50e-12        # slew of the lead-in edges and of the constraint trials
 SLEW_SPAN = 0.6       # 80 % - 20 %
-LEAK_WINDOW = 0.5e-9  # s
+LEAK_WINDOW = 0.5e-9  # s: standing current at the end of an edge's window
+LEAK_HOLD = 1e-6      # s: a stable state is held this long for leakage
+LEAK_AVERAGE = 100e-9  # s: leakage is the mean of the hold's last part
+END_BAND = 0.10       # of the swing: the output's level at the end of a window or a trial
+STAND_BAND = 0.50     # of the swing: how far an output that should stand may move
 BISECT = 11
-TMAX = 100e-12        # s, the longest time step of a timing trial (20 ps and 5 ps: delays within 0.4 %)
+BISECT_SEEDED = 5
+SEED_SPAN = 50e-12    # s: half the bracket of a seeded search
+QUIET = 2e-6          # A: VDD current that counts as activity at the end of a window
+EDGE_GUARD = 50e-12   # s: the end of a window left out of the activity check
+LOAD_SETTLE = {"tt": 17e-9 / 1e-12, "ss": 27e-9 / 1e-12, "ff": 13e-9 / 1e-12}  # s/F more per load
+TMAX = 500e-12        # s: longest time step of an edge run
+TMAX_LEAK = 5e-9
+TMAX_BISECT = 200e-12
+# After the header's reltol 1e-4: edge runs at 3e-4 keep delays within 0.2 % and output slews within
+# 2.8 % or 1.2 ps of 1e-4 with 20 ps steps (jx_dfdiceff_1 at tt, runs CLK 1 and SET_B 0 of
+# docs/liberty.md); 1e-3 put light-load slews 11 % off. Constraint and leakage runs only decide
+# levels and take 1e-3. Gear, not trapezoidal: the latter rings in the supply current.
+OPTIONS = ".option reltol=3e-4 method=gear chgtol=1e-16"
+OPTIONS_LEVELS = ".option reltol=1e-3 method=gear chgtol=1e-16"
 
 
 class CharError(Exception):
@@ -83,9 +110,10 @@ class Cell:
     name: str
     inputs: tuple
     output: str
-    step: float          # s between lead-in edges, and the settle time after an event
     starts: tuple        # vectors whose DC operating point is unique
     kind: str            # "buffer", "latch" or "ff"
+    settle: dict         # process -> s after a measured edge's ramp
+    lead: dict           # process -> s after a lead-in edge
 
     def next_q(self, v, q, prev=None):
         """v: dict pin -> 0/1; q: stored level (None for a buffer); prev: the vector before v (an
@@ -100,14 +128,23 @@ class Cell:
             return v["D"] if prev is not None and not prev["CLK"] and v["CLK"] else q
         return v["D"] if v["GATE"] else q
 
+    def window(self, table, process, load=0.0):
+        """The cell's time at a process and output load; a process it has no figure for takes
+        the longest."""
+        per_load = LOAD_SETTLE.get(process, max(LOAD_SETTLE.values()))
+        return table.get(process, max(table.values())) + load * per_load
+
 
 CELLS = {
-    "jx_setfilt_1": Cell("jx_setfilt_1", ("A",), "Y", 10e-9, ((0,), (1,)), "buffer"),
-    "jx_dicelat_1": Cell("jx_dicelat_1", ("D", "GATE", "SET_B", "RESET_B"), "Q", 5e-9,
-                         ((0, 1, 1, 1), (1, 1, 1, 1)), "latch"),
+    "jx_setfilt_1": Cell("jx_setfilt_1", ("A",), "Y", ((0,), (1,)), "buffer",
+                         {"tt": 3.0e-9, "ss": 4.8e-9, "ff": 2.4e-9}, {"tt": 3.0e-9, "ss": 4.8e-9, "ff": 2.4e-9}),
+    "jx_dicelat_1": Cell("jx_dicelat_1", ("D", "GATE", "SET_B", "RESET_B"), "Q",
+                         ((0, 1, 1, 1), (1, 1, 1, 1)), "latch",
+                         {"tt": 2.0e-9, "ss": 3.2e-9, "ff": 2.0e-9}, {"tt": 2.0e-9, "ss": 3.2e-9, "ff": 2.0e-9}),
     # starts: clear, and preset, asserted (both write master and slave whatever CLK is)
-    "jx_dfdiceff_1": Cell("jx_dfdiceff_1", ("D", "CLK", "SET_B", "RESET_B"), "Q", 8e-9,
-                          ((0, 0, 1, 0), (0, 0, 0, 1)), "ff"),
+    "jx_dfdiceff_1": Cell("jx_dfdiceff_1", ("D", "CLK", "SET_B", "RESET_B"), "Q",
+                          ((0, 0, 1, 0), (0, 0, 0, 1)), "ff",
+                          {"tt": 4.6e-9, "ss": 7.4e-9, "ff": 3.5e-9}, {"tt": 4.0e-9, "ss": 6.4e-9, "ff": 3.0e-9}),
 }
 # Liberty timing group of an arc, by (related pin, output edge): (timing_type, when or None).
 LATCH_ARCS = {
@@ -118,7 +155,6 @@ LATCH_ARCS = {
     ("RESET_B", 0): ("clear", None),
     ("RESET_B", 1): ("preset", None),  # RESET_B released under SET_B low, or transparent with D high
 }
-LEAK_HOLD = 2e-6   # s: a stable state is held this long (the last 100 ns are averaged) for leakage
 # Scalar constraints of the latch: (pin, kind, timing_type, related).
 LATCH_CONSTRAINTS = (("D", "setup", "setup_falling", "GATE"), ("D", "hold", "hold_falling", "GATE"))
 # The flip-flop: Q changes only on CLK rising, SET_B falling (preset), RESET_B falling (clear) and
@@ -137,37 +173,68 @@ CONSTRAINTS = {"latch": LATCH_CONSTRAINTS, "ff": FF_CONSTRAINTS}
 CLOCK = {"latch": "GATE", "ff": "CLK"}
 
 
+def toggle(cell, state, pin):
+    """The stable state after pin toggles in state (vector, q)."""
+    v, q = state
+    i = cell.inputs.index(pin)
+    w = tuple(b ^ (k == i) for k, b in enumerate(v))
+    return w, cell.next_q(dict(zip(cell.inputs, w)), q, dict(zip(cell.inputs, v)))
+
+
+def output(cell, state):
+    v, q = state
+    return v[0] if cell.kind == "buffer" else q
+
+
+def start_state(cell, v):
+    q = cell.next_q(dict(zip(cell.inputs, v)), None)
+    if q is None:
+        raise CharError(f"{cell.name}: start vector {v} sets no state")
+    return v, q
+
+
 def states(cell):
     """Every stable state (vector tuple, q) reachable from the cell's start vectors, with the
     shortest path of vectors to it: {state: [vector, ...]} (the path starts at a start vector)."""
     seen = {}
     queue = deque()
     for v in cell.starts:
-        q = cell.next_q(dict(zip(cell.inputs, v)), None)
-        if q is None:
-            raise CharError(f"{cell.name}: start vector {v} sets no state")
-        seen[(v, q)] = [v]
-        queue.append((v, q))
+        s = start_state(cell, v)
+        seen[s] = [v]
+        queue.append(s)
     while queue:
-        v, q = queue.popleft()
-        for i in range(len(v)):
-            w = tuple(b ^ (k == i) for k, b in enumerate(v))
-            s = (w, cell.next_q(dict(zip(cell.inputs, w)), q, dict(zip(cell.inputs, v))))
-            if s not in seen:
-                seen[s] = seen[(v, q)] + [w]
-                queue.append(s)
+        s = queue.popleft()
+        for pin in cell.inputs:
+            t = toggle(cell, s, pin)
+            if t not in seen:
+                seen[t] = seen[s] + [t[0]]
+                queue.append(t)
     return seen
 
 
 def changes(cell):
     """[(start state, moved pin, new state)] for every single-pin toggle of every stable state."""
-    out = []
-    for (v, q) in states(cell):
-        for i, pin in enumerate(cell.inputs):
-            w = tuple(b ^ (k == i) for k, b in enumerate(v))
-            out.append(((v, q), pin, (w, cell.next_q(dict(zip(cell.inputs, w)), q,
-                                                     dict(zip(cell.inputs, v))))))
-    return out
+    return [(s, pin, toggle(cell, s, pin)) for s in states(cell) for pin in cell.inputs]
+
+
+def route(cell, a, b):
+    """The shortest list of pins whose toggles take state a to state b."""
+    back = {a: None}
+    queue = deque([a])
+    while queue:
+        s = queue.popleft()
+        if s == b:
+            pins = []
+            while back[s] is not None:
+                s, pin = back[s]
+                pins.append(pin)
+            return pins[::-1]
+        for pin in cell.inputs:
+            t = toggle(cell, s, pin)
+            if t not in back:
+                back[t] = (s, pin)
+                queue.append(t)
+    raise CharError(f"{cell.name}: no path from {a} to {b}")
 
 
 def when_text(cell, v, q, skip):
@@ -178,78 +245,160 @@ def when_text(cell, v, q, skip):
     return "*".join(words) or "1"
 
 
-# --- trials and the deck ------------------------------------------------------------------
+# --- runs: one transient that walks the logic model ---------------------------------------
 
 @dataclass
-class Trial:
-    key: tuple           # ("arc", related, output after) or ("pin", pin, when); bisections: their key
-    path: list           # vectors from a start vector to the start state
-    events: list         # [(pin, offset from the first event, slew)]
+class Point:
+    """What a measured edge stands for: ("arc", related, output after) or ("pin", pin, when)."""
+    key: tuple
+    pin: str
+    start: tuple         # state before
+    edge: int            # the pin's new level
+    i: int               # slew index
+    j: int               # load index
+
+
+@dataclass
+class Edge:
+    pin: str
+    slew: float
+    before: tuple
+    after: tuple
+    point: Point = None  # None: a lead-in edge
+    hold: float = 0.0    # a leakage hold after the edge (s)
+    t0: float = 0.0      # start of the ramp
+    t1: float = 0.0      # end of the window
+
+    @property
+    def ramp(self):
+        return self.slew / SLEW_SPAN
+
+
+@dataclass
+class Run:
+    cell: Cell
+    start: tuple         # start state; the run begins at its DC operating point
     load: float
-    settle: float
-    start: tuple = None  # start state (vector, q)
-    edge: int = None     # the last event's new level
-    i: int = 0           # slew index
-    j: int = 0           # load index
-
-    def times(self, step):
-        """(time of the first event's 50 % point, end of the run); a trial with no event holds its
-        start state for settle after the lead-in."""
-        ramp = max((s for _, _, s in self.events), default=QUICK) / SLEW_SPAN
-        t0 = (len(self.path)) * step + ramp
-        last = max((o for _, o, _ in self.events), default=0.0)
-        return t0, t0 + max(last, 0) + ramp + self.settle
+    edges: list = field(default_factory=list)
+    holds: list = field(default_factory=list)   # [(state, t0, t1)] leakage holds
+    tend: float = 0.0
 
 
-def pwl(cell, trial, vdd, step):
-    """{pin: [(t, V), ...]}: the lead-in edges at k*step (k >= 1), then the events."""
-    t0, tend = trial.times(step)
+def edge_targets(cell, pin, j, slews=GRID_SLEW, sides=None):
+    """Targets of job 'edges pin j': [(state, Point)] for every toggle of pin that moves the
+    output, at every slew, from each side state (or, given sides {(output after, slew index):
+    state}, from that state alone); and at the lightest load (j == 0) every toggle that leaves
+    the output, at the first slew (the others: pin_targets)."""
+    out = []
+    for i in range(len(slews)):
+        for s0, p, s1 in changes(cell):
+            if p != pin:
+                continue
+            y0, y1 = output(cell, s0), output(cell, s1)
+            edge = s1[0][cell.inputs.index(pin)]
+            if y0 != y1:
+                if sides is None or sides.get((y1, i)) == s0:
+                    out.append((s0, Point(("arc", pin, y1), pin, s0, edge, i, j)))
+            elif j == 0 and i == 0:
+                out.append((s0, Point(("pin", pin, when_text(cell, *s0, pin)), pin, s0, edge, 0, 0)))
+    return out
+
+
+def pin_targets(cell, pin, refs, slews=GRID_SLEW):
+    """Targets of job 'pins pin': the toggles that leave the output from the reference state of
+    each edge (refs {edge: state}) at every slew but the first."""
+    out = []
+    for edge, s0 in sorted(refs.items()):
+        if toggle(cell, s0, pin)[0][cell.inputs.index(pin)] != edge or \
+                output(cell, toggle(cell, s0, pin)) != output(cell, s0):
+            raise CharError(f"{cell.name}: reference state {s0} of {pin} is no toggle to {edge} that leaves the output")
+        for i in range(1, len(slews)):
+            out.append((s0, Point(("pin", pin, when_text(cell, *s0, pin)), pin, s0, edge, i, 0)))
+    return out
+
+
+def reference_states(points, pin):
+    """{edge: state}: per edge of pin, the toggle that leaves the output whose energy at the first
+    slew is the median among its states (the lower of the middle two; ties by state)."""
+    rows = {}
+    for pt, m in points:
+        if pt.key[0] == "pin" and pt.pin == pin and pt.i == 0:
+            rows.setdefault(pt.edge, []).append((m["energy"], pt.start))
+    return {edge: sorted(r)[(len(r) - 1) // 2][1] for edge, r in rows.items()}
+
+
+def slowest_sides(points):
+    """{(related, output after, slew index): state} of the slowest side state of each arc among
+    measured points [(Point, figures)]."""
+    best = {}
+    for pt, m in points:
+        if pt.key[0] != "arc":
+            continue
+        k = (pt.key[1], pt.key[2], pt.i)
+        if k not in best or m["delay"] > best[k][0]:
+            best[k] = (m["delay"], pt.start)
+    return {k: v[1] for k, v in best.items()}
+
+
+def walk(cell, targets, slews, process, load, hold=0.0):
+    """Edges from the first start vector through every target (greedy: the nearest first, ties in
+    list order). targets: [(state, Point or None)]; a None point is a leakage hold of that
+    state (no edge). Returns a Run with times set."""
+    cur = start_state(cell, cell.starts[0])
+    run = Run(cell, cur, load)
+    left = list(targets)
+    lead = cell.window(cell.lead, process, load)
+    settle = cell.window(cell.settle, process, load)
+    t = lead
+    while left:
+        dist = {}
+        for k, (s, _) in enumerate(left):
+            if s not in dist:
+                dist[s] = len(route(cell, cur, s))
+        k = min(range(len(left)), key=lambda k: (dist[left[k][0]], k))
+        s, pt = left.pop(k)
+        for pin in route(cell, cur, s):
+            nxt = toggle(cell, cur, pin)
+            e = Edge(pin, QUICK, cur, nxt)
+            e.t0, e.t1 = t, t + e.ramp + lead
+            t = e.t1
+            run.edges.append(e)
+            cur = nxt
+        if pt is None:
+            run.holds.append((cur, t, t + hold))
+            t += hold
+            continue
+        nxt = toggle(cell, cur, pt.pin)
+        e = Edge(pt.pin, slews[pt.i], cur, nxt, pt)
+        e.t0, e.t1 = t, t + e.ramp + settle
+        t = e.t1
+        run.edges.append(e)
+        cur = nxt
+    run.tend = t
+    return run
+
+
+def pwl(cell, run, vdd):
+    """{pin: [(t, V), ...]} of a run."""
     out = {}
-    for i, pin in enumerate(cell.inputs):
-        level = trial.path[0][i]
+    for pin in cell.inputs:
+        level = run.start[0][cell.inputs.index(pin)]
         pts = [(0.0, level * vdd)]
-        edges = [(k * step, QUICK) for k in range(1, len(trial.path))
-                 if trial.path[k][i] != trial.path[k - 1][i]]
-        edges += [(t0 + off, s) for p, off, s in trial.events if p == pin]
-        for t, s in sorted(edges):
-            ramp = s / SLEW_SPAN
-            if t - ramp / 2 <= pts[-1][0]:
-                raise CharError(f"{cell.name}: edges of {pin} overlap at {t:.4g} s")
-            pts.append((t - ramp / 2, level * vdd))
+        for e in run.edges:
+            if e.pin != pin:
+                continue
+            if e.t0 <= pts[-1][0]:
+                raise CharError(f"{cell.name}: edges of {pin} overlap at {e.t0:.4g} s")
+            pts.append((e.t0, level * vdd))
             level ^= 1
-            pts.append((t + ramp / 2, level * vdd))
-        pts.append((tend + step, level * vdd))
+            pts.append((e.t0 + e.ramp, level * vdd))
+        pts.append((run.tend + 1e-9, level * vdd))
         out[pin] = pts
     return out
 
 
 def _node(pin):
     return pin.lower()
-
-
-def deck(cell, corner, netlist, trials, bisections, step):
-    """The whole session: trials (wrdata t{k}.txt) then bisections (echo lines)."""
-    vdd = float(corner["vdd"])
-    ports = list(cell.inputs) + [cell.output, "VDD", "VSS"]
-    lines = [f"* juxel.characterise: {cell.name} at {corner['name']} (generated)",
-             spice.header(corner).rstrip(),
-             f".include {netlist}",
-             f"xdut {' '.join(_node(p) for p in _ports_in_order(netlist, cell, ports))} {cell.name}",
-             f"vvdd vdd 0 {vdd}", "vvss vss 0 0",
-             f"cload {_node(cell.output)} 0 1f",
-             ".option method=gear chgtol=1e-16 trtol=1"]
-    first = pwl(cell, trials[0], vdd, step) if trials else {p: [(0, 0), (1, 0)] for p in cell.inputs}
-    for pin in cell.inputs:
-        lines.append(f"v{_node(pin)} {_node(pin)} 0 pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in first[pin]) + ")")
-    probes = " ".join([*(f"v({_node(p)})" for p in cell.inputs), f"v({_node(cell.output)})", "i(vvdd)",
-                       *(f"i(v{_node(p)})" for p in cell.inputs)])
-    lines += [".control", "set wr_singlescale", "set noaskquit", f"save {probes}"]
-    for k, tr in enumerate(trials):
-        lines += _trial_lines(cell, tr, vdd, step, f"t{k}.txt", probes)
-    for k, b in enumerate(bisections):
-        lines += _bisection_lines(cell, b, vdd, step, k)
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
 
 
 def _ports_in_order(netlist, cell, ports):
@@ -263,178 +412,34 @@ def _ports_in_order(netlist, cell, ports):
     return found
 
 
-def _alter_lines(cell, tr, vdd, step):
-    src = pwl(cell, tr, vdd, step)
-    out = [f"alter @v{_node(p)}[pwl] = [ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in src[p]) + " ]"
-           for p in cell.inputs]
-    out.append(f"alter cload = {tr.load:.6e}")
-    return out
+def _probes(cell):
+    return " ".join([*(f"v({_node(p)})" for p in cell.inputs), f"v({_node(cell.output)})", "i(vvdd)",
+                     *(f"i(v{_node(p)})" for p in cell.inputs)])
 
 
-def _tran(tr, step):
-    t0, tend = tr.times(step)
-    if not tr.events:  # leakage: only the last 100 ns are kept
-        return f"tran 1e-11 {tend:.6e} {tend - 100e-9:.6e} 5e-9"
-    ramp = max(s for _, _, s in tr.events) / SLEW_SPAN
-    tstart = max(0.0, t0 - ramp - 0.2e-9)
-    tmax = TMAX
-    return f"tran {tmax / 4:.4e} {tend:.6e} {tstart:.6e} {tmax:.4e}"
-
-
-def _trial_lines(cell, tr, vdd, step, file, probes):
-    return _alter_lines(cell, tr, vdd, step) + [_tran(tr, step), f"wrdata {file} {probes}", "destroy all"]
-
-
-@dataclass
-class Bisection:
-    key: tuple           # (pin, kind, edge) e.g. ("D", "setup", 1)
-    path: list           # to the start state
-    first: str           # pin of the first event
-    second: str          # pin of the second event (at offset x after the first)
-    lo: float
-    hi: float
-    target: int          # the output level that must hold at the end
-    stands: bool         # the output must not move past 50 % at all
-
-
-def _bisection_lines(cell, b, vdd, step, k):
-    """Bisection in ngspice's control language: 'hi' always works, 'lo' never. Both ends are
-    run first and printed (BISECTEND k lo|hi 0|1), so that a search that does not bracket fails;
-    then BISECT steps, and "BISECT k lo X hi Y"."""
-    out = [f"* bisection {k}: {b.key}", f"set lo{k} = {b.lo:.6e}", f"set hi{k} = {b.hi:.6e}"]
-    for end in ("lo", "hi"):
-        out += _bisection_step(cell, b, vdd, step, k, f"${end}{k}", f"end{end}")
-    out += [f"repeat {BISECT}", f"  let x{k} = ($lo{k} + $hi{k}) / 2"]
-    out += ["  " + ln for ln in _bisection_step(cell, b, vdd, step, k, f"x{k}", "mid")]
-    out += ["end", f'echo "BISECT {k} lo $lo{k} hi $hi{k}"']
-    return out
-
-
-def _bisection_step(cell, b, vdd, step, k, xexpr, tag):
-    """One trial with the second event x after the first (x: a control-language expression)."""
-    ramp = QUICK / SLEW_SPAN
-    t1 = len(b.path) * step + ramp + max(0.0, -b.lo)   # the first event's 50 % point
-    tend = t1 + max(b.hi, 0.0) + ramp + cell.step
-    lines = [f"let xx = {xexpr}", f"let ea = {t1 - ramp / 2:.6e}", f"let eb = {t1 + ramp / 2:.6e}",
-             f"let fa = {t1 - ramp / 2:.6e} + xx", f"let fb = {t1 + ramp / 2:.6e} + xx"]
+def _head(cell, corner, netlist, load, sources, options=OPTIONS):
+    vdd = float(corner["vdd"])
+    ports = list(cell.inputs) + [cell.output, "VDD", "VSS"]
+    lines = [f"* juxel.characterise: {cell.name} at {corner['name']} (generated)",
+             spice.header(corner).rstrip(), options,
+             f".include {netlist}",
+             f"xdut {' '.join(_node(p) for p in _ports_in_order(netlist, cell, ports))} {cell.name}",
+             f"vvdd vdd 0 {vdd}", "vvss vss 0 0",
+             f"cload {_node(cell.output)} 0 {load:.6e}"]
     for pin in cell.inputs:
-        lead = _lead_points(cell, b.path, pin, vdd, step)
-        pts = [(f"{t:.6e}", f"{v:.6g}") for t, v in lead]
-        level = int(round(lead[-1][1] / vdd))
-        if pin in (b.first, b.second):
-            a, z = ("ea", "eb") if pin == b.first else ("fa", "fb")
-            pts += [(f"$&{a}", f"{level * vdd:.6g}"), (f"$&{z}", f"{(level ^ 1) * vdd:.6g}")]
-            level ^= 1
-        pts.append((f"{tend + step:.6e}", f"{level * vdd:.6g}"))
-        lines.append(f"alter @v{_node(pin)}[pwl] = [ " + " ".join(f"{t} {v}" for t, v in pts) + " ]")
-    lines.append(f"alter cload = {GRID_LOAD[0]:.6e}")
-    lines.append(f"tran 2.5e-12 {tend:.6e} {len(b.path) * step:.6e} 5e-11")
-    o = _node(cell.output)
-    tv = b.target * vdd
-    lines.append(f"let qend = v({o})[length(v({o})) - 1]")
-    lines += ["let works = 0", f"if abs(qend - {tv:.6g}) < {0.3 * vdd:.6g}"]
-    if b.stands:  # nested ifs: the control language has no logical and that 'let' keeps
-        lines += [f"  let qdev = {'vecmax' if b.target == 0 else 'vecmin'}(v({o}))",
-                  f"  if abs(qdev - {tv:.6g}) < {0.5 * vdd:.6g}", "    let works = 1", "  end"]
-    else:
-        lines.append("  let works = 1")
-    lines.append("end")
-    if tag == "mid":
-        lines += ["if works", f'  set hi{k} = "$&xx"', "else", f'  set lo{k} = "$&xx"', "end"]
-    else:
-        lines.append(f'echo "BISECTEND {k} {tag[3:]} $&works"')
-    lines.append("destroy all")
+        lines.append(f"v{_node(pin)} {_node(pin)} 0 pwl(" +
+                     " ".join(f"{t:.6e} {v:.6g}" for t, v in sources[pin]) + ")")
     return lines
 
 
-def _lead_points(cell, path, pin, vdd, step):
-    i = cell.inputs.index(pin)
-    level = path[0][i]
-    pts = [(0.0, level * vdd)]
-    for k in range(1, len(path)):
-        if path[k][i] != path[k - 1][i]:
-            t, ramp = k * step, QUICK / SLEW_SPAN
-            pts += [(t - ramp / 2, level * vdd)]
-            level ^= 1
-            pts += [(t + ramp / 2, level * vdd)]
-    return pts
-
-
-# --- plan of a cell's trials --------------------------------------------------------------
-
-def plan(cell, slews=GRID_SLEW, loads=GRID_LOAD):
-    """(trials, bisections): a trial for every toggle of every stable state at every grid point
-    (arcs: slews x loads; toggles that leave the output: slews at the lightest load)."""
-    paths = states(cell)
-    trials, bis = [], []
-    for (s0, pin, s1) in changes(cell):
-        (v, q), (w, q1) = s0, s1
-        y0 = q if cell.kind != "buffer" else v[0]
-        y1 = q1 if cell.kind != "buffer" else w[0]
-        edge = w[cell.inputs.index(pin)]
-        if y0 != y1:
-            for i, s in enumerate(slews):
-                for j, c in enumerate(loads):
-                    trials.append(Trial(("arc", pin, y1), paths[s0], [(pin, 0.0, s)], c, cell.step,
-                                        s0, edge, i, j))
-        else:
-            for i, s in enumerate(slews):
-                trials.append(Trial(("pin", pin, when_text(cell, v, q, pin)), paths[s0],
-                                    [(pin, 0.0, s)], loads[0], cell.step, s0, edge, i, 0))
-    for (v, q), path in paths.items():
-        trials.append(Trial(("leak", when_text(cell, v, q, None)), path, [], loads[0], LEAK_HOLD,
-                            (v, q), None, 0, 0))
-    if cell.kind == "latch":
-        bis = latch_bisections(cell, paths)
-    elif cell.kind == "ff":
-        bis = ff_bisections(cell, paths)
-    return trials, bis
-
-
-def latch_bisections(cell, paths):
-    out = []
-    for edge in (1, 0):
-        # setup: GATE high, Q = not edge; D moves to edge, GATE falls x later: Q must end at edge
-        start = ((1 - edge, 1, 1, 1), 1 - edge)
-        out.append(Bisection(("D", "setup", edge), paths[start], "D", "GATE", -1.5e-9, 2.5e-9, edge, False))
-        # hold: GATE high, Q = not edge; GATE falls, D moves to edge x later: Q must stand
-        out.append(Bisection(("D", "hold", edge), paths[start], "GATE", "D", -1.5e-9, 2.5e-9, 1 - edge, True))
-    return out
-
-
-FF_WINDOW = (-3e-9, 3e-9)  # s: the ff's search (the extracted cell at tt: setup up to 0.71 ns)
-
-
-def ff_bisections(cell, paths):
-    """Setup and hold of D against CLK rising, each edge from both stored levels (CLK low,
-    D = not edge, SET_B = RESET_B = 1): the key's fourth entry is Q before; the figure is the
-    greater of the two (worst_constraints). Searched over FF_WINDOW."""
-    lo, hi = FF_WINDOW
-    out = []
-    for edge in (1, 0):
-        for q0 in (1 - edge, edge):
-            start = ((1 - edge, 0, 1, 1), q0)
-            # setup: D moves to edge, CLK rises x later: Q must end at edge (and stand where it
-            # was edge already)
-            out.append(Bisection(("D", "setup", edge, q0), paths[start], "D", "CLK", lo, hi, edge,
-                                 q0 == edge))
-            # hold: CLK rises (Q takes not edge), D moves to edge x later: Q must end at not edge
-            # (and stand where it was not edge already)
-            out.append(Bisection(("D", "hold", edge, q0), paths[start], "CLK", "D", lo, hi, 1 - edge,
-                                 q0 != edge))
-    return out
-
-
-def worst_constraints(cons):
-    """{(pin, kind, edge): offset}: the greatest over the side states of keys (pin, kind, edge,
-    side); keys (pin, kind, edge) pass as they are."""
-    out = {}
-    for key, x in cons.items():
-        if len(key) not in (3, 4):
-            raise CharError(f"constraint key {key}: (pin, kind, edge[, side]) wanted")
-        k = tuple(key[:3])
-        out[k] = x if k not in out else max(out[k], x)
-    return out
+def run_deck(cell, corner, netlist, run, tmax, options=OPTIONS):
+    vdd = float(corner["vdd"])
+    lines = _head(cell, corner, netlist, run.load, pwl(cell, run, vdd), options)
+    probes = _probes(cell)
+    lines += [".control", "set wr_singlescale", "set noaskquit", f"save {probes}",
+              f"tran 1e-11 {run.tend:.6e} 0 {tmax:.4e}", f"wrdata run.txt {probes}", "quit",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 # --- reading the runs ---------------------------------------------------------------------
@@ -464,94 +469,346 @@ def crossing(t, y, level, rising, after=-np.inf):
     return float(times[-1]) if len(times) else None
 
 
-def measure(cell, tr, data, vdd):
-    """{delay, slew, energy, charge, leak} of one trial (SI units); raises CharError."""
+def window(data, t0, t1):
+    """The columns of data from t0 to t1; raises CharError on a window with too few points."""
+    t = data[0]
+    sel = (t >= t0 - 1e-15) & (t <= t1 + 1e-15)
+    if np.count_nonzero(sel) < 10:
+        raise CharError(f"{np.count_nonzero(sel)} time points from {t0:.4g} to {t1:.4g} s")
+    return data[:, sel]
+
+
+def measure(cell, edge, data, vdd, load):
+    """{delay, slew, energy, charge, excursion} of a measured edge from its window's columns (SI
+    units), or {} for a lead-in edge. Every window must end with the output at the model's level
+    and the VDD current below QUIET; excursion (pin edges) is how far the output moved, in VDD."""
     n = len(cell.inputs)
     t = data[0]
     vin = dict(zip(cell.inputs, data[1:1 + n]))
     y = data[1 + n]
     ivdd = -data[2 + n]
     iin = dict(zip(cell.inputs, data[3 + n:3 + 2 * n]))
-    if tr.key[0] == "leak":
-        level = tr.start[0][0] if cell.kind == "buffer" else tr.start[1]
-        if np.max(np.abs(y / vdd - level)) > 0.1:
-            raise CharError(f"{tr.key}: output not held at its level")
-        return {"leak": float(np.mean(ivdd)) * vdd}
-    pin, _, slew = tr.events[-1]
-    edge = tr.edge
-    tin = crossing(t, vin[pin], 0.5 * vdd, bool(edge))
+    want = output(cell, edge.after)
+    what = f"{edge.point.key}" if edge.point else f"lead-in {edge.pin}"
+    end = y[-1] / vdd
+    if abs(end - want) > END_BAND:
+        raise CharError(f"{what}: output ends at {end:.2f} VDD at {t[-1]:.4g} s, {want} wanted")
+    tail = t >= t[-1] - LEAK_WINDOW
+    # sampled, not taken at the time points: a quiet stretch may hold none; the next edge's
+    # first points stay out
+    late = np.interp(np.linspace(t[-1] - LEAK_WINDOW, t[-1] - EDGE_GUARD, 10), t, ivdd)
+    if np.max(np.abs(late)) > QUIET:
+        raise CharError(f"{what}: VDD current {np.max(np.abs(late)) * 1e6:.3g} uA at the end of "
+                        f"its window ({t[0]:.4g} to {t[-1]:.4g} s): the window is too short")
+    if edge.point is None:
+        return {}
+    pt = edge.point
+    tin = crossing(t, vin[edge.pin], 0.5 * vdd, bool(pt.edge))
     if tin is None:
-        raise CharError(f"{tr.key}: input {pin} never crosses 50 %")
+        raise CharError(f"{pt.key}: input {edge.pin} never crosses 50 %")
     out = {}
-    lw = t >= t[-1] - LEAK_WINDOW
-    leak = float(np.mean(ivdd[lw]))
-    window = t[-1] - t[0]
-    q = float(np.trapezoid(ivdd, t)) - leak * window
+    leak = float(np.mean(ivdd[tail]))
+    q = float(np.trapezoid(ivdd, t)) - leak * (t[-1] - t[0])
     out["energy"] = q * vdd
-    qin = float(np.trapezoid(iin[pin] - iin[pin][-1], t))
-    out["charge"] = abs(qin)
-    if tr.key[0] == "arc":
-        rising = bool(tr.key[2])  # the output's level after
-        tout = crossing(t, y, 0.5 * vdd, rising, after=tin - slew)
-        lo = crossing(t, y, 0.2 * vdd, rising, after=tin - slew)
-        hi = crossing(t, y, 0.8 * vdd, rising, after=tin - slew)
+    out["charge"] = abs(float(np.trapezoid(iin[edge.pin] - iin[edge.pin][-1], t)))
+    if pt.key[0] == "arc":
+        rising = bool(pt.key[2])
+        tout = crossing(t, y, 0.5 * vdd, rising, after=tin - edge.slew)
+        lo = crossing(t, y, 0.2 * vdd, rising, after=tin - edge.slew)
+        hi = crossing(t, y, 0.8 * vdd, rising, after=tin - edge.slew)
         if None in (tout, lo, hi):
-            raise CharError(f"{tr.key}: output {cell.output} never crosses its thresholds")
+            raise CharError(f"{pt.key}: output {cell.output} never crosses its thresholds")
         out["delay"] = tout - tin
         out["slew"] = abs(hi - lo)
         if rising:
-            out["energy"] -= tr.load * vdd * vdd
-        end = y[-1] / vdd
-        if abs(end - tr.key[2]) > 0.1:
-            raise CharError(f"{tr.key}: output ends at {end:.2f} VDD")
+            out["energy"] -= load * vdd * vdd
     else:
-        if np.max(np.abs(y / vdd - y[0] / vdd)) > 0.5:
-            raise CharError(f"{tr.key}: output moved on a change that should leave it")
+        out["excursion"] = float(np.max(np.abs(y / vdd - want)))
     return out
 
 
+def hazards(points):
+    """Pin edges whose output moved past STAND_BAND: [(key, start state, edge, slew index,
+    excursion)]. The characteriser records them; tests judge them."""
+    return [(pt.key, pt.start, pt.edge, pt.i, m["excursion"]) for pt, m in points
+            if pt.key[0] == "pin" and m["excursion"] > STAND_BAND]
+
+
+def measure_run(cell, run, data, vdd):
+    """[(Point, figures)] of every measured edge; every window is checked."""
+    out = []
+    for e in run.edges:
+        m = measure(cell, e, window(data, e.t0, e.t1), vdd, run.load)
+        if e.point is not None:
+            out.append((e.point, m))
+    return out
+
+
+def measure_holds(cell, run, data, vdd):
+    """{when: leakage (W)} of every hold: VDD x the mean VDD current of its last LEAK_AVERAGE."""
+    n = len(cell.inputs)
+    out = {}
+    for state, t0, t1 in run.holds:
+        d = window(data, t1 - LEAK_AVERAGE, t1)
+        level = output(cell, state)
+        if np.max(np.abs(d[1 + n] / vdd - level)) > END_BAND:
+            raise CharError(f"leakage hold of {state}: output not held at its level")
+        out[when_text(cell, *state, None)] = float(np.trapezoid(-d[2 + n], d[0])) / (d[0][-1] - d[0][0]) * vdd
+    return out
+
+
+# --- constraints --------------------------------------------------------------------------
+
+@dataclass
+class Bisection:
+    key: tuple           # (pin, kind, edge[, q before]) e.g. ("D", "setup", 1)
+    path: list           # vectors from a start vector to the start state
+    first: str           # pin of the first event
+    second: str          # pin of the second event (at offset x after the first)
+    lo: float
+    hi: float
+    target: int          # the output level that must hold at the end
+    stands: bool         # the output must not move past STAND_BAND at all
+    seed: tuple = None   # (index of the neighbouring search, sign of its figure)
+
+
+def latch_bisections(cell, paths):
+    out = []
+    for edge in (1, 0):
+        # setup: GATE high, Q = not edge; D moves to edge, GATE falls x later: Q must end at edge
+        start = ((1 - edge, 1, 1, 1), 1 - edge)
+        out.append(Bisection(("D", "setup", edge), paths[start], "D", "GATE", -1.5e-9, 2.5e-9, edge, False))
+        # hold: GATE high, Q = not edge; GATE falls, D moves to edge x later: Q must stand
+        out.append(Bisection(("D", "hold", edge), paths[start], "GATE", "D", -1.5e-9, 2.5e-9, 1 - edge, True,
+                             (len(out) - 1, -1)))
+    return out
+
+
+FF_WINDOW = (-2.5e-9, 2.5e-9)  # s: the ff's search (Magic's netlist at ss: setup up to 1.014 ns)
+
+
+def ff_bisections(cell, paths):
+    """Setup and hold of D against CLK rising, each edge from both stored levels (CLK low,
+    D = not edge, SET_B = RESET_B = 1): the key's fourth entry is Q before; the figure is the
+    greater of the two (worst_constraints). Searched over FF_WINDOW; the second stored level is
+    seeded from the first, and hold from minus the setup of the same edge and level."""
+    lo, hi = FF_WINDOW
+    out = []
+    for edge in (1, 0):
+        for q0 in (1 - edge, edge):
+            start = ((1 - edge, 0, 1, 1), q0)
+            # setup: D moves to edge, CLK rises x later: Q must end at edge (and stand where it
+            # was edge already)
+            seed = None if q0 == 1 - edge else (len(out) - 2, 1)
+            out.append(Bisection(("D", "setup", edge, q0), paths[start], "D", "CLK", lo, hi, edge,
+                                 q0 == edge, seed))
+            # hold: CLK rises (Q takes not edge), D moves to edge x later: Q must end at not edge
+            # (and stand where it was not edge already)
+            out.append(Bisection(("D", "hold", edge, q0), paths[start], "CLK", "D", lo, hi, 1 - edge,
+                                 q0 != edge, (len(out) - 1, -1)))
+    return out
+
+
+def bisections(cell, edge=None):
+    """The cell's searches, or those of one edge of the constrained pin; seeds point into the
+    list returned."""
+    paths = states(cell)
+    every = (latch_bisections(cell, paths) if cell.kind == "latch" else
+             ff_bisections(cell, paths) if cell.kind == "ff" else [])
+    if edge is None:
+        return every
+    keep = [k for k, b in enumerate(every) if b.key[2] == edge]
+    at = {k: n for n, k in enumerate(keep)}
+    out = []
+    for k in keep:
+        b = every[k]
+        if b.seed is not None and b.seed[0] not in at:
+            raise CharError(f"{cell.name}: search {b.key} is seeded from another edge")
+        out.append(Bisection(b.key, b.path, b.first, b.second, b.lo, b.hi, b.target, b.stands,
+                             None if b.seed is None else (at[b.seed[0]], b.seed[1])))
+    return out
+
+
+def _lead_points(cell, path, pin, vdd, lead):
+    i = cell.inputs.index(pin)
+    level = path[0][i]
+    pts = [(0.0, level * vdd)]
+    ramp = QUICK / SLEW_SPAN
+    for k in range(1, len(path)):
+        if path[k][i] != path[k - 1][i]:
+            t = k * (lead + ramp)
+            pts += [(t - ramp, level * vdd)]
+            level ^= 1
+            pts += [(t, level * vdd)]
+    return pts
+
+
+def _bisection_times(b, lead, settle):
+    """(50 % point of the first event, end of the trial); the same for every offset of the search."""
+    ramp = QUICK / SLEW_SPAN
+    t1 = len(b.path) * (lead + ramp) + ramp + max(0.0, -b.lo)
+    return t1, t1 + max(b.hi, 0.0) + ramp + settle
+
+
+def _bisection_step(cell, b, vdd, lead, settle, xexpr):
+    """One trial with the second event x after the first (x: a control-language expression);
+    leaves the variable 'ok' at 1 or 0. Vectors of the trial's plot go with 'destroy all'; the
+    constant plot's stay."""
+    ramp = QUICK / SLEW_SPAN
+    t1, tend = _bisection_times(b, lead, settle)
+    lines = [f"let xx = {xexpr}", f"let ea = {t1 - ramp / 2:.6e}", f"let eb = {t1 + ramp / 2:.6e}",
+             f"let fa = {t1 - ramp / 2:.6e} + xx", f"let fb = {t1 + ramp / 2:.6e} + xx"]
+    for pin in cell.inputs:
+        lead_pts = _lead_points(cell, b.path, pin, vdd, lead)
+        pts = [(f"{t:.6e}", f"{v:.6g}") for t, v in lead_pts]
+        level = int(round(lead_pts[-1][1] / vdd))
+        if pin in (b.first, b.second):
+            a, z = ("ea", "eb") if pin == b.first else ("fa", "fb")
+            pts += [(f"$&{a}", f"{level * vdd:.6g}"), (f"$&{z}", f"{(level ^ 1) * vdd:.6g}")]
+            level ^= 1
+        pts.append((f"{tend + 1e-9:.6e}", f"{level * vdd:.6g}"))
+        lines.append(f"alter @v{_node(pin)}[pwl] = [ " + " ".join(f"{t} {v}" for t, v in pts) + " ]")
+    lines.append(f"tran 1e-11 {tend:.6e} {len(b.path) * (lead + ramp):.6e} {TMAX_BISECT:.4e}")
+    o = _node(cell.output)
+    tv = b.target * vdd
+    lines.append(f"let qend = v({o})[length(v({o})) - 1]")
+    lines += ["let works = 0", f"if abs(qend - {tv:.6g}) < {END_BAND * vdd:.6g}"]
+    if b.stands:  # nested ifs: the control language has no logical and that 'let' keeps
+        lines += [f"  let qdev = {'vecmax' if b.target == 0 else 'vecmin'}(v({o}))",
+                  f"  if abs(qdev - {tv:.6g}) < {STAND_BAND * vdd:.6g}", "    let works = 1", "  end"]
+    else:
+        lines.append("  let works = 1")
+    lines += ["end", 'set ok = "$&works"', "destroy all"]
+    return lines
+
+
+def _indent(lines, n=1):
+    return ["  " * n + ln for ln in lines]
+
+
+def bisection_lines(cell, b, vdd, lead, settle, k):
+    """Search k in ngspice's control language: 'hi' always works, 'lo' never. A seeded search
+    first tries +-SEED_SPAN around its neighbour's figure; where that does not bracket, or with
+    no seed, both ends of the whole window are run. The ends used are printed (BISECTEND k lo|hi
+    0|1) so that a search that does not bracket fails, then "BISECTSEED k 0|1" and, after the
+    steps, "BISECT k lo X hi Y"."""
+    def step(x):
+        return _bisection_step(cell, b, vdd, lead, settle, x)
+
+    def steps(n):
+        body = [f"let x{k} = ($lo{k} + $hi{k}) / 2"] + step(f"x{k}")
+        body += ["if $ok > 0.5", f'  set hi{k} = "$&xx"', "else", f'  set lo{k} = "$&xx"', "end"]
+        return [f"repeat {n}"] + _indent(body) + ["end"]
+
+    whole = [f"set lo{k} = {b.lo:.6e}", f"set hi{k} = {b.hi:.6e}"]
+    for end in ("lo", "hi"):
+        whole += step(f"${end}{k}") + [f'echo "BISECTEND {k} {end} $ok"']
+    whole += steps(BISECT)
+    out = [f"* search {k}: {b.key}"]
+    if b.seed is None:
+        return out + whole + [f'echo "BISECTSEED {k} 0"', f'echo "BISECT {k} lo $lo{k} hi $hi{k}"']
+    m, sign = b.seed
+    out += [f"let c{k} = {sign} * ($hi{m})", f"let a{k} = c{k} - {SEED_SPAN:.6e}",
+            f"let b{k} = c{k} + {SEED_SPAN:.6e}"]
+    out += step(f"a{k}") + ['set wlo = "$ok"'] + step(f"b{k}") + ['set whi = "$ok"', "set hit = 0"]
+    out += ["if $wlo < 0.5", "  if $whi > 0.5", "    set hit = 1", "  end", "end"]
+    seeded = [f'set lo{k} = "$&a{k}"', f'set hi{k} = "$&b{k}"', f'echo "BISECTEND {k} lo 0"',
+              f'echo "BISECTEND {k} hi 1"'] + steps(BISECT_SEEDED)
+    out += ["if $hit > 0.5"] + _indent(seeded) + ["else"] + _indent(whole) + ["end"]
+    return out + [f'echo "BISECTSEED {k} $hit"', f'echo "BISECT {k} lo $lo{k} hi $hi{k}"']
+
+
+def bisection_deck(cell, corner, netlist, bis):
+    vdd = float(corner["vdd"])
+    lead = cell.window(cell.lead, corner["process"])
+    settle = cell.window(cell.settle, corner["process"])
+    flat = {p: [(0.0, 0.0), (1e-9, 0.0)] for p in cell.inputs}
+    lines = _head(cell, corner, netlist, GRID_LOAD[0], flat, OPTIONS_LEVELS)
+    lines += [".control", "set noaskquit", f"save v({_node(cell.output)})"]
+    for k, b in enumerate(bis):
+        lines += bisection_lines(cell, b, vdd, lead, settle, k)
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def parse_bisections(log_text, bis):
-    found = {}
-    ends = {}
+    """{key: figure} from the session's log; raises CharError on a search with no result, ends
+    that do not bracket, or a final bracket wider than its steps give."""
+    ends, seeds, found = {}, {}, {}
     for m in re.finditer(r"^BISECTEND (\d+) (lo|hi) (\S+)\s*$", log_text, re.M):
         ends[(int(m.group(1)), m.group(2))] = float(m.group(3))
+    for m in re.finditer(r"^BISECTSEED (\d+) (\S+)\s*$", log_text, re.M):
+        seeds[int(m.group(1))] = float(m.group(2))
     for m in re.finditer(r"^BISECT (\d+) lo (\S+) hi (\S+)\s*$", log_text, re.M):
         found[int(m.group(1))] = (float(m.group(2)), float(m.group(3)))
     out = {}
     for k, b in enumerate(bis):
-        if (k, "lo") not in ends or (k, "hi") not in ends or k not in found:
+        if (k, "lo") not in ends or (k, "hi") not in ends or k not in found or k not in seeds:
             raise CharError(f"bisection {b.key}: ngspice printed no result")
         if ends[(k, "lo")] != 0 or ends[(k, "hi")] != 1:
             raise CharError(f"bisection {b.key}: the search ends do not bracket "
                             f"(works at lo {ends[(k, 'lo')]:g}, at hi {ends[(k, 'hi')]:g})")
-        out[b.key] = found[k][1]
+        lo, hi = found[k]
+        width = 2 * SEED_SPAN / 2 ** BISECT_SEEDED if seeds[k] else (b.hi - b.lo) / 2 ** BISECT
+        if not lo < hi or hi - lo > width * 1.01:
+            raise CharError(f"bisection {b.key}: final bracket {lo:g} to {hi:g} s, "
+                            f"{width:g} s wanted")
+        out[b.key] = hi
     return out
 
 
-# --- one session --------------------------------------------------------------------------
+def worst_constraints(cons):
+    """{(pin, kind, edge): offset}: the greatest over the side states of keys (pin, kind, edge,
+    side); keys (pin, kind, edge) pass as they are."""
+    out = {}
+    for key, x in cons.items():
+        if len(key) not in (3, 4):
+            raise CharError(f"constraint key {key}: (pin, kind, edge[, side]) wanted")
+        k = tuple(key[:3])
+        out[k] = x if k not in out else max(out[k], x)
+    return out
 
-def characterise(cell_name, corner, folder, netlist=None, slews=GRID_SLEW, loads=GRID_LOAD):
-    """Run the session and return the result dict (also written to folder/result.json)."""
-    cell = CELLS[cell_name]
-    netlist = Path(netlist or ROOT / "build" / "pex" / f"{cell_name}.spice").resolve()
-    if not netlist.is_file():
-        raise CharError(f"no netlist {netlist}: run make cells")
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    spice.spiceinit(folder)
-    trials, bis = plan(cell, slews, loads)
-    text = deck(cell, corner, netlist, trials, bis, cell.step)
-    (folder / "session.sp").write_text(text)
+
+# --- jobs ---------------------------------------------------------------------------------
+
+def jobs(cell):
+    """The cell's jobs that need nothing before them: ("edges", pin, 0) for every pin, ("leak",)
+    and ("constraints", edge) for each edge of the constrained pin. Each ("edges", pin, 0) is
+    followed by later_jobs."""
+    out = [("edges", pin, 0) for pin in cell.inputs if edge_targets(cell, pin, 0)]
+    out.append(("leak",))
+    out += [("constraints", edge) for edge in sorted({b.key[2] for b in bisections(cell)}, reverse=True)]
+    return out
+
+
+def later_jobs(cell, job, part):
+    """The jobs that follow ("edges", pin, 0): ("edges", pin, j, sides) at the other loads, each
+    with the slowest side state of every arc and slew that the lightest load found, and ("pins",
+    pin, refs), the other slews of the reference states of the pin's toggles that leave the
+    output."""
+    if job[0] != "edges" or job[2] != 0:
+        return []
+    sides = {(y, i): s for (_, y, i), s in slowest_sides(part["points"]).items()}
+    out = [("edges", job[1], j, sides) for j in range(1, len(GRID_LOAD))
+           if edge_targets(cell, job[1], j, sides=sides)]
+    refs = reference_states(part["points"], job[1])
+    if refs:
+        out.append(("pins", job[1], refs))
+    return out
+
+
+def job_name(job):
+    return "_".join(str(x) for x in job[:2 if job[0] == "pins" else 3])
+
+
+def _ngspice(folder, deck_text):
     exe = shutil.which("ngspice")
     if not exe:
         raise CharError("ngspice is not on PATH")
-    t0 = time.time()
+    (folder / "session.sp").write_text(deck_text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     r = subprocess.run([exe, "-b", "session.sp"], cwd=folder, env=env, capture_output=True,
                        text=True, stdin=subprocess.DEVNULL)
-    wall = time.time() - t0
     log = r.stdout + r.stderr
     (folder / "session.log").write_text(log)
     if r.returncode != 0:
@@ -560,73 +817,201 @@ def characterise(cell_name, corner, folder, netlist=None, slews=GRID_SLEW, loads
            or re.search(r"\bnot a valid\b.*\bignored\b", ln, re.I) or "timestep too small" in ln]
     if bad:
         raise CharError(f"ngspice: {bad[0].strip()} ({folder / 'session.log'})")
+    return log
+
+
+def run_job(cell_name, corner, job, folder, netlist):
+    """Run one job; returns {"points": [(Point, figures)], "leak": {when: W}, "constraints":
+    {key: s}} (the parts the job makes)."""
+    cell = CELLS[cell_name]
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise CharError(f"no netlist {netlist}: run make cells and signoff extract")
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    spice.spiceinit(folder)
     vdd = float(corner["vdd"])
     ncols = 1 + 2 * len(cell.inputs) + 2
-    meas = []
-    for k, tr in enumerate(trials):
-        data = read_wave(folder / f"t{k}.txt", ncols)
-        meas.append((tr, measure(cell, tr, data, vdd)))
-    cons = parse_bisections(log, bis)
-    sides = None
-    if cell.kind == "ff":  # two side states a constraint: the Liberty takes the greater
-        sides, cons = cons, worst_constraints(cons)
-    res = reduce(cell, corner, meas, cons, slews, loads)
-    if sides is not None:
-        res["constraint_sides"] = [{"pin": k[0], "kind": k[1], "edge": k[2], "q_before": k[3],
-                                    "value": x} for k, x in sorted(sides.items())]
-    res["wall_s"] = wall
-    res["netlist"] = str(netlist.relative_to(ROOT)) if netlist.is_relative_to(ROOT) else str(netlist)
-    (folder / "result.json").write_text(json.dumps(res, indent=1))
+    res = {"points": [], "leak": {}, "constraints": {}}
+    if job[0] == "edges":
+        pin, j = job[1], job[2]
+        sides = job[3] if len(job) > 3 else None
+        run = walk(cell, edge_targets(cell, pin, j, sides=sides), GRID_SLEW, corner["process"],
+                   GRID_LOAD[j])
+        _ngspice(folder, run_deck(cell, corner, netlist, run, TMAX))
+        res["points"] = measure_run(cell, run, read_wave(folder / "run.txt", ncols), vdd)
+    elif job == ("leak",):
+        run = walk(cell, [(s, None) for s in states(cell)], GRID_SLEW, corner["process"],
+                   GRID_LOAD[0], LEAK_HOLD)
+        _ngspice(folder, run_deck(cell, corner, netlist, run, TMAX_LEAK, OPTIONS_LEVELS))
+        # the holds check their levels; with 5 ns steps the lead-ins' windows are not judged
+        res["leak"] = measure_holds(cell, run, read_wave(folder / "run.txt", ncols), vdd)
+    elif job[0] == "pins":
+        run = walk(cell, pin_targets(cell, job[1], job[2]), GRID_SLEW, corner["process"], GRID_LOAD[0])
+        _ngspice(folder, run_deck(cell, corner, netlist, run, TMAX))
+        res["points"] = measure_run(cell, run, read_wave(folder / "run.txt", ncols), vdd)
+    elif job[0] == "constraints":
+        bis = bisections(cell, job[1])
+        log = _ngspice(folder, bisection_deck(cell, corner, netlist, bis))
+        res["constraints"] = parse_bisections(log, bis)
+    else:
+        raise CharError(f"{cell_name}: unknown job {job}")
     return res
 
 
-def reduce(cell, corner, meas, cons, slews, loads):
-    """Tables from the trials' measurements (see the contract)."""
-    arcs, pins, caps, leak = {}, {}, {}, {}
-    for tr, m in meas:
-        if tr.key[0] == "leak":
-            leak.setdefault(tr.key[1], []).append(m["leak"])
-            continue
-        if tr.key[0] == "arc":
-            _, rel, y = tr.key
-            arcs.setdefault((rel, y), {}).setdefault((tr.i, tr.j), []).append(
-                (m["delay"], m["slew"], m["energy"], tr.start, tr.edge))
+def reduce(cell, corner, meas, cons, leak, slews=GRID_SLEW, loads=GRID_LOAD):
+    """Tables from the measured points (see the contract). meas: [(Point, figures)]; cons:
+    {key: s}; leak: {when: W}. Where a load point holds fewer side states than the lightest
+    load at the same slew, it must hold that load's slowest one, and its energy is the mean of
+    the states it holds plus the lightest load's mean less the mean of the same states there."""
+    arcs, pins, caps = {}, {}, {}
+    for pt, m in meas:
+        if pt.key[0] == "arc":
+            _, rel, y = pt.key
+            arcs.setdefault((rel, y), {}).setdefault((pt.i, pt.j), {})[pt.start] = (
+                m["delay"], m["slew"], m["energy"], pt.edge)
         else:
-            _, pin, when = tr.key
-            pins.setdefault((pin, when), {}).setdefault((tr.edge, tr.i), []).append(m["energy"])
-        if tr.i == 0 and tr.j == 0:
-            caps.setdefault((tr.events[-1][0], tr.edge), []).append(m["charge"] / float(corner["vdd"]))
+            _, pin, when = pt.key
+            pins.setdefault((pin, when), {}).setdefault((pt.edge, pt.i), []).append(m["energy"])
+        if pt.i == 0 and pt.j == 0:
+            caps.setdefault((pt.pin, pt.edge), []).append(m["charge"] / float(corner["vdd"]))
     res = {"cell": cell.name, "corner": corner["name"], "vdd": corner["vdd"], "temp": corner["temp_c"],
            "slews": list(slews), "loads": list(loads), "arcs": [], "pins": [], "caps": {}, "leakage": [],
            "constraints": []}
     for (rel, y), pts in sorted(arcs.items()):
+        if len(pts) != len(slews) * len(loads):
+            raise CharError(f"{cell.name}: arc {rel} -> {cell.output} misses grid points")
         d = np.zeros((len(slews), len(loads)))
         s, e = np.zeros_like(d), np.zeros_like(d)
         side = set()
         for (i, j), rows in pts.items():
-            worst = max(rows, key=lambda r: r[0])  # the slowest side state
-            d[i, j], s[i, j] = worst[0], worst[1]
-            e[i, j] = float(np.mean([r[2] for r in rows]))
-            side.update(str(r[3]) for r in rows)
-        if len(pts) != len(slews) * len(loads):
-            raise CharError(f"{cell.name}: arc {rel} -> {cell.output} misses grid points")
-        moves = {r[4] for rows in pts.values() for r in rows}
+            worst = max(rows, key=lambda st: rows[st][0])  # the slowest side state
+            d[i, j], s[i, j] = rows[worst][0], rows[worst][1]
+            e[i, j] = float(np.mean([r[2] for r in rows.values()]))
+            light = pts[(i, 0)]
+            if set(rows) != set(light):
+                if max(light, key=lambda st: light[st][0]) not in rows or not set(rows) <= set(light):
+                    raise CharError(f"{cell.name}: arc {rel} -> {cell.output} at slew {i}, load {j} "
+                                    f"lacks the slowest side state of the lightest load")
+                e[i, j] += float(np.mean([r[2] for r in light.values()]) -
+                                 np.mean([light[st][2] for st in rows]))
+            side.update(str(st) for st in rows)
+        moves = {r[3] for rows in pts.values() for r in rows.values()}
         res["arcs"].append({"related": rel, "edge": y, "delay": d.tolist(), "slew": s.tolist(),
                             "energy": e.tolist(), "states": sorted(side), "related_edges": sorted(moves)})
+    # a when not measured at a later slew: its first-slew energy plus the slew's step of the
+    # states that were
+    step = {}
+    for (pin, when), pts in pins.items():
+        for (edge, i), es in pts.items():
+            if i and (edge, 0) in pts:
+                step.setdefault((pin, edge, i), []).append(float(np.mean(es)) - float(np.mean(pts[(edge, 0)])))
     for (pin, when), pts in sorted(pins.items()):
         tab = {}
-        for (edge, i), es in pts.items():
-            tab.setdefault(edge, [0.0] * len(slews))[i] = float(np.mean(es))
+        for edge in sorted({e for e, _ in pts}):
+            if (edge, 0) not in pts:
+                raise CharError(f"{cell.name}: pin {pin} when {when}: no energy at the first slew")
+            row = []
+            for i in range(len(slews)):
+                if (edge, i) in pts:
+                    row.append(float(np.mean(pts[(edge, i)])))
+                elif (pin, edge, i) in step:
+                    row.append(row[0] + float(np.mean(step[(pin, edge, i)])))
+                else:
+                    raise CharError(f"{cell.name}: pin {pin} {'rise' if edge else 'fall'} has no "
+                                    f"energy at slew {i}")
+            tab[edge] = row
         res["pins"].append({"pin": pin, "when": when, "rise": tab.get(1), "fall": tab.get(0)})
     for pin in cell.inputs:
         r, f = caps.get((pin, 1), []), caps.get((pin, 0), [])
         if not r or not f:
             raise CharError(f"{cell.name}: no edge of {pin} to measure its capacitance")
         res["caps"][pin] = {"rise": float(np.mean(r)), "fall": float(np.mean(f))}
-    for st, ws in sorted(leak.items()):
-        res["leakage"].append({"when": st, "value": float(np.mean(ws))})
+    if not leak:
+        raise CharError(f"{cell.name}: no leakage state measured")
+    for st, w in sorted(leak.items()):
+        res["leakage"].append({"when": st, "value": w})
     for (pin, kind, edge), x in sorted(cons.items()):
         res["constraints"].append({"pin": pin, "kind": kind, "edge": edge, "value": x})
+    return res
+
+
+def combine(cell_name, corner, parts):
+    """The result of a cell and corner from its jobs' parts."""
+    cell = CELLS[cell_name]
+    meas, leak, cons = [], {}, {}
+    for p in parts:
+        meas += p["points"]
+        leak.update(p["leak"])
+        cons.update(p["constraints"])
+    sides = None
+    if cell.kind == "ff":  # two side states a constraint: the Liberty takes the greater
+        sides, cons = cons, worst_constraints(cons)
+    res = reduce(cell, corner, meas, cons, leak)
+    if sides is not None:
+        res["constraint_sides"] = [{"pin": k[0], "kind": k[1], "edge": k[2], "q_before": k[3],
+                                    "value": x} for k, x in sorted(sides.items())]
+    res["hazards"] = [{"key": list(k), "start": str(s), "edge": e, "slew": i, "excursion": x}
+                      for k, s, e, i, x in hazards(meas)]
+    return res
+
+
+def _job(args):
+    cell, corner, job, folder, netlist = args
+    t0 = time.time()
+    try:
+        part = run_job(cell, corner, job, folder, netlist)
+    except CharError as e:
+        return args, None, str(e), time.time() - t0
+    return args, part, None, time.time() - t0
+
+
+def run_all(cells, corners, work, netlist_dir, workers, say=print):
+    """Every job of every cell and corner, workers side by side; the later loads of a pin start
+    when its lightest load is done. Returns ({(cell, corner): [part]}, [failure], {(cell,
+    corner): core-seconds})."""
+    work, netlist_dir = Path(work), Path(netlist_dir)
+
+    def args(c, k, job):
+        return (c, k, job, work / c / k["name"] / job_name(job), netlist_dir / f"{c}.spice")
+
+    first = [args(c, k, j) for k in corners for c in cells for j in jobs(CELLS[c])]
+    first.sort(key=lambda a: -len(CELLS[a[0]].inputs))  # the flip-flop's jobs first
+    parts, failed, core = {}, [], {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, workers)) as pool:
+        running = {pool.submit(_job, a) for a in first}
+        while running:
+            done, running = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
+            for f in done:
+                (c, k, job, _, _), part, err, wall = f.result()
+                core[(c, k["name"])] = core.get((c, k["name"]), 0.0) + wall
+                if err:
+                    failed.append(f"{c}/{k['name']}/{job_name(job)}: {err}")
+                    say(f"characterise: {c} {k['name']} {job_name(job)}: FAIL: {err}")
+                    continue
+                say(f"characterise: {c} {k['name']} {job_name(job)}: {wall:.1f} s")
+                parts.setdefault((c, k["name"]), []).append(part)
+                running |= {pool.submit(_job, args(c, k, j)) for j in later_jobs(CELLS[c], job, part)}
+    return parts, failed, core
+
+
+def characterise(cell_name, corner, folder, netlist, workers=1):
+    """Every job of one cell at one corner and the combined result (also folder/result.json);
+    netlist is the cell's file. Raises CharError on the first failure."""
+    folder = Path(folder)
+    netlist = Path(netlist)
+    cell_dir = folder / "netlist"
+    cell_dir.mkdir(parents=True, exist_ok=True)
+    if netlist.is_file():
+        shutil.copy(netlist, cell_dir / f"{cell_name}.spice")
+    parts, failed, _ = run_all([cell_name], [corner], folder / "jobs", cell_dir, workers,
+                               say=lambda s: None)
+    if failed:
+        raise CharError(failed[0])
+    res = combine(cell_name, corner, parts[(cell_name, corner["name"])])
+    (folder / "result.json").write_text(json.dumps(res, indent=1))
     return res
 
 
@@ -809,75 +1194,55 @@ def _corner(name):
         raise CharError(str(e)) from None
 
 
-def _job(args):
-    cell, corner, netlist_dir, work = args
-    folder = Path(work) / cell / corner["name"]
-    t0 = time.time()
-    try:
-        res = characterise(cell, corner, folder, Path(netlist_dir) / f"{cell}.spice")
-    except CharError as e:
-        return cell, corner["name"], None, str(e), time.time() - t0
-    return cell, corner["name"], res, None, time.time() - t0
-
-
-def _git_commit():
-    try:
-        # "-dirty" when tracked files differ from the commit (the run is then not of that commit)
-        r = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT,
-                           capture_output=True, text=True)
-        return r.stdout.strip() or "unknown"
-    except OSError:
-        return "unknown"
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="juxel.characterise")
     ap.add_argument("--cells", nargs="+", default=list(CELLS), choices=list(CELLS))
     ap.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    ap.add_argument("--out", default=str(ROOT / "lib"))
-    ap.add_argument("--netlist-dir", default=str(ROOT / "build" / "pex"),
-                    help="folder of CELL.spice (default build/pex, the klayout-pex netlists)")
+    ap.add_argument("--out", default=str(ROOT / "build" / "lib"))
+    ap.add_argument("--netlist-dir", default=str(ROOT / "build" / "extracted"),
+                    help="folder of CELL.spice (default build/extracted, from signoff extract)")
     ap.add_argument("--lef-dir", default=str(ROOT / "lef"), help="folder of CELL.lef (the area)")
-    ap.add_argument("--work", default=str(ROOT / "build" / "lib"),
-                    help="session folders WORK/CELL/CORNER (default build/lib)")
+    ap.add_argument("--work", default=str(ROOT / "build" / "char"),
+                    help="job folders WORK/CELL/CORNER/JOB (default build/char)")
     a = ap.parse_args(argv)
     try:
         corners = [_corner(c) for c in a.corners]
     except CharError as e:
         print(f"characterise: FAIL: {e}", file=sys.stderr)
         return 1
-    jobs = [(c, k, a.netlist_dir, a.work) for k in corners for c in a.cells]
+    work = Path(a.work)
     t0 = time.time()
-    results, failed, core_s = {}, [], 0.0
-    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, a.jobs)) as pool:
-        for cell, cname, res, err, wall in pool.map(_job, jobs):
-            core_s += wall
-            if err:
-                failed.append(f"{cell}/{cname}: {err}")
-                print(f"characterise: {cell} {cname}: FAIL: {err}", file=sys.stderr)
-            else:
-                results[(cell, cname)] = res
-                print(f"characterise: {cell} {cname}: {wall:.0f} s wall (ngspice {res['wall_s']:.0f} s)")
-    print(f"characterise: {len(jobs)} sessions, {core_s / 60:.1f} core-min, {(time.time() - t0) / 60:.1f} min wall")
+    say = lambda s: print(s, file=sys.stderr if ": FAIL: " in s else sys.stdout, flush=True)
+    parts, failed, core = run_all(a.cells, corners, work, a.netlist_dir, a.jobs, say)
+    for (cell, cname), s in sorted(core.items()):
+        print(f"characterise: {cell} {cname}: {s:.0f} core-s")
+    print(f"characterise: {sum(core.values()) / 60:.1f} core-min, "
+          f"{(time.time() - t0) / 60:.1f} min wall, {max(1, a.jobs)} workers")
     if failed:
         return 1
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    out = Path(a.out)
-    out.mkdir(parents=True, exist_ok=True)
     nd = Path(a.netlist_dir).resolve()
-    nets = ("klayout-pex netlists build/pex/CELL.spice" if nd == (ROOT / "build" / "pex").resolve()
-            else f"netlists {nd.relative_to(ROOT) if nd.is_relative_to(ROOT) else nd}/CELL.spice")
+    nets = nd.relative_to(ROOT) if nd.is_relative_to(ROOT) else nd
     texts = {}
     try:  # every library composed before any is written
         for k in corners:
-            comment = (f"juxel.characterise (make lib) {stamp}, commit {_git_commit()}, "
-                       f"{k['name']} {k['vdd']} V {k['temp_c']} C, {nets}")
-            texts[k["name"]] = liberty(k, [results[(c, k["name"])] for c in a.cells], comment,
-                                       a.lef_dir)
+            results = []
+            for c in a.cells:
+                res = combine(c, k, parts[(c, k["name"])])
+                (work / c / k["name"] / "result.json").write_text(json.dumps(res, indent=1))
+                for h in res["hazards"]:
+                    print(f"characterise: {c} {k['name']}: hazard: {h['key'][1]} {'rise' if h['edge'] else 'fall'} "
+                          f"from {h['start']} (slew {h['slew']}) moves the output "
+                          f"{h['excursion']:.2f} VDD")
+                results.append(res)
+            comment = (f"juxel.characterise (make lib), {k['name']} {k['vdd']} V {k['temp_c']} C, "
+                       f"netlists {nets}/CELL.spice")
+            texts[k["name"]] = liberty(k, results, comment, a.lef_dir)
     except CharError as e:
-        print(f"characterise: FAIL: {e} (no Liberty written; results in {a.work})", file=sys.stderr)
+        print(f"characterise: FAIL: {e} (no Liberty written; job folders in {work})", file=sys.stderr)
         return 1
+    out = Path(a.out)
+    out.mkdir(parents=True, exist_ok=True)
     for name, text in texts.items():
         (out / f"juxel_{name}.lib").write_text(text)
         print(f"characterise: wrote {out / ('juxel_' + name + '.lib')}")

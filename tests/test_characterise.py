@@ -1,12 +1,15 @@
-"""juxel.characterise: the logic models, the reading of ngspice's output, the Liberty writer, and
-one small cell (jx_setfilt_1) characterised at one corner (tt) against an expectation written in the test
-of its tables and against a second simulation (juxel.benches.arcpoint, a deck of its own).
+"""juxel.characterise: the logic models, the walks, the reading of ngspice's output, the
+bisection's rule on a stub cell, the Liberty writer, and one small cell (jx_setfilt_1, on the
+netlist `signoff extract` writes) characterised at one corner (tt) against an expectation written
+in the test of its tables and against a second simulation (juxel.benches.arcpoint, a deck of its
+own).
 
 The test `test_setfilt_tt_second_simulation` is the one the planted fault liberty_edges_swapped
 (tests/faults/liberty_edges_swapped.patch) must fail: a characteriser that writes a rise where a
 fall belongs disagrees with the second simulation by the filter's rise/fall asymmetry."""
-import math
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -61,26 +64,126 @@ def test_when_text_latch():
     assert ch.when_text(cell, (1, 0, 1, 1), 0, "D") == "!GATE*SET_B*RESET_B*!Q"
 
 
-def test_plan_counts():
-    t, b = ch.plan(ch.CELLS["jx_setfilt_1"])
-    arcs = [x for x in t if x.key[0] == "arc"]
-    assert len(arcs) == 2 * 9 and len([x for x in t if x.key[0] == "leak"]) == 2 and not b
-    t, b = ch.plan(ch.CELLS["jx_dicelat_1"])
-    assert {x.key for x in b} == {("D", "setup", 1), ("D", "setup", 0), ("D", "hold", 1), ("D", "hold", 0)}
-    # every arc group has all 9 grid points for each of its side states
+def _arc_groups(cell, j):
     groups = {}
-    for x in t:
-        if x.key[0] == "arc":
-            groups.setdefault((x.key, x.start), set()).add((x.i, x.j))
-    assert all(len(v) == 9 for v in groups.values())
+    for pin in cell.inputs:
+        for s, pt in ch.edge_targets(cell, pin, j):
+            if pt.key[0] == "arc":
+                groups.setdefault((pt.key, pt.start), set()).add(pt.i)
+    return groups
+
+
+def test_targets_and_jobs():
+    cell = ch.CELLS["jx_setfilt_1"]
+    t = ch.edge_targets(cell, "A", 0)
+    assert len(t) == 2 * 3 and all(pt.key[0] == "arc" for _, pt in t)
+    assert ch.jobs(cell) == [("edges", "A", 0), ("leak",)] and not ch.bisections(cell)
+    lat = ch.CELLS["jx_dicelat_1"]
+    assert {x.key for x in ch.bisections(lat)} == {("D", "setup", 1), ("D", "setup", 0),
+                                                  ("D", "hold", 1), ("D", "hold", 0)}
+    # every arc from every side state at every slew at the lightest load
+    groups = _arc_groups(lat, 0)
+    assert all(v == {0, 1, 2} for v in groups.values())
     assert {k[0][1:] for k in groups} == {(r, e) for r, e in ch.LATCH_ARCS}
+    # pin toggles that leave Q: at the lightest load only
+    assert any(pt.key[0] == "pin" for _, pt in ch.edge_targets(lat, "D", 0))
+    assert not any(pt.key[0] == "pin" for _, pt in ch.edge_targets(lat, "D", 1))
+
+
+def test_later_loads_take_the_slowest_side_state():
+    lat = ch.CELLS["jx_dicelat_1"]
+    pts = [(pt, {"delay": 1e-10 * (k + 1)}) for k, (_, pt) in enumerate(ch.edge_targets(lat, "RESET_B", 0))
+           if pt.key[0] == "arc"]
+    (job,) = [j for j in ch.later_jobs(lat, ("edges", "RESET_B", 0), {"points": pts}) if j[2] == 1]
+    sides = job[3]
+    for (y, i), s in sides.items():
+        mine = [(m["delay"], pt.start) for pt, m in pts if pt.key[2] == y and pt.i == i]
+        assert s == max(mine)[1]
+    chosen = ch.edge_targets(lat, "RESET_B", 1, sides=sides)
+    assert len(chosen) == len(sides) and all(pt.start == sides[(pt.key[2], pt.i)] for _, pt in chosen)
+    # no later job after a later load, a leakage run or the constraints
+    assert ch.later_jobs(lat, ("edges", "RESET_B", 1), {"points": pts}) == []
+    assert ch.later_jobs(lat, ("leak",), {"points": []}) == []
+
+
+def test_pin_toggles_first_slew_then_reference_states():
+    lat = ch.CELLS["jx_dicelat_1"]
+    first = [pt for _, pt in ch.edge_targets(lat, "D", 0) if pt.key[0] == "pin"]
+    assert first and {pt.i for pt in first} == {0}
+    pts = [(pt, {"energy": 1e-15 * k}) for k, pt in enumerate(first)]
+    refs = ch.reference_states(pts, "D")
+    for edge, s in refs.items():
+        mine = sorted((m["energy"], pt.start) for pt, m in pts if pt.edge == edge)
+        assert s == mine[(len(mine) - 1) // 2][1]
+    later = ch.pin_targets(lat, "D", refs)
+    assert {(pt.start, pt.i) for _, pt in later} == {(s, i) for s in refs.values() for i in (1, 2)}
+    (job,) = [j for j in ch.later_jobs(lat, ("edges", "D", 0), {"points": pts}) if j[0] == "pins"]
+    assert job == ("pins", "D", refs) and ch.job_name(job) == "pins_D"
+    # a state whose toggle moves the output is no reference
+    with pytest.raises(ch.CharError, match="reference state"):
+        ch.pin_targets(lat, "D", {1: ((0, 1, 1, 1), 0)})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reference_state_is_the_median_in_both_orders(order):
+    lat = ch.CELLS["jx_dicelat_1"]
+    first = [pt for _, pt in ch.edge_targets(lat, "D", 0) if pt.key[0] == "pin" and pt.edge == 1][:3]
+    pts = [(pt, {"energy": e}) for pt, e in zip(first[::order], (1e-15, 3e-15, 2e-15))]
+    assert ch.reference_states(pts, "D") == {1: pts[2][0].start}
+
+
+def test_constraint_jobs_keep_their_seeds_inside_the_edge():
+    for edge in (1, 0):
+        b = ch.bisections(FF, edge)
+        assert {x.key[2] for x in b} == {edge} and b[0].seed is None
+        assert all(x.seed is None or (x.seed[0] < k and b[x.seed[0]].key[2] == edge) for k, x in enumerate(b))
+
+
+def test_slowest_sides_in_both_orders():
+    lat = ch.CELLS["jx_dicelat_1"]
+    a = ch.Point(("arc", "SET_B", 1), "SET_B", ((0, 0, 1, 1), 0), 0, 1, 0)
+    b = ch.Point(("arc", "SET_B", 1), "SET_B", ((1, 0, 1, 1), 0), 0, 1, 0)
+    for pa, pb in ((a, b), (b, a)):
+        got = ch.slowest_sides([(pa, {"delay": 300e-12}), (pb, {"delay": 300e-12 + 1e-15})])
+        assert got == {("SET_B", 1, 1): pb.start}
+
+
+def test_route_and_walk():
+    lat = ch.CELLS["jx_dicelat_1"]
+    st = ch.states(lat)
+    a, b = ((0, 1, 1, 1), 0), ((1, 0, 1, 1), 1)
+    pins = ch.route(lat, a, b)
+    s = a
+    for p in pins:
+        s = ch.toggle(lat, s, p)
+    assert s == b and len(pins) == 2
+    run = ch.walk(lat, ch.edge_targets(lat, "GATE", 0), ch.GRID_SLEW, "tt", ch.GRID_LOAD[0])
+    # the edges chain from the start state; each measured edge leaves its target's state
+    s = ch.start_state(lat, lat.starts[0])
+    for e in run.edges:
+        assert e.before == s and e.after == ch.toggle(lat, s, e.pin)
+        assert e.t1 > e.t0 and (e.point is None or e.point.start == s)
+        s = e.after
+    assert {(e.point.key, e.point.start, e.point.i) for e in run.edges if e.point} == {
+        (pt.key, pt.start, pt.i) for _, pt in ch.edge_targets(lat, "GATE", 0)}
+    assert all(x.t1 == y.t0 for x, y in zip(run.edges, run.edges[1:]))
+    assert set(st) >= {e.after for e in run.edges}
+
+
+def test_windows_grow_with_the_load_and_an_unknown_process_takes_the_longest():
+    ff = ch.CELLS["jx_dfdiceff_1"]
+    assert ff.window(ff.settle, "tt", ch.GRID_LOAD[2]) > ff.window(ff.settle, "tt", ch.GRID_LOAD[0])
+    assert ff.window(ff.settle, "sf") == max(ff.settle.values())
 
 
 def test_pwl_overlap_fails():
     cell = ch.CELLS["jx_setfilt_1"]
-    tr = ch.Trial(("arc", "A", 1), [(0,)], [("A", 0.0, 1e-9), ("A", 0.1e-9, 1e-9)], 1e-15, 1e-9, ((0,), 0), 1)
+    s0 = ch.start_state(cell, (0,))
+    e1 = ch.Edge("A", 1e-9, s0, ((1,), 1), None, 0.0, 1e-9, 2e-9)
+    e2 = ch.Edge("A", 1e-9, ((1,), 1), s0, None, 0.0, 0.5e-9, 2e-9)
+    run = ch.Run(cell, s0, 1e-15, [e1, e2], [], 3e-9)
     with pytest.raises(ch.CharError, match="overlap"):
-        ch.pwl(cell, tr, 1.2, 10e-9)
+        ch.pwl(cell, run, 1.2)
 
 
 # --- reading ngspice's output -----------------------------------------------------------------
@@ -118,24 +221,51 @@ def test_read_wave_faults(tmp_path):
 
 
 def _bis():
-    return [ch.Bisection(("D", "setup", 1), [], "D", "GATE", -1e-9, 2e-9, 1, False)]
+    return [ch.Bisection(("D", "setup", 1), [], "D", "GATE", -1e-9, 2e-9, 1, False),
+            ch.Bisection(("D", "hold", 1), [], "GATE", "D", -1e-9, 2e-9, 0, True, (0, -1))]
+
+
+STEP_WHOLE = 3e-9 / 2 ** ch.BISECT
+STEP_SEEDED = 2 * ch.SEED_SPAN / 2 ** ch.BISECT_SEEDED
+
+
+def _log(lo0=0, hi0=1, seed1=1, width0=STEP_WHOLE, width1=STEP_SEEDED):
+    return (f"BISECTEND 0 lo {lo0}\nBISECTEND 0 hi {hi0}\nBISECTSEED 0 0\n"
+            f"BISECT 0 lo 3.65E-10 hi {3.65e-10 + width0:.6E}\n"
+            f"BISECTEND 1 lo 0\nBISECTEND 1 hi 1\nBISECTSEED 1 {seed1}\n"
+            f"BISECT 1 lo -3.7E-10 hi {-3.7e-10 + width1:.6E}\n")
 
 
 def test_parse_bisections():
-    ok = "BISECTEND 0 lo 0\nBISECTEND 0 hi 1\nBISECT 0 lo 3.65E-10 hi 3.67E-10\n"
-    assert ch.parse_bisections(ok, _bis()) == {("D", "setup", 1): pytest.approx(3.67e-10)}
+    got = ch.parse_bisections(_log(), _bis())
+    assert got == {("D", "setup", 1): pytest.approx(3.65e-10 + STEP_WHOLE),
+                   ("D", "hold", 1): pytest.approx(-3.7e-10 + STEP_SEEDED)}
+    # a seed that missed falls back to the whole window and its steps
+    assert ch.parse_bisections(_log(seed1=0, width1=STEP_WHOLE), _bis())[("D", "hold", 1)] == (
+        pytest.approx(-3.7e-10 + STEP_WHOLE))
     with pytest.raises(ch.CharError, match="no result"):
-        ch.parse_bisections("BISECTEND 0 lo 0\nBISECTEND 0 hi 1\n", _bis())
+        ch.parse_bisections(_log().replace("BISECT 1 lo", "BISECTX 1 lo"), _bis())
+    with pytest.raises(ch.CharError, match="no result"):
+        ch.parse_bisections(_log().replace("BISECTSEED 0 0\n", ""), _bis())
     with pytest.raises(ch.CharError, match="no result"):
         ch.parse_bisections("", _bis())
     # not bracketed, in both orders
     with pytest.raises(ch.CharError, match="bracket"):
-        ch.parse_bisections(ok.replace("lo 0\n", "lo 1\n"), _bis())
+        ch.parse_bisections(_log(lo0=1), _bis())
     with pytest.raises(ch.CharError, match="bracket"):
-        ch.parse_bisections(ok.replace("hi 1\n", "hi 0\n"), _bis())
+        ch.parse_bisections(_log(hi0=0), _bis())
 
 
-def _wave(vdd, out_rises, cross=True):
+def test_parse_bisections_final_bracket_just_past_its_steps():
+    ch.parse_bisections(_log(width0=STEP_WHOLE * 1.009), _bis())
+    with pytest.raises(ch.CharError, match="final bracket"):
+        ch.parse_bisections(_log(width0=STEP_WHOLE * 1.02), _bis())
+    # a seeded search that did not take its narrow steps
+    with pytest.raises(ch.CharError, match="final bracket"):
+        ch.parse_bisections(_log(width1=STEP_SEEDED * 1.02), _bis())
+
+
+def _wave(vdd, out_rises, cross=True, tail_current=0.0, end_level=None):
     t = np.linspace(0, 20e-9, 2001)
     vin = np.clip((t - 10e-9) / 0.1e-9 + 0.5, 0, 1) * vdd
     if cross:
@@ -144,15 +274,24 @@ def _wave(vdd, out_rises, cross=True):
         y = np.clip((t - 11e-9) / 0.5e-9 + 0.5, 0, 0.45) * vdd
     if not out_rises:
         y = vdd - y
-    ivdd = np.zeros_like(t)
+    if end_level is not None:
+        y = np.where(t > 15e-9, end_level * vdd, y)
+    ivdd = np.where(t > 19.4e-9, tail_current, 0.0)
     iin = np.zeros_like(t)
     return np.vstack([t, vin, y, -ivdd, iin])
 
 
+def _edge(out_rises=True, point=True):
+    cell = ch.CELLS["jx_setfilt_1"]
+    s0 = ((0,), 0) if out_rises else ((1,), 1)
+    s1 = ch.toggle(cell, s0, "A")
+    pt = ch.Point(("arc", "A", s1[1]), "A", s0, s1[0][0], 0, 0) if point else None
+    return ch.Edge("A", 60e-12, s0, s1, pt, 0.0, 9.9e-9, 20e-9)
+
+
 def test_measure_delay_and_slew():
     cell = ch.CELLS["jx_setfilt_1"]
-    tr = ch.Trial(("arc", "A", 1), [(0,)], [("A", 0.0, 60e-12)], 1e-15, 5e-9, ((0,), 0), 1)
-    m = ch.measure(cell, tr, _wave(1.2, True), 1.2)
+    m = ch.measure(cell, _edge(), _wave(1.2, True), 1.2, 1e-15)
     assert m["delay"] == pytest.approx(1e-9, rel=1e-3)
     assert m["slew"] == pytest.approx(0.3e-9, rel=1e-3)
     # rising output energy: the load's C V^2 is taken out
@@ -161,65 +300,161 @@ def test_measure_delay_and_slew():
 
 def test_measure_output_that_does_not_switch_fails():
     cell = ch.CELLS["jx_setfilt_1"]
-    tr = ch.Trial(("arc", "A", 1), [(0,)], [("A", 0.0, 60e-12)], 1e-15, 5e-9, ((0,), 0), 1)
-    with pytest.raises(ch.CharError, match="never crosses"):
-        ch.measure(cell, tr, _wave(1.2, True, cross=False), 1.2)
+    with pytest.raises(ch.CharError):
+        ch.measure(cell, _edge(), _wave(1.2, True, cross=False), 1.2, 1e-15)
 
 
 def test_measure_wrong_direction_fails():
     cell = ch.CELLS["jx_setfilt_1"]
-    tr = ch.Trial(("arc", "A", 1), [(0,)], [("A", 0.0, 60e-12)], 1e-15, 5e-9, ((0,), 0), 1)
     with pytest.raises(ch.CharError):
-        ch.measure(cell, tr, _wave(1.2, False), 1.2)
+        ch.measure(cell, _edge(), _wave(1.2, False), 1.2, 1e-15)
+
+
+@pytest.mark.parametrize("point", [True, False])
+def test_window_end_level_just_inside_and_past_the_band(point):
+    cell = ch.CELLS["jx_setfilt_1"]
+    ch.measure(cell, _edge(point=point), _wave(1.2, True, end_level=1 - ch.END_BAND + 0.005), 1.2, 1e-15)
+    with pytest.raises(ch.CharError, match="ends at"):
+        ch.measure(cell, _edge(point=point), _wave(1.2, True, end_level=1 - ch.END_BAND - 0.005), 1.2, 1e-15)
+
+
+@pytest.mark.parametrize("point", [True, False])
+def test_window_that_ends_while_the_cell_draws_current_fails(point):
+    cell = ch.CELLS["jx_setfilt_1"]
+    ch.measure(cell, _edge(point=point), _wave(1.2, True, tail_current=0.95 * ch.QUIET), 1.2, 1e-15)
+    with pytest.raises(ch.CharError, match="too short"):
+        ch.measure(cell, _edge(point=point), _wave(1.2, True, tail_current=1.05 * ch.QUIET), 1.2, 1e-15)
+
+
+def test_pin_edge_excursion_and_hazards():
+    cell = ch.CELLS["jx_dicelat_1"]
+    s0 = ((0, 0, 1, 1), 0)
+    s1 = ch.toggle(cell, s0, "D")
+    pt = ch.Point(("pin", "D", "x"), "D", s0, 1, 0, 0)
+    e = ch.Edge("D", 60e-12, s0, s1, pt, 0.0, 9.9e-9, 20e-9)
+    t = np.linspace(0, 20e-9, 2001)
+    vin = np.clip((t - 10e-9) / 0.1e-9 + 0.5, 0, 1) * 1.2
+    found = []
+    for dip in (ch.STAND_BAND - 0.01, ch.STAND_BAND + 0.01):
+        y = np.where((t > 12e-9) & (t < 12.2e-9), dip * 1.2, 0.0)
+        data = np.vstack([t, vin, vin * 0, vin * 0 + 1.2, vin * 0 + 1.2, y, t * 0, t * 0, t * 0, t * 0, t * 0])
+        m = ch.measure(cell, e, data, 1.2, 1e-15)
+        assert m["excursion"] == pytest.approx(dip)
+        found.append(ch.hazards([(pt, m)]))
+    assert found[0] == [] and len(found[1]) == 1
 
 
 # --- reduce: the slowest side state, in both orders ------------------------------------------
 
-def _meas(delays):
+def _meas(delays, loads_states=None):
+    """Arc points of SET_B rising Q from two side states (delays in that order) at every grid
+    point, and capacitance edges of every input. loads_states: {j: side state indices measured}
+    (default both everywhere)."""
     cell = ch.CELLS["jx_dicelat_1"]
+    starts = (((0, 0, 1, 1), 0), ((1, 0, 1, 1), 0))
     out = []
     for k, d in enumerate(delays):
         for i in range(3):
             for j in range(3):
-                tr = ch.Trial(("arc", "SET_B", 1), [], [("SET_B", 0.0, 1e-11)], 1e-15, 1e-9,
-                              ((0, 0, 1, 1), 0) if k == 0 else ((1, 0, 1, 1), 0), 0, i, j)
-                out.append((tr, {"delay": d, "slew": d / 2, "energy": 1e-15 * (k + 1), "charge": 1e-15,
-                                 "leak": 1e-9}))
-    for edge in (0, 1):  # capacitance edges of every input
+                if loads_states and k not in loads_states.get(j, (0, 1)):
+                    continue
+                pt = ch.Point(("arc", "SET_B", 1), "SET_B", starts[k], 0, i, j)
+                out.append((pt, {"delay": d, "slew": d / 2, "energy": 1e-15 * (k + 1) * (j + 1),
+                                 "charge": 1e-15}))
+    for edge in (0, 1):  # pin energy and capacitance edges of every input
         for p in cell.inputs:
-            tr = ch.Trial(("pin", p, "x"), [], [(p, 0.0, 1e-11)], 1e-15, 1e-9, ((0, 0, 1, 1), 0), edge, 0, 0)
-            out.append((tr, {"energy": 0.0, "charge": 2e-15, "leak": 1e-9}))
+            for i in range(3):
+                out.append((ch.Point(("pin", p, "x"), p, starts[0], edge, i, 0),
+                            {"energy": 0.0, "charge": 2e-15, "excursion": 0.0}))
     return out
+
+
+LEAK = {"x": 1e-9}
 
 
 @pytest.mark.parametrize("delays", [(100e-12, 300e-12), (300e-12, 100e-12)])
 def test_reduce_takes_slowest_side_state(delays):
-    res = ch.reduce(ch.CELLS["jx_dicelat_1"], TT, _meas(delays), {}, ch.GRID_SLEW, ch.GRID_LOAD)
+    res = ch.reduce(ch.CELLS["jx_dicelat_1"], TT, _meas(delays), {}, LEAK)
     a = res["arcs"][0]
     assert np.allclose(a["delay"], 300e-12) and np.allclose(a["slew"], 150e-12)
-    assert np.allclose(a["energy"], 1.5e-15)
+    assert np.allclose(np.array(a["energy"])[:, 0], 1.5e-15)
+
+
+@pytest.mark.parametrize("delays", [(100e-12, 300e-12), (300e-12, 100e-12)])
+def test_reduce_later_loads_with_the_slowest_side_state_alone(delays):
+    slow = 0 if delays[0] > delays[1] else 1
+    m = _meas(delays, {1: (slow,), 2: (slow,)})
+    a = ch.reduce(ch.CELLS["jx_dicelat_1"], TT, m, {}, LEAK)["arcs"][0]
+    assert np.allclose(a["delay"], 300e-12)
+    # energy at a later load: the slow state's there, plus the lightest load's mean less its own
+    for j in (1, 2):
+        want = 1e-15 * (slow + 1) * (j + 1) + (1.5e-15 - 1e-15 * (slow + 1))
+        assert np.allclose(np.array(a["energy"])[:, j], want)
+    # a later load that holds the other state alone fails
+    with pytest.raises(ch.CharError, match="slowest side state"):
+        ch.reduce(ch.CELLS["jx_dicelat_1"], TT, _meas(delays, {2: (1 - slow,)}), {}, LEAK)
 
 
 def test_reduce_missing_grid_point_fails():
     m = _meas((1e-10,))
     m = [x for x in m if not (x[0].key[0] == "arc" and x[0].i == 2 and x[0].j == 2)]
     with pytest.raises(ch.CharError, match="grid"):
-        ch.reduce(ch.CELLS["jx_dicelat_1"], TT, m, {}, ch.GRID_SLEW, ch.GRID_LOAD)
+        ch.reduce(ch.CELLS["jx_dicelat_1"], TT, m, {}, LEAK)
 
 
 def test_reduce_missing_capacitance_edge_fails():
-    m = [x for x in _meas((1e-10,)) if not (x[0].key[0] == "pin" and x[0].key[1] == "GATE" and x[0].edge == 1)]
+    m = [x for x in _meas((1e-10,)) if not (x[0].key[0] == "pin" and x[0].pin == "GATE" and x[0].edge == 1)]
     with pytest.raises(ch.CharError, match="capacitance"):
-        ch.reduce(ch.CELLS["jx_dicelat_1"], TT, m, {}, ch.GRID_SLEW, ch.GRID_LOAD)
+        ch.reduce(ch.CELLS["jx_dicelat_1"], TT, m, {}, LEAK)
+
+
+def _pins(measured):
+    """Pin points of D rising: measured {(when, slew index): energy}."""
+    out = []
+    for (when, i), e in measured.items():
+        out.append((ch.Point(("pin", "D", when), "D", ((0, 0, 1, 1), 0), 1, i, 0), {"energy": e, "charge": 2e-15}))
+    return out
+
+
+def test_reduce_pin_energy_at_later_slews_from_the_reference_state():
+    m = [x for x in _meas((1e-10,)) if x[0].key[0] == "arc" or x[0].pin != "D"]
+    m += _pins({("a", 0): 10e-15, ("a", 1): 12e-15, ("a", 2): 15e-15, ("b", 0): 20e-15})
+    m += [(ch.Point(("pin", "D", "a"), "D", ((0, 0, 1, 1), 0), 0, i, 0), {"energy": 1e-15, "charge": 2e-15})
+          for i in range(3)]
+    res = ch.reduce(ch.CELLS["jx_dicelat_1"], TT, m, {}, LEAK)
+    rows = {p["when"]: p for p in res["pins"] if p["pin"] == "D"}
+    assert rows["a"]["rise"] == pytest.approx([10e-15, 12e-15, 15e-15])
+    assert rows["b"]["rise"] == pytest.approx([20e-15, 22e-15, 25e-15])
+    # no state measured at a later slew: no table
+    m2 = [x for x in m if not (x[0].key[0] == "pin" and x[0].pin == "D" and x[0].i == 2)]
+    with pytest.raises(ch.CharError, match="no energy at slew 2"):
+        ch.reduce(ch.CELLS["jx_dicelat_1"], TT, m2, {}, LEAK)
+
+
+def test_reduce_no_leakage_fails():
+    with pytest.raises(ch.CharError, match="leakage"):
+        ch.reduce(ch.CELLS["jx_dicelat_1"], TT, _meas((1e-10,)), {}, {})
 
 
 # --- one small cell at one corner ---------------------------------------------------------------
 
+def magic_netlists(folder, *cells):
+    """Magic's netlists from `signoff extract` (the ones make lib characterises) into folder."""
+    signoff = shutil.which("signoff")
+    assert signoff, "signoff is not on PATH: Magic's netlists cannot be built"
+    for c in cells:
+        if not (ROOT / "build" / "gds" / f"{c}.gds").is_file():
+            pytest.fail(f"no build/gds/{c}.gds: `make test` builds the cells first (make cells)")
+    r = subprocess.run([signoff, "extract", "signoff/juxel.toml", *cells, "--to", str(folder)],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    return folder
+
+
 @pytest.fixture(scope="module")
 def setfilt_tt(tmp_path_factory):
-    netlist = ROOT / "build" / "pex" / "jx_setfilt_1.spice"
-    if not netlist.is_file():
-        pytest.fail(f"no {netlist}: `make test` builds the cells first (make cells)")
+    nets = magic_netlists(tmp_path_factory.mktemp("magic"), "jx_setfilt_1")
+    netlist = nets / "jx_setfilt_1.spice"
     folder = tmp_path_factory.mktemp("char") / "jx_setfilt_1_tt"
     res = ch.characterise("jx_setfilt_1", TT, folder, netlist)
     text = ch.liberty(TT, [res], "test run")
@@ -302,6 +537,57 @@ def test_characterise_wrong_ports(tmp_path):
         ch.characterise("jx_setfilt_1", TT, tmp_path / "x", bad)
 
 
+# --- the bisection's rule in ngspice, on a stub latch --------------------------------------------
+
+STUB = """* stub latch: Q is a source that ignores the inputs
+.SUBCKT jx_dicelat_1 D GATE SET_B RESET_B Q VDD VSS
+BQ Q VSS V = {level} * V(VDD)
+.ENDS jx_dicelat_1
+"""
+
+
+def _stub_ends(tmp_path, b, level, dip=None):
+    """BISECTEND values of search b run in ngspice on the stub whose Q stands at level x VDD
+    (and, with dip, drops to dip x VDD in the middle of every trial)."""
+    cell = ch.CELLS["jx_dicelat_1"]
+    text = STUB.replace("{level}", f"{level}")
+    if dip is not None:
+        lead, settle = cell.window(cell.lead, "tt"), cell.window(cell.settle, "tt")
+        t1, tend = ch._bisection_times(b, lead, settle)
+        text = text.replace(f"BQ Q VSS V = {level} * V(VDD)",
+                            f"VQ Q VSS pwl(0 {level * 1.2} {t1:.4e} {level * 1.2} {t1 + 1e-10:.4e} "
+                            f"{dip * 1.2} {t1 + 2e-10:.4e} {dip * 1.2} {t1 + 3e-10:.4e} {level * 1.2})")
+    tmp_path.mkdir(parents=True)
+    net = tmp_path / "stub.spice"
+    net.write_text(text)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    ch.spice.spiceinit(folder)
+    log = ch._ngspice(folder, ch.bisection_deck(cell, TT, net, [b]))
+    ends = dict(re.findall(r"^BISECTEND 0 (lo|hi) (\S+)", log, re.M))
+    assert set(ends) == {"lo", "hi"}, log[-2000:]
+    return ends
+
+
+def _latch_search(stands):
+    paths = ch.states(ch.CELLS["jx_dicelat_1"])
+    start = ((0, 1, 1, 1), 0)
+    return ch.Bisection(("D", "hold" if stands else "setup", 1), paths[start], "D", "GATE", -1.5e-9,
+                        2.5e-9, 1, stands)
+
+
+def test_bisection_end_rule_just_inside_and_past_the_band(tmp_path):
+    b = _latch_search(False)
+    assert _stub_ends(tmp_path / "in", b, 1 - ch.END_BAND + 0.01) == {"lo": "1", "hi": "1"}
+    assert _stub_ends(tmp_path / "out", b, 1 - ch.END_BAND - 0.01) == {"lo": "0", "hi": "0"}
+
+
+def test_bisection_stand_rule_just_inside_and_past_the_band(tmp_path):
+    b = _latch_search(True)
+    assert _stub_ends(tmp_path / "in", b, 1.0, dip=1 - ch.STAND_BAND + 0.02) == {"lo": "1", "hi": "1"}
+    assert _stub_ends(tmp_path / "out", b, 1.0, dip=1 - ch.STAND_BAND - 0.02) == {"lo": "0", "hi": "0"}
+
+
 # --- the flip-flop (jx_dfdiceff_1): logic model, plan, constraints, writer, command ------------
 
 FF = ch.CELLS["jx_dfdiceff_1"]
@@ -345,7 +631,7 @@ def test_ff_states_and_changes():
 
 
 def test_ff_start_that_sets_no_state_fails():
-    bad = ch.Cell("nokit_ff", FF.inputs, "Q", 8e-9, ((0, 0, 1, 1),), "ff")
+    bad = ch.Cell("nokit_ff", FF.inputs, "Q", ((0, 0, 1, 1),), "ff", FF.settle, FF.lead)
     with pytest.raises(ch.CharError, match="sets no state"):
         ch.states(bad)
 
@@ -354,40 +640,40 @@ def test_when_text_ff():
     assert ch.when_text(FF, (1, 0, 1, 1), 0, "CLK") == "D*SET_B*RESET_B*!Q"
 
 
-def test_plan_ff():
-    t, b = ch.plan(FF)
-    groups = {}
-    for x in t:
-        if x.key[0] == "arc":
-            groups.setdefault((x.key, x.start), set()).add((x.i, x.j))
-    assert all(len(v) == 9 for v in groups.values())
+def test_ff_targets_and_bisections():
+    groups = _arc_groups(FF, 0)
+    assert all(v == {0, 1, 2} for v in groups.values())
     assert {k[0][1:] for k in groups} == set(ch.FF_ARCS)
     sides = {}
     for (key, start) in groups:
         sides.setdefault(key[1:], set()).add(start)
     assert {k: len(v) for k, v in sides.items()} == {("CLK", 1): 1, ("CLK", 0): 1, ("SET_B", 1): 4,
                                                      ("RESET_B", 0): 8, ("RESET_B", 1): 4}
-    assert len([x for x in t if x.key[0] == "leak"]) == 20
+    assert ("edges", "D", 0) in ch.jobs(FF)
+    assert [j for j in ch.jobs(FF) if j[0] == "constraints"] == [("constraints", 1), ("constraints", 0)]
     # setup and hold of D, each edge from both stored levels; CLK low, D the other level
+    b = ch.bisections(FF)
     assert {x.key for x in b} == {("D", k, e, q) for k in ("setup", "hold") for e in (0, 1) for q in (0, 1)}
-    for x in b:
+    for k, x in enumerate(b):
         _, kind, edge, q0 = x.key
         assert x.path[-1] == (1 - edge, 0, 1, 1)
         assert (x.first, x.second) == (("D", "CLK") if kind == "setup" else ("CLK", "D"))
         assert x.target == (edge if kind == "setup" else 1 - edge)
         assert x.stands == (q0 == x.target)          # Q must stand where it is already the target
         assert x.lo < 0 < x.hi and x.hi - x.lo >= 4e-9
+        # seeds: a neighbour searched before; hold from minus the setup of the same edge and level
+        if x.seed is not None:
+            m, sign = x.seed
+            assert m < k and b[m].key[2:] == x.key[2:] if kind == "hold" else b[m].key[2] == edge
+            assert sign == (-1 if kind == "hold" else 1)
 
 
-def test_ff_windows_cover_the_slow_corner():
-    """The trial after an event lasts the cell's step: the extracted cell at ss, slew 1.263 ns and
-    0.108 pF, brings Q within 10 % of its rail 7.23 ns after SET_B's 50 % point (its slowest arc;
-    one-off deck of 2026-12-23), and the trial runs the rest of the ramp and the step after it.
-    The search of setup and hold reaches past twice the extracted cell's largest figure at tt
-    (setup 0.71 ns, hold -0.70 ns) on both sides, so that it brackets at ss."""
-    assert 1.263e-9 / ch.SLEW_SPAN + FF.step > 7.23e-9 + 2e-9
+def test_ff_window_brackets_twice_the_tt_figures():
+    """The search of setup and hold reaches past twice the extracted cell's figures at tt
+    (setup 0.735 ns, hold -0.735 ns on Magic's netlist, docs/liberty.md) on both sides, so that it
+    brackets at ss."""
     lo, hi = ch.FF_WINDOW
-    assert lo < -2 * 0.71e-9 and hi > 2 * 0.71e-9
+    assert lo < -2 * 0.735e-9 and hi > 2 * 0.735e-9
 
 
 @pytest.mark.parametrize("a, b", [(120e-12, 180e-12), (180e-12, 120e-12)])
@@ -474,10 +760,30 @@ def test_cli_netlist_dir_missing_netlist(tmp_path, capsys):
     rc = ch.main(["--cells", "jx_dfdiceff_1", "--corners", "tt", "--jobs", "1", "--out", str(out),
                   "--netlist-dir", str(tmp_path / "nonet"), "--work", str(tmp_path / "work")])
     err = capsys.readouterr().err
-    assert rc == 1 and "jx_dfdiceff_1 tt: FAIL: no netlist" in err and "nonet" in err
+    assert rc == 1 and "jx_dfdiceff_1 tt edges_D_0: FAIL: no netlist" in err and "nonet" in err
     assert not out.exists()
 
 
 def test_cli_unknown_cell(tmp_path):
     with pytest.raises(SystemExit):
         ch.main(["--cells", "nokit_inv_1", "--out", str(tmp_path)])
+
+
+# --- listed misses -----------------------------------------------------------------------------
+
+@pytest.mark.xfail(strict=True, reason="listed miss: jx_dfdiceff_1's Q drops to about 0 V for about "
+                   "135 ps when SET_B is asserted again while Q is 1 (D 0, CLK 0), on Magic's "
+                   "netlist at tt, ss and ff; the slave opens before its data gate turns to 1")
+def test_dfdiceff_preset_while_set_holds_q(tmp_path):
+    """Clear, then preset, then SET_B released, then asserted again: Q must stay within
+    STAND_BAND of VDD (the characteriser's hazard rule) on the netlist signoff judges."""
+    nets = magic_netlists(tmp_path / "magic", "jx_dfdiceff_1")
+    s0 = ((0, 0, 1, 1), 1)
+    pt = ch.Point(("pin", "SET_B", ch.when_text(FF, *s0, "SET_B")), "SET_B", s0, 0, 0, 0)
+    run = ch.walk(FF, [(s0, pt)], ch.GRID_SLEW, "tt", ch.GRID_LOAD[0])
+    folder = tmp_path / "run"
+    folder.mkdir()
+    ch.spice.spiceinit(folder)
+    ch._ngspice(folder, ch.run_deck(FF, TT, (nets / "jx_dfdiceff_1.spice").resolve(), run, ch.TMAX))
+    points = ch.measure_run(FF, run, ch.read_wave(folder / "run.txt", 11), 1.2)
+    assert ch.hazards(points) == [], points

@@ -8,10 +8,10 @@ DICE flip-flop with preset and clear, hardened against single-node upsets, with 
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| D | input | 20.96 |
-| CLK | input | 20.74 |
-| SET_B | input | 21.11 |
-| RESET_B | input | 20.50 |
+| D | input | 19.55 |
+| CLK | input | 19.28 |
+| SET_B | input | 19.84 |
+| RESET_B | input | 18.92 |
 | Q | output | - |
 | VDD | inout (power, LEF only) | - |
 | VSS | inout (ground, LEF only) | - |
@@ -27,31 +27,31 @@ Liberty area 435.4560 um2; LEF SIZE 115.200 x 3.780 um = 435.4560 um2 (they agre
 
 ## Figures
 
-- Run tt (lib/juxel_tt.lib): juxel.characterise (make lib) 2026-12-23 03:47 UTC, commit e2fe1c2-dirty, tt 1.2 V 25.0 C, klayout-pex netlists build/pex/CELL.spice
-- Run ss (lib/juxel_ss.lib): juxel.characterise (make lib) 2026-12-23 03:47 UTC, commit e2fe1c2-dirty, ss 1.08 V 125.0 C, klayout-pex netlists build/pex/CELL.spice
-- Run ff (lib/juxel_ff.lib): juxel.characterise (make lib) 2026-12-23 03:47 UTC, commit e2fe1c2-dirty, ff 1.32 V -40.0 C, klayout-pex netlists build/pex/CELL.spice
+- Run tt (lib/juxel_tt.lib): juxel.characterise (make lib), tt 1.2 V 25.0 C, netlists build/extracted/CELL.spice
+- Run ss (lib/juxel_ss.lib): juxel.characterise (make lib), ss 1.08 V 125.0 C, netlists build/extracted/CELL.spice
+- Run ff (lib/juxel_ff.lib): juxel.characterise (make lib), ff 1.32 V -40.0 C, netlists build/extracted/CELL.spice
 - Kit reference: sg13g2_dfrbp_1 from the kit's sg13g2_stdcell_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib (IHP Microelectronics GmbH, 2025, Revision: 0.1.4)
 
 | figure | unit | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---:|---:|---:|---:|---:|---:|
-| CLK (rise) -> Q, delay rise | ps | 2549.3 | 350.8 | 4074.9 | 517.8 | 1690.2 | 242.1 |
-| CLK (rise) -> Q, delay fall | ps | 2274.6 | 323.8 | 3744.0 | 485.6 | 1539.3 | 227.0 |
-| CLK (rise) -> Q, slew rise | ps | 156.7 | 103.3 | 243.3 | 160.1 | 101.6 | 66.6 |
-| CLK (rise) -> Q, slew fall | ps | 152.7 | 79.0 | 255.1 | 130.1 | 103.0 | 54.2 |
-| RESET_B (clear) -> Q, delay fall | ps | 2782.5 | 430.2 | 4356.6 | 627.4 | 1908.4 | 303.1 |
-| RESET_B (clear) -> Q, slew fall | ps | 151.9 | 78.8 | 253.8 | 130.0 | 102.4 | 54.1 |
-| RESET_B (preset) -> Q, delay rise | ps | 2637.4 | - | 4213.0 | - | 1752.6 | - |
-| RESET_B (preset) -> Q, slew rise | ps | 156.6 | - | 243.6 | - | 101.6 | - |
-| SET_B (preset) -> Q, delay rise | ps | 3224.2 | - | 4969.2 | - | 2167.0 | - |
-| SET_B (preset) -> Q, slew rise | ps | 156.6 | - | 243.3 | - | 101.5 | - |
-| setup, D rising before CLK rises | ps | 489.3 | 112.5 | 650.4 | 188.3 | 287.1 | 73.4 |
-| setup, D falling before CLK rises | ps | 706.1 | 114.9 | 943.4 | 183.4 | 492.2 | 68.5 |
-| hold, D rising after CLK rises | ps | -486.3 | -56.2 | -644.5 | -92.9 | -284.2 | -39.1 |
-| hold, D falling after CLK rises | ps | -700.2 | -31.8 | -937.5 | -46.5 | -489.3 | -22.0 |
-| cell leakage | pW | 4846.9 | 567.0 | 15970.9 | 2633.7 | 12676.9 | 1160.7 |
-| capacitance D | fF | 20.96 | 1.55 | 19.75 | 1.46 | 22.56 | 1.65 |
-| capacitance CLK | fF | 20.74 | 2.80 | 19.54 | 2.61 | 22.35 | 3.02 |
-| capacitance SET_B | fF | 21.11 | - | 19.90 | - | 22.72 | - |
-| capacitance RESET_B | fF | 20.50 | 5.13 | 19.29 | 4.78 | 22.11 | 5.52 |
+| CLK (rise) -> Q, delay rise | ps | 2510.6 | 350.8 | 4029.8 | 517.8 | 1650.0 | 242.1 |
+| CLK (rise) -> Q, delay fall | ps | 2188.0 | 323.8 | 3622.5 | 485.6 | 1471.8 | 227.0 |
+| CLK (rise) -> Q, slew rise | ps | 159.6 | 103.3 | 245.9 | 160.1 | 101.9 | 66.6 |
+| CLK (rise) -> Q, slew fall | ps | 153.3 | 79.0 | 256.1 | 130.1 | 103.4 | 54.2 |
+| RESET_B (clear) -> Q, delay fall | ps | 2742.1 | 430.2 | 4315.6 | 627.4 | 1872.8 | 303.1 |
+| RESET_B (clear) -> Q, slew fall | ps | 152.1 | 78.8 | 254.3 | 130.0 | 102.4 | 54.1 |
+| RESET_B (preset) -> Q, delay rise | ps | 2627.6 | - | 4216.5 | - | 1729.8 | - |
+| RESET_B (preset) -> Q, slew rise | ps | 157.5 | - | 246.2 | - | 102.5 | - |
+| SET_B (preset) -> Q, delay rise | ps | 3281.4 | - | 5090.2 | - | 2187.5 | - |
+| SET_B (preset) -> Q, slew rise | ps | 157.6 | - | 245.6 | - | 102.0 | - |
+| setup, D rising before CLK rises | ps | 568.8 | 112.5 | 769.0 | 188.3 | 329.6 | 73.4 |
+| setup, D falling before CLK rises | ps | 737.3 | 114.9 | 1010.8 | 183.4 | 510.3 | 68.5 |
+| hold, D rising after CLK rises | ps | -562.6 | -56.2 | -762.8 | -92.9 | -326.5 | -39.1 |
+| hold, D falling after CLK rises | ps | -734.2 | -31.8 | -1004.5 | -46.5 | -507.1 | -22.0 |
+| cell leakage | pW | 4890.7 | 567.0 | 15970.2 | 2633.7 | 12478.5 | 1160.7 |
+| capacitance D | fF | 19.55 | 1.55 | 18.49 | 1.46 | 21.13 | 1.65 |
+| capacitance CLK | fF | 19.28 | 2.80 | 18.16 | 2.61 | 20.91 | 3.02 |
+| capacitance SET_B | fF | 19.84 | - | 18.79 | - | 21.37 | - |
+| capacitance RESET_B | fF | 18.92 | 5.13 | 17.79 | 4.78 | 20.37 | 5.52 |
 
 Delays and slews at input slew 0.3294 ns and load 0.0234 pF. Constraints: ours scalar, found with 50 ps edges on both pins; the kit's at 0.0186 ns on each slew axis. Kit: sg13g2_dfrbp_1 (D as D, CLK as CLK, RESET_B as RESET_B, Q as Q); '-' where it has no such arc or pin.

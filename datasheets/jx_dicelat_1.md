@@ -8,10 +8,10 @@ DICE latch with preset and clear, hardened against single-node upsets: transpare
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| D | input | 2.34 |
-| GATE | input | 6.03 |
-| SET_B | input | 7.52 |
-| RESET_B | input | 8.63 |
+| D | input | 1.76 |
+| GATE | input | 6.14 |
+| SET_B | input | 7.51 |
+| RESET_B | input | 8.75 |
 | Q | output | - |
 | VDD | inout (power, LEF only) | - |
 | VSS | inout (ground, LEF only) | - |
@@ -27,37 +27,37 @@ Liberty area 114.3072 um2; LEF SIZE 30.240 x 3.780 um = 114.3072 um2 (they agree
 
 ## Figures
 
-- Run tt (lib/juxel_tt.lib): juxel.characterise (make lib) 2026-12-23 03:47 UTC, commit e2fe1c2-dirty, tt 1.2 V 25.0 C, klayout-pex netlists build/pex/CELL.spice
-- Run ss (lib/juxel_ss.lib): juxel.characterise (make lib) 2026-12-23 03:47 UTC, commit e2fe1c2-dirty, ss 1.08 V 125.0 C, klayout-pex netlists build/pex/CELL.spice
-- Run ff (lib/juxel_ff.lib): juxel.characterise (make lib) 2026-12-23 03:47 UTC, commit e2fe1c2-dirty, ff 1.32 V -40.0 C, klayout-pex netlists build/pex/CELL.spice
+- Run tt (lib/juxel_tt.lib): juxel.characterise (make lib), tt 1.2 V 25.0 C, netlists build/extracted/CELL.spice
+- Run ss (lib/juxel_ss.lib): juxel.characterise (make lib), ss 1.08 V 125.0 C, netlists build/extracted/CELL.spice
+- Run ff (lib/juxel_ff.lib): juxel.characterise (make lib), ff 1.32 V -40.0 C, netlists build/extracted/CELL.spice
 - Kit reference: sg13g2_dlhq_1 from the kit's sg13g2_stdcell_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib (IHP Microelectronics GmbH, 2025, Revision: 0.1.4)
 
 | figure | unit | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---:|---:|---:|---:|---:|---:|
-| D -> Q, delay rise | ps | 903.2 | 329.3 | 1302.0 | 492.9 | 593.4 | 223.9 |
-| D -> Q, delay fall | ps | 706.7 | 296.5 | 1101.0 | 448.5 | 473.0 | 202.2 |
-| D -> Q, slew rise | ps | 156.9 | 102.8 | 243.5 | 159.0 | 101.5 | 66.3 |
-| D -> Q, slew fall | ps | 152.6 | 78.5 | 254.9 | 129.3 | 102.9 | 53.7 |
-| GATE (rise) -> Q, delay rise | ps | 814.4 | 305.1 | 1177.3 | 454.1 | 511.1 | 209.0 |
-| GATE (rise) -> Q, delay fall | ps | 597.4 | 304.3 | 941.6 | 461.5 | 396.9 | 210.6 |
-| GATE (rise) -> Q, slew rise | ps | 156.8 | 102.8 | 243.6 | 159.0 | 101.6 | 66.3 |
-| GATE (rise) -> Q, slew fall | ps | 152.6 | 78.5 | 254.8 | 129.2 | 102.8 | 53.7 |
-| RESET_B (clear) -> Q, delay fall | ps | 625.7 | - | 947.6 | - | 433.7 | - |
-| RESET_B (clear) -> Q, slew fall | ps | 152.5 | - | 254.7 | - | 102.9 | - |
-| RESET_B (preset) -> Q, delay rise | ps | 896.1 | - | 1277.6 | - | 600.0 | - |
-| RESET_B (preset) -> Q, slew rise | ps | 157.0 | - | 243.7 | - | 101.5 | - |
-| SET_B (clear) -> Q, delay fall | ps | 726.5 | - | 1151.4 | - | 476.6 | - |
-| SET_B (clear) -> Q, slew fall | ps | 152.6 | - | 254.8 | - | 102.9 | - |
-| SET_B (preset) -> Q, delay rise | ps | 933.7 | - | 1368.2 | - | 597.0 | - |
-| SET_B (preset) -> Q, slew rise | ps | 156.8 | - | 243.4 | - | 101.7 | - |
-| setup, D rising before GATE falls | ps | 367.2 | 102.7 | 474.6 | 158.9 | 224.6 | 68.5 |
-| setup, D falling before GATE falls | ps | 255.9 | 46.5 | 421.9 | 75.8 | 154.3 | 31.8 |
-| hold, D rising after GATE falls | ps | -363.3 | -95.4 | -470.7 | -146.7 | -220.7 | -63.6 |
-| hold, D falling after GATE falls | ps | -253.9 | -36.7 | -419.9 | -61.1 | -152.3 | -26.9 |
-| cell leakage | pW | 705.0 | 368.5 | 2994.7 | 1700.6 | 1500.0 | 747.9 |
-| capacitance D | fF | 2.34 | 2.28 | 2.22 | 2.13 | 2.47 | 2.47 |
-| capacitance GATE | fF | 6.03 | 2.28 | 5.84 | 2.13 | 6.23 | 2.48 |
-| capacitance SET_B | fF | 7.52 | - | 7.27 | - | 7.79 | - |
-| capacitance RESET_B | fF | 8.63 | - | 8.35 | - | 8.95 | - |
+| D -> Q, delay rise | ps | 933.8 | 329.3 | 1357.3 | 492.9 | 608.9 | 223.9 |
+| D -> Q, delay fall | ps | 726.1 | 296.5 | 1142.9 | 448.5 | 482.2 | 202.2 |
+| D -> Q, slew rise | ps | 157.8 | 102.8 | 246.2 | 159.0 | 102.0 | 66.3 |
+| D -> Q, slew fall | ps | 153.2 | 78.5 | 256.2 | 129.3 | 103.5 | 53.7 |
+| GATE (rise) -> Q, delay rise | ps | 859.9 | 305.1 | 1249.3 | 454.1 | 534.4 | 209.0 |
+| GATE (rise) -> Q, delay fall | ps | 629.9 | 304.3 | 1000.5 | 461.5 | 415.0 | 210.6 |
+| GATE (rise) -> Q, slew rise | ps | 158.4 | 102.8 | 246.7 | 159.0 | 102.4 | 66.3 |
+| GATE (rise) -> Q, slew fall | ps | 153.3 | 78.5 | 256.2 | 129.2 | 103.7 | 53.7 |
+| RESET_B (clear) -> Q, delay fall | ps | 653.0 | - | 997.7 | - | 450.0 | - |
+| RESET_B (clear) -> Q, slew fall | ps | 153.7 | - | 255.4 | - | 103.6 | - |
+| RESET_B (preset) -> Q, delay rise | ps | 934.0 | - | 1342.4 | - | 619.3 | - |
+| RESET_B (preset) -> Q, slew rise | ps | 158.4 | - | 246.3 | - | 102.6 | - |
+| SET_B (clear) -> Q, delay fall | ps | 752.4 | - | 1202.7 | - | 488.3 | - |
+| SET_B (clear) -> Q, slew fall | ps | 153.1 | - | 256.7 | - | 103.7 | - |
+| SET_B (preset) -> Q, delay rise | ps | 965.4 | - | 1425.9 | - | 611.9 | - |
+| SET_B (preset) -> Q, slew rise | ps | 158.1 | - | 245.2 | - | 102.6 | - |
+| setup, D rising before GATE falls | ps | 390.6 | 102.7 | 507.8 | 158.9 | 238.3 | 68.5 |
+| setup, D falling before GATE falls | ps | 271.5 | 46.5 | 457.0 | 75.8 | 162.1 | 31.8 |
+| hold, D rising after GATE falls | ps | -384.4 | -95.4 | -498.4 | -146.7 | -235.2 | -63.6 |
+| hold, D falling after GATE falls | ps | -268.4 | -36.7 | -453.9 | -61.1 | -159.0 | -26.9 |
+| cell leakage | pW | 701.1 | 368.5 | 2995.6 | 1700.6 | 1460.2 | 747.9 |
+| capacitance D | fF | 1.76 | 2.28 | 1.69 | 2.13 | 1.84 | 2.47 |
+| capacitance GATE | fF | 6.14 | 2.28 | 5.99 | 2.13 | 6.29 | 2.48 |
+| capacitance SET_B | fF | 7.51 | - | 7.33 | - | 7.65 | - |
+| capacitance RESET_B | fF | 8.75 | - | 8.45 | - | 8.83 | - |
 
 Delays and slews at input slew 0.3294 ns and load 0.0234 pF. Constraints: ours scalar, found with 50 ps edges on both pins; the kit's at 0.0186 ns on each slew axis. Kit: sg13g2_dlhq_1 (D as D, GATE as GATE, Q as Q); '-' where it has no such arc or pin.

@@ -8,7 +8,7 @@ SET filter: Y follows A; a pulse on A of either polarity shorter than the filter
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 22.67 |
+| A | input | 22.22 |
 | Y | output | - |
 | VDD | inout (power, LEF only) | - |
 | VSS | inout (ground, LEF only) | - |
@@ -24,18 +24,18 @@ Liberty area 32.6592 um2; LEF SIZE 8.640 x 3.780 um = 32.6592 um2 (they agree).
 
 ## Figures
 
-- Run tt (lib/juxel_tt.lib): juxel.characterise (make lib) 2026-12-23 03:47 UTC, commit e2fe1c2-dirty, tt 1.2 V 25.0 C, klayout-pex netlists build/pex/CELL.spice
-- Run ss (lib/juxel_ss.lib): juxel.characterise (make lib) 2026-12-23 03:47 UTC, commit e2fe1c2-dirty, ss 1.08 V 125.0 C, klayout-pex netlists build/pex/CELL.spice
-- Run ff (lib/juxel_ff.lib): juxel.characterise (make lib) 2026-12-23 03:47 UTC, commit e2fe1c2-dirty, ff 1.32 V -40.0 C, klayout-pex netlists build/pex/CELL.spice
+- Run tt (lib/juxel_tt.lib): juxel.characterise (make lib), tt 1.2 V 25.0 C, netlists build/extracted/CELL.spice
+- Run ss (lib/juxel_ss.lib): juxel.characterise (make lib), ss 1.08 V 125.0 C, netlists build/extracted/CELL.spice
+- Run ff (lib/juxel_ff.lib): juxel.characterise (make lib), ff 1.32 V -40.0 C, netlists build/extracted/CELL.spice
 - Kit reference: sg13g2_dlygate4sd3_1 from the kit's sg13g2_stdcell_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib (IHP Microelectronics GmbH, 2025, Revision: 0.1.4)
 
 | figure | unit | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---:|---:|---:|---:|---:|---:|
-| A -> Y, delay rise | ps | 1525.8 | 539.4 | 2500.5 | 811.1 | 1050.5 | 378.9 |
-| A -> Y, delay fall | ps | 1628.1 | 577.3 | 2493.9 | 858.7 | 1161.2 | 409.8 |
-| A -> Y, slew rise | ps | 263.5 | 112.6 | 402.6 | 177.7 | 178.0 | 73.0 |
-| A -> Y, slew fall | ps | 209.8 | 100.0 | 334.2 | 161.4 | 146.7 | 69.6 |
-| cell leakage | pW | 758.9 | 399.9 | 1926.7 | 1811.3 | 2177.7 | 955.3 |
-| capacitance A | fF | 22.67 | 1.50 | 21.32 | 1.42 | 24.48 | 1.60 |
+| A -> Y, delay rise | ps | 1523.2 | 539.4 | 2512.0 | 811.1 | 1044.1 | 378.9 |
+| A -> Y, delay fall | ps | 1653.3 | 577.3 | 2534.6 | 858.7 | 1178.7 | 409.8 |
+| A -> Y, slew rise | ps | 262.5 | 112.6 | 401.7 | 177.7 | 177.2 | 73.0 |
+| A -> Y, slew fall | ps | 208.2 | 100.0 | 332.2 | 161.4 | 145.7 | 69.6 |
+| cell leakage | pW | 771.6 | 399.9 | 1920.7 | 1811.3 | 2204.4 | 955.3 |
+| capacitance A | fF | 22.22 | 1.50 | 20.97 | 1.42 | 23.94 | 1.60 |
 
 Delays and slews at input slew 0.3294 ns and load 0.0234 pF. Constraints: ours scalar, found with 50 ps edges on both pins; the kit's at 0.0186 ns on each slew axis. Kit: sg13g2_dlygate4sd3_1 (A as A, Y as X); '-' where it has no such arc or pin.
