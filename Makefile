@@ -61,7 +61,7 @@ kit-dfdiceff: setup
 	  --dir build/benches/dfdiceff/kit_$$c > build/benches/dfdiceff/kit_$$c.txt || exit 1; done
 
 test: setup cells
-	$(PY) -m pytest -q -p no:cacheprovider tests
+	$(PY) -m pytest -q -rxX -p no:cacheprovider tests
 
 clean:
 	rm -rf build/gds build/pex build/lef build/cells build/extract build/runs build/signoff

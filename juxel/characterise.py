@@ -52,9 +52,8 @@ Contract
 """
 import argparse
 import concurrent.futures
-import itertools
 import json
-import math
+import multiprocessing
 import os
 import re
 import shutil
@@ -81,7 +80,7 @@ LEAK_WINDOW = 0.5e-9  # s: standing current at the end of an edge's window
 LEAK_HOLD = 1e-6      # s: a stable state is held this long for leakage
 LEAK_AVERAGE = 100e-9  # s: leakage is the mean of the hold's last part
 END_BAND = 0.10       # of the swing: the output's level at the end of a window or a trial
-STAND_BAND = 0.50     # of the swing: how far an output that should stand may move
+STAND_BAND = 0.10     # of the swing: how far an output that should stand may move (the benches' rule)
 BISECT = 11
 BISECT_SEEDED = 5
 SEED_SPAN = 50e-12    # s: half the bracket of a seeded search
@@ -980,20 +979,31 @@ def run_all(cells, corners, work, netlist_dir, workers, say=print):
     first = [args(c, k, j) for k in corners for c in cells for j in jobs(CELLS[c])]
     first.sort(key=lambda a: -len(CELLS[a[0]].inputs))  # the flip-flop's jobs first
     parts, failed, core = {}, [], {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, workers)) as pool:
+
+    def done(result):
+        (c, k, job, _, _), part, err, wall = result
+        core[(c, k["name"])] = core.get((c, k["name"]), 0.0) + wall
+        if err:
+            failed.append(f"{c}/{k['name']}/{job_name(job)}: {err}")
+            say(f"characterise: {c} {k['name']} {job_name(job)}: FAIL: {err}")
+            return []
+        say(f"characterise: {c} {k['name']} {job_name(job)}: {wall:.1f} s")
+        parts.setdefault((c, k["name"]), []).append(part)
+        return [args(c, k, j) for j in later_jobs(CELLS[c], job, part)]
+
+    if workers <= 1:
+        todo = list(first)
+        while todo:
+            todo += done(_job(todo.pop(0)))
+        return parts, failed, core
+    # spawn, not fork: the caller may hold threads (klayout, pytest)
+    ctx = multiprocessing.get_context("spawn")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=ctx) as pool:
         running = {pool.submit(_job, a) for a in first}
         while running:
-            done, running = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
-            for f in done:
-                (c, k, job, _, _), part, err, wall = f.result()
-                core[(c, k["name"])] = core.get((c, k["name"]), 0.0) + wall
-                if err:
-                    failed.append(f"{c}/{k['name']}/{job_name(job)}: {err}")
-                    say(f"characterise: {c} {k['name']} {job_name(job)}: FAIL: {err}")
-                    continue
-                say(f"characterise: {c} {k['name']} {job_name(job)}: {wall:.1f} s")
-                parts.setdefault((c, k["name"]), []).append(part)
-                running |= {pool.submit(_job, args(c, k, j)) for j in later_jobs(CELLS[c], job, part)}
+            finished, running = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
+            for f in finished:
+                running |= {pool.submit(_job, a) for a in done(f.result())}
     return parts, failed, core
 
 

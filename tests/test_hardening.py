@@ -71,7 +71,7 @@ def test_setfilt_measured_against_hand(built):
     # Cnt.a 0.16, Cnt.f 0.11: n1's diffusion ends at the left edge of gate A; AD's starts at the right
     # edge of gate n1; between them gate A (l_dly), Cnt.f, the VSS/VDD contact, Cnt.f, gate n1 (l_dly).
     # Both diffusions span the same NMOS (0.48..0.78) and PMOS (2.10..3.30) heights, so
-    #   d(n1, AD) = 2 l_dly + 2 * 0.11 + 0.16 = 2 * 1.25 + 0.38 = 2.880 um  (l_dly = 1.25 um)
+    #   d(n1, AD) = 2 l_dly + 2 * 0.11 + 0.16 = 2 * 1.31 + 0.38 = 3.000 um  (l_dly = 1.31 um)
     hand_n1_ad = 2 * s["l_dly"] + 2 * 0.11 + 0.16
     # nm (NMOS only, between the series gates A and AD) and pm (PMOS only) share x; NMOS Activ from
     # Y_N0 = 0.48 up by wn_c, PMOS Activ from Y_P1 = 3.30 down by wp_c:
@@ -89,7 +89,7 @@ def test_setfilt_cli_below_rule_exits_1(built, monkeypatch, capsys):
     monkeypatch.setattr(h, "PAIRS", {CELL: [("n1", "AD"), ("nm", "pm")]})
     assert h.main([CELL, "--lvsdb", str(LVSDB), "--gds", str(GDS)]) == 1
     out = capsys.readouterr().out.splitlines()
-    assert re.fullmatch(r"hardening: jx_setfilt_1 n1/AD = 2\.880 um \(rule 2\.000 um\) ok", out[0])
+    assert re.fullmatch(r"hardening: jx_setfilt_1 n1/AD = 3\.000 um \(rule 2\.000 um\) ok", out[0])
     assert out[1].endswith("nm/pm = 1.220 um (rule 2.000 um) BELOW RULE")
     assert out[2] == "setfilt_min_pair_um = 1.220"
     monkeypatch.setattr(h, "PAIRS", {CELL: [("nm", "pm"), ("n1", "AD")]})   # the other order
@@ -98,7 +98,7 @@ def test_setfilt_cli_below_rule_exits_1(built, monkeypatch, capsys):
     monkeypatch.setattr(h, "PAIRS", {CELL: [("n1", "AD")]})
     monkeypatch.chdir(ROOT)                           # default paths, from the project's root
     assert h.main([CELL]) == 0
-    assert h.main([CELL, "--rule", "2.885"]) == 1     # just past the measured 2.880 um
+    assert h.main([CELL, "--rule", "3.005"]) == 1     # just past the measured 3.000 um
 
 
 def test_cli_cell_not_in_pairs_fails(built, capsys):

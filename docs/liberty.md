@@ -1,13 +1,14 @@
 # Liberty, Verilog models and datasheets
 
-Views of the built cells (jx_setfilt_1, jx_dicelat_1) that timing tools read, all made from the
-project's own ngspice runs on the klayout-pex netlist that signoff judges ([library] extracted).
+Views of the built cells (jx_setfilt_1, jx_dicelat_1, jx_dfdiceff_1) that timing tools read. We
+make them from our own ngspice runs on the netlists that `signoff extract` writes (Magic), the
+same netlists every signoff check simulates.
 
 | view | path | made by | in CI |
 |---|---|---|---|
-| Liberty, one library a corner | lib/juxel_tt.lib, juxel_ss.lib, juxel_ff.lib | `make lib` (juxel.characterise) | not rebuilt; signoff's arcs simulates the committed files again |
+| Liberty, one library a corner | lib/juxel_tt.lib, juxel_ss.lib, juxel_ff.lib | `make lib` (juxel.characterise) into build/lib/, `make views` copies it | stage lib runs `make lib`; [[rebuilt]] holds lib/ equal to build/lib/, and signoff's arcs simulates it again |
 | Verilog model | cells/CELL/CELL.v | body: source; specify block: juxel.views.verilog from lib/juxel_tt.lib | `make cells` writes build/verilog/CELL.v; [[rebuilt]] holds it equal |
-| datasheet | datasheets/CELL.md (committed), build/datasheets/CELL.pdf | juxel.views.datasheet (`make views`), groff ms + tbl | not run |
+| datasheet | datasheets/CELL.md (committed), build/datasheets/CELL.pdf | juxel.views.datasheet (`make views`), matplotlib's pdf backend | the PDF tests in `make test` |
 
 ## Contract of the Liberty files
 - Kit units and conventions (those of the kit's sg13g2_stdcell libraries): time 1 ns, capacitance
@@ -16,23 +17,35 @@ project's own ngspice runs on the klayout-pex netlist that signoff judges ([libr
 - Tables 3 x 3: input slew 0.0186, 0.3294, 1.263 ns by load 0.001, 0.0234, 0.108 pF, all values of
   the kit's own index, so that a kit figure sits beside ours with no interpolation.
   max_capacitance 0.108 pF, max_transition 1.263 ns.
-- A delay is that of the slowest side state: every stable state from which the related pin's edge
-  makes the output edge is simulated at every grid point, and the slowest is written; its output
-  slew beside it. Arc energy (rise_power, fall_power) is the mean over those states of what VDD
-  delivers over the trial, less the standing current, less C_load x VDD^2 on a rising output.
+- A delay is that of the slowest side state. At the lightest load every stable state from which
+  the related pin's edge makes the output edge is simulated at every input slew. At the two
+  heavier loads we simulate only the state that was slowest at the lightest load and the same
+  slew, since the side state sets the path inside the cell and the load only the output stage.
+  Its output slew stands beside it.
+- Arc energy (rise_power, fall_power) is what VDD delivers over the edge's window, less the
+  standing current, less C_load x VDD^2 on a rising output. At the lightest load it is the mean
+  over the side states. At a heavier load it is the slowest state's energy there plus the
+  lightest load's mean less that state's energy at the lightest load.
 - Pin energy (an input edge that leaves the output) is written per side state (`when`), by input
-  slew (3 x 1).
+  slew (3 x 1). Every `when` is simulated at the first slew. At the other two slews we simulate
+  one reference state per pin and edge (the median energy at the first slew) and give every other
+  `when` its first-slew energy plus the reference's step. The slew's share is the short-circuit
+  current of the gates the pin drives, the same in every side state.
 - Pin capacitance: charge of the pin's source over the swing, every edge at 18.6 ps and 1 fF;
   rise_ and fall_capacitance the means of each edge, capacitance theirs.
-- Leakage: VDD x the VDD current of each stable state after a 2 us hold (mean of the last 100 ns;
+- Leakage: VDD x the VDD current of each stable state after a 1 us hold (mean of the last 100 ns;
   the long-L devices of the filter settle for about 1 us after an edge: 1.22 nA at 20 ns,
   0.65 nA at 1 us, 0.64 nA at 4 us, against 0.637 nA from a DC operating point, jx_setfilt_1 at
-  tt); cell_leakage_power the mean of the states.
-- Setup and hold of the latch: scalar, D against GATE falling, by bisection (11 steps over
-  -1.5 to 2.5 ns, about 2 ps) at 50 ps edges and 1 fF; a trial works when Q ends within 30 % of
-  the swing of the right rail and, for hold, Q never passes 50 % of the swing. The figure is the
-  least offset that works. Both ends of the search are run first; a search whose ends do not
-  bracket fails the session.
+  tt on the klayout-pex netlist); cell_leakage_power the mean of the states.
+- Setup and hold of the latch: scalar, D against GATE falling, by bisection at 50 ps edges and
+  1 fF. A trial works when Q ends within 10 % of the swing of the right rail and, where Q should
+  stand, never moves more than 10 % of the swing: the rule of every bench (it was 30 % and 50 %
+  until this change, with no reason on record). The figure is the least offset that works.
+- The first search of an edge runs both ends of its window (-1.5 to 2.5 ns for the latch), then
+  11 steps (about 2 ps). The next searches of that edge start from a neighbour: hold from minus
+  the setup, the second stored level from the first. They try +-50 ps around it and take 5
+  steps (3.1 ps); where those ends do not bracket, the search falls back to the whole window.
+  A search whose ends do not bracket, or whose last bracket is wider than its steps give, fails.
 - jx_dicelat_1's arcs follow its function, not only the kit latch's set: D (combinational),
   GATE (rising_edge, non_unate), SET_B falling (preset), RESET_B falling (clear), and the two
   releases: SET_B rising makes Q fall while the latch is transparent with D low (clear type,
@@ -43,12 +56,13 @@ project's own ngspice runs on the klayout-pex netlist that signoff judges ([libr
   (signoff does not ask for them; its arcs check would simulate them if present). jx_setfilt_1 is
   written as a buffer (Y = A): Liberty has no form for its rejection of short pulses; the
   rejection width is in docs/setfilt.md and the spec rows.
-- Every figure is of the typical extraction: the kit's res/cap corners (wcs at ss, bcs at ff) are
-  not applied to the klayout-pex netlist (as for every bench of the project).
+- Every figure is of the typical extraction: Magic's netlist has no res/cap corners (as for
+  every bench of the project).
+- Hazards: an input edge that should leave the output but moves it more than 10 % of the swing
+  is written to result.json and printed ("hazard: ..."). It does not stop the run, because the
+  Liberty has no form for it; tests/test_characterise.py holds the case as a listed miss.
 
 ## Flip-flop jx_dfdiceff_1
-In lib/ since the run of 2026-12-23 02:45 to 03:47 UTC (figures: "jx_dfdiceff_1: DF-DICE flip-flop",
-section "Liberty figures"; 201 core-minutes for the three cells, over the 60 core-minute budget).
 Contract of its Liberty group (juxel.characterise kind "ff"):
 - Inputs D, CLK, SET_B, RESET_B; output Q; `ff (IQ,IQN)` with next_state D, clocked_on CLK,
   preset !SET_B, clear !RESET_B, clear_preset_var1 L, clear_preset_var2 H (clear wins);
@@ -58,18 +72,12 @@ Contract of its Liberty group (juxel.characterise kind "ff"):
   RESET_B rising under SET_B low (preset, positive_unate), which the cell makes and Liberty's
   clear_preset_var1 L implies.
 - Constraints: setup_rising and hold_rising of D against CLK, scalar, rise_ and fall_constraint,
-  by bisection as for the latch but over -3 to 3 ns (FF_WINDOW; 11 steps, about 3 ps; 50 ps
-  edges, 1 fF; the extracted cell's setup reaches 0.71 ns at tt), each from both
-  stored levels with CLK low and D at the other level: Q switches at the edge (setup: Q must end
-  at D's new level; hold: at its old one) or Q stands (it must also never pass 50 % of the
-  swing). The greater of the two is written; both are kept in result.json (constraint_sides).
-- Trials walk from the DC operating point of a vector with clear (0, 0, 1, 0) or preset
-  (0, 0, 0, 1) low, 8 ns between lead-in edges and after the event. Check (a one-off deck, not
-  kept in the repository, 2026-12-23): the extracted cell at ss, slew 1.263 ns, 0.108 pF,
-  brings Q within 10 % of its rail 7.23 ns after SET_B's 50 % point (its slowest arc; CLK
-  5.81 ns); a trial runs 10.1 ns past that point (the rest of the ramp and 8 ns). Per corner:
-  368 trials (162 arc trials over 18 start states, 186 pin-energy trials, 20 leakage holds of
-  2 us) and 8 bisections of 13 runs.
+  searched as for the latch over -2.5 to 2.5 ns (FF_WINDOW; the widest figure on Magic's netlist
+  is 1.014 ns, setup of D falling at ss). Each edge is searched from both stored levels with CLK
+  low and D at the other level: Q switches at the edge (setup: Q must end at D's new level; hold:
+  at its old one) or Q stands. The greater of the two is written; both are kept in result.json
+  (constraint_sides). Per edge one job of four searches: setup from the level where Q switches
+  over the whole window, the rest seeded.
 - What signoff asks of an ff (liberty "complete" and "senses", from its own state machine, in
   which both preset and clear low is left unjudged): CLK rise to Q rise and fall, SET_B fall to Q
   rise, RESET_B fall to Q fall, each with its transition table, and setup and hold of D (the
@@ -84,67 +92,36 @@ Contract of its Liberty group (juxel.characterise kind "ff"):
   specify block is written from lib/juxel_tt.lib like the other cells'.
 - Datasheet kit reference: sg13g2_dfrbp_1 (D, CLK, RESET_B, Q; it has no SET_B and no release
   arc, shown as "-").
-- `python -m juxel.characterise` takes --netlist-dir (default build/pex), --lef-dir (default lef/)
-  and --work (default build/lib); a missing LEF writes no library. `make lib` characterises the
-  cells of the Makefile's CELLS.
 
-Try run at tt (not committed; build/lib_try/), `python -m juxel.characterise --cells
-jx_dfdiceff_1 --corners tt --jobs 1 --netlist-dir build/lib_try/netlist --lef-dir build/lef
---work build/lib_try/work --out build/lib_try`, 2026-12-23 00:24-01:12 UTC at 3f16596 with
-the flip-flop's changes uncommitted: schematic netlist (a copy of the scratch file
-jx_dfdiceff_1_sch.spice, sha256 85a6430a...; no AS/AD, no parasitics), area from the LEF of
-build/lef (110.88 x 3.78 um). One session, 2926 s wall, 48.8 core-minutes. At slew 0.3294 ns,
-load 0.0234 pF:
+## Jobs
+juxel.characterise splits each cell and corner into jobs, one ngspice process and one thread
+each, and runs them side by side on `make lib`'s JOBS workers (default nproc).
 
-| figure | schematic |
-|---|---|
-| CLK -> Q rise / fall | 1736.7 / 1595.8 ps |
-| SET_B -> Q rise (preset) | 1962.3 ps (side states 1892.6 to 1962.3 ps) |
-| RESET_B -> Q fall (clear) | 1781.6 ps (SET_B low side states 1760.7 to 1761.2 ps) |
-| RESET_B rising -> Q rise (release under SET_B low) | 1754.8 ps |
-| Q transitions | 145.2 to 150.3 ps |
-| setup D rise / fall | 269.5 / 273.4 ps (the two stored levels within 2 ps) |
-| hold D rise / fall | -265.6 / -269.5 ps |
-| pin capacitance D, CLK, SET_B, RESET_B | 21.59, 21.58, 21.60, 21.61 fF |
-| cell leakage | 4404 pW (20 states, 4186 to 4739 pW) |
+| job | one transient or session of | follows |
+|---|---|---|
+| edges PIN 0 | every toggle of PIN that moves the output, from every side state and at every slew, and every toggle that leaves it at the first slew, at the lightest load | nothing |
+| edges PIN 1, edges PIN 2 | the arcs of PIN at every slew from the slowest side state only, at the heavier loads | edges PIN 0 |
+| pins PIN | the reference states' toggles of PIN that leave the output, at the other two slews | edges PIN 0 |
+| leak | every stable state held 1 us | nothing |
+| constraints 1, constraints 0 | the setup and hold searches of D rising, of D falling | nothing |
 
-That session searched setup and hold over -1.5 to 2.5 ns; the bisections alone, rerun over the
-final -3 to 3 ns (a one-off deck of the same bisections, 798 s), gave setup 269.5 / 272.5 ps
-and hold -266.6 / -269.5 ps, within the 3 ps step.
-
-A second simulation of CLK -> Q at that point (a plain deck with ngspice's meas, 5 ps steps,
-a one-off deck not kept in the repository) gave 1737.6 / 1595.7 ps and transitions 149.7 /
-145.0 ps (Liberty 150.3 / 145.2 ps). The try Liberty reads in OpenSTA with no warning and in
-Yosys; signoff's "complete" and "senses" logic, run on it with signoff's own reader and state
-machine, finds no arc missing or against the function.
-
-Try run at tt on the extracted netlist (klayout-pex, build/pex/jx_dfdiceff_1.spice of 00:34 UTC,
-sha256 44f2c59a...; copied to build/lib_try/pex/netlist, LEF of the same build), 00:55-01:50
-UTC, 55.2 core-minutes: FAILED, no Liberty written. SET_B falling from D = 0, CLK = 0,
-RESET_B = 1, Q = 1 (Q set by a preset, then SET_B released) must leave Q at 1; Q falls to
--0.013 V and stays below 50 % of the swing for 0.86 ns (about 2.5 to 3.4 ns after SET_B's 50 %
-point), then returns to 1.2 V, at all three input slews. The schematic netlist dips 4 mV in the
-same trial. The other figures of that session (measured as the characteriser does, the three
-trials left out; not a Liberty), slew 0.3294 ns, 0.0234 pF:
-CLK -> Q 2547.4 / 2297.1 ps (rise / fall), SET_B -> Q 3595.8 ps, RESET_B -> Q 3027.4 ps, the
-release 3090.1 ps, setup 466.8 / 705.1 ps, hold -462.9 / -701.2 ps (rerun over -3 to 3 ns:
-468.7 / 706.1 and -462.9 / -700.2 ps), pin capacitances 20.5 to 21.5 fF, leakage 4780 pW; a
-second simulation of CLK -> Q gave 2548.8 / 2296.9 ps.
-
-Not done: ss and ff, signoff's own run (it needs the cell in lib/ and a clean extracted
-netlist), the datasheet of the real cell (it needs all three corners), recovery, removal and
-minimum pulse widths.
-
-## One session a cell and corner
-juxel.characterise writes one ngspice deck per cell and corner (one thread): an ideal source on
-every pin and supply, a capacitor on the output, and a .control part that runs every trial in turn
-(alter the PWL sources and the load, tran, wrdata) and then the bisections in ngspice's control
-language. Each trial starts from the DC operating point of a vector that sets the state (the
-latch transparent) and walks to its start state with 50 ps edges 5 ns apart (10 ns for the
-filter), found by a breadth-first search of the cell's logic model. Trials per corner:
-jx_setfilt_1 20 (18 arc trials over 2 start states, 2 leakage holds); jx_dicelat_1 354 (180 arc
-trials over 20 start states, 156 pin-energy trials, 18 leakage holds) and 4 bisections of 13 runs. The time step is at most 100 ps (against 20 ps and
-5 ps on 60 arc trials: delays within 0.14 %, slews 0.4 %, energies 0.4 %).
+- A transient starts at the DC operating point of a vector that sets the state (clear or preset
+  asserted, or a transparent latch) and walks the logic model: to reach the next toggle it takes
+  the shortest path of lead-in edges (50 ps), choosing the nearest toggle first.
+- A measured edge owns the time from its ramp to the next edge's ramp: its ramp plus the cell's
+  settle time. A lead-in edge is followed by the cell's lead time. Both grow with the load (17,
+  27 and 13 ns per pF at tt, ss and ff) and are set per cell and process in
+  juxel/characterise.py CELLS (jx_dfdiceff_1: 4.6 ns and 4.0 ns at tt).
+- Every window must end with the output within 10 % of the level the model gives and the VDD
+  current below 2 uA over its last 0.5 ns (sampled, 50 ps short of the next edge). A window too
+  short for a corner stops the run with "the window is too short", never a figure.
+- Options: reltol 3e-4, gear, chgtol 1e-16, steps of at most 0.5 ns for the edge runs; 1e-3 for
+  the constraint and leakage runs, which only decide levels. Against reltol 1e-4 with 20 ps
+  steps on two of jx_dfdiceff_1's runs at tt (CLK at 23.4 fF, SET_B at 1 fF; one-off runs of
+  2026-12-23 on Magic's netlist, decks not kept): delays within 0.21 %, slews within 2.8 % or
+  1.2 ps, energies within 0.6 % but for the two SET_B toggles near the hazard below. At 1e-3
+  the light-load slews were 11 % off (4.6 ps), beyond the 5 % or 2 ps that signoff's arcs allows.
+  The trapezoidal method rang in the supply current (+-7 uA), so gear it is.
 
 ## Runs
 - `make lib JOBS=6` at commit be23cab, 2026-12-22 22:25 UTC (the `comment` of each library):
@@ -186,10 +163,48 @@ trials over 20 start states, 156 pin-energy trials, 18 leakage holds) and 4 bise
   (ratios 0.780 and 1.326 when exchanged), not by the delays, whose rise and fall lie 0.6 ps
   apart in the kit's table.
 
+## klayout-pex against Magic
+We extract every cell twice. klayout-pex 2.5D writes build/pex/CELL.spice for the loop, and Magic,
+through `signoff extract`, writes the netlist the Liberty is characterised on.
+`python -m juxel.pexcompare [CELL ...]` sets the two side by side, net by net.
+
+- A net's capacitance is the sum of every capacitor with one terminal on that net. The other
+  terminal may be ground (node 0), a supply or another net. A capacitor between two signal nets
+  counts for both. Device parasitics (AS/AD junctions, gate) are not capacitors in either netlist
+  and are left out.
+- The total is the sum of every capacitor once. The ratio is klayout-pex over Magic.
+- Nets are matched by name with case folded. klayout-pex spells every net as the CDL does (AD, X).
+  Magic keeps the ports' spelling and writes internal nets in lower case (ad, x). We found no
+  other renaming.
+- The comparison fails in one line on a missing file, a netlist without the cell's .subckt or with
+  another .subckt, an element other than X, M or C, a C line that does not parse, a net in one
+  netlist only, or a net with no capacitor on one side.
+
+Run: `python -m juxel.pexcompare` on the netlists of `make cells` and `make lib`, 2026-12-23
+09:48 UTC, commit 94cd276 (jx_setfilt_1 at l_dly 1.31 um).
+
+| cell | klayout-pex fF | Magic fF | ratio | least net ratio | greatest net ratio |
+|---|---|---|---|---|---|
+| jx_setfilt_1 | 5.35 | 6.59 | 0.81 | 0.74 (AD) | 1.14 (nm) |
+| jx_dicelat_1 | 29.82 | 41.08 | 0.73 | 0.60 (X4) | 1.15 (n2) |
+| jx_dfdiceff_1 | 148.06 | 210.72 | 0.70 | 0.57 (C2) | 1.26 (dxn2) |
+
+- Every net above 0.1 fF in Magic's netlist has less capacitance in klayout-pex; the ratios
+  above 1 are inner nodes of series stacks (nm, n2, dxn2), each under 0.08 fF in Magic's netlist.
+- tests/test_pexcompare.py holds each cell's total ratio between 0.55 and 0.95, which a netlist
+  whose capacitance halves or doubles leaves.
+- So the Liberty moves when the netlist does, and the loop, which ranks candidates on
+  klayout-pex, sees a cell about 20 to 30 % lighter than signoff does.
+
 ## Datasheets
 datasheets/CELL.md (generated, committed) and build/datasheets/CELL.pdf (one page, `make views`):
 pins, function, area, the Liberty figures at the middle grid point at tt, ss and ff, and the kit
 reference's figures from its own Liberty at the same corner and grid point (sg13g2_dlygate4sd3_1
-beside jx_setfilt_1, sg13g2_dlhq_1 beside jx_dicelat_1; kit constraints at its first grid point,
-0.0186 ns, ours at 50 ps edges). The PDF needs groff's pdf device (Debian package groff; .ci/run
-installs it where missing).
+beside jx_setfilt_1, sg13g2_dlhq_1 beside jx_dicelat_1, sg13g2_dfrbp_1 beside jx_dfdiceff_1; kit
+constraints at its first grid point, 0.0186 ns, ours at 50 ps edges).
+- We draw the PDF with matplotlib's pdf backend, which `make setup` installs into .venv, so the
+  datasheet needs no system tool. Beside the figures it has one plot per delay arc: the Liberty
+  delay against the three table loads at the middle input slew (0.3294 ns), rise and fall, at
+  tt, ss and ff.
+- A sheet that would run past one A4 page, or a file that is not a one-page PDF, fails and
+  leaves no PDF.

@@ -16,7 +16,7 @@ yet; such rows stay open, and the part's items stand in signoff/pending.
 | 8 | cache key of sizing, spec fields, sources and tool versions | no cache yet | open: brief:loop |
 | 9 | the chain's L solved per candidate; at most five free widths; pass-factor pre-check | start sizing only; the 1-D L search and the pre-check are not built | open: brief:loop |
 | 10 | two tiers of evaluation (screen, confirmation) | not built | open: brief:loop |
-| 11 | lean Liberty tables, `make lib` outside CI | juxel.characterise: 3 x 3 tables, scalar setup and hold by bisection, one ngspice session a cell and corner; `make lib` is not run in CI, where signoff's arcs simulates the committed files again; `make test` characterises jx_setfilt_1 at tt only. `make lib` at be23cab: 12.7 core-min, 4.3 min wall on 6 of 8 cores, for 2 cells x 3 corners (docs/liberty.md, Runs; budget 60). With jx_dfdiceff_1, 2026-12-23: 200.9 core-min, 62.1 min wall on 9 sessions, 178 of them this cell's (one session a corner, 55 to 62 min: four input filters, 8 ns between lead-in edges) | closed for jx_setfilt_1 and jx_dicelat_1; the budget is unmet with jx_dfdiceff_1 (201 core-min of 60) |
+| 11 | lean Liberty tables; CI cannot rebuild Liberty with kit-sized grids | juxel.characterise: 3 x 3 tables, scalar setup and hold by seeded bisection, jobs of one transient a pin and load walking the logic model, later loads and slews from the lightest load's slowest side state and reference states (docs/liberty.md, "Jobs"); CI's stage lib runs `make lib` on the netlists of `signoff extract` and [[rebuilt]] holds lib/ to it (LR-5 below) | closed for jx_setfilt_1, jx_dicelat_1 and jx_dfdiceff_1; the 3 core-minute budget per flip-flop corner is unmet (LR-5 below) |
 | 12 | jx_counter8 has no Liberty; bench "counter" stands in | signoff/juxel.toml [[cell]] jx_counter8 (bench, reason) | open: the cell is not built |
 | 13 | each fault rebuilds one cell, narrow item | signoff/juxel.toml [[fault]] filter_short_chain, filter_bypass, template_nwell_shift (each rebuilds jx_setfilt_1 only), dice_broken_interlock, dice_nodes_too_close (each rebuilds jx_dicelat_1 only), liberty_edges_swapped (rebuilds jx_setfilt_1, then a pytest command characterising it at tt alone and comparing with a second simulation), ff_clock_filter_bypassed (rebuilds jx_dfdiceff_1 only; caught by spec:dfdiceff_set_midphase, whose bench dfdiceff_mid runs four pulses a corner) | closed for the seven faults built (signoff faults, CI run on main) |
 | 14 | .ci/run within 100 min on two cores, stage times printed | .ci/run prints each stage's time; the two-core run below | closed for what is built (17.8 min of 100); to be run again as cells are added |

@@ -20,37 +20,48 @@ Metal2 jumper (1.13 um, under OBS in the LEF) takes A over the AD strap: the loo
 stage, Y on track 2 and the output strap; each holds a Via1 landing on the routing grid.
 
 ## Choice of l_dly
-Extracted sweep of l_dly with the other sizes at start.yaml (run: build/runs/try sweep, klayout-pex
-2.5D and bench setfilt, 2026-12-22), widths in ps (positive / negative pulse):
+We swept l_dly with the other sizes at start.yaml on Magic's netlist, the one signoff judges.
+Run: `signoff extract signoff/juxel.toml jx_setfilt_1`, then `signoff sim signoff/juxel.toml
+setfilt --corner ff,ss,tt`, 2026-12-23, commit 2bfb1c3 with l_dly edited. Widths in ps
+(positive / negative pulse):
 
 | l_dly (um) | ff | tt | ss |
 |---|---|---|---|
-| 1.22 | 820 / 914 | 1212 / 1296 | 2041 / 2009 |
-| 1.25 | 851 / 952 | 1254 / 1345 | 2116 / 2086 |
-| 1.28 | 879 / 987 | 1298 / 1397 | 2191 / 2166 |
+| 1.25 | 794.5 / 904.7 | 1176.6 / 1282.0 | 1992.2 / 1989.8 |
+| 1.28 | 822.7 / 942.2 | 1218.8 / 1333.6 | 2067.2 / 2067.2 |
+| 1.31 | 853.1 / 977.3 | 1263.3 / 1382.8 | 2142.2 / 2146.9 |
+| 1.34 | 881.3 / 1014.8 | 1307.8 / 1436.7 | 2217.2 / 2226.6 |
 
-1.25 um puts the ff rejection near the aimed 850 ps and leaves the widest ss rejection 284 ps
-under the 2400 ps pulse that must pass. The loop's 1-D search of L is not built (brief:loop).
+- 1.31 um puts the ff rejection near the aimed 850 ps, above the plan's fast-corner target of
+  840 ps, and leaves the widest ss rejection 253 ps under the 2400 ps pulse that must pass.
+- The earlier choice, 1.25 um, was made on the klayout-pex netlist (ff 851 ps). On Magic's
+  netlist it gives 794.5 ps at ff, below the 800 ps row. klayout-pex finds about 81 % of
+  Magic's capacitance on this cell (docs/liberty.md, "klayout-pex against Magic"), yet the
+  filter is faster on Magic's netlist.
+- The cell stays 8.64 um wide up to l_dly 1.35 um; at 1.37 um it grows to 9.12 um.
+- The loop's 1-D search of L is not built (brief:loop).
 
-## Figures (run: `make loop`, default spec, start sizing, 2026-12-22; signoff run of the same day
-gave the same widths)
+## Figures (run: `signoff sim signoff/juxel.toml setfilt --corner ff,ss,tt` on Magic's netlist at
+l_dly 1.31 um, 2026-12-23; a second run gave the same figures)
 
 | corner | reject_ok | pass_ok | width_ps | pos / neg (ps) | delay_ps | energy_fj |
 |---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | 1 | 1 | 1254 | 1254 / 1345 | 1460 | 104 |
-| ss 1.08 V 125 C | 1 | 1 | 2086 | 2116 / 2086 | 2337 | 80 |
-| ff 1.32 V -40 C | 1 | 1 | 851 | 851 / 952 | 1026 | 134 |
+| tt 1.20 V 25 C | 1 | 1 | 1263 | 1263 / 1383 | 1487 | 101 |
+| ss 1.08 V 125 C | 1 | 1 | 2142 | 2142 / 2147 | 2350 | 78 |
+| ff 1.32 V -40 C | 1 | 1 | 853 | 853 / 977 | 1047 | 130 |
 
-- setfilt_reject, setfilt_pass, setfilt_width: met at every corner (signoff spec).
-- setfilt_reject_mc: met in 30 of 30 mismatch samples at tt (signoff spec); the analog figure
-  reject_peak_mv spread 13.9 to 14.6 mV over the samples. The samples are at tt, where the width
-  (1254 ps) is far from 800 ps; mismatch at ff, where the margin is 51 ps, is not simulated.
-- setfilt_width_tight (stretch, max 1600 ps): unmet at ss, 2086 ps; stays in signoff/pending.
+- setfilt_reject, setfilt_pass, setfilt_width: met at every corner.
+- setfilt_reject_mc: met in 30 of 30 mismatch samples at each of tt, ss and ff in that run
+  (`signoff sim` with all three corners; signoff run samples at tt). reject_peak_mv spread 12.2
+  to 13.1 mV at tt, 14.8 to 15.6 mV at ss and 14.0 to 16.9 mV at ff. At 1.28 um the ff spread
+  reached 83.7 mV, and at 1.25 um ff mismatch failed.
+- setfilt_width_tight (stretch, max 1600 ps): unmet at ss, 2142 ps; stays in signoff/pending.
 - energy_fj is the VDD energy of one 10 ns positive pulse (Y up and down) into 5 fF; the long-L
   stages' slow edges draw most of it. Not yet optimised (brief:loop).
-- Cross-check (tests/test_crosscheck.py): each polarity's width against the chain's own delay
-  A -> AD measured alone: tt 1254 / 1345 ps against 1018 / 1175 ps, ff 851 / 952 against
-  690 / 843 ps (ratios 1.13 to 1.24).
+- Cross-check (tests/test_crosscheck.py, on the klayout-pex netlist, l_dly 1.31 um): each
+  polarity's width against the chain's own delay A -> AD measured alone: tt 1343 / 1448 ps
+  against 1099 / 1274 ps, ff 909 / 1024 ps against 745 / 915 ps, ss 2266 / 2245 ps against
+  1871 / 1962 ps (tt and ff ratios 1.12 to 1.22).
 
 ## Not done
 Antenna rules are not run by signoff. Liberty, Verilog model and datasheet: docs/liberty.md (the
