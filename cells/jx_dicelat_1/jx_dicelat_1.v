@@ -57,7 +57,7 @@ module jx_dicelat_1 (D, GATE, SET_B, RESET_B, Q);
 		(posedge RESET_B => (Q : 1'b1)) = (0.934034, 0.934034);
 		(posedge SET_B => (Q : 1'b0)) = (0.752382, 0.752382);
 		(negedge SET_B => (Q : 1'b1)) = (0.965432, 0.965432);
-		$setuphold (negedge GATE, posedge D, 0.390625, -0.384375, notifier,,, delayed_GATE, delayed_D);
+		$setuphold (negedge GATE, posedge D, 0.390625, -0.378125, notifier,,, delayed_GATE, delayed_D);
 		$setuphold (negedge GATE, negedge D, 0.271484, -0.268359, notifier,,, delayed_GATE, delayed_D);
 	endspecify
 	// end of the generated specify block

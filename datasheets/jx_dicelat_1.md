@@ -52,7 +52,7 @@ Liberty area 114.3072 um2; LEF SIZE 30.240 x 3.780 um = 114.3072 um2 (they agree
 | SET_B (preset) -> Q, slew rise | ps | 158.1 | - | 245.2 | - | 102.6 | - |
 | setup, D rising before GATE falls | ps | 390.6 | 102.7 | 507.8 | 158.9 | 238.3 | 68.5 |
 | setup, D falling before GATE falls | ps | 271.5 | 46.5 | 457.0 | 75.8 | 162.1 | 31.8 |
-| hold, D rising after GATE falls | ps | -384.4 | -95.4 | -498.4 | -146.7 | -235.2 | -63.6 |
+| hold, D rising after GATE falls | ps | -378.1 | -95.4 | -485.9 | -146.7 | -228.9 | -63.6 |
 | hold, D falling after GATE falls | ps | -268.4 | -36.7 | -453.9 | -61.1 | -159.0 | -26.9 |
 | cell leakage | pW | 701.1 | 368.5 | 2995.6 | 1700.6 | 1460.2 | 747.9 |
 | capacitance D | fF | 1.76 | 2.28 | 1.69 | 2.13 | 1.84 | 2.47 |
