@@ -583,7 +583,7 @@ def latch_bisections(cell, paths):
     return out
 
 
-FF_WINDOW = (-2.5e-9, 2.5e-9)  # s: the ff's search (Magic's netlist at ss: setup up to 1.014 ns)
+FF_WINDOW = (-2.5e-9, 2.5e-9)  # s: the ff's search (Magic's netlist at ss: setup up to 1.018 ns)
 
 
 def ff_bisections(cell, paths):

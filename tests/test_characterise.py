@@ -668,12 +668,11 @@ def test_ff_targets_and_bisections():
             assert sign == (-1 if kind == "hold" else 1)
 
 
-def test_ff_window_brackets_twice_the_tt_figures():
-    """The search of setup and hold reaches past twice the extracted cell's figures at tt
-    (setup 0.735 ns, hold -0.735 ns on Magic's netlist, docs/liberty.md) on both sides, so that it
-    brackets at ss."""
+def test_ff_window_brackets_twice_the_widest_figure():
+    """The search of setup and hold reaches past twice the cell's widest figure on Magic's
+    netlist (setup of D falling at ss, 1.018 ns, lib/juxel_ss.lib of 2026-12-23) on both sides."""
     lo, hi = ch.FF_WINDOW
-    assert lo < -2 * 0.735e-9 and hi > 2 * 0.735e-9
+    assert lo < -2 * 1.018e-9 and hi > 2 * 1.018e-9
 
 
 @pytest.mark.parametrize("a, b", [(120e-12, 180e-12), (180e-12, 120e-12)])
@@ -769,14 +768,13 @@ def test_cli_unknown_cell(tmp_path):
         ch.main(["--cells", "nokit_inv_1", "--out", str(tmp_path)])
 
 
-# --- listed misses -----------------------------------------------------------------------------
+# --- the flip-flop's preset hazard --------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="listed miss: jx_dfdiceff_1's Q drops to about 0 V for about "
-                   "135 ps when SET_B is asserted again while Q is 1 (D 0, CLK 0), on Magic's "
-                   "netlist at tt, ss and ff; the slave opens before its data gate turns to 1")
 def test_dfdiceff_preset_while_set_holds_q(tmp_path):
     """Clear, then preset, then SET_B released, then asserted again: Q must stay within
-    STAND_BAND of VDD (the characteriser's hazard rule) on the netlist signoff judges."""
+    STAND_BAND of VDD (the characteriser's hazard rule) on the netlist signoff judges. With the
+    slave data gates on SBNi, Q dropped to about 0 V for about 135 ps there (tt, ss and ff); they
+    take SXi now."""
     nets = magic_netlists(tmp_path / "magic", "jx_dfdiceff_1")
     s0 = ((0, 0, 1, 1), 1)
     pt = ch.Point(("pin", "SET_B", ch.when_text(FF, *s0, "SET_B")), "SET_B", s0, 0, 0, 0)
@@ -786,4 +784,5 @@ def test_dfdiceff_preset_while_set_holds_q(tmp_path):
     ch.spice.spiceinit(folder)
     ch._ngspice(folder, ch.run_deck(FF, TT, (nets / "jx_dfdiceff_1.spice").resolve(), run, ch.TMAX))
     points = ch.measure_run(FF, run, ch.read_wave(folder / "run.txt", 11), 1.2)
+    assert [pt.key[0] for pt, _ in points] == ["pin"]
     assert ch.hazards(points) == [], points

@@ -12,8 +12,10 @@
 *   ZM2 -> XM3 (phase 2); DICE XM1..XM4 (Calin 1996) with weak written nodes XM1, XM3 (wp_xw,
 *   wn_xw, long l_xw); stored value XM1 = XM3 = D.
 * Slave (transparent while CLK is high): CBi = not Ci, GSi = NAND3(CBi, Si, Ri), GBSi = not GSi;
-*   ZS1 = not((XM1 or SBN1) and R1), ZS2 = not((XM3 or SBN2) and R2); clocked inverters
-*   ZS1 -> XS1, ZS2 -> XS3; DICE XS1..XS4; Q = not XS2 (= XS1).
+*   ZS1 = not((XM1 or SX1) and R1), ZS2 = not((XM3 or SX2) and R2); clocked inverters
+*   ZS1 -> XS1, ZS2 -> XS3; DICE XS1..XS4; Q = not XS2 (= XS1). SXi, the SET_B C-element node,
+*   rises one gate before Si falls, so ZSi falls before GSi opens the slave (from SBNi it fell
+*   after, and asserting SET_B with Q = 1, D = 0 dropped Q to 0 V on Magic's netlist).
 * Preset and clear act through the writers: SET_B or RESET_B low (after its filter) opens all four
 *   writers whatever CLK is, and every data gate, the slave's too, writes 1 (preset) or 0 (clear),
 *   RESET_B winning when both are low. (Slave data gates that only invert the master let the
@@ -106,7 +108,7 @@ MNFRK2 RX2 R2 VSS VSS sg13_lv_nmos m=1 w=wn_k l=l_k ng=1
 MPFRK2 RX2 R2 VDD VDD sg13_lv_pmos m=1 w=wp_k l=l_k ng=1
 MNFRR2 R2 RX2 VSS VSS sg13_lv_nmos m=1 w=wn_r l=0.13u ng=1
 MPFRR2 R2 RX2 VDD VDD sg13_lv_pmos m=1 w=wp_r l=0.13u ng=1
-* ---- SBNi = not Si (both latches' data gates)
+* ---- SBNi = not Si (master data gates)
 MNSN1 SBN1 S1 VSS VSS sg13_lv_nmos m=1 w=wn_ph l=0.13u ng=1
 MPSN1 SBN1 S1 VDD VDD sg13_lv_pmos m=1 w=wp_ph l=0.13u ng=1
 MNSN2 SBN2 S2 VSS VSS sg13_lv_nmos m=1 w=wn_ph l=0.13u ng=1
@@ -180,19 +182,19 @@ MPSB2 GS2 S2 VDD VDD sg13_lv_pmos m=1 w=wp_ph l=0.13u ng=1
 MPSC2 GS2 R2 VDD VDD sg13_lv_pmos m=1 w=wp_ph l=0.13u ng=1
 MNSG2 GBS2 GS2 VSS VSS sg13_lv_nmos m=1 w=wn_ph l=0.13u ng=1
 MPSG2 GBS2 GS2 VDD VDD sg13_lv_pmos m=1 w=wp_ph l=0.13u ng=1
-* ---- slave data: ZS1 = not((XM1 or SBN1) and R1), ZS2 = not((XM3 or SBN2) and R2)
+* ---- slave data: ZS1 = not((XM1 or SX1) and R1), ZS2 = not((XM3 or SX2) and R2)
 MNSZR1 ZS1 R1 zsn1 VSS sg13_lv_nmos m=1 w=wn_z l=0.13u ng=1
 MNSZD1 zsn1 XM1 VSS VSS sg13_lv_nmos m=1 w=wn_z l=0.13u ng=1
-MNSZS1 zsn1 SBN1 VSS VSS sg13_lv_nmos m=1 w=wn_z l=0.13u ng=1
+MNSZS1 zsn1 SX1 VSS VSS sg13_lv_nmos m=1 w=wn_z l=0.13u ng=1
 MPSZR1 ZS1 R1 VDD VDD sg13_lv_pmos m=1 w=wp_z l=0.13u ng=1
 MPSZD1 zsp1 XM1 VDD VDD sg13_lv_pmos m=1 w=wp_z l=0.13u ng=1
-MPSZS1 ZS1 SBN1 zsp1 VDD sg13_lv_pmos m=1 w=wp_z l=0.13u ng=1
+MPSZS1 ZS1 SX1 zsp1 VDD sg13_lv_pmos m=1 w=wp_z l=0.13u ng=1
 MNSZR2 ZS2 R2 zsn2 VSS sg13_lv_nmos m=1 w=wn_z l=0.13u ng=1
 MNSZD2 zsn2 XM3 VSS VSS sg13_lv_nmos m=1 w=wn_z l=0.13u ng=1
-MNSZS2 zsn2 SBN2 VSS VSS sg13_lv_nmos m=1 w=wn_z l=0.13u ng=1
+MNSZS2 zsn2 SX2 VSS VSS sg13_lv_nmos m=1 w=wn_z l=0.13u ng=1
 MPSZR2 ZS2 R2 VDD VDD sg13_lv_pmos m=1 w=wp_z l=0.13u ng=1
 MPSZD2 zsp2 XM3 VDD VDD sg13_lv_pmos m=1 w=wp_z l=0.13u ng=1
-MPSZS2 ZS2 SBN2 zsp2 VDD sg13_lv_pmos m=1 w=wp_z l=0.13u ng=1
+MPSZS2 ZS2 SX2 zsp2 VDD sg13_lv_pmos m=1 w=wp_z l=0.13u ng=1
 * ---- slave writers: ZS1 -> XS1 (phase 1), ZS2 -> XS3 (phase 2)
 MPSD1 ps1 ZS1 VDD VDD sg13_lv_pmos m=1 w=wp_w l=0.13u ng=1
 MPSE1 XS1 GBS1 ps1 VDD sg13_lv_pmos m=1 w=wp_w l=0.13u ng=1

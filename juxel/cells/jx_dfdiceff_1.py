@@ -6,7 +6,7 @@ C-elements, each with its weak long-L keeper and restoring inverter; outputs C1 
 R1 R2); SBNi = not Si; master (transparent while CLK is low): GMi = NAND3(Ci, Si, Ri),
 GBMi = not GMi, ZMi = not((Di or SBNi) and Ri), clocked inverters ZM1 -> XM1 and ZM2 -> XM3, DICE
 XM1..XM4; slave (transparent while CLK is high): CBi = not Ci, GSi = NAND3(CBi, Si, Ri),
-GBSi = not GSi, ZS1 = not((XM1 or SBN1) and R1), ZS2 = not((XM3 or SBN2) and R2), clocked
+GBSi = not GSi, ZS1 = not((XM1 or SX1) and R1), ZS2 = not((XM3 or SX2) and R2), clocked
 inverters ZS1 -> XS1 and ZS2 -> XS3, DICE XS1..XS4; Q = not XS2.
 
 Layout: a routed, roomy row cell (juxel.layout.route joins the nets on the three middle-band
@@ -32,8 +32,9 @@ SENSITIVE_PAIRS = [("XM1", "XM3"), ("XM2", "XM4"), ("XS1", "XS3"), ("XS2", "XS4"
 L = 0.13
 
 # floorplan: piece order and which pieces are mirrored (found by a seeded search over orders scored
-# by the nets crossing each strap column, then routed; fixed here)
-ORDER = ["FR", "IS1", "PS1", "FS4", "BS", "CS", "ES", "PS2", "IS2", "FS", "ZS2", "ZS1", "CM", "PM2",
+# by the nets crossing each strap column, then routed; fixed here; ZS1 before ZS2 since the slave
+# data gates take SX1, SX2)
+ORDER = ["FR", "IS1", "PS1", "FS4", "BS", "CS", "ES", "PS2", "IS2", "FS", "ZS1", "ZS2", "CM", "PM2",
          "FM4", "IM2", "EM", "ZM2", "SN2", "BM", "IM1", "ZM1", "PM1", "FD", "SN1", "FC"]
 FLIP = {"BM", "CM", "EM", "FC", "FD", "FM4", "FS", "FS4", "IM2", "IS1", "PM1", "PS1", "SN2"}
 PIN_TRACKS = [("CLK", 1), ("D", 1), ("SET_B", 1), ("RESET_B", 1), ("Q", 2)]
@@ -104,8 +105,8 @@ def pieces(s):
         p[f"ZM{i}"] = _data(s, f"ZM{i}", f"D{i}", f"SBN{i}", f"R{i}")
         p[f"PS{i}"] = _inv(s, f"CB{i}", f"C{i}") + [_nand3(s, f"GS{i}", f"CB{i}", f"S{i}", f"R{i}")]
         p[f"IS{i}"] = _inv(s, f"GBS{i}", f"GS{i}")
-    p["ZS1"] = _data(s, "ZS1", "XM1", "SBN1", "R1")
-    p["ZS2"] = _data(s, "ZS2", "XM3", "SBN2", "R2")
+    p["ZS1"] = _data(s, "ZS1", "XM1", "SX1", "R1")
+    p["ZS2"] = _data(s, "ZS2", "XM3", "SX2", "R2")
     for t, q in (("M", None), ("S", "Q")):
         x = [f"X{t}{i}" for i in range(1, 5)]
         p[f"B{t}"] = _writer_node(s, x[0], f"Z{t}1", f"G{t}1", f"GB{t}1", x[3], x[1])

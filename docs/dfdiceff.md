@@ -19,18 +19,29 @@ signoff CELL.area_um2), 8.28 times sg13g2_dfrbp_1 (52.62 um2; goal dfdiceff_area
   (i = 2). DICE XM1..XM4 after Calin 1996 ("Redundancy methods in ASICs", "Dual-Interlocked Cell
   (DICE)"), as in jx_dicelat_1, with weak written nodes XM1 and XM3.
 - Slave, transparent while CLK is high: CBi = not Ci, GSi = NAND3(CBi, Si, Ri), GBSi = not GSi
-  open the clocked inverter from ZS1 = not((XM1 or SBN1) and R1) into XS1 and from
-  ZS2 = not((XM3 or SBN2) and R2) into XS3. DICE XS1..XS4; Q = not XS2.
+  open the clocked inverter from ZS1 = not((XM1 or SX1) and R1) into XS1 and from
+  ZS2 = not((XM3 or SX2) and R2) into XS3. SXi is the SET_B filter's C-element node, which
+  rises one gate before Si falls. DICE XS1..XS4; Q = not XS2.
 - Preset and clear: Si or Ri low opens all four writers whatever CLK is, and every data gate, the
   slave's too, writes 1 (preset) or 0 (clear); RESET_B wins when both are low.
 - Dropped on the way: slave data gates that only invert the master (ZSi = not XM1 / XM3, the
   forced master reaching the slave). Preset opens the slave before the master is forced, so the
   slave took the master's old value: with CLK low, D = 0 and Q = 1, a second SET_B fall pulled Q
-  to -0.013 V for 0.86 ns on the extracted cell (found by `make lib`'s characterisation at tt,
-  whose trial stops on an output that moves when it should stand). With the forced slave data
-  gates the same deck (SET_B, and RESET_B with D = 1 and Q = 0, each asserted a second time) keeps
-  Q at 1.185 / 0.001 V at tt, 1.070 / 0.001 V at ss and 1.301 / 0.001 V at ff (scratch deck on the
-  extraction of 2026-12-23 02:44 UTC, not kept).
+  to -0.013 V for 0.86 ns on the klayout-pex extraction (found by `make lib`'s characterisation
+  at tt).
+- Dropped next: slave data gates on SBNi = not Si. They held on klayout-pex's netlist (Q at
+  1.185 V at tt) but not on Magic's, the one signoff judges: the characteriser's run of
+  2026-12-23 recorded Q moving 1.00, 0.91 and 0.97 VDD at tt, ss and ff on that second SET_B
+  fall (Q at 1 fF). GSi opens the slave one gate after Si falls, while ZSi needed two (SBNi, then
+  the complex gate; SBN1 and SBN2 run on long Metal3 levels). At tt, after SET_B's 50 % point:
+  SX1 rises at 1914 ps, S1 falls at 2148 ps, GS1 rises at 2279 ps, SBN1 at 2358 ps, ZS1 falls
+  at 2575 ps; in between the still-high ZSi wrote 0 into XS1 and XS3, and Q fell for 152 ps
+  (a one-off deck on Magic's netlist, not kept). Taking SXi, which rises before Si falls, makes
+  ZS1 fall at 2258 ps, before GS1 rises at 2390 ps: Q stays at 1.200 / 1.080 / 1.320 V at tt /
+  ss / ff with 10 fF on Q (the old gates: 0.692 / 0.723 / 0.790 V), with no device, width or
+  energy added. tests/test_characterise.py test_dfdiceff_preset_while_set_holds_q holds it.
+  Sizing alone (wn_z 0.50, wp_ph 0.74 um) also held Q (0.975 VDD at the worst corner) but left
+  XS2 rising to 0.56 VDD inside the slave, so we did not take it.
 
 ### Start sizing (before the loop)
 The DICE latches take jx_dicelat_1's start sizing. The filters keep every PMOS at 0.74 um or less,
@@ -139,6 +150,27 @@ layout signed off above), 821 to 857 s a corner on one core beside `make lib`; s
 - SEU runs that left their net short of VDD/2 at a charge below 1000 fC (a net its driver holds):
   483 / 313 / 558 of 1780 at tt / ss / ff; no 1000 fC hit did.
 
+### On Magic's netlist, the one signoff judges
+The figures above are of the klayout-pex netlist. Since signoff simulates the netlist of `signoff
+extract` (Magic), we ran the bench there too: `signoff sim signoff/juxel.toml dfdiceff --corner
+tt,ss,ff` and `dfdiceff_mid`, 2026-12-23, on the cell with SXi slave data gates (as committed)
+and, for comparison, with the earlier SBNi gates. Qcrit is above 1000 fC on all 16 node-states at
+every corner for both.
+
+| corner | slave data gates | SEU flips / hits | SET flips / runs | mid-phase flips / runs | clock-to-Q rise / fall (ps) | clock (fJ) | write (fJ) |
+|---|---|---|---|---|---|---|---|
+| tt | SXi | 0 / 1780 | 0 / 54 | 0 / 4 | 2344.5 / 2097.5 | 274.74 | 545.96 |
+| tt | SBNi | 0 / 1780 | 0 / 54 | 0 / 4 | 2396.0 / 2064.0 | 281.51 | 561.13 |
+| ss | SXi | 0 / 1780 | 0 / 54 | 0 / 4 | 3812.6 / 3521.2 | 215.03 | 413.00 |
+| ss | SBNi | 0 / 1780 | 0 / 54 | 0 / 4 | 3892.4 / 3466.6 | 220.38 | 424.56 |
+| ff | SXi | 0 / 1780 | 0 / 54 | 0 / 4 | 1524.3 / 1391.5 | 347.30 | 667.33 |
+| ff | SBNi | 0 / 1780 | 0 / 54 | 0 / 4 | 1553.6 / 1370.2 | 355.73 | 685.66 |
+
+- signoff drc, lvs, abutment, lef and original pass on the SXi cell (178 devices, 7 ports,
+  57 junctions); its least pair spacing is 4.435 um (XM2/XM4), as before.
+- The fault ff_clock_filter_bypassed was regenerated for the new floorplan (ZS1 mirrored so that
+  the cell without its CLK filter routes); on a copy, `dfdiceff_mid` at tt gave 4 of 4 wrong.
+
 ### Critical charge per storage node (bench dfdiceff; the smallest charge of the list, then 8 bisection steps)
 Each node in its opaque phase (master nodes with CLK high, slave nodes with CLK low), both stored
 states. jx_dfdiceff_1: every one of its 16 node-state pairs is above the list's largest charge at
@@ -153,26 +185,25 @@ sg13g2_dfrbp_1 (nodes of its CDL; the lesser of the two stored states):
 | ff | 26.7 fC | 113.3 fC | 32.7 fC | 39.8 fC |
 
 ## Liberty figures (lib/juxel_CORNER.lib, `make lib`'s characteriser)
-Run: `python -m juxel.characterise --cells jx_setfilt_1 jx_dicelat_1 jx_dfdiceff_1 --jobs 9`,
-2026-12-23 02:45 to 03:47 UTC on the extraction of 02:44 UTC (the lib files' comment says commit
-e2fe1c2-dirty: the characteriser was committed as e2fe1c2 during the run, unchanged). At slew
-0.3294 ns and load 0.0234 pF; setup and hold scalar (50 ps edges), D rising / falling:
+Run: `make lib` on the netlists of `signoff extract` (Magic), 2026-12-23 10:05 UTC, the cell
+with SXi slave data gates; CI's stage lib makes the same files again and [[rebuilt]] holds
+lib/ to them. At slew 0.3294 ns and load 0.0234 pF; setup and hold scalar (50 ps edges), D
+rising / falling:
 
 | corner | CLK -> Q rise / fall | setup | hold | SET_B -> Q | RESET_B -> Q | leakage | CLK capacitance |
 |---|---|---|---|---|---|---|---|
-| tt | 2549 / 2275 ps | 489 / 706 ps | -486 / -700 ps | 3224 ps | 2783 ps | 4847 pW | 20.74 fF |
-| ss | 4075 / 3744 ps | 650 / 943 ps | -645 / -938 ps | 4969 ps | 4357 ps | 15971 pW | 19.54 fF |
-| ff | 1690 / 1539 ps | 287 / 492 ps | -284 / -489 ps | 2167 ps | 1908 ps | 12677 pW | 22.35 fF |
+| tt | 2459 / 2221 ps | 606 / 737 ps | -602 / -731 ps | 3149 ps | 2754 ps | 4827 pW | 19.41 fF |
+| ss | 3949 / 3678 ps | 835 / 1018 ps | -829 / -1006 ps | 4859 ps | 4332 ps | 15969 pW | 18.23 fF |
+| ff | 1621 / 1493 ps | 354 / 510 ps | -351 / -507 ps | 2103 ps | 1881 ps | 12480 pW | 20.90 fF |
 
 The kit's sg13g2_dfrbp_1 at the same point is in its datasheet's kit column
-(datasheets/jx_dfdiceff_1.md). Cost: 61 / 55 / 62 core-minutes at tt / ss / ff for this cell, 201
-core-minutes for the three cells, 62 min wall: over the 60 core-minute budget of `make lib`
-(design review, finding 11), by this cell alone. Not run in CI.
+(datasheets/jx_dfdiceff_1.md). Cost: 347 / 338 / 352 core-seconds at tt / ss / ff for this cell,
+18.9 core-minutes and 2.5 min wall for the three cells on 8 workers (docs/liberty.md, "Runs").
 
-Cross-check (tests/test_crosscheck_dfdiceff.py, second simulation): the bench's clock-to-Q at tt
-(2429 / 2150 ps) against the Liberty at 60 ps and 10 fF (2422 / 2146 ps), its clock cycles' VDD
-energy (245.2 / 238.3 fJ) against the Liberty's CLK pin energy (245.1 / 244.1 fJ), and the CLK
-source's energy (31.95 fJ) against C_CLK x VDD^2 (29.87 fJ): within 5 %, 15 % and 10 %.
+Cross-check (tests/test_crosscheck_dfdiceff.py, second simulation): the bench's clock-to-Q and
+clock energy at tt on Magic's netlist (tests/fixtures/dfdiceff_bench_tt.txt: 2344.5 / 2097.5 ps,
+VDD part of the clock cycles 244.3 / 238.2 fJ) against the Liberty at 60 ps and 10 fF, and the
+CLK source's energy against C_CLK x VDD^2: within 5 %, 15 % and 10 %.
 
 Not characterised: recovery and removal of SET_B and RESET_B against CLK, minimum pulse widths
 (signoff does not ask for them; the filters reject pulses under about 0.86 ns at ff).

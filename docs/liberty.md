@@ -60,7 +60,7 @@ same netlists every signoff check simulates.
   every bench of the project).
 - Hazards: an input edge that should leave the output but moves it more than 10 % of the swing
   is written to result.json and printed ("hazard: ..."). It does not stop the run, because the
-  Liberty has no form for it; tests/test_characterise.py holds the case as a listed miss.
+  Liberty has no form for it; a test holds each one found (tests/test_characterise.py).
 
 ## Flip-flop jx_dfdiceff_1
 Contract of its Liberty group (juxel.characterise kind "ff"):
@@ -73,7 +73,7 @@ Contract of its Liberty group (juxel.characterise kind "ff"):
   clear_preset_var1 L implies.
 - Constraints: setup_rising and hold_rising of D against CLK, scalar, rise_ and fall_constraint,
   searched as for the latch over -2.5 to 2.5 ns (FF_WINDOW; the widest figure on Magic's netlist
-  is 1.014 ns, setup of D falling at ss). Each edge is searched from both stored levels with CLK
+  is 1.018 ns, setup of D falling at ss). Each edge is searched from both stored levels with CLK
   low and D at the other level: Q switches at the edge (setup: Q must end at D's new level; hold:
   at its old one) or Q stands. The greater of the two is written; both are kept in result.json
   (constraint_sides). Per edge one job of four searches: setup from the level where Q switches
@@ -119,41 +119,67 @@ each, and runs them side by side on `make lib`'s JOBS workers (default nproc).
   the constraint and leakage runs, which only decide levels. Against reltol 1e-4 with 20 ps
   steps on two of jx_dfdiceff_1's runs at tt (CLK at 23.4 fF, SET_B at 1 fF; one-off runs of
   2026-12-23 on Magic's netlist, decks not kept): delays within 0.21 %, slews within 2.8 % or
-  1.2 ps, energies within 0.6 % but for the two SET_B toggles near the hazard below. At 1e-3
+  1.2 ps, energies within 0.6 % but for two SET_B toggles near the preset hazard of the cell as
+  it then was (docs/dfdiceff.md). At 1e-3
   the light-load slews were 11 % off (4.6 ps), beyond the 5 % or 2 ps that signoff's arcs allows.
   The trapezoidal method rang in the supply current (+-7 uA), so gear it is.
 
 ## Runs
-- `make lib JOBS=6` at commit be23cab, 2026-12-22 22:25 UTC (the `comment` of each library):
-  6 sessions side by side on an 8-core host, 12.7 core-minutes, 4.3 min wall (budget 60
-  core-minutes). Three runs of the day (ea6b0e3 with the characteriser uncommitted, eb8b6ce,
-  be23cab) wrote the same tables, byte for byte but the comment.
-- signoff, `signoff run signoff/juxel.toml --only logic,liberty,arcs` on the committed files
-  (2026-12-22 21:50 UTC, on the tables above; the full `signoff run signoff/juxel.toml` of
-  22:06 UTC gave the same, with faults 6 of 6 caught, verdict SIGNOFF OPEN): every item of jx_setfilt_1 and jx_dicelat_1 passed at tt, ss and ff: logic (Liberty's
-  function and the Verilog model against the transistors), liberty (pins, area 32.659 and
-  114.31 um2, senses, completeness, specify within the tables), arcs (one grid point of every
-  delay and slew table within 5 % or 2 ps, each setup and hold works and is disturbed 30 %
-  short, capacitance, three leakage states and pin energies within a factor of 1.35).
+- `make lib` on 8 workers, 2026-12-23 10:03 to 10:05 UTC, on the cells as committed (jx_dfdiceff_1 with
+  SXi slave data gates): 18.9 core-minutes, 2.5 min wall, no hazard. These are the committed
+  lib/ files.
 
-| session | wall |
-|---|---|
-| jx_setfilt_1 tt / ss / ff | 3 / 3 / 3 s |
-| jx_dicelat_1 tt / ss / ff | 252 / 247 / 258 s |
+| cell | tt | ss | ff |
+|---|---|---|---|
+| jx_setfilt_1 | 1 core-s | 1 core-s | 1 core-s |
+| jx_dicelat_1 | 32 core-s | 31 core-s | 32 core-s |
+| jx_dfdiceff_1 | 347 core-s | 338 core-s | 352 core-s |
+
+- Budget: 3 core-minutes a flip-flop corner is unmet. jx_dfdiceff_1 takes 5.6 to 5.9. Its
+  four edge jobs at the lightest load (walks of 69 to 105 edges) and its two constraint jobs
+  (4 searches, 34 trials each) are most of it. The whole stays within the wall budgets: 2.5 min
+  on 8 cores (10 min allowed), and CI's two-core figure is in docs/review.md, DR-14.
+- Two runs of one source give equal files: `make lib` of 09:45 to 09:48 UTC (committed as
+  c070b48's lib/) and, at c070b48, `python -m juxel.characterise --jobs 5 --out /tmp/lib2` on
+  the same netlists, held to cores 2 to 7, 09:57 to 10:01 UTC: tt, ss and ff byte-equal (cmp).
+  The Liberty holds no date or commit; its comment names the corner and the netlists' folder.
+- signoff, `signoff run signoff/juxel.toml --only logic,liberty,arcs,rebuilt` on the files of
+  09:45 UTC (jx_setfilt_1 at 1.31 um, jx_dfdiceff_1 with SBNi gates): every item of the three
+  built cells passed at tt, ss and ff (rebuilt 9 of 9, arcs 207 of 234 with the 27 others open
+  for cells not built). CI's run on the committed files: docs/review.md, LR-5.
+- Earlier, on the klayout-pex netlist with one ngspice session a cell and corner, `make lib`
+  took 200.9 core-minutes and 62.1 min wall (2026-12-23 02:45 to 03:47 UTC).
 
 ## Tests and cross-checks
-- `make test` characterises jx_setfilt_1 at tt (tests/test_characterise.py, about 6 s): two 3 x 3
-  delay and slew tables on the kit's index values, each row growing with the load, delays between
-  1 and 3 ns; the Liberty rise and fall delay and slew at the middle grid point against a second
-  simulation (juxel.benches.arcpoint, a plain deck with ngspice's meas) within 3 %. Missing,
-  garbled or short wrdata files, an output that never crosses its thresholds, a bisection with no
-  result or whose ends do not bracket (both orders), a missing grid point or capacitance edge, a
-  missing or foreign netlist all fail; the slowest side state is taken in both orders.
+- `make test` characterises jx_setfilt_1 at tt on the netlist `signoff extract` writes into a
+  temporary folder (tests/test_characterise.py, about 5 s): two 3 x 3 delay and slew tables on
+  the kit's index values, each row growing with the load, delays between 1 and 3 ns; the Liberty
+  rise and fall delay and slew at the middle grid point against a second simulation
+  (juxel.benches.arcpoint, a plain deck with ngspice's meas at reltol 1e-4 and 5 ps steps)
+  within 3 %.
+- The walks on the logic models: every target reached from its own state, windows chained, the
+  later loads and slews from the slowest side state and the median reference state (each in both
+  orders), seeds that stay inside an edge's job.
+- The window rules at their limits: an output ending 0.5 % inside and past the 10 % band, a VDD
+  current 5 % under and over 2 uA at a window's end, a pin edge whose output dips 1 % inside and
+  past the stand band (a hazard only past it).
+- The bisection's rule in ngspice itself, on a stub latch whose Q is a source: Q ending 1 %
+  inside and past the end band, and dipping 2 % inside and past the stand band, make both ends of
+  a search work or fail.
+- Missing, garbled or short run files, an output that never crosses its thresholds, a search
+  with no result, with no seed line, whose ends do not bracket (both orders) or whose last
+  bracket is just past its steps, a missing grid point, capacitance edge, leakage state or
+  later-slew pin energy, a heavier load that lacks the slowest side state, a missing or foreign
+  netlist all fail; the slowest side state and the greater constraint are taken in both orders.
 - Fault liberty_edges_swapped (tests/faults/liberty_edges_swapped.patch, a deliberate test bug):
   the writer files each arc's rise under fall and its fall under rise. signoff plants it in a copy,
-  rebuilds jx_setfilt_1 and runs the test above, which fails (the filter's rise and fall delays
-  at the middle point differ by more than 6 %: test_setfilt_rise_fall_apart). It rebuilds one cell
-  and characterises one corner (review DR-13).
+  rebuilds jx_setfilt_1 and runs the second-simulation test, which fails (the filter's rise and
+  fall delays at the middle point differ by more than 6 %: test_setfilt_rise_fall_apart). On a
+  copy, 2026-12-23: "cell_rise 1.653e-09 s, second simulation 1.523e-09 s".
+- Cross-check of the flip-flop (tests/test_crosscheck_dfdiceff.py): bench dfdiceff's clock-to-Q
+  and clock energy on Magic's netlist at tt (tests/fixtures/dfdiceff_bench_tt.txt, generated,
+  its first lines name the run) against lib/juxel_tt.lib, within 5 % and 15 %, and the CLK
+  source's energy against C_CLK x VDD^2 within 10 %.
 - Cross-check kit_clk_q (tests/test_crosscheck.py test_kit_clk_q): the kit latch sg13g2_dlhq_1,
   extracted by our flow, in bench dicelat's timing deck at tt with a 96.6 ps GATE edge and 23.4 fF
   on Q: GATE-to-Q 273.6 ps (Q rising) and 275.6 ps (Q falling), Q transitions 104.05 ps and
@@ -162,6 +188,10 @@ each, and runs them side by side on `make lib`'s JOBS workers (default nproc).
   21:28 UTC). A factor of 2 on any figure fails. Exchanged edges are caught by the transitions
   (ratios 0.780 and 1.326 when exchanged), not by the delays, whose rise and fall lie 0.6 ps
   apart in the kit's table.
+- test_dfdiceff_preset_while_set_holds_q: SET_B asserted a second time with Q = 1, D = 0, CLK =
+  0 must leave Q within 10 % of VDD on Magic's netlist at tt. This characterisation found Q
+  falling to 0 V there (hazards at tt, ss and ff, 09:48 UTC); the cell's slave data gates now
+  take SXi (docs/dfdiceff.md, "Circuit"), and the test failed on the earlier cell.
 
 ## klayout-pex against Magic
 We extract every cell twice. klayout-pex 2.5D writes build/pex/CELL.spice for the loop, and Magic,
