@@ -1,55 +1,5 @@
-"""juxel.characterise: Liberty from the project's own ngspice runs on the netlist that `signoff
-extract` writes (Magic), the one every signoff check simulates.
-
-Contract
-  Input: a cell of CELLS (its logic model below: a buffer, a latch, or an ff, edge-triggered on
-    CLK rising, with preset SET_B and clear RESET_B active low, clear winning), a corner of the
-    spec (name, process, vdd, temp_c), the extracted netlist NETLIST-DIR/CELL.spice and
-    lef/CELL.lef (the area).
-  Work is split into jobs, one ngspice process (one thread) each, run side by side:
-    edges PIN LOAD  one transient at one output load that walks the cell's logic model from the
-                    DC operating point of a start vector through every toggle of PIN at every
-                    input slew: each toggle that moves the output (an arc, from each of its side
-                    states) and, at the lightest load, each toggle that leaves it (pin energy per
-                    `when`, and pin capacitance). Between them the walk takes the shortest path
-                    of quick lead-in edges (QUICK slew) through the logic model.
-    leak            one transient that walks to every stable state and holds it LEAK_HOLD.
-    constraints     the setup and hold bisections in ngspice's control language, each search
-                    after the first of its kind seeded from a neighbouring search.
-  Conventions (those of the kit's Liberty): inputs are straight ramps whose 20 %-80 % time is the
-    slew (the whole ramp is slew / 0.6), delays 50 % to 50 %, output slews 20 %-80 %
-    (slew_derate_from_library 1), time in ns, capacitance in pF, energy in pJ, leakage in pW.
-  Windows: a measured edge owns the time from the start of its ramp to the start of the next
-    edge's ramp (its ramp and the cell's settle time at the corner's process); a lead-in edge
-    is followed by the cell's lead time. At the end of every window the output must lie within
-    END_BAND of the swing of the level the logic model gives, else the job fails.
-  Tables: 3 x 3 (GRID_SLEW x GRID_LOAD). A delay is that of the slowest side state; its
-    transition is that state's; internal energy is the mean over the side states. Internal
-    energy of an edge is what VDD delivers over its window, less the standing current (the mean
-    of the window's last LEAK_WINDOW), less C_load VDD^2 on a rising output. Pin energy (no
-    output change) is per side state (`when`), by input slew; the output may not move past
-    STAND_BAND of the swing there.
-  Capacitance: charge of the pin's source over the swing, every edge at the first slew and the
-    lightest load; rise_ and fall_capacitance are the means of each edge, capacitance theirs.
-  Leakage: VDD x the mean VDD current over the last LEAK_AVERAGE of each hold.
-  Constraints (scalar): by bisection at QUICK slews and the lightest load; a trial works when
-    the output ends within END_BAND of the swing of the right rail and, where it should stand,
-    never passes STAND_BAND. The figure is the least offset that works (the last step that
-    worked). A search seeded from a neighbour starts on a bracket of +-SEED_SPAN around the
-    neighbour's figure and bisects BISECT_SEEDED times; where that bracket does not hold, it
-    falls back to the whole window and BISECT steps. An ff's setup and hold (D against CLK
-    rising) are searched from both stored levels; the greater of the two is written.
-  Failures raise CharError: ngspice missing or failing, a run file missing, short or not
-    numbers, an edge that never crosses its thresholds, a window that ends off its level, a
-    bisection whose ends do not bracket. Nothing is written for a failed cell and corner.
-
-  python -m juxel.characterise [--cells C ...] [--corners tt ss ff] [--jobs N] [--out DIR]
-      [--netlist-dir DIR] [--lef-dir DIR] [--work DIR]
-    writes DIR/juxel_CORNER.lib (default build/lib) from netlists NETLIST-DIR/CELL.spice
-    (default build/extracted), areas LEF-DIR/CELL.lef (default lef/), job folders
-    WORK/CELL/CORNER/JOB (default build/char), and prints each job's wall time and each cell's
-    and corner's core-seconds. A failed job or a missing LEF writes no library.
-"""
+"""Liberty of the built cells from our own ngspice runs on the netlists of `signoff extract`
+(docs/liberty.md)."""
 import argparse
 import concurrent.futures
 import json
@@ -102,7 +52,7 @@ class CharError(Exception):
     pass
 
 
-# --- logic models -------------------------------------------------------------------------
+# LOGIC MODELS
 
 @dataclass(frozen=True)
 class Cell:
@@ -244,7 +194,7 @@ def when_text(cell, v, q, skip):
     return "*".join(words) or "1"
 
 
-# --- runs: one transient that walks the logic model ---------------------------------------
+# RUNS
 
 @dataclass
 class Point:
@@ -441,7 +391,7 @@ def run_deck(cell, corner, netlist, run, tmax, options=OPTIONS):
     return "\n".join(lines) + "\n"
 
 
-# --- reading the runs ---------------------------------------------------------------------
+# READING THE RUNS
 
 def read_wave(path, ncols):
     p = Path(path)
@@ -556,7 +506,7 @@ def measure_holds(cell, run, data, vdd):
     return out
 
 
-# --- constraints --------------------------------------------------------------------------
+# CONSTRAINTS
 
 @dataclass
 class Bisection:
@@ -768,7 +718,7 @@ def worst_constraints(cons):
     return out
 
 
-# --- jobs ---------------------------------------------------------------------------------
+# JOBS
 
 def jobs(cell):
     """The cell's jobs that need nothing before them: ("edges", pin, 0) for every pin, ("leak",)
@@ -1025,7 +975,7 @@ def characterise(cell_name, corner, folder, netlist, workers=1):
     return res
 
 
-# --- Liberty ------------------------------------------------------------------------------
+# LIBERTY
 
 def _fmt(x):
     return f"{x:.6g}"
@@ -1195,7 +1145,7 @@ def _sdf(when):
     return " && ".join(f"{w[1:]} == 1'b0" if w.startswith("!") else f"{w} == 1'b1" for w in when.split("*"))
 
 
-# --- command ------------------------------------------------------------------------------
+# COMMAND
 
 def _corner(name):
     try:

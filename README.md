@@ -3,7 +3,8 @@
 Juxel is a Python sizing-and-layout loop that makes upset-hardened counter slices and their cells
 for pixel read-out on IHP SG13G2 at 1.2 V, tuned for the least energy per count on post-layout
 numbers. Cells are one CoreSite row high (3.78 um), drawn by Juxel's own generators (klayout.db),
-extracted with klayout-pex 2.5D and simulated with ngspice on the kit's models.
+extracted with klayout-pex 2.5D for the loop and with Magic (`signoff extract`) for sign-off and
+the Liberty, and simulated with ngspice on the kit's models.
 
 ## Two commands
 
@@ -66,5 +67,7 @@ A user's spec: `make loop SPEC=my.yaml` works in build/runs/RUN/ and never write
 Built: the spec reader, the template check, jx_setfilt_1 (layout, CDL, extraction, LEF, bench
 setfilt), jx_dicelat_1 (layout, CDL, extraction, LEF, bench dicelat with single-node injections,
 the spacing check), jx_dfdiceff_1 (layout, CDL, extraction, LEF, benches dfdiceff and
-dfdiceff_mid, the spacing check), and for all three: Liberty at tt, ss and ff, Verilog models,
-datasheets (docs/liberty.md). Everything else of the plan is listed in signoff/pending.
+dfdiceff_mid, the spacing check), and for all three: Liberty at tt, ss and ff, made in every CI
+run on the netlists of `signoff extract`, Verilog models, datasheets (docs/liberty.md).
+Everything else of the plan is listed in signoff/pending. `make test` prints its listed misses
+(XFAIL lines); today there are none.
