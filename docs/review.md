@@ -19,7 +19,7 @@ yet; such rows stay open, and the part's items stand in signoff/pending.
 | 11 | lean Liberty tables; CI cannot rebuild Liberty with kit-sized grids | juxel.characterise: 3 x 3 tables, scalar setup and hold by seeded bisection, jobs of one transient a pin and load walking the logic model, later loads and slews from the lightest load's slowest side state and reference states (docs/liberty.md, "Jobs"); CI's stage lib runs `make lib` on the netlists of `signoff extract` and [[rebuilt]] holds lib/ to it (LR-5 below) | closed for jx_setfilt_1, jx_dicelat_1 and jx_dfdiceff_1; the 3 core-minute budget per flip-flop corner is unmet (LR-5 below) |
 | 12 | jx_counter8 has no Liberty; bench "counter" stands in | signoff/juxel.toml [[cell]] jx_counter8 (bench, reason) | open: the cell is not built |
 | 13 | each fault rebuilds one cell, narrow item | signoff/juxel.toml [[fault]] filter_short_chain, filter_bypass, template_nwell_shift (each rebuilds jx_setfilt_1 only), dice_broken_interlock, dice_nodes_too_close (each rebuilds jx_dicelat_1 only), liberty_edges_swapped (rebuilds jx_setfilt_1, then a pytest command characterising it at tt alone and comparing with a second simulation), ff_clock_filter_bypassed (rebuilds jx_dfdiceff_1 only; caught by spec:dfdiceff_set_midphase, whose bench dfdiceff_mid runs four pulses a corner) | closed for the seven faults built (signoff faults, CI run on main) |
-| 14 | .ci/run within 100 min on two cores, stage times printed | .ci/run prints each stage's time; the two-core run below | closed for what is built (17.8 min of 100); to be run again as cells are added |
+| 14 | .ci/run within 100 min on two cores, stage times printed | .ci/run prints each stage's wall time and core-minutes; the runs below | closed for what is built; to be run again as cells are added |
 
 ## Later changes of the plan, not yet reviewed (design review, "Later changes, not yet reviewed")
 
@@ -30,21 +30,37 @@ yet; such rows stay open, and the part's items stand in signoff/pending.
 | L3: grown row builder (every middle-band track the widths allow, Metal2 on levels clear of the pin landings) | tests/test_route.py (tracks just inside and past the 0.22 um clearance, routing checked on the drawn geometry, determinism, an unroutable cell raises, pins on the grid with the Metal2 keep-out, M1.d of a lone gate contact, split-gate Gat.b, kit DRC of jx_dicelat_1); jx_setfilt_1 unchanged: its layout digest equals the committed fixture (tests/fixtures/jx_setfilt_1.layout.sha256). Metal3 levels reserved per net (jx_dfdiceff_1, whose nets do not fit Metal1 and Metal2): tests/test_route.py (nine nets across a strap column route with one on Metal3, stacked Via2 with its Metal2 run for Mn.d, a stacked Via2 with no room raises, shared or off-grid levels raise, jx_dfdiceff_1 joined with the rules kept); signoff drc, lvs, lef of jx_dfdiceff_1 | closed |
 | L4: "> upper" for a rejection width at the end of its search | tests/test_bench.py (stub benches: always rejected gives "> upper", never a number; one polarity clipped in both orders; main()'s output holds no width figure for a clipped polarity); held-out spec set.width_ps = 400 on the extracted filter: "width_pos > 1200 ps" at tt and ss, 850.8 ps measured at ff | closed |
 
-## DR-14: .ci/run on two cores
+## Review of the later changes (LR-1 to LR-9)
 
-Run: a clean clone of main at "pyproject: numpy, which juxel.characterise imports" (67c433b),
-2026-12-22, beside shared/, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on this 8-core
-machine held to two cores: exit 0, SIGNOFF OPEN, 1068 s wall (17.8 min of the 100 min budget).
+| LR | finding, in short | shown by | state |
+|---|---|---|---|
+| 5 | the specification asks CI to characterise every cell on the netlist that `signoff extract` writes; `make lib` took 201 core-minutes on klayout-pex's netlist, outside CI | `make lib` runs `signoff extract` and juxel.characterise on its netlists into build/lib/; signoff/juxel.toml has no `extracted` key, so every check simulates that netlist; CI's stage lib runs `make lib` and [[rebuilt]] holds lib/ to it (1 % or 0.5 ps); two runs of one source gave byte-equal files (docs/liberty.md, "Runs"). CI at 5c6d364 on 8 cores: lib 142 s, 17.8 core-min; signoff rebuilt 9 of 9, and every logic, liberty and arcs item of the three built cells passed at tt, ss and ff; on 2 cores at 4e0a44e, lib 532 s, the same verdicts (DR-14 below) | closed for the three built cells; 3 core-minutes a flip-flop corner is unmet (5.6 to 5.9, docs/liberty.md) |
 
-| stage | time |
-|---|---|
-| tools | 1 s |
-| setup (uv venv with an empty HOME, so a cold uv cache) | 13 s |
-| test (597 tests, with `make cells`; the kit DRC of jx_dicelat_1 and the tt characterisation of jx_setfilt_1 inside) | 157 s |
-| cells (with the Verilog models) | 34 s |
-| signoff (drc 32 s, abutment 44 s, logic 70 s, arcs 102 s, spec 364 s, faults 498 s, in parallel) | 863 s |
+Other LR rows come with the parts they guard (the slice, the column, the loop): LR-1's search to
+2 x the pass width and LR-2, LR-3, LR-4, LR-6 to LR-9 are not built here.
+
+## DR-14: .ci/run on eight and on two cores
+
+Runs: clean clones of main beside shared/, `HOME=$(mktemp -d) CI=true bash .ci/run`, on this
+8-core machine, and held to two cores with `taskset -c 0,1`. Core-minutes are the user and
+system time of each stage's children (bash's times).
+
+| stage | 8 cores, 5c6d364, 10:12 UTC | 2 cores, 4e0a44e, 10:36 UTC |
+|---|---|---|
+| tools | 0 s | 0 s |
+| setup (uv venv with an empty HOME, so a cold uv cache) | 13 s, 0.2 core-min | 12 s, 0.2 core-min |
+| test (890 tests, with `make cells`) | 235 s, 4.1 core-min | 230 s, 3.9 core-min |
+| cells (with the Verilog models) | 76 s, 1.3 core-min | 73 s, 1.2 core-min |
+| lib (`make lib`: signoff extract and juxel.characterise) | 142 s, 17.8 core-min | 532 s, 17.7 core-min |
+| signoff | 674 s, 42.9 core-min | 1354 s, 41.0 core-min |
+| whole run | 1140 s (19.0 min), exit 0, SIGNOFF OPEN | 2201 s (36.7 min), exit 0, SIGNOFF OPEN |
+
+Budgets of this issue: the lib stage 10 min or less on 8 cores and 25 on 2, the whole run 45 min
+or less on 8 and 60 on 2; all four are met. On both runs signoff's lock, rebuilt (9 of 9) and
+faults (7 of 7) passed, and every drc, lvs, pex, lef, original, logic, liberty and arcs item of
+jx_setfilt_1, jx_dicelat_1 and jx_dfdiceff_1 passed; what stayed open is on signoff/pending.
 
 Earlier records: jx_setfilt_1 only, 200 s wall; with jx_dicelat_1, 913 s (at "docs/dicelat.md:
-the kit runs' target"). This one adds signoff's logic, liberty and arcs on the two cells' Liberty
-at three corners, and the fault liberty_edges_swapped (a rebuild of jx_setfilt_1 and one
-characterisation at tt).
+the kit runs' target"); with jx_setfilt_1 and jx_dicelat_1's Liberty, 1068 s on two cores (at
+67c433b); jx_dfdiceff_1's run of 2026-12-23 on 8 cores, 1482 s, without a lib stage and with its
+two-core time not measured.
