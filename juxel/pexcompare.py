@@ -1,10 +1,12 @@
 from __future__ import annotations
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from juxel.benches.spice import number as value
+from juxel.extract import _logical_lines
 
 CELLS = ("jx_setfilt_1", "jx_dicelat_1", "jx_dfdiceff_1")
 SUPPLIES = ("VDD", "VSS")
@@ -12,11 +14,6 @@ GROUND = ("0", "gnd")                    # ngspice's ground node names, no row o
 # each tool's own header comment, required above the .subckt: two copies of one tool's netlist
 # are never compared
 SIGNATURE = {"klayout-pex": "created by KLayout-PEX", "Magic": "extracted by Magic"}
-
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-         "p": 1e-12, "f": 1e-15, "a": 1e-18}
-_VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$", re.I)
-
 
 # READING
 
@@ -43,25 +40,6 @@ class Parasitics:
         return sum(c for _, _, c in self.capacitors)
 
 
-def value(text: str) -> float:
-    """A SPICE number with an optional scale suffix (1.5f, 4.2e-16, 2meg)."""
-    m = _VALUE.match(text)
-    if not m:
-        raise ValueError(text)
-    return float(m.group(1)) * SCALE.get((m.group(2) or "").lower(), 1.0)
-
-
-def _logical_lines(text: str) -> list[tuple[int, str]]:
-    out: list[tuple[int, str]] = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        s = raw.strip()
-        if s.startswith("+") and out:
-            out[-1] = (out[-1][0], out[-1][1] + " " + s[1:].strip())
-        else:
-            out.append((number, s))
-    return out
-
-
 def read(path: Path, cell: str, tool: str) -> Parasitics:
     """Nets and capacitors of `.subckt cell` in a flat SPICE netlist; anything not understood fails."""
     if not path.is_file():
@@ -78,8 +56,8 @@ def read(path: Path, cell: str, tool: str) -> Parasitics:
             raise CompareError(f"{where}: net {name} and net {nets[folded]} differ only in case")
         return folded
 
-    for number, s in _logical_lines(path.read_text()):
-        where = f"{path}:{number}"
+    for first, _, s in _logical_lines(path.read_text()):
+        where = f"{path}:{first + 1}"
         tok = s.split()
         if not tok or tok[0].startswith("*"):
             signed |= not found and SIGNATURE[tool].lower() in s.lower()

@@ -72,9 +72,6 @@ PULL_DOWN, PUSH_UP = -1, 1
 RAIL_BAND = 0.10        # storage nodes within 10 % of VDD of their rail before a hit
 MID_BAND = 0.05         # a net idling within 5 % of VDD of VDD/2 is hit both ways
 
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-           "p": 1e-12, "f": 1e-15, "a": 1e-18}
-_NUMBER = re.compile(rf"^({spice.NUM})(meg|[tgkmunpfa])?$", re.I)
 # per device kind: Cox F/m2, Cov F/m, Cj F/m2, Cjsw F/m (see the contract)
 _DEVICE_C = {"sg13_lv_nmos": (15.4e-3, 0.45e-9, 0.98e-3, 0.025e-9),
              "sg13_lv_pmos": (17.5e-3, 0.44e-9, 0.86e-3, 0.032e-9)}
@@ -85,10 +82,10 @@ class NotMoved(spice.SimError):
 
 
 def spice_number(text):
-    m = _NUMBER.match(text.strip())
-    if not m:
-        raise spice.SimError(f"not a SPICE number: {text!r}")
-    return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
+    try:
+        return spice.number(text)
+    except ValueError:
+        raise spice.SimError(f"not a SPICE number: {text!r}") from None
 
 
 # --- spec --------------------------------------------------------------------------------------

@@ -23,10 +23,21 @@ OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
 
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIG = re.compile(rf"^\s*(\w+)\s*=\s*({NUM})(?:\s|$)", re.M)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_SCALED = re.compile(rf"^({NUM})(meg|[tgkmunpfa])?$", re.I)
 
 
 class SimError(Exception):
     pass
+
+
+def number(text):
+    """A SPICE number with an optional scale suffix (1.5f, 4.2e-16, 2meg); ValueError otherwise."""
+    m = _SCALED.match(text.strip())
+    if not m:
+        raise ValueError(text)
+    return float(m.group(1)) * SCALE.get((m.group(2) or "").lower(), 1.0)
 
 
 def header(corner):
