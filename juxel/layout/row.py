@@ -98,13 +98,28 @@ def _gap(g, col, roomy=False):
     across the middle band, so that g's contact landing (0.13 um half-width) clears it by M1.b.
     In a roomy (routed) cell every contact column may carry middle-band Metal1 with a Via1, and
     every gate landing may carry a Via1: the gap clears a 0.145 um landing from a 0.105 um strap."""
+    least = R["cnt_gate_s"]
+    if _dogbone(g, col):
+        # keep the contact's wider diffusion Gat.d off a gate narrower than a contact
+        least = max(least, R["cnt_act_enc"] + R["gat_act_s"])
     if roomy:
         # 0.50 um between a gate's and a contact's centres: two 0.145 um Metal2 landings clear
         # by Mn.b (0.21), so neighbouring columns never constrain each other's Metal2
-        return max(R["cnt_gate_s"], ROOMY_STEP - R["cnt"] / 2 - g.width / 2)
+        return max(least, ROOMY_STEP - R["cnt"] / 2 - g.width / 2)
     if _strap(col):
-        return max(R["cnt_gate_s"], R["cnt"] / 2 + R["m1_end"] + R["m1_s"] - g.l / 2)
-    return R["cnt_gate_s"]
+        return max(least, R["cnt"] / 2 + R["m1_end"] + R["m1_s"] - g.l / 2)
+    return least
+
+
+CONTACT_W = R["cnt"] + 2 * R["cnt_act_enc"]   # least diffusion that holds a contact
+
+
+def _dogbone(g, col):
+    """True where contact column col holds a contact on a side on which gate g is narrower than a
+    contact's diffusion."""
+    if not isinstance(col, C) or not isinstance(g, G):
+        return False
+    return bool((col.n and 0 < g.wn < CONTACT_W - 1e-9) or (col.p and 0 < g.wp < CONTACT_W - 1e-9))
 
 
 def place(cell):
@@ -302,6 +317,11 @@ def _draw_island(isl, sh, pads=None, roomy=False):
             ps = [g.wp for g in nb if g.wp > 0]
             wn[i] = pick(ns) if ns else 0.0
             wp[i] = pick(ps) if ps else 0.0
+            # contacted diffusion beside a narrow gate widens to hold its contact
+            if isinstance(col, C) and col.n and 0 < wn[i] < CONTACT_W:
+                wn[i] = CONTACT_W
+            if isinstance(col, C) and col.p and 0 < wp[i] < CONTACT_W:
+                wp[i] = CONTACT_W
     for i, col in enumerate(isl):
         x0, x1 = ext[i]
         if isinstance(col, G):

@@ -1,0 +1,222 @@
+"""Bench cold: write delay of the DICE cells at the slow process and low supply from -40 C to 125 C.
+
+Contract
+  Conditions: the spec's ss corner (process and VDD, spec/default.yaml) at each of TEMPS, whatever
+    corner signoff names (the bench is no_corners: it writes its own header per temperature).
+  Cells: jx_dicelat_1 (GATE to Q) and jx_dfdiceff_1 (CLK to Q), or with --kit the kit's
+    sg13g2_dlhq_1 and sg13g2_dfrbp_1 for the comparison.
+    latch: GATE pulses of LATCH_PULSE (10 ns) write 0 from the power-up state, then 1, then 0, D
+      changing 2 ns before each. Delay: GATE rising to Q, 50 % to 50 %, the worse of Q rising and falling.
+    flip-flop: dfdiceff's clean run at the spec's clock (clock.rate_mhz); delay: CLK rising to Q,
+      the worse of Q rising and falling (dfdiceff.clean).
+  Figures ("name = number"; signoff names them cold.NAME):
+    CELL_delay_TEMP_ps   per cell and temperature; TEMP as m40 for -40 C
+    CELL_delay_ratio     delay at TEMPS[0] over delay at TEMPS[-1]
+    CELL is dicelat or dfdiceff (dlhq or dfrbp with --kit).
+  Fails the run (exit 1, "cold: FAIL: ..." on stderr, no ratio printed): a cell that is not
+    written (Q not within 10 % of VDD of the written rail at the end of a pulse or a cycle), a
+    missing or non-positive delay, any ngspice fault, a missing netlist.
+  Netlists: under signoff the bench cell's $SIGNOFF_NETLIST and the other cells' files of the same
+    name beside it (signoff writes every cell's netlist into one folder); elsewhere --netlists DIR
+    (default build/extracted, from `signoff extract`). With --kit, the kit cells extracted by
+    juxel.extract (build/kit/pex/).
+  Processes: one ngspice run per cell and temperature, --jobs side by side, one thread each.
+"""
+import argparse
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from juxel.benches import dfdiceff, dicelat, spice
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+TEMPS = (-40, -25, -10, 25, 125)
+LATCH_PULSE = 10e-9
+LATCH_LEAD = 2e-9      # D settles this long before GATE rises
+BAND = 0.1             # written rail, fraction of VDD
+EDGE = 100e-12
+# short figure name, bench table, cell
+LATCHES = {"jx_dicelat_1": "dicelat", "sg13g2_dlhq_1": "dlhq"}
+FLOPS = {"jx_dfdiceff_1": "dfdiceff", "sg13g2_dfrbp_1": "dfrbp"}
+OWN = ("jx_dicelat_1", "jx_dfdiceff_1")
+KIT = ("sg13g2_dlhq_1", "sg13g2_dfrbp_1")
+
+
+def temp_name(t):
+    return f"m{-t}" if t < 0 else f"{t}"
+
+
+def ss_corner(temp):
+    from juxel.spec import default_corner
+    c = dict(default_corner("ss"))
+    return {"name": f"ss_{temp_name(temp)}", "process": c["process"], "vdd": float(c["vdd"]),
+            "temp_c": temp}
+
+
+# LATCH
+def latch_deck(cell, head, netlist, vdd):
+    """(deck, {check: (time s, rail)}): write 0 from the power-up state, then 1, then 0, each by one
+    long GATE pulse; the delays are of the last two."""
+    v, e = vdd, EDGE
+    t0 = 0.5e-9
+    t1 = t0 + LATCH_PULSE + 3e-9
+    t2 = t1 + LATCH_PULSE + 3e-9
+    stop = t2 + LATCH_PULSE + 3e-9
+
+    def pwl(points):
+        return "PWL(" + " ".join(f"{t:.6g} {x:.6g}" for t, x in points) + ")"
+    d = pwl([(0, 0), (t1 - LATCH_LEAD, 0), (t1 - LATCH_LEAD + e, v),
+             (t2 - LATCH_LEAD, v), (t2 - LATCH_LEAD + e, 0)])
+    g = pwl([(0, 0), (t0, 0), (t0 + e, v), (t0 + LATCH_PULSE, v), (t0 + LATCH_PULSE + e, 0),
+             (t1, 0), (t1 + e, v), (t1 + LATCH_PULSE, v), (t1 + LATCH_PULSE + e, 0),
+             (t2, 0), (t2 + e, v), (t2 + LATCH_PULSE, v), (t2 + LATCH_PULSE + e, 0)])
+    h = v / 2
+    checks = {"w": (t1 - 0.5e-9, 0), "w1": (t1 + LATCH_PULSE, 1), "w0": (t2 + LATCH_PULSE, 0)}
+    meas = [f"meas tran dr trig v(gate) val={h:.6g} td={t1 - 0.5e-9:.6g} rise=1 "
+            f"targ v(q) val={h:.6g} td={t1 - 0.5e-9:.6g} rise=1",
+            f"meas tran df trig v(gate) val={h:.6g} td={t2 - 0.5e-9:.6g} rise=1 "
+            f"targ v(q) val={h:.6g} td={t2 - 0.5e-9:.6g} fall=1"]
+    meas += [f"meas tran {k} find v(q) at={t:.6g}" for k, (t, _) in checks.items()]
+    idle = [f"V{p} {p.lower()} 0 {v}" for p in cell.idle_high]
+    nl = "\n"
+    deck = f"""* cold latch: {cell.name}
+{head}
+.include {Path(netlist).resolve()}
+VDD vdd 0 {v}
+VSS vss 0 0
+VD d 0 {d}
+VG gate 0 {g}
+{nl.join(idle)}
+CL q 0 {dicelat.CLOAD:.6g}
+{dicelat.instance_line(cell, Path(netlist).read_text())}
+.tran 5p {stop:.6g}
+.control
+run
+{nl.join(meas)}
+.endc
+.end
+"""
+    return deck, checks
+
+
+def written(f, checks, vdd, what):
+    """Q at each check time within BAND of its rail, else SimError naming the check."""
+    for k, (t, rail) in checks.items():
+        if k not in f:
+            raise spice.SimError(f"{what}: no Q level at {t * 1e9:.2f} ns")
+        if abs(f[k] - rail * vdd) > BAND * vdd:
+            raise spice.SimError(f"{what}: not written: Q = {f[k]:.3f} V at {t * 1e9:.2f} ns, "
+                                 f"want {rail * vdd:.3g} V")
+
+
+def latch_delay(cell, netlist, temp, folder):
+    c = ss_corner(temp)
+    deck, checks = latch_deck(cell, spice.header(c), netlist, c["vdd"])
+    what = f"{cell.name} at {temp} C"
+    try:
+        f = spice.run(deck, folder, "latch", want=list(checks))
+    except spice.SimError as e:
+        # a Q that never crosses makes the delay measure fail; say which, then why
+        raise spice.SimError(f"{what}: not written or no delay ({e})") from e
+    written(f, checks, c["vdd"], what)
+    return positive(max(f["dr"], f["df"]), what)
+
+
+# FLIP-FLOP
+def flop_delay(cell, netlist, temp, folder):
+    c = ss_corner(temp)
+    period = 1e-6 / dfdiceff.spec_value("clock.rate_mhz")
+    b = dfdiceff.Bench(cell, spice.header(c), Path(netlist), c["vdd"], Path(folder))
+    what = f"{cell.name} at {temp} C"
+    try:
+        figs, _, _ = dfdiceff.clean(b, period)
+    except spice.SimError as e:
+        raise spice.SimError(f"{what}: not written or no delay ({e})") from e
+    return positive(figs["clk_q_ps"] * 1e-12, what)
+
+
+def positive(x, what):
+    if not x > 0:
+        raise spice.SimError(f"{what}: delay {x!r} s is not positive")
+    return x
+
+
+# SWEEP
+def job(args):
+    name, netlist, temp, folder = args
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    # own header, so own OSDI set-up even under signoff
+    spice.spiceinit(folder)
+    if name in LATCHES:
+        return latch_delay(dicelat.CELLS[name], netlist, temp, folder)
+    return flop_delay(dfdiceff.CELLS[name], netlist, temp, folder)
+
+
+def ratios(delays):
+    """{cell: {temp: s}} -> figures: every delay in ps and each cell's ratio of the first temperature
+    to the last of TEMPS; a missing temperature fails."""
+    out = {}
+    for name, by_temp in delays.items():
+        short = {**LATCHES, **FLOPS}[name]
+        missing = [t for t in TEMPS if t not in by_temp]
+        if missing:
+            raise spice.SimError(f"{name}: no delay at {missing} C")
+        for t in TEMPS:
+            out[f"{short}_delay_{temp_name(t)}_ps"] = by_temp[t] * 1e12
+        out[f"{short}_delay_ratio"] = positive(by_temp[TEMPS[0]], name) / positive(by_temp[TEMPS[-1]], name)
+    return out
+
+
+def sweep(netlists, folder, jobs=1):
+    """netlists: {cell: path}. Returns figures (ratios)."""
+    for name, path in netlists.items():
+        if not Path(path).is_file():
+            raise spice.SimError(f"no netlist {path} for {name}")
+    todo = [(n, str(p), t, str(Path(folder) / n / temp_name(t)))
+            for n, p in netlists.items() for t in TEMPS]
+    if jobs > 1:
+        with ProcessPoolExecutor(jobs) as ex:
+            got = list(ex.map(job, todo))
+    else:
+        got = [job(a) for a in todo]
+    delays = {}
+    for (n, _, t, _), x in zip(todo, got):
+        delays.setdefault(n, {})[t] = x
+    return ratios(delays)
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(prog="python -m juxel.benches.cold",
+                                description=__doc__.splitlines()[0])
+    p.add_argument("--kit", action="store_true", help="the kit cells sg13g2_dlhq_1, sg13g2_dfrbp_1")
+    p.add_argument("--netlists", type=Path, default=ROOT / "build" / "extracted",
+                   help="folder of CELL.spice (outside signoff)")
+    p.add_argument("--dir", type=Path, help="run folder")
+    p.add_argument("--jobs", type=int, default=1, help="ngspice sessions side by side")
+    a = p.parse_args(argv)
+    env = spice.signoff_env()
+    try:
+        if a.jobs < 1:
+            raise ValueError(f"--jobs {a.jobs}: want >= 1")
+        if a.kit:
+            netlists = {"sg13g2_dlhq_1": dicelat.kit_netlist(), "sg13g2_dfrbp_1": dfdiceff.kit_netlist()}
+        else:
+            where = env[1].parent if env else a.netlists
+            netlists = {n: where / f"{n}.spice" for n in OWN}
+        if env:
+            folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        else:
+            folder = a.dir or ROOT / "build" / "benches" / "cold" / ("kit" if a.kit else "juxel")
+        figs = sweep(netlists, folder, a.jobs)
+    except (spice.SimError, KeyError, ValueError, OSError) as e:
+        print(f"cold: FAIL: {e}", file=sys.stderr)
+        return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
