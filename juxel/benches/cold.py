@@ -16,9 +16,8 @@ Contract
   Fails the run (exit 1, "cold: FAIL: ..." on stderr, no ratio printed): a cell that is not
     written (Q not within 10 % of VDD of the written rail at the end of a pulse or a cycle), a
     missing or non-positive delay, any ngspice fault, a missing netlist.
-  Netlists: under signoff the bench cell's $SIGNOFF_NETLIST and the other cells' files of the same
-    name beside it (signoff writes every cell's netlist into one folder); elsewhere --netlists DIR
-    (default build/extracted, from `signoff extract`). With --kit, the kit cells extracted by
+  Netlists: under signoff $SIGNOFF_NETLIST, which holds every cell of the bench's list; elsewhere
+    --netlists DIR (CELL.spice, default build/extracted, from `signoff extract`). With --kit, the kit cells extracted by
     juxel.extract (build/kit/pex/).
   Processes: one ngspice run per cell and temperature, --jobs side by side, one thread each.
 """
@@ -203,8 +202,8 @@ def main(argv=None):
         if a.kit:
             netlists = {"sg13g2_dlhq_1": dicelat.kit_netlist(), "sg13g2_dfrbp_1": dfdiceff.kit_netlist()}
         else:
-            where = env[1].parent if env else a.netlists
-            netlists = {n: where / f"{n}.spice" for n in OWN}
+            # signoff writes every cell the bench holds into its one netlist
+            netlists = {n: env[1] if env else a.netlists / f"{n}.spice" for n in OWN}
         if env:
             folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         else:
