@@ -17,12 +17,18 @@ The bench's edges are 100 ps ramps (0-100 %), i.e. a 60 ps Liberty slew (20-80 %
                against the CLK pin capacitance x VDD^2 (a hand calculation from the Liberty's
                figure), within TOL_C.
 Each bound has a case just past it and a factor-of-2 case; a missing or garbled figure fails.
+
+Live: the bench's clean run at tt on Magic's netlist of today's cell (`signoff extract`, as `make
+lib` characterises), printed as the fixture is and judged the same way (about 31 s). The same
+run from a deck with the two clock-to-Q measures exchanged must fail on both edges.
 """
 import re
 from pathlib import Path
 
 import pytest
 
+from juxel.benches import dfdiceff as D
+from juxel.benches import spice
 from juxel.views import liberty as L
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -213,3 +219,57 @@ def test_liberty_without_the_arc_or_when_fails(tmp_path):
     p.write_text(text.replace(f'when : "{CYCLES[2]}";', 'when : "D*SET_B*RESET_B";'))
     with pytest.raises(CrossError, match="0 internal_power groups"):
         liberty_clock_energy(p, CYCLES[2])
+
+
+# -- live: the bench's clean run against the Liberty ---------------------------------------------
+@pytest.fixture(scope="module")
+def magic_netlist(tmp_path_factory):
+    from test_characterise import magic_netlists
+    return magic_netlists(tmp_path_factory.mktemp("magic"), CELL) / f"{CELL}.spice"
+
+
+def live_printout(netlist, folder):
+    """The bench's clean run at tt, written as the fixture's lines (clean energy line, figures)."""
+    c = D.dicelat._corner("tt")
+    assert float(c["vdd"]) == VDD
+    cell = D.netlist_cell(D.CELLS[CELL], D.hit_nets(D.CELLS[CELL], netlist.read_text()))
+    b = D.Bench(cell, spice.header(c), netlist, VDD, folder)
+    figs, lines, _ = D.clean(b, 1e-6 / D.spec_value("clock.rate_mhz", {}))
+    out = folder / "bench.txt"
+    out.write_text("".join(f"{ln}\n" for ln in lines if ln.startswith("clean: energy"))
+                   + "".join(f"{k} = {v:.6g}\n" for k, v in figs.items()))
+    return bench_figures(out)
+
+
+def live_judge(netlist, folder):
+    figs, cycles = live_printout(netlist, folder)
+    q = liberty_clk_q(LIB)
+    energy = {k: liberty_clock_energy(LIB, w) for k, w in CYCLES.items()}
+    return judge(figs, cycles, q, energy, liberty_clk_cap(LIB)), figs, q
+
+
+def test_dfdiceff_bench_live_against_liberty(magic_netlist, tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    bad, figs, q = live_judge(magic_netlist, tmp_path)
+    print(f"dfdiceff tt live: clk_q bench {figs['clk_q_rise_ps']:.1f} / "
+          f"{figs['clk_q_fall_ps']:.1f} ps, Liberty {q[0]:.1f} / {q[1]:.1f} ps")
+    assert bad == []
+    assert abs(q[0] / q[1] - 1) > 2 * TOL_Q
+
+
+def test_dfdiceff_bench_live_swapped_measures_fail(magic_netlist, tmp_path, monkeypatch):
+    """timing_deck with cqr and cqf exchanged: the bench's rise is then Q's fall."""
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    real = D.timing_deck
+
+    def swapped(b, period):
+        deck, checks, held = real(b, period)
+        out = re.sub(r"(?m)^meas tran cq([rf]) ",
+                     lambda m: f"meas tran cq{'f' if m.group(1) == 'r' else 'r'} ", deck)
+        assert out != deck and out.count("meas tran cqr ") == out.count("meas tran cqf ") == 1
+        return out, checks, held
+    monkeypatch.setattr(D, "timing_deck", swapped)
+    bad, _, _ = live_judge(magic_netlist, tmp_path)
+    assert [x.split(":")[0] for x in bad] == ["clk_q_rise", "clk_q_fall"], bad

@@ -1,8 +1,9 @@
 """juxel.benches.dfdiceff: the pure-Python parts (judging, figures, waveforms, the clean run's
-checks on a fake ngspice, netlist checks, decks) and one short ngspice run (about 11 s) on the
-schematic netlist of jx_dfdiceff_1 (its CDL with the sizes resolved and the devices as X
-instances, the kit's models being subcircuits): the mid-phase figure flags a flip-flop whose CLK
-reaches both DICE without its filter (4 of 4 runs wrong; the intact schematic: 0 of 4).
+checks on a fake ngspice, netlist checks, decks) and ngspice runs at tt on the schematic netlist
+of jx_dfdiceff_1 (its CDL with the sizes resolved and the devices as X instances, the kit's
+models being subcircuits), each with the CLK filter bypassed and intact: the mid-phase figure
+(about 5 s a netlist: 4 of 4 wrong, 0 of 4) and the SET pulses on CLK (about 19 s a netlist:
+clk_up at -0.5 ns wrong, 0 of 18) flag a flip-flop whose CLK reaches both DICE without its filter.
 No stored fixtures: the netlists come from the CDLs, the fake ngspice output from the deck.
 """
 import os
@@ -372,6 +373,62 @@ def test_set_run_waves():
     assert D.pwl_at(r.waves["CLK"], te - 2e-9) == 0.0
 
 
+@pytest.mark.parametrize("d", [0, 1])
+def test_set_run_late_d(d):
+    """CLK kinds: D is not d until SET_LEAD, then d to the end; other runs keep D at d."""
+    w = 0.8e-9
+    te, tj = D.set_times(w)
+    r = D.set_run(JX, V, w, d, ("CLK", 1, -0.5e-9), late=True)
+    dw = r.waves["D"]
+    assert D.pwl_at(dw, D.SET_LEAD - D.EDGE / 2 - 1e-12) == pytest.approx((1 - d) * V)
+    assert [D.pwl_at(dw, x) for x in (D.SET_LEAD + D.EDGE / 2, te, tj)] == pytest.approx([d * V] * 3)
+    assert D.pwl_at(r.waves["CLK"], te - 0.5e-9) == pytest.approx(V)
+    assert "D" not in D.set_run(JX, V, w, d, ("CLK", 1, -0.5e-9)).waves
+    assert "D" in D.set_run(JX, V, w, d, None, late=True).waves
+
+
+def fake_set_batch(monkeypatch, q_of):
+    """Bench.batch for set_runs: every run starts from a stored not d; q_of(d, run index) gives
+    Q at the judge time (index 0 the clean run with D held, 1 the one with D late)."""
+    def batch(self, jobs):
+        out = []
+        for job in jobs:
+            d = int(job.title[len("set_d")])
+            st = "Q=1" if d == 0 else "Q=0"
+            pre = {f"pre{j}": (RAILS_Q1[n] if st == "Q=1" else 1 - RAILS_Q1[n]) * V
+                   for j, n in enumerate(JX.slave)}
+            out.append([dict(pre, pre_q=(1 - d) * V, q=q_of(d, k)) for k in range(len(job.runs))])
+        return out
+    monkeypatch.setattr(D.Bench, "batch", batch)
+
+
+def set_rails():
+    slave = {n: r for n, r in RAILS_Q1.items() if n.startswith("XS")}
+    return {D.LOW: {"Q=1": slave, "Q=0": {n: 1 - r for n, r in slave.items()}}}
+
+
+NO_PROBES = {D.LOW: {"Q=1": {}, "Q=0": {}}}
+
+
+def test_set_runs_late_clean_run_must_capture(tmp_path, monkeypatch):
+    fake_set_batch(monkeypatch, lambda d, k: (1 - d) * V if k == 1 else d * V)
+    b = D.Bench(JX, "*", tmp_path / "c.spice", V, tmp_path)
+    with pytest.raises(spice.SimError, match="D = 0 from 0.50 ns leaves Q = 1.200 V"):
+        D.set_runs(b, 0.8e-9, set_rails(), NO_PROBES)
+
+
+def test_set_runs_counts_a_wrong_clk_run(tmp_path, monkeypatch):
+    """Run 2 of d = 1 is clk_up at -2 ns (the plan's order); Q left at 0.61 V there, between
+    the bands, is wrong."""
+    fake_set_batch(monkeypatch, lambda d, k: 0.61 if (d, k) == (1, 2) else d * V)
+    b = D.Bench(JX, "*", tmp_path / "c.spice", V, tmp_path)
+    figs, lines = D.set_runs(b, 0.8e-9, set_rails(), NO_PROBES)
+    assert figs == {"set_flips": 1, "set_runs": 54}
+    assert lines[0].startswith("set clk_up d=1 (D = 0 until 0.50 ns): Q 0.610 1.200")
+    assert lines[0].endswith("; wrong 1 0 0 0 0 0 0 0 0")
+    assert lines[2].startswith("set d_up d=0: Q 0.000")
+
+
 def test_mid_run_waves_and_fit():
     t = 25e-9
     r = D.mid_run(JX, V, 0.8e-9, t, D.HIGH)
@@ -543,22 +600,52 @@ def bypass_clock_filter(text):
     return "\n".join(out) + "\n"
 
 
-def test_mid_phase_catches_a_bypassed_clock_filter(tmp_path, monkeypatch):
-    """tt, schematic netlist with the CLK filter bypassed: the 800 ps mid-phase CLK pulses make
-    the opaque latch take D (opposite the stored value), so Q is wrong before the next edge."""
+def schematic_bench(folder, monkeypatch, bypassed):
+    """(bench at tt on the schematic, intact or with the CLK filter bypassed, rails by hand,
+    no .nodeset)."""
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    text = bypass_clock_filter(schematic_text())
-    assert text.count(" CLK ") > schematic_text().count(" CLK ")
-    (tmp_path / "bypassed.spice").write_text(text)
+    text = schematic_text()
+    if bypassed:
+        text = bypass_clock_filter(text)
+        assert text.count(" CLK ") > schematic_text().count(" CLK ")
+    (folder / "cell.spice").write_text(text)
     c = D.dicelat._corner("tt")
-    b = D.Bench(JX, spice.header(c), tmp_path / "bypassed.spice", float(c["vdd"]), tmp_path)
+    b = D.Bench(JX, spice.header(c), folder / "cell.spice", float(c["vdd"]), folder)
     q1 = dict(RAILS_Q1)
     rails = {D.HIGH: {"Q=1": q1, "Q=0": {n: 1 - r for n, r in q1.items()}},
              D.LOW: {"Q=1": {n: r for n, r in q1.items() if n.startswith("XS")},
                      "Q=0": {n: 1 - r for n, r in q1.items() if n.startswith("XS")}}}
     no_nodeset = {ph: {st: {} for st in D.STATES} for ph in (D.HIGH, D.LOW)}
+    return b, rails, no_nodeset
+
+
+@pytest.mark.parametrize("bypassed, flips", [(True, 4), (False, 0)])
+def test_mid_phase_catches_a_bypassed_clock_filter(tmp_path, monkeypatch, bypassed, flips):
+    """tt, schematic netlist with the CLK filter bypassed: the 800 ps mid-phase CLK pulses make
+    the opaque latch take D (opposite the stored value), so Q is wrong before the next edge.
+    The intact schematic is the control: its filter takes the pulses, 0 of 4."""
+    b, rails, no_nodeset = schematic_bench(tmp_path, monkeypatch, bypassed)
     figs, lines = D.mid_runs(b, 0.8e-9, 25e-9, rails, no_nodeset)
     assert figs["set_mid_runs"] == 4
-    assert figs["set_mid_flips"] == 4, lines          # the intact schematic: 0 of 4
-    assert any("wrong" in ln for ln in lines)
+    assert figs["set_mid_flips"] == flips, lines
+    assert sum("wrong" in ln for ln in lines) == flips
+
+
+@pytest.mark.parametrize("bypassed", [True, False])
+def test_set_clk_pulses_catch_a_bypassed_clock_filter(tmp_path, monkeypatch, bypassed):
+    """tt, the CLK kinds only (18 runs): D is not d until SET_LEAD, so a CLK pulse that merges
+    with the edge and gets through captures the old D early. Bypassed: clk_up at -0.5 ns is
+    wrong (1 of 18 on the run of 2026-12-23); with D held at d the same runs gave 0 of 18.
+    The intact schematic is the control: 0 of 18."""
+    b, rails, no_nodeset = schematic_bench(tmp_path, monkeypatch, bypassed)
+    monkeypatch.setattr(D, "KINDS", tuple(k for k in D.KINDS if k[1] == "CLK"))
+    figs, lines = D.set_runs(b, 0.8e-9, rails, no_nodeset)
+    assert figs["set_runs"] == 18
+    if not bypassed:
+        assert figs["set_flips"] == 0, lines
+        return
+    assert figs["set_flips"] >= 1, lines
+    (up,) = [ln for ln in lines if ln.startswith("set clk_up d=1 (D = 0 until 0.50 ns): ")]
+    offsets = up.split(" V at offsets ")[1].split(" ns;")[0].split()
+    assert dict(zip(offsets, up.split("; wrong ")[1].split()))["-0.5"] == "1", lines

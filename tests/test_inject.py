@@ -303,16 +303,49 @@ def test_unknown_net_raises(folder):
     "garbage\x00\n",
 ])
 def test_garbled_ngspice_output_raises(folder, monkeypatch, output):
+    fake_ngspice(folder, monkeypatch, output)
+    inj = rc_injector(folder)
+    with pytest.raises(spice.SimError):
+        inj.run([inject.Hit("S", "n", 10.0, inject.PULL_DOWN)])
+
+
+def fake_ngspice(folder, monkeypatch, output):
     bindir = folder / "bin"
-    bindir.mkdir()
+    bindir.mkdir(exist_ok=True)
     fake = bindir / "ngspice"
     (folder / "out.txt").write_text(output)
     fake.write_text(f"#!/bin/sh\ncat '{folder / 'out.txt'}'\nexit 0\n")
     fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
+
+
+V, BAND, HAIR = 1.2, inject.RAIL_BAND * 1.2, 1e-6
+
+
+@pytest.mark.parametrize("rail, end, flipped", [
+    (1, 0.61, True),                   # stuck mid-rail, on the stored side of VDD/2
+    (0, 0.59, True),
+    (1, V - BAND + HAIR, False),       # just inside the band
+    (1, V - BAND - HAIR, True),        # just outside
+    (0, BAND - HAIR, False),
+    (0, BAND + HAIR, True),
+    (1, 0.0, True),
+    (0, V, True),
+])
+def test_storage_node_judged_by_the_band(folder, monkeypatch, rail, end, flipped):
+    """A storage node left between the bands 5 ns after the hit is a flip: undecided is no pass."""
     inj = rc_injector(folder)
-    with pytest.raises(spice.SimError):
-        inj.run([inject.Hit("S", "n", 10.0, inject.PULL_DOWN)])
+    inj.states["S"].storage = {"s": rail}
+    fake_ngspice(folder, monkeypatch, f"r0_v0 = 1.2\nr0_ext = 0.2\nr0_b0 = {rail * V!r}\n"
+                                      f"r0_e0 = {end!r}\n")
+    (o,) = inj.run([inject.Hit("S", "n", 100.0, inject.PULL_DOWN)])
+    assert o.flipped is flipped
+    assert o.end == {"s": pytest.approx(end)}
+
+
+def test_wrong_not_a_number_raises():
+    with pytest.raises(spice.SimError, match="not a number"):
+        inject.wrong(float("nan"), 1, V)
 
 
 def test_main_fails_one_line(folder, monkeypatch, capsys):

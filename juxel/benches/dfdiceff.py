@@ -76,16 +76,21 @@ Contract
   SET (set_flips, set_runs): pulses of W at 9 offsets (the pulse's centre minus the CLK edge's
     50 % time: -2 to +2 ns by 0.5 ns) around a rising CLK edge: CLK up and down, D up and down,
     SET_B down, RESET_B down (kit: SET_B skipped, said in a text line). Per kind, the value d
-    that D holds: CLK up 1, CLK down 0, D up 0, D down 1, SET_B down 0, RESET_B down 1, and the
-    flip-flop stores not d before the edge, so the edge writes and a pulse that gets through
-    can only leave a wrong Q. Each run starts from the operating point with CLK low, D = d and
-    the slave at not d (checked at 0.3 ns), the earliest pulse starts at 0.5 ns, CLK rises at
+    the edge writes: CLK up 1, CLK down 0, D up 0, D down 1, SET_B down 0, RESET_B down 1; the
+    flip-flop stores not d before the edge. D is d for the whole run, but for the CLK kinds
+    (LATE_D) it is not d until SET_LEAD (0.5 ns, 2.4 ns before the edge at W = 800 ps): with D
+    held, a CLK pulse that got through could only capture d early or again and never leave a
+    wrong Q; with D late, a pulse that merges with the edge and gets through captures not d
+    early. A capture after the edge still takes d, so clk_down runs cannot count a wrong Q.
+    Each run starts from the operating point with CLK low, D at its start value and the slave
+    at not d (checked at 0.3 ns), the earliest pulse starts at 0.5 ns, CLK rises at
     t_e = 2.5 ns + W/2 and Q is judged at t_e + 2 ns + W/2 + 5 ns, 5 ns after the latest pulse
-    ends (the same time for every offset). Expected Q: a clean run (no pulse) for each d in the
-    same session; its Q must be right for d, else the run fails, and that value is the
-    expected one. D equal at an early and the real capture is allowed here (review case 1 is
-    set_mid). set_flips: pulse runs with a wrong Q; set_runs: pulse runs. Text line per kind
-    ("set KIND d=D: Q ... V at offsets ... ns; wrong ...").
+    ends (the same time for every offset). Expected Q: two clean runs (no pulse) for each d in
+    the same session, D held and D late; each Q must be right for d, else the run fails, and a
+    pulse run is judged against the clean run with its D (review case 1 is set_mid).
+    set_flips: pulse runs with a wrong Q; set_runs: pulse runs. Text line per kind
+    ("set KIND d=D: Q ... V at offsets ... ns; wrong ...", the CLK kinds with "(D = ... until
+    0.50 ns)" after d).
   Mid-phase SET (set_mid_flips, set_mid_runs; design review, case 1): from the operating point
     of a phase with the stored value S and D = not S: CLK high phase [0, H) (master and slave
     at S by .ic), a low-going pulse of W centred at H/2, CLK falls at H and rises at T, Q
@@ -199,9 +204,7 @@ def _top(port):
 
 def wrong(v, rail, vdd):
     """A judged node at v volts is wrong unless within RAIL_BAND of VDD of rail (0 or 1)."""
-    if not math.isfinite(v):
-        raise spice.SimError(f"judged level {v!r} is not a number")
-    return abs(v - rail * vdd) > RAIL_BAND * vdd
+    return inject.wrong(v, rail, vdd)
 
 
 def spec_value(key, environ=None):
@@ -760,12 +763,17 @@ def set_times(width):
     return te, te + 2e-9 + width / 2 + SET_JUDGE_AFTER
 
 
-def set_run(cell, vdd, width, d, pulse=None):
-    """One SET run from the operating point (CLK low, D = d, the slave holding not d); pulse
-    (pin, pol, offset) or None for the clean run."""
+LATE_D = ("CLK",)      # pins whose pulses see D = not d until SET_LEAD
+
+
+def set_run(cell, vdd, width, d, pulse=None, late=False):
+    """One SET run from the operating point (CLK low, the slave holding not d); pulse (pin, pol,
+    offset) or None for a clean run. D is d throughout, or with late not d until SET_LEAD."""
     te, tj = set_times(width)
     stop = tj + 0.01e-9
     waves = {"CLK": ramps(0.0, [(te, vdd)], stop)}
+    if late:
+        waves["D"] = ramps((1 - d) * vdd, [(SET_LEAD, d * vdd)], stop)
     if pulse:
         pin, pol, off = pulse
         idle = {"CLK": 0.0, "D": d * vdd}.get(pin, vdd)
@@ -780,45 +788,50 @@ def set_run(cell, vdd, width, d, pulse=None):
 
 def set_runs(b, width, rails, probes):
     """(figures, text lines): SET pulses at the nine offsets, one job per value of d with its
-    clean run first."""
+    two clean runs first (D held, D late)."""
     plan, skipped = set_plan(b.cell)
     todo, jobs = {}, []
     for d in (0, 1):
-        todo[d] = [None] + [x for x in plan if x[3] == d]
+        todo[d] = [(None, False), (None, True)]
+        todo[d] += [(x, x[1] in LATE_D) for x in plan if x[3] == d]
         st = "Q=1" if d == 0 else "Q=0"           # stored before the edge: not d
-        runs = [set_run(b.cell, b.vdd, width, d, None if x is None else (x[1], x[2], x[4]))
-                for x in todo[d]]
+        runs = [set_run(b.cell, b.vdd, width, d, x and (x[1], x[2], x[4]), late)
+                for x, late in todo[d]]
         jobs.append(Job(runs, phase_levels(b.cell, LOW, st, b.vdd),
                         ic_rails(b.cell, rails, LOW, st), probes[LOW][st], f"set_d{d}_"))
     got = {}
     for d, res in zip((0, 1), b.batch(jobs)):
         st = "Q=1" if d == 0 else "Q=0"
-        for x, g in zip(todo[d], res):
-            what = "the clean run" if x is None else f"{x[0]} at {x[4] * 1e9:+.1f} ns"
+        for (x, late), g in zip(todo[d], res):
+            what = ("the clean run" if x is None else f"{x[0]} at {x[4] * 1e9:+.1f} ns") \
+                + (" with D late" if late else "")
             if wrong(g["pre_q"], 1 - d, b.vdd) or any(
                     wrong(g[f"pre{j}"], rails[LOW][st][n], b.vdd)
                     for j, n in enumerate(b.cell.slave)):
                 raise spice.SimError(f"set: {what} (d = {d}) does not start from a stored "
                                      f"{1 - d}: Q = {g['pre_q']:.3f} V at "
                                      f"{SET_CHECK * 1e9:.1f} ns")
-        expected = set_expected(res[0]["q"], d, b.vdd)
-        for x, g in zip(todo[d][1:], res[1:]):
-            got[x] = (g["q"], wrong(g["q"], expected, b.vdd))
+        expected = {late: set_expected(g["q"], d, b.vdd, late)
+                    for (_, late), g in zip(todo[d][:2], res[:2])}
+        for (x, late), g in zip(todo[d][2:], res[2:]):
+            got[x] = (g["q"], wrong(g["q"], expected[late], b.vdd))
     lines = list(skipped)
-    for kind, _, _, d in KINDS:
+    for kind, pin, _, d in KINDS:
         row = [(x[4], *got[x]) for x in plan if x[0] == kind]
         if row:
-            lines.append(f"set {kind} d={d}: Q " + " ".join(f"{q:.3f}" for _, q, _ in row)
+            note = f" (D = {1 - d} until {SET_LEAD * 1e9:.2f} ns)" if pin in LATE_D else ""
+            lines.append(f"set {kind} d={d}{note}: Q " + " ".join(f"{q:.3f}" for _, q, _ in row)
                          + " V at offsets " + " ".join(f"{o * 1e9:+.1f}" for o, _, _ in row)
                          + " ns; wrong " + " ".join(str(int(w)) for _, _, w in row))
     return {"set_flips": sum(w for _, w in got.values()), "set_runs": len(plan)}, lines
 
 
-def set_expected(q, d, vdd):
+def set_expected(q, d, vdd, late=False):
     """The expected Q (rail) from the clean run's Q; one that is not right for d fails."""
     if wrong(q, d, vdd):
-        raise spice.SimError(f"set: the clean run with D = {d} leaves Q = {q:.3f} V, want "
-                             f"{d * vdd:.3g} V (the flip-flop does not capture)")
+        when = f" from {SET_LEAD * 1e9:.2f} ns" if late else ""
+        raise spice.SimError(f"set: the clean run with D = {d}{when} leaves Q = {q:.3f} V, "
+                             f"want {d * vdd:.3g} V (the flip-flop does not capture)")
     return d
 
 

@@ -17,8 +17,9 @@ Contract
     input pins are driven from outside the cell: a SET on them is the *_set rows' case and the
     DF-DICE cells' job. Every net the schematic CDL names (but those) must be in the netlist.
   Figures ("name = number"; signoff names them dicelat.NAME):
-    seu_flips        hits (net, state, charge) after which a storage node is on the wrong side
-                     of VDD/2 5 ns after the hit
+    seu_flips        hits (net, state, charge) after which a storage node is off its rail by
+                     more than inject.RAIL_BAND (10 % of VDD) 5 ns after the hit, also between
+                     the bands (inject.wrong)
     seu_unmoved      hits below the largest charge that left their net short of VDD/2 (a net its
                      driver holds is not upset by a small charge; see inject's contract)
     seu_hits         hits simulated in the sweep (nets x 2 states x charges)

@@ -28,9 +28,10 @@ Contract
     23 s a corner, 11 processes.
   Result of a hit (Outcome): the net's level just before the hit (v0), its extreme during the
     hit (min for a pull-down, max for a push-up, T_HIT..T_JUDGE), moved (the extreme is past
-    VDD/2), flipped (any storage node on the wrong side of VDD/2 at T_JUDGE). Before each hit every
-    storage node must sit within 10 % of VDD of its stored rail and the hit net on the probe's side
-    of VDD/2; else SimError.
+    VDD/2), flipped (any storage node off its stored rail by more than RAIL_BAND, 10 % of VDD, at
+    T_JUDGE: wrong(); a node left between the bands is undecided, and undecided is never a pass).
+    Before each hit every storage node must sit within 10 % of VDD of its stored rail and the hit
+    net on the probe's side of VDD/2; else SimError.
   Unmoved: a hit at the largest charge of the list that leaves its net short of VDD/2 is a failed
     run (check_moved raises NotMoved naming the net): the plan's rule (architecture, section 1,
     invariants) read as "the bench must show that it hit the net". A smaller charge that does not
@@ -75,6 +76,13 @@ MID_BAND = 0.05         # a net idling within 5 % of VDD of VDD/2 is hit both wa
 # per device kind: Cox F/m2, Cov F/m, Cj F/m2, Cjsw F/m (see the contract)
 _DEVICE_C = {"sg13_lv_nmos": (15.4e-3, 0.45e-9, 0.98e-3, 0.025e-9),
              "sg13_lv_pmos": (17.5e-3, 0.44e-9, 0.86e-3, 0.032e-9)}
+
+
+def wrong(v, rail, vdd):
+    """A judged node at v volts is wrong unless within RAIL_BAND of VDD of rail (0 or 1)."""
+    if not math.isfinite(v):
+        raise spice.SimError(f"judged level {v!r} is not a number")
+    return abs(v - rail * vdd) > RAIL_BAND * vdd
 
 
 class NotMoved(spice.SimError):
@@ -413,7 +421,7 @@ Rbrk_inj brk_inj 0 1meg
         return out
 
     def _held(self, v, rail, node, label, where):
-        if abs(v - rail * self.f.vdd) > RAIL_BAND * self.f.vdd:
+        if wrong(v, rail, self.f.vdd):
             raise spice.SimError(f"{where}: storage node {node} at {v:.3f} V in state {label}, not "
                                  f"within {RAIL_BAND:.0%} of VDD of its rail {rail * self.f.vdd:.3g} V "
                                  f"({self.folder})")
@@ -468,7 +476,7 @@ Rbrk_inj brk_inj 0 1meg
                 self._held(figs[f"r{k}_b{j}"], st.storage[s], s, h.state, f"{name} run {k}")
                 end[s] = figs[f"r{k}_e{j}"]
             moved = ext < vdd / 2 if h.pol == PULL_DOWN else ext > vdd / 2
-            flipped = any((end[s] > vdd / 2) != bool(st.storage[s]) for s in self.storage)
+            flipped = any(wrong(end[s], st.storage[s], vdd) for s in self.storage)
             out.append(Outcome(h, v0, ext, moved, flipped, end))
         return out
 

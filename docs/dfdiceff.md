@@ -123,6 +123,12 @@ low: the slave). SET: 800 ps (set.width_ps) pulses at nine offsets from -2 to +2
 rising CLK edge, on CLK and D both ways, on SET_B and RESET_B low-going; mid-phase: 800 ps CLK
 pulses in the middle of each phase, both stored values, D opposite (review case 1).
 
+For the CLK pulses D keeps the stored value until 0.5 ns, 2.4 ns before the edge, and then
+takes the value the edge writes. With D at that value for the whole run, a CLK pulse that got
+through could only capture it early or again, and Q could not end wrong. Now a pulse that merges
+with the edge and gets through captures the old value. The table's SET column was made with D
+held; the later runs with D late are in the bullets below.
+
 Runs: jx_dfdiceff_1 `python -m juxel.benches.dfdiceff --corner C --dir
 build/benches/dfdiceff/cell2_C` on build/pex/jx_dfdiceff_1.spice of 2026-12-23 02:44 UTC (the
 layout signed off above), 821 to 857 s a corner on one core beside `make lib`; sg13g2_dfrbp_1
@@ -145,6 +151,19 @@ layout signed off above), 821 to 857 s a corner on one core beside `make lib`; s
   gates; 148.1 fF of wiring).
 - The kit cell's SET flips: D pulses at -0.5 and 0 ns (0 ns only at ff) and RESET_B pulses from
   -0.5 ns on; CLK pulses at the edge do not flip it, mid-phase CLK pulses do (4 of 4).
+- SET with D late on the CLK pulses: `python -m juxel.benches.dfdiceff --corner C --only set`
+  on 2026-12-23 (branch i14-bench on 241ea8a) on build/pex/jx_dfdiceff_1.spice, on Magic's
+  netlist of `signoff extract` and with `--kit`. jx_dfdiceff_1 gives 0 of 54 at tt, ss and ff on
+  both netlists. sg13g2_dfrbp_1 gives the counts of the table again, its CLK pulses still 0.
+- The same CLK runs on the schematic with the CLK filter bypassed (tests/test_dfdiceff.py, tt):
+  clk_up at -0.5 ns is wrong, 1 of the 18 CLK runs, where D held gave 0 of 18. A scratch run of
+  the same day (not kept) gave 0 of 18 at ff. At ss the clean run with D late does not capture,
+  because the bypassed cell needs D more than 2.4 ns before the edge, so the bench fails there.
+- clk_down pulses still cannot leave a wrong Q, since a capture after the edge takes D's new
+  value again. A D that leaves that value 0.5 ns after the edge would show them, but then the
+  intact schematic counts 3 of 9 clk_down runs at tt (same scratch run): the filter drops the
+  short high stretch between edge and pulse, and the late edge captures the changed D. We left
+  that open.
 - The kit bench's clock-to-Q reads 6 to 9 % above the kit's own Liberty table at its 60 ps
   (20-80 %) slew and 10 fF (tt: 247.8 / 230.7 ps against 233.6 / 213.0 ps).
 - SEU runs that left their net short of VDD/2 at a charge below 1000 fC (a net its driver holds):
@@ -170,6 +189,8 @@ every corner for both.
   57 junctions); its least pair spacing is 4.435 um (XM2/XM4), as before.
 - The fault ff_clock_filter_bypassed was regenerated for the new floorplan (ZS1 mirrored so that
   the cell without its CLK filter routes); on a copy, `dfdiceff_mid` at tt gave 4 of 4 wrong.
+  tests/test_dfdiceff.py runs the mid-phase pulses on the schematic at tt both ways: bypassed
+  4 of 4 wrong, intact 0 of 4.
 
 ### Critical charge per storage node (bench dfdiceff; the smallest charge of the list, then 8 bisection steps)
 Each node in its opaque phase (master nodes with CLK high, slave nodes with CLK low), both stored
@@ -203,7 +224,11 @@ The kit's sg13g2_dfrbp_1 at the same point is in its datasheet's kit column
 Cross-check (tests/test_crosscheck_dfdiceff.py, second simulation): the bench's clock-to-Q and
 clock energy at tt on Magic's netlist (tests/fixtures/dfdiceff_bench_tt.txt: 2344.5 / 2097.5 ps,
 VDD part of the clock cycles 244.3 / 238.2 fJ) against the Liberty at 60 ps and 10 fF, and the
-CLK source's energy against C_CLK x VDD^2: within 5 %, 15 % and 10 %.
+CLK source's energy against C_CLK x VDD^2: within 5 %, 15 % and 10 %. The same test module
+also runs the bench's clean run live at tt on Magic's netlist of the current cell (`signoff
+extract`, about 31 s) and judges it with the same bounds. On 2026-12-23 it gave the fixture's
+figures again. A deck with the two clock-to-Q measures exchanged reads 0.900 and 1.120 of the
+Liberty and fails on both edges, which the committed printout alone did not show.
 
 Not characterised: recovery and removal of SET_B and RESET_B against CLK, minimum pulse widths
 (signoff does not ask for them; the filters reject pulses under about 0.86 ns at ff).

@@ -69,11 +69,17 @@ worse of writing 1 and 0, leakage in the 4.1 ns window included, energy of the i
 not counted. Injection: double-exponential current (tau 20 / 200 ps), charges 10, 30, 100, 300,
 1000 fC, pull-down on a net at 1, push-up on a net at 0, the latch opaque with D opposite the
 stored bit (review case 3), every net but VDD, VSS and the input pins, both stored states;
-a flip is a storage node on the wrong side of VDD/2 5 ns after the hit.
+a flip is a storage node more than 10 % of VDD off its rail 5 ns after the hit. A node left
+between the bands counts as a flip, since undecided is never a pass (inject.wrong, the rule of
+bench dfdiceff). Until 2026-12-23 the bench judged by VDD/2 alone, and a node stuck at 0.61 V of
+1.2 V counted as held.
 
 Runs: jx_dicelat_1 from `make loop` (build/loop/jx_dicelat_1.json, 2026-12-22, start sizing);
 sg13g2_dlhq_1 from `make kit-dicelat` (build/benches/dicelat/kit_CORNER.txt, 2026-12-22). The
 signoff run of the same day (bench dicelat, spec:dicelat_seu) gave 0 flips at every corner too.
+With the 10 % rule, `python -m juxel.benches.dicelat --corner C` on build/pex/jx_dicelat_1.spice
+and `--kit` (2026-12-23, on commit 241ea8a with the rule applied) gave every figure and Qcrit
+of the two tables below again.
 
 | corner | cell | flips / hits | D to Q (ps) | GATE to Q (ps) | write energy (fJ) |
 |---|---|---|---|---|---|
