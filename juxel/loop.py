@@ -23,11 +23,12 @@ Contract
     False is unmet, None undecided (the corner's run failed or its figures were garbled). A failed
     build fails every corner of its cell; a failed corner does not stop the others.
   Rows judged (the spec rows each bench can judge; others wait for their benches):
-    jx_setfilt_1: setfilt_reject (reject_ok >= 1), setfilt_pass (pass_ok >= 1), setfilt_width
-      (width_ps >= set.width_ps). A width_ps of "> U" (None; U = search_upper_ps = pass_factor x
-      set.width_ps) is not a number: the width is at least U, so the row is met when U >=
-      set.width_ps (always, as the spec holds pass_factor > 1) and undecided (None) otherwise; the
-      table prints "> U" and a note says how the row was judged.
+    jx_setfilt_1: setfilt_reject (reject_ok >= 1), setfilt_pass (pass_ok >= 1, and unmet
+      whenever width_pos_ps or width_neg_ps is "> U"), setfilt_width (width_ps >= set.width_ps).
+      A width of "> U" (None; U = search_upper_ps = 2 x pass_factor x set.width_ps) is not a
+      number: the width is at least U, so setfilt_width is met when U >= set.width_ps (always,
+      as the spec holds pass_factor > 1) and undecided (None) otherwise; the table prints "> U"
+      and a note says how the rows were judged.
     jx_dicelat_1: dicelat_seu (seu_flips == 0 at every corner, over seu_hits > 0 hits; a sweep of
       no hit is undecided).
   A figure of the wrong type, or a missing one, makes its corner undecided with a failure named.
@@ -107,6 +108,13 @@ def setfilt_rows(spec, f):
         notes.append(f"setfilt_width judged from width_ps > {upper:g} ps (no measured width): "
                      + (f"met, as {upper:g} ps >= set.width_ps {w:g} ps" if upper >= w else
                         f"undecided, as {upper:g} ps < set.width_ps {w:g} ps"))
+    # a polarity that no pulse of the search got through fails the pass, whatever pass_ok says
+    clipped = [k for k in ("width_pos_ps", "width_neg_ps")
+               if k in f and _num(f, k, none_ok=True) is None]
+    if clipped:
+        rows["setfilt_pass"] = False
+        notes.append(f"setfilt_pass unmet: {' and '.join(clipped)} > "
+                     f"{_num(f, 'search_upper_ps'):g} ps (not a measured width)")
     return rows, notes
 
 

@@ -59,11 +59,14 @@ def test_no_ngspice_raises(folder, monkeypatch):
         spice.run(RC.format(extra=""), folder, "rc")
 
 
-def bench(tmp_path, monkeypatch, reject_up_to):
-    """A Bench whose pulse rejects a pulse of width <= reject_up_to[pol] (s) and passes any other."""
+def bench(tmp_path, monkeypatch, reject_up_to, log=None):
+    """A Bench whose pulse rejects a pulse of width <= reject_up_to[pol] (s) and passes any other;
+    log, a list, gets (width, pol) of every pulse run."""
     b = setfilt.Bench("* no header", tmp_path / "none.spice", 1.2, tmp_path)
 
     def pulse(width, pol, timing=False):
+        if log is not None:
+            log.append((width, pol))
         rejected = width <= reject_up_to[pol]
         f = {"ystart": 0.0, "yext": 0.0 if rejected else 1.2,
              "tda": 1e-9, "tdy": 1.1e-9, "tdb": 11e-9, "tdz": 11.2e-9, "eq": -10e-15}
@@ -72,76 +75,146 @@ def bench(tmp_path, monkeypatch, reject_up_to):
     return b
 
 
-@pytest.mark.parametrize("thr", [1e-12, 1.2e-9, 2.39e-9])
+U = 4.8e-9                               # 2 x the pass pulse of 800 ps x 3
+STEP = 4800.0 / 2**setfilt.BISECT        # ps
+
+
+@pytest.mark.parametrize("thr", [1e-12, 1.2e-9, 2.39e-9, 3.1e-9, U - 3e-12])
 def test_width_bisection(tmp_path, monkeypatch, thr):
-    hi = 2.4e-9
-    w = bench(tmp_path, monkeypatch, {1: thr, -1: thr}).width(1, hi)
-    assert thr - hi / 2**setfilt.BISECT < w <= thr
+    w = bench(tmp_path, monkeypatch, {1: thr, -1: thr}).width(1, U)
+    assert thr - U / 2**setfilt.BISECT < w <= thr
 
 
 def test_width_zero_when_followed(tmp_path, monkeypatch):
-    assert bench(tmp_path, monkeypatch, {1: -1.0, -1: -1.0}).width(1, 2.4e-9) == 0.0
+    assert bench(tmp_path, monkeypatch, {1: -1.0, -1: -1.0}).width(1, U) == 0.0
 
 
-@pytest.mark.parametrize("thr", [2.4e-9 - 1e-12, 2.4e-9, 1.0])
-def test_width_above_upper_is_none(tmp_path, monkeypatch, thr):
-    """Every bisection pulse rejected (the last mid is 2.3977 ns) and the upper end untested:
-    "> upper", never a number, just past the last mid and far above it."""
-    assert bench(tmp_path, monkeypatch, {1: thr, -1: thr}).width(1, 2.4e-9) is None
+@pytest.mark.parametrize("thr", [U, U + 1e-12, 1.0])
+def test_width_at_or_above_upper_is_none(tmp_path, monkeypatch, thr):
+    """Every mid rejected and then the pulse of the upper width itself, exactly at the threshold,
+    just past it and far below it: "> upper", never a number."""
+    log = []
+    assert bench(tmp_path, monkeypatch, {1: thr, -1: thr}, log).width(1, U) is None
+    assert log[-1] == (U, 1) and len(log) == setfilt.BISECT + 1
 
 
-def test_width_one_step_below_seen_upper(tmp_path, monkeypatch):
-    """Every bisection pulse rejected, but the caller saw a pulse of the upper width leave the
-    band: the width is measured, one step below the upper end."""
-    hi, thr = 2.4e-9, 2.4e-9 - 1e-12
-    w = bench(tmp_path, monkeypatch, {1: thr, -1: thr}).width(1, hi, hi_seen=True)
-    assert w == pytest.approx(hi * (1 - 2**-setfilt.BISECT))
-    assert thr - hi / 2**setfilt.BISECT < w <= thr
+def test_width_just_under_upper_is_measured(tmp_path, monkeypatch):
+    """Every mid rejected, the pulse of the upper width not: the width is measured, one step
+    below the upper end."""
+    thr = U - 1e-12
+    w = bench(tmp_path, monkeypatch, {1: thr, -1: thr}).width(1, U)
+    assert w == pytest.approx(U * (1 - 2**-setfilt.BISECT))
+    assert thr - U / 2**setfilt.BISECT < w <= thr
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_width_takes_a_known_pulse(tmp_path, monkeypatch, first):
+    """A pulse already run (the pass pulse, the first mid) is not run again, and its outcome
+    is the one used, whichever it is."""
+    log = []
+    w = bench(tmp_path, monkeypatch, {1: 1.5e-9, -1: 1.5e-9}, log).width(1, U, {U / 2: first})
+    assert (U / 2, 1) not in log and len(log) == setfilt.BISECT - 1
+    if first:
+        assert U / 2 - STEP * 1e-12 < w <= U / 2
+    else:
+        assert 1.5e-9 - STEP * 1e-12 < w <= 1.5e-9
+
+
+def test_search_told_out_of_turn_raises():
+    s = setfilt.Search(U, 3)
+    with pytest.raises(ValueError, match="asked for"):
+        s.tell(U / 4, True)
+    for _ in range(3):
+        s.tell(s.next(), True)
+    s.tell(s.next(), True)             # the upper end
+    assert s.next() is None and s.below() is None and s.above() is None
+    with pytest.raises(ValueError, match="asked for None"):
+        s.tell(U, True)
+
+
+@pytest.mark.parametrize("thr, below, above", [
+    (U - 1e-12, U * (1 - 2**-3), U), (1.3e-9, 1.2e-9, 1.8e-9), (-1.0, 0.0, U / 8)])
+def test_search_below_and_above(thr, below, above):
+    """below() is the widest short pulse, above() the narrowest long one, within one step of the
+    threshold on either side."""
+    s = setfilt.Search(U, 3)
+    while (w := s.next()) is not None:
+        s.tell(w, w <= thr)
+    assert s.below() == pytest.approx(below) and s.above() == pytest.approx(above)
 
 
 @pytest.mark.parametrize("pos, neg", [(900e-12, 850e-12), (850e-12, 900e-12)])
 def test_measure_least_width(tmp_path, monkeypatch, pos, neg):
     out = setfilt.measure(bench(tmp_path, monkeypatch, {1: pos, -1: neg}), 800e-12, 3.0)
-    step = 2400.0 / 2**setfilt.BISECT
-    assert pos * 1e12 - step < out["width_pos_ps"] <= pos * 1e12
-    assert neg * 1e12 - step < out["width_neg_ps"] <= neg * 1e12
+    assert pos * 1e12 - STEP < out["width_pos_ps"] <= pos * 1e12
+    assert neg * 1e12 - STEP < out["width_neg_ps"] <= neg * 1e12
     assert out["width_ps"] == min(out["width_pos_ps"], out["width_neg_ps"])
+    assert out["width_max_ps"] == max(out["width_pos_ps"], out["width_neg_ps"])
     assert out["width_ps"] < 850.0 + 1e-9
     assert out["reject_ok"] == 1 and out["pass_ok"] == 1
 
 
+@pytest.mark.parametrize("slow", [1, -1])
+@pytest.mark.parametrize("thr, passed", [(2399e-12, 1), (2401e-12, 0), (3100e-12, 0)])
+def test_measure_pass_on_the_greater(tmp_path, monkeypatch, slow, thr, passed):
+    """One polarity rejects up to 900 ps, the other up to thr, in both orders: the pass is judged
+    on the greater, and a slow width past the pass pulse is a measured number, not "> upper"."""
+    out = setfilt.measure(bench(tmp_path, monkeypatch, {slow: thr, -slow: 900e-12}), 800e-12, 3.0)
+    name = {1: "width_pos_ps", -1: "width_neg_ps"}
+    assert thr * 1e12 - STEP < out[name[slow]] <= thr * 1e12
+    assert out["width_max_ps"] == out[name[slow]]
+    assert 900.0 - STEP < out["width_ps"] <= 900.0
+    assert out["pass_ok"] == passed and out["reject_ok"] == 1
+    assert loop.setfilt_rows(SPEC, out)[0]["setfilt_pass"] is bool(passed)
+
+
+@pytest.mark.parametrize("fast", [1, -1])
+@pytest.mark.parametrize("thr, rejected", [(800e-12, 1), (799e-12, 0)])
+def test_measure_reject_on_the_lesser(tmp_path, monkeypatch, fast, thr, rejected):
+    """One polarity rejects up to thr, the other up to 1500 ps, in both orders: the rejection of
+    the set.width_ps pulse is judged on the lesser."""
+    out = setfilt.measure(bench(tmp_path, monkeypatch, {fast: thr, -fast: 1.5e-9}), 800e-12, 3.0)
+    assert out["reject_ok"] == rejected and out["pass_ok"] == 1
+    assert thr * 1e12 - STEP < out["width_ps"] <= thr * 1e12
+
+
 def test_measure_always_rejected_is_above_upper(tmp_path, monkeypatch):
     """Every pulse rejected (set.width_ps 400, pass factor 3: the held-out spec's case): no width
-    is a number; the upper end 1200 ps is kept apart."""
+    is a number; the upper end 2400 ps is kept apart, and the pass fails."""
     out = setfilt.measure(bench(tmp_path, monkeypatch, {1: 1.0, -1: 1.0}), 400e-12, 3.0)
     assert out["width_pos_ps"] is None and out["width_neg_ps"] is None and out["width_ps"] is None
-    assert out["search_upper_ps"] == pytest.approx(1200.0)
+    assert out["width_max_ps"] is None
+    assert out["search_upper_ps"] == pytest.approx(2400.0)
     assert out["pass_ok"] == 0 and out["reject_ok"] == 1
 
 
 @pytest.mark.parametrize("clipped", [1, -1])
 def test_measure_one_polarity_clipped(tmp_path, monkeypatch, clipped):
     """One polarity rejected at every width, the other below 850 ps, in both orders: the least is
-    the measured one; the clipped one is None."""
+    the measured one; the clipped one is None, and so is the greatest, and the pass fails."""
     thr = {clipped: 1.0, -clipped: 850e-12}
     out = setfilt.measure(bench(tmp_path, monkeypatch, thr), 800e-12, 3.0)
-    step = 2400.0 / 2**setfilt.BISECT
     name = {1: "width_pos_ps", -1: "width_neg_ps"}
     assert out[name[clipped]] is None
-    assert 850.0 - step < out[name[-clipped]] <= 850.0
+    assert 850.0 - STEP < out[name[-clipped]] <= 850.0
     assert out["width_ps"] == out[name[-clipped]]
+    assert out["width_max_ps"] is None and out["pass_ok"] == 0
 
 
-@pytest.mark.parametrize("thr, measured", [(2.4e-9 - 1e-12, True), (2.4e-9, False)])
+@pytest.mark.parametrize("thr, measured", [(U - 1e-12, True), (U, False)])
 def test_measure_just_below_and_at_upper(tmp_path, monkeypatch, thr, measured):
-    """A threshold 1 ps below the upper end: the pass pulse (2400 ps) leaves the band, so the
-    width is measured one step below 2400 ps; at the upper end the pass pulse is rejected too."""
+    """A threshold 1 ps below the upper end (4800 ps): the pulse of that width leaves the band, so
+    the width is measured one step below it; at the upper end that pulse is rejected too. The
+    pass fails either way."""
     out = setfilt.measure(bench(tmp_path, monkeypatch, {1: thr, -1: 850e-12}), 800e-12, 3.0)
     if measured:
-        assert out["width_pos_ps"] == pytest.approx(2400.0 * (1 - 2**-setfilt.BISECT))
+        assert out["width_pos_ps"] == pytest.approx(4800.0 * (1 - 2**-setfilt.BISECT))
+        assert out["width_max_ps"] == out["width_pos_ps"]
     else:
-        assert out["width_pos_ps"] is None
+        assert out["width_pos_ps"] is None and out["width_max_ps"] is None
     assert out["width_ps"] == out["width_neg_ps"]
+    assert out["pass_ok"] == 0
+    assert loop.setfilt_rows(SPEC, out)[0]["setfilt_pass"] is False
 
 
 @pytest.mark.parametrize("ws, want", [
@@ -153,6 +226,14 @@ def test_measure_just_below_and_at_upper(tmp_path, monkeypatch, thr, measured):
 ])
 def test_least_width_rule(ws, want):
     assert setfilt.least_width(ws, 1200.0) == want
+
+
+@pytest.mark.parametrize("ws, want", [
+    ([900.0, 850.0], 900.0), ([850.0, 900.0], 900.0),
+    ([None, 850.0], None), ([850.0, None], None), ([None, None], None),
+])
+def test_greatest_width_rule(ws, want):
+    assert setfilt.greatest_width(ws) == want
 
 
 # BAND EDGES
@@ -229,10 +310,9 @@ def test_width_at_band_edge(tmp_path, monkeypatch, pos, neg, met):
     vdd, edge = 1.2, {1: pos * 1e-12, -1: neg * 1e-12}
     b = waveform_bench(tmp_path, monkeypatch, vdd, lambda w, p: 0.1 * vdd * w / edge[p])
     out = setfilt.measure(b, 800e-12, 3.0)
-    step = 2400.0 / 2**setfilt.BISECT
     assert out["width_pos_ps"] is not None and out["width_neg_ps"] is not None, out
-    assert pos - step < out["width_pos_ps"] <= pos
-    assert neg - step < out["width_neg_ps"] <= neg
+    assert pos - STEP < out["width_pos_ps"] <= pos
+    assert neg - STEP < out["width_neg_ps"] <= neg
     assert out["width_ps"] == min(out["width_pos_ps"], out["width_neg_ps"])
     assert loop.setfilt_rows(SPEC, out)[0]["setfilt_width"] is met
 
@@ -259,26 +339,32 @@ def _stub_bench(monkeypatch, reject_up_to):
 
 @pytest.mark.parametrize("clipped", [(1, -1), (1,), (-1,), ()])
 def test_main_prints_no_figure_for_clipped_width(tmp_path, monkeypatch, capsys, clipped):
-    """main() output read with signoff's figure pattern (spice.FIG): a clipped polarity gives a text
-    line and no width figure; width_ps only when the least is known."""
+    """main() output read with signoff's figure pattern (spice.FIG), set.width_ps 400 (upper end
+    2400 ps): a clipped polarity gives a text line and no width figure, and no width_max_ps;
+    width_ps only when the least is known; pass_ok 0 whenever one is clipped."""
     _main_env(tmp_path, monkeypatch)
     _stub_bench(monkeypatch, {p: (1.0 if p in clipped else 500e-12) for p in (1, -1)})
     assert setfilt.main() == 0
     out = capsys.readouterr().out
     figs = dict(spice.FIG.findall(out))
+    step = 2400 / 2**setfilt.BISECT
     for pol, name in ((1, "width_pos"), (-1, "width_neg")):
         if pol in clipped:
             assert f"{name}_ps" not in figs
-            assert f"{name} > 1200 ps (upper end of the search; not a measured width)" in out
+            assert f"{name} > 2400 ps (upper end of the search; not a measured width)" in out
         else:
-            assert 500 - 1200 / 2**setfilt.BISECT < float(figs[f"{name}_ps"]) <= 500
+            assert 500 - step < float(figs[f"{name}_ps"]) <= 500
     if len(clipped) == 2:
         assert "width_ps" not in figs and not any(k.startswith("width") for k in figs)
-        assert "width > 1200 ps (both polarities;" in out
+        assert "width > 2400 ps (both polarities;" in out
     else:
-        assert 500 - 1200 / 2**setfilt.BISECT < float(figs["width_ps"]) <= 500
-    assert "search_upper_ps" not in figs and "1198.8" not in out
-    assert figs["reject_ok"] == "1"
+        assert 500 - step < float(figs["width_ps"]) <= 500
+    if clipped:
+        assert "width_max_ps" not in figs and "width_max > 2400 ps (upper end" in out
+    else:
+        assert 500 - step < float(figs["width_max_ps"]) <= 500
+    assert "search_upper_ps" not in figs and "2398.8" not in out
+    assert figs["reject_ok"] == "1" and figs["pass_ok"] == ("0" if clipped else "1")
 
 
 SPEC = {"set": {"width_ps": 800.0, "pass_factor": 3.0}}
@@ -317,10 +403,24 @@ def test_verdict_width_above_upper():
     assert rows["setfilt_width"] is True
 
 
+@pytest.mark.parametrize("clipped", ["width_pos_ps", "width_neg_ps"])
+def test_verdict_clipped_polarity_fails_the_pass(clipped):
+    """pass_ok 1 beside a polarity of "> upper" (figures from elsewhere than measure()), in both
+    orders: the pass is unmet, never a pass; the rejection and the width stand on the rest."""
+    other = {"width_pos_ps": "width_neg_ps", "width_neg_ps": "width_pos_ps"}[clipped]
+    f = dict(GOOD, search_upper_ps=4800.0, **{clipped: None, other: 800.0})
+    rows, notes = loop.setfilt_rows(SPEC, f)
+    assert rows == {"setfilt_reject": True, "setfilt_pass": False, "setfilt_width": True}
+    assert notes == [f"setfilt_pass unmet: {clipped} > 4800 ps (not a measured width)"]
+    assert loop.setfilt_rows(SPEC, dict(f, **{clipped: 2500.0}))[0]["setfilt_pass"] is True
+
+
 @pytest.mark.parametrize("bad", [
     {"width_ps": "1198.8"}, {"width_ps": float("nan")}, {"reject_ok": None}, {"pass_ok": True},
     {"width_ps": None},                                   # "> upper" without its upper end
     {"width_ps": None, "search_upper_ps": 2400.0, "width_neg_ps": 1100.0},  # a polarity below it
+    {"width_pos_ps": None},                               # a clipped polarity, no upper end
+    {"width_neg_ps": "2500"}, {"width_pos_ps": float("nan")},
 ])
 def test_verdict_garbled_raises(bad):
     with pytest.raises(loop.FigureError):

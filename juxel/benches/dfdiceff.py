@@ -97,6 +97,11 @@ Contract
     value, the node hit in its latch's opaque phase (master with CLK high, slave with CLK low)
     and judged as in the sweep; inject.qcrit_batch over the list then BISECT (8) steps, the
     list charges answered from the sweep; 1/2 C V beside it as in dicelat (a comparison only).
+  Filters (part filters; filter_runs): rejection and pass widths of every output of the four
+    input filters (C1 C2, D1 D2, S1 S2, R1 R2), both polarities, by a pulse on the filter's pin
+    from the operating point (filter_condition), each searched between 0 and 2 x the pass pulse
+    (set.pass_factor x W); a search that no pulse got past is "> U", a text line that fails
+    filter_pass_ok. The kit cell has no filters: a text line says so.
   Processes per corner: the clean run, 2 probes, 12 SEU sessions (4 conditions, 3 of at most
     CHUNK runs each), 2 SET and 4 mid-phase sessions, and per Qcrit bisection step one session
     per condition still open (none when nothing flips at the list charges). Wall time
@@ -117,7 +122,7 @@ Contract
     does not fit the clock phases.
   Set-up: under signoff ($SIGNOFF_HEADER and $SIGNOFF_NETLIST set) it includes both, takes
     SIGNOFF_VDD and works in $SIGNOFF_DIR; elsewhere `python -m juxel.benches.dfdiceff --corner
-    tt [--netlist PATH | --kit] [--dir DIR] [--only seu,set,mid,timing,energy,qcrit]
+    tt [--netlist PATH | --kit] [--dir DIR] [--only seu,set,mid,timing,energy,qcrit,filters]
     [--jobs N]` writes its own header (spice.header of the default spec's corner) and works in
     DIR (default build/benches/dfdiceff/CELL/CORNER). --only picks the figures made and
     printed; the clean run is always made (rails and the capture check); qcrit without seu
@@ -135,7 +140,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from juxel.benches import dicelat, inject, spice
+from juxel.benches import dicelat, inject, setfilt, spice
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CLOAD = 10e-15
@@ -187,7 +192,7 @@ CELLS = {
                            KIT_LIB / "cdl" / "sg13g2_stdcell.cdl",
                            ROOT / "build" / "kit" / "pex" / "sg13g2_dfrbp_1.spice"),
 }
-PARTS = ("seu", "set", "mid", "timing", "energy", "qcrit")
+PARTS = ("seu", "set", "mid", "timing", "energy", "qcrit", "filters")
 # SET pulse kinds: (name, pin, polarity, d = the value D holds)
 KINDS = (("clk_up", "CLK", 1, 1), ("clk_down", "CLK", -1, 0), ("d_up", "D", 1, 0),
          ("d_down", "D", -1, 1), ("setb_down", "SET_B", -1, 0), ("resetb_down", "RESET_B", -1, 1))
@@ -740,6 +745,195 @@ def qcrit_lines(b, rails, charges, probes, table=None):
     return lines
 
 
+# --- input filters -----------------------------------------------------------------------------
+
+# (input pin, outputs) of each filter, by cell
+FILTERS = {"jx_dfdiceff_1": (("CLK", ("C1", "C2")), ("D", ("D1", "D2")), ("SET_B", ("S1", "S2")),
+                             ("RESET_B", ("R1", "R2")))}
+FILTER_BISECT = setfilt.BISECT      # steps between 0 and 2 x the pass width: 2.3 ps at 4800 ps
+FILTER_T0 = 1e-9                    # the pulse's first 50 % point
+FILTER_SETTLE = 8e-9                # the run goes on this long after the pulse's second 50 % point
+# Largest time step of the filter runs: with TMAX (500 ps) D1's least level in a 3050 ps low
+# pulse on D came 69 mV off a run at 10 ps, at 20 ps within 4 mV (one-off runs on Magic's
+# netlist at ss, 2026-12-23)
+FILTER_TMAX = 20e-12
+POLARITY = {1: "pos", -1: "neg"}
+
+
+class FilterBench(Bench):
+    """Bench whose runs step at most FILTER_TMAX; each run drives its pins' waves and reads
+    finds and extremes, no hit."""
+
+    def deck(self, job):
+        v, pins = self.vdd, self.cell.inputs
+        if set(job.levels) != set(pins):
+            raise spice.SimError(f"{job.title}: levels for {sorted(job.levels)}, "
+                                 f"want {sorted(pins)}")
+        lines = [f"* {job.title}: {self.cell.name}", self.head,
+                 f".include {Path(self.netlist).resolve()}", f"VDD vdd 0 {v}", "VSS vss 0 0"]
+        lines += [f"V{p} {_top(p)} 0 PWL(0 {job.levels[p]:.6g} 1 {job.levels[p]:.6g})"
+                  for p in pins]
+        lines += [f"CL q 0 {CLOAD:.6g}", self.instance()]
+        if job.ic:
+            lines.append(".ic " + " ".join(f"v({self.node(n)})={r * v:.6g}"
+                                           for n, r in job.ic.items()))
+        saved = sorted({self.node(net) for r in job.runs for _, net, *_ in r.finds + r.extremes})
+        body, want, keys = [f"save {' '.join(f'v({x})' for x in saved)}"], [], {}
+        for k, r in enumerate(job.runs):
+            for p, pts in r.waves.items():
+                if p not in pins:
+                    raise spice.SimError(f"{job.title}: run {k} drives {p}, not an input of "
+                                         f"{self.cell.name}")
+                body.append(f"alter @v{p.lower()}[pwl] = [ "
+                            + " ".join(f"{t:.9g} {x:.6g}" for t, x in pts) + " ]")
+            body.append(f"tran {TSTEP:.6g} {r.stop:.9g} 0 {FILTER_TMAX:.6g}")
+            for key, net, tt in r.finds:
+                body.append(f"meas tran r{k}_{key} find v({self.node(net)}) at={tt:.9g}")
+            for key, net, kind, a, z in r.extremes:
+                body.append(f"meas tran r{k}_{key} {kind} v({self.node(net)}) "
+                            f"from={a:.9g} to={z:.9g}")
+            for key, *_ in r.finds + r.extremes:
+                want.append(f"r{k}_{key}")
+                keys[f"r{k}_{key}"] = (k, key)
+            body += [f"alter @v{p.lower()}[pwl] = [ 0 {job.levels[p]:.6g} 1 {job.levels[p]:.6g} ]"
+                     for p in r.waves]
+            body.append("destroy all")
+        nl = "\n"
+        deck = "\n".join(lines) + f"\n.control\n{nl.join(body)}\n.endc\n.end\n"
+        return deck, want, keys
+
+
+def filter_condition(cell, rails, pin, pol, vdd):
+    """(levels, .ic) of the runs that pulse pin with polarity pol: CLK and D low, SET_B and
+    RESET_B high, but the pulsed pin idles at the rail its pulse leaves; .ic on the storage nodes
+    that hold there (ic_rails), at Q = 1 while SET_B idles low, else at Q = 0."""
+    levels = {p: (vdd if p in cell.idle_high else 0.0) for p in cell.inputs}
+    levels[pin] = 0.0 if pol > 0 else vdd
+    phase = HIGH if levels["CLK"] > 0 else LOW
+    state = "Q=1" if levels.get("SET_B", vdd) == 0 else "Q=0"
+    return levels, ic_rails(cell, rails, phase, state)
+
+
+def filter_run(pin, pol, width, outputs, vdd):
+    """One pulse of `width` (50 % to 50 %, EDGE ramps) on pin; each output's level just before
+    the pulse and at the end, and its extremes in between."""
+    stop = FILTER_T0 + width + FILTER_SETTLE
+    try:
+        wave = pulse_wave(FILTER_T0 + width / 2, width, pol, vdd, stop)
+    except ValueError:
+        raise spice.SimError(f"filters: a {width * 1e12:.1f} ps pulse on {pin} is shorter than "
+                             f"its {EDGE * 1e12:g} ps edges: the search came down to it, as the filter "
+                             "passed every longer pulse") from None
+    start, end = FILTER_T0 - EDGE, stop - 10e-12
+    finds, extremes = [], []
+    for o in outputs:
+        finds += [(f"{o}_idle", o, start), (f"{o}_end", o, end)]
+        extremes += [(f"{o}_max", o, "max", start, stop), (f"{o}_min", o, "min", start, stop)]
+    return Run(stop, {pin: wave}, finds=finds, extremes=extremes)
+
+
+def filter_outcome(g, out, vdd, where):
+    """(rejected, followed, extreme) of one output in one run: its extreme towards the other
+    rail (V); rejected while that stays within RAIL_BAND of VDD of its own rail, followed once it
+    comes within RAIL_BAND of the other. The output must idle at a rail and be back there at the
+    end."""
+    idle, end = g[f"{out}_idle"], g[f"{out}_end"]
+    rail = 0 if abs(idle) <= abs(idle - vdd) else 1
+    if wrong(idle, rail, vdd):
+        raise spice.SimError(f"{where}: {out} idles at {idle:.3f} V before the pulse, "
+                             "not at a rail")
+    if wrong(end, rail, vdd):
+        raise spice.SimError(f"{where}: {out} at {end:.3f} V {FILTER_SETTLE * 1e9:g} ns after the "
+                             "pulse, not back at its rail")
+    toward = g[f"{out}_max"] if rail == 0 else g[f"{out}_min"]
+    return not wrong(toward, rail, vdd), not wrong(toward, 1 - rail, vdd), toward
+
+
+def filter_runs(b, nets, rails, width, factor):
+    """(figures, text lines) of the input filters: every output's rejection width (the widest
+    pulse that leaves it within RAIL_BAND of its rail) and pass width (the narrowest that takes
+    it within RAIL_BAND of the other), both polarities, each a setfilt.Search of FILTER_BISECT
+    steps between 0 and U = 2 x the pass pulse (factor x width), whose first mid is the pass
+    pulse itself; the searches of one pin and polarity share their runs."""
+    table = FILTERS.get(b.cell.name)
+    if table is None:
+        return {}, [f"filters: skipped: {b.cell.name} has no input filters"]
+    fb = FilterBench(cell=b.cell, head=b.head, netlist=b.netlist, vdd=b.vdd, folder=b.folder,
+                     jobs=b.jobs)
+    passing, upper = width * factor, 2 * width * factor
+    outs = {pin: dicelat.spelt(names, nets) for pin, names in table}
+    conds = [(pin, pol) for pin, _ in table for pol in (1, -1)]
+    searches = {(pin, pol, o, kind): setfilt.Search(upper, FILTER_BISECT)
+                for pin, pol in conds for o in outs[pin] for kind in ("reject", "pass")}
+    seen = {}                       # (pin, pol, width) -> {output: filter_outcome}
+    ask = {c: {width} for c in conds}
+    while ask:
+        keys = sorted(ask)
+        jobs = []
+        for pin, pol in keys:
+            levels, ic = filter_condition(fb.cell, rails, pin, pol, fb.vdd)
+            runs = [filter_run(pin, pol, w, outs[pin], fb.vdd) for w in sorted(ask[pin, pol])]
+            jobs.append(Job(runs, levels, ic, {}, f"filter_{pin.lower()}_{POLARITY[pol]}_"))
+        for (pin, pol), got in zip(keys, fb.batch(jobs)):
+            for w, g in zip(sorted(ask[pin, pol]), got):
+                where = f"filters: {pin} {POLARITY[pol]} {w * 1e12:.1f} ps"
+                seen[pin, pol, w] = {o: filter_outcome(g, o, fb.vdd, where) for o in outs[pin]}
+        ask = {}
+        for (pin, pol, o, kind), s in searches.items():
+            while (w := s.next()) is not None and (pin, pol, w) in seen:
+                rejected, followed, _ = seen[pin, pol, w][o]
+                s.tell(w, rejected if kind == "reject" else not followed)
+            if w is not None:
+                ask.setdefault((pin, pol), set()).add(w)
+    b.n += fb.n
+    found = {k: (s.below() if k[3] == "reject" else s.above()) for k, s in searches.items()}
+    figs, lines = filter_figures(table, outs, found, seen, width, passing, upper)
+    lines.append(f"filters: {len(seen)} runs in {fb.n} ngspice sessions, searched up to "
+                 f"{upper * 1e12:g} ps in {FILTER_BISECT} steps, TMAX {FILTER_TMAX * 1e12:g} ps")
+    return figs, lines
+
+
+def filter_figures(table, outs, found, seen, width, passing, upper):
+    """Figures and text lines of filter_runs; found: {(pin, pol, output, kind): width or None}.
+    filter_OUTPUT_reject_POL_ps, filter_OUTPUT_pass_POL_ps per output and polarity (OUTPUT as
+    the CDL names it, in lower case); filter_reject_ps the least rejection width (on which the
+    rejection is judged), filter_pass_ps the greatest pass width (on which the pass is judged);
+    filter_reject_ok 1 when the pulse of width leaves every output within its band, both
+    polarities; filter_pass_ok 1 when the pass pulse takes every output to the other rail, both
+    polarities, and no pass width is "> U". A width of "> U" is a text line, never a figure."""
+    widths, lines = {}, []
+    for pin, names in table:
+        for name, o in zip(names, outs[pin]):
+            for kind in ("reject", "pass"):
+                for pol in (1, -1):
+                    widths[f"filter_{name.lower()}_{kind}_{POLARITY[pol]}_ps"] = \
+                        found[pin, pol, o, kind]
+        for pol in (1, -1):
+            parts = []
+            for w in (width, passing):
+                got = seen[pin, pol, w]
+                parts.append(f"{w * 1e12:g} ps pulse " + " ".join(
+                    f"{name} {got[o][2]:.3f} V" for name, o in zip(names, outs[pin])))
+            lines.append(f"filter {pin} {POLARITY[pol]}: extreme towards the other rail, "
+                         + "; ".join(parts))
+    widths["filter_reject_ps"] = setfilt.least_width(
+        [v for k, v in found.items() if k[3] == "reject"], upper)
+    widths["filter_pass_ps"] = setfilt.greatest_width(
+        [v for k, v in found.items() if k[3] == "pass"])
+    figs = {}
+    for k, v in widths.items():
+        if v is None:
+            lines.append(f"{k.removesuffix('_ps')} > {upper * 1e12:g} ps (upper end of the "
+                         "search; not a measured width)")
+        else:
+            figs[k] = v * 1e12
+    every = [(pin, pol, o) for pin, _ in table for pol in (1, -1) for o in outs[pin]]
+    figs["filter_reject_ok"] = int(all(seen[pin, pol, width][o][0] for pin, pol, o in every))
+    figs["filter_pass_ok"] = int(all(seen[pin, pol, passing][o][1] for pin, pol, o in every)
+                                 and widths["filter_pass_ps"] is not None)
+    return figs, lines
+
+
 # --- SET pulses --------------------------------------------------------------------------------
 
 def set_plan(cell):
@@ -912,6 +1106,12 @@ def measure(cell, head, netlist, vdd, folder, only=PARTS, injection=None, width=
         t = time.monotonic()
         lines += qcrit_lines(b, rails, charges, probes, table)
         walls.append(f"qcrit {time.monotonic() - t:.1f} s")
+    if "filters" in only:
+        t = time.monotonic()
+        ff, fl = filter_runs(b, nets, rails, width, spec_value("set.pass_factor"))
+        figs.update(ff)
+        lines += fl
+        walls.append(f"filters {time.monotonic() - t:.1f} s")
     lines.append(f"wall {time.monotonic() - t0:.1f} s ({', '.join(walls)}; {jobs} at a time), "
                  f"{1 + 2 * bool(probes) + b.n} ngspice processes, {len(nets)} nets, charges "
                  f"{' '.join(f'{q:g}' for q in charges)} fC, taus {tr * 1e12:g} / {tf * 1e12:g} ps, "

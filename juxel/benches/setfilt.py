@@ -1,41 +1,4 @@
-"""Bench setfilt: the SET filter jx_setfilt_1 on its extracted netlist, one corner a run.
-
-Contract
-  Deck: X1 A Y VDD VSS jx_setfilt_1; VDD from {vdd}; Y loaded by CLOAD (5 fF); A driven by a
-    trapezoid pulse with EDGE (50 ps, 0-100 %) edges whose 50 % points are W apart; a positive pulse
-    idles A low, a negative one high. From the operating point, run to t0 + W + SETTLE.
-  Figures (printed as "name = number"):
-    reject_ok   1 when a pulse of set.width_ps, of either polarity, leaves Y within 10 % of its rail
-    reject_peak_mv  the largest move of Y from its rail during those two pulses, mV
-    pass_ok     1 when a pulse of set.pass_factor x set.width_ps, of either polarity, takes Y within
-                10 % of the other rail
-    width_pos_ps, width_neg_ps   filter rejection width of one polarity: the widest pulse that
-                leaves Y within 10 % of its rail, by bisection between 0 and the upper end
-                U = pass_factor x set.width_ps, BISECT steps (within U / 2**BISECT below the
-                threshold; corner runs only). A polarity whose search saw no pulse leave the
-                band (every bisection pulse rejected, and the pass pulse of width U rejected or
-                untested) has no measured width: its width is at least U, written "> U" and never
-                a number (measure() gives None; main() prints the text line
-                "width_pos > 1200 ps (upper end of the search; not a measured width)" and no
-                width_pos_ps figure). When every bisection pulse is rejected but the pass pulse of
-                width U was not, the width is measured: U (1 - 2**-BISECT), one step below U.
-    width_ps    the least over both polarities. Rule: both measured, the lesser; one measured and
-                one "> U", the measured one (a measured width always lies below U, under a
-                pulse seen to leave the band, so it is the lesser); both "> U", "> U" (text line
-                "width > U ps ...", no width_ps figure: signoff's setfilt_width rows then have no
-                figure to judge, which is no pass)
-    delay_ps    A to Y, 50 % to 50 %, worst of both edges, for a LONG (10 ns) pulse (corner runs only)
-    energy_fj   energy from VDD over one positive LONG pulse (Y up and down), fJ (corner runs only)
-  A mismatch sample (SIGNOFF_SEED set) prints reject_ok, reject_peak_mv and pass_ok only.
-  measure(bench, width_s, factor) -> dict of those figures in ps, fJ, mV, counts; a "> U" width is
-    None, with U kept apart as search_upper_ps (not a width, and main() prints it only inside the
-    "> U" text lines).
-  Set-up: under signoff, $SIGNOFF_HEADER and $SIGNOFF_NETLIST, SIGNOFF_VDD, runs in $SIGNOFF_DIR;
-    the spec's set.* come from SIGNOFF_SET_WIDTH_PS / SIGNOFF_SET_PASS_FACTOR when the
-    configuration gives them as corner params, else from spec/default.yaml.
-  Exit 0 with the figures printed; exit 1 with one line on stderr when any run fails (a failed run
-  is never a figure).
-"""
+"""Bench setfilt: the SET filter jx_setfilt_1 on its extracted netlist, one corner a run."""
 import os
 import sys
 from pathlib import Path
@@ -47,12 +10,14 @@ CLOAD = 5e-15
 EDGE = 50e-12
 T0 = 1e-9
 SETTLE = 8e-9
-BISECT = 10
+BISECT = 11      # steps between 0 and 2 x the pass width: 2.3 ps at 4800 ps
 LONG = 10e-9     # the long pulse for delay and energy
 
 
 def deck(head, netlist, vdd, width, pol, timing=False):
-    """One pulse. timing adds the A-to-Y delays and the VDD charge (for pulses that pass)."""
+    """One pulse on A of width W between its 50 % points, edges of EDGE (0-100 %), Y loaded by
+    CLOAD; a positive pulse idles A low, a negative one high; run from the operating point to
+    T0 + W + SETTLE. timing adds the A-to-Y delays and the VDD charge (for pulses that pass)."""
     lo, hi = (0.0, vdd) if pol > 0 else (vdd, 0.0)
     t1, t2 = T0 + width, T0 + width + EDGE
     stop = T0 + width + SETTLE
@@ -105,21 +70,56 @@ class Bench:
             return f["yext"] > 0.9 * v, f["yext"] < 0.1 * v, f
         return f["yext"] < 0.1 * v, f["yext"] > 0.9 * v, f
 
-    def width(self, pol, hi, hi_seen=False):
-        """Widest pulse of polarity pol (s) that leaves Y within 10 % of its rail: BISECT steps
-        between 0 and hi. hi_seen: a pulse of width hi of this polarity was seen to leave the band
-        (not rejected). None ("> hi") when no pulse of the search left the band."""
-        lo, moved = 0.0, False
-        for _ in range(BISECT):
-            mid = (lo + hi) / 2
-            _, rejected, _ = self.pulse(mid, pol)
-            if rejected:
-                lo = mid
-            else:
-                hi, moved = mid, True
-        if not (moved or hi_seen):
-            return None
-        return lo
+    def width(self, pol, upper, known=None):
+        """Widest pulse of polarity pol (s) that leaves Y within 10 % of its rail (a Search
+        between 0 and upper), or None when even the pulse of width upper is rejected ("> upper").
+        known: {width: rejected} of pulses of this polarity already run."""
+        known = known or {}
+        s = Search(upper, BISECT)
+        while (w := s.next()) is not None:
+            s.tell(w, known[w] if w in known else self.pulse(w, pol)[1])
+        return s.below()
+
+
+class Search:
+    """Bisection for a threshold width between 0 and upper. A pulse is told as short (on the
+    short side: rejected, for a rejection width; not followed, for a pass width) or not. After
+    `steps` mids, when every one was short, the pulse of width upper itself is asked for: short
+    there too leaves the threshold unmeasured ("> upper", None), else it lies in the last step
+    below upper."""
+
+    def __init__(self, upper, steps):
+        self.lo, self.hi, self.upper, self.left = 0.0, float(upper), float(upper), steps
+        self.seen_long = False       # a pulse on the long side was seen
+        self.asked_upper = False
+
+    def next(self):
+        """The next width to run, or None when the search is over."""
+        if self.left:
+            return (self.lo + self.hi) / 2
+        if not (self.seen_long or self.asked_upper):
+            return self.upper
+        return None
+
+    def tell(self, width, short):
+        if width != self.next():
+            raise ValueError(f"told {width!r}, asked for {self.next()!r}")
+        if self.left:
+            self.left -= 1
+        else:
+            self.asked_upper = True
+        if short:
+            self.lo = width
+        else:
+            self.hi, self.seen_long = width, True
+
+    def below(self):
+        """The widest short pulse seen under the threshold: a rejection width (None: "> upper")."""
+        return self.lo if self.seen_long else None
+
+    def above(self):
+        """The narrowest long pulse seen: a pass width (None: "> upper")."""
+        return self.hi if self.seen_long else None
 
 
 def least_width(widths, upper):
@@ -134,24 +134,49 @@ def least_width(widths, upper):
     return m
 
 
+def greatest_width(widths):
+    """The greatest of per-polarity widths; None ("> upper") when any is."""
+    if any(w is None for w in widths):
+        return None
+    return max(widths)
+
+
 def measure(b, width_s, factor):
+    """Figures of one corner, W = set.width_ps and P = set.pass_factor x W (in s, W given as
+    width_s):
+    reject_ok        1 when a pulse of W, of either polarity, leaves Y within 10 % of its rail
+    reject_peak_mv   the largest move of Y from its rail during those two pulses, mV
+    pass_ok          1 when a pulse of P, of either polarity, takes Y within 10 % of the other
+                     rail and neither polarity's width is "> U"
+    width_pos_ps, width_neg_ps   rejection width of one polarity, the widest pulse that leaves Y
+                     within 10 % of its rail: a Search of BISECT steps between 0 and U = 2 P,
+                     whose first mid is the pass pulse itself; None when the pulse of U is
+                     rejected too ("> U", never a number; U kept as search_upper_ps)
+    width_ps         the lesser polarity (least_width), on which the rejection is judged
+    width_max_ps     the greater polarity (greatest_width), on which the pass is judged; "> U"
+                     when either is
+    delay_ps         A to Y, 50 % to 50 %, worst of both edges, for a LONG pulse
+    energy_fj        energy from VDD over one positive LONG pulse (Y up and down), fJ
+    A mismatch sample (b.sample) gives reject_ok, reject_peak_mv and pass_ok only, with no
+    width search behind pass_ok."""
     out = {}
     short = [b.pulse(width_s, pol) for pol in (1, -1)]
     rej = [r[1] for r in short]
     # how far Y moved during the set.width_ps pulses, from its rail: an analog figure beside the
     # count, so that mismatch samples show their spread
     out["reject_peak_mv"] = max(abs(r[2]["yext"] - r[2]["ystart"]) for r in short) * 1e3
-    pas = [b.pulse(width_s * factor, pol) for pol in (1, -1)]
+    pas_width = width_s * factor
+    pas = [b.pulse(pas_width, pol) for pol in (1, -1)]
     out["reject_ok"] = int(all(rej))
     out["pass_ok"] = int(all(p[0] for p in pas))
     if b.sample:
         return out
-    upper = width_s * factor
-    # the pass pulses are the search's upper end: one that left the band bounds the search
-    w = [b.width(pol, upper, hi_seen=not p[1]) for pol, p in zip((1, -1), pas)]
-    least = least_width(w, upper)
-    ps = [None if x is None else x * 1e12 for x in w + [least]]
-    out["width_pos_ps"], out["width_neg_ps"], out["width_ps"] = ps
+    upper = 2 * pas_width
+    w = [b.width(pol, upper, {pas_width: p[1]}) for pol, p in zip((1, -1), pas)]
+    if greatest_width(w) is None:
+        out["pass_ok"] = 0
+    ps = [None if x is None else x * 1e12 for x in w + [least_width(w, upper), greatest_width(w)]]
+    out["width_pos_ps"], out["width_neg_ps"], out["width_ps"], out["width_max_ps"] = ps
     out["search_upper_ps"] = upper * 1e12
     delays, energy = [], None
     for pol in (1, -1):
@@ -176,6 +201,10 @@ def _spec_value(name):
 
 
 def main():
+    """Under signoff: $SIGNOFF_HEADER and $SIGNOFF_NETLIST, SIGNOFF_VDD, works in $SIGNOFF_DIR;
+    set.* from SIGNOFF_SET_WIDTH_PS / SIGNOFF_SET_PASS_FACTOR when the configuration gives them
+    as corner params, else from spec/default.yaml. Exit 0 with the figures printed, 1 with one
+    line on stderr when any run fails (a failed run is never a figure)."""
     env = spice.signoff_env()
     if not env:
         print("setfilt: run by signoff (needs SIGNOFF_HEADER and SIGNOFF_NETLIST); "
