@@ -1,7 +1,8 @@
 """The input filters part of bench dfdiceff (juxel.benches.dfdiceff, --only filters): judging,
 levels, waves and the deck on stubs, the searches on a fake batch whose outputs follow set
-thresholds, and two short ngspice runs on Magic's netlist of jx_dfdiceff_1 (`signoff extract`
-into the test's folder; needs build/gds from `make cells`).
+thresholds, and short ngspice runs on Magic's netlist of jx_dfdiceff_1 (`signoff extract` into
+the test's folder; needs build/gds from `make cells`): CLK at tt, and the pass pulse on every
+filter at ss, four listed misses. 16 s on two cores.
 """
 import math
 import shutil
@@ -310,8 +311,9 @@ def magic(tmp_path_factory):
 
 
 def pulses(netlist, corner, folder, width, conds):
-    """{(pin, pol): {output: filter_outcome}} of one pulse of width per condition, from the
-    operating point with the storage nodes at Q = 0 (no clean run)."""
+    """{(pin, pol): {output: filter_outcome}} of one pulse of width per condition. No clean
+    run: the storage nodes get the rails the clean run reads on this cell (XM1 = XM3 = XS1 =
+    XS3 = Q)."""
     from juxel.benches import dicelat
     c = dicelat._corner(corner)
     nets = D.hit_nets(JX, netlist.read_text())
@@ -331,23 +333,31 @@ def pulses(netlist, corner, folder, width, conds):
 
 
 def test_live_clock_filter_rejects_and_passes_at_tt(magic, tmp_path):
-    """CLK, both polarities, at tt: 800 ps rejected and 2400 ps followed at C1 and C2 (the
-    filters run of 2026-12-23 measured 1484 to 2025 ps there)."""
+    """CLK, both polarities, at tt: 800 ps rejected and 2400 ps followed at C1 and C2 (bench
+    dfdiceff --only filters, 2026-12-23: rejection from 1484 ps, pass by 2025 ps)."""
     conds = [("CLK", 1), ("CLK", -1)]
     for width, want in ((0.8e-9, (True, False)), (2.4e-9, (False, True))):
         got = pulses(magic, "tt", tmp_path / f"w{width * 1e12:.0f}", width, conds)
         assert all(x[:2] == want for c in conds for x in got[c].values()), got
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss: at ss on Magic's netlist the filters take negative pulses to the other rail "
-    "only from 3000 to 3300 ps, so the 2400 ps pass pulse does not pass (docs/dfdiceff.md, "
-    "'Input filters'); the fix goes into the slice's filters, not into a shorter pass pulse"))
-def test_live_every_filter_passes_2400_ps_at_ss(magic, tmp_path):
-    """The pass pulse (set.pass_factor x set.width_ps, 2400 ps) of both polarities on every
+# figures: bench dfdiceff --only filters at ss on Magic's netlist, 2026-12-23 (docs/dfdiceff.md)
+SS_MISSES = {"CLK": "C1 and C2 from 2564 ps positive, C2 from 3145 ps negative",
+             "D": "D2 from 2611 ps positive and 3173 ps negative",
+             "SET_B": "S2 from 2883 ps positive and 3523 ps negative",
+             "RESET_B": "R1 from 2585 ps positive and 3183 ps negative"}
+
+
+@pytest.mark.parametrize("pin", [pytest.param(pin, marks=pytest.mark.xfail(
+    strict=True, raises=AssertionError,
+    reason=f"listed miss: at ss the {pin} filter's outputs follow {SS_MISSES[pin]}, above the "
+           "2400 ps pass pulse; the fix goes into the slice's filters, not into a shorter pass "
+           "pulse")) for pin in SS_MISSES])
+def test_live_filter_passes_2400_ps_at_ss(magic, tmp_path, pin):
+    """The pass pulse (set.pass_factor x set.width_ps, 2400 ps) of both polarities on the
     filter's pin at ss must take both its outputs within 10 % of the other rail."""
-    conds = [(pin, pol) for pin, _ in D.FILTERS[JX.name] for pol in (1, -1)]
+    conds = [(pin, 1), (pin, -1)]
     got = pulses(magic, "ss", tmp_path, 2.4e-9, conds)
-    missed = [f"{pin} {pol:+d} {o}" for (pin, pol), outs in got.items()
+    missed = [f"{p} {pol:+d} {o}" for (p, pol), outs in got.items()
               for o, x in outs.items() if not x[1]]
     assert missed == []

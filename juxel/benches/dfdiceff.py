@@ -101,7 +101,8 @@ Contract
     input filters (C1 C2, D1 D2, S1 S2, R1 R2), both polarities, by a pulse on the filter's pin
     from the operating point (filter_condition), each searched between 0 and 2 x the pass pulse
     (set.pass_factor x W); a search that no pulse got past is "> U", a text line that fails
-    filter_pass_ok. The kit cell has no filters: a text line says so.
+    filter_pass_ok. The kit cell has no filters: a text line says so. 96 sessions and 165 to
+    189 runs a corner, 216 to 308 s on two cores (Magic's netlist, 2026-12-23).
   Processes per corner: the clean run, 2 probes, 12 SEU sessions (4 conditions, 3 of at most
     CHUNK runs each), 2 SET and 4 mid-phase sessions, and per Qcrit bisection step one session
     per condition still open (none when nothing flips at the list charges). Wall time

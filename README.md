@@ -70,4 +70,5 @@ the spacing check), jx_dfdiceff_1 (layout, CDL, extraction, LEF, benches dfdicef
 dfdiceff_mid, the spacing check), and for all three: Liberty at tt, ss and ff, made in every CI
 run on the netlists of `signoff extract`, Verilog models, datasheets (docs/liberty.md).
 Everything else of the plan is listed in signoff/pending. `make test` prints its listed misses
-(XFAIL lines); today there are none.
+(XFAIL lines); today there are four, one a filter of jx_dfdiceff_1 that does not pass 2400 ps at ss
+(tests/test_filters.py; docs/dfdiceff.md, "Input filters on Magic's netlist").

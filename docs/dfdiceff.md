@@ -66,7 +66,8 @@ on the schematic of this CDL at ff and ss, 2026-12-23 (scratch deck, not kept):
 1.45 um is the least of these that rejects 800 ps (set.width_ps) of both polarities at ff on the
 schematic, with 7 % margin; extraction adds wiring capacitance and lengthens it. The price is a
 negative pulse of up to about 2.4 ns rejected at ss, i.e. a slower filter than jx_setfilt_1 there
-(the cell has no *_pass row; its clock phases are 12.5 ns).
+(the cell has no *_pass row; its clock phases are 12.5 ns). On Magic's netlist no filter passes
+2400 ps at ss ("Input filters on Magic's netlist" below).
 
 ## Layout (juxel/cells/jx_dfdiceff_1.py on juxel/layout/row.py and juxel/layout/route.py)
 A roomy routed row cell like jx_dicelat_1: 26 pieces (four filters, the phase and data gates of
@@ -183,6 +184,51 @@ sg13g2_dfrbp_1 (nodes of its CDL; the lesser of the two stored states):
 | tt | 18.4 fC | 81.1 fC | 23.2 fC | 27.6 fC |
 | ss | 13.1 fC | 60.9 fC | 17.0 fC | 17.3 fC |
 | ff | 26.7 fC | 113.3 fC | 32.7 fC | 39.8 fC |
+
+## Input filters on Magic's netlist (bench dfdiceff, part filters)
+For each filter output we measure two widths of a pulse on the filter's pin, positive and
+negative: the rejection width, the widest pulse that leaves the output within 10 % of VDD of its
+rail, and the pass width, the narrowest pulse that takes it within 10 % of VDD of the other rail.
+Each is a bisection of 11 steps between 0 and 4800 ps, twice the 2400 ps pass pulse
+(set.pass_factor x set.width_ps), so a slow width is a measured number; its first step is the pass
+pulse itself. A width that no pulse up to 4800 ps reaches is printed as "> 4800 ps", never as a
+figure, and fails the pass. The other pins sit at CLK = D = 0 and SET_B = RESET_B = VDD, the
+pulsed pin at the rail its pulse leaves, the latches at their held rails; edges 100 ps, Q loaded
+by 10 fF, time step at most 20 ps.
+
+Run: `signoff extract signoff/juxel.toml jx_dfdiceff_1` (build/extracted/jx_dfdiceff_1.spice),
+then `python -m juxel.benches.dfdiceff --corner C --netlist build/extracted/jx_dfdiceff_1.spice
+--only filters --jobs 2 --dir build/benches/dfdiceff/filters_C` for ss, ff and tt, 2026-12-23
+12:59 to 13:11 UTC, commit 16619c9. Each corner took 216 to 308 s on two cores (165 to 189 runs
+in 96 ngspice sessions). Widths in ps, rejection / pass:
+
+| output | tt positive | tt negative | ss positive | ss negative | ff positive | ff negative |
+|---|---|---|---|---|---|---|
+| C1 | 1484 / 1526 | 1936 / 2023 | 2496 / 2564 | 3014 / 3143 | 1003 / 1034 | 1338 / 1397 |
+| C2 | 1484 / 1526 | 1938 / 2025 | 2498 / 2564 | 3016 / 3145 | 1003 / 1034 | 1341 / 1399 |
+| D1 | 1502 / 1542 | 1950 / 2018 | 2529 / 2592 | 3038 / 3143 | 1015 / 1043 | 1350 / 1395 |
+| D2 | 1509 / 1554 | 1959 / 2039 | 2543 / 2611 | 3054 / 3173 | 1020 / 1050 | 1355 / 1409 |
+| S1 | 1641 / 1692 | 2095 / 2222 | 2759 / 2841 | 3272 / 3459 | 1104 / 1141 | 1437 / 1526 |
+| S2 | 1671 / 1718 | 2123 / 2264 | 2808 / 2883 | 3316 / 3523 | 1125 / 1160 | 1455 / 1554 |
+| R1 | 1495 / 1542 | 1943 / 2053 | 2512 / 2585 | 3021 / 3183 | 1010 / 1045 | 1343 / 1418 |
+| R2 | 1488 / 1535 | 1931 / 2034 | 2501 / 2576 | 3007 / 3157 | 1005 / 1041 | 1336 / 1404 |
+
+- Rejection, judged on the lesser width: every output rejects 800 ps of both polarities at every
+  corner (filter_reject_ok = 1). The least rejection is C1 and C2 positive at ff, 25 % above
+  set.width_ps and 17 % above the schematic's figure at the same l_dly ("Filter length").
+- Pass, judged on the greater width: filter_pass_ok is 1 at tt and ff and 0 at ss, where no
+  output passes 2400 ps in either polarity. These are listed misses, one strict xfail per filter
+  (tests/test_filters.py, test_live_filter_passes_2400_ps_at_ss). Their fix goes into the
+  slice's filters (next issues), not into a shorter pass pulse.
+- A negative pulse is the slower one on every output, and SET_B's filter is the slowest of the
+  four at every corner.
+- The greatest pass width at ss over the least rejection width at ff is 3.5, where the two
+  judgements together allow 3.0 (2400 / 800 ps). A change of l_dly alone is not expected to
+  close that: in the schematic sweep ("Filter length") the ss negative over the ff positive
+  rejection stayed at 3.0 from 1.25 to 1.35 um.
+- No spec row reads these figures yet (dfdiceff.filter_reject_ps, filter_pass_ps,
+  filter_reject_ok, filter_pass_ok and the per-output widths above); signoff's dfdiceff bench
+  does not run this part.
 
 ## Liberty figures (lib/juxel_CORNER.lib, `make lib`'s characteriser)
 Run: `make lib` on the netlists of `signoff extract` (Magic), 2026-12-23 10:05 UTC, the cell

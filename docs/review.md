@@ -34,10 +34,11 @@ yet; such rows stay open, and the part's items stand in signoff/pending.
 
 | LR | finding, in short | shown by | state |
 |---|---|---|---|
+| 1 | the slow corner's pass sat at the top of the rejection search, where a clipped "> upper" scored as met; jx_dfdiceff_1's filter rejects a negative pulse of more than 2400 ps at ss | juxel.benches.setfilt searches each polarity's width between 0 and 2 x the pass pulse (setfilt.Search, whose first step is the pass pulse); a polarity that no pulse got past is "> U", never a figure, and makes pass_ok 0; width_ps is the lesser polarity, width_max_ps the greater; juxel.loop's setfilt_pass is unmet whenever a polarity is "> U". tests/test_bench.py: stubs at exactly the upper end, just past and just under it (test_width_at_or_above_upper_is_none, test_width_just_under_upper_is_measured, test_measure_just_below_and_at_upper), pass on the greater and reject on the lesser in both polarity orders (test_measure_pass_on_the_greater, test_measure_reject_on_the_lesser, test_measure_one_polarity_clipped), a clipped polarity beside pass_ok 1 and garbled or missing figures (test_verdict_clipped_polarity_fails_the_pass, test_verdict_garbled_raises). Bench dfdiceff part filters: the same searches on every output of jx_dfdiceff_1's four filters, both polarities (tests/test_filters.py on a fake batch: test_pass_at_and_under_the_upper_end, test_reject_on_the_lesser, test_pass_on_the_greater, test_garbled_level_fails; live at tt: test_live_clock_filter_rejects_and_passes_at_tt); measured on Magic's netlist at tt, ss, ff (docs/dfdiceff.md, "Input filters on Magic's netlist"): every output rejects 800 ps, and at ss none passes 2400 ps, four strict xfails (test_live_filter_passes_2400_ps_at_ss) | open: jx_dfdiceff_1's filters at ss, whose fix goes into the slice's filters; the loop's pre-check with the 1.05 and 1.10 factors and its L search (brief:loop) |
 | 5 | the specification asks CI to characterise every cell on the netlist that `signoff extract` writes; `make lib` took 201 core-minutes on klayout-pex's netlist, outside CI | `make lib` runs `signoff extract` and juxel.characterise on its netlists into build/lib/; signoff/juxel.toml has no `extracted` key, so every check simulates that netlist; CI's stage lib runs `make lib` and [[rebuilt]] holds lib/ to it (1 % or 0.5 ps); two runs of one source gave byte-equal files (docs/liberty.md, "Runs"). CI at 5c6d364 on 8 cores: lib 142 s, 17.8 core-min; signoff rebuilt 9 of 9, and every logic, liberty and arcs item of the three built cells passed at tt, ss and ff; on 2 cores at 4e0a44e, lib 532 s, the same verdicts (DR-14 below) | closed for the three built cells; 3 core-minutes a flip-flop corner is unmet (5.6 to 5.9, docs/liberty.md) |
 
-Other LR rows come with the parts they guard (the slice, the column, the loop): LR-1's search to
-2 x the pass width and LR-2, LR-3, LR-4, LR-6 to LR-9 are not built here.
+Other LR rows come with the parts they guard (the slice, the column, the loop): LR-2, LR-3, LR-4
+and LR-6 to LR-9 are not built here.
 
 ## DR-14: .ci/run on eight and on two cores
 

@@ -51,6 +51,10 @@ l_dly 1.31 um, 2026-12-23; a second run gave the same figures)
 | ff 1.32 V -40 C | 1 | 1 | 853 | 853 / 977 | 1047 | 130 |
 
 - setfilt_reject, setfilt_pass, setfilt_width: met at every corner.
+- The search now runs each polarity up to twice the pass pulse (4800 ps; design review LR-1).
+  The same `signoff sim` at commit 16619c9, 2026-12-23 (125 s on two cores), gave the same
+  figures and mismatch spreads; its new figure width_max_ps, the greater polarity on which the
+  pass is judged, is the negative width at every corner.
 - setfilt_reject_mc: met in 30 of 30 mismatch samples at each of tt, ss and ff in that run
   (`signoff sim` with all three corners; signoff run samples at tt). reject_peak_mv spread 12.2
   to 13.1 mV at tt, 14.8 to 15.6 mV at ss and 14.0 to 16.9 mV at ff. At 1.28 um the ff spread
