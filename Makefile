@@ -4,6 +4,9 @@ PY      := .venv/bin/python
 CELLS   := jx_setfilt_1 jx_dicelat_1 jx_dfdiceff_1
 SPEC    ?= spec/default.yaml
 JOBS    ?= $(shell nproc)
+BLOCK_WORK    := build/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/juxel_block/base
+BLOCK_CORES   ?= 2
 
 .PHONY: setup cells pex views lib loop block signoff test clean kit-dicelat kit-dfdiceff
 .DELETE_ON_ERROR:
@@ -42,8 +45,17 @@ lib: setup
 loop: setup
 	$(PY) -m juxel loop $(SPEC) --jobs $(JOBS)
 
-block:
-	@echo "make block: the routed block is not built yet (signoff/pending: brief:block)"; exit 1
+# the routed block (block/): OpenROAD-flow-scripts from $(FLOW_HOME) on ihp-sg13g2, from a clean
+# build/block/, then the kit's KLayout DRC on its GDS (juxel.block_drc), which fails on any marker
+block: setup
+	@for c in $(CELLS); do test -f build/gds/$$c.gds || { $(MAKE) cells && break; } || exit 1; done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "make block: no OpenROAD-flow-scripts at FLOW_HOME='$(FLOW_HOME)'" >&2; exit 1; }
+	rm -rf $(BLOCK_WORK) && mkdir -p $(BLOCK_WORK)
+	TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	  WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(BLOCK_CORES) finish > $(BLOCK_WORK)/flow.log 2>&1 || \
+	  { tail -20 $(BLOCK_WORK)/flow.log; echo "make block: the flow failed; see $(BLOCK_WORK)/flow.log" >&2; exit 1; }
+	cp $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.def $(BLOCK_WORK)/
+	$(PY) -m juxel.block_drc $(BLOCK_WORK)/6_final.gds --top juxel_block --dir $(BLOCK_WORK)/drc --jobs $(BLOCK_CORES)
 
 signoff:
 	signoff run signoff/juxel.toml
@@ -64,4 +76,4 @@ test: setup cells
 	$(PY) -m pytest -q -rxX -p no:cacheprovider tests
 
 clean:
-	rm -rf build/gds build/pex build/lef build/cells build/extract build/runs build/signoff
+	rm -rf build/gds build/pex build/lef build/cells build/extract build/runs build/signoff $(BLOCK_WORK)
