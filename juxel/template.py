@@ -6,7 +6,9 @@ Contract
     checks: prBoundary 0..W x 0..height, W a positive multiple of the site width; Metal1 rails;
         Activ tap strips under pSD / in NWell; NWell exactly its box; pSD covers its two bands
         and lies nowhere else; every Metal1.pin shape has one label and, unless VDD/VSS, a Via1
-        landing on the routing grid; label texts unique except VDD/VSS.
+        landing on the routing grid; label texts unique except VDD/VSS; every shape on the
+        upper_metal layers (Metal2 to Metal5) inside its y band, which a missing or garbled
+        upper_metal entry fails.
     Lengths compare in integer dbu (1 nm), which is inside the 0.5 nm tolerance.
     A missing file raises FileNotFoundError; an unreadable GDS or a missing cell is a violation.
   check_devices(spice_path) -> list of violations
@@ -29,6 +31,7 @@ import yaml
 ROOT = Path(__file__).resolve().parent.parent
 POWER = ("VDD", "VSS")
 LANDING_NM = 190  # Via1 landing box edge
+LAYER_NAMES = {(10, 0): "Metal2", (30, 0): "Metal3", (50, 0): "Metal4", (67, 0): "Metal5"}
 
 
 def load_template(template_path="spec/template.yaml"):
@@ -59,6 +62,22 @@ def _box(x, y, w_nm):
 
 def _um(box):
     return f"x {box.left / 1000:g}..{box.right / 1000:g} y {box.bottom / 1000:g}..{box.top / 1000:g}"
+
+
+def upper_metal(t):
+    """([(layer, datatype)], y_lo_nm, y_hi_nm) of the template's upper_metal band; ValueError when
+    it is missing or garbled."""
+    um = t.get("upper_metal")
+    if not isinstance(um, dict):
+        raise ValueError("template has no upper_metal band")
+    gds, y = um.get("gds"), um.get("y_um")
+    if not (isinstance(gds, list) and gds and all(
+            isinstance(g, list) and len(g) == 2 and all(type(n) is int for n in g) for g in gds)):
+        raise ValueError(f"template upper_metal gds must be a list of [layer, datatype], not {gds!r}")
+    if not (isinstance(y, list) and len(y) == 2
+            and all(isinstance(n, (int, float)) and not isinstance(n, bool) for n in y) and y[0] < y[1]):
+        raise ValueError(f"template upper_metal y_um must be [low, high] in um, not {y!r}")
+    return [tuple(g) for g in gds], _nm(y[0]), _nm(y[1])
 
 
 def check_gds(gds_path, cell_name, template_path="spec/template.yaml"):
@@ -178,6 +197,22 @@ def check_gds(gds_path, cell_name, template_path="spec/template.yaml"):
     texts = [s for s, _, _ in labels if s not in POWER]
     for s in sorted({s for s in texts if texts.count(s) > 1}):
         v.append(f"label {s} used {texts.count(s)} times")
+
+    # upper metal inside the band that a block's power via stacks leave free
+    try:
+        layers, lo, hi = upper_metal(t)
+    except ValueError as e:
+        return v + [str(e)]
+    for gds in layers:
+        metal = region(gds)
+        if metal.is_empty():
+            continue
+        bb = metal.bbox()
+        outside = metal - db.Region(db.Box(bb.left - 1, lo, bb.right + 1, hi))
+        name = LAYER_NAMES.get(gds, "layer")
+        for p in outside.each():
+            v.append(f"{name} {gds[0]}/{gds[1]} outside the upper_metal band y {lo / 1000:g}.."
+                     f"{hi / 1000:g} um at {_um(p.bbox())}")
     return v
 
 

@@ -41,12 +41,12 @@ def nm(v):
 
 
 # -- building --------------------------------------------------------------------------------
-def routed(name, islands, pins=(), m3=None):
+def routed(name, islands, pins=(), band=None):
     """A roomy cell placed and routed; pins as jx_dicelat_1 sets them (a landing at the grid point
     the router chose). RouteError comes out of route() before anything is assigned."""
     cell = Cell(name, islands, roomy=True)
     row.place(cell)
-    r = route.Routing(cell, route.track_levels(cell), pins=list(pins), m3=m3).route()
+    r = route.Routing(cell, route.track_levels(cell), pins=list(pins), band=band).route()
     cell.routed = r
     cell.pins = {n: (lv, xg - route.PAD, xg + route.PAD) for n, (lv, xg, _, _) in r.pins.items()}
     return cell
@@ -72,14 +72,14 @@ def chain(wp=0.74, track=2):
                   [("A", track), ("Y", track)])
 
 
-def crossing(n, m3=None):
+def crossing(n, band=None):
     """n nets a0.. from gates left of a strap column (net s) to gates right of it: every one must
-    cross the strap on Metal2, which has 8 levels there (or on Metal3, for the nets m3 names)."""
+    cross the strap on Metal2 or Metal3, six levels each there in the template's band."""
     left, right = [C("VSS", "VDD")], [C("VSS", "VDD")]
     for i in range(n):
         left += [g(f"a{i}"), C("VSS", "VDD")]
         right += [g(f"a{i}"), C("VSS", "VDD")]
-    return routed(f"jx_cross{n}", [left, [C("s", "s"), g("s"), C("VSS", "VDD")], right], m3=m3)
+    return routed(f"jx_cross{n}", [left, [C("s", "s"), g("s"), C("VSS", "VDD")], right], band=band)
 
 
 # -- checks of the drawing -------------------------------------------------------------------
@@ -147,8 +147,16 @@ AREAS = [("Metal1", "M1.d", 0.09), ("Metal2", "Mn.d", 0.144), ("Metal3", "Mn.d",
 
 
 def rule_problems(ly, top):
-    """Spaces (Euclidean, notches included) and areas below the kit's rules, as text."""
+    """Spaces (Euclidean, notches included) and areas below the kit's rules, and Metal2 or Metal3
+    outside the template's upper_metal band, as text."""
     out = []
+    lo, hi = nm(route.BAND[0]), nm(route.BAND[1])
+    for name in ("Metal2", "Metal3"):
+        metal = region(ly, top, name)
+        if not metal.is_empty():
+            bb = metal.bbox()
+            for p in (metal - db.Region(db.Box(bb.left - 1, lo, bb.right + 1, hi))).each():
+                out.append(f"band: {name} at {p.bbox()}")
     for name, rule, d in RULES:
         for ep in region(ly, top, name).space_check(nm(d)).each():
             out.append(f"{rule}: {ep.distance() / 1000:.3f} um at {ep.first.p1}")
@@ -223,9 +231,9 @@ def dicelat(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def cross8(tmp_path_factory):
-    cell = crossing(8)
-    ly, top, path = write_read(cell, tmp_path_factory.mktemp("cross8"))
+def cross12(tmp_path_factory):
+    cell = crossing(12)
+    ly, top, path = write_read(cell, tmp_path_factory.mktemp("cross12"))
     return SimpleNamespace(cell=cell, ly=ly, top=top, gds=path)
 
 
@@ -258,38 +266,63 @@ def test_connectivity_check_sees_an_open_and_a_short(tmp_path):
     assert len(gone) == 12 and all("nothing drawn" in p for p in gone)
 
 
-def test_crossing_at_the_metal2_level_count_routes(cross8):
-    """8 nets across one strap column: as many as its Metal2 levels (0.42 .. 3.36 um)."""
-    assert cross8.cell.routed.passes > 1   # the negotiation had work to do
-    assert net_problems(cross8.cell, cross8.ly, cross8.top) == []
-    assert rule_problems(cross8.ly, cross8.top) == []
+def test_crossing_at_the_level_count_routes(cross12):
+    """12 nets across one strap column: as many as its Metal2 and Metal3 levels (six each,
+    0.84 .. 2.94 um)."""
+    assert sorted(route.M2_Y) == [0, 1, 2, 3, 4, 5]
+    assert cross12.cell.routed.passes > 1   # the negotiation had work to do
+    assert net_problems(cross12.cell, cross12.ly, cross12.top) == []
+    assert rule_problems(cross12.ly, cross12.top) == []
 
 
-def test_crossing_past_the_metal2_level_count_raises_naming_a_net(tmp_path):
-    """9 nets across one strap column: RouteError naming a crossing net, nothing assigned or
+def test_crossing_past_the_level_count_raises_naming_a_net(tmp_path):
+    """13 nets across one strap column: RouteError naming a crossing net, nothing assigned or
     written (route() raises before routed() could set cell.routed or row.write could run)."""
-    with pytest.raises(RouteError, match=r"\ba[0-8]\b") as e:
-        cell = crossing(9)
-        row.write(cell, tmp_path / "jx_cross9.gds")
+    with pytest.raises(RouteError, match=r"\ba(?:[0-9]|1[0-2])\b") as e:
+        cell = crossing(13)
+        row.write(cell, tmp_path / "jx_cross13.gds")
     assert "still contested" in str(e.value)
     assert list(tmp_path.iterdir()) == []
 
 
-def test_crossing_past_the_metal2_levels_routes_with_one_net_on_metal3(tmp_path):
-    """9 nets across one strap column, a0 given Metal3 level 1: it rises by Via2 on both sides,
-    never straight off a Via1 (a Metal2 run between them), and the drawing joins every net with
-    the rules kept; only a0 is on Metal3."""
-    cell = crossing(9, m3={"a0": 1})
+def test_crossing_past_the_metal2_levels_routes_on_metal3(tmp_path):
+    """7 nets across one strap column, one more than its Metal2 levels: some rise by Via2 on both
+    sides, never straight off a Via1 (a Metal2 run between them), and the drawing joins every
+    net with the rules kept."""
+    cell = crossing(7)
     ly, top, _ = write_read(cell, tmp_path)
     assert net_problems(cell, ly, top) == []
     assert rule_problems(ly, top) == []
     r = cell.routed
-    assert len(r.vias2) >= 2 and {m for _, m in r.vias2} == {1}
+    assert len(r.vias2) >= 2
     _, _, _, _, vias, _, _, cvias = r._edges()
     assert not r.vias2 & (vias | {(k, m) for k, m, _ in cvias}) and r.extra_m2 == []
     assert not region(ly, top, "Metal3").is_empty()
     on_m3 = {n for n, ps in r.paths.items() for p in ps for nd in p if nd[0] == 3}
-    assert on_m3 == {"a0"}
+    assert on_m3 and on_m3 <= {f"a{i}" for i in range(7)}
+
+
+def test_metal3_level_shared_by_nets_apart():
+    """Two groups of 7 nets, each across its own strap column, far apart: Metal3 carries nets of
+    both groups, and some level holds nets of both, along x-extents that keep M2_GAP."""
+    def group(p):
+        left, right = [C("VSS", "VDD")], [C("VSS", "VDD")]
+        for i in range(7):
+            left += [g(f"{p}{i}"), C("VSS", "VDD")]
+            right += [g(f"{p}{i}"), C("VSS", "VDD")]
+        return [left, [C(p + "s", p + "s"), g(p + "s"), C("VSS", "VDD")], right]
+    r = routed("jx_share", group("a") + group("b")).routed
+    spans = {}
+    for (layer, k, lv), net in r.own.items():
+        if layer == 3:
+            x0, x1 = spans.get((lv, net), (1e9, -1e9))
+            spans[(lv, net)] = (min(x0, r.xs[k]), max(x1, r.xs[k]))
+    shared = [lv for lv in r.m2_y if len({n[0] for (l, n) in spans if l == lv}) == 2]
+    assert shared, spans
+    for (lv, n), (x0, x1) in spans.items():
+        for (lv2, n2), (y0, y1) in spans.items():
+            if lv == lv2 and n < n2:
+                assert y0 - x1 >= route.M2_GAP - 1e-9 or x0 - y1 >= route.M2_GAP - 1e-9, (lv, n, n2)
 
 
 def test_stacked_via2_without_its_metal2_run_misses_mnd(tmp_path):
@@ -297,9 +330,9 @@ def test_stacked_via2_without_its_metal2_run_misses_mnd(tmp_path):
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("x")
-    top.shapes(ly.layer(*LAYERS["Metal2"])).insert(db.Box(0, 0, 290, 200))
+    top.shapes(ly.layer(*LAYERS["Metal2"])).insert(db.Box(0, 1000, 290, 1200))
     assert [p.split(":")[0] for p in rule_problems(ly, top)] == ["Mn.d"]
-    top.shapes(ly.layer(*LAYERS["Metal2"])).insert(db.Box(0, 0, 790, 200))   # run on 0.50 um
+    top.shapes(ly.layer(*LAYERS["Metal2"])).insert(db.Box(0, 1000, 790, 1200))   # run on 0.50 um
     assert rule_problems(ly, top) == []
 
 
@@ -319,12 +352,49 @@ def test_stacked_via_rule(nb, came, tree, stacked):
     assert route.Routing._stacked((2, 5, 1), nb, came, tree) is stacked
 
 
-@pytest.mark.parametrize("m3, match", [({"a0": 3, "a1": 3}, "one Metal3 level 3"),
-                                       ({"a0": 7}, "level 7 is not one of"),
-                                       ({"a0": -2}, "level -2 is not one of")])
-def test_metal3_levels_shared_or_off_the_grid_raise(m3, match):
-    with pytest.raises(RouteError, match=match):
-        crossing(2, m3=m3)
+# -- levels inside the template's band ----------------------------------------------------------
+@pytest.mark.parametrize("band, want", [
+    ((0.355, 3.425), [0, 1, 2, 3, 4, 5]),            # the template's
+    ((0.74, 3.04), [0, 1, 2, 3, 4, 5]),              # level 0 and 5 wires touch the edges
+    ((0.741, 3.04), [1, 2, 3, 4, 5]), ((0.74, 3.039), [0, 1, 2, 3, 4]),
+    ((0.32, 3.46), [-1, 0, 1, 2, 3, 4, 5, 6]),       # the levels before the band
+    ((1.5, 1.6), []),
+])
+def test_band_levels(band, want):
+    assert sorted(route.band_levels(band)) == want
+
+
+@pytest.mark.parametrize("template", [{}, {"upper_metal": {}}, {"upper_metal": {"y_um": [0.355]}},
+                                      {"upper_metal": {"y_um": [3.425, 0.355]}},
+                                      {"upper_metal": {"y_um": ["a", 3.425]}}, "garbled"],
+                         ids=["no upper_metal", "no y_um", "one y", "reversed", "not a number", "not a map"])
+def test_template_band_missing_or_garbled_fails(template):
+    with pytest.raises(ValueError, match="upper_metal y_um"):
+        route.template_band(template)
+    assert route.template_band() == (0.355, 3.425)
+
+
+def test_band_without_the_tracks_raises():
+    """A band whose levels miss track 3 (2.10 um) leaves no Via1 onto it: RouteError."""
+    cell = Cell("jx_band", [[C("VSS", "VDD"), g("a"), C("y", "y")], [C("VSS", "VDD"), g("y"), C("a", "a")]],
+                roomy=True)
+    row.place(cell)
+    with pytest.raises(RouteError, match=r"miss the tracks \[3\]"):
+        route.Routing(cell, route.track_levels(cell), band=(0.355, 2.10))
+
+
+def test_near_columns_reach_across_a_series_diffusion():
+    """Metal2 and Metal3 conflict between columns closer than M2_GAP: the two gates of a series
+    pair (0.48 um apart across the shared diffusion) do, a gate and its contact (0.50 um) do not,
+    and the series column itself has none (a net on it runs on to both sides)."""
+    cell = Cell("jx_near", [[C("y", "y"), g("a"), M(), g("b"), C("VSS", "VDD")]], roomy=True)
+    row.place(cell)
+    r = route.Routing(cell, route.track_levels(cell))
+    assert r.xs[3] - r.xs[1] == pytest.approx(0.48) and r.xs[1] - r.xs[0] == pytest.approx(0.50)
+    assert r.near == [[], [3], [], [1], []]
+    occ = {(3, 3, 2): {"b"}}
+    assert r._conflicts((3, 1, 2), "a", occ) == 1 and r._conflicts((3, 0, 2), "a", occ) == 0
+    assert r._conflicts((2, 1, 2), "a", occ) == 0 and r._conflicts((3, 1, 1), "a", occ) == 0
 
 
 def test_gate_its_routing_left_without_contact_is_not_drawn(tmp_path):
@@ -362,11 +432,11 @@ def test_dicelat_without_its_leftmost_via1_is_open(dicelat):
 
 
 # -- determinism -----------------------------------------------------------------------------
-def test_same_cell_twice_same_routing(cross8, tmp_path):
-    again = crossing(8)
+def test_same_cell_twice_same_routing(cross12, tmp_path):
+    again = crossing(12)
     ly, top, path = write_read(again, tmp_path)
-    assert again.routed.passes == cross8.cell.routed.passes
-    assert LD.gds_lines(path, again.name) == LD.gds_lines(cross8.gds, again.name)
+    assert again.routed.passes == cross12.cell.routed.passes
+    assert LD.gds_lines(path, again.name) == LD.gds_lines(cross12.gds, again.name)
 
 
 def test_dicelat_same_routing_in_another_process(dicelat, tmp_path):
@@ -468,6 +538,48 @@ def test_lone_gate_contact_reached_by_metal2_reaches_m1d(tmp_path, wn, wp, level
     assert piece.area() >= 0.09e6
     assert net_problems(cell, ly, top) == []
     assert rule_problems(ly, top) == []
+
+
+def _lone_on_track2(near_net):
+    """A Routing whose gate a (column 1) has a lone contact on track 2 with tracks 1 and 3 of its
+    column and track 2 of both neighbours held by other nets; gate b, 0.48 um away across a
+    series diffusion, has near_net on track 2. _min_area runs on that state alone."""
+    cell = Cell("jx_wide", [[C("y", "y"), g("a"), M(), g("b"), C("z", "z")]], roomy=True)
+    row.place(cell)
+    r = route.Routing(cell, route.track_levels(cell))
+    r.own = {(1, 1, 2): "a", (1, 1, 1): "p", (1, 1, 3): "q", (1, 0, 2): "y", (1, 2, 2): near_net,
+             (1, 3, 2): near_net}
+    r.m2_keepout, r.vias2 = set(), set()
+    r._edges = lambda: (set(), set(), set(), set(), set(), {1: {("f", 2)}}, {}, set())
+    return r
+
+
+@pytest.mark.parametrize("near_net", [None, "a"])
+def test_lone_middle_contact_with_no_free_neighbour_is_widened(near_net):
+    r = _lone_on_track2(near_net)
+    r._min_area()
+    assert r.wide == [(1, 2)] and r.tall == [] and r.extra_m1 == []
+
+
+def test_lone_middle_contact_with_another_net_closer_than_m2_gap_raises():
+    with pytest.raises(RouteError, match="lone gate contact in column 1 on track 2"):
+        _lone_on_track2("b")._min_area()
+
+
+@pytest.mark.parametrize("dx, bad", [(0.50, 0), (0.495, 1)])
+def test_widened_landing_keeps_m1b_and_m1d(dx, bad):
+    """The widened landing (0.35 x 0.26 um) beside a Via1 landing dx away on its track and the
+    neighbouring tracks' Metal1 (0.21 um high) in its column: M1.d kept, M1.b kept at 0.50 um."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("t")
+    m1 = top.shapes(ly.layer(*LAYERS["Metal1"]))
+    y = TRACK_Y[2]
+    m1.insert(db.Box(nm(-route.WIDE_X), nm(y - route.WIDE_Y), nm(route.WIDE_X), nm(y + route.WIDE_Y)))
+    m1.insert(db.Box(nm(dx - route.PAD), nm(y - 0.105), nm(dx + 0.6), nm(y + 0.105)))
+    for t in (1, 3):
+        m1.insert(db.Box(nm(-0.6), nm(TRACK_Y[t] - 0.105), nm(-0.1), nm(TRACK_Y[t] + 0.105)))
+    assert len(rule_problems(ly, top)) == bad
 
 
 # -- split gates -----------------------------------------------------------------------------
@@ -577,9 +689,20 @@ def test_rule_problems_spaces(layer, gap, bad):
     ly.dbu = 0.001
     top = ly.create_cell("t")
     sh = top.shapes(ly.layer(*LAYERS[layer]))
-    sh.insert(db.Box(0, 0, 600, 600))
-    sh.insert(db.Box(600 + nm(gap), 0, 1200 + nm(gap), 600))
+    sh.insert(db.Box(0, 1000, 600, 1600))   # inside the band
+    sh.insert(db.Box(600 + nm(gap), 1000, 1200 + nm(gap), 1600))
     assert len(rule_problems(ly, top)) == bad
+
+
+@pytest.mark.parametrize("layer", ["Metal2", "Metal3"])
+@pytest.mark.parametrize("y0, y1, bad", [(0.355, 0.755, 0), (0.354, 0.755, 1), (3.025, 3.425, 0),
+                                         (3.025, 3.426, 1)])
+def test_rule_problems_band(layer, y0, y1, bad):
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("t")
+    top.shapes(ly.layer(*LAYERS[layer])).insert(db.Box(0, nm(y0), 400, nm(y1)))
+    assert [p.split(":")[0] for p in rule_problems(ly, top)] == ["band"] * bad
 
 
 @pytest.mark.parametrize("layer, w, h, bad", [("Metal1", 0.30, 0.30, 0), ("Metal1", 0.29, 0.31, 1),
@@ -588,7 +711,7 @@ def test_rule_problems_areas(layer, w, h, bad):
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("t")
-    top.shapes(ly.layer(*LAYERS[layer])).insert(db.Box(0, 0, nm(w), nm(h)))
+    top.shapes(ly.layer(*LAYERS[layer])).insert(db.Box(0, 1000, nm(w), 1000 + nm(h)))
     assert len(rule_problems(ly, top)) == bad
 
 
@@ -683,12 +806,12 @@ def test_layout_digest_fixture_missing_or_garbled_fails(tmp_path, edit):
 
 
 def test_dfdiceff_joins_every_net_and_keeps_the_rules(tmp_path):
-    """jx_dfdiceff_1 from start.yaml (about 60 s): every net joined, Metal3 only on the nets its
-    generator reserves levels for, the rules measured here kept."""
+    """jx_dfdiceff_1 from start.yaml (about 20 s): every net joined, Metal3 used, the rules
+    measured here kept, Metal2 and Metal3 inside the band."""
     from juxel.cells import jx_dfdiceff_1 as m
     cell = m.build(sizing.load(m.NAME, path=ROOT / "cells" / m.NAME / "start.yaml"))
     ly, top, _ = write_read(cell, tmp_path)
     assert net_problems(cell, ly, top) == []
     assert rule_problems(ly, top) == []
     on_m3 = {n for n, ps in cell.routed.paths.items() for p in ps for nd in p if nd[0] == 3}
-    assert on_m3 and on_m3 <= set(m.METAL3)
+    assert on_m3

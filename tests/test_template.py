@@ -16,6 +16,9 @@ TEMPLATE = ROOT / "spec" / "template.yaml"
 W = 2.88  # 6 CoreSites
 LAYERS = {"boundary": (189, 4), "m1": (8, 0), "activ": (1, 0), "nwell": (31, 0), "psd": (14, 0),
           "pin": (8, 2), "label": (8, 25)}
+UPPER = {"m2": ("Metal2", (10, 0)), "m3": ("Metal3", (30, 0)), "m4": ("Metal4", (50, 0)),
+         "m5": ("Metal5", (67, 0))}
+LAYERS.update({k: gds for k, (_, gds) in UPPER.items()})
 
 
 def land(x, y):
@@ -37,26 +40,27 @@ def base(w=W):
     }
 
 
-def write_gds(path, shapes, name="jx_test_1"):
-    """Write `shapes` as cell `name`; NWell sits in a child cell to exercise hierarchy."""
+def write_gds(path, shapes, name="jx_test_1", child=("nwell",)):
+    """Write `shapes` as cell `name`; the layers in child (NWell) sit in a child cell to exercise
+    hierarchy."""
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(name)
-    child = ly.create_cell(name + "_well")
+    sub = ly.create_cell(name + "_well")
     for key, items in shapes.items():
         li = ly.layer(*LAYERS[key])
         for it in items:
             if key == "label":
                 top.shapes(li).insert(db.DText(it[0], db.DTrans(it[1], it[2])))
             else:
-                (child if key == "nwell" else top).shapes(li).insert(db.DBox(*it))
-    top.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+                (sub if key in child else top).shapes(li).insert(db.DBox(*it))
+    top.insert(db.CellInstArray(sub.cell_index(), db.Trans()))
     ly.write(str(path))
     return path
 
 
-def check(tmp_path, shapes):
-    return check_gds(write_gds(tmp_path / "c.gds", shapes), "jx_test_1", TEMPLATE)
+def check(tmp_path, shapes, **kw):
+    return check_gds(write_gds(tmp_path / "c.gds", shapes, **kw), "jx_test_1", TEMPLATE)
 
 
 def with_pin(box, label="A"):
@@ -230,6 +234,77 @@ def test_landing_not_in_metal1(tmp_path):
     s = base()
     s["m1"] = s["m1"][:2]  # pin shape drawn on 8/2 only
     fail(tmp_path, s, "no Via1 landing")
+
+
+# upper metal band: y 0.355 .. 3.425 um on Metal2 to Metal5
+BAND_CASES = [((0.355, 0.755), None), ((0.354, 0.755), "y 0.354..0.355"),
+              ((3.025, 3.425), None), ((3.025, 3.426), "y 3.425..3.426")]
+
+
+@pytest.mark.parametrize("key", UPPER)
+@pytest.mark.parametrize("ys, past", BAND_CASES,
+                         ids=["bottom inside", "bottom past", "top inside", "top past"])
+def test_upper_metal_band_edges(tmp_path, key, ys, past):
+    s = base()
+    s[key] = [(1.0, ys[0], 1.4, ys[1])]
+    v = check(tmp_path, s)
+    if past is None:
+        assert v == []
+    else:
+        name, (layer, datatype) = UPPER[key]
+        assert v == [f"{name} {layer}/{datatype} outside the upper_metal band y 0.355..3.425 um "
+                     f"at x 1..1.4 {past}"]
+
+
+@pytest.mark.parametrize("boxes", [[(1.0, 0.30, 1.4, 0.8), (2.0, 3.0, 2.4, 3.50)],
+                                   [(2.0, 3.0, 2.4, 3.50), (1.0, 0.30, 1.4, 0.8)]],
+                         ids=["bottom first", "top first"])
+def test_upper_metal_both_edges_past_both_reported(tmp_path, boxes):
+    s = base()
+    s["m3"] = boxes
+    v = check(tmp_path, s)
+    assert sorted(v) == ["Metal3 30/0 outside the upper_metal band y 0.355..3.425 um at x 1..1.4 y 0.3..0.355",
+                         "Metal3 30/0 outside the upper_metal band y 0.355..3.425 um at x 2..2.4 y 3.425..3.5"]
+
+
+def test_upper_metal_in_a_subcell_counts(tmp_path):
+    s = base()
+    s["m2"] = [(1.0, 0.35, 1.4, 0.8)]
+    v = check(tmp_path, s, child=("nwell", "m2"))
+    assert len(v) == 1 and v[0].startswith("Metal2 10/0 outside"), v
+
+
+def test_upper_metal_rails_width_passes(tmp_path):
+    """Metal2 across the whole band and the cell: one shape, inside."""
+    s = base()
+    s["m2"] = [(0, 0.355, W, 3.425)]
+    assert check(tmp_path, s) == []
+
+
+def _template_without(tmp_path, edit):
+    import yaml
+    t = yaml.safe_load(TEMPLATE.read_text())
+    edit(t)
+    p = tmp_path / "template.yaml"
+    p.write_text(yaml.safe_dump(t))
+    return p
+
+
+@pytest.mark.parametrize("edit, word", [
+    (lambda t: t.pop("upper_metal"), "no upper_metal band"),
+    (lambda t: t["upper_metal"].pop("y_um"), "y_um must be"),
+    (lambda t: t["upper_metal"].update(y_um=[0.355]), "y_um must be"),
+    (lambda t: t["upper_metal"].update(y_um=[3.425, 0.355]), "y_um must be"),
+    (lambda t: t["upper_metal"].update(y_um=["low", 3.425]), "y_um must be"),
+    (lambda t: t["upper_metal"].pop("gds"), "gds must be"),
+    (lambda t: t["upper_metal"].update(gds=[]), "gds must be"),
+    (lambda t: t["upper_metal"].update(gds=[[10, 0], [30]]), "gds must be"),
+], ids=["no upper_metal", "no y_um", "one y", "y reversed", "y not a number", "no gds", "empty gds",
+        "garbled gds"])
+def test_upper_metal_missing_or_garbled_in_template_fails(tmp_path, edit, word):
+    gds = write_gds(tmp_path / "c.gds", base())
+    v = check_gds(gds, "jx_test_1", _template_without(tmp_path, edit))
+    assert any(word in line for line in v), v
 
 
 def test_missing_cell(tmp_path):

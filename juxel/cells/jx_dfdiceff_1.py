@@ -10,7 +10,7 @@ GBSi = not GSi, ZS1 = not((XM1 or SX1) and R1), ZS2 = not((XM3 or SX2) and R2), 
 inverters ZS1 -> XS1 and ZS2 -> XS3, DICE XS1..XS4; Q = not XS2.
 
 Layout: a routed, roomy row cell (juxel.layout.route joins the nets on the three middle-band
-Metal1 tracks and on Metal2). Pieces (each one or more islands, drawn left to right in ORDER):
+Metal1 tracks and on six levels each of Metal2 and Metal3). Pieces (each one or more islands, drawn left to right in ORDER):
   FC FD FS FR   the four filters (the chain; the two C-elements with their keepers and
                 restoring inverters)
   SN1 SN2       SBN1, SBN2 inverters
@@ -18,8 +18,8 @@ Metal1 tracks and on Metal2). Pieces (each one or more islands, drawn left to ri
   ZM1 ZM2       master data gates
   PS1 PS2       slave phases GSi (CBi inverter and NAND3); IS1 IS2 their inverters GBSi
   ZS1 ZS2       slave data gates
-  BM CM EM FM   master DICE nodes XM1 (with writer 1), XM2, XM3 (with writer 2), XM4
-  BS CS ES FS   slave DICE nodes XS1, XS2 (with the output inverter), XS3, XS4
+  BM CM EM FM4  master DICE nodes XM1 (with writer 1), XM2, XM3 (with writer 2), XM4
+  BS CS ES FS4  slave DICE nodes XS1, XS2 (with the output inverter), XS3, XS4
 The sensitive pairs (XM1/XM3, XM2/XM4, XS1/XS3, XS2/XS4) sit in pieces at least one piece apart, so
 their drain diffusions keep the spacing rule (juxel.hardening: 2.0 um).
 """
@@ -31,16 +31,13 @@ PINS = ["D", "CLK", "SET_B", "RESET_B", "Q"]
 SENSITIVE_PAIRS = [("XM1", "XM3"), ("XM2", "XM4"), ("XS1", "XS3"), ("XS2", "XS4")]
 L = 0.13
 
-# floorplan: piece order and which pieces are mirrored (found by a seeded search over orders scored
-# by the nets crossing each strap column, then routed; fixed here; ZS1 before ZS2 since the slave
-# data gates take SX1, SX2)
-ORDER = ["FR", "IS1", "PS1", "FS4", "BS", "CS", "ES", "PS2", "IS2", "FS", "ZS1", "ZS2", "CM", "PM2",
-         "FM4", "IM2", "EM", "ZM2", "SN2", "BM", "IM1", "ZM1", "PM1", "FD", "SN1", "FC"]
-FLIP = {"BM", "CM", "EM", "FC", "FD", "FM4", "FS", "FS4", "IM2", "IS1", "PM1", "PS1", "SN2"}
+# floorplan: piece order and mirrored pieces, from `python -m juxel.layout.floorplan jx_dfdiceff_1
+# --seed 3 --iterations 40000` (10 nets at most across a strap column), then routed; fixed here
+ORDER = ["CS", "IS2", "ES", "FS4", "BS", "IS1", "FR", "ZS1", "FS", "ZS2", "PS2", "PM2", "SN2", "ZM2",
+         "CM", "IM2", "EM", "FM4", "BM", "IM1", "SN1", "ZM1", "PM1", "PS1", "FC", "FD"]
+FLIP = {"BM", "BS", "CM", "CS", "ES", "FC", "FD", "FM4", "FS4", "IM2", "PS1", "PS2", "SN1", "SN2",
+        "ZM1", "ZM2", "ZS2"}
 PIN_TRACKS = [("CLK", 1), ("D", 1), ("SET_B", 1), ("RESET_B", 1), ("Q", 2)]
-# the filter outputs that every phase gate takes run on Metal3, one reserved level each (away from
-# the pin tracks' levels 1 and 2); juxel.layout.route drops to them by Via2 where it pays
-METAL3 = {"C1": -1, "C2": 0, "S1": 3, "S2": 4, "R1": 5, "R2": 6, "SBN1": 1, "SBN2": 2}
 
 
 def _filter(s, inp, p):
@@ -134,7 +131,7 @@ def islands(s, order=None, flip=None):
 def build(s, order=None, flip=None):
     cell = Cell(NAME, islands(s, order, flip), roomy=True)
     place(cell)
-    r = route.Routing(cell, route.track_levels(cell), pins=PIN_TRACKS, m3=METAL3)
+    r = route.Routing(cell, route.track_levels(cell), pins=PIN_TRACKS)
     cell.routed = r.route()
     cell.pins = {net: (lv, xg - route.PAD, xg + route.PAD) for net, (lv, xg, _, _) in r.pins.items()}
     return cell

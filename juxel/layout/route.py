@@ -1,4 +1,5 @@
-"""Maze router for routed ("roomy") row cells: Metal1 on the middle-band tracks, Metal2 above.
+"""Maze router for routed ("roomy") row cells: Metal1 on the middle-band tracks, Metal2 and
+Metal3 above.
 
 Contract
   in : a placed juxel.layout.row.Cell with roomy = True (row.place done), and
@@ -7,31 +8,35 @@ Contract
        0.50 um (centre to centre) of the landing, so that a 0.29 x 0.20 um Metal2 pad on the
        landing (the block router's) keeps Mn.b to the cell's Metal2 (tests/test_route.py); a
        taller pad, or one on a neighbouring level, is not provided for.
+       band: (y_lo, y_hi) that Metal2 and Metal3 keep inside, pads included; by default the
+       template's upper_metal band (spec/template.yaml), where a block's power grid drops its
+       via stacks onto the rails.
   out: Routing: per net the Metal1 track segments, contact stubs, gate contact tracks (pads),
-       Via1 and Metal2 segments that join every terminal of the net; draw(shapes, box) draws
-       them; RouteError names a net that could not be joined.
+       Via1, Metal2, Via2 and Metal3 segments that join every terminal of the net;
+       draw(shapes, box) draws them; RouteError names a net that could not be joined.
   Grid: a node is (layer, column, level). Metal1 levels 1..3 are the middle-band tracks
-       (row.TRACK_Y); Metal2 levels -1..6 sit at y = 0.84 + 0.42 m (over the NMOS side, the
-       three tracks, over the PMOS side; -1 and 6 carry Metal2 only). Terminals: a strap column owns every Metal1 level of its
-       column; a contact column's contact reaches Metal1 by a stub (NMOS up from level 1, PMOS
-       down from level 3) or Metal2 by a Via1 on the contact (level 0 for NMOS, 4 or 5 for PMOS);
-       a gate half reaches Metal1 at the tracks its poly may carry a contact on (split gates:
-       NMOS half on track 1, PMOS half on track 3).
+       (row.TRACK_Y). Metal2 and Metal3 levels sit at y = 0.84 + 0.42 m, every m whose 0.20 um
+       wire lies inside the band (band_levels): 0..5 in the template's band, i.e. over the NMOS
+       side, the three tracks, twice over the PMOS side. Terminals: a strap column owns every
+       Metal1 level of its column; a contact column's contact reaches Metal1 by a stub (NMOS up
+       from level 1, PMOS down from level 3) or Metal2 by a Via1 on the contact (level 0 for
+       NMOS, 4 or 5 for PMOS); a gate half reaches Metal1 at the tracks its poly may carry a
+       contact on (split gates: NMOS half on track 1, PMOS half on track 3).
   Invariants (what the drawing relies on, with the placement's roomy gaps):
        one net per node; Metal1 runs vertically only in straps and in one-level stubs; a Via1
        sits on a gate or contact column's track (a 0.29 x 0.21 um Metal1 landing) or on a
-       contact, never over a series diffusion; two nets'
-       Metal2 never sit on one level in neighbouring columns closer than 0.50 um (Mn.b with two
-       0.145 um Via1 landings); every Metal1 piece reaches M1.d (0.09 um2), a lone gate contact
-       being lengthened along its track onto a free neighbour column, or the routing fails.
-  Metal3 (optional, m3={net: level}): a net given a level owns a horizontal Metal3 line at that
-       Metal2 level's y over the whole cell; it reaches it by a Via2 on any of its own Metal2
-       nodes at that level (not over a series diffusion) and runs along it; no other net may use
-       the level on Metal3. A Via2 carries a 0.29 x 0.20 um pad on Metal2 and on Metal3 (Vn.c,
-       Vn.c1). Metal3 is never a terminal, so every Metal3 piece joins two or more Via2. A path
-       never stacks a Via2 on a Via1 at one Metal2 node (its pad alone would miss Mn.d); where
-       two paths of a net still do, the Metal2 runs on to a free neighbouring column, or routing
-       raises.
+       contact, never over a series diffusion; Metal2 runs horizontally on its levels and
+       vertically between neighbouring levels, never over a series diffusion; two nets' Metal2,
+       or two nets' Metal3, never sit on one level in columns closer than 0.50 um (Mn.b with two
+       0.145 um pads); every Metal1 piece reaches M1.d (0.09 um2), a lone gate contact being
+       lengthened along its track onto a free neighbour column, or the routing fails.
+  Metal3: a routed layer like Metal2, horizontal only, shared by every net and negotiated with
+       Metal2; a net reaches it by a Via2 on one of its Metal2 nodes (not over a series
+       diffusion). A Via2 carries a 0.29 x 0.20 um pad on Metal2 and on Metal3 (Vn.c, Vn.c1).
+       Metal3 is never a terminal, so every Metal3 piece joins two or more Via2 at least
+       0.48 um apart (Mn.d). A path never stacks a Via2 on a Via1 at one Metal2 node (its pad
+       alone would miss Mn.d); where two paths of a net still do, the Metal2 runs on to a free
+       neighbouring column, or routing raises.
   Deterministic: negotiated congestion (PathFinder-like): nets in a fixed order (most spread
   first), each pass routes every net again with costs raised on shared and once-shared nodes,
   at most PASSES passes (a count); still shared after that is a RouteError.
@@ -41,21 +46,47 @@ import itertools
 
 from juxel.layout.layers import RULES as R
 
-# Metal2 levels -1 .. 6 (0.42 .. 3.36 um); -1 and 6 take no Via1 (a Metal1 landing there would
-# crowd a rail): only levels 1..3 meet Metal1 tracks and 0, 4, 5 contacts (see _neighbours)
-M2_Y = {m: round(0.84 + 0.42 * m, 2) for m in range(-1, 7)}
 PASSES = 150
 PRES0, PRES_MUL, HIST_INC = 0.5, 1.3, 1.0   # negotiation: present-use factor and its growth, history step
-# Metal2 cost a um by level: trunks are cheaper over the diffusions, where no gate contact is
-M2_COST = {-1: 1.05, 0: 1.1, 1: 1.6, 2: 1.6, 3: 1.6, 4: 1.1, 5: 1.1, 6: 1.05}
-M2_GAP = 0.50          # least x step between two nets' Metal2 on one level
-M3_COST, V2_COST = 0.9, 1.5   # Metal3 a um (cheaper than Metal2: it is one net's alone), a Via2
+# Metal2 cost a um: trunks are cheaper off the tracks, where no gate contact is
+M2_COST_TRACK, M2_COST_OFF = 1.6, 1.1
+M2_GAP = 0.50          # least x step between two nets' Metal2 or Metal3 on one level
+M3_COST, V2_COST = 1.0, 1.5   # Metal3 a um, a Via2
 PAD = 0.145            # Via1 landing half-width (V1.c1: 0.095 + 0.05)
+# a lone middle-track gate contact with no free neighbour: a landing 0.35 x 0.26 um (M1.d), M1.b
+# from a 0.145 um landing 0.50 um away and from the neighbouring tracks' Metal1 (0.185 um)
+WIDE_X, WIDE_Y = M2_GAP - PAD - R["m1_s"], 0.13
 SUPPLIES = ("VSS", "VDD")
 
 
 class RouteError(Exception):
     pass
+
+
+# LEVELS
+def band_levels(band):
+    """Levels m -> y (um) on the 0.42 um grid whose 0.20 um Metal2 or Metal3, pads included,
+    keep inside band (y_lo, y_hi)."""
+    lo, hi = band
+    half = R["m2_w"] / 2
+    ys = {m: round(0.84 + 0.42 * m, 2) for m in range(-2, 9)}
+    return {m: y for m, y in ys.items() if lo - 1e-9 <= y - half and y + half <= hi + 1e-9}
+
+
+def template_band(template=None):
+    """The upper_metal band (y_lo, y_hi) of spec/template.yaml; ValueError when it is missing or
+    garbled."""
+    from juxel.template import load_template
+    t = load_template() if template is None else template
+    y = (t.get("upper_metal") or {}).get("y_um") if isinstance(t, dict) else None
+    if not (isinstance(y, list) and len(y) == 2 and all(isinstance(v, (int, float)) for v in y)
+            and y[0] < y[1]):
+        raise ValueError(f"template: upper_metal y_um must be [low, high] in um, not {y!r}")
+    return float(y[0]), float(y[1])
+
+
+BAND = template_band()
+M2_Y = band_levels(BAND)
 
 
 def track_levels(cell):
@@ -81,26 +112,30 @@ def columns(cell):
 
 
 class Routing:
-    def __init__(self, cell, track_y, pins=(), m3=None):
+    def __init__(self, cell, track_y, pins=(), band=None):
         from juxel.layout.row import C, G, M   # noqa: F401 (types)
-        self.m3 = dict(m3 or {})
-        self.m3_level = {}
-        for net, lv in self.m3.items():
-            if lv not in M2_Y:
-                raise RouteError(f"net {net}: Metal3 level {lv} is not one of {sorted(M2_Y)}")
-            if lv in self.m3_level:
-                raise RouteError(f"nets {self.m3_level[lv]} and {net} given one Metal3 level {lv}")
-            self.m3_level[lv] = net
         self.C, self.G, self.M = C, G, M
         self.cell = cell
         self.track_y = track_y
+        self.band = BAND if band is None else tuple(band)
+        self.m2_y = band_levels(self.band)
         self.cols = [c for c, _ in columns(cell)]
         self.xs = [c.x for c in self.cols]
         self.pin_req = list(pins)
         self.levels = sorted(track_y)
+        missing = [lv for lv in self.levels if lv not in self.m2_y]
+        if missing:
+            raise RouteError(f"Metal2 levels {sorted(self.m2_y)} inside y {self.band[0]:g}.."
+                             f"{self.band[1]:g} um miss the tracks {missing}")
+        # other non-series columns closer than M2_GAP: their Metal2 and Metal3 conflict
+        self.near = []
+        for k, col in enumerate(self.cols):
+            self.near.append([] if isinstance(col, M) else
+                             [j for j, x in enumerate(self.xs) if j != k and abs(x - self.xs[k]) < M2_GAP - 1e-9
+                              and not isinstance(self.cols[j], M)])
         self._terminals()
 
-    # -- terminals -------------------------------------------------------------------------
+    # TERMINALS
     def _terminals(self):
         C, G = self.C, self.G
         self.terms = {}      # net -> list of terminal groups (each a list of nodes)
@@ -127,6 +162,8 @@ class Routing:
                 else:
                     self.terms.setdefault(col.net, []).append([("g", k, "f")])
 
+    CONTACT_LEVELS = {"n": (0,), "p": (4, 5)}   # Metal2 levels a Via1 on an NMOS / PMOS contact takes
+
     def _gate_levels(self, k, half):
         if half == "n":
             return [self.levels[0]]
@@ -134,7 +171,7 @@ class Routing:
             return [self.levels[-1]]
         return list(self.levels)
 
-    # -- graph -----------------------------------------------------------------------------
+    # GRAPH
     def _neighbours(self, nd, net):
         C, M = self.C, self.M
         kind = nd[0]
@@ -143,16 +180,12 @@ class Routing:
             for lv in self._gate_levels(k, half):
                 yield (1, k, lv), 0.1
             return
-        if kind == "n":
+        if kind in ("n", "p"):
             k = nd[1]
-            yield (1, k, self.levels[0]), 0.3
-            yield (2, k, 0), 1.0
-            return
-        if kind == "p":
-            k = nd[1]
-            yield (1, k, self.levels[-1]), 0.3
-            yield (2, k, 4), 1.0
-            yield (2, k, 5), 1.0
+            yield (1, k, self.levels[0] if kind == "n" else self.levels[-1]), 0.3
+            for lv in self.CONTACT_LEVELS[kind]:
+                if lv in self.m2_y:
+                    yield (2, k, lv), 1.0
             return
         layer, k, lv = nd
         n = len(self.cols)
@@ -160,13 +193,20 @@ class Routing:
             j = k + dk
             if 0 <= j < n:
                 dx = abs(self.xs[j] - self.xs[k])
-                yield (layer, j, lv), dx * {1: 1.0, 2: M2_COST.get(lv), 3: M3_COST}[layer]
-        if layer == 3:
-            yield (2, k, lv), V2_COST
-            return
+                if layer == 1:
+                    cost = 1.0
+                elif layer == 2:
+                    cost = M2_COST_TRACK if lv in self.levels else M2_COST_OFF
+                else:
+                    cost = M3_COST
+                yield (layer, j, lv), dx * cost
         col = self.cols[k]
         strap = isinstance(col, C) and col.n and col.n == col.p
         via_ok = not isinstance(col, M)
+        if layer == 3:
+            if via_ok:
+                yield (2, k, lv), V2_COST
+            return
         if layer == 1:
             # no vertical Metal1 but in straps (whose levels are one terminal already)
             if via_ok:
@@ -182,25 +222,23 @@ class Routing:
                         yield ("g", k, half), 0.1
         else:
             for dm in (-1, 1):
-                if lv + dm in M2_Y and not isinstance(col, M):
+                if lv + dm in self.m2_y and via_ok:
                     yield (2, k, lv + dm), 0.5
             if lv in self.levels and via_ok:
                 yield (1, k, lv), 1.0
-            if self.m3_level.get(lv) == net and via_ok:
+            if via_ok:
                 yield (3, k, lv), V2_COST
             if isinstance(col, C):
-                if lv == 0 and col.n == net and col.n != col.p:
+                if lv in self.CONTACT_LEVELS["n"] and col.n == net and col.n != col.p:
                     yield ("n", k), 1.0
-                if lv in (4, 5) and col.p == net and col.n != col.p:
+                if lv in self.CONTACT_LEVELS["p"] and col.p == net and col.n != col.p:
                     yield ("p", k), 1.0
 
     def _blocked(self, nd, net):
         """Hard blocks: another net's strap, split-gate track or pin, and Metal2 kept clear of a
         pin landing."""
-        if nd[0] in ("g", "n", "p"):
+        if nd[0] in ("g", "n", "p", 3):
             return False
-        if nd[0] == 3:
-            return self.m3_level.get(nd[2]) != net
         o = self.hard.get(nd)
         if o is not None and o != net:
             return True
@@ -209,16 +247,15 @@ class Routing:
         return False
 
     def _conflicts(self, nd, net, occ):
-        """Other nets on the node, and for Metal2 on a neighbouring column closer than M2_GAP."""
-        if nd[0] in ("g", "n", "p", 3):
+        """Other nets on the node, and for Metal2 and Metal3 on another column of that level
+        closer than M2_GAP. Series columns do not count: a net on one runs on to both sides."""
+        if nd[0] in ("g", "n", "p"):
             return 0
         n = len(occ.get(nd, set()) - {net})
-        if nd[0] == 2:
-            _, k, lv = nd
-            for j in (k - 1, k + 1):
-                if 0 <= j < len(self.cols) and abs(self.xs[j] - self.xs[k]) < M2_GAP - 1e-9 \
-                        and not isinstance(self.cols[j], self.M) and not isinstance(self.cols[k], self.M):
-                    n += len(occ.get((2, j, lv), set()) - {net})
+        if nd[0] in (2, 3):
+            layer, k, lv = nd
+            for j in self.near[k]:
+                n += len(occ.get((layer, j, lv), set()) - {net})
         return n
 
     @staticmethod
@@ -234,36 +271,54 @@ class Routing:
             return came == (3, k, lv) if came is not None else (3, k, lv) in tree
         return False
 
+    @staticmethod
+    def _arrival(nd, came):
+        """How the search reached Metal2 node nd from came: 'down' (by a Via1 from below), 'up'
+        (by a Via2 from above) or 'run' (along Metal2); None for any other node."""
+        if nd[0] != 2:
+            return None
+        if came[0] == 3:
+            return "up"
+        return "down" if came[0] in (1, "n", "p") else "run"
+
     def _connect(self, net, tree, targets, occ, hist, pres):
-        """Least-cost path from the tree to any node of targets (negotiated costs)."""
+        """Least-cost path from the tree to any node of targets (negotiated costs). A search
+        state is a node with how it was reached (_arrival), so that a Metal2 node the search
+        first reaches by a via, where it may not turn to the other via, is still taken further
+        when reached along Metal2; a Metal2 step straight back to the level it came from is not
+        taken."""
         dist, prev, pq = {}, {}, []
         cnt = itertools.count()
         for nd in tree:
-            dist[nd] = 0.0
-            heapq.heappush(pq, (0.0, next(cnt), nd))
+            dist[(nd, None)] = 0.0
+            heapq.heappush(pq, (0.0, next(cnt), (nd, None)))
         while pq:
-            d, _, nd = heapq.heappop(pq)
-            if d > dist.get(nd, 1e18):
+            d, _, st = heapq.heappop(pq)
+            if d > dist.get(st, 1e18):
                 continue
+            nd = st[0]
             if nd in targets:
-                path = [nd]
+                path = [st]
                 while path[-1] in prev:
                     path.append(prev[path[-1]])
-                return path[::-1]
+                return [p[0] for p in path[::-1]]
+            came = prev[st][0] if st in prev else None
             for nb, w in self._neighbours(nd, net):
                 if self._blocked(nb, net):
                     continue
-                if nd[0] == 2 and self._stacked(nd, nb, prev.get(nd), tree):
+                if nd[0] == 2 and self._stacked(nd, nb, came, tree):
                     continue
+                if nb == came and nb[0] == 2 and nb[1] == nd[1]:
+                    continue   # down a level and back: no run for a stacked via's Mn.d (0.142 um2)
                 c = (w + hist.get(nb, 0.0)) * (1.0 + pres * self._conflicts(nb, net, occ))
-                nd2 = d + c
-                if nd2 < dist.get(nb, 1e18) - 1e-12:
-                    dist[nb] = nd2
-                    prev[nb] = nd
-                    heapq.heappush(pq, (nd2, next(cnt), nb))
+                st2 = (nb, self._arrival(nb, nd))
+                if d + c < dist.get(st2, 1e18) - 1e-12:
+                    dist[st2] = d + c
+                    prev[st2] = st
+                    heapq.heappush(pq, (d + c, next(cnt), st2))
         return None
 
-    # -- pins ------------------------------------------------------------------------------
+    # PINS
     def _place_pins(self, own):
         """Choose each pin's 0.48 um grid point and track span nearest its net's terminals."""
         from juxel.layout.row import SITE
@@ -307,7 +362,7 @@ class Routing:
                 if abs(self.xs[k] - xg) < M2_GAP:
                     self.m2_keepout.add((lv, k))
 
-    # -- route ---------------------------------------------------------------------------
+    # ROUTE
     def route(self):
         """Negotiated-congestion routing: every pass routes each net again against the others'
         present use and the history of contested nodes, until no node is shared (PASSES at
@@ -322,15 +377,14 @@ class Routing:
             for net in nets:
                 for path in self.paths[net]:
                     for nd in path:
-                        if nd[0] in (1, 2):
+                        if nd[0] in (1, 2, 3):
                             occ.get(nd, set()).discard(net)
                 self.paths[net] = self._route_net(net, occ, hist, pres)
                 for path in self.paths[net]:
                     for nd in path:
-                        if nd[0] in (1, 2):
+                        if nd[0] in (1, 2, 3):
                             occ.setdefault(nd, set()).add(net)
-            bad = [nd for nd in occ if nd[0] in (1, 2)
-                   and any(self._conflicts(nd, n, occ) for n in occ[nd])]
+            bad = [nd for nd in occ if any(self._conflicts(nd, n, occ) for n in occ[nd])]
             if not bad:
                 break
             for nd in bad:
@@ -370,7 +424,7 @@ class Routing:
             rest.pop(i)
         return paths
 
-    # -- extraction for drawing ------------------------------------------------------------
+    # PIECES FOR DRAWING
     def _edges(self):
         """Sets of drawn pieces from the paths."""
         m1h, m1v, m2h, m2v, vias, pads, stubs, cvias = set(), set(), set(), set(), set(), {}, {}, set()
@@ -422,9 +476,9 @@ class Routing:
 
     def _min_area(self):
         """Lengthen a lone gate contact (no Metal1 neighbour of its net) onto a free neighbour
-        column so that its Metal1 reaches M1.d."""
+        column, or a free track of its column, or widen it, so that its Metal1 reaches M1.d."""
         m1h, m1v, m2h, m2v, vias, pads, stubs, _ = self._edges()
-        self.extra_m1, self.tall, self.extra_m2 = [], [], []
+        self.extra_m1, self.tall, self.extra_m2, self.wide = [], [], [], []
         # a Via2 stacked on a Via1 with no Metal2 segment: its pad alone misses Mn.d; run the
         # Metal2 on to a neighbouring column that no other net's Metal2 comes near
         for k, m in sorted(self.vias2):
@@ -434,8 +488,7 @@ class Routing:
             for j in (k + 1, k - 1):
                 if not 0 <= j < len(self.cols) or isinstance(self.cols[j], self.M):
                     continue
-                near = [(2, i, m) for i in (j - 1, j, j + 1) if 0 <= i < len(self.cols)
-                        and (i == j or abs(self.xs[i] - self.xs[j]) < M2_GAP - 1e-9)]
+                near = [(2, i, m) for i in [j] + self.near[j]]
                 if all(self.own.get(nd, net) == net for nd in near) and (m, j) not in self.m2_keepout:
                     self.own[(2, j, m)] = net
                     self.extra_m2.append((min(j, k), m))
@@ -465,8 +518,13 @@ class Routing:
                             self.tall.append((k, lv, d))
                             break
                     else:
-                        raise RouteError(f"net {net}: lone gate contact in column {k} on track "
-                                         f"{lv} cannot reach M1.d", net)
+                        # widened, where no other net's Metal1 sits on the track closer than 0.50 um
+                        near = [j for j, x in enumerate(self.xs) if j != k and abs(x - self.xs[k]) < M2_GAP - 1e-9
+                                and not isinstance(self.cols[j], self.M)]
+                        if any(self.own.get((1, j, lv)) not in (None, net) for j in near):
+                            raise RouteError(f"net {net}: lone gate contact in column {k} on track "
+                                             f"{lv} cannot reach M1.d", net)
+                        self.wide.append((k, lv))
 
     def ascii(self):
         """The grid as text (debugging): one row a level, one character a column."""
@@ -475,14 +533,15 @@ class Routing:
         kinds = "".join("|" if isinstance(c, self.C) else ("." if isinstance(c, self.M) else "g")
                         for c in self.cols)
         lines = ["   " + kinds]
-        for layer, lvls in ((2, range(6, -2, -1)), (1, sorted(self.levels, reverse=True))):
+        upper = sorted(self.m2_y, reverse=True)
+        for layer, lvls in ((3, upper), (2, upper), (1, sorted(self.levels, reverse=True))):
             for lv in lvls:
                 row = "".join(sym.get(self.own.get((layer, k, lv)), " ") for k in range(len(self.cols)))
-                lines.append(f"{'M2' if layer == 2 else 'M1'}{lv} {row}")
+                lines.append(f"M{layer}{lv} {row}")
         lines.append("  " + " ".join(f"{v}={k}" for k, v in sym.items()))
         return "\n".join(lines)
 
-    # -- drawing ---------------------------------------------------------------------------
+    # DRAWING
     def draw(self, sh, box):
         from juxel.layout.row import TRACK_H
         m1h, m1v, m2h, m2v, vias, pads, stubs, cvias = self._edges()
@@ -503,6 +562,9 @@ class Routing:
                 box(sh, "Metal1", xs[k] - PAD, y, xs[k] + PAD, y + hy + grow)
             else:
                 box(sh, "Metal1", xs[k] - PAD, y - hy - grow, xs[k] + PAD, y)
+        for k, lv in self.wide:
+            y = self.track_y[lv]
+            box(sh, "Metal1", xs[k] - WIDE_X, y - WIDE_Y, xs[k] + WIDE_X, y + WIDE_Y)
         for (k, side), lv in stubs.items():
             col = cols[k]
             y = self.track_y[lv]
@@ -521,7 +583,7 @@ class Routing:
             box(sh, "Metal2", xs[k] - PAD, y - 0.10, xs[k] + PAD, y + 0.10)
         for k, m, net in cvias:
             col = cols[k]
-            y = M2_Y[m]
+            y = self.m2_y[m]
             box(sh, "Via1", xs[k] - v, y - v, xs[k] + v, y + v)
             # the landing grows away from the middle band until it alone reaches M1.d
             if m == 0:
@@ -537,14 +599,14 @@ class Routing:
         # segments run half a width past their nodes, so that a corner has no notch (Mn.a)
         w2 = R["m2_w"] / 2
         for k, m in list(m2h) + self.extra_m2:
-            box(sh, "Metal2", xs[k] - w2, M2_Y[m] - w2, xs[k + 1] + w2, M2_Y[m] + w2)
+            box(sh, "Metal2", xs[k] - w2, self.m2_y[m] - w2, xs[k + 1] + w2, self.m2_y[m] + w2)
         for k, m in m2v:
-            box(sh, "Metal2", xs[k] - w2, M2_Y[m] - w2, xs[k] + w2, M2_Y[m + 1] + w2)
+            box(sh, "Metal2", xs[k] - w2, self.m2_y[m] - w2, xs[k] + w2, self.m2_y[m + 1] + w2)
         v2 = R["v2"] / 2
         for k, m in self.vias2:
-            y = M2_Y[m]
+            y = self.m2_y[m]
             box(sh, "Via2", xs[k] - v2, y - v2, xs[k] + v2, y + v2)
             for layer in ("Metal2", "Metal3"):
                 box(sh, layer, xs[k] - PAD, y - 0.10, xs[k] + PAD, y + 0.10)
         for k, m in self.m3h:
-            box(sh, "Metal3", xs[k] - w2, M2_Y[m] - w2, xs[k + 1] + w2, M2_Y[m] + w2)
+            box(sh, "Metal3", xs[k] - w2, self.m2_y[m] - w2, xs[k + 1] + w2, self.m2_y[m] + w2)

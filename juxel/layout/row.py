@@ -89,7 +89,7 @@ def _strap(col):
 
 PAD_ROOMY = 0.145    # gate contact landing half-width where a Via1 may sit on it (V1.c1)
 STRAP_ROOMY = 0.105  # contact column Metal1 half-width where a Via1 may sit on it (V1.c)
-MID_ROOMY = 0.34     # series diffusion where both gates may carry a Via1 landing on one track
+MID_ROOMY = 0.35     # series diffusion where both gates may carry a contact pad (0.30 um) on one track (Gat.b)
 ROOMY_STEP = 0.50    # least gate-to-contact centre step in a roomy cell
 
 
