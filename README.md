@@ -43,8 +43,8 @@ A user's spec: `make loop SPEC=my.yaml` works in build/runs/RUN/ and never write
     spec/        default.yaml, template.yaml (locked copies of the specification)
     juxel/       spec.py template.py sizing.py netlist.py extract.py flow.py loop.py cli.py
                  hardening.py (spacing of sensitive DICE node pairs, from the GDS)
-                 layout/ (layer map, row-cell builder, router on Metal1, Metal2 and reserved
-                 Metal3 levels) cells/ (one generator a cell)
+                 layout/ (layer map, row-cell builder, router on Metal1, Metal2 and Metal3 inside
+                 the template's upper-metal band, floorplan search) cells/ (one generator a cell)
                  characterise.py (Liberty from ngspice runs: `make lib`)
                  pexcompare.py (capacitance per net, klayout-pex against Magic)
                  benches/ (ngspice benches: setfilt, dicelat, dfdiceff, injection, arcpoint)

@@ -33,7 +33,7 @@ signoff CELL.area_um2), 8.28 times sg13g2_dfrbp_1 (52.62 um2; goal dfdiceff_area
   1.185 V at tt) but not on Magic's, the one signoff judges: the characteriser's run of
   2026-12-23 recorded Q moving 1.00, 0.91 and 0.97 VDD at tt, ss and ff on that second SET_B
   fall (Q at 1 fF). GSi opens the slave one gate after Si falls, while ZSi needed two (SBNi, then
-  the complex gate; SBN1 and SBN2 run on long Metal3 levels). At tt, after SET_B's 50 % point:
+  the complex gate; SBN1 and SBN2 then ran on long Metal3 levels). At tt, after SET_B's 50 % point:
   SX1 rises at 1914 ps, S1 falls at 2148 ps, GS1 rises at 2279 ps, SBN1 at 2358 ps, ZS1 falls
   at 2575 ps; in between the still-high ZSi wrote 0 into XS1 and XS3, and Q fell for 152 ps
   (a one-off deck on Magic's netlist, not kept). Taking SXi, which rises before Si falls, makes
@@ -70,44 +70,73 @@ negative pulse of up to about 2.4 ns rejected at ss, i.e. a slower filter than j
 
 ## Layout (juxel/cells/jx_dfdiceff_1.py on juxel/layout/row.py and juxel/layout/route.py)
 A roomy routed row cell like jx_dicelat_1: 26 pieces (four filters, the phase and data gates of
-each half, the eight DICE node pieces) in an order chosen by a seeded search over orders and
-mirrorings scored by the nets that must cross each strap column, with the sensitive pairs' pieces
-kept at least 2.7 um apart (column centres), then routed and fixed in the generator. The router
-joined it in 22 passes of 150.
+each half, the eight DICE node pieces). Their order and mirroring come from
+`python -m juxel.layout.floorplan jx_dfdiceff_1 --seed 3 --iterations 40000`, a simulated
+annealing from the pieces in name order. It scores the nets that must cross each column, strap
+columns heaviest, and keeps each sensitive pair's drain diffusions at least 2.3 um apart in x.
+The result was routed, then fixed in the generator.
 
-Metal3: a search over orders with every net on Metal1 and Metal2 found no order with fewer than 9
-nets across some strap column (a strap column leaves a net only the eight Metal2 levels). The eight
-nets that the phase and data gates of both latches take (C1, C2, S1, S2, R1, R2, SBN1, SBN2) each
-got a Metal3 level of their own, all eight levels (y 0.42 to 3.36 um; SBN1 and SBN2 on the levels
-of the pin tracks, 1.26 and 1.68 um, added when the forced slave data gates came in and no order
-routed without them): the router may rise to a net's level by a Via2 on any of its Metal2 nodes
-on that level and run along it, and no other net may use it. Each Via2 has a 0.29 x 0.20 um pad
-on Metal2 and Metal3 (Vn.c, Vn.c1), and no path puts a Via2 straight on a Via1 (that pad alone
-would miss Mn.d). Metal3 goes under OBS in the LEF
-(lef/jx_dfdiceff_1.lef) with Metal1 and Metal2, so a block router sees the Metal3 lines it must
-avoid over this cell. That is a cost to a block's routing over rows of this cell, not
-measured yet (no block is built: signoff/pending brief:block).
+Metal2 and Metal3 keep inside the template's upper_metal band (y 0.355 to 3.425 um), where a
+block's power grid drops its via stacks onto the rails. That leaves six levels each (y 0.84 to
+2.94 um): one below track 1, the three tracks, two above track 3.
+
+- Metal3 is a routed layer like Metal2, horizontal only, shared by every net and negotiated with
+  it: two nets may use one level where their runs keep 0.50 um apart (centre to centre).
+- A net rises by a Via2 on any of its Metal2 nodes but over a series diffusion. Each Via2 has a
+  0.29 x 0.20 um pad on Metal2 and Metal3 (Vn.c, Vn.c1).
+- No path puts a Via2 straight on a Via1, nor on a Metal2 step down a level and back (that piece
+  is 0.142 um2, short of Mn.d).
+- A strap column thus passes twelve nets: tests/test_route.py routes 12 across one and fails 13.
+
+The floorplan before the band (eight Metal2 levels, and one whole-cell Metal3 level for each of
+C1, C2, S1, S2, R1, R2, SBN1, SBN2) had up to 12 nets across a strap column and did not route in
+six levels each. The new one has at most 10.
+
+Two router changes came with it:
+
+- Series gates sit 0.48 um apart, not 0.47 um. Both may then carry a contact pad (0.30 um of
+  GatPoly) on one track with Gat.b kept; the new routing put two such pads 0.17 um apart.
+- A lone gate contact on the middle track with no free neighbour widens to a 0.35 x 0.26 um
+  landing (M1.d) where no other net's Metal1 sits on its track within 0.50 um. Neither cell
+  needs it today; other orders of the search did.
+
+Metal1, Metal2 and Metal3 go under OBS in the LEF (lef/jx_dfdiceff_1.lef). The Metal3 is now
+pieces along the cell, not eight whole-cell lines, but still a cost to a block's routing over
+rows of this cell, not measured yet (no block is built: signoff/pending brief:block).
 
 Width: 115.20 um, 4.8 um more than the slice pitch (slice.pitch_um 110.4). The flip-flop alone
 does not leave room for the toggle and carry gates of jx_cntslice_1 in that pitch; the four
 filters take about 50 um of it (12.48 um each as pieces).
 
-Run: `python -m juxel cells jx_dfdiceff_1` and signoff `--only drc,lvs,pex,lef,original,abutment` on
-2026-12-23 (02:57 UTC): the kit's KLayout DRC deck reports no violation; signoff's LVS matches 178
-devices and 7 ports, and its port order is the LEF's; pex 148.1 fF of wiring; LEF covers every piece of metal; the
-layout differs from all 168 kit cells; abutment: no violation on 57 side-by-side junctions in 10
-rows.
+Run: `make cells`, `signoff run signoff/juxel.toml --only drc,lvs,abutment,lef,pex` and
+`python -m juxel.benches.dfdiceff --corner tt --netlist build/pex/jx_dfdiceff_1.spice --only mid`
+on 2026-12-23 at 0220b45 (the band's layout).
+
+| figure | value |
+|---|---|
+| width | 115.20 um (as before the band) |
+| router passes | 28 of 150 |
+| signoff drc | no violation (the kit's KLayout deck) |
+| signoff lvs | 178 devices and 7 ports match, port order as the LEF's |
+| signoff pex | 186.3 fF of wiring, 26 % more than before the band |
+| signoff lef | every piece of metal under a PIN or OBS, 7 pins |
+| signoff abutment | no violation on 57 side-by-side junctions in 10 rows |
+| 800 ps CLK pulses in mid-phase, klayout-pex netlist, tt | 0 of 4 wrong |
 
 ### Spacing of the sensitive pairs (juxel.hardening; rule 2.0 um, drain diffusion edge to edge)
-Run: `python -m juxel.hardening jx_dfdiceff_1` on the build of 2026-12-23 (also signoff bench
+Run: `python -m juxel.hardening jx_dfdiceff_1` at 0220b45, 2026-12-23 (also signoff bench
 hardening_ff, row dfdiceff_pair_spacing).
 
 | pair | distance |
 |---|---|
-| XM1 / XM3 | 8.821 um |
-| XM2 / XM4 | 4.435 um |
-| XS1 / XS3 | 6.375 um |
-| XS2 / XS4 | 4.720 um |
+| XM1 / XM3 | 5.150 um |
+| XM2 / XM4 | 6.945 um |
+| XS1 / XS3 | 5.385 um |
+| XS2 / XS4 | 6.945 um |
+
+The bench, Qcrit and Liberty figures below were taken on the layout before the band (signoff
+`--only drc,lvs,pex,lef,original,abutment` on 2026-12-23, 02:57 UTC); its
+extra wiring will move them until the next `make lib` and bench runs.
 
 ## Figures after extraction, beside sg13g2_dfrbp_1 in the same bench
 Bench juxel/benches/dfdiceff.py (signoff benches dfdiceff and dfdiceff_mid). Both cells after
@@ -125,7 +154,7 @@ pulses in the middle of each phase, both stored values, D opposite (review case 
 
 Runs: jx_dfdiceff_1 `python -m juxel.benches.dfdiceff --corner C --dir
 build/benches/dfdiceff/cell2_C` on build/pex/jx_dfdiceff_1.spice of 2026-12-23 02:44 UTC (the
-layout signed off above), 821 to 857 s a corner on one core beside `make lib`; sg13g2_dfrbp_1
+layout before the band), 821 to 857 s a corner on one core beside `make lib`; sg13g2_dfrbp_1
 `make kit-dfdiceff` (build/benches/dfdiceff/kit_C.txt, 01:11 UTC), 45 s a corner.
 
 | corner | cell | SEU flips / hits | SET flips / runs | mid-phase flips / runs | clock-to-Q rise / fall (ps) | clock energy (fJ) | write energy (fJ) |
@@ -166,10 +195,11 @@ every corner for both.
 | ff | SXi | 0 / 1780 | 0 / 54 | 0 / 4 | 1524.3 / 1391.5 | 347.30 | 667.33 |
 | ff | SBNi | 0 / 1780 | 0 / 54 | 0 / 4 | 1553.6 / 1370.2 | 355.73 | 685.66 |
 
-- signoff drc, lvs, abutment, lef and original pass on the SXi cell (178 devices, 7 ports,
-  57 junctions); its least pair spacing is 4.435 um (XM2/XM4), as before.
-- The fault ff_clock_filter_bypassed was regenerated for the new floorplan (ZS1 mirrored so that
-  the cell without its CLK filter routes); on a copy, `dfdiceff_mid` at tt gave 4 of 4 wrong.
+- signoff drc, lvs, abutment, lef and original passed on the SXi cell (178 devices, 7 ports,
+  57 junctions); its least pair spacing was 4.435 um (XM2/XM4).
+- The fault ff_clock_filter_bypassed was regenerated for the band's floorplan (FC leaves it, no
+  other piece moves); on a copy built at 0220b45, `python -m juxel.benches.dfdiceff --corner tt
+  --only mid` on its klayout-pex netlist gave 4 of 4 wrong.
 
 ### Critical charge per storage node (bench dfdiceff; the smallest charge of the list, then 8 bisection steps)
 Each node in its opaque phase (master nodes with CLK high, slave nodes with CLK low), both stored

@@ -41,19 +41,36 @@ A roomy row cell: every gate and contact column 0.50 um apart, so that Via1 land
 any of them; split gates (one GatPoly column, an NMOS half and a PMOS half on different nets and
 lengths) for the DICE nodes; three middle-band Metal1 tracks (y 1.26, 1.68, 2.10 um) for the widths
 used (widest sg13_lv_nmos 0.40 um, sg13_lv_pmos 0.74 um). The nets are joined by juxel.layout.route,
-a negotiated-congestion maze router on those tracks and eight Metal2 levels (y 0.42 to 3.36 um),
-deterministic, bounded by a pass count (92 passes of 150 for this cell). The island order was
-chosen by a seeded search over orders scored by the nets that must cross each strap column, then
-fixed in the generator. Pins: GATE, SET_B, RESET_B, D, Q on Metal1 with a Via1 landing on the
-0.48 um grid, and no cell Metal2 node on its track within 0.50 um (centre to centre), so a
-0.29 x 0.20 um Metal2 pad on the landing keeps Mn.b (the drawn Metal2 comes to about 0.43 um of
-the RESET_B landing's centre; a taller pad is not provided for). Metal2 is under OBS in the LEF
-(lef/jx_dicelat_1.lef). The kit's KLayout DRC deck reports no violation (signoff drc); klayout-pex's
-LVS and signoff's LVS match the CDL.
+a negotiated-congestion maze router on those tracks and on six levels each of Metal2 and Metal3
+(y 0.84 to 2.94 um), deterministic and bounded by a pass count. The island order was chosen by a
+seeded search over orders scored by the nets that must cross each strap column, then fixed in the
+generator.
+
+Metal2 and Metal3 keep inside the template's upper_metal band (y 0.355 to 3.425 um), where a
+block's power grid drops its via stacks onto the rails with a 0.29 um pad on every metal. Before
+this band the cell also used Metal2 levels at y 0.42 and 3.36 um, which such pads would have met
+closer than Mn.b.
+
+Pins: GATE, SET_B, RESET_B, D, Q on Metal1 with a Via1 landing on the 0.48 um grid, and no cell
+Metal2 node on its track within 0.50 um (centre to centre), so a 0.29 x 0.20 um Metal2 pad on the
+landing keeps Mn.b (a taller pad is not provided for). Metal2 and Metal3 are under OBS in the LEF
+(lef/jx_dicelat_1.lef).
+
+Run: `make cells` and `signoff run signoff/juxel.toml --only drc,lvs,abutment,lef,pex` on
+2026-12-23 at 0220b45.
+
+| figure | value |
+|---|---|
+| width | 30.24 um (as before the band) |
+| router passes | 6 of 150 |
+| signoff drc | no violation (the kit's KLayout deck) |
+| signoff lvs | 46 devices and 7 ports match, port order as the LEF's |
+| signoff pex | 38.03 fF of wiring |
+| least gap from a pin's Metal2 pad to the cell's Metal2 | 0.22 um (GATE, SET_B, RESET_B, Q) |
 
 ### Spacing of the sensitive pairs (juxel.hardening; rule 2.0 um, drain diffusion edge to edge)
-Run: `python -m juxel.hardening jx_dicelat_1` on the build of 2026-12-22 (also signoff bench
-hardening, row dicelat_pair_spacing).
+Run: `python -m juxel.hardening jx_dicelat_1` on the build of 2026-12-22, and at 0220b45 on
+2026-12-23 with the same distances (also signoff bench hardening, row dicelat_pair_spacing).
 
 | pair | distance |
 |---|---|

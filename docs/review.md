@@ -25,9 +25,9 @@ yet; such rows stay open, and the part's items stand in signoff/pending.
 
 | change | shown by | state |
 |---|---|---|
-| L1: spacing rule for sensitive DICE pairs, 2.0 um between drain diffusions, measured from the GDS | juxel/hardening.py; tests/test_hardening.py (1.995 um fails, 2.000 and 2.005 um pass; both pair orders; missing, truncated and foreign lvsdb, unknown net, an lvsdb not of the GDS all fail; the setfilt build measured against a hand figure); signoff bench hardening with row dicelat_pair_spacing; fault dice_nodes_too_close (X2/X4 at 0.21 um) caught; jx_dfdiceff_1's four pairs (master and slave) by bench hardening_ff, row dfdiceff_pair_spacing (least 4.435 um) | closed for jx_dicelat_1 and jx_dfdiceff_1 |
+| L1: spacing rule for sensitive DICE pairs, 2.0 um between drain diffusions, measured from the GDS | juxel/hardening.py; tests/test_hardening.py (1.995 um fails, 2.000 and 2.005 um pass; both pair orders; missing, truncated and foreign lvsdb, unknown net, an lvsdb not of the GDS all fail; the setfilt build measured against a hand figure); signoff bench hardening with row dicelat_pair_spacing; fault dice_nodes_too_close (X2/X4 at 0.21 um) caught; jx_dfdiceff_1's four pairs (master and slave) by bench hardening_ff, row dfdiceff_pair_spacing (least 5.150 um at 0220b45) | closed for jx_dicelat_1 and jx_dfdiceff_1 |
 | L2: faults dice_nodes_too_close and loop_worst_corner_min | dice_nodes_too_close: above. loop_worst_corner_min needs the loop's worst-corner aggregation, which is not built | open: brief:fault:loop_worst_corner_min |
-| L3: grown row builder (every middle-band track the widths allow, Metal2 on levels clear of the pin landings) | tests/test_route.py (tracks just inside and past the 0.22 um clearance, routing checked on the drawn geometry, determinism, an unroutable cell raises, pins on the grid with the Metal2 keep-out, M1.d of a lone gate contact, split-gate Gat.b, kit DRC of jx_dicelat_1); jx_setfilt_1 unchanged: its layout digest equals the committed fixture (tests/fixtures/jx_setfilt_1.layout.sha256). Metal3 levels reserved per net (jx_dfdiceff_1, whose nets do not fit Metal1 and Metal2): tests/test_route.py (nine nets across a strap column route with one on Metal3, stacked Via2 with its Metal2 run for Mn.d, a stacked Via2 with no room raises, shared or off-grid levels raise, jx_dfdiceff_1 joined with the rules kept); signoff drc, lvs, lef of jx_dfdiceff_1 | closed |
+| L3: grown row builder (every middle-band track the widths allow, Metal2 on levels clear of the pin landings) | tests/test_route.py (tracks just inside and past the 0.22 um clearance, routing checked on the drawn geometry, determinism, an unroutable cell raises, pins on the grid with the Metal2 keep-out, M1.d of a lone gate contact, split-gate Gat.b, kit DRC of jx_dicelat_1); jx_setfilt_1 unchanged: its layout digest equals the committed fixture (tests/fixtures/jx_setfilt_1.layout.sha256). Metal2 and Metal3 inside the template's upper_metal band, six levels each, Metal3 a shared negotiated layer (jx_dfdiceff_1, whose nets do not fit Metal1 and Metal2): tests/test_template.py (a shape just inside and 1 nm past each band edge on Metal2 to Metal5, both edges past in both orders, a subcell's shape, a missing or garbled upper_metal entry fails, every generated GDS); tests/test_route.py (levels just inside and past the band, 12 nets across a strap column route and 13 raise, 7 route with some on Metal3, one Metal3 level shared by nets apart, conflicts across a series diffusion, stacked Via2 with its Metal2 run for Mn.d, the widened lone gate contact, jx_dfdiceff_1 joined with the rules and the band kept); tests/test_floorplan.py; signoff drc, lvs, lef, pex, abutment of jx_dicelat_1 and jx_dfdiceff_1 at 0220b45 | closed |
 | L4: "> upper" for a rejection width at the end of its search | tests/test_bench.py (stub benches: always rejected gives "> upper", never a number; one polarity clipped in both orders; main()'s output holds no width figure for a clipped polarity); held-out spec set.width_ps = 400 on the extracted filter: "width_pos > 1200 ps" at tt and ss, 850.8 ps measured at ff | closed |
 
 ## Review of the later changes (LR-1 to LR-9)
