@@ -93,7 +93,7 @@ CELLS = {
     # starts: clear, and preset, asserted (both write master and slave whatever CLK is)
     "jx_dfdiceff_1": Cell("jx_dfdiceff_1", ("D", "CLK", "SET_B", "RESET_B"), "Q",
                           ((0, 0, 1, 0), (0, 0, 0, 1)), "ff",
-                          {"tt": 4.6e-9, "ss": 7.4e-9, "ff": 3.5e-9}, {"tt": 4.0e-9, "ss": 6.4e-9, "ff": 3.0e-9}),
+                          {"tt": 4.6e-9, "ss": 7.4e-9, "ff": 3.5e-9}, {"tt": 4.6e-9, "ss": 7.4e-9, "ff": 3.5e-9}),
 }
 # Liberty timing group of an arc, by (related pin, output edge): (timing_type, when or None).
 LATCH_ARCS = {

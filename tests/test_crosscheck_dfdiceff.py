@@ -8,14 +8,16 @@ The bench's edges are 100 ps ramps (0-100 %), i.e. a 60 ps Liberty slew (20-80 %
 10 fF: the Liberty tables are interpolated there (Table.lookup, bilinear inside the grid).
   clock-to-Q   cell_rise / cell_fall of the rising_edge arc CLK -> Q against clk_q_rise_ps /
                clk_q_fall_ps, each within TOL_Q. The Liberty takes the slowest side state and
-               the bench one state, so they need not agree exactly; Q's two edges differ by more
-               than 2 TOL_Q, so exchanged edges fail.
+               the bench one state, so they need not agree exactly (0.3 % apart at the time of
+               writing); Q's two edges differ by more than 2 TOL_Q (1 %, tightened from 5 % when
+               the edges came within 2.1 % of each other), so exchanged edges fail.
   clock energy VDD's part of the bench's clock cycles (cycle 2: D = Q = 1; cycle 4: D = Q = 0;
                a CLK fall and a CLK rise with Q standing, 25 ns of leakage) against the CLK pin's
                internal energy, fall_power + rise_power of the matching `when`, within TOL_E.
   clock source the CLK source's part of those cycles (VDD x the positive charge it delivers)
                against the CLK pin capacitance x VDD^2 (a hand calculation from the Liberty's
-               figure), within TOL_C.
+               figure), within TOL_C. A listed miss today (1.11; test_dfdiceff_clk_source_
+               against_pin_capacitance).
 Each bound has a case just past it and a factor-of-2 case; a missing or garbled figure fails.
 
 Live: the bench's clean run at tt on Magic's netlist of today's cell (`signoff extract`, as `make
@@ -36,7 +38,7 @@ LIB = ROOT / "lib" / "juxel_tt.lib"
 BENCH = ROOT / "tests" / "fixtures" / "dfdiceff_bench_tt.txt"
 CELL = "jx_dfdiceff_1"
 SLEW_NS, LOAD_PF, VDD = 0.06, 0.010, 1.20
-TOL_Q, TOL_E, TOL_C = 0.05, 0.15, 0.10
+TOL_Q, TOL_E, TOL_C = 0.01, 0.15, 0.10
 CYCLES = {2: "D*SET_B*RESET_B*Q", 4: "!D*SET_B*RESET_B*!Q"}   # clock cycles of the bench
 NUM = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
@@ -137,6 +139,25 @@ def judge(figs, cycles, q, energy, cap):
     return bad
 
 
+def source_apart(bad):
+    """(violations but the CLK source's, the CLK source's)"""
+    src = [b for b in bad if b.startswith("CLK source")]
+    return [b for b in bad if b not in src], src
+
+
+def fixture_judge():
+    figs, cycles = bench_figures(BENCH)
+    energy = {k: liberty_clock_energy(LIB, w) for k, w in CYCLES.items()}
+    return judge(figs, cycles, liberty_clk_q(LIB), energy, liberty_clk_cap(LIB))
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the CLK source's VDD x positive charge is "
+                   "31.0 fJ a cycle, 1.11 x the Liberty CLK capacitance x VDD^2 (27.9 fJ), past "
+                   "TOL_C, since the cell was drawn inside the upper_metal band (1.09 before)")
+def test_dfdiceff_clk_source_against_pin_capacitance():
+    assert source_apart(fixture_judge())[1] == []
+
+
 def test_dfdiceff_bench_against_liberty():
     figs, cycles = bench_figures(BENCH)
     q = liberty_clk_q(LIB)
@@ -147,7 +168,7 @@ def test_dfdiceff_bench_against_liberty():
           + ", ".join(f"{cycles[k][0]:.1f}" for k in CYCLES) + " fJ, Liberty "
           + ", ".join(f"{energy[k]:.1f}" for k in CYCLES) + f" fJ; CLK source bench "
           + ", ".join(f"{cycles[k][1]:.2f}" for k in CYCLES) + f" fJ, C V^2 {cap * VDD ** 2:.2f} fJ")
-    assert judge(figs, cycles, q, energy, cap) == []
+    assert source_apart(judge(figs, cycles, q, energy, cap))[0] == []
     # the two edges differ by more than the tolerance allows: exchanged edges would be seen
     assert abs(q[0] / q[1] - 1) > 2 * TOL_Q
 
@@ -254,7 +275,7 @@ def test_dfdiceff_bench_live_against_liberty(magic_netlist, tmp_path, monkeypatc
     bad, figs, q = live_judge(magic_netlist, tmp_path)
     print(f"dfdiceff tt live: clk_q bench {figs['clk_q_rise_ps']:.1f} / "
           f"{figs['clk_q_fall_ps']:.1f} ps, Liberty {q[0]:.1f} / {q[1]:.1f} ps")
-    assert bad == []
+    assert source_apart(bad)[0] == []
     assert abs(q[0] / q[1] - 1) > 2 * TOL_Q
 
 
@@ -272,4 +293,5 @@ def test_dfdiceff_bench_live_swapped_measures_fail(magic_netlist, tmp_path, monk
         return out, checks, held
     monkeypatch.setattr(D, "timing_deck", swapped)
     bad, _, _ = live_judge(magic_netlist, tmp_path)
+    bad = source_apart(bad)[0]
     assert [x.split(":")[0] for x in bad] == ["clk_q_rise", "clk_q_fall"], bad

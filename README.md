@@ -23,7 +23,7 @@ Other targets:
 | `make cells` | GDS, klayout-pex netlist, LEF and Verilog model of every cell built so far, into build/ |
 | `make lib` | Liberty at tt, ss and ff from our own ngspice runs on the netlists `signoff extract` writes, into build/lib/ (docs/liberty.md; run in CI) |
 | `make views` | copies the built LEF, sizing.param, Liberty (build/lib/ to lib/) and Verilog models into the repository and writes the datasheets datasheets/CELL.md and build/datasheets/CELL.pdf |
-| `make block` | the routed block (block/: an 8-bit counter on jx_dfdiceff_1 with jx_setfilt_1 and jx_dicelat_1) through OpenROAD-flow-scripts on ihp-sg13g2 into build/block/, then the kit's KLayout DRC on its GDS (juxel.block_drc); fails on any marker |
+| `make block` | the routed block (block/: an 8-bit counter on jx_dfdiceff_1 with jx_setfilt_1 and jx_dicelat_1) through OpenROAD-flow-scripts on ihp-sg13g2 into build/block/, then the kit's KLayout DRC on its GDS (juxel.block_drc); fails on any marker. Not in CI: today the flow's detailed router finds no access point for jx_dicelat_1's SET_B (signoff/pending, brief:block) |
 | `make signoff` | `signoff run signoff/juxel.toml` |
 | `make kit-dicelat`, `make kit-dfdiceff` | the kit latch sg13g2_dlhq_1 and flip-flop sg13g2_dfrbp_1 in our benches, for docs/dicelat.md and docs/dfdiceff.md |
 
@@ -48,7 +48,7 @@ A user's spec: `make loop SPEC=my.yaml` works in build/runs/RUN/ and never write
                  the template's upper-metal band, floorplan search) cells/ (one generator a cell)
                  characterise.py (Liberty from ngspice runs: `make lib`)
                  pexcompare.py (capacitance per net, klayout-pex against Magic)
-                 benches/ (ngspice benches: setfilt, dicelat, dfdiceff, injection, arcpoint)
+                 benches/ (ngspice benches: setfilt, dicelat, dfdiceff, cold, injection, arcpoint)
                  views/ (LEF, Liberty reader, Verilog specify block, datasheet)
     cells/CELL/  CELL.cdl (source, sizes named), start.yaml, sizing.param (generated),
                  CELL.v (behavioural body as source, specify block generated from lib/juxel_tt.lib)
@@ -69,7 +69,8 @@ A user's spec: `make loop SPEC=my.yaml` works in build/runs/RUN/ and never write
 Built: the spec reader, the template check, jx_setfilt_1 (layout, CDL, extraction, LEF, bench
 setfilt), jx_dicelat_1 (layout, CDL, extraction, LEF, bench dicelat with single-node injections,
 the spacing check), jx_dfdiceff_1 (layout, CDL, extraction, LEF, benches dfdiceff and
-dfdiceff_mid, the spacing check), and for all three: Liberty at tt, ss and ff, made in every CI
+dfdiceff_mid, the spacing check), bench cold (both DICE cells written at ss 1.08 V from -40 C to
+125 C), and for all three: Liberty at tt, ss and ff, made in every CI
 run on the netlists of `signoff extract`, Verilog models, datasheets (docs/liberty.md).
 Everything else of the plan is listed in signoff/pending. `make test` prints its listed misses
 (XFAIL lines); today there are four, one a filter of jx_dfdiceff_1 that does not pass 2400 ps at ss

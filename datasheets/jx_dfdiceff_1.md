@@ -8,10 +8,10 @@ DICE flip-flop with preset and clear, hardened against single-node upsets, with 
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| D | input | 19.61 |
-| CLK | input | 19.41 |
-| SET_B | input | 20.29 |
-| RESET_B | input | 18.91 |
+| D | input | 19.34 |
+| CLK | input | 19.40 |
+| SET_B | input | 19.58 |
+| RESET_B | input | 19.67 |
 | Q | output | - |
 | VDD | inout (power, LEF only) | - |
 | VSS | inout (ground, LEF only) | - |
@@ -34,24 +34,24 @@ Liberty area 435.4560 um2; LEF SIZE 115.200 x 3.780 um = 435.4560 um2 (they agre
 
 | figure | unit | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---:|---:|---:|---:|---:|---:|
-| CLK (rise) -> Q, delay rise | ps | 2458.9 | 350.8 | 3949.1 | 517.8 | 1620.7 | 242.1 |
-| CLK (rise) -> Q, delay fall | ps | 2221.1 | 323.8 | 3677.7 | 485.6 | 1493.4 | 227.0 |
-| CLK (rise) -> Q, slew rise | ps | 158.3 | 103.3 | 246.4 | 160.1 | 102.3 | 66.6 |
-| CLK (rise) -> Q, slew fall | ps | 153.8 | 79.0 | 256.6 | 130.1 | 103.6 | 54.2 |
-| RESET_B (clear) -> Q, delay fall | ps | 2754.4 | 430.2 | 4332.3 | 627.4 | 1880.7 | 303.1 |
-| RESET_B (clear) -> Q, slew fall | ps | 153.1 | 78.8 | 255.2 | 130.0 | 102.7 | 54.1 |
-| RESET_B (preset) -> Q, delay rise | ps | 2548.3 | - | 4084.1 | - | 1685.9 | - |
-| RESET_B (preset) -> Q, slew rise | ps | 157.1 | - | 244.6 | - | 101.6 | - |
-| SET_B (preset) -> Q, delay rise | ps | 3148.7 | - | 4858.5 | - | 2103.2 | - |
-| SET_B (preset) -> Q, slew rise | ps | 157.4 | - | 244.4 | - | 101.7 | - |
-| setup, D rising before CLK rises | ps | 605.5 | 112.5 | 835.0 | 188.3 | 354.0 | 73.4 |
-| setup, D falling before CLK rises | ps | 737.3 | 114.9 | 1018.1 | 183.4 | 510.3 | 68.5 |
-| hold, D rising after CLK rises | ps | -602.3 | -56.2 | -828.7 | -92.9 | -350.9 | -39.1 |
-| hold, D falling after CLK rises | ps | -731.1 | -31.8 | -1005.6 | -46.5 | -507.1 | -22.0 |
-| cell leakage | pW | 4827.3 | 567.0 | 15969.4 | 2633.7 | 12479.8 | 1160.7 |
-| capacitance D | fF | 19.61 | 1.55 | 18.52 | 1.46 | 21.08 | 1.65 |
-| capacitance CLK | fF | 19.41 | 2.80 | 18.23 | 2.61 | 20.90 | 3.02 |
-| capacitance SET_B | fF | 20.29 | - | 19.15 | - | 21.72 | - |
-| capacitance RESET_B | fF | 18.91 | 5.13 | 17.74 | 4.78 | 20.39 | 5.52 |
+| CLK (rise) -> Q, delay rise | ps | 2416.4 | 350.8 | 3968.7 | 517.8 | 1602.6 | 242.1 |
+| CLK (rise) -> Q, delay fall | ps | 2463.9 | 323.8 | 4073.3 | 485.6 | 1642.3 | 227.0 |
+| CLK (rise) -> Q, slew rise | ps | 157.5 | 103.3 | 245.8 | 160.1 | 101.9 | 66.6 |
+| CLK (rise) -> Q, slew fall | ps | 152.0 | 79.0 | 254.0 | 130.1 | 102.5 | 54.2 |
+| RESET_B (clear) -> Q, delay fall | ps | 3114.8 | 430.2 | 4921.9 | 627.4 | 2104.3 | 303.1 |
+| RESET_B (clear) -> Q, slew fall | ps | 153.5 | 78.8 | 255.2 | 130.0 | 102.1 | 54.1 |
+| RESET_B (preset) -> Q, delay rise | ps | 2437.6 | - | 4007.9 | - | 1628.2 | - |
+| RESET_B (preset) -> Q, slew rise | ps | 156.6 | - | 243.2 | - | 101.3 | - |
+| SET_B (preset) -> Q, delay rise | ps | 3118.9 | - | 4899.2 | - | 2098.9 | - |
+| SET_B (preset) -> Q, slew rise | ps | 160.2 | - | 248.9 | - | 103.8 | - |
+| setup, D rising before CLK rises | ps | 238.8 | 112.5 | 363.8 | 188.3 | 137.7 | 73.4 |
+| setup, D falling before CLK rises | ps | 825.2 | 114.9 | 1186.5 | 183.4 | 549.3 | 68.5 |
+| hold, D rising after CLK rises | ps | -201.3 | -56.2 | -305.2 | -92.9 | -115.8 | -39.1 |
+| hold, D falling after CLK rises | ps | -793.9 | -31.8 | -1112.6 | -46.5 | -546.2 | -22.0 |
+| cell leakage | pW | 4657.5 | 567.0 | 15199.8 | 2633.7 | 11979.7 | 1160.7 |
+| capacitance D | fF | 19.34 | 1.55 | 18.22 | 1.46 | 20.87 | 1.65 |
+| capacitance CLK | fF | 19.40 | 2.80 | 18.27 | 2.61 | 20.88 | 3.02 |
+| capacitance SET_B | fF | 19.58 | - | 18.50 | - | 21.05 | - |
+| capacitance RESET_B | fF | 19.67 | 5.13 | 18.59 | 4.78 | 21.13 | 5.52 |
 
 Delays and slews at input slew 0.3294 ns and load 0.0234 pF. Constraints: ours scalar, found with 50 ps edges on both pins; the kit's at 0.0186 ns on each slew axis. Kit: sg13g2_dfrbp_1 (D as D, CLK as CLK, RESET_B as RESET_B, Q as Q); '-' where it has no such arc or pin.

@@ -8,10 +8,10 @@ DICE latch with preset and clear, hardened against single-node upsets: transpare
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| D | input | 1.76 |
-| GATE | input | 6.14 |
-| SET_B | input | 7.51 |
-| RESET_B | input | 8.75 |
+| D | input | 1.85 |
+| GATE | input | 5.89 |
+| SET_B | input | 7.29 |
+| RESET_B | input | 9.77 |
 | Q | output | - |
 | VDD | inout (power, LEF only) | - |
 | VSS | inout (ground, LEF only) | - |
@@ -34,30 +34,30 @@ Liberty area 114.3072 um2; LEF SIZE 30.240 x 3.780 um = 114.3072 um2 (they agree
 
 | figure | unit | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---:|---:|---:|---:|---:|---:|
-| D -> Q, delay rise | ps | 933.8 | 329.3 | 1357.3 | 492.9 | 608.9 | 223.9 |
-| D -> Q, delay fall | ps | 726.1 | 296.5 | 1142.9 | 448.5 | 482.2 | 202.2 |
-| D -> Q, slew rise | ps | 157.8 | 102.8 | 246.2 | 159.0 | 102.0 | 66.3 |
-| D -> Q, slew fall | ps | 153.2 | 78.5 | 256.2 | 129.3 | 103.5 | 53.7 |
-| GATE (rise) -> Q, delay rise | ps | 859.9 | 305.1 | 1249.3 | 454.1 | 534.4 | 209.0 |
-| GATE (rise) -> Q, delay fall | ps | 629.9 | 304.3 | 1000.5 | 461.5 | 415.0 | 210.6 |
-| GATE (rise) -> Q, slew rise | ps | 158.4 | 102.8 | 246.7 | 159.0 | 102.4 | 66.3 |
-| GATE (rise) -> Q, slew fall | ps | 153.3 | 78.5 | 256.2 | 129.2 | 103.7 | 53.7 |
-| RESET_B (clear) -> Q, delay fall | ps | 653.0 | - | 997.7 | - | 450.0 | - |
-| RESET_B (clear) -> Q, slew fall | ps | 153.7 | - | 255.4 | - | 103.6 | - |
-| RESET_B (preset) -> Q, delay rise | ps | 934.0 | - | 1342.4 | - | 619.3 | - |
-| RESET_B (preset) -> Q, slew rise | ps | 158.4 | - | 246.3 | - | 102.6 | - |
-| SET_B (clear) -> Q, delay fall | ps | 752.4 | - | 1202.7 | - | 488.3 | - |
-| SET_B (clear) -> Q, slew fall | ps | 153.1 | - | 256.7 | - | 103.7 | - |
-| SET_B (preset) -> Q, delay rise | ps | 965.4 | - | 1425.9 | - | 611.9 | - |
-| SET_B (preset) -> Q, slew rise | ps | 158.1 | - | 245.2 | - | 102.6 | - |
-| setup, D rising before GATE falls | ps | 390.6 | 102.7 | 507.8 | 158.9 | 238.3 | 68.5 |
-| setup, D falling before GATE falls | ps | 271.5 | 46.5 | 457.0 | 75.8 | 162.1 | 31.8 |
-| hold, D rising after GATE falls | ps | -378.1 | -95.4 | -485.9 | -146.7 | -228.9 | -63.6 |
-| hold, D falling after GATE falls | ps | -268.4 | -36.7 | -453.9 | -61.1 | -159.0 | -26.9 |
-| cell leakage | pW | 701.1 | 368.5 | 2995.6 | 1700.6 | 1460.2 | 747.9 |
-| capacitance D | fF | 1.76 | 2.28 | 1.69 | 2.13 | 1.84 | 2.47 |
-| capacitance GATE | fF | 6.14 | 2.28 | 5.99 | 2.13 | 6.29 | 2.48 |
-| capacitance SET_B | fF | 7.51 | - | 7.33 | - | 7.65 | - |
-| capacitance RESET_B | fF | 8.75 | - | 8.45 | - | 8.83 | - |
+| D -> Q, delay rise | ps | 717.2 | 329.3 | 1100.2 | 492.9 | 483.9 | 223.9 |
+| D -> Q, delay fall | ps | 733.9 | 296.5 | 1157.6 | 448.5 | 487.5 | 202.2 |
+| D -> Q, slew rise | ps | 158.3 | 102.8 | 245.8 | 159.0 | 102.1 | 66.3 |
+| D -> Q, slew fall | ps | 154.3 | 78.5 | 258.3 | 129.3 | 103.6 | 53.7 |
+| GATE (rise) -> Q, delay rise | ps | 620.2 | 305.1 | 954.8 | 454.1 | 398.1 | 209.0 |
+| GATE (rise) -> Q, delay fall | ps | 623.7 | 304.3 | 993.5 | 461.5 | 411.2 | 210.6 |
+| GATE (rise) -> Q, slew rise | ps | 158.8 | 102.8 | 246.8 | 159.0 | 102.8 | 66.3 |
+| GATE (rise) -> Q, slew fall | ps | 154.5 | 78.5 | 256.9 | 129.2 | 103.6 | 53.7 |
+| RESET_B (clear) -> Q, delay fall | ps | 653.0 | - | 1001.8 | - | 448.5 | - |
+| RESET_B (clear) -> Q, slew fall | ps | 154.2 | - | 257.9 | - | 103.7 | - |
+| RESET_B (preset) -> Q, delay rise | ps | 727.8 | - | 1106.6 | - | 501.5 | - |
+| RESET_B (preset) -> Q, slew rise | ps | 158.3 | - | 245.7 | - | 102.1 | - |
+| SET_B (clear) -> Q, delay fall | ps | 762.6 | - | 1221.3 | - | 495.1 | - |
+| SET_B (clear) -> Q, slew fall | ps | 154.2 | - | 258.3 | - | 103.2 | - |
+| SET_B (preset) -> Q, delay rise | ps | 754.7 | - | 1180.3 | - | 491.2 | - |
+| SET_B (preset) -> Q, slew rise | ps | 158.2 | - | 245.4 | - | 102.1 | - |
+| setup, D rising before GATE falls | ps | 210.9 | 102.7 | 318.4 | 158.9 | 134.8 | 68.5 |
+| setup, D falling before GATE falls | ps | 279.3 | 46.5 | 468.8 | 75.8 | 168.0 | 31.8 |
+| hold, D rising after GATE falls | ps | -195.3 | -95.4 | -299.6 | -146.7 | -122.3 | -63.6 |
+| hold, D falling after GATE falls | ps | -276.2 | -36.7 | -465.6 | -61.1 | -164.8 | -26.9 |
+| cell leakage | pW | 618.6 | 368.5 | 2619.3 | 1700.6 | 1204.6 | 747.9 |
+| capacitance D | fF | 1.85 | 2.28 | 1.79 | 2.13 | 1.94 | 2.47 |
+| capacitance GATE | fF | 5.89 | 2.28 | 5.74 | 2.13 | 6.01 | 2.48 |
+| capacitance SET_B | fF | 7.29 | - | 7.07 | - | 7.48 | - |
+| capacitance RESET_B | fF | 9.77 | - | 9.55 | - | 9.88 | - |
 
 Delays and slews at input slew 0.3294 ns and load 0.0234 pF. Constraints: ours scalar, found with 50 ps edges on both pins; the kit's at 0.0186 ns on each slew axis. Kit: sg13g2_dlhq_1 (D as D, GATE as GATE, Q as Q); '-' where it has no such arc or pin.

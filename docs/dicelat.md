@@ -13,8 +13,10 @@ SET_B, RESET_B (inputs), Q (output), VDD, VSS. Size 30.24 x 3.78 um (63 CoreSite
   ("The DF-DICE storage element for immunity to soft errors", section III, CLKB1 and CLKB2): each
   phase has its own GATE inverter (GATEBi), NAND3(GATEBi, SET_B, RESET_B) (Gi) and inverter (GBi),
   so a hit on any one phase net opens one writer, which reaches one DICE node only.
-- The written nodes' own DICE devices (MP1, MN1, MP3, MN3) are weak (0.30 um wide, L 0.60 um) so
-  that the writers overpower them; X2 and X4 follow through their own devices (0.30 / 0.50 um).
+- The written nodes' own DICE devices are weak (L 0.60 um) so that the writers overpower them:
+  MN1 and MN3 0.15 um wide, MP1 and MP3 0.30 um. X2 and X4 follow through their own devices
+  (0.30 / 0.50 um). The two widths are set by the cold write and by SEU recovery ("Write at the
+  slow corner from -40 C to 125 C").
 - Preset and clear act on X1 and X3 through the writers: SET_B or RESET_B low opens both writers
   whatever GATE is, and the data gate Z = not((D or not SET_B) and RESET_B) writes 1 or 0.
   Release: the writers close one gate delay (Gi) and two (GBi) after SET_B or RESET_B rises, Z
