@@ -139,6 +139,25 @@ The bench, Qcrit and Liberty figures below were taken on the layout before the b
 `--only drc,lvs,pex,lef,original,abutment` on 2026-12-23, 02:57 UTC); its
 extra wiring will move them until the next `make lib` and bench runs.
 
+## Write at the slow corner from -40 C to 125 C (bench cold)
+The DICE latches of the flip-flop take jx_dicelat_1's written-node widths (docs/dicelat.md, "Write
+at the slow corner from -40 C to 125 C"). Bench cold runs the clean run of bench dfdiceff at the
+spec's clock at each temperature (ss, 1.08 V) and takes CLK rising to Q, the worse edge; a
+flip-flop that does not capture fails the run.
+
+| CLK to Q (ps) | -40 C | -25 C | -10 C | 25 C | 125 C | -40 C over 125 C |
+|---|---|---|---|---|---|---|
+| jx_dfdiceff_1 | 3146.8 | 3200.3 | 3257.5 | 3413.2 | 3914.5 | 0.804 |
+| sg13g2_dfrbp_1 | 392.3 | 392.1 | 391.8 | 389.8 | 376.6 | 1.042 |
+
+Runs: jx_dfdiceff_1 in the signoff run of 2026-12-23 on a64b198 (Magic's netlist, bench cold);
+sg13g2_dfrbp_1 by `python -m juxel.benches.cold --kit` on 2026-12-23 at 35e5800.
+
+- The CLK filter's long-L chain dominates the delay and is faster cold, so the ratio is below 1.
+- With wn_xw at 0.30 um (Magic's netlist of 241ea8a) the flip-flop did not capture at -40 C, and
+  took 8262 ps at -25 C against 3813 ps at 125 C (scratch decks). tests/test_cold.py keeps the
+  failing case on the schematic.
+
 ## Figures after extraction, beside sg13g2_dfrbp_1 in the same bench
 Bench juxel/benches/dfdiceff.py (signoff benches dfdiceff and dfdiceff_mid). Both cells after
 extraction by the project's klayout-pex flow (the kit cell from the kit's GDS and CDL). Q loads

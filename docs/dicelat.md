@@ -79,6 +79,35 @@ Run: `python -m juxel.hardening jx_dicelat_1` on the build of 2026-12-22, and at
 | X1 / X3 | 6.375 um |
 | X2 / X4 | 6.230 um |
 
+## Write at the slow corner from -40 C to 125 C (bench cold)
+The write is a ratioed fight between a writer and the written node's own DICE devices, and
+temperature inversion makes it weakest at ss, 1.08 V and -40 C. Bench cold (juxel/benches/cold.py,
+signoff rows dicelat_write_cold and dfdiceff_write_cold, at most 1.25) drives GATE pulses of 10 ns
+that write 0, 1 and 0 at each temperature and takes GATE rising to Q, 50 % to 50 %, the worse of
+the two edges, with Q into 10 fF. A latch not written by the end of a pulse fails the run.
+
+| GATE to Q (ps) | -40 C | -25 C | -10 C | 25 C | 125 C | -40 C over 125 C |
+|---|---|---|---|---|---|---|
+| jx_dicelat_1 | 894.9 | 884.9 | 873.6 | 844.0 | 786.4 | 1.138 |
+| sg13g2_dlhq_1 | 356.5 | 355.7 | 355.1 | 354.5 | 354.0 | 1.007 |
+
+Runs: jx_dicelat_1 in the signoff run of 2026-12-23 on a64b198 (Magic's netlist, bench cold);
+sg13g2_dlhq_1 by `python -m juxel.benches.cold --kit` on 2026-12-23 at 35e5800 (the kit cell
+extracted by juxel.extract).
+
+- Before, with MN1 and MN3 at 0.30 um, Magic's netlist of 241ea8a gave 1055 ps at 125 C and
+  1786 ps at 25 C, and at -40 C the latch was not written (scratch decks with 10 ns GATE pulses).
+  tests/test_cold.py keeps that case on the schematic: the bench must fail on it.
+- The PMOS writer stack loses to MN1 at cold, so MN1 and MN3 are 0.15 um, the narrowest Activ.
+  Their contacted diffusion widens to 0.30 um beside the gate and keeps Gat.d from it
+  (juxel/layout/row.py, tests/test_row.py).
+- MP1 and MP3 stay 0.30 um. At 0.15 um the flip-flop's master missed its SEU row at ss: 19 flips,
+  all with CLK high and Q = 1, where a pulled-down XM1 must be restored by its weak PMOS while XM2
+  rises (signoff run of 2026-12-23 on 35e5800). A longer L instead of a narrower W gave 1.28 at
+  l_xw 1.2 um on the schematic, past the row.
+- The SEU rows of both cells hold with these widths at tt, ss and ff (signoff run on a64b198).
+  The tables below are of the earlier sizing and layout (wn_xw 0.30 um).
+
 ## Figures after extraction, beside sg13g2_dlhq_1 in the same bench
 Bench juxel/benches/dicelat.py (signoff bench dicelat). Both cells after extraction by the
 project's klayout-pex flow (the kit cell from the kit's GDS and CDL). Under signoff the bench
