@@ -341,11 +341,12 @@ def test_live_clock_filter_rejects_and_passes_at_tt(magic, tmp_path):
         assert all(x[:2] == want for c in conds for x in got[c].values()), got
 
 
-# figures: bench dfdiceff --only filters at ss on Magic's netlist, 2026-12-23 (docs/dfdiceff.md)
-SS_MISSES = {"CLK": "C1 and C2 from 2564 ps positive, C2 from 3145 ps negative",
-             "D": "D2 from 2611 ps positive and 3173 ps negative",
-             "SET_B": "S2 from 2883 ps positive and 3523 ps negative",
-             "RESET_B": "R1 from 2585 ps positive and 3183 ps negative"}
+# figures: bench dfdiceff --only filters at ss on Magic's netlist of 2ca3083, 2026-12-23
+# (docs/dfdiceff.md)
+SS_MISSES = {"CLK": "C2 from 2623 ps positive and 3204 ps negative",
+             "D": "D2 from 2590 ps positive and 3166 ps negative",
+             "SET_B": "S1 from 2749 ps positive and 3394 ps negative",
+             "RESET_B": "R1 from 2674 ps positive and 3279 ps negative"}
 
 
 @pytest.mark.parametrize("pin", [pytest.param(pin, marks=pytest.mark.xfail(

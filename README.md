@@ -73,5 +73,8 @@ dfdiceff_mid, the spacing check), bench cold (both DICE cells written at ss 1.08
 125 C), and for all three: Liberty at tt, ss and ff, made in every CI
 run on the netlists of `signoff extract`, Verilog models, datasheets (docs/liberty.md).
 Everything else of the plan is listed in signoff/pending. `make test` prints its listed misses
-(XFAIL lines); today there are four, one a filter of jx_dfdiceff_1 that does not pass 2400 ps at ss
-(tests/test_filters.py; docs/dfdiceff.md, "Input filters on Magic's netlist").
+(XFAIL lines); today there are five:
+- four, one a filter of jx_dfdiceff_1 that does not pass 2400 ps at ss (tests/test_filters.py;
+  docs/dfdiceff.md, "Input filters on Magic's netlist");
+- the CLK source's charge of jx_dfdiceff_1 at 1.11 times its Liberty pin capacitance x VDD^2,
+  past the cross-check's 10 % (tests/test_crosscheck_dfdiceff.py).

@@ -283,6 +283,12 @@ in 96 ngspice sessions). Widths in ps, rejection / pass:
 | R1 | 1495 / 1542 | 1943 / 2053 | 2512 / 2585 | 3021 / 3183 | 1010 / 1045 | 1343 / 1418 |
 | R2 | 1488 / 1535 | 1931 / 2034 | 2501 / 2576 | 3007 / 3157 | 1005 / 1041 | 1336 / 1404 |
 
+After the redraw inside the upper_metal band and the narrower written-node NMOS, the same run at
+ss on Magic's netlist of 2ca3083 (2026-12-23, `--corner ss ... --jobs 2`, 15:51 to 15:56 UTC)
+gave, pass width positive / negative: C1 2618 / 3185, C2 2623 / 3204, D1 2583 / 3143, D2 2590 /
+3166, S1 2749 / 3394, S2 2712 / 3293, R1 2674 / 3279, R2 2670 / 3263. The least rejection there
+is 2512.5 ps and filter_pass_ok is still 0. The tt and ff columns above were not run again.
+
 - Rejection, judged on the lesser width: every output rejects 800 ps of both polarities at every
   corner (filter_reject_ok = 1). The least rejection is C1 and C2 positive at ff, 25 % above
   set.width_ps and 17 % above the schematic's figure at the same l_dly ("Filter length").
