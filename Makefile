@@ -6,7 +6,7 @@ SPEC    ?= spec/default.yaml
 JOBS    ?= $(shell nproc)
 BLOCK_WORK    := build/block
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/juxel_block/base
-BLOCK_CORES   ?= 2
+BLOCK_CORES   ?= $(JOBS)
 
 .PHONY: setup cells pex views lib loop block signoff test clean kit-dicelat kit-dfdiceff
 .DELETE_ON_ERROR:
@@ -46,7 +46,7 @@ loop: setup
 	$(PY) -m juxel loop $(SPEC) --jobs $(JOBS)
 
 # the routed block (block/): OpenROAD-flow-scripts from $(FLOW_HOME) on ihp-sg13g2, from a clean
-# build/block/, then the kit's KLayout DRC on its GDS (juxel.block_drc), which fails on any marker
+# build/block/; signoff's routed check judges its GDS (DRC and LVS) against the cells as drawn
 block: setup
 	@for c in $(CELLS); do test -f build/gds/$$c.gds || { $(MAKE) cells && break; } || exit 1; done
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "make block: no OpenROAD-flow-scripts at FLOW_HOME='$(FLOW_HOME)'" >&2; exit 1; }
@@ -55,7 +55,6 @@ block: setup
 	  WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(BLOCK_CORES) finish > $(BLOCK_WORK)/flow.log 2>&1 || \
 	  { tail -20 $(BLOCK_WORK)/flow.log; echo "make block: the flow failed; see $(BLOCK_WORK)/flow.log" >&2; exit 1; }
 	cp $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.def $(BLOCK_WORK)/
-	$(PY) -m juxel.block_drc $(BLOCK_WORK)/6_final.gds --top juxel_block --dir $(BLOCK_WORK)/drc --jobs $(BLOCK_CORES)
 
 signoff:
 	signoff run signoff/juxel.toml

@@ -28,7 +28,6 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # ROUTING
 export OR_SEED = 1
-export PRE_GLOBAL_ROUTE_TCL = $(BLOCK_DIR)pin_access.tcl
-# Stop detailed routing after iteration 6: with the present cells it stalls on shorts and spacing to
-# cell Metal2 and Metal3 near pins, and each later stubborn iteration takes minutes
+# Stop detailed routing after iteration 6: the block routes clean at iteration 2, and a marker
+# left that late is a cell abstract to mend, not one to route round for minutes an iteration
 export DETAILED_ROUTE_END_ITERATION ?= 6

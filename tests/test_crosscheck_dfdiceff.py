@@ -16,7 +16,7 @@ The bench's edges are 100 ps ramps (0-100 %), i.e. a 60 ps Liberty slew (20-80 %
                internal energy, fall_power + rise_power of the matching `when`, within TOL_E.
   clock source the CLK source's part of those cycles (VDD x the positive charge it delivers)
                against the CLK pin capacitance x VDD^2 (a hand calculation from the Liberty's
-               figure), within TOL_C. A listed miss today (1.11; test_dfdiceff_clk_source_
+               figure), within TOL_C. A listed miss today (1.10; test_dfdiceff_clk_source_
                against_pin_capacitance).
 Each bound has a case just past it and a factor-of-2 case; a missing or garbled figure fails.
 
@@ -152,8 +152,9 @@ def fixture_judge():
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the CLK source's VDD x positive charge is "
-                   "31.0 fJ a cycle, 1.11 x the Liberty CLK capacitance x VDD^2 (27.9 fJ), past "
-                   "TOL_C, since the cell was drawn inside the upper_metal band (1.09 before)")
+                   "up to 30.8 fJ a cycle, 1.104 x the Liberty CLK capacitance x VDD^2 (27.9 fJ), "
+                   "past TOL_C (1.11 before the pins' Metal2 windows, 1.09 before the upper_metal "
+                   "band)")
 def test_dfdiceff_clk_source_against_pin_capacitance():
     assert source_apart(fixture_judge())[1] == []
 

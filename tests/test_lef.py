@@ -29,8 +29,12 @@ def test_setfilt_lef(tmp_path):
     assert "  SITE CoreSite ;" in text
     pins = re.findall(r"^  PIN (\w+)\n    DIRECTION (\w+) ;", text, re.M)
     assert pins == [("A", "INPUT"), ("Y", "OUTPUT"), ("VDD", "INOUT"), ("VSS", "INOUT")]
+    # A's Metal2 joins its two Metal1 pieces: in its PORT, not in OBS, where the block's router
+    # would take it for another net's
+    pin_a = text.split("\n  PIN A\n", 1)[1].split("\n  END A\n", 1)[0]
+    assert "LAYER Via1 ;" in pin_a and "LAYER Metal2 ;" in pin_a
     obs = text.split("\n  OBS\n", 1)[1].split("\n  END\n", 1)[0]
-    assert "LAYER Metal2 ;" in obs
+    assert "LAYER Metal2 ;" not in obs
 
 
 # A small cell "t": ports A VDD VSS. pins: name -> (box in um, labels on it)
@@ -101,3 +105,38 @@ def test_missing_cell(tmp_path):
     gds, cdl_path = small(tmp_path)
     with pytest.raises(lef.LefError, match="no cell nokit_t"):
         lef.lef_text(gds, "nokit_t", cdl_path)
+
+
+def _add(gds, shapes):
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell("t")
+    for layer, box in shapes:
+        top.shapes(ly.layer(*LAYERS[layer])).insert(db.Box(*(round(v * 1000) for v in box)))
+    ly.write(str(gds))
+
+
+def _section(text, head, end):
+    return text.split(f"\n{head}\n", 1)[1].split(f"\n{end}\n", 1)[0]
+
+
+def test_pin_port_takes_its_nets_upper_metal(tmp_path):
+    gds, cdl_path = small(tmp_path)
+    _add(gds, [("Via1", (1.155, 1.005, 1.345, 1.195)), ("Metal2", (1.1, 1.0, 1.4, 2.0)),
+               ("Via2", (1.155, 1.805, 1.345, 1.995)), ("Metal3", (1.1, 1.8, 1.6, 2.0)),
+               ("Metal2", (1.7, 1.0, 1.9, 2.0))])      # on no net of a pin
+    text = lef.lef_text(gds, "t", cdl_path)
+    pin = _section(text, "  PIN A", "  END A")
+    for layer in ("Metal1", "Via1", "Metal2", "Via2", "Metal3"):
+        assert f"LAYER {layer} ;" in pin, layer
+    obs = _section(text, "  OBS", "  END")
+    assert obs.split() == ["LAYER", "Metal2", ";", "RECT", "1.7", "1", "1.9", "2", ";"]
+
+
+def test_metal_that_joins_two_pins_fails(tmp_path):
+    pins = dict(GOOD, B=((1.0, 1.6, 1.5, 1.8), ["B"]))
+    gds, cdl_path = small(tmp_path, pins, cdl=".SUBCKT t A B VDD VSS\n*.PININFO A:I B:I VDD:B VSS:B\n.ENDS\n")
+    _add(gds, [("Via1", (1.155, 1.005, 1.345, 1.195)), ("Via1", (1.155, 1.605, 1.345, 1.795)),
+               ("Metal2", (1.1, 1.0, 1.4, 1.8))])
+    with pytest.raises(lef.LefError, match="pin B shares Metal1 with another pin"):
+        lef.lef_text(gds, "t", cdl_path)

@@ -66,9 +66,12 @@ def g(net, wn=0.3, wp=0.3, **kw):
 
 
 def chain(wp=0.74, track=2):
-    """Two inverters A -> n1 -> Y, a pin on each end."""
-    return routed("jx_chain", [[C("VSS", "VDD"), g("A", 0.4, wp), C("n1", "n1")],
-                               [C("VSS", "VDD"), g("n1", 0.4, wp), C("Y", "Y")]],
+    """Two inverters A -> n1 -> Y, a pin on each end; the second fingers give the pins' Metal1
+    its 0.355 um either side of the landing."""
+    return routed("jx_chain", [[C("VSS", "VDD"), g("A", 0.4, wp), C("VSS", "VDD"), g("A", 0.4, wp),
+                                C("n1", "n1")],
+                               [C("VSS", "VDD"), g("n1", 0.4, wp), C("Y", "Y"), g("n1", 0.4, wp),
+                                C("VSS", "VDD")]],
                   [("A", track), ("Y", track)])
 
 
@@ -251,19 +254,19 @@ def test_connectivity_check_sees_an_open_and_a_short(tmp_path):
     ly, top, _ = write_read(cell, tmp_path)
     cols = [c for isl in cell.islands for c in isl]
     m1 = ly.layer(*LAYERS["Metal1"])
-    # n1 runs from its strap (column 2) to its gate (column 4): cut the band between 3 and 4
-    xc = (cols[3].x + cols[4].x) / 2
+    # n1 runs from its strap (column 4) to its gates (columns 6 and 8): cut the band between 5 and 6
+    xc = (cols[5].x + cols[6].x) / 2
     cut = region(ly, top, "Metal1") - db.Region(db.Box(nm(xc - 0.01), nm(1.0), nm(xc + 0.01), nm(2.3)))
     top.shapes(m1).clear()
     top.shapes(m1).insert(cut)
     assert net_problems(cell, ly, top) == ["n1: open (2 pieces)"]
     # Y's strap to the VDD rail
-    top.shapes(m1).insert(db.Box(nm(cols[5].x - 0.08), nm(3.0), nm(cols[5].x + 0.08), nm(3.6)))
+    top.shapes(m1).insert(db.Box(nm(cols[7].x - 0.08), nm(3.0), nm(cols[7].x + 0.08), nm(3.6)))
     assert net_problems(cell, ly, top) == ["n1: open (2 pieces)", "short: VDD, Y"]
     # nothing drawn at all: every terminal is missing, none passes
     empty = db.Layout()
     gone = net_problems(cell, empty, empty.create_cell(cell.name))
-    assert len(gone) == 12 and all("nothing drawn" in p for p in gone)
+    assert len(gone) == 20 and all("nothing drawn" in p for p in gone)
 
 
 def test_crossing_at_the_level_count_routes(cross12):
@@ -489,11 +492,58 @@ def test_pins_on_the_grid_clear_of_metal2(dicelat, tmp_path):
     assert sorted(s for s, _, _ in labels(dicelat.ly, dicelat.top)) == \
         ["D", "GATE", "Q", "RESET_B", "SET_B", "VDD", "VSS"]
     assert _pin_problems(dicelat.ly, dicelat.top) == []
-    # each pin's landing has no other net's Metal2 column within 0.50 um on its level
+    # no other net's Metal2 node within 0.71 um of a landing on its level, nor within 0.665 um
+    # on the levels out to the nearer band edge
     r = dicelat.cell.routed
     for net, (lv, xg, _, _) in r.pins.items():
-        near = [k for k, x in enumerate(r.xs) if abs(x - xg) < route.M2_GAP]
-        assert near and all(r.own.get((2, k, lv)) in (None, net) for k in near), net
+        for m, gap in r._pin_keepout(lv, r._window_levels(lv)):
+            near = [k for k, x in enumerate(r.xs) if abs(x - xg) < gap]
+            assert near and all(r.own.get((2, k, m)) in (None, net) for k in near), (net, m)
+
+
+def test_pin_gaps_from_the_block_via():
+    """A block Via1 anywhere on xg +- 0.21 um: its 0.29 um pad and 0.20 um probe with Mn.b to
+    another net's 0.29 um pad."""
+    assert route.PIN_LEVEL_GAP == pytest.approx(0.21 + 0.145 + 0.21 + 0.145)
+    assert route.PIN_WINDOW_GAP == pytest.approx(0.21 + 0.10 + 0.21 + 0.145)
+    assert route.PIN_REACH == pytest.approx(0.355)
+
+
+def test_window_runs_to_the_nearer_band_edge():
+    r = chain().routed
+    assert sorted(r.m2_y) == [0, 1, 2, 3, 4, 5]
+    assert r._window_levels(1) == [0]
+    assert r._window_levels(2) == [0, 1]      # two levels either way: the lower
+    assert r._window_levels(3) == [4, 5]
+    r.m2_y = {m: y for m, y in r.m2_y.items() if m > 0}
+    assert r._window_levels(2) == [1]
+    assert r._window_levels(3) == [1, 2]      # two levels either way: the lower
+    r.m2_y = {m: y for m, y in r.m2_y.items() if m > 1}
+    assert r._window_levels(3) == [2]
+
+
+def test_metal2_run_over_a_window_is_blocked():
+    r = chain().routed
+    k = len(r.xs) // 2
+    xg = r.xs[k]
+    r.m2_windows = [(0, xg, "A")]
+    assert r._crosses_window((2, k - 1, 0), (2, k + 1, 0), "n1")
+    assert r._crosses_window((2, k + 1, 0), (2, k - 1, 0), "n1")
+    assert not r._crosses_window((2, k - 1, 0), (2, k + 1, 0), "A")
+    assert not r._crosses_window((2, k - 1, 1), (2, k + 1, 1), "n1")
+    assert not r._crosses_window((2, k - 2, 0), (2, k - 1, 0), "n1")
+
+
+@pytest.mark.parametrize("same, window, apart", [(True, [0], 0.92), (False, [0], 0.875)])
+def test_pins_keep_their_vias_out_of_each_others_keepout(same, window, apart):
+    """A second pin on the first one's level needs 0.71 + 0.21 um, one on its window level
+    0.665 + 0.21 um; 5 nm nearer fails."""
+    r = chain().routed
+    lv2 = 1 if same else 0
+    placed = [("A", 1, 10.0, window)]
+    for d, ok in ((apart, True), (apart - 0.005, False)):
+        for sign in (1, -1):
+            assert r._pin_fits("Y", lv2, 10.0 + sign * d, [], [], placed) == ok, (d, sign)
 
 
 def test_pin_check_sees_metal2_just_too_near(tmp_path):
@@ -549,7 +599,7 @@ def _lone_on_track2(near_net):
     r = route.Routing(cell, route.track_levels(cell))
     r.own = {(1, 1, 2): "a", (1, 1, 1): "p", (1, 1, 3): "q", (1, 0, 2): "y", (1, 2, 2): near_net,
              (1, 3, 2): near_net}
-    r.m2_keepout, r.vias2 = set(), set()
+    r.m2_keepout, r.vias2 = {}, set()
     r._edges = lambda: (set(), set(), set(), set(), set(), {1: {("f", 2)}}, {}, set())
     return r
 

@@ -32,11 +32,11 @@ SENSITIVE_PAIRS = [("XM1", "XM3"), ("XM2", "XM4"), ("XS1", "XS3"), ("XS2", "XS4"
 L = 0.13
 
 # floorplan: piece order and mirrored pieces, from `python -m juxel.layout.floorplan jx_dfdiceff_1
-# --seed 3 --iterations 40000` (10 nets at most across a strap column), then routed; fixed here
-ORDER = ["CS", "IS2", "ES", "FS4", "BS", "IS1", "FR", "ZS1", "FS", "ZS2", "PS2", "PM2", "SN2", "ZM2",
-         "CM", "IM2", "EM", "FM4", "BM", "IM1", "SN1", "ZM1", "PM1", "PS1", "FC", "FD"]
-FLIP = {"BM", "BS", "CM", "CS", "ES", "FC", "FD", "FM4", "FS4", "IM2", "PS1", "PS2", "SN1", "SN2",
-        "ZM1", "ZM2", "ZS2"}
+# --seed 4 --iterations 40000` (10 nets at most across a strap column, pair gap 5.06 um), then
+# routed with the pins' Metal2 windows; fixed here
+ORDER = ["FD", "FR", "ZM2", "SN2", "ZM1", "IM2", "SN1", "EM", "CM", "BM", "FM4", "IM1", "PM1", "PM2",
+         "PS2", "ZS2", "FS", "ZS1", "PS1", "FC", "IS2", "ES", "FS4", "BS", "CS", "IS1"]
+FLIP = {"BM", "EM", "FC", "FS", "FS4", "IM2", "IS2", "ZS1"}
 PIN_TRACKS = [("CLK", 1), ("D", 1), ("SET_B", 1), ("RESET_B", 1), ("Q", 2)]
 
 

@@ -3,11 +3,12 @@ Metal3 above.
 
 Contract
   in : a placed juxel.layout.row.Cell with roomy = True (row.place done), and
-       pins: [(net, track)] - cell pins, each to get a Metal1 piece on that track that holds a
-       Via1 landing on the 0.48 um grid, with no Metal2 node of the cell on that track within
-       0.50 um (centre to centre) of the landing, so that a 0.29 x 0.20 um Metal2 pad on the
-       landing (the block router's) keeps Mn.b to the cell's Metal2 (tests/test_route.py); a
-       taller pad, or one on a neighbouring level, is not provided for.
+       pins: [(net, track)] - cell pins, each to get a Metal1 piece on that track from 0.355 um
+       left to 0.355 um right of a grid point xg on the 0.48 um grid. The block's Via1 lands
+       anywhere on xg +- 0.21 um (its Metal2 pitch is 0.42 um). No other net's Metal2 node comes
+       within 0.71 um of xg on the pin's level, nor within 0.665 um on the levels out to the
+       nearer band edge, so the Via1 pad and a Metal2 probe or wire straight out of the band keep
+       Mn.b (the note "Block pin access", and juxel.views.access, which checks the LEF).
        band: (y_lo, y_hi) that Metal2 and Metal3 keep inside, pads included; by default the
        template's upper_metal band (spec/template.yaml), where a block's power grid drops its
        via stacks onto the rails.
@@ -57,6 +58,12 @@ PAD = 0.145            # Via1 landing half-width (V1.c1: 0.095 + 0.05)
 # from a 0.145 um landing 0.50 um away and from the neighbouring tracks' Metal1 (0.185 um)
 WIDE_X, WIDE_Y = M2_GAP - PAD - R["m1_s"], 0.13
 SUPPLIES = ("VSS", "VDD")
+# PIN ACCESS
+# The block's Metal2 tracks are 0.42 um apart, so its Via1 on a pin lands anywhere on xg +- 0.21 um
+PIN_SHIFT = 0.21
+PIN_REACH = PIN_SHIFT + PAD                                   # the pin's Metal1 either side of xg
+PIN_LEVEL_GAP = PIN_SHIFT + PAD + R["m2_s"] + PAD             # 0.71: other Metal2 nodes on the pin's level
+PIN_WINDOW_GAP = PIN_SHIFT + R["m2_w"] / 2 + R["m2_s"] + PAD  # 0.665: on the levels out to the band edge
 
 
 class RouteError(Exception):
@@ -242,9 +249,18 @@ class Routing:
         o = self.hard.get(nd)
         if o is not None and o != net:
             return True
-        if nd[0] == 2 and (nd[2], nd[1]) in self.m2_keepout:
-            return True
+        if nd[0] == 2:
+            if self.m2_keepout.get((nd[2], nd[1]), set()) - {net}:
+                return True
         return False
+
+    def _crosses_window(self, nd, nb, net):
+        """True when a Metal2 run from nd to nb on one level passes over another net's pin window
+        with both ends outside it."""
+        if nd[0] != 2 or nb[0] != 2 or nd[2] != nb[2] or nd[1] == nb[1]:
+            return False
+        lo, hi = sorted((self.xs[nd[1]], self.xs[nb[1]]))
+        return any(lv == nd[2] and o != net and lo <= x <= hi for lv, x, o in self.m2_windows)
 
     def _conflicts(self, nd, net, occ):
         """Other nets on the node, and for Metal2 and Metal3 on another column of that level
@@ -304,7 +320,7 @@ class Routing:
                 return [p[0] for p in path[::-1]]
             came = prev[st][0] if st in prev else None
             for nb, w in self._neighbours(nd, net):
-                if self._blocked(nb, net):
+                if self._blocked(nb, net) or self._crosses_window(nd, nb, net):
                     continue
                 if nd[0] == 2 and self._stacked(nd, nb, came, tree):
                     continue
@@ -320,10 +336,16 @@ class Routing:
 
     # PINS
     def _place_pins(self, own):
-        """Choose each pin's 0.48 um grid point and track span nearest its net's terminals."""
+        """Choose each pin's 0.48 um grid point and track span nearest its net's terminals, and
+        keep other nets' Metal2 clear of it (_pin_keepout). The block's router takes a Metal1 pin
+        only through a Via1 whose Metal2 pad and one 0.70 um Metal2 probe from it keep Mn.b from
+        the cell's other metal; we keep its level clear for the pad and the levels out to the
+        nearer band edge for the probe and the way out."""
         from juxel.layout.row import SITE
         self.pins = {}
-        self.m2_keepout = set()
+        self.m2_keepout = {}
+        self.m2_windows = []
+        placed = []
         for net, lv in self.pin_req:
             if lv not in self.levels:
                 raise RouteError(f"pin {net}: track {lv} is not one of the cell's tracks {self.levels}")
@@ -331,16 +353,13 @@ class Routing:
             gates += [g[0][1] for g in self.terms.get(net, []) if g[0][0] == 1]
             if not gates:
                 raise RouteError(f"pin {net}: no terminal")
+            window = self._window_levels(lv)
             best = None
             n_sites = int(round(self.xs[-1] / SITE)) + 2
             for i in range(1, n_sites):
                 xg = SITE * i
-                # Metal1 nodes that must carry the pin: columns within reach of xg +- PAD
-                ks = [k for k in range(len(self.cols)) if xg - PAD - 0.3 <= self.xs[k] <= xg + PAD + 0.3]
-                if not ks:
-                    continue
-                lo = max([k for k in range(len(self.cols)) if self.xs[k] <= xg - PAD + 1e-9], default=None)
-                hi = min([k for k in range(len(self.cols)) if self.xs[k] >= xg + PAD - 1e-9], default=None)
+                lo = max([k for k in range(len(self.cols)) if self.xs[k] <= xg - PIN_REACH + 1e-9], default=None)
+                hi = min([k for k in range(len(self.cols)) if self.xs[k] >= xg + PIN_REACH - 1e-9], default=None)
                 if lo is None or hi is None:
                     continue
                 span = [(1, k, lv) for k in range(lo, hi + 1)]
@@ -348,19 +367,60 @@ class Routing:
                     continue
                 if any(isinstance(self.cols[k], self.M) for k in (lo, hi)):
                     continue
+                if not self._pin_fits(net, lv, xg, window, span, placed):
+                    continue
                 cost = min(abs(self.xs[g] - xg) for g in gates)
                 if best is None or cost < best[0]:
                     best = (cost, xg, span)
             if best is None:
-                raise RouteError(f"pin {net}: no free track {lv} span on the 0.48 um grid")
+                raise RouteError(f"pin {net}: no free track {lv} span on the 0.48 um grid with its "
+                                 f"Metal2 window clear")
             _, xg, span = best
             for nd in span:
                 own[nd] = net
             self.terms[net].append(list(span))
             self.pins[net] = (lv, xg, self.xs[span[0][1]], self.xs[span[-1][1]])
-            for k in range(len(self.cols)):
-                if abs(self.xs[k] - xg) < M2_GAP:
-                    self.m2_keepout.add((lv, k))
+            placed.append((net, lv, xg, window))
+            for m, gap in self._pin_keepout(lv, window):
+                self.m2_windows.append((m, xg, net))
+                for k in range(len(self.cols)):
+                    if abs(self.xs[k] - xg) < gap - 1e-9:
+                        self.m2_keepout.setdefault((m, k), set()).add(net)
+
+    def _window_levels(self, lv):
+        """The Metal2 levels between a pin's level and the nearer band edge (the lower one on a
+        tie)."""
+        below = [m for m in self.m2_y if m < lv]
+        above = [m for m in self.m2_y if m > lv]
+        return below if len(below) <= len(above) else above
+
+    @staticmethod
+    def _pin_keepout(lv, window):
+        return [(lv, PIN_LEVEL_GAP)] + [(m, PIN_WINDOW_GAP) for m in window]
+
+    def _pin_fits(self, net, lv, xg, window, span, placed):
+        """False where another pin's block Via1 could come into this pin's keepout or this one's
+        into theirs, or where the keepout would leave another net's contact in the span with no
+        way up (its stub track taken by the pin, its Via1 levels all kept out)."""
+        for other, lv2, xg2, window2 in placed:
+            for m, gap in self._pin_keepout(lv, window):
+                if m == lv2 and abs(xg - xg2) < gap + PIN_SHIFT - 1e-9:
+                    return False
+            for m, gap in self._pin_keepout(lv2, window2):
+                if m == lv and abs(xg - xg2) < gap + PIN_SHIFT - 1e-9:
+                    return False
+        kept = {m: gap for m, gap in self._pin_keepout(lv, window)}
+        taken = {nd[1] for nd in span}
+        for k, col in enumerate(self.cols):
+            if k not in taken or not isinstance(col, self.C):
+                continue
+            for side, cnet, stub in (("n", col.n, self.levels[0]), ("p", col.p, self.levels[-1])):
+                if not cnet or cnet == net or cnet in SUPPLIES or (col.n == col.p) or stub != lv:
+                    continue
+                ups = [m for m in self.CONTACT_LEVELS[side] if m in self.m2_y]
+                if all(m in kept and abs(self.xs[k] - xg) < kept[m] - 1e-9 for m in ups):
+                    return False
+        return True
 
     # ROUTE
     def route(self):
@@ -391,6 +451,7 @@ class Routing:
                 hist[nd] = hist.get(nd, 0.0) + HIST_INC
             pres = min(pres * PRES_MUL, 1e4)
         else:
+            self.contested = {nd: sorted(occ[nd]) for nd in bad}
             nets_bad = sorted({n for nd in bad for n in occ[nd]})
             raise RouteError(f"still contested after {PASSES} passes: {', '.join(nets_bad)}")
         self.passes = it + 1
@@ -489,7 +550,8 @@ class Routing:
                 if not 0 <= j < len(self.cols) or isinstance(self.cols[j], self.M):
                     continue
                 near = [(2, i, m) for i in [j] + self.near[j]]
-                if all(self.own.get(nd, net) == net for nd in near) and (m, j) not in self.m2_keepout:
+                if all(self.own.get(nd, net) == net for nd in near) and \
+                        not self.m2_keepout.get((m, j), set()) - {net}:
                     self.own[(2, j, m)] = net
                     self.extra_m2.append((min(j, k), m))
                     break

@@ -8,10 +8,10 @@ DICE flip-flop with preset and clear, hardened against single-node upsets, with 
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| D | input | 19.34 |
-| CLK | input | 19.40 |
-| SET_B | input | 19.58 |
-| RESET_B | input | 19.67 |
+| D | input | 19.40 |
+| CLK | input | 19.39 |
+| SET_B | input | 20.45 |
+| RESET_B | input | 19.64 |
 | Q | output | - |
 | VDD | inout (power, LEF only) | - |
 | VSS | inout (ground, LEF only) | - |
@@ -34,24 +34,24 @@ Liberty area 435.4560 um2; LEF SIZE 115.200 x 3.780 um = 435.4560 um2 (they agre
 
 | figure | unit | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---:|---:|---:|---:|---:|---:|
-| CLK (rise) -> Q, delay rise | ps | 2416.4 | 350.8 | 3968.7 | 517.8 | 1602.6 | 242.1 |
-| CLK (rise) -> Q, delay fall | ps | 2463.9 | 323.8 | 4073.3 | 485.6 | 1642.3 | 227.0 |
-| CLK (rise) -> Q, slew rise | ps | 157.5 | 103.3 | 245.8 | 160.1 | 101.9 | 66.6 |
-| CLK (rise) -> Q, slew fall | ps | 152.0 | 79.0 | 254.0 | 130.1 | 102.5 | 54.2 |
-| RESET_B (clear) -> Q, delay fall | ps | 3114.8 | 430.2 | 4921.9 | 627.4 | 2104.3 | 303.1 |
-| RESET_B (clear) -> Q, slew fall | ps | 153.5 | 78.8 | 255.2 | 130.0 | 102.1 | 54.1 |
-| RESET_B (preset) -> Q, delay rise | ps | 2437.6 | - | 4007.9 | - | 1628.2 | - |
-| RESET_B (preset) -> Q, slew rise | ps | 156.6 | - | 243.2 | - | 101.3 | - |
-| SET_B (preset) -> Q, delay rise | ps | 3118.9 | - | 4899.2 | - | 2098.9 | - |
-| SET_B (preset) -> Q, slew rise | ps | 160.2 | - | 248.9 | - | 103.8 | - |
-| setup, D rising before CLK rises | ps | 238.8 | 112.5 | 363.8 | 188.3 | 137.7 | 73.4 |
-| setup, D falling before CLK rises | ps | 825.2 | 114.9 | 1186.5 | 183.4 | 549.3 | 68.5 |
-| hold, D rising after CLK rises | ps | -201.3 | -56.2 | -305.2 | -92.9 | -115.8 | -39.1 |
-| hold, D falling after CLK rises | ps | -793.9 | -31.8 | -1112.6 | -46.5 | -546.2 | -22.0 |
-| cell leakage | pW | 4657.5 | 567.0 | 15199.8 | 2633.7 | 11979.7 | 1160.7 |
-| capacitance D | fF | 19.34 | 1.55 | 18.22 | 1.46 | 20.87 | 1.65 |
-| capacitance CLK | fF | 19.40 | 2.80 | 18.27 | 2.61 | 20.88 | 3.02 |
-| capacitance SET_B | fF | 19.58 | - | 18.50 | - | 21.05 | - |
-| capacitance RESET_B | fF | 19.67 | 5.13 | 18.59 | 4.78 | 21.13 | 5.52 |
+| CLK (rise) -> Q, delay rise | ps | 2373.5 | 350.8 | 3903.8 | 517.8 | 1581.5 | 242.1 |
+| CLK (rise) -> Q, delay fall | ps | 2277.7 | 323.8 | 3775.0 | 485.6 | 1527.5 | 227.0 |
+| CLK (rise) -> Q, slew rise | ps | 160.6 | 103.3 | 247.5 | 160.1 | 103.5 | 66.6 |
+| CLK (rise) -> Q, slew fall | ps | 157.7 | 79.0 | 262.6 | 130.1 | 105.7 | 54.2 |
+| RESET_B (clear) -> Q, delay fall | ps | 2812.4 | 430.2 | 4432.2 | 627.4 | 1915.9 | 303.1 |
+| RESET_B (clear) -> Q, slew fall | ps | 154.2 | 78.8 | 257.5 | 130.0 | 103.8 | 54.1 |
+| RESET_B (preset) -> Q, delay rise | ps | 2466.2 | - | 4057.6 | - | 1645.2 | - |
+| RESET_B (preset) -> Q, slew rise | ps | 158.3 | - | 246.4 | - | 102.3 | - |
+| SET_B (preset) -> Q, delay rise | ps | 3069.6 | - | 4829.4 | - | 2069.9 | - |
+| SET_B (preset) -> Q, slew rise | ps | 157.6 | - | 245.6 | - | 102.1 | - |
+| setup, D rising before CLK rises | ps | 249.0 | 112.5 | 383.3 | 188.3 | 151.4 | 73.4 |
+| setup, D falling before CLK rises | ps | 698.2 | 114.9 | 939.9 | 183.4 | 483.4 | 68.5 |
+| hold, D rising after CLK rises | ps | -161.1 | -56.2 | -236.8 | -92.9 | -90.3 | -39.1 |
+| hold, D falling after CLK rises | ps | -692.0 | -31.8 | -933.7 | -46.5 | -480.3 | -22.0 |
+| cell leakage | pW | 4654.7 | 567.0 | 15197.9 | 2633.7 | 11976.4 | 1160.7 |
+| capacitance D | fF | 19.40 | 1.55 | 18.27 | 1.46 | 20.87 | 1.65 |
+| capacitance CLK | fF | 19.39 | 2.80 | 18.31 | 2.61 | 21.01 | 3.02 |
+| capacitance SET_B | fF | 20.45 | - | 19.27 | - | 22.08 | - |
+| capacitance RESET_B | fF | 19.64 | 5.13 | 18.51 | 4.78 | 21.10 | 5.52 |
 
 Delays and slews at input slew 0.3294 ns and load 0.0234 pF. Constraints: ours scalar, found with 50 ps edges on both pins; the kit's at 0.0186 ns on each slew axis. Kit: sg13g2_dfrbp_1 (D as D, CLK as CLK, RESET_B as RESET_B, Q as Q); '-' where it has no such arc or pin.

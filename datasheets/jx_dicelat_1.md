@@ -8,10 +8,10 @@ DICE latch with preset and clear, hardened against single-node upsets: transpare
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| D | input | 1.85 |
-| GATE | input | 5.89 |
-| SET_B | input | 7.29 |
-| RESET_B | input | 9.77 |
+| D | input | 2.19 |
+| GATE | input | 5.39 |
+| SET_B | input | 7.52 |
+| RESET_B | input | 8.17 |
 | Q | output | - |
 | VDD | inout (power, LEF only) | - |
 | VSS | inout (ground, LEF only) | - |
@@ -34,30 +34,30 @@ Liberty area 114.3072 um2; LEF SIZE 30.240 x 3.780 um = 114.3072 um2 (they agree
 
 | figure | unit | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---:|---:|---:|---:|---:|---:|
-| D -> Q, delay rise | ps | 717.2 | 329.3 | 1100.2 | 492.9 | 483.9 | 223.9 |
-| D -> Q, delay fall | ps | 733.9 | 296.5 | 1157.6 | 448.5 | 487.5 | 202.2 |
-| D -> Q, slew rise | ps | 158.3 | 102.8 | 245.8 | 159.0 | 102.1 | 66.3 |
-| D -> Q, slew fall | ps | 154.3 | 78.5 | 258.3 | 129.3 | 103.6 | 53.7 |
-| GATE (rise) -> Q, delay rise | ps | 620.2 | 305.1 | 954.8 | 454.1 | 398.1 | 209.0 |
-| GATE (rise) -> Q, delay fall | ps | 623.7 | 304.3 | 993.5 | 461.5 | 411.2 | 210.6 |
-| GATE (rise) -> Q, slew rise | ps | 158.8 | 102.8 | 246.8 | 159.0 | 102.8 | 66.3 |
-| GATE (rise) -> Q, slew fall | ps | 154.5 | 78.5 | 256.9 | 129.2 | 103.6 | 53.7 |
-| RESET_B (clear) -> Q, delay fall | ps | 653.0 | - | 1001.8 | - | 448.5 | - |
-| RESET_B (clear) -> Q, slew fall | ps | 154.2 | - | 257.9 | - | 103.7 | - |
-| RESET_B (preset) -> Q, delay rise | ps | 727.8 | - | 1106.6 | - | 501.5 | - |
-| RESET_B (preset) -> Q, slew rise | ps | 158.3 | - | 245.7 | - | 102.1 | - |
-| SET_B (clear) -> Q, delay fall | ps | 762.6 | - | 1221.3 | - | 495.1 | - |
-| SET_B (clear) -> Q, slew fall | ps | 154.2 | - | 258.3 | - | 103.2 | - |
-| SET_B (preset) -> Q, delay rise | ps | 754.7 | - | 1180.3 | - | 491.2 | - |
-| SET_B (preset) -> Q, slew rise | ps | 158.2 | - | 245.4 | - | 102.1 | - |
-| setup, D rising before GATE falls | ps | 210.9 | 102.7 | 318.4 | 158.9 | 134.8 | 68.5 |
-| setup, D falling before GATE falls | ps | 279.3 | 46.5 | 468.8 | 75.8 | 168.0 | 31.8 |
-| hold, D rising after GATE falls | ps | -195.3 | -95.4 | -299.6 | -146.7 | -122.3 | -63.6 |
-| hold, D falling after GATE falls | ps | -276.2 | -36.7 | -465.6 | -61.1 | -164.8 | -26.9 |
-| cell leakage | pW | 618.6 | 368.5 | 2619.3 | 1700.6 | 1204.6 | 747.9 |
-| capacitance D | fF | 1.85 | 2.28 | 1.79 | 2.13 | 1.94 | 2.47 |
-| capacitance GATE | fF | 5.89 | 2.28 | 5.74 | 2.13 | 6.01 | 2.48 |
-| capacitance SET_B | fF | 7.29 | - | 7.07 | - | 7.48 | - |
-| capacitance RESET_B | fF | 9.77 | - | 9.55 | - | 9.88 | - |
+| D -> Q, delay rise | ps | 755.7 | 329.3 | 1165.0 | 492.9 | 507.8 | 223.9 |
+| D -> Q, delay fall | ps | 743.6 | 296.5 | 1174.1 | 448.5 | 492.5 | 202.2 |
+| D -> Q, slew rise | ps | 158.0 | 102.8 | 246.8 | 159.0 | 102.7 | 66.3 |
+| D -> Q, slew fall | ps | 152.8 | 78.5 | 255.7 | 129.3 | 102.9 | 53.7 |
+| GATE (rise) -> Q, delay rise | ps | 662.4 | 305.1 | 1026.5 | 454.1 | 424.7 | 209.0 |
+| GATE (rise) -> Q, delay fall | ps | 621.8 | 304.3 | 989.6 | 461.5 | 409.2 | 210.6 |
+| GATE (rise) -> Q, slew rise | ps | 159.3 | 102.8 | 246.3 | 159.0 | 102.5 | 66.3 |
+| GATE (rise) -> Q, slew fall | ps | 152.7 | 78.5 | 256.6 | 129.2 | 103.5 | 53.7 |
+| RESET_B (clear) -> Q, delay fall | ps | 644.3 | - | 982.4 | - | 445.2 | - |
+| RESET_B (clear) -> Q, slew fall | ps | 153.0 | - | 256.0 | - | 102.4 | - |
+| RESET_B (preset) -> Q, delay rise | ps | 749.9 | - | 1142.5 | - | 515.1 | - |
+| RESET_B (preset) -> Q, slew rise | ps | 158.0 | - | 246.2 | - | 102.8 | - |
+| SET_B (clear) -> Q, delay fall | ps | 762.5 | - | 1223.7 | - | 493.1 | - |
+| SET_B (clear) -> Q, slew fall | ps | 152.5 | - | 257.2 | - | 103.3 | - |
+| SET_B (preset) -> Q, delay rise | ps | 852.5 | - | 1350.5 | - | 552.2 | - |
+| SET_B (preset) -> Q, slew rise | ps | 158.0 | - | 246.9 | - | 102.6 | - |
+| setup, D rising before GATE falls | ps | 216.8 | 102.7 | 335.9 | 158.9 | 138.7 | 68.5 |
+| setup, D falling before GATE falls | ps | 294.9 | 46.5 | 498.0 | 75.8 | 173.8 | 31.8 |
+| hold, D rising after GATE falls | ps | -207.4 | -95.4 | -323.4 | -146.7 | -129.3 | -63.6 |
+| hold, D falling after GATE falls | ps | -291.8 | -36.7 | -494.9 | -61.1 | -170.7 | -26.9 |
+| cell leakage | pW | 615.8 | 368.5 | 2619.8 | 1700.6 | 1205.6 | 747.9 |
+| capacitance D | fF | 2.19 | 2.28 | 2.13 | 2.13 | 2.28 | 2.47 |
+| capacitance GATE | fF | 5.39 | 2.28 | 5.23 | 2.13 | 5.51 | 2.48 |
+| capacitance SET_B | fF | 7.52 | - | 7.38 | - | 7.71 | - |
+| capacitance RESET_B | fF | 8.17 | - | 7.96 | - | 8.27 | - |
 
 Delays and slews at input slew 0.3294 ns and load 0.0234 pF. Constraints: ours scalar, found with 50 ps edges on both pins; the kit's at 0.0186 ns on each slew axis. Kit: sg13g2_dlhq_1 (D as D, GATE as GATE, Q as Q); '-' where it has no such arc or pin.

@@ -1,121 +1,84 @@
-# Block pin access on jx_dicelat_1
+# Block pin access
 
-`make block` stops in global routing with "[ERROR DRT-0073] No access point for top_latch/SET_B
-(jx_dicelat_1)". block/pin_access.tcl moves the latch one site at a time from x 28.80 um to
-31.68 um and gets the same error at each of the seven offsets. This note gives the cause and the
-rule the cell abstract has to keep so that every pin gets an access point and a way out.
+A DICE cell routes its own nets on Metal2 and Metal3 inside the template's upper-metal band, so the
+block's router meets a cell that is mostly blockage below Metal4. We keep each signal pin reachable
+by two rules, one in the cell router and one in the LEF abstract. `make block` routes the block
+with the OpenROAD flow and signoff's routed check takes its GDS through the kit's DRC and LVS.
 
-Runs: `make setup`, `make cells` and `make block` on 2026-12-23 at db394ff (worktree i14-pin,
-OpenROAD 26Q2), then pin_access alone and the flow up to `route` on scratch copies of the LEF under
-build/pin, the same day. Nothing under lef/ or the generators was changed. The committed
-lef/jx_dicelat_1.lef and the one `make cells` wrote into build/lef differ right of x 17 um.
-Everything below uses lef/, which the block reads, and the part around SET_B is the same in both.
+## How the block's router takes a Metal1 pin
+We read OpenROAD's pin access (src/drt/src/pa/FlexPA_acc_point.cpp) and checked it with scratch
+LEF runs on the earlier cells.
 
-## How the detailed router accepts a Metal1 pin
-We read OpenROAD's FlexPA (src/drt/src/pa/FlexPA_acc_point.cpp) and checked it against the runs.
-
-- A Metal1 pin of a core cell gets via access only. The router tries Via1 at each Metal2 track
-  inside the pin and at a few other points such as the pin's centre. The y is the pin's centre,
-  since the pin is as high as the Via1 landing (0.21 um).
+- A Metal1 pin of a core cell gets via access only: a Via1_XX on a Metal2 track inside the pin.
 - The block's Metal2 tracks come from the platform's make_tracks.tcl, 0.42 um apart from die x 0,
-  not from the LEF's Metal2 pitch of 0.48 um. A cell on the 0.48 um site grid therefore sees seven
-  track offsets. With the latch at x 28.80 um the tracks over SET_B sit at cell x 6.90, 7.32, 7.74
-  and 8.16 um.
-- A via counts only if it passes a DRC check together with one Metal2 probe from its centre. The
-  probe is three Metal2 widths long (0.60 um) plus the 0.10 um end extension, and it may run N, S
-  (Metal2's direction), E or W (wrong way, which the router allows by default). The check runs
-  against the cell's OBS with Mn.b (0.21 um).
-- Metal3 is not part of this check.
-- Every OBS shape counts as another net, even when it belongs to the pin's own net.
+  not from the LEF's Metal2 pitch of 0.48 um. A cell on the 0.48 um site grid sees seven track
+  offsets, and a cell in another block sees others.
+- A via counts only if its pads and one Metal2 probe from its centre pass a DRC check against
+  the cell's shapes. The probe is 0.20 um wide and runs 0.70 um (three widths and the end
+  extension) N, S, E or W.
+- Every OBS shape counts as another net, even one of the pin's own net.
 
-So a N or S probe needs 0.91 um of Metal2 free from the via centre along the track. On the cell
-router's levels (y 0.84 + 0.42 m), level L+1 starts 0.32 um from the landing and level L+2 starts
-0.74 um from it. Level L+3 is the first one clear of the probe.
+On the earlier jx_dicelat_1 this left SET_B with no access point at any offset (DRT-0073). Its
+four probes each met another net's Metal2 within Mn.b, and its own Via1 pad sat in OBS.
 
-## Why SET_B has no access point
-SET_B is the Metal1 bar from x 6.645 to 8.29 um on level 3 (y 2.10 um). The cell's Metal2 around
-it is listed below. We traced the nets on build/gds/jx_dicelat_1.gds.
+## Rule 1: the cell router keeps a window over each pin
+juxel/layout/route.py places each pin on a grid point xg of the 0.48 um grid and keeps the
+following clear of other nets. The block's Via1 can land anywhere on xg ± 0.21 um.
 
-| Metal2 shape (um) | level | net | blocks |
-|---|---|---|---|
-| x 6.645..6.935, y 2.00..2.20 | 3 | SET_B's own Via1 pad, in OBS | the W probe, the left part of the pin |
-| x 8.19..8.935, y 2.00..2.20 | 3 | another net | the E probe, the right part of the pin |
-| x 7.145..8.39, y 2.42..2.62 | 4 | another net | the N probe |
-| x 5.645..8.69, y 1.16..1.36 | 1 | another net | the S probe |
-
-A Via1 pad fits with its centre anywhere from x 7.29 to 7.835 um. That span is wider than one
-track pitch, so every offset puts one or two tracks in it. The four probes fail at all of them,
-which is why moving the cell changes nothing.
-
-The Metal3 over the pin (x 5.145..11.945 um, y 2.00..2.20 um) is RESET_B's net. It plays no part in
-the access check, but it closes the way up from the landing.
-
-## Scratch LEF runs
-We ran pin_access alone on the odb of `make block` (4_cts.odb written as DEF, read with the scratch
-LEF). Each run checks every pin of the block and stops at the first pin with no access point. The
-flow runs went up to `route` with the block's own settings, detailed routing ending at
-iteration 6.
-
-| change to jx_dicelat_1's LEF | pin_access | detailed route |
+| what | clearance from xg | reason |
 |---|---|---|
-| none | DRT-0073 on SET_B | |
-| Metal3 over SET_B removed | DRT-0073 on SET_B | |
-| level 4 Metal2 over SET_B removed | passes | |
-| level 1 Metal2 under SET_B removed | passes | |
-| level 1 bar moved down, top edge at y 1.20 um | DRT-0073 on SET_B | |
-| the same bar with its top edge at y 1.19 um | passes | |
-| the same bar with its top edge at y 1.18 um | passes | 2 Metal2 shorts with top_latch, nets of SET_B and RESET_B |
-| as above, with Metal3 gaps 1.13 um wide over the SET_B and RESET_B landings | passes | the same 2 shorts |
-| as above, with the gaps 1.40 um wide | passes | 1 Metal3 spacing on SET_B's net, 1 Metal2 short on RESET_B's net |
-| nothing moved, SET_B's and RESET_B's own Metal2 and Metal3 moved from OBS into their PIN | passes | 1 Metal2 short with top_latch on GATE's net |
+| the pin's Metal1 on its track | 0.355 um either side, the pin's own | the Via1's Metal1 pad at either end of the span |
+| another net's Metal2 node on the pin's level | 0.71 um | the block's 0.29 um pad with Mn.b to a 0.29 um pad |
+| another net's Metal2 node on each level out to the nearer band edge | 0.665 um | the 0.20 um probe, and a Metal2 wire straight out of the band |
+| another net's Metal2 run over the window | none crosses it | a run between two nodes outside the window |
+| another pin of the cell | 0.92 um on one level, 0.875 um on a window level | both block vias keep the clearances above |
 
-- The threshold between 1.19 and 1.20 um is the probe rule above. From the via centre at y 2.10 um
-  that is 0.60 um of probe, 0.10 um of end extension and 0.21 um of Mn.b.
-- With access fixed but the Metal3 left in place, the router ran SET_B's and RESET_B's Metal2 down
-  through the cell's next Metal2 level to leave the band. These are the same kind of shorts as
-  jx_dfdiceff_1's Q before the redraw.
-- We read the 1.13 um gap as just too short. Metal3, like Metal2, has a least area of 0.144 um2 in
-  the platform's LEF, so a Via2 and Via3 stack needs 0.72 um of 0.20 um wire with Mn.b on both
-  sides.
-- With the 1.40 um gap, SET_B left through a Via2 and Via3 stack to Metal4 inside the cell. The
-  router put its Via2 0.18 um below the landing, 0.04 um from the Metal3 on level 2.
-- With the pins' own shapes in the PIN, SET_B's route joins its own level 5 Metal2 from above and
-  RESET_B's joins its own level 0 Metal2 from below, both outside the other nets' levels. GATE
-  has no Metal2 of its own. Its route ran Metal2 down through the other net's level 0 Metal2
-  (x 10.655..13.945 um). In this run placement put the latch at x 27.84 um.
+The window levels are those below the pin for tracks 1 and 2 and those above it for track 3.
+With levels 0 to 5 that is level 0 for a pin on track 1, levels 0 and 1 for track 2, and levels
+4 and 5 for track 3. The window reaches the band edge, so the block can also leave the pin on
+Metal2 alone. A pin is not placed where its window would leave another net's contact with no
+way up.
 
-## Rule for the cell abstract
-Two changes, both needed.
+With the rule, the committed floorplan of jx_dfdiceff_1 no longer routed: after 150 passes GS1,
+R1, XM1 and XM3 still shared nodes near x 62 to 72 um, away from every pin. We took a new order
+from the floorplan search with seed 4 (`python -m juxel.layout.floorplan jx_dfdiceff_1 --seed 4
+--iterations 40000`). It routes in 64 passes and keeps the sensitive pairs 5.06 um apart.
+jx_dicelat_1 routes with its old order.
 
-1. The LEF view puts a pin net's own Via1, Metal2 and Metal3 into the PIN's PORT, not OBS. No
-   geometry changes and no area is lost. In the run above this gave SET_B and RESET_B an access
-   point and a clean route.
-2. For a pin whose net has no Metal2 of its own, or none the block can reach from outside, the
-   router in juxel/layout/route.py keeps clear of the landing at grid point xg on level L. Each
-   distance is measured from the centre of another net's node, with its 0.145 um pad. The Via1
-   can land anywhere within 0.21 um of xg because the block's Metal2 pitch is 0.42 um.
+## Rule 2: a pin's own metal is in its PORT
+juxel/views/lef.py follows Via1 and Via2 from each signal pin's Metal1. The Metal1, Metal2,
+Metal3, Via1 and Via2 of that net go into the PIN's PORT. Everything else, cuts too, goes into OBS.
 
-| layer and levels | no other net's node closer to xg than | reason |
-|---|---|---|
-| Metal2, level L | 0.71 um (now 0.50) | Via1 pad anywhere on xg ± 0.21 um |
-| Metal2, levels L+1 and L+2, or L-1 and L-2 (one side, inside the band) | 0.665 um | the probe, 0.20 um wide, with its end extension |
-| Metal3, level L | 0.71 um on one side and 1.14 um on the other | Via2 and Via3 stack on the landing with 0.72 um of Metal3 for the least area |
+- Without it the pin's own Via1 pad blocks its W probe, as on SET_B above.
+- Without the cuts, the first clean route put a block Via1 0.125 um beside a cell Via1 of the same
+  net on RESET_B of two flip-flops. The kit's DRC gave 4 V1.a and 2 M2.c1 markers on the two
+  merged cuts. With the cuts in the LEF the router keeps V1.b.
+- Two pins on one piece of metal fail the LEF writer.
 
-The Metal2 pair in the second row is a placement-independent version of the threshold we
-measured. The Metal3 row follows from the 1.13 and 1.40 um gap runs, but we did not run it as
-written. The router's negotiation can still put the block's Via2 next to the landing (the 0.18 um
-shift above), so `make block` stays the test.
+## Check on the LEF
+juxel.views.access reads a LEF macro and applies the access model above at every 5 nm of one
+track pitch (84 offsets). A pin fails where no track inside it gives a Via1 whose cut keeps V1.b
+from every cell Via1, whose Metal2 pad keeps Mn.b from other nets' Metal2 and whose Metal1 pad
+keeps M1.b outside the pin, with one probe clear. The pins of a cell also need one access point
+each that keep the pads apart. tests/test_access.py runs it on the committed LEFs of all three
+cells.
 
-GATE and RESET_B needed site moves before the redraw. A geometric check of the four probes on lef/
-(a scratch script, not committed) finds GATE with only the W probe at six of the seven offsets and
-RESET_B with only E and W. With the rule no pin depends on the offset, so pin_access.tcl's moves
-should become unnecessary. We have not run that. Its comment gives the Metal2 pitch as 0.42 um,
-which is make_tracks.tcl's value and not the LEF's.
+- On the LEFs of d73b1be it fails SET_B and Q of jx_dicelat_1 at all 84 offsets, GATE and D at
+  two, and Q of jx_dfdiceff_1 at five. `make block` on those LEFs stopped at DRT-0073 on SET_B.
+- The model leaves out the off-track points the router may also try, and access through a pin's
+  Metal2. It is stricter than the router there, and `make block` stays the test.
 
-## Left alone
-- `make block` takes the LEF from lef/ and the GDS from build/gds. At db394ff `make cells` writes a
-  jx_dicelat_1 and a jx_dfdiceff_1 whose LEF differs from lef/, so the block's GDS and LEF do not
-  match.
-- block/config.mk stops detailed routing after iteration 6. In the 1.13 um gap run, iterations 7
-  to 10 removed neither of the last two markers. In the run with the pins' own shapes in the PIN,
-  GATE's short was still there after iteration 20.
+## The block
+block/ holds an 8-bit counter on eight jx_dfdiceff_1 with jx_setfilt_1 on its enable and
+jx_dicelat_1 on its top bit. The flow runs with the platform's own power grid, OR_SEED 1 and
+detailed routing stopped after iteration 6. No site moves are made for pin access.
+
+| run (2026-12-23, the cells of this change) | result |
+|---|---|
+| pin access | every pin of every instance, no DRT-0073 |
+| detailed routing | 29 violations after iteration 0, 2 after iteration 1, 0 after iteration 2 |
+| `make block` on 6 cores | 2 min 47 s wall, 7.7 core-min |
+| signoff routed check | DRC: no violation in the kit's KLayout deck. LVS: 1716 devices match. jx_setfilt_1, jx_dicelat_1 and jx_dfdiceff_1 as drawn now |
+
+CI runs `make block` before signoff, whose routed items for the cells not built yet stay in
+signoff/pending.
