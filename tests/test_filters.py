@@ -341,12 +341,12 @@ def test_live_clock_filter_rejects_and_passes_at_tt(magic, tmp_path):
         assert all(x[:2] == want for c in conds for x in got[c].values()), got
 
 
-# figures: bench dfdiceff --only filters at ss on Magic's netlist of 2ca3083, 2026-12-23
-# (docs/dfdiceff.md)
-SS_MISSES = {"CLK": "C2 from 2623 ps positive and 3204 ps negative",
-             "D": "D2 from 2590 ps positive and 3166 ps negative",
-             "SET_B": "S1 from 2749 ps positive and 3394 ps negative",
-             "RESET_B": "R1 from 2674 ps positive and 3279 ps negative"}
+# figures: bench dfdiceff --only filters at ss on Magic's netlist of 6bd2e90, 2026-12-23
+# (docs/dfdiceff.md); the output of each filter that passes last
+SS_MISSES = {"CLK": "C1 from 2627 ps positive and 3206 ps negative",
+             "D": "D1 from 2536 ps positive and 3108 ps negative",
+             "SET_B": "S1 from 2822 ps positive and 3466 ps negative",
+             "RESET_B": "R1 from 2660 ps positive and 3298 ps negative"}
 
 
 @pytest.mark.parametrize("pin", [pytest.param(pin, marks=pytest.mark.xfail(

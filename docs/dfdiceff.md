@@ -72,10 +72,11 @@ negative pulse of up to about 2.4 ns rejected at ss, i.e. a slower filter than j
 ## Layout (juxel/cells/jx_dfdiceff_1.py on juxel/layout/row.py and juxel/layout/route.py)
 A roomy routed row cell like jx_dicelat_1: 26 pieces (four filters, the phase and data gates of
 each half, the eight DICE node pieces). Their order and mirroring come from
-`python -m juxel.layout.floorplan jx_dfdiceff_1 --seed 3 --iterations 40000`, a simulated
+`python -m juxel.layout.floorplan jx_dfdiceff_1 --seed 4 --iterations 40000`, a simulated
 annealing from the pieces in name order. It scores the nets that must cross each column, strap
 columns heaviest, and keeps each sensitive pair's drain diffusions at least 2.3 um apart in x.
-The result was routed, then fixed in the generator.
+The result was routed, then fixed in the generator. The order of seed 3 that came before it did
+not route once the pins kept their Metal2 windows ("Block pin access", rule 1).
 
 Metal2 and Metal3 keep inside the template's upper_metal band (y 0.355 to 3.425 um), where a
 block's power grid drops its via stacks onto the rails. That leaves six levels each (y 0.84 to
@@ -101,39 +102,38 @@ Two router changes came with it:
   landing (M1.d) where no other net's Metal1 sits on its track within 0.50 um. Neither cell
   needs it today; other orders of the search did.
 
-Metal1, Metal2 and Metal3 go under OBS in the LEF (lef/jx_dfdiceff_1.lef). The Metal3 is now
-pieces along the cell, not eight whole-cell lines, but still a cost to a block's routing over
-rows of this cell, not measured yet (no block is built: signoff/pending brief:block).
+In the LEF (lef/jx_dfdiceff_1.lef) each pin's PORT holds its net's own metal and cuts, and the
+rest is under OBS. Every pin has an access point at each 5 nm track offset (juxel.views.access).
+The block of `make block` routes eight of these flip-flops clean ("Block pin access", "The
+block").
 
 Width: 115.20 um, 4.8 um more than the slice pitch (slice.pitch_um 110.4). The flip-flop alone
 does not leave room for the toggle and carry gates of jx_cntslice_1 in that pitch; the four
 filters take about 50 um of it (12.48 um each as pieces).
 
-Run: `make cells`, `signoff run signoff/juxel.toml --only drc,lvs,abutment,lef,pex` and
-`python -m juxel.benches.dfdiceff --corner tt --netlist build/pex/jx_dfdiceff_1.spice --only mid`
-on 2026-12-23 at 0220b45 (the band's layout).
+Run: `make cells` and the signoff run of 2026-12-23 on the tree of 6bd2e90 (the pins' Metal2
+windows, floorplan seed 4).
 
 | figure | value |
 |---|---|
-| width | 115.20 um (as before the band) |
-| router passes | 28 of 150 |
+| width | 115.20 um |
+| router passes | 64 of 150 |
 | signoff drc | no violation (the kit's KLayout deck) |
 | signoff lvs | 178 devices and 7 ports match, port order as the LEF's |
-| signoff pex | 186.3 fF of wiring, 26 % more than before the band |
-| signoff lef | every piece of metal under a PIN or OBS, 7 pins |
-| signoff abutment | no violation on 57 side-by-side junctions in 10 rows |
-| 800 ps CLK pulses in mid-phase, klayout-pex netlist, tt | 0 of 4 wrong |
+| signoff pex | 198.5 fF of wiring, 6.5 % more than the seed 3 floorplan in the band |
+| signoff abutment | no violation |
+| signoff spec dfdiceff_set_midphase | 0 wrong |
 
 ### Spacing of the sensitive pairs (juxel.hardening; rule 2.0 um, drain diffusion edge to edge)
-Run: `python -m juxel.hardening jx_dfdiceff_1` at 0220b45, 2026-12-23 (also signoff bench
+Run: `python -m juxel.hardening jx_dfdiceff_1` on 2026-12-23 at 6bd2e90 (also signoff bench
 hardening_ff, row dfdiceff_pair_spacing).
 
 | pair | distance |
 |---|---|
-| XM1 / XM3 | 5.150 um |
-| XM2 / XM4 | 6.945 um |
-| XS1 / XS3 | 5.385 um |
-| XS2 / XS4 | 6.945 um |
+| XM1 / XM3 | 5.405 um |
+| XM2 / XM4 | 5.475 um |
+| XS1 / XS3 | 5.405 um |
+| XS2 / XS4 | 4.760 um |
 
 The bench, Qcrit and Liberty figures below were taken on the layout before the band (signoff
 `--only drc,lvs,pex,lef,original,abutment` on 2026-12-23, 02:57 UTC); its
@@ -147,10 +147,11 @@ flip-flop that does not capture fails the run.
 
 | CLK to Q (ps) | -40 C | -25 C | -10 C | 25 C | 125 C | -40 C over 125 C |
 |---|---|---|---|---|---|---|
-| jx_dfdiceff_1 | 3146.8 | 3200.3 | 3257.5 | 3413.2 | 3914.5 | 0.804 |
+| jx_dfdiceff_1 | 3018.2 | 3075.3 | 3136.9 | 3288.6 | 3754.7 | 0.804 |
 | sg13g2_dfrbp_1 | 392.3 | 392.1 | 391.8 | 389.8 | 376.6 | 1.042 |
 
-Runs: jx_dfdiceff_1 in the signoff run of 2026-12-23 on a64b198 (Magic's netlist, bench cold);
+Runs: jx_dfdiceff_1 by `python -m juxel.benches.cold --netlists build/extracted` on 2026-12-23 at
+6bd2e90 (Magic's netlist; the signoff run there gave the same ratio);
 sg13g2_dfrbp_1 by `python -m juxel.benches.cold --kit` on 2026-12-23 at 35e5800.
 
 - The CLK filter's long-L chain dominates the delay and is faster cold, so the ratio is below 1.
@@ -283,11 +284,23 @@ in 96 ngspice sessions). Widths in ps, rejection / pass:
 | R1 | 1495 / 1542 | 1943 / 2053 | 2512 / 2585 | 3021 / 3183 | 1010 / 1045 | 1343 / 1418 |
 | R2 | 1488 / 1535 | 1931 / 2034 | 2501 / 2576 | 3007 / 3157 | 1005 / 1041 | 1336 / 1404 |
 
-After the redraw inside the upper_metal band and the narrower written-node NMOS, the same run at
-ss on Magic's netlist of 2ca3083 (2026-12-23, `--corner ss ... --jobs 2`, 15:51 to 15:56 UTC)
-gave, pass width positive / negative: C1 2618 / 3185, C2 2623 / 3204, D1 2583 / 3143, D2 2590 /
-3166, S1 2749 / 3394, S2 2712 / 3293, R1 2674 / 3279, R2 2670 / 3263. The least rejection there
-is 2512.5 ps and filter_pass_ok is still 0. The tt and ff columns above were not run again.
+We ran ss again on today's layout, with the pins' Metal2 windows and the seed 4 floorplan. The
+command was `--corner ss ... --dir build/benches/filters_ss` on Magic's netlist of 6bd2e90,
+2026-12-23 20:05 to 20:13 UTC, one session at a time, 455 s. Rejection / pass, ps:
+
+| output | ss positive | ss negative |
+|---|---|---|
+| C1 | 2562 / 2627 | 3080 / 3206 |
+| C2 | 2548 / 2613 | 3061 / 3183 |
+| D1 | 2473 / 2536 | 2993 / 3108 |
+| D2 | 2459 / 2524 | 2970 / 3082 |
+| S1 | 2740 / 2822 | 3281 / 3466 |
+| S2 | 2726 / 2803 | 3258 / 3429 |
+| R1 | 2583 / 2660 | 3115 / 3298 |
+| R2 | 2566 / 2639 | 3094 / 3253 |
+
+The least rejection there is 2458.6 ps and filter_pass_ok is still 0. The tt and ff columns of
+the first table were not run again.
 
 - Rejection, judged on the lesser width: every output rejects 800 ps of both polarities at every
   corner (filter_reject_ok = 1). The least rejection is C1 and C2 positive at ff, 25 % above
@@ -307,6 +320,9 @@ is 2512.5 ps and filter_pass_ok is still 0. The tt and ff columns above were not
   does not run this part.
 
 ## Liberty figures (lib/juxel_CORNER.lib, `make lib`'s characteriser)
+The table below is of the layout before the band. The datasheet (datasheets/jx_dfdiceff_1.md) holds
+the figures of today's lib/.
+
 Run: `make lib` on the netlists of `signoff extract` (Magic), 2026-12-23 10:05 UTC, the cell
 with SXi slave data gates; CI's stage lib makes the same files again and [[rebuilt]] holds
 lib/ to them. At slew 0.3294 ns and load 0.0234 pF; setup and hold scalar (50 ps edges), D

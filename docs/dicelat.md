@@ -53,31 +53,31 @@ block's power grid drops its via stacks onto the rails with a 0.29 um pad on eve
 this band the cell also used Metal2 levels at y 0.42 and 3.36 um, which such pads would have met
 closer than Mn.b.
 
-Pins: GATE, SET_B, RESET_B, D, Q on Metal1 with a Via1 landing on the 0.48 um grid, and no cell
-Metal2 node on its track within 0.50 um (centre to centre), so a 0.29 x 0.20 um Metal2 pad on the
-landing keeps Mn.b (a taller pad is not provided for). Metal2 and Metal3 are under OBS in the LEF
-(lef/jx_dicelat_1.lef).
+Pins: GATE, SET_B, RESET_B, D and Q on Metal1, each over a grid point of the 0.48 um grid. The
+router keeps a Metal2 window over each pin for the block's Via1 and a way out of the band ("Block
+pin access", rule 1). In the LEF a pin's PORT holds its net's own Metal1, Metal2, Metal3, Via1 and
+Via2, and the rest is under OBS (rule 2). The pins have an access point at every 5 nm track offset
+(juxel.views.access, tests/test_access.py).
 
-Run: `make cells` and `signoff run signoff/juxel.toml --only drc,lvs,abutment,lef,pex` on
-2026-12-23 at 0220b45.
+Run: `make cells` and the signoff run of 2026-12-23 on 6bd2e90 (the pins' Metal2 windows).
 
 | figure | value |
 |---|---|
-| width | 30.24 um (as before the band) |
-| router passes | 6 of 150 |
+| width | 30.24 um |
+| router passes | 7 of 150 |
 | signoff drc | no violation (the kit's KLayout deck) |
 | signoff lvs | 46 devices and 7 ports match, port order as the LEF's |
-| signoff pex | 38.03 fF of wiring |
-| least gap from a pin's Metal2 pad to the cell's Metal2 | 0.22 um (GATE, SET_B, RESET_B, Q) |
+| signoff pex | 39.81 fF of wiring |
+| signoff routed | the block's DRC and LVS clean with this cell in it |
 
 ### Spacing of the sensitive pairs (juxel.hardening; rule 2.0 um, drain diffusion edge to edge)
-Run: `python -m juxel.hardening jx_dicelat_1` on the build of 2026-12-22, and at 0220b45 on
-2026-12-23 with the same distances (also signoff bench hardening, row dicelat_pair_spacing).
+Run: `python -m juxel.hardening jx_dicelat_1` on 2026-12-23 at 6bd2e90 (also signoff bench
+hardening, row dicelat_pair_spacing).
 
 | pair | distance |
 |---|---|
-| X1 / X3 | 6.375 um |
-| X2 / X4 | 6.230 um |
+| X1 / X3 | 6.395 um |
+| X2 / X4 | 6.270 um |
 
 ## Write at the slow corner from -40 C to 125 C (bench cold)
 The write is a ratioed fight between a writer and the written node's own DICE devices, and
@@ -88,10 +88,11 @@ the two edges, with Q into 10 fF. A latch not written by the end of a pulse fail
 
 | GATE to Q (ps) | -40 C | -25 C | -10 C | 25 C | 125 C | -40 C over 125 C |
 |---|---|---|---|---|---|---|
-| jx_dicelat_1 | 894.9 | 884.9 | 873.6 | 844.0 | 786.4 | 1.138 |
+| jx_dicelat_1 | 979.6 | 967.5 | 954.5 | 921.5 | 827.9 | 1.183 |
 | sg13g2_dlhq_1 | 356.5 | 355.7 | 355.1 | 354.5 | 354.0 | 1.007 |
 
-Runs: jx_dicelat_1 in the signoff run of 2026-12-23 on a64b198 (Magic's netlist, bench cold);
+Runs: jx_dicelat_1 by `python -m juxel.benches.cold --netlists build/extracted` on 2026-12-23 at
+6bd2e90 (Magic's netlist; the signoff run there gave the same ratio);
 sg13g2_dlhq_1 by `python -m juxel.benches.cold --kit` on 2026-12-23 at 35e5800 (the kit cell
 extracted by juxel.extract).
 
@@ -105,7 +106,8 @@ extracted by juxel.extract).
   all with CLK high and Q = 1, where a pulled-down XM1 must be restored by its weak PMOS while XM2
   rises (signoff run of 2026-12-23 on 35e5800). A longer L instead of a narrower W gave 1.28 at
   l_xw 1.2 um on the schematic, past the row.
-- The SEU rows of both cells hold with these widths at tt, ss and ff (signoff run on a64b198).
+- The SEU rows of both cells hold with these widths at tt, ss and ff (signoff runs on a64b198 and
+  on 6bd2e90).
   The tables below are of the earlier sizing and layout (wn_xw 0.30 um).
 
 ## Figures after extraction, beside sg13g2_dlhq_1 in the same bench
