@@ -6,7 +6,7 @@ yet; such rows stay open, and the part's items stand in signoff/pending.
 
 | DR | finding, in short | shown by | state |
 |---|---|---|---|
-| 1 | the routed block must place jx_cntslice_1 as row cells; dont_touch / dont_use | block/ (not built) | open: brief:block, juxel:routed:* |
+| 1 | the routed block must place jx_cntslice_1 as row cells; dont_touch / dont_use | block/ holds jx_dfdiceff_1, jx_dicelat_1 and jx_setfilt_1 as instantiated row cells, kept from synthesis and repair by DONT_USE_CELLS and dont_touch.tcl; `make block` runs in CI and signoff's routed check passes DRC and LVS on it; jx_cntslice_1 is not built | open: brief:block, juxel:routed:jx_cntslice_1 |
 | 2 | a loop-changed size must reach the CDL; nothing read back from layout | tests/test_sizing.py: a changed sizing.yaml gives the changed .param in the generated sizing.param, the resolved CDL and the generated GDS's device width, with no layout in the folder; test_committed_param_is_current holds the committed cells/jx_setfilt_1/sizing.param to start.yaml; signoff lvs of jx_setfilt_1 reads the sizes through the CDL's .include | closed for jx_setfilt_1 (CI run on main) |
 | 3 | the specify block must be written from lib/juxel_tt.lib | juxel.views.verilog writes cells/CELL/CELL.v's specify block from lib/juxel_tt.lib (path delays at the middle grid point, $setuphold from the scalar constraints); `make cells` writes build/verilog/CELL.v and [[rebuilt]] holds the committed file equal to it; signoff liberty's "specify" item (each delay and limit within its table's range) passed for both cells (docs/liberty.md, Runs); tests/test_views.py (numbers within the tables, ports against Liberty's pins, iverilog compiles) | closed for jx_setfilt_1 and jx_dicelat_1 |
 | 4 | Qcrit is not 1/2 C V; the injection source is checked on a bare capacitor | tests/test_crosscheck.py test_qcrit_cv (bare 10 fF, 30 fC, both polarities, dV = Q/C within 5 %); the bisection alone on a stub (tests/test_inject.py); bench dicelat prints 1/2 C V beside Qcrit as text only (docs/dicelat.md) | closed for jx_dicelat_1 |
