@@ -249,10 +249,7 @@ class Routing:
         o = self.hard.get(nd)
         if o is not None and o != net:
             return True
-        if nd[0] == 2:
-            if self.m2_keepout.get((nd[2], nd[1]), set()) - {net}:
-                return True
-        return False
+        return nd[0] == 2 and bool(self.m2_keepout.get((nd[2], nd[1]), set()) - {net})
 
     def _crosses_window(self, nd, nb, net):
         """True when a Metal2 run from nd to nb on one level passes over another net's pin window
@@ -451,7 +448,6 @@ class Routing:
                 hist[nd] = hist.get(nd, 0.0) + HIST_INC
             pres = min(pres * PRES_MUL, 1e4)
         else:
-            self.contested = {nd: sorted(occ[nd]) for nd in bad}
             nets_bad = sorted({n for nd in bad for n in occ[nd]})
             raise RouteError(f"still contested after {PASSES} passes: {', '.join(nets_bad)}")
         self.passes = it + 1

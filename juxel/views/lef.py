@@ -57,6 +57,15 @@ def _shape_lines(poly, dbu):
     return [f"POLYGON {pts} ;"]
 
 
+def _layer_lines(regions, indent, dbu):
+    out = []
+    for name, r in regions.items():
+        if not r.is_empty():
+            out.append(f"{indent}LAYER {name} ;")
+            out += [f"{indent}  {s}" for p in r.each() for s in _shape_lines(p, dbu)]
+    return out
+
+
 def _net_metal(start, m1, m2, m3, v1, v2):
     """Merged Metal1, Metal2 and Metal3 joined to start through Via1 and Via2. The block's router
     counts every OBS shape as another net's, so a pin's own Metal2 in OBS would block its access."""
@@ -130,23 +139,11 @@ def lef_text(gds, cell, cdl):
         out += [f"  PIN {n}", f"    DIRECTION {dirs[n]} ;", f"    USE {use} ;"]
         if use != "SIGNAL":
             out.append("    SHAPE ABUTMENT ;")
-        out.append("    PORT")
-        for name, r in port.items():
-            if r.is_empty():
-                continue
-            out.append(f"      LAYER {name} ;")
-            out += [f"        {s}" for p in r.each() for s in _shape_lines(p, dbu)]
-        out += ["    END", f"  END {n}"]
+        out += ["    PORT"] + _layer_lines(port, "      ", dbu) + ["    END", f"  END {n}"]
     obs = {"Metal1": m1 - used["Metal1"], "Via1": v1 - used["Via1"], "Metal2": m2 - used["Metal2"],
            "Via2": v2 - used["Via2"], "Metal3": m3 - used["Metal3"]}
     if any(not r.is_empty() for r in obs.values()):
-        out.append("  OBS")
-        for name, r in obs.items():
-            if r.is_empty():
-                continue
-            out.append(f"    LAYER {name} ;")
-            out += [f"      {s}" for p in r.each() for s in _shape_lines(p, dbu)]
-        out.append("  END")
+        out += ["  OBS"] + _layer_lines(obs, "    ", dbu) + ["  END"]
     out.append(f"END {cell}")
     return "\n".join(out) + "\n"
 
