@@ -1,5 +1,5 @@
 """Liberty of the built cells from our own ngspice runs on the netlists of `signoff extract`
-(docs/liberty.md)."""
+(doc/liberty.md)."""
 import argparse
 import concurrent.futures
 import json
@@ -42,7 +42,7 @@ TMAX_LEAK = 5e-9
 TMAX_BISECT = 200e-12
 # After the header's reltol 1e-4: edge runs at 3e-4 keep delays within 0.2 % and output slews within
 # 2.8 % or 1.2 ps of 1e-4 with 20 ps steps (jx_dfdiceff_1 at tt, runs CLK 1 and SET_B 0 of
-# docs/liberty.md); 1e-3 put light-load slews 11 % off. Constraint and leakage runs only decide
+# doc/liberty.md); 1e-3 put light-load slews 11 % off. Constraint and leakage runs only decide
 # levels and take 1e-3. Gear, not trapezoidal: the latter rings in the supply current.
 OPTIONS = ".option reltol=3e-4 method=gear chgtol=1e-16"
 OPTIONS_LEVELS = ".option reltol=1e-3 method=gear chgtol=1e-16"

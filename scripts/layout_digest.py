@@ -124,7 +124,7 @@ def cell_lines(cell, sizing_yaml=None):
 
 def fixture_text(cell, lines, sizing_yaml=None):
     src = f" --sizing {sizing_yaml}" if sizing_yaml else ""
-    fx = f"tests/fixtures/{cell}.layout.sha256"
+    fx = f"tests/cases/{cell}.layout.sha256"
     head = (f"{HEAD} from juxel.cells.{cell} and {sizing_yaml or f'cells/{cell}/start.yaml'}: "
             f"regenerate with `.venv/bin/python scripts/layout_digest.py {cell}{src} --write {fx}`")
     return "\n".join([head] + lines) + "\n"

@@ -709,7 +709,7 @@ def _ff_result(arcs=None):
                                             ("hold", 1, -1.2e-10), ("hold", 0, -0.9e-10))]}
 
 
-FIXLEF = ROOT / "tests" / "fixtures" / "dfdiceff"
+FIXLEF = ROOT / "tests" / "cases" / "dfdiceff"
 
 
 def test_ff_liberty_writer(tmp_path):

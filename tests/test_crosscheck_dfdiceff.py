@@ -3,7 +3,7 @@ takes from the bench and does not simulate again) against a second simulation: t
 Liberty lib/juxel_tt.lib, written by juxel.characterise from its own ngspice runs on the same
 extracted netlist, read through juxel.views.liberty.
 
-Bench figures: tests/fixtures/dfdiceff_bench_tt.txt (generated; its first lines name the run).
+Bench figures: tests/cases/dfdiceff_bench_tt.txt (generated; its first lines name the run).
 The bench's edges are 100 ps ramps (0-100 %), i.e. a 60 ps Liberty slew (20-80 %), and Q loads
 10 fF: the Liberty tables are interpolated there (Table.lookup, bilinear inside the grid).
   clock-to-Q   cell_rise / cell_fall of the rising_edge arc CLK -> Q against clk_q_rise_ps /
@@ -35,7 +35,7 @@ from juxel.views import liberty as L
 
 ROOT = Path(__file__).resolve().parent.parent
 LIB = ROOT / "lib" / "juxel_tt.lib"
-BENCH = ROOT / "tests" / "fixtures" / "dfdiceff_bench_tt.txt"
+BENCH = ROOT / "tests" / "cases" / "dfdiceff_bench_tt.txt"
 CELL = "jx_dfdiceff_1"
 SLEW_NS, LOAD_PF, VDD = 0.06, 0.010, 1.20
 TOL_Q, TOL_E, TOL_C = 0.01, 0.15, 0.10

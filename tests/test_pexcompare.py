@@ -233,7 +233,7 @@ def test_total_bound_edges(ratio, ok):
 
 
 def test_built_cells_against_magic(tmp_path):
-    """The bound 0.55 to 0.95 holds the totals measured on 2026-12-23 (0.70 to 0.81, docs/liberty.md,
+    """The bound 0.55 to 0.95 holds the totals measured on 2026-12-23 (0.70 to 0.81, doc/liberty.md,
     "klayout-pex against Magic") with 0.14 of drift either side, yet fails a netlist whose
     capacitance halves or doubles."""
     signoff = shutil.which("signoff")

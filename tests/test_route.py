@@ -5,7 +5,7 @@ three middle-band tracks), on small routed cells drawn in tmp_path with klayout.
   * a few of the kit's rules measured with klayout.db (M1.b, Mn.b, Gat.b, M1.d, Mn.d);
   * jx_dicelat_1 from cells/jx_dicelat_1/start.yaml through the kit's KLayout DRC deck (about
     20 s; no marker deselects it, so `make test` runs it);
-  * the jx_setfilt_1 layout digest against tests/fixtures/jx_setfilt_1.layout.sha256
+  * the jx_setfilt_1 layout digest against tests/cases/jx_setfilt_1.layout.sha256
     (scripts/layout_digest.py).
 Each check written here (connectivity, rule measures, pin clearance, DRC report reading, layout
 digest) has a case just past its limit or a broken drawing, and a missing or garbled input."""
@@ -27,7 +27,7 @@ from juxel.layout.route import RouteError
 from juxel.layout.row import C, G, M, Cell, TRACK_Y, Y_N0, Y_P1
 
 ROOT = Path(__file__).resolve().parent.parent
-FIXTURE = ROOT / "tests" / "fixtures" / "jx_setfilt_1.layout.sha256"
+FIXTURE = ROOT / "tests" / "cases" / "jx_setfilt_1.layout.sha256"
 _spec = importlib.util.spec_from_file_location("layout_digest", ROOT / "scripts" / "layout_digest.py")
 LD = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(LD)

@@ -140,7 +140,7 @@ The bench, Qcrit and Liberty figures below were taken on the layout before the b
 extra wiring will move them until the next `make lib` and bench runs.
 
 ## Write at the slow corner from -40 C to 125 C (bench cold)
-The DICE latches of the flip-flop take jx_dicelat_1's written-node widths (docs/dicelat.md, "Write
+The DICE latches of the flip-flop take jx_dicelat_1's written-node widths (doc/dicelat.md, "Write
 at the slow corner from -40 C to 125 C"). Bench cold runs the clean run of bench dfdiceff at the
 spec's clock at each temperature (ss, 1.08 V) and takes CLK rising to Q, the worse edge; a
 flip-flop that does not capture fails the run.
@@ -336,10 +336,10 @@ rising / falling:
 
 The kit's sg13g2_dfrbp_1 at the same point is in its datasheet's kit column
 (datasheets/jx_dfdiceff_1.md). Cost: 347 / 338 / 352 core-seconds at tt / ss / ff for this cell,
-18.9 core-minutes and 2.5 min wall for the three cells on 8 workers (docs/liberty.md, "Runs").
+18.9 core-minutes and 2.5 min wall for the three cells on 8 workers (doc/liberty.md, "Runs").
 
 Cross-check (tests/test_crosscheck_dfdiceff.py, second simulation): the bench's clock-to-Q and
-clock energy at tt on Magic's netlist (tests/fixtures/dfdiceff_bench_tt.txt: 2344.5 / 2097.5 ps,
+clock energy at tt on Magic's netlist (tests/cases/dfdiceff_bench_tt.txt: 2344.5 / 2097.5 ps,
 VDD part of the clock cycles 244.3 / 238.2 fJ) against the Liberty at 60 ps and 10 fF, and the
 CLK source's energy against C_CLK x VDD^2: within 5 %, 15 % and 10 %. The same test module
 also runs the bench's clean run live at tt on Magic's netlist of the current cell (`signoff

@@ -55,7 +55,7 @@ same netlists every signoff check simulates.
 - Not written: recovery and removal of SET_B and RESET_B against GATE, and minimum pulse widths
   (signoff does not ask for them; its arcs check would simulate them if present). jx_setfilt_1 is
   written as a buffer (Y = A): Liberty has no form for its rejection of short pulses; the
-  rejection width is in docs/setfilt.md and the spec rows.
+  rejection width is in doc/setfilt.md and the spec rows.
 - Every figure is of the typical extraction: Magic's netlist has no res/cap corners (as for
   every bench of the project).
 - Hazards: an input edge that should leave the output but moves it more than 10 % of the swing
@@ -120,7 +120,7 @@ each, and runs them side by side on `make lib`'s JOBS workers (default nproc).
   steps on two of jx_dfdiceff_1's runs at tt (CLK at 23.4 fF, SET_B at 1 fF; one-off runs of
   2026-12-23 on Magic's netlist, decks not kept): delays within 0.21 %, slews within 2.8 % or
   1.2 ps, energies within 0.6 % but for two SET_B toggles near the preset hazard of the cell as
-  it then was (docs/dfdiceff.md). At 1e-3
+  it then was (doc/dfdiceff.md). At 1e-3
   the light-load slews were 11 % off (4.6 ps), beyond the 5 % or 2 ps that signoff's arcs allows.
   The trapezoidal method rang in the supply current (+-7 uA), so gear it is.
 
@@ -138,7 +138,7 @@ each, and runs them side by side on `make lib`'s JOBS workers (default nproc).
 - Budget: 3 core-minutes a flip-flop corner is unmet. jx_dfdiceff_1 takes 5.6 to 5.9. Its
   four edge jobs at the lightest load (walks of 69 to 105 edges) and its two constraint jobs
   (4 searches, 34 trials each) are most of it. The whole stays within the wall budgets: 2.5 min
-  on 8 cores (10 min allowed), and CI's two-core figure is in docs/review.md, DR-14.
+  on 8 cores (10 min allowed), and CI's two-core figure is in doc/review.md, DR-14.
 - Two runs of one source give equal files: `make lib` of 09:45 to 09:48 UTC (committed as
   c070b48's lib/) and, at c070b48, `python -m juxel.characterise --jobs 5 --out /tmp/lib2` on
   the same netlists, held to cores 2 to 7, 09:57 to 10:01 UTC: tt, ss and ff byte-equal (cmp).
@@ -146,7 +146,7 @@ each, and runs them side by side on `make lib`'s JOBS workers (default nproc).
 - signoff, `signoff run signoff/juxel.toml --only logic,liberty,arcs,rebuilt` on the files of
   09:45 UTC (jx_setfilt_1 at 1.31 um, jx_dfdiceff_1 with SBNi gates): every item of the three
   built cells passed at tt, ss and ff (rebuilt 9 of 9, arcs 207 of 234 with the 27 others open
-  for cells not built). CI's run on the committed files: docs/review.md, LR-5.
+  for cells not built). CI's run on the committed files: doc/review.md, LR-5.
 - Earlier, on the klayout-pex netlist with one ngspice session a cell and corner, `make lib`
   took 200.9 core-minutes and 62.1 min wall (2026-12-23 02:45 to 03:47 UTC).
 
@@ -177,7 +177,7 @@ each, and runs them side by side on `make lib`'s JOBS workers (default nproc).
   fall delays at the middle point differ by more than 6 %: test_setfilt_rise_fall_apart). On a
   copy, 2026-12-23: "cell_rise 1.653e-09 s, second simulation 1.523e-09 s".
 - Cross-check of the flip-flop (tests/test_crosscheck_dfdiceff.py): bench dfdiceff's clock-to-Q
-  and clock energy on Magic's netlist at tt (tests/fixtures/dfdiceff_bench_tt.txt, generated,
+  and clock energy on Magic's netlist at tt (tests/cases/dfdiceff_bench_tt.txt, generated,
   its first lines name the run) against lib/juxel_tt.lib, within 5 % and 15 %, and the CLK
   source's energy against C_CLK x VDD^2 within 10 %.
 - Cross-check kit_clk_q (tests/test_crosscheck.py test_kit_clk_q): the kit latch sg13g2_dlhq_1,
@@ -191,7 +191,7 @@ each, and runs them side by side on `make lib`'s JOBS workers (default nproc).
 - test_dfdiceff_preset_while_set_holds_q: SET_B asserted a second time with Q = 1, D = 0, CLK =
   0 must leave Q within 10 % of VDD on Magic's netlist at tt. This characterisation found Q
   falling to 0 V there (hazards at tt, ss and ff, 09:48 UTC); the cell's slave data gates now
-  take SXi (docs/dfdiceff.md, "Circuit"), and the test failed on the earlier cell.
+  take SXi (doc/dfdiceff.md, "Circuit"), and the test failed on the earlier cell.
 
 ## klayout-pex against Magic
 We extract every cell twice. klayout-pex 2.5D writes build/pex/CELL.spice for the loop, and Magic,

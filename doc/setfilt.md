@@ -36,7 +36,7 @@ setfilt --corner ff,ss,tt`, 2026-12-23, commit 2bfb1c3 with l_dly edited. Widths
   840 ps, and leaves the widest ss rejection 253 ps under the 2400 ps pulse that must pass.
 - The earlier choice, 1.25 um, was made on the klayout-pex netlist (ff 851 ps). On Magic's
   netlist it gives 794.5 ps at ff, below the 800 ps row. klayout-pex finds about 81 % of
-  Magic's capacitance on this cell (docs/liberty.md, "klayout-pex against Magic"), yet the
+  Magic's capacitance on this cell (doc/liberty.md, "klayout-pex against Magic"), yet the
   filter is faster on Magic's netlist.
 - The cell stays 8.64 um wide up to l_dly 1.35 um; at 1.37 um it grows to 9.12 um.
 - The loop's 1-D search of L is not built (brief:loop).
@@ -68,6 +68,6 @@ l_dly 1.31 um, 2026-12-23; a second run gave the same figures)
   1871 / 1962 ps (tt and ff ratios 1.12 to 1.22).
 
 ## Not done
-Antenna rules are not run by signoff. Liberty, Verilog model and datasheet: docs/liberty.md (the
+Antenna rules are not run by signoff. Liberty, Verilog model and datasheet: doc/liberty.md (the
 Liberty writes the filter as a buffer, A to Y about 1.4 to 1.6 ns at tt; it has no form for the
 rejection of short pulses).

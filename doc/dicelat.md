@@ -113,7 +113,7 @@ extracted by juxel.extract).
 ## Figures after extraction, beside sg13g2_dlhq_1 in the same bench
 Bench juxel/benches/dicelat.py (signoff bench dicelat). Both cells after extraction by the
 project's klayout-pex flow (the kit cell from the kit's GDS and CDL). Under signoff the bench
-now runs on Magic's netlist from `signoff extract`; CI's run of it is in docs/review.md, LR-5. Q loads 10 fF; input edges
+now runs on Magic's netlist from `signoff extract`; CI's run of it is in doc/review.md, LR-5. Q loads 10 fF; input edges
 100 ps (0-100 %). Write energy: charge from VDD over one 1 ns GATE pulse that writes a new value,
 worse of writing 1 and 0, leakage in the 4.1 ns window included, energy of the ideal input sources
 not counted. Injection: double-exponential current (tau 20 / 200 ps), charges 10, 30, 100, 300,
@@ -170,7 +170,7 @@ Smallest list charge that flips the cell, then 8 bisection steps; "> 1000" when 
 - Smaller charges that do not move their net past VDD/2 (a net its driver holds) are counted
   (seu_unmoved: 57, 40, 78 of 230 at tt, ss, ff) and are no failure; every net must move past
   VDD/2 at 1000 fC, else the run fails.
-- Liberty, Verilog model and datasheet: docs/liberty.md (signoff logic, liberty and arcs pass at
+- Liberty, Verilog model and datasheet: doc/liberty.md (signoff logic, liberty and arcs pass at
   tt, ss and ff). Setup and hold there are scalar, at 50 ps edges; recovery, removal and pulse
   widths are not characterised.
 - Area and speed: 3.7 times the kit latch's area and about three times its delay; the sizing is
