@@ -17,10 +17,19 @@ setup: .venv/.juxel-stamp
 
 # GDS, extracted netlist and LEF of every cell built so far, into build/ (nothing committed is
 # touched: `make views` copies the LEF and sizing.param into the repository).
+# one cell a job, side by side; `make cells` always builds, `make test` only what is stale
+CELL_SOURCES := $(shell find juxel -name '*.py' -not -path '*/__pycache__/*') spec/template.yaml \
+                lib/juxel_tt.lib
+STAMPS := $(addprefix build/stamp/,$(CELLS))
 cells: setup
-	$(PY) -m juxel cells $(CELLS)
-	@for c in $(CELLS); do $(PY) -m juxel.views.verilog $$c --lib lib/juxel_tt.lib \
-	  --out build/verilog/$$c.v || exit 1; done
+	rm -f $(STAMPS)
+	$(MAKE) --no-print-directory -j$(JOBS) $(STAMPS)
+
+.SECONDEXPANSION:
+build/stamp/%: $(CELL_SOURCES) $$(wildcard cells/$$*/*) | setup
+	$(PY) -m juxel cells $*
+	$(PY) -m juxel.views.verilog $* --lib lib/juxel_tt.lib --out build/verilog/$*.v
+	@mkdir -p build/stamp && touch $@
 pex: cells
 
 # views: the LEF and sizing.param, the Liberty of `make lib` (build/lib/juxel_CORNER.lib to lib/),
@@ -71,8 +80,9 @@ kit-dfdiceff: setup
 	for c in tt ss ff; do $(PY) -m juxel.benches.dfdiceff --kit --corner $$c \
 	  --dir build/benches/dfdiceff/kit_$$c > build/benches/dfdiceff/kit_$$c.txt || exit 1; done
 
-test: setup cells
-	$(PY) -m pytest -q -rxX -p no:cacheprovider tests
+test: setup
+	$(MAKE) --no-print-directory -j$(JOBS) $(STAMPS)
+	$(PY) -m pytest -q -rxX -p no:cacheprovider -n $(JOBS) tests
 
 clean:
-	rm -rf build/gds build/pex build/lef build/cells build/extract build/runs build/signoff $(BLOCK_WORK)
+	rm -rf build/stamp build/gds build/pex build/lef build/cells build/extract build/runs build/signoff $(BLOCK_WORK)

@@ -50,12 +50,12 @@ rm -f "$STAMP"
 "$UV" venv --quiet --allow-existing --python "$PY312" "$VENV"
 export VIRTUAL_ENV="$VENV"
 # Only what the project imports or runs: klayout (klayout.db), klayout-pex (kpex), pyyaml, pytest,
-# numpy, matplotlib (the datasheet PDF); klayout and klayout-pex at the versions of pyproject.toml
-# (the committed runs' versions).
-"$UV" pip install --python "$VENV/bin/python" klayout==0.30.12 klayout-pex==0.6.12 pyyaml pytest numpy matplotlib
+# pytest-xdist (make test's workers), numpy, matplotlib (the datasheet PDF); klayout and klayout-pex
+# at the versions of pyproject.toml (the committed runs' versions).
+"$UV" pip install --python "$VENV/bin/python" klayout==0.30.12 klayout-pex==0.6.12 pyyaml pytest pytest-xdist numpy matplotlib
 "$UV" pip install --python "$VENV/bin/python" --no-deps -e .
 
-"$VENV/bin/python" -c 'import klayout.db, juxel, yaml, pytest, matplotlib.backends.backend_pdf'
+"$VENV/bin/python" -c 'import klayout.db, juxel, yaml, pytest, xdist, matplotlib.backends.backend_pdf'
 test -x "$VENV/bin/kpex" || { echo "setup-venv: kpex not found in .venv/bin" >&2; exit 1; }
 
 echo "$want" > "$STAMP"

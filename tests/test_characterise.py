@@ -445,7 +445,9 @@ def magic_netlists(folder, *cells):
     for c in cells:
         if not (ROOT / "build" / "gds" / f"{c}.gds").is_file():
             pytest.fail(f"no build/gds/{c}.gds: `make test` builds the cells first (make cells)")
-    r = subprocess.run([signoff, "extract", "signoff/juxel.toml", *cells, "--to", str(folder)],
+    # own work folder: parallel workers must not share build/signoff
+    r = subprocess.run([signoff, "extract", "signoff/juxel.toml", *cells, "--to", str(folder),
+                        "--out", str(folder / "work"), "-j", "1"],
                        cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     return folder

@@ -304,7 +304,7 @@ def magic(tmp_path_factory):
         pytest.fail("no build/gds/jx_dfdiceff_1.gds: `make test` builds the cells first (make cells)")
     folder = tmp_path_factory.mktemp("magic")
     r = subprocess.run([signoff, "extract", "signoff/juxel.toml", "jx_dfdiceff_1", "--to",
-                        str(folder)], cwd=ROOT, capture_output=True, text=True)
+                        str(folder), "--out", str(folder / "work"), "-j", "1"], cwd=ROOT, capture_output=True, text=True)
     if r.returncode != 0 or not (folder / "jx_dfdiceff_1.spice").is_file():
         pytest.fail(f"signoff extract failed: {r.stdout}{r.stderr}")
     return folder / "jx_dfdiceff_1.spice"

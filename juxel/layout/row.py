@@ -370,5 +370,8 @@ def write(cell, path):
     layout = db.Layout()
     layout.dbu = DBU
     draw(cell, layout)
-    layout.write(str(path))
+    # no timestamps, so a build of the same source is byte-equal
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
     return cell.width
