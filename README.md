@@ -60,11 +60,12 @@ A user's spec: `make loop SPEC=my.yaml` works in build/runs/RUN/ and never write
     signoff/     juxel.toml (this project's configuration), juxel.limits.toml (locked), pending
     block/       the routed block: config.mk, juxel_block.v, constraint.sdc, dont_touch.tcl
     tests/       pytest; tests/faults/*.patch (deliberate test bugs for signoff's faults check)
-    doc/         review.md (the design-review table), setfilt.md, dicelat.md, dfdiceff.md (cell figures),
+    doc/         the one documentation folder: setfilt.md, dicelat.md, dfdiceff.md (cell notes),
                  liberty.md (characterisation, Verilog models, datasheets), block-pin-access.md
-                 (the pin rule of the cell abstract)
+                 (the pin rule of the cell abstract), design_review.rst (the design-review table:
+                 every review finding with its severity, fix, covering test and state)
+    benches/     review/ (the ngspice deck of the design-review table's case 4)
     scripts/     setup-venv.sh, layout_digest.py (the setfilt layout fixture's generator)
-    doc/         design_review.rst (cases of the second review)
     .ci/run      CI: installs, runs `make test`, `make cells`, `make lib`, `make block`, `make signoff`;
                  prints pending
 

@@ -113,7 +113,7 @@ extracted by juxel.extract).
 ## Figures after extraction, beside sg13g2_dlhq_1 in the same bench
 Bench juxel/benches/dicelat.py (signoff bench dicelat). Both cells after extraction by the
 project's klayout-pex flow (the kit cell from the kit's GDS and CDL). Under signoff the bench
-now runs on Magic's netlist from `signoff extract`; CI's run of it is in doc/review.md, LR-5. Q loads 10 fF; input edges
+now runs on Magic's netlist from `signoff extract`; CI's run of it is in the design-review table, LR-5. Q loads 10 fF; input edges
 100 ps (0-100 %). Write energy: charge from VDD over one 1 ns GATE pulse that writes a new value,
 worse of writing 1 and 0, leakage in the 4.1 ns window included, energy of the ideal input sources
 not counted. Injection: double-exponential current (tau 20 / 200 ps), charges 10, 30, 100, 300,

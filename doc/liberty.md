@@ -138,7 +138,7 @@ each, and runs them side by side on `make lib`'s JOBS workers (default nproc).
 - Budget: 3 core-minutes a flip-flop corner is unmet. jx_dfdiceff_1 takes 5.6 to 5.9. Its
   four edge jobs at the lightest load (walks of 69 to 105 edges) and its two constraint jobs
   (4 searches, 34 trials each) are most of it. The whole stays within the wall budgets: 2.5 min
-  on 8 cores (10 min allowed), and CI's two-core figure is in doc/review.md, DR-14.
+  on 8 cores (10 min allowed), and CI's two-core figure is in the design-review table, DR-14.
 - Two runs of one source give equal files: `make lib` of 09:45 to 09:48 UTC (committed as
   c070b48's lib/) and, at c070b48, `python -m juxel.characterise --jobs 5 --out /tmp/lib2` on
   the same netlists, held to cores 2 to 7, 09:57 to 10:01 UTC: tt, ss and ff byte-equal (cmp).
@@ -146,7 +146,7 @@ each, and runs them side by side on `make lib`'s JOBS workers (default nproc).
 - signoff, `signoff run signoff/juxel.toml --only logic,liberty,arcs,rebuilt` on the files of
   09:45 UTC (jx_setfilt_1 at 1.31 um, jx_dfdiceff_1 with SBNi gates): every item of the three
   built cells passed at tt, ss and ff (rebuilt 9 of 9, arcs 207 of 234 with the 27 others open
-  for cells not built). CI's run on the committed files: doc/review.md, LR-5.
+  for cells not built). CI's run on the committed files: the design-review table, LR-5.
 - Earlier, on the klayout-pex netlist with one ngspice session a cell and corner, `make lib`
   took 200.9 core-minutes and 62.1 min wall (2026-12-23 02:45 to 03:47 UTC).
 
