@@ -36,6 +36,44 @@ def test_failed_measure_raises(folder):
         spice.run(RC.format(extra="meas tran never when v(out)=2 cross=1"), folder, "rc")
 
 
+@pytest.mark.parametrize("meas, failed", [
+    ("meas tran never when v(out)=2 cross=1", {"never": "v(out)"}),
+    ("meas tran late trig v(in) val=0.5 rise=1 targ v(out) val=0.5 td=6n rise=1", {"late": "v(out)"}),
+    ("meas tran early trig v(in) val=2 rise=1 targ v(out) val=0.5 rise=1", {"early": "v(in)"}),
+])
+def test_crossing_that_never_comes_is_a_measure_error(folder, meas, failed):
+    with pytest.raises(spice.MeasureError) as e:
+        spice.run(RC.format(extra=meas), folder, "rc")
+    assert e.value.failed == failed
+
+
+@pytest.mark.parametrize("extra", [
+    "meas tran past find v(out) at=9n",                       # past the run's end: a deck fault
+    "meas tran none when v(nothere)=0.5 cross=1",             # no such vector
+    "meas tran odd frob v(out)",                              # no such function
+    "meas tran never when v(out)=2 cross=1\nmeas tran past find v(out) at=9n",
+])
+def test_other_measure_fault_is_no_measure_error(folder, extra):
+    with pytest.raises(spice.SimError) as e:
+        spice.run(RC.format(extra=extra), folder, "rc")
+    assert not isinstance(e.value, spice.MeasureError)
+
+
+def test_dropped_line_named_before_the_measure_it_spoilt(folder):
+    deck = RC.format(extra="meas tran never when v(out)=2 cross=1").replace("R1 in out 1k", "R1 in out")
+    with pytest.raises(spice.SimError, match="not a valid") as e:
+        spice.run(deck, folder, "rc")
+    assert not isinstance(e.value, spice.MeasureError)
+
+
+@pytest.mark.xfail(strict=True, reason="ngspice only warns of 'Unusual leading characters' and "
+                   "drops the line; run does not read the warning")
+def test_line_of_unusual_leading_characters_raises(folder):
+    deck = RC.format(extra="").replace("C1 out 0 1p", "C1 out 0 1p\n%% R2 in out 1k")
+    with pytest.raises(spice.SimError):
+        spice.run(deck, folder, "rc")
+
+
 @pytest.mark.parametrize("bad", [
     ".tarn 10p 5n",          # misspelt analysis: ngspice exits 1
     "R2 in out",             # resistor with no value: ngspice ignores the line and exits 0

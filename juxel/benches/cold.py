@@ -35,6 +35,7 @@ LATCH_PULSE = 10e-9
 LATCH_LEAD = 2e-9      # D settles this long before GATE rises
 BAND = 0.1             # written rail, fraction of VDD
 EDGE = 100e-12
+Q = "v(q)"             # the output's vector in both decks
 # short figure name, bench table, cell
 LATCHES = {"jx_dicelat_1": "dicelat", "sg13g2_dlhq_1": "dlhq"}
 FLOPS = {"jx_dfdiceff_1": "dfdiceff", "sg13g2_dfrbp_1": "dfrbp"}
@@ -114,12 +115,31 @@ def latch_delay(cell, netlist, temp, folder):
     deck, checks = latch_deck(cell, spice.header(c), netlist, c["vdd"])
     what = f"{cell.name} at {temp} C"
     try:
-        f = spice.run(deck, folder, "latch", want=list(checks))
+        f = spice.run(deck, folder, "latch", want=["dr", "df", *checks])
     except spice.SimError as e:
-        # a Q that never crosses makes the delay measure fail; say which, then why
-        raise spice.SimError(f"{what}: not written or no delay ({e})") from e
+        raise reading(e, what) from e
     written(f, checks, c["vdd"], what)
-    return positive(max(f["dr"], f["df"]), what)
+    return worse_edge(f, what)
+
+
+def worse_edge(f, what):
+    """The greater of GATE to Q rising (dr) and GATE to Q falling (df); each must be positive."""
+    for k in ("dr", "df"):
+        if k not in f:
+            raise spice.SimError(f"{what}: no delay {k}")
+        positive(f[k], f"{what} ({k})")
+    return max(f["dr"], f["df"])
+
+
+def reading(e, what):
+    """A failed run as the bench reads it: Q off its rail in the flip-flop's clean run, or only Q
+    crossings that never came, is a cell not written; any other fault reads as itself."""
+    if isinstance(e, dfdiceff.NotCaptured):
+        return spice.SimError(f"{what}: not written ({e})")
+    if isinstance(e, spice.MeasureError) and set(e.failed.values()) == {Q}:
+        names = ", ".join(sorted(e.failed))
+        return spice.SimError(f"{what}: not written: Q never crosses in {names} ({e})")
+    return spice.SimError(f"{what}: {e}")
 
 
 # FLIP-FLOP
@@ -131,7 +151,8 @@ def flop_delay(cell, netlist, temp, folder):
     try:
         figs, _, _ = dfdiceff.clean(b, period)
     except spice.SimError as e:
-        raise spice.SimError(f"{what}: not written or no delay ({e})") from e
+        raise reading(e, what) from e
+    # the worse of Q rising and falling (dfdiceff.clean_figures)
     return positive(figs["clk_q_ps"] * 1e-12, what)
 
 

@@ -521,6 +521,10 @@ run
     return deck, checks, held
 
 
+class NotCaptured(spice.SimError):
+    """The clean run's Q off the rail it should hold at a check."""
+
+
 def clean(b, period):
     """(figures, text lines, rails {phase: {state: {node: 0/1}}}) of the clean run."""
     deck, checks, held = timing_deck(b, period)
@@ -530,8 +534,8 @@ def clean(b, period):
     log = Path(b.folder) / "clean.log"
     for k, (at, rail) in checks.items():
         if wrong(f[k], rail, b.vdd):
-            raise spice.SimError(f"clean run: Q = {f[k]:.3f} V at {at * 1e9:.2f} ns, want "
-                                 f"{rail * b.vdd:.3g} V (the flip-flop does not capture; {log})")
+            raise NotCaptured(f"clean run: Q = {f[k]:.3f} V at {at * 1e9:.2f} ns, want "
+                              f"{rail * b.vdd:.3g} V (the flip-flop does not capture; {log})")
     rails = {}
     for ph in (HIGH, LOW):
         levels = {st: {n: f[name] for n, name in held[ph, st].items()} for st in ("Q=1", "Q=0")}

@@ -32,6 +32,15 @@ class SimError(Exception):
     pass
 
 
+class MeasureError(SimError):
+    """ngspice ran, and every fault it printed is a measure whose crossing never came in its
+    window. failed: {measure: the vector that did not cross}, both in lower case."""
+
+    def __init__(self, message, failed):
+        super().__init__(message)
+        self.failed = failed
+
+
 def number(text):
     """A SPICE number with an optional scale suffix (1.5f, 4.2e-16, 2meg); ValueError otherwise."""
     m = _SCALED.match(text.strip())
@@ -84,9 +93,44 @@ def run(deck, folder, name, want=()):
            if re.match(r"\s*(Error|error:)", ln) or re.search(r"\bfailed\b", ln, re.I)
            or re.search(r"\bnot a valid\b.*\bignored\b", ln, re.I)]
     if bad:
+        # name a fault of the run before the measures it spoilt
+        bad.sort(key=lambda ln: bool(_ECHO.match(ln) or _MEASURE.match(ln)))
+        failed = missed_crossings(bad)
+        if failed:
+            raise MeasureError(f"ngspice: {bad[0].strip()} ({log})", failed)
         raise SimError(f"ngspice: {bad[0].strip()} ({log})")
     figs = {k.lower(): float(v) for k, v in FIG.findall(text)}
     missing = [w for w in want if w.lower() not in figs]
     if missing:
         raise SimError(f"ngspice printed no {', '.join(missing)} ({log})")
     return figs
+
+
+# a failed measure prints its own line back, then why
+_ECHO = re.compile(r"^\s*meas\w*\s+\w+\s+(\w+)\s+(.*\S)\s+failed!\s*$", re.I)
+_MEASURE = re.compile(r"^\s*Error: measure\s", re.I)
+_NO_CROSSING = re.compile(r"^\s*Error: measure\s+(\w+)\s+\w+\((trig|targ|when)\)\s*:\s*"
+                          r"out of interval\s*$", re.I)
+
+
+def missed_crossings(lines):
+    """{measure: vector} when the fault lines are only measures whose TRIG, TARG or WHEN crossing
+    never came, each with its echo; None for anything else (a FIND AT past the run's end, a
+    vector that does not exist, a syntax fault)."""
+    echo, side = {}, {}
+    for ln in lines:
+        if m := _ECHO.match(ln):
+            echo[m.group(1).lower()] = m.group(2)
+        elif m := _NO_CROSSING.match(ln):
+            side[m.group(1).lower()] = m.group(2).lower()
+        else:
+            return None
+    if not echo or set(echo) != set(side):
+        return None
+    out = {}
+    for name, s in side.items():
+        m = re.search(rf"\b{s}\s+([^\s=]+)", echo[name], re.I)
+        if not m:
+            return None
+        out[name] = m.group(1).lower()
+    return out
