@@ -11,10 +11,20 @@ the Liberty, and simulated with ngspice on the kit's models.
     make loop      # the main job: evaluate each built cell's sizing on spec/default.yaml at every corner
     make test      # the project's tests (pytest)
 
-Each creates what it needs: `make setup` (run by both) makes a Python 3.12 venv in .venv with uv,
-holding only what Juxel imports or runs: klayout, klayout-pex, pyyaml, pytest, numpy, matplotlib
-(the datasheet PDF). The plan's gdsfactory~=9.51.0 and ihp-gdsfactory==2.0.1 are not installed,
-since the generators draw with klayout.db and import neither; scipy comes with the optimiser.
+Each creates what it needs. `make setup` (run by both) makes a Python 3.12 venv in .venv with uv,
+holding only what Juxel imports or runs: klayout, klayout-pex, pyyaml, pytest, pytest-xdist,
+numpy and matplotlib (the datasheet PDF). scipy comes with the optimiser.
+
+The generators draw with our own layer map over klayout.db, the plan's fall-back, because the kit's
+gdsfactory PDK does not import as the plan installs it. We tried it on 2026-12-24 in a scratch
+Python 3.12 venv with uv:
+
+- gdsfactory 9.51.0 installs and imports.
+- ihp-gdsfactory 2.0.1 installed with --no-deps does not import. `import ihp` stops with
+  "No module named 'pdk_schema'", and the package's metadata also asks for gdsfactoryplus,
+  gplugins[sax] and scikit-rf.
+
+So neither is installed, and nothing in juxel/ imports them.
 
 Other targets:
 
