@@ -478,9 +478,22 @@ def measure(cell, edge, data, vdd, load):
 
 def hazards(points):
     """Pin edges whose output moved past STAND_BAND: [(key, start state, edge, slew index,
-    excursion)]. The characteriser records them; tests judge them."""
+    excursion)]. Any of them fails the cell at its corner; an excursion that is not a number
+    counts as one."""
     return [(pt.key, pt.start, pt.edge, pt.i, m["excursion"]) for pt, m in points
-            if pt.key[0] == "pin" and m["excursion"] > STAND_BAND]
+            if pt.key[0] == "pin" and not m["excursion"] <= STAND_BAND]
+
+
+def hazard_text(cell_name, corner_name, h):
+    """One hazard of a result ("hazards" entry) in words."""
+    return (f"{cell_name} {corner_name}: hazard: {h['key'][1]} {'rise' if h['edge'] else 'fall'} "
+            f"from {h['start']} (slew {h['slew']}) moves the output {h['excursion']:.3f} VDD, "
+            f"more than {STAND_BAND:.2f} VDD")
+
+
+def worst_hazard(found):
+    """found: [(cell, corner, hazard)]; the one of greatest excursion (not a number first)."""
+    return max(found, key=lambda f: np.inf if np.isnan(f[2]["excursion"]) else f[2]["excursion"])
 
 
 def measure_run(cell, run, data, vdd):
@@ -762,10 +775,9 @@ def _ngspice(folder, deck_text):
     (folder / "session.log").write_text(log)
     if r.returncode != 0:
         raise CharError(f"ngspice exited {r.returncode} ({folder / 'session.log'})")
-    bad = [ln for ln in log.splitlines() if re.match(r"\s*(Error|error:)", ln)
-           or re.search(r"\bnot a valid\b.*\bignored\b", ln, re.I) or "timestep too small" in ln]
+    bad = spice.faults(log)
     if bad:
-        raise CharError(f"ngspice: {bad[0].strip()} ({folder / 'session.log'})")
+        raise CharError(f"ngspice: {bad[0]} ({folder / 'session.log'})")
     return log
 
 
@@ -972,6 +984,9 @@ def characterise(cell_name, corner, folder, netlist, workers=1):
         raise CharError(failed[0])
     res = combine(cell_name, corner, parts[(cell_name, corner["name"])])
     (folder / "result.json").write_text(json.dumps(res, indent=1))
+    if res["hazards"]:
+        raise CharError(hazard_text(*worst_hazard([(cell_name, corner["name"], h)
+                                                   for h in res["hazards"]])))
     return res
 
 
@@ -1183,7 +1198,7 @@ def main(argv=None):
         return 1
     nd = Path(a.netlist_dir).resolve()
     nets = nd.relative_to(ROOT) if nd.is_relative_to(ROOT) else nd
-    texts = {}
+    texts, found = {}, []
     try:  # every library composed before any is written
         for k in corners:
             results = []
@@ -1191,15 +1206,19 @@ def main(argv=None):
                 res = combine(c, k, parts[(c, k["name"])])
                 (work / c / k["name"] / "result.json").write_text(json.dumps(res, indent=1))
                 for h in res["hazards"]:
-                    print(f"characterise: {c} {k['name']}: hazard: {h['key'][1]} {'rise' if h['edge'] else 'fall'} "
-                          f"from {h['start']} (slew {h['slew']}) moves the output "
-                          f"{h['excursion']:.2f} VDD")
+                    print(f"characterise: FAIL: {hazard_text(c, k['name'], h)}", file=sys.stderr)
+                    found.append((c, k["name"], h))
                 results.append(res)
             comment = (f"juxel.characterise (make lib), {k['name']} {k['vdd']} V {k['temp_c']} C, "
                        f"netlists {nets}/CELL.spice")
             texts[k["name"]] = liberty(k, results, comment, a.lef_dir)
     except CharError as e:
         print(f"characterise: FAIL: {e} (no Liberty written; job folders in {work})", file=sys.stderr)
+        return 1
+    if found:
+        print(f"characterise: FAIL: {len(found)} hazards, the greatest: "
+              f"{hazard_text(*worst_hazard(found))} (no Liberty written; job folders in {work})",
+              file=sys.stderr)
         return 1
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)

@@ -2,6 +2,7 @@
 juxel.loop.verdicts. The spice decks are an RC (1 kOhm, 1 pF: tau 1 ns) with no kit models; the
 setfilt cases use a fake pulse or fake ngspice figures, so no ngspice run is made for them.
 """
+import re
 from pathlib import Path
 
 import pytest
@@ -57,6 +58,56 @@ def test_no_ngspice_raises(folder, monkeypatch):
     monkeypatch.setenv("PATH", str(empty))
     with pytest.raises(spice.SimError, match="not on PATH"):
         spice.run(RC.format(extra=""), folder, "rc")
+
+
+ABORT_DECK = Path(__file__).parent / "cases" / "ngspice_abort.sp"
+CLEAN = "Circuit: * rc\n\ntr = 6.931e-10\n\nngspice-45 done\n"
+
+
+def test_real_abort_raises(folder):
+    """ngspice 45 exits 0 after this deck's abort."""
+    with pytest.raises(spice.SimError, match="(?i)timestep too small|aborted"):
+        spice.run(ABORT_DECK.read_text(), folder, "abort")
+    log = (folder / "abort.log").read_text()
+    assert "doAnalyses: TRAN:  Timestep too small" in log and "tran simulation(s) aborted" in log
+
+
+def test_abort_line_raises(folder, fake_ngspice, abort_line):
+    fake_ngspice(CLEAN.replace("\n\nngspice", f"\n{abort_line}\nngspice"))
+    with pytest.raises(spice.SimError, match=re.escape(abort_line.strip())):
+        spice.run(RC.format(extra=""), folder, "rc", ["tr"])
+
+
+def test_clean_fake_run_passes(folder, fake_ngspice):
+    fake_ngspice(CLEAN)
+    assert spice.run(RC.format(extra=""), folder, "rc", ["tr"]) == {"tr": 6.931e-10}
+
+
+def test_fake_run_exit_status_raises(folder, fake_ngspice):
+    fake_ngspice(CLEAN, status=1)
+    with pytest.raises(spice.SimError, match="exited 1"):
+        spice.run(RC.format(extra=""), folder, "rc", ["tr"])
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: Dynamic gmin stepping failed",  # the operating point still found by a later way
+    "Note: Transient op finished successfully",
+    "tr = 6.931e-10",
+    "BISECT 0 lo 1e-10 hi 2e-10",
+])
+def test_faults_pass_the_lines_of_a_run(line):
+    assert spice.faults(line) == []
+
+
+def test_run_fails_on_any_failed_line(folder, fake_ngspice):
+    fake_ngspice(CLEAN.replace("\n\nngspice", "\nWarning: Dynamic gmin stepping failed\nngspice"))
+    with pytest.raises(spice.SimError, match="gmin stepping failed"):
+        spice.run(RC.format(extra=""), folder, "rc", ["tr"])
+
+
+def test_faults_in_the_log_order():
+    log = "x = 1\ntran simulation(s) aborted\nError: no such vector\n"
+    assert spice.faults(log) == ["tran simulation(s) aborted", "Error: no such vector"]
 
 
 def bench(tmp_path, monkeypatch, reject_up_to, log=None):

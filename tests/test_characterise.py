@@ -220,6 +220,67 @@ def test_read_wave_faults(tmp_path):
     assert ch.read_wave(tmp_path / "ok.txt", 3).shape == (3, 20)
 
 
+# --- the session runner: ngspice's log -----------------------------------------------------------
+
+ABORT_DECK = ROOT / "tests" / "cases" / "ngspice_abort.sp"
+STUB_DECK = "* stub\n.end\n"
+
+
+def _session(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder
+
+
+def test_ngspice_real_abort_fails(tmp_path):
+    """ngspice 45 exits 0 after this deck's abort."""
+    folder = _session(tmp_path)
+    with pytest.raises(ch.CharError, match="(?i)timestep too small|aborted"):
+        ch._ngspice(folder, ABORT_DECK.read_text())
+    log = (folder / "session.log").read_text()
+    assert "doAnalyses: TRAN:  Timestep too small" in log and "tran simulation(s) aborted" in log
+
+
+def test_ngspice_abort_line_fails(tmp_path, fake_ngspice, abort_line):
+    fake_ngspice(f"Circuit: * stub\nBISECT 0 lo 1e-10 hi 2e-10\n{abort_line}\nngspice-45 done\n")
+    with pytest.raises(ch.CharError, match=re.escape(abort_line.strip())):
+        ch._ngspice(_session(tmp_path), STUB_DECK)
+
+
+def test_ngspice_clean_fake_run_passes(tmp_path, fake_ngspice):
+    fake_ngspice("Circuit: * stub\nWarning: Dynamic gmin stepping failed\nBISECT 0 lo 1e-10 hi 2e-10\n"
+                 "ngspice-45 done\n")
+    assert "BISECT 0 lo 1e-10" in ch._ngspice(_session(tmp_path), STUB_DECK)
+
+
+def test_ngspice_exit_status_fails(tmp_path, fake_ngspice):
+    fake_ngspice("Circuit: * stub\n", status=1)
+    with pytest.raises(ch.CharError, match="exited 1"):
+        ch._ngspice(_session(tmp_path), STUB_DECK)
+
+
+def test_ngspice_missing_fails(tmp_path, monkeypatch):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(ch.CharError, match="not on PATH"):
+        ch._ngspice(_session(tmp_path), STUB_DECK)
+
+
+def test_cli_job_whose_ngspice_aborts_fails(tmp_path, fake_ngspice, capsys):
+    fake_ngspice("Circuit: * stub\ndoAnalyses: TRAN:  Timestep too small; time = 1e-14\n"
+                 "tran simulation(s) aborted\nngspice-45 done\n")
+    nets = tmp_path / "nets"
+    nets.mkdir()
+    (nets / "jx_setfilt_1.spice").write_text(".SUBCKT jx_setfilt_1 A Y VDD VSS\n.ENDS\n")
+    out = tmp_path / "out"
+    rc = ch.main(["--cells", "jx_setfilt_1", "--corners", "tt", "--jobs", "1", "--out", str(out),
+                  "--netlist-dir", str(nets), "--work", str(tmp_path / "work")])
+    err = capsys.readouterr().err
+    assert rc == 1 and "FAIL: ngspice: doAnalyses: TRAN:  Timestep too small" in err, err
+    assert not out.exists()
+
+
 def _bis():
     return [ch.Bisection(("D", "setup", 1), [], "D", "GATE", -1e-9, 2e-9, 1, False),
             ch.Bisection(("D", "hold", 1), [], "GATE", "D", -1e-9, 2e-9, 0, True, (0, -1))]
@@ -434,6 +495,93 @@ def test_reduce_pin_energy_at_later_slews_from_the_reference_state():
 def test_reduce_no_leakage_fails():
     with pytest.raises(ch.CharError, match="leakage"):
         ch.reduce(ch.CELLS["jx_dicelat_1"], TT, _meas((1e-10,)), {}, {})
+
+
+# --- hazards: an output that should stand moves past STAND_BAND ---------------------------------
+
+def _part(excursions):
+    """A job's part: _meas's points with the given pin edges' excursions {(pin, edge): VDD}."""
+    pts = []
+    for pt, m in _meas((1e-10,)):
+        if pt.key[0] == "pin" and pt.i == 0 and (pt.pin, pt.edge) in excursions:
+            m = dict(m, excursion=excursions[(pt.pin, pt.edge)])
+        pts.append((pt, m))
+    return {"points": pts, "leak": LEAK, "constraints": {}}
+
+
+@pytest.mark.parametrize("x, hazard", [(ch.STAND_BAND - 0.01, False), (ch.STAND_BAND, False),
+                                       (ch.STAND_BAND + 0.01, True), (float("nan"), True)])
+def test_combine_hazard_just_inside_and_past_the_band(x, hazard):
+    res = ch.combine("jx_dicelat_1", TT, [_part({("D", 1): x})])
+    assert len(res["hazards"]) == int(hazard)
+    if hazard:
+        h = res["hazards"][0]
+        assert (h["key"][1], h["edge"], h["slew"]) == ("D", 1, 0)
+
+
+def _found(a, b):
+    return [("jx_dicelat_1", "tt", {"key": ["pin", "D", "x"], "start": "s", "edge": 1, "slew": 0,
+                                    "excursion": a}),
+            ("jx_dicelat_1", "ss", {"key": ["pin", "GATE", "x"], "start": "s", "edge": 0, "slew": 0,
+                                    "excursion": b})]
+
+
+@pytest.mark.parametrize("a, b", [(0.5, 0.9), (0.9, 0.5), (0.5, float("nan")), (float("nan"), 0.5)])
+def test_worst_hazard_in_both_orders(a, b):
+    greatest = ch.worst_hazard(_found(a, b))
+    assert greatest[1] == ("ss" if b > a or b != b else "tt")
+
+
+def test_hazard_text_names_cell_corner_pin_edge_and_excursion():
+    text = ch.hazard_text(*_found(0.11, 0.5)[0])
+    assert text.startswith("jx_dicelat_1 tt: hazard: D rise from s (slew 0) moves the output 0.110 VDD")
+
+
+def _cli_hazards(tmp_path, monkeypatch, by_corner):
+    """main on jx_dicelat_1 at tt and ss with jobs whose parts hold by_corner {corner: {(pin,
+    edge): excursion}}; the Liberty writer stubbed."""
+    parts = {("jx_dicelat_1", k): [_part(x)] for k, x in by_corner.items()}
+    for k in by_corner:
+        (tmp_path / "work" / "jx_dicelat_1" / k).mkdir(parents=True)
+    monkeypatch.setattr(ch, "run_all", lambda *a, **k: (parts, [], {}))
+    monkeypatch.setattr(ch, "liberty", lambda *a, **k: "library (stub) {}\n")
+    out = tmp_path / "out"
+    rc = ch.main(["--cells", "jx_dicelat_1", "--corners", *by_corner, "--jobs", "1", "--out", str(out),
+                  "--work", str(tmp_path / "work")])
+    return rc, out
+
+
+@pytest.mark.parametrize("tt, ss, greatest", [
+    (0.09, 0.09, None), (0.11, 0.09, "tt D rise"), (0.09, 0.11, "ss GATE fall"),
+    (0.5, 0.9, "ss GATE fall"), (0.9, 0.5, "tt D rise")])
+def test_cli_hazard_past_the_band_fails(tmp_path, monkeypatch, capsys, tt, ss, greatest):
+    rc, out = _cli_hazards(tmp_path, monkeypatch, {"tt": {("D", 1): tt}, "ss": {("GATE", 0): ss}})
+    o = capsys.readouterr()
+    if greatest is None:
+        assert rc == 0 and "hazard:" not in o.out + o.err
+        assert sorted(p.name for p in out.iterdir()) == ["juxel_ss.lib", "juxel_tt.lib"]
+        return
+    assert rc == 1 and not out.exists()
+    lines = [ln for ln in o.err.splitlines() if "hazard:" in ln]
+    past = [(k, x) for k, x in (("tt D rise", tt), ("ss GATE fall", ss)) if x > ch.STAND_BAND]
+    assert len(lines) == len(past) + 1, o.err
+    for k, x in past:
+        corner, pin, edge = k.split()
+        assert any(f"FAIL: jx_dicelat_1 {corner}: hazard: {pin} {edge} from " in ln and
+                   f"moves the output {x:.3f} VDD" in ln for ln in lines), o.err
+    corner, pin, edge = greatest.split()
+    assert f"{len(past)} hazards, the greatest: jx_dicelat_1 {corner}: hazard: {pin} {edge}" in lines[-1]
+
+
+@pytest.mark.parametrize("x, fails", [(ch.STAND_BAND - 0.01, False), (ch.STAND_BAND + 0.01, True)])
+def test_characterise_hazard_fails(tmp_path, monkeypatch, x, fails):
+    monkeypatch.setattr(ch, "run_all", lambda *a, **k: ({("jx_dicelat_1", "tt"): [_part({("D", 1): x})]},
+                                                         [], {}))
+    if fails:
+        with pytest.raises(ch.CharError, match=f"jx_dicelat_1 tt: hazard: D rise .* {x:.3f} VDD"):
+            ch.characterise("jx_dicelat_1", TT, tmp_path / "c", tmp_path / "none.spice")
+    else:
+        assert ch.characterise("jx_dicelat_1", TT, tmp_path / "c", tmp_path / "none.spice")["hazards"] == []
 
 
 # --- one small cell at one corner ---------------------------------------------------------------

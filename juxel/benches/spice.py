@@ -28,8 +28,27 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
 _SCALED = re.compile(rf"^({NUM})(meg|[tgkmunpfa])?$", re.I)
 
 
+# Lines of an ngspice log that fail the run whatever its exit status: ngspice 45 exits 0 after
+# "doAnalyses: TRAN:  Timestep too small; ..." and "tran simulation(s) aborted"
+FAULTS = (
+    re.compile(r"^\s*error\b", re.I),
+    re.compile(r"\bnot a valid\b.*\bignored\b", re.I),
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"\baborted\b", re.I),
+    re.compile(r"^\s*doAnalyses:", re.I),
+    re.compile(r"\bsolution failed\b", re.I),
+    re.compile(r"\biteration limit\b", re.I),
+)
+FAILED = re.compile(r"\bfailed\b", re.I)  # a measure that failed; also a gmin or source step
+
+
 class SimError(Exception):
     pass
+
+
+def faults(text, rules=FAULTS):
+    """The lines of an ngspice log that fail the run, in the log's order."""
+    return [ln.strip() for ln in text.splitlines() if any(r.search(ln) for r in rules)]
 
 
 def number(text):
@@ -80,11 +99,9 @@ def run(deck, folder, name, want=()):
     log.write_text(text)
     if r.returncode != 0:
         raise SimError(f"ngspice exited {r.returncode}: {log}")
-    bad = [ln for ln in text.splitlines()
-           if re.match(r"\s*(Error|error:)", ln) or re.search(r"\bfailed\b", ln, re.I)
-           or re.search(r"\bnot a valid\b.*\bignored\b", ln, re.I)]
+    bad = faults(text, FAULTS + (FAILED,))
     if bad:
-        raise SimError(f"ngspice: {bad[0].strip()} ({log})")
+        raise SimError(f"ngspice: {bad[0]} ({log})")
     figs = {k.lower(): float(v) for k, v in FIG.findall(text)}
     missing = [w for w in want if w.lower() not in figs]
     if missing:

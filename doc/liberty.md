@@ -58,9 +58,12 @@ same netlists every signoff check simulates.
   rejection width is in doc/setfilt.md and the spec rows.
 - Every figure is of the typical extraction: Magic's netlist has no res/cap corners (as for
   every bench of the project).
-- Hazards: an input edge that should leave the output but moves it more than 10 % of the swing
-  is written to result.json and printed ("hazard: ..."). It does not stop the run, because the
-  Liberty has no form for it; a test holds each one found (tests/test_characterise.py).
+- Hazards: an input edge that should leave the output standing but moves it more than 10 % of
+  the swing fails `make lib` at every cell and corner. Each one gets a line "characterise: FAIL:
+  CELL CORNER: hazard: PIN rise|fall from STATE (slew I) moves the output X VDD", a last line names
+  the greatest, and no Liberty is written. result.json keeps them.
+- An ngspice run fails on any abort line even when ngspice exits 0 ("Timestep too small",
+  "simulation(s) aborted"), as in every bench.
 
 ## Flip-flop jx_dfdiceff_1
 Contract of its Liberty group (juxel.characterise kind "ff"):
