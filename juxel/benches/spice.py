@@ -28,6 +28,21 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
 _SCALED = re.compile(rf"^({NUM})(meg|[tgkmunpfa])?$", re.I)
 
 
+# Lines of an ngspice log that fail the run whatever its exit status: ngspice 45 exits 0 after
+# "doAnalyses: TRAN:  Timestep too small; ..." and "tran simulation(s) aborted"
+FAULTS = (
+    re.compile(r"^\s*error\b", re.I),
+    re.compile(r"\bnot a valid\b.*\bignored\b", re.I),
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"\baborted\b", re.I),
+    re.compile(r"^\s*doAnalyses:", re.I),
+    re.compile(r"\bsolution failed\b", re.I),
+    re.compile(r"\biteration limit\b", re.I),
+    re.compile(r"\bunusual leading characters\b", re.I),   # the line is dropped with a warning
+)
+FAILED = re.compile(r"\bfailed\b", re.I)  # a measure that failed; also a gmin or source step
+
+
 class SimError(Exception):
     pass
 
@@ -39,6 +54,11 @@ class MeasureError(SimError):
     def __init__(self, message, failed):
         super().__init__(message)
         self.failed = failed
+
+
+def faults(text, rules=FAULTS):
+    """The lines of an ngspice log that fail the run, in the log's order."""
+    return [ln.strip() for ln in text.splitlines() if any(r.search(ln) for r in rules)]
 
 
 def number(text):
@@ -89,16 +109,14 @@ def run(deck, folder, name, want=()):
     log.write_text(text)
     if r.returncode != 0:
         raise SimError(f"ngspice exited {r.returncode}: {log}")
-    bad = [ln for ln in text.splitlines()
-           if re.match(r"\s*(Error|error:)", ln) or re.search(r"\bfailed\b", ln, re.I)
-           or re.search(r"\bnot a valid\b.*\bignored\b", ln, re.I)]
+    bad = faults(text, FAULTS + (FAILED,))
     if bad:
         # name a fault of the run before the measures it spoilt
         bad.sort(key=lambda ln: bool(_ECHO.match(ln) or _MEASURE.match(ln)))
         failed = missed_crossings(bad)
         if failed:
-            raise MeasureError(f"ngspice: {bad[0].strip()} ({log})", failed)
-        raise SimError(f"ngspice: {bad[0].strip()} ({log})")
+            raise MeasureError(f"ngspice: {bad[0]} ({log})", failed)
+        raise SimError(f"ngspice: {bad[0]} ({log})")
     figs = {k.lower(): float(v) for k, v in FIG.findall(text)}
     missing = [w for w in want if w.lower() not in figs]
     if missing:
