@@ -248,9 +248,16 @@ def test_ngspice_abort_line_fails(tmp_path, fake_ngspice, abort_line):
 
 
 def test_ngspice_clean_fake_run_passes(tmp_path, fake_ngspice):
+    fake_ngspice("Circuit: * stub\nWarning: m=xx on .subckt line will override multiplier m "
+                 "hierarchy!\nBISECT 0 lo 1e-10 hi 2e-10\nngspice-45 done\n")
+    assert "BISECT 0 lo 1e-10" in ch._ngspice(_session(tmp_path), STUB_DECK)
+
+
+def test_ngspice_failed_step_fails(tmp_path, fake_ngspice):
     fake_ngspice("Circuit: * stub\nWarning: Dynamic gmin stepping failed\nBISECT 0 lo 1e-10 hi 2e-10\n"
                  "ngspice-45 done\n")
-    assert "BISECT 0 lo 1e-10" in ch._ngspice(_session(tmp_path), STUB_DECK)
+    with pytest.raises(ch.CharError, match="gmin stepping failed"):
+        ch._ngspice(_session(tmp_path), STUB_DECK)
 
 
 def test_ngspice_exit_status_fails(tmp_path, fake_ngspice):
