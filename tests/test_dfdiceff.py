@@ -268,6 +268,9 @@ def test_instance_line_port_set_checked(tmp_path):
 
 NODES = ("XS1", "XS2", "Q")
 RAILS = {"XS1": 1, "XS2": 0, "Q": 1}
+# diffusions: storage nodes both; zpm1 p+ only, nm1 n+ only (writer stack nodes)
+TABLE = {"XS1": frozenset("np"), "XS2": frozenset("np"), "Q": frozenset("np"),
+         "zpm1": frozenset("p"), "nm1": frozenset("n")}
 
 
 def got(v0=1.2, ext=0.2, before=(1.2, 0.0, 1.2), end=(1.2, 0.0, 1.2)):
@@ -282,19 +285,19 @@ HIT = D.Hit(D.LOW, "Q=1", "XS1", 100.0, -1)
 
 @pytest.mark.parametrize("hair, flipped", [(-HAIR, False), (HAIR, True)])
 def test_outcome_judged_at_the_band(hair, flipped):
-    o = D.outcome(HIT, got(end=(V - D.RAIL_BAND * V - hair, 0.0, 1.2)), 1.2, RAILS, NODES, V)
+    o = D.outcome(HIT, got(end=(V - D.RAIL_BAND * V - hair, 0.0, 1.2)), 1.2, RAILS, NODES, V, TABLE)
     assert o.flipped is flipped
 
 
 @pytest.mark.parametrize("hair, moved", [(-HAIR, True), (HAIR, False)])
 def test_outcome_moved_at_half_vdd(hair, moved):
-    assert D.outcome(HIT, got(ext=V / 2 + hair), 1.2, RAILS, NODES, V).moved is moved
+    assert D.outcome(HIT, got(ext=V / 2 + hair), 1.2, RAILS, NODES, V, TABLE).moved is moved
     up = D.Hit(D.LOW, "Q=1", "XS2", 100.0, 1)
-    assert D.outcome(up, got(v0=0.0, ext=V / 2 - hair), 0.0, RAILS, NODES, V).moved is moved
+    assert D.outcome(up, got(v0=0.0, ext=V / 2 - hair), 0.0, RAILS, NODES, V, TABLE).moved is moved
 
 
 def test_outcome_q_judged():
-    assert D.outcome(HIT, got(end=(1.2, 0.0, 0.5)), 1.2, RAILS, NODES, V).flipped
+    assert D.outcome(HIT, got(end=(1.2, 0.0, 0.5)), 1.2, RAILS, NODES, V, TABLE).flipped
 
 
 @pytest.mark.parametrize("kw, match", [
@@ -304,13 +307,43 @@ def test_outcome_q_judged():
 ])
 def test_outcome_bad_start_raises(kw, match):
     with pytest.raises(spice.SimError, match=match):
-        D.outcome(HIT, got(**kw), 1.2, RAILS, NODES, V)
+        D.outcome(HIT, got(**kw), 1.2, RAILS, NODES, V, TABLE)
 
 
 def test_outcome_wrong_side_raises():
     """Probe and run agree, but the net sits on the other side of the polarity's choice."""
     with pytest.raises(spice.SimError, match="side"):
-        D.outcome(HIT, got(v0=0.3), 0.3, RAILS, NODES, V)
+        D.outcome(HIT, got(v0=0.3), 0.3, RAILS, NODES, V, TABLE)
+
+
+@pytest.mark.parametrize("net, v0, pol, ok", [
+    ("nm1", 0.0, -1, True),         # n+ only at 0: pulled down, away from VDD/2
+    ("nm1", 1.2, -1, True),
+    ("nm1", 0.0, 1, False),         # pushed up: the impossible way
+    ("zpm1", 1.2, 1, True),         # p+ only at VDD: pushed up
+    ("zpm1", 1.2, -1, False),
+])
+def test_outcome_polarity_by_diffusion(net, v0, pol, ok):
+    hit = D.Hit(D.LOW, "Q=1", net, 100.0, pol)
+    if ok:
+        D.outcome(hit, got(v0=v0, ext=v0), v0, RAILS, NODES, V, TABLE)
+    else:
+        with pytest.raises(spice.SimError, match="side"):
+            D.outcome(hit, got(v0=v0, ext=v0), v0, RAILS, NODES, V, TABLE)
+
+
+@pytest.mark.parametrize("net, v0, pol", [("nm1", 0.0, -1), ("zpm1", 1.2, 1)])
+@pytest.mark.parametrize("hair, moved", [(HAIR, True), (-HAIR, False)])
+def test_outcome_moved_away_from_half_vdd(net, v0, pol, hair, moved):
+    """A hit away from VDD/2 moved its net when it took it more than 10 % of VDD past v0."""
+    hit = D.Hit(D.LOW, "Q=1", net, 100.0, pol)
+    g = got(v0=v0, ext=v0 + pol * (D.RAIL_BAND * V + hair))
+    assert D.outcome(hit, g, v0, RAILS, NODES, V, TABLE).moved is moved
+
+
+def test_outcome_net_not_in_the_netlist_fails():
+    with pytest.raises(spice.SimError, match="nothere is not in"):
+        D.outcome(D.Hit(D.LOW, "Q=1", "nothere", 100.0, -1), got(), 1.2, RAILS, NODES, V, TABLE)
 
 
 def test_seu_figures_count():
@@ -320,11 +353,20 @@ def test_seu_figures_count():
     assert D.seu_figures(outs, 1000) == {"seu_flips": 2, "seu_unmoved": 1, "seu_hits": 4}
 
 
-def test_polarities_mid_band():
+def test_polarities_inject_rule_on_the_netlist(tmp_path):
+    """The bench takes inject's rule on its own netlist's diffusions (Magic's spelling here)."""
+    (tmp_path / "c.spice").write_text(magic_text())
+    b = D.Bench(JX, "*", tmp_path / "c.spice", V, tmp_path)
     band = D.inject.MID_BAND * V
-    assert D.polarities(V / 2 + band + HAIR, V) == [D.inject.PULL_DOWN]
-    assert D.polarities(V / 2 - band - HAIR, V) == [D.inject.PUSH_UP]
-    assert len(D.polarities(V / 2 + band - HAIR, V)) == 2
+    pol = D.inject.polarities
+    assert pol(b.diffusion, "XM1", V / 2 + band + HAIR, V) == [D.inject.PULL_DOWN]
+    assert pol(b.diffusion, "XM1", V / 2 - band - HAIR, V) == [D.inject.PUSH_UP]
+    assert len(pol(b.diffusion, "XM1", V / 2 + band - HAIR, V)) == 2
+    kinds = {n: b.diffusion[n] for n in ("xm1", "Q", "CLK")}
+    assert kinds == {"xm1": frozenset("np"), "Q": frozenset("np"), "CLK": frozenset()}
+    single = {n: k for n, k in b.diffusion.items() if len(k) == 1 and n not in ("VDD", "VSS")}
+    assert single and all(pol(b.diffusion, n, V, V) == pol(b.diffusion, n, 0.0, V)
+                          for n in single)
 
 
 # --- SET and mid-phase plans -------------------------------------------------------------------

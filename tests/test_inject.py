@@ -3,7 +3,9 @@ juxel.benches.dicelat that need no kit models. The ngspice decks here use a resi
 cell with no kit models, in a folder whose .spiceinit loads none; the bisection runs on stubs.
 """
 import os
+import re
 import stat
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -12,6 +14,7 @@ from juxel.benches import dicelat, inject, spice
 from juxel.netlist import resolve_cdl
 
 Q = [10.0, 30.0, 100.0, 300.0, 1000.0]
+V, BAND, HAIR = 1.2, inject.RAIL_BAND * 1.2, 1e-6
 
 
 def step_of(lo, hi):
@@ -216,6 +219,127 @@ def lower_internal(text, ports):
     return "\n".join(out) + "\n"
 
 
+# --- polarity by diffusion ---------------------------------------------------------------------
+# N, M n+ only; P p+ only; Y both; A, B, G gates only; VSS n+ and VDD p+ (sources), bulks no
+# diffusion
+
+DIFF_TEXT = """.SUBCKT d A B G Y VDD VSS
+XN1 N A VSS VSS sg13_lv_nmos w=1u l=0.13u
+MN2 M B N VSS sg13_lv_nmos m=1 w=1u l=0.13u
+XP1 P A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XP2 Y B P VDD sg13_lv_pmos w=1u l=0.13u
+XN3 Y G M VSS sg13_lv_nmos w=1u l=0.13u
++ ad=1p pd=4u
+C1 G VSS 1f
+R1 M VSS 1meg
+.ENDS
+"""
+N_ONLY, P_ONLY, BOTH, NONE = frozenset("n"), frozenset("p"), frozenset("np"), frozenset()
+DOWN, UP = [inject.PULL_DOWN], [inject.PUSH_UP]
+
+
+def test_diffusions_by_hand():
+    assert inject.diffusions(DIFF_TEXT, "d") == {
+        "A": NONE, "B": NONE, "G": NONE, "Y": BOTH, "VDD": P_ONLY, "VSS": N_ONLY,
+        "N": N_ONLY, "M": N_ONLY, "P": P_ONLY}
+
+
+def test_diffusions_of_the_netlists_read():
+    """Magic's netlist (X lines, lower-case nets), klayout-pex's and the CDL (M lines) give the
+    writer stacks of jx_dicelat_1 alike: p1 p+ only, n1 n+ only, X1 both, GATE gates only."""
+    cell = dicelat.CELLS["jx_dicelat_1"]
+    cdl = resolve_cdl(cell.cdl)
+    for text, spell in ((cdl, str), (lower_internal(cdl, cell.ports), str.lower)):
+        t = inject.diffusions(text, "jx_dicelat_1")
+        assert t[spell("p1")] == P_ONLY and t[spell("n1")] == N_ONLY
+        assert t[spell("X1")] == BOTH and t["GATE"] == NONE and t["VSS"] == N_ONLY
+
+
+@pytest.mark.parametrize("v0", [0.0, V / 2, V])
+def test_polarity_one_diffusion_type_whatever_the_level(v0):
+    t = inject.diffusions(DIFF_TEXT, "d")
+    assert inject.polarities(t, "N", v0, V) == DOWN
+    assert inject.polarities(t, "M", v0, V) == DOWN
+    assert inject.polarities(t, "P", v0, V) == UP
+
+
+@pytest.mark.parametrize("net", ["Y", "G"])          # both diffusions; gates only
+def test_polarity_by_level_at_the_mid_band(net):
+    t = inject.diffusions(DIFF_TEXT, "d")
+    band = inject.MID_BAND * V
+    assert inject.polarities(t, net, V / 2 + band + HAIR, V) == DOWN
+    assert inject.polarities(t, net, V / 2 - band - HAIR, V) == UP
+    assert inject.polarities(t, net, V, V) == DOWN and inject.polarities(t, net, 0.0, V) == UP
+    both = [inject.PULL_DOWN, inject.PUSH_UP]
+    assert inject.polarities(t, net, V / 2 + band - HAIR, V) == both
+    assert inject.polarities(t, net, V / 2 - band + HAIR, V) == both
+
+
+def test_polarity_in_the_netlists_spelling():
+    t = inject.diffusions(DIFF_TEXT.replace(" P ", " p "), "d")
+    assert inject.polarities(t, "P", 1.2, V) == UP           # as the bench table spells it
+    twice = inject.diffusions(DIFF_TEXT.replace("XP2 Y B P ", "XP2 Y B p "), "d")
+    with pytest.raises(spice.SimError, match="spelt"):
+        inject.polarities(twice, "P", 1.2, V)
+
+
+def test_polarity_net_absent_fails():
+    with pytest.raises(spice.SimError, match="nothere is not in"):
+        inject.polarities(inject.diffusions(DIFF_TEXT, "d"), "nothere", 1.2, V)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XN1 N A VSS VSS sg13_lv_nmos", "XN1 N A VSS sg13_lv_nmos"),            # three nets
+    ("XN1 N A VSS VSS sg13_lv_nmos", "XN1 N A VSS VSS VSS sg13_lv_nmos"),    # five
+    ("XP1 P A VDD VDD sg13_lv_pmos", "XP1 P A VDD VDD sg13_hv_pmos"),        # another model
+    ("XP1 P A VDD VDD sg13_lv_pmos", "XP1 P A VDD VDD"),                     # no model
+    ("MN2 M B N VSS sg13_lv_nmos m=1 w=1u", "MN2 M B N VSS sg13_lv_nmos m = 1 w=1u"),
+    ("C1 G VSS 1f", "D1 G VSS dantenna"),                                    # a diode
+    ("C1 G VSS 1f", "C1 G VSS"),
+    ("R1 M VSS 1meg", "X9 M VSS inv"),                                       # a subcircuit
+    (".ENDS\n", ""),
+])
+def test_diffusions_garbled_fails(old, new):
+    assert old in DIFF_TEXT
+    with pytest.raises(spice.SimError):
+        inject.diffusions(DIFF_TEXT.replace(old, new), "d")
+
+
+@pytest.mark.parametrize("pol, v0, edge", [
+    (inject.PULL_DOWN, V, V / 2), (inject.PUSH_UP, 0.0, V / 2),                # toward VDD/2
+    (inject.PULL_DOWN, 0.0, -inject.RAIL_BAND * V),                            # away from it
+    (inject.PUSH_UP, V, V + inject.RAIL_BAND * V),
+    (inject.PULL_DOWN, 0.2, 0.2 - inject.RAIL_BAND * V),
+])
+def test_moved_just_either_side(pol, v0, edge):
+    beyond = -HAIR if pol == inject.PULL_DOWN else HAIR
+    assert inject.moved(v0, edge + beyond, pol, V)
+    assert not inject.moved(v0, edge - beyond, pol, V)
+
+
+def test_moved_away_needs_more_than_being_past_half_vdd():
+    """An n+ only net at 0 pulled down is past VDD/2 before the hit: that is no sign of a hit."""
+    assert not inject.moved(0.0, -0.01, inject.PULL_DOWN, V)
+    assert not inject.moved(V, V + 0.01, inject.PUSH_UP, V)
+
+
+def test_check_moved_names_the_away_rule():
+    hit = inject.Hit("S", "n1", 1000.0, inject.PULL_DOWN)
+    o = inject.Outcome(hit, 0.0, -0.05, False, False, {})
+    with pytest.raises(inject.NotMoved, match=r"net n1 .* not more than 10 ?% of VDD beyond"):
+        inject.check_moved([o], 1000.0, V)
+    o = inject.Outcome(hit, 1.2, 0.7, False, False, {})
+    with pytest.raises(inject.NotMoved, match="not past VDD/2"):
+        inject.check_moved([o], 1000.0, V)
+
+
+def test_diffusion_line_counts():
+    t = inject.diffusions(DIFF_TEXT, "d")
+    assert inject.diffusion_line(t, ["N", "M", "P", "Y", "G", "A"]) == (
+        "seu polarity: 2 nets n+ only (pulled down), 1 p+ only (pushed up), 1 with both and 2 "
+        "with none (by level)")
+
+
 def test_stored_rails():
     ok = {"Q=1": {"X1": 1.19, "X2": 0.01}, "Q=0": {"X1": 0.0, "X2": 1.2}}
     assert dicelat.stored_rails(ok, 1.2) == {"Q=1": {"X1": 1, "X2": 0}, "Q=0": {"X1": 0, "X2": 1}}
@@ -236,11 +360,12 @@ def test_timing_worst_both_orders(a, b):
 
 
 # --- hits on a resistor-capacitor cell (real ngspice, no kit models) ---------------------------
-# Inner net n is held at VDD through R (HOLD); inner storage node s sits at VDD through 1 kOhm
-# (RESTORE), each with 10 fF.
+# Inner net n is held at VDD (or VSS) through R (HOLD); inner storage node s sits at VDD through
+# 1 kOhm (RESTORE), each with 10 fF. No diffusion on either: the level rule, unless a test sets
+# the injector's diffusion table.
 
 RC_CELL = """.SUBCKT rc VDD VSS
-R1 N VDD {hold}
+R1 N {to} {hold}
 C1 N VSS 10f
 R2 S VDD 1k
 C2 S VSS 10f
@@ -248,8 +373,9 @@ C2 S VSS 10f
 """
 
 
-def rc_injector(folder, hold="10k", nets=("n", "s"), restore="1k"):
-    (folder / "rc.spice").write_text(RC_CELL.format(hold=hold).replace("VDD 1k", f"VDD {restore}"))
+def rc_injector(folder, hold="10k", nets=("n", "s"), restore="1k", to="VDD"):
+    text = RC_CELL.format(hold=hold, to=to).replace("VDD 1k", f"VDD {restore}")
+    (folder / "rc.spice").write_text(text)
     fx = inject.Fixture("* no models", folder / "rc.spice", "rc", "X1",
                         "VDD vdd 0 {vsup}\nVSS vss 0 0\nX1 vdd vss rc", 1.2,
                         [inject.State("S", {"vsup": 1.2}, {"s": 1})], {})
@@ -260,11 +386,11 @@ def test_hits_on_rc_cell(folder):
     inj = rc_injector(folder)
     probe = inj.probe()
     assert probe["S"]["n"] == pytest.approx(1.2, abs=1e-3)
-    assert inj.polarities(probe["S"]["n"]) == [inject.PULL_DOWN]
+    assert inj.polarities("n", probe["S"]["n"]) == [inject.PULL_DOWN]     # no diffusion: level
     out = inj.run([inject.Hit("S", "n", q, inject.PULL_DOWN) for q in (1.0, 1000.0)])
     assert not out[0].moved and out[1].moved          # 1 fC: 0.1 V; 1000 fC through 10 kOhm
     assert not any(o.flipped for o in out)
-    inject.check_moved(out, 1000.0)                   # moved at the largest: no raise
+    inject.check_moved(out, 1000.0, 1.2)              # moved at the largest: no raise
     assert inj.n == 2                                 # probe and hits, one process each
 
 
@@ -281,7 +407,44 @@ def test_unmoved_at_largest_charge_fails(folder):
     with pytest.raises(inject.NotMoved, match="net n in state S"):
         dicelat.seu(inj, charges)
     out = inj.run([inject.Hit("S", "n", 10.0, inject.PULL_DOWN)])
-    inject.check_moved(out, 1000.0)                   # unmoved below the largest: counted only
+    inject.check_moved(out, 1000.0, 1.2)              # unmoved below the largest: counted only
+
+
+def test_away_hits_run_and_judged_by_their_own_rule(folder):
+    """n held at 0 through R and taken as n+ only: pulled down, never pushed up, run (not left
+    out) and failed at the largest charge when it stays within 10 % of VDD of its rail."""
+    inj = rc_injector(folder, hold="10", to="VSS")     # 10 Ohm: 1000 fC moves n by ~55 mV
+    inj.diffusion = dict(inj.diffusion, N=frozenset("n"))
+    with pytest.raises(inject.NotMoved, match=r"pull-down\) on net n .*beyond its level"):
+        dicelat.seu(inj, [10.0, 1000.0])
+    inj = rc_injector(folder, hold="10k", to="VSS")
+    inj.diffusion = dict(inj.diffusion, N=frozenset("n"))
+    figs, lines, outs = dicelat.seu(inj, [1.0, 1000.0])
+    assert figs["seu_hits"] == 4 and figs["seu_unmoved"] == 2        # 1 fC on n and s
+    assert lines[0].startswith("seu polarity: 1 nets n+ only (pulled down)")
+    down = [o for o in outs if o.hit.net == "n"]
+    assert [o.hit.pol for o in down] == [inject.PULL_DOWN] * 2
+    assert down[1].moved and down[1].extreme < -inject.RAIL_BAND * V
+
+
+@pytest.mark.parametrize("kinds, pol, ok", [
+    ("n", inject.PULL_DOWN, True),      # n+ only at 0: pulled down, away from VDD/2
+    ("n", inject.PUSH_UP, False),       # the impossible way
+    ("p", inject.PUSH_UP, True),
+    ("p", inject.PULL_DOWN, False),
+    ("np", inject.PUSH_UP, True),       # both: by its level, 0 V
+    ("np", inject.PULL_DOWN, False),
+])
+def test_run_checks_the_polarity_rule(folder, monkeypatch, kinds, pol, ok):
+    inj = rc_injector(folder)
+    inj.diffusion = dict(inj.diffusion, N=frozenset(kinds))
+    fake_ngspice(folder, monkeypatch, "r0_v0 = 0.0\nr0_ext = 0.0\nr0_b0 = 1.2\nr0_e0 = 1.2\n")
+    hit = inject.Hit("S", "n", 100.0, pol)
+    if ok:
+        inj.run([hit])
+    else:
+        with pytest.raises(spice.SimError, match="not on the side its polarity was chosen for"):
+            inj.run([hit])
 
 
 def test_no_storage_node_raises(folder):
@@ -318,8 +481,6 @@ def fake_ngspice(folder, monkeypatch, output):
     fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
 
-
-V, BAND, HAIR = 1.2, inject.RAIL_BAND * 1.2, 1e-6
 
 
 @pytest.mark.parametrize("rail, end, flipped", [
@@ -363,3 +524,52 @@ def test_main_without_corner_exits_2(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert dicelat.main([]) == 2
+
+
+# --- the shared writer stack on the schematic (kit models, tt) ---------------------------------
+
+SHARED_P1 = Path(__file__).parent / "cases" / "jx_dicelat_1_shared_p1.cdl"
+RAILS = {"Q=1": {"X1": 1, "X2": 0, "X3": 1, "X4": 0}, "Q=0": {"X1": 0, "X2": 1, "X3": 0, "X4": 1}}
+
+
+def schematic_injector(folder, monkeypatch, cdl, nets):
+    """Injector on the schematic of cdl (sizes resolved, devices as X instances) at tt, rails
+    by hand (the probe checks them)."""
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    text = re.sub(r"(?m)^M", "XM", resolve_cdl(cdl))
+    (folder / "cell.spice").write_text(text)
+    cell = replace(dicelat.CELLS["jx_dicelat_1"], cdl=cdl, netlist=folder / "cell.spice")
+    c = dicelat._corner("tt")
+    fx = dicelat.fixture(cell, spice.header(c), folder / "cell.spice", float(c["vdd"]),
+                         dicelat.hit_nets(cell, text), RAILS)
+    return inject.Injector(fx, nets, 20e-12, 200e-12, folder)
+
+
+def test_shared_writer_stack_flips_when_pushed_up(tmp_path, monkeypatch):
+    """The deliberately defective latch: one p+ only node p1 feeds both writers. With Q = 0
+    (D = 1, Z = 0) p1 idles at VDD; a strike there pushes it up until both writer PMOS open
+    and write X1 and X3 at once. The level rule pulled p1 down instead (to -20 V at 300 fC,
+    no flip; run of 2026-12-24 on fa12923)."""
+    inj = schematic_injector(tmp_path, monkeypatch, SHARED_P1, ["p1"])
+    level = inj.probe()["Q=0"]["p1"]
+    assert level == pytest.approx(V, abs=0.01)
+    assert inj.polarities("p1", level) == [inject.PUSH_UP]
+    (o,) = inj.run([inject.Hit("Q=0", "p1", 300.0, inject.PUSH_UP)])
+    assert o.moved and o.extreme > V and o.flipped, o
+
+
+def test_writer_stacks_of_the_cell_hold(tmp_path, monkeypatch):
+    """The control, jx_dicelat_1 as drawn: the same push-up on p1 holds, and so does n1 (n+
+    only, at 0 V with Q = 1: Z = 1) pulled down at 1000 fC, a hit away from VDD/2 that is run
+    and moves n1 more than 10 % of VDD below its rail."""
+    cell = dicelat.CELLS["jx_dicelat_1"]
+    inj = schematic_injector(tmp_path, monkeypatch, cell.cdl, ["p1", "n1"])
+    probe = inj.probe()
+    assert probe["Q=1"]["n1"] == pytest.approx(0.0, abs=0.01)
+    assert inj.polarities("n1", probe["Q=1"]["n1"]) == [inject.PULL_DOWN]
+    up, down = inj.run([inject.Hit("Q=0", "p1", 300.0, inject.PUSH_UP),
+                        inject.Hit("Q=1", "n1", 1000.0, inject.PULL_DOWN)])
+    assert up.moved and not up.flipped, up
+    assert down.moved and down.extreme < -inject.RAIL_BAND * V and not down.flipped, down
+

@@ -144,6 +144,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
+from functools import cached_property
 from pathlib import Path
 
 from juxel.benches import dicelat, inject, setfilt, spice
@@ -332,6 +333,11 @@ class Bench:
     tau_fall: float = 200e-12
     jobs: int = 1
     n: int = 0
+
+    @cached_property
+    def diffusion(self):
+        """inject.diffusions of the netlist: the SEU polarity rule reads it."""
+        return inject.diffusions(Path(self.netlist).read_text(), self.cell.name)
 
     def node(self, net):
         ports = {p.upper() for p in self.cell.ports}
@@ -613,13 +619,6 @@ def _tag(phase, state):
 
 # --- SEU ---------------------------------------------------------------------------------------
 
-def polarities(v0, vdd):
-    """inject's rule: pull-down above VDD/2, push-up below, both within MID_BAND of VDD/2."""
-    if abs(v0 - vdd / 2) < inject.MID_BAND * vdd:
-        return [inject.PULL_DOWN, inject.PUSH_UP]
-    return [inject.PULL_DOWN] if v0 > vdd / 2 else [inject.PUSH_UP]
-
-
 @dataclass
 class Hit:
     phase: str
@@ -639,9 +638,10 @@ def seu_run(b, hit, nodes):
                extremes=[("ext", hit.net, ext, T_HIT, T_JUDGE)])
 
 
-def outcome(hit, got, probe_level, rails, nodes, vdd, where="seu"):
+def outcome(hit, got, probe_level, rails, nodes, vdd, table, where="seu"):
     """inject.Outcome of one run's values {v0, ext, b<j>, e<j>}; the checks before the hit
-    raise SimError."""
+    raise SimError, among them a polarity that inject.polarities (on table, the netlist's
+    diffusions) does not give for the level before the hit."""
     v0, ext = got["v0"], got["ext"]
     for j, n in enumerate(nodes):
         if wrong(got[f"b{j}"], rails[n], vdd):
@@ -651,14 +651,12 @@ def outcome(hit, got, probe_level, rails, nodes, vdd, where="seu"):
     if abs(v0 - probe_level) > PROBE_BAND * vdd:
         raise spice.SimError(f"{where}: net {hit.net} at {v0:.3f} V before the hit "
                              f"({hit.phase}, {hit.state}), {probe_level:.3f} V in the probe")
-    if abs(v0 - vdd / 2) >= inject.MID_BAND * vdd and \
-            (v0 > vdd / 2) != (hit.pol == inject.PULL_DOWN):
+    if hit.pol not in inject.polarities(table, hit.net, v0, vdd):
         raise spice.SimError(f"{where}: net {hit.net} at {v0:.3f} V before the hit, not on the "
                              "side its polarity was chosen for")
     end = {n: got[f"e{j}"] for j, n in enumerate(nodes)}
-    moved = ext < vdd / 2 if hit.pol == inject.PULL_DOWN else ext > vdd / 2
     flipped = any(wrong(end[n], rails[n], vdd) for n in nodes)
-    return inject.Outcome(hit, v0, ext, moved, flipped, end)
+    return inject.Outcome(hit, v0, ext, inject.moved(v0, ext, hit.pol, vdd), flipped, end)
 
 
 def run_hits(b, hits, probes, rails):
@@ -677,7 +675,8 @@ def run_hits(b, hits, probes, rails):
         rl = storage_rails(rails, ph, st)
         nodes = judged(b.cell, ph)
         for i, g in zip(idx, got):
-            out[i] = outcome(hits[i], g, probes[ph][st][hits[i].net], rl, nodes, b.vdd)
+            out[i] = outcome(hits[i], g, probes[ph][st][hits[i].net], rl, nodes, b.vdd,
+                             b.diffusion)
     return out
 
 
@@ -687,11 +686,11 @@ def seu(b, nets, rails, charges, probes):
     for ph in (HIGH, LOW):
         for st in STATES:
             for n in nets:
-                pol[ph, st, n] = polarities(probes[ph][st][n], b.vdd)
+                pol[ph, st, n] = inject.polarities(b.diffusion, n, probes[ph][st][n], b.vdd)
                 hits += [Hit(ph, st, n, q, p) for p in pol[ph, st, n] for q in charges]
     outs = run_hits(b, hits, probes, rails)
     table = {(o.hit.phase, o.hit.state, o.hit.net, o.hit.charge_fc, o.hit.pol): o for o in outs}
-    lines = []
+    lines = [inject.diffusion_line(b.diffusion, nets)]
     for n in nets:
         for ph in (HIGH, LOW):
             for st in STATES:
@@ -704,7 +703,7 @@ def seu(b, nets, rails, charges, probes):
                                  + " ".join(str(int(o.flipped)) for o in row))
     Path(b.folder).mkdir(parents=True, exist_ok=True)
     (Path(b.folder) / "seu_table.txt").write_text("\n".join(lines) + "\n")
-    inject.check_moved(outs, charges[-1])
+    inject.check_moved(outs, charges[-1], b.vdd)
     return seu_figures(outs, charges[-1]), lines, table
 
 
@@ -720,7 +719,8 @@ def qcrit_lines(b, rails, charges, probes, table=None):
     for ph, nodes in ((HIGH, b.cell.master), (LOW, b.cell.slave)):
         for n in nodes:
             for st in STATES:
-                (p,) = polarities(probes[ph][st][n], b.vdd)     # a storage node sits at a rail
+                # a storage node has both diffusions and sits at a rail: one polarity
+                (p,) = inject.polarities(b.diffusion, n, probes[ph][st][n], b.vdd)
                 jobs[ph, st, n] = charges
                 pol[ph, st, n] = p
 

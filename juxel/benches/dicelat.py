@@ -147,22 +147,7 @@ def hit_nets(cell, netlist_text):
     return nets
 
 
-def spelt(names, nets):
-    """names (the cell table's, e.g. XM1) as the netlist spells them among nets. Magic writes
-    internal nets in lower case, klayout-pex keeps the CDL's case, and ngspice reads either, so
-    the match ignores case; a name missing from nets or spelt there two ways fails."""
-    by_upper = {}
-    for n in nets:
-        by_upper.setdefault(n.upper(), []).append(n)
-    out = []
-    for n in names:
-        got = by_upper.get(n.upper(), [])
-        if not got:
-            raise spice.SimError(f"net {n} is not in the netlist")
-        if len(got) > 1:
-            raise spice.SimError(f"net {n} is spelt {' and '.join(got)} in the netlist")
-        out.append(got[0])
-    return tuple(out)
+spelt = inject.spelt
 
 
 def stored_rails(levels, vdd):
@@ -200,12 +185,12 @@ def seu(inj, charges):
     """Sweep, checks and Qcrit. Returns (figures, text lines, outcomes)."""
     f = inj.f
     probe = inj.probe()
-    pol = {(s, n): inj.polarities(probe[s][n]) for s in inj.states for n in inj.nets}
+    pol = {(s, n): inj.polarities(n, probe[s][n]) for s in inj.states for n in inj.nets}
     hits = [inject.Hit(s, n, q, p) for s in inj.states for n in inj.nets for p in pol[s, n]
             for q in charges]
     outs = inj.run(hits)
     table = {(o.hit.state, o.hit.net, o.hit.charge_fc, o.hit.pol): o for o in outs}
-    lines = []
+    lines = [inject.diffusion_line(inj.diffusion, inj.nets)]
     for n in inj.nets:
         for s in inj.states:
             for p in pol[s, n]:
@@ -216,7 +201,7 @@ def seu(inj, charges):
                              + " ".join(f"{q:g}" for q in charges) + " fC; flips "
                              + " ".join(str(int(o.flipped)) for o in row))
     (inj.folder / "seu_table.txt").write_text("\n".join(lines) + "\n")
-    inject.check_moved(outs, charges[-1])
+    inject.check_moved(outs, charges[-1], f.vdd)
     qmax = charges[-1]
     figs = {"seu_flips": sum(o.flipped for o in outs),
             "seu_unmoved": sum(not o.moved for o in outs if o.hit.charge_fc < qmax),

@@ -290,6 +290,117 @@ def node_capacitance(text, cell, net):
     return caps, devs
 
 
+def spelt(names, nets):
+    """names (the cell table's, e.g. XM1) as the netlist spells them among nets. Magic writes
+    internal nets in lower case, klayout-pex keeps the CDL's case, and ngspice reads either, so
+    the match ignores case; a name missing from nets or spelt there two ways fails."""
+    by_upper = {}
+    for n in nets:
+        by_upper.setdefault(n.upper(), []).append(n)
+    out = []
+    for n in names:
+        got = by_upper.get(n.upper(), [])
+        if not got:
+            raise spice.SimError(f"net {n} is not in the netlist")
+        if len(got) > 1:
+            raise spice.SimError(f"net {n} is spelt {' and '.join(got)} in the netlist")
+        out.append(got[0])
+    return tuple(out)
+
+
+def diffusions(text, cell):
+    """{net as spelt in the netlist: frozenset of "n" and "p"}, the diffusions on each net of
+    .SUBCKT cell: "n" for a source or drain of an sg13_lv_nmos, "p" of an sg13_lv_pmos. Every
+    net of the subcircuit is a key; one with gates (or bulks) only maps to an empty set. Device
+    lines are X or M lines of four nets and one of the two models; capacitor and resistor lines
+    carry no diffusion; any other line in the subcircuit raises SimError."""
+    out, inside, seen = {}, False, False
+    for s in _logical(text):
+        tok = s.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if not inside:
+            inside = len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell
+            if inside:
+                for n in tok[2:]:
+                    if "=" not in n:
+                        out.setdefault(n, set())
+            continue
+        if tok[0].lower().startswith(".ends"):
+            seen = True
+            break
+        head = tok[0][0].lower()
+        if head in ("x", "m"):
+            words = [t for t in tok[1:] if "=" not in t]
+            if len(words) != 5 or words[4].lower() not in _DEVICE_C:
+                raise spice.SimError(f"device line not read (want 4 nets and sg13_lv_nmos or "
+                                     f"sg13_lv_pmos): {s!r}")
+            d, g, src, b = words[:4]
+            kind = "n" if words[4].lower() == "sg13_lv_nmos" else "p"
+            for n in (g, b):
+                out.setdefault(n, set())
+            for n in (d, src):
+                out.setdefault(n, set()).add(kind)
+        elif head in ("c", "r") and len(tok) >= 4 and "=" not in tok[1] + tok[2]:
+            for n in tok[1:3]:
+                out.setdefault(n, set())
+        else:
+            raise spice.SimError(f"netlist line not read: {s!r}")
+    if not seen:
+        raise spice.SimError(f"no .SUBCKT {cell} ... .ENDS")
+    return {n: frozenset(k) for n, k in out.items()}
+
+
+# --- polarity and movement ---------------------------------------------------------------------
+
+def polarities(table, net, v0, vdd):
+    """Directions of a hit on net idling at v0 volts; table from diffusions() of the netlist
+    the bench simulates. A strike collects electrons on an n+ diffusion (an NMOS drain in the
+    p-substrate) and pulls its node down, holes on a p+ one (a PMOS drain in the NWell) and
+    pushes it up: n+ only [PULL_DOWN], p+ only [PUSH_UP], whatever the level. A net with both
+    goes by its level: [PULL_DOWN] above VDD/2, [PUSH_UP] below, both within MID_BAND of VDD/2.
+    A net absent from table raises SimError."""
+    (name,) = spelt([net], table)
+    kinds = table[name]
+    # Run the hits away from VDD/2 too (n+ only at 0, p+ only at VDD): such a net cannot cross
+    # VDD/2, but driven past its rail it turns on the off devices whose source it is. The
+    # writers' shared p1 of tests/cases/jx_dicelat_1_shared_p1.cdl, pushed above VDD, flips
+    # the latch that way; moved() judges these hits by their own rule.
+    if kinds == {"n"}:
+        return [PULL_DOWN]
+    if kinds == {"p"}:
+        return [PUSH_UP]
+    # no diffusion at all (gates only): the level rule as on a mixed net
+    if abs(v0 - vdd / 2) < MID_BAND * vdd:
+        return [PULL_DOWN, PUSH_UP]
+    return [PULL_DOWN] if v0 > vdd / 2 else [PUSH_UP]
+
+
+def diffusion_line(table, nets):
+    """Text line: how many of nets the diffusion rule directs and how many go by level."""
+    kinds = [table[n] for n in spelt(nets, table)]
+    n, p, both, none = (kinds.count(frozenset(k)) for k in ("n", "p", "np", ""))
+    return (f"seu polarity: {n} nets n+ only (pulled down), {p} p+ only (pushed up), {both} "
+            f"with both and {none} with none (by level)")
+
+
+def toward_middle(v0, pol, vdd):
+    """True when a hit of pol drives a net idling at v0 toward VDD/2 (and the other rail)."""
+    return v0 > vdd / 2 if pol == PULL_DOWN else v0 < vdd / 2
+
+
+def moved(v0, extreme, pol, vdd):
+    """Whether a hit showed on its net. Toward VDD/2 the extreme must pass VDD/2. Away from it
+    (an n+ only net at 0 pulled down, a p+ only net at VDD pushed up) the net cannot cross
+    VDD/2, and passing it would be true before the hit, so the extreme must lie more than
+    RAIL_BAND of VDD beyond v0. The forward-biased junction of the hit diffusion stops such a
+    net about 1 V past its rail at 1000 fC; a source that missed its net leaves it in place."""
+    if toward_middle(v0, pol, vdd):
+        return extreme < vdd / 2 if pol == PULL_DOWN else extreme > vdd / 2
+    past = v0 - extreme if pol == PULL_DOWN else extreme - v0
+    return past > RAIL_BAND * vdd
+
+
 # --- fixture and runs --------------------------------------------------------------------------
 
 @dataclass
@@ -361,7 +472,9 @@ class Injector:
         if len({_pname(n) for n in self.nets}) != len(self.nets):
             raise spice.SimError(f"nets {self.nets} clash in their parameter names")
         self.storage = sorted(stor)
-        have = {n.upper() for n in subckt_nets(Path(fixture.netlist).read_text(), fixture.cell)}
+        text = Path(fixture.netlist).read_text()
+        have = {n.upper() for n in subckt_nets(text, fixture.cell)}
+        self.diffusion = diffusions(text, fixture.cell)
         unknown = [n for n in self.nets + self.storage if n.upper() not in have]
         if unknown:     # a source on a node that does not exist crashes ngspice (signal 11)
             raise spice.SimError(f"nets {unknown} are not nets of {fixture.cell} in {fixture.netlist}")
@@ -426,13 +539,9 @@ Rbrk_inj brk_inj 0 1meg
                                  f"within {RAIL_BAND:.0%} of VDD of its rail {rail * self.f.vdd:.3g} V "
                                  f"({self.folder})")
 
-    def polarities(self, v0):
-        """[PULL_DOWN] for a net above VDD/2, [PUSH_UP] below; both for a net idling within
-        MID_BAND of VDD/2, where the level gives no side."""
-        vdd = self.f.vdd
-        if abs(v0 - vdd / 2) < MID_BAND * vdd:
-            return [PULL_DOWN, PUSH_UP]
-        return [PULL_DOWN] if v0 > vdd / 2 else [PUSH_UP]
+    def polarities(self, net, v0):
+        """polarities() of net idling at v0, by the diffusions of the simulated netlist."""
+        return polarities(self.diffusion, net, v0, self.f.vdd)
 
     def run(self, hits):
         """[Outcome] for hits, in one ngspice process."""
@@ -468,25 +577,26 @@ Rbrk_inj brk_inj 0 1meg
             v0, ext = figs[f"r{k}_v0"], figs[f"r{k}_ext"]
             if not all(map(math.isfinite, (v0, ext))):
                 raise spice.SimError(f"{name}: run {k} gave a non-finite value")
-            if abs(v0 - vdd / 2) >= MID_BAND * vdd and (v0 > vdd / 2) != (h.pol == PULL_DOWN):
+            if h.pol not in polarities(self.diffusion, h.net, v0, vdd):
                 raise spice.SimError(f"{name}: net {h.net} at {v0:.3f} V before the hit in state "
                                      f"{h.state}, not on the side its polarity was chosen for")
             end = {}
             for j, s in enumerate(self.storage):
                 self._held(figs[f"r{k}_b{j}"], st.storage[s], s, h.state, f"{name} run {k}")
                 end[s] = figs[f"r{k}_e{j}"]
-            moved = ext < vdd / 2 if h.pol == PULL_DOWN else ext > vdd / 2
             flipped = any(wrong(end[s], st.storage[s], vdd) for s in self.storage)
-            out.append(Outcome(h, v0, ext, moved, flipped, end))
+            out.append(Outcome(h, v0, ext, moved(v0, ext, h.pol, vdd), flipped, end))
         return out
 
 
-def check_moved(outcomes, qmax_fc):
-    """Raise NotMoved naming every net a hit at qmax_fc left short of VDD/2."""
+def check_moved(outcomes, qmax_fc, vdd):
+    """Raise NotMoved naming every net a hit at qmax_fc did not move (moved())."""
     bad = [o for o in outcomes if o.hit.charge_fc >= qmax_fc and not o.moved]
     if bad:
         o = bad[0]
+        short = ("past VDD/2" if toward_middle(o.v0, o.hit.pol, vdd)
+                 else f"more than {RAIL_BAND:.0%} of VDD beyond its level")
         raise NotMoved(f"a {o.hit.charge_fc:g} fC hit ({'pull-down' if o.hit.pol == PULL_DOWN else 'push-up'}) "
                        f"on net {o.hit.net} in state {o.hit.state} moved it from {o.v0:.3f} V only to "
-                       f"{o.extreme:.3f} V, not past VDD/2"
+                       f"{o.extreme:.3f} V, not {short}"
                        + (f"; also {', '.join(sorted({b.hit.net for b in bad[1:]}))}" if len(bad) > 1 else ""))
