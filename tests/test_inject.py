@@ -1,6 +1,8 @@
-"""juxel.benches.inject (Qcrit bisection, spec keys, capacitance estimate, hits) and the parts of
-juxel.benches.dicelat that need no kit models. The ngspice decks here use a resistor-capacitor
-cell with no kit models, in a folder whose .spiceinit loads none; the bisection runs on stubs.
+"""juxel.benches.inject (Qcrit bisection, spec keys, capacitance estimate, polarity rule, hits) and
+the parts of juxel.benches.dicelat that need no kit models. Most ngspice decks here use a
+resistor-capacitor cell with no kit models, in a folder whose .spiceinit loads none; the
+bisection runs on stubs. Two live tests run the kit models at tt on the schematic of
+jx_dicelat_1 and of its shared-p1 copy in tests/cases (about 3 s).
 """
 import os
 import re
@@ -244,8 +246,41 @@ def test_diffusions_by_hand():
         "N": N_ONLY, "M": N_ONLY, "P": P_ONLY}
 
 
+# one writer stack of jx_dicelat_1 as Magic and klayout-pex write it (by hand, not extracted)
+MAGIC_STACK = """* jx_dicelat_1, extracted by Magic
+.subckt jx_dicelat_1 D GATE SET_B RESET_B Q VDD VSS
+X3 p1 z VDD VDD sg13_lv_pmos ad=0.3293p pd=1.63u as=0.4329p ps=2.65u w=0.74u l=0.13u pre_layout=0
+X5 x1 gb1 p1 VDD sg13_lv_pmos ad=0.20055p pd=1.395u as=0.3293p ps=1.63u w=0.74u l=0.13u pre_layout=0
+X18 n1 g1 x1 VSS sg13_lv_nmos ad=0.174p pd=1.27u as=0.11625p ps=1.055u w=0.4u l=0.13u pre_layout=0
+X2 VSS z n1 VSS sg13_lv_nmos ad=0.234p pd=1.97u as=0.174p ps=1.27u w=0.4u l=0.13u pre_layout=0
+Cw0 D RESET_B 6.324e-17
+C1 p1 VSS 0.2f
+.ends
+"""
+KPEX_STACK = """.SUBCKT jx_dicelat_1 D GATE SET_B RESET_B Q VDD VSS
+X$2 n1 G1 X1 VSS sg13_lv_nmos w=4e-07 l=1.3e-07 as=1.1625e-13 ad=1.74e-13
++ ps=1.055e-06 pd=1.27e-06
+X$3 VSS Z n1 VSS sg13_lv_nmos w=4e-07 l=1.3e-07 as=1.74e-13 ad=2.34e-13
++ ps=1.27e-06 pd=1.97e-06
+X$7 p1 Z VDD VDD sg13_lv_pmos w=7.4e-07 l=1.3e-07 as=4.329e-13 ad=3.293e-13
++ ps=2.65e-06 pd=1.63e-06
+X$8 X1 GB1 p1 VDD sg13_lv_pmos w=7.4e-07 l=1.3e-07 as=3.293e-13 ad=2.0055e-13
++ ps=1.63e-06 pd=1.395e-06
+Cext_1 X1 GB1 0.1981f
+.ENDS
+"""
+
+
+@pytest.mark.parametrize("text", [MAGIC_STACK, KPEX_STACK])
+def test_diffusions_of_extracted_netlists(text):
+    t = inject.diffusions(text, "jx_dicelat_1")
+    assert inject.polarities(t, "P1", V, V) == UP and inject.polarities(t, "N1", 0.0, V) == DOWN
+    assert inject.polarities(t, "X1", V, V) == DOWN and inject.polarities(t, "X1", 0.0, V) == UP
+    assert t["GATE"] == NONE and t["VSS"] == N_ONLY
+
+
 def test_diffusions_of_the_netlists_read():
-    """Magic's netlist (X lines, lower-case nets), klayout-pex's and the CDL (M lines) give the
+    """The CDL (M lines) and a copy in Magic's spelling (lower-case internal nets) give the
     writer stacks of jx_dicelat_1 alike: p1 p+ only, n1 n+ only, X1 both, GATE gates only."""
     cell = dicelat.CELLS["jx_dicelat_1"]
     cdl = resolve_cdl(cell.cdl)

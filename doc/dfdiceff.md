@@ -137,7 +137,8 @@ hardening_ff, row dfdiceff_pair_spacing).
 
 The bench, Qcrit and Liberty figures below were taken on the layout before the band (signoff
 `--only drc,lvs,pex,lef,original,abutment` on 2026-12-23, 02:57 UTC); its
-extra wiring will move them until the next `make lib` and bench runs.
+extra wiring will move them until the next `make lib` and bench runs. The SEU sweep of
+"Single-node injection on Magic's netlist" is of today's layout.
 
 ## Write at the slow corner from -40 C to 125 C (bench cold)
 The DICE latches of the flip-flop take jx_dicelat_1's written-node widths (doc/dicelat.md, "Write
@@ -184,17 +185,19 @@ build/benches/dfdiceff/cell2_C` on build/pex/jx_dfdiceff_1.spice of 2026-12-23 0
 layout before the band), 821 to 857 s a corner on one core beside `make lib`; sg13g2_dfrbp_1
 `make kit-dfdiceff` (build/benches/dfdiceff/kit_C.txt, 01:11 UTC), 45 s a corner.
 
-| corner | cell | SEU flips / hits | SET flips / runs | mid-phase flips / runs | clock-to-Q rise / fall (ps) | clock energy (fJ) | write energy (fJ) |
-|---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | jx_dfdiceff_1 | 0 / 1780 | 0 / 54 | 0 / 4 | 2429 / 2150 | 277.2 | 533.3 |
-| | sg13g2_dfrbp_1 | 84 / 340 | 10 / 45 | 4 / 4 | 247.8 / 230.7 | 32.9 | 78.8 |
-| ss 1.08 V 125 C | jx_dfdiceff_1 | 0 / 1780 | 0 / 54 | 0 / 4 | 3930 / 3588 | 215.2 | 401.4 |
-| | sg13g2_dfrbp_1 | 89 / 340 | 10 / 45 | 4 / 4 | 376.6 / 356.8 | 25.5 | 62.9 |
-| ff 1.32 V -40 C | jx_dfdiceff_1 | 0 / 1780 | 0 / 54 | 0 / 4 | 1592 / 1438 | 351.8 | 657.6 |
-| | sg13g2_dfrbp_1 | 70 / 340 | 7 / 45 | 4 / 4 | 168.5 / 161.0 | 39.7 | 97.0 |
+| corner | cell | SET flips / runs | mid-phase flips / runs | clock-to-Q rise / fall (ps) | clock energy (fJ) | write energy (fJ) |
+|---|---|---|---|---|---|---|
+| tt 1.20 V 25 C | jx_dfdiceff_1 | 0 / 54 | 0 / 4 | 2429 / 2150 | 277.2 | 533.3 |
+| | sg13g2_dfrbp_1 | 10 / 45 | 4 / 4 | 247.8 / 230.7 | 32.9 | 78.8 |
+| ss 1.08 V 125 C | jx_dfdiceff_1 | 0 / 54 | 0 / 4 | 3930 / 3588 | 215.2 | 401.4 |
+| | sg13g2_dfrbp_1 | 10 / 45 | 4 / 4 | 376.6 / 356.8 | 25.5 | 62.9 |
+| ff 1.32 V -40 C | jx_dfdiceff_1 | 0 / 54 | 0 / 4 | 1592 / 1438 | 351.8 | 657.6 |
+| | sg13g2_dfrbp_1 | 7 / 45 | 4 / 4 | 168.5 / 161.0 | 39.7 | 97.0 |
 
-- Spec rows: dfdiceff_seu, dfdiceff_set and dfdiceff_set_midphase (max 0 flips) are met at every
-  corner. dfdiceff_clk_q_tt (max 1200 ps at tt, a stretch row) is not met: 2429 ps. It stays in
+The SEU figures of these runs came from the earlier layout and the level rule for the direction
+of a hit; today's are in "Single-node injection on Magic's netlist" below.
+
+- Spec rows: dfdiceff_set and dfdiceff_set_midphase (max 0 flips) are met at every corner. dfdiceff_clk_q_tt (max 1200 ps at tt, a stretch row) is not met: 2429 ps. It stays in
   signoff/pending with the figure. Most of it is the CLK filter (jx_setfilt_1, with a shorter
   chain, takes 1.5 ns from A to Y at tt), and the extraction adds about 0.5 ns to the schematic's
   1887 ps (a partial run of the same bench on the schematic of the CDL with inverting slave data
@@ -216,8 +219,6 @@ layout before the band), 821 to 857 s a corner on one core beside `make lib`; sg
   that open.
 - The kit bench's clock-to-Q reads 6 to 9 % above the kit's own Liberty table at its 60 ps
   (20-80 %) slew and 10 fF (tt: 247.8 / 230.7 ps against 233.6 / 213.0 ps).
-- SEU runs that left their net short of VDD/2 at a charge below 1000 fC (a net its driver holds):
-  483 / 313 / 558 of 1780 at tt / ss / ff; no 1000 fC hit did.
 
 ### On Magic's netlist, the one signoff judges
 The figures above are of the klayout-pex netlist. Since signoff simulates the netlist of `signoff
@@ -226,14 +227,17 @@ tt,ss,ff` and `dfdiceff_mid`, 2026-12-23, on the cell with SXi slave data gates 
 and, for comparison, with the earlier SBNi gates. Qcrit is above 1000 fC on all 16 node-states at
 every corner for both.
 
-| corner | slave data gates | SEU flips / hits | SET flips / runs | mid-phase flips / runs | clock-to-Q rise / fall (ps) | clock (fJ) | write (fJ) |
-|---|---|---|---|---|---|---|---|
-| tt | SXi | 0 / 1780 | 0 / 54 | 0 / 4 | 2344.5 / 2097.5 | 274.74 | 545.96 |
-| tt | SBNi | 0 / 1780 | 0 / 54 | 0 / 4 | 2396.0 / 2064.0 | 281.51 | 561.13 |
-| ss | SXi | 0 / 1780 | 0 / 54 | 0 / 4 | 3812.6 / 3521.2 | 215.03 | 413.00 |
-| ss | SBNi | 0 / 1780 | 0 / 54 | 0 / 4 | 3892.4 / 3466.6 | 220.38 | 424.56 |
-| ff | SXi | 0 / 1780 | 0 / 54 | 0 / 4 | 1524.3 / 1391.5 | 347.30 | 667.33 |
-| ff | SBNi | 0 / 1780 | 0 / 54 | 0 / 4 | 1553.6 / 1370.2 | 355.73 | 685.66 |
+| corner | slave data gates | SET flips / runs | mid-phase flips / runs | clock-to-Q rise / fall (ps) | clock (fJ) | write (fJ) |
+|---|---|---|---|---|---|---|
+| tt | SXi | 0 / 54 | 0 / 4 | 2344.5 / 2097.5 | 274.74 | 545.96 |
+| tt | SBNi | 0 / 54 | 0 / 4 | 2396.0 / 2064.0 | 281.51 | 561.13 |
+| ss | SXi | 0 / 54 | 0 / 4 | 3812.6 / 3521.2 | 215.03 | 413.00 |
+| ss | SBNi | 0 / 54 | 0 / 4 | 3892.4 / 3466.6 | 220.38 | 424.56 |
+| ff | SXi | 0 / 54 | 0 / 4 | 1524.3 / 1391.5 | 347.30 | 667.33 |
+| ff | SBNi | 0 / 54 | 0 / 4 | 1553.6 / 1370.2 | 355.73 | 685.66 |
+
+Their SEU sweeps (0 of 1780 flips for both gates at every corner) used the level rule; today's
+layout under the diffusion rule is in the next section.
 
 - signoff drc, lvs, abutment, lef and original passed on the SXi cell (178 devices, 7 ports,
   57 junctions); its least pair spacing was 4.435 um (XM2/XM4).
@@ -243,10 +247,55 @@ every corner for both.
 - tests/test_dfdiceff.py runs the mid-phase pulses on the schematic at tt both ways: bypassed
   4 of 4 wrong, intact 0 of 4.
 
+## Single-node injection on Magic's netlist (bench dfdiceff, part seu)
+Injection as above: inject's double-exponential current (tau 20 / 200 ps), charges 10, 30, 100,
+300, 1000 fC, every net but VDD, VSS and the input pins, both stored states, both clock phases,
+D opposite the stored bit. A flip is a judged node off its rail by more than 10 % of VDD 5 ns
+after the hit.
+
+The direction of a hit follows the net's diffusions, read from the simulated netlist
+(inject.polarities; "jx_dicelat_1: DICE latch with preset and clear", section "Figures after
+extraction, beside sg13g2_dlhq_1 in the same bench", gives the rule and why). A
+net with n+ only is pulled down and one with p+ only pushed up at any level; a net with both goes
+by its level (pull-down above VDD/2, push-up below, both within 5 % of VDD of VDD/2). Until
+2026-12-24 every net went by its level.
+
+- jx_dfdiceff_1 has 24 nets with n+ only, 16 with p+ only and 49 with both (the bench's text
+  line "seu polarity"). 680 of its 1780 hits a corner changed direction: n+ only nets at 0 V now
+  pulled down, p+ only nets at VDD pushed up. We counted them from each run's seu_table.txt,
+  against the level rule at the same idle level.
+- Those hits drive their net away from VDD/2, past its rail, 0.86 to 1.11 V at 1000 fC on these
+  runs. Such a hit counts as moved when it takes its net more than 10 % of VDD past its level,
+  and at 1000 fC every one must, else the run fails.
+
+Runs: `make cells`, `signoff extract signoff/juxel.toml jx_dicelat_1 jx_dfdiceff_1`, then
+`.venv/bin/python -m juxel.benches.dfdiceff --only seu --corner C --netlist
+build/extracted/jx_dfdiceff_1.spice --dir build/x/dfdiceff_C --jobs 3` for tt, ss and ff,
+2026-12-24 02:53 to 03:00 UTC, commit 18646a5, 141 to 149 s a corner on three cores.
+sg13g2_dfrbp_1: `.venv/bin/python -m juxel.benches.dfdiceff --kit --only seu,qcrit --corner C
+--dir build/x/kit_dfdiceff_C --jobs 3`, same commit, 03:03 to 03:05 UTC.
+
+| corner | cell | flips / hits | unmoved | hits that changed direction |
+|---|---|---|---|---|
+| tt 1.20 V 25 C | jx_dfdiceff_1 | 0 / 1780 | 409 | 680 |
+| | sg13g2_dfrbp_1 | 76 / 340 | 83 | 120 |
+| ss 1.08 V 125 C | jx_dfdiceff_1 | 0 / 1780 | 284 | 680 |
+| | sg13g2_dfrbp_1 | 81 / 340 | 79 | 120 |
+| ff 1.32 V -40 C | jx_dfdiceff_1 | 0 / 1780 | 483 | 680 |
+| | sg13g2_dfrbp_1 | 62 / 340 | 109 | 120 |
+
+- Unmoved: hits below 1000 fC that leave their net short of VDD/2 (away from VDD/2: within 10 %
+  of VDD of its level), a net its driver holds. No 1000 fC hit is unmoved.
+- The kit flip-flop flipped 84, 89 and 70 times under the level rule (the klayout-pex runs of
+  2026-12-23 above). Its Qcrit figures below came out the same on these runs, since storage
+  nodes have both diffusions and keep their direction.
+- 0 flips at every corner, the limit of spec row dfdiceff_seu (max 0 flips). Signoff itself
+  was not run on this change.
+
 ### Critical charge per storage node (bench dfdiceff; the smallest charge of the list, then 8 bisection steps)
 Each node in its opaque phase (master nodes with CLK high, slave nodes with CLK low), both stored
-states. jx_dfdiceff_1: every one of its 16 node-state pairs is above the list's largest charge at
-every corner ("> Qmax (1000 fC)"); 1/2 C V, printed beside it as a comparison only, is 3.7 to 8.7 fC.
+states. jx_dfdiceff_1 (the layout before the band; not run again): every one of its 16
+node-state pairs is above the list's largest charge at every corner ("> Qmax (1000 fC)"); 1/2 C V, printed beside it as a comparison only, is 3.7 to 8.7 fC.
 Energy of the cell's D input, not counted above: 24 to 43 fJ in a write cycle (bench text line).
 sg13g2_dfrbp_1 (nodes of its CDL; the lesser of the two stored states):
 

@@ -32,7 +32,9 @@ runs below). Two circuits were tried and dropped on the way, and the reasons sta
    MP1/MN1/MP3/MN3): the inner node of such a stack, hit by the plan's pull-down on a 1, swings far
    below VSS (it has only a p+ junction, reverse biased) and couples through the DICE device's gate
    into a second node (X4): 1000 fC flipped the cell at tt, ss and ff. Hence no clocked device
-   inside the interlock.
+   inside the interlock. That pull-down was the old level rule's, which no strike on a p+ node
+   makes ("Figures after extraction", direction of a hit); we have not run this circuit again
+   under the diffusion rule.
 3. Preset and clear as PMOS pull-ups on two nodes each, with the phase NAND3 taking SET_B and
    RESET_B: correct and upset-free, but the layout could not be routed in one row on Metal1 and
    Metal2 (SET_B and RESET_B must reach both ends of the cell besides the four X nets and D).
@@ -106,53 +108,110 @@ extracted by juxel.extract).
   all with CLK high and Q = 1, where a pulled-down XM1 must be restored by its weak PMOS while XM2
   rises (signoff run of 2026-12-23 on 35e5800). A longer L instead of a narrower W gave 1.28 at
   l_xw 1.2 um on the schematic, past the row.
-- The SEU rows of both cells hold with these widths at tt, ss and ff (signoff runs on a64b198 and
-  on 6bd2e90).
-  The tables below are of the earlier sizing and layout (wn_xw 0.30 um).
+- The SEU rows of both cells held with these widths at tt, ss and ff under the level rule
+  (signoff runs on a64b198 and on 6bd2e90). The tables below are of today's layout under the
+  diffusion rule ("Figures after extraction").
 
 ## Figures after extraction, beside sg13g2_dlhq_1 in the same bench
-Bench juxel/benches/dicelat.py (signoff bench dicelat). Both cells after extraction by the
-project's klayout-pex flow (the kit cell from the kit's GDS and CDL). Under signoff the bench
-now runs on Magic's netlist from `signoff extract`; CI's run of it is in doc/review.md, LR-5. Q loads 10 fF; input edges
-100 ps (0-100 %). Write energy: charge from VDD over one 1 ns GATE pulse that writes a new value,
-worse of writing 1 and 0, leakage in the 4.1 ns window included, energy of the ideal input sources
-not counted. Injection: double-exponential current (tau 20 / 200 ps), charges 10, 30, 100, 300,
-1000 fC, pull-down on a net at 1, push-up on a net at 0, the latch opaque with D opposite the
-stored bit (review case 3), every net but VDD, VSS and the input pins, both stored states;
-a flip is a storage node more than 10 % of VDD off its rail 5 ns after the hit. A node left
-between the bands counts as a flip, since undecided is never a pass (inject.wrong, the rule of
-bench dfdiceff). Until 2026-12-23 the bench judged by VDD/2 alone, and a node stuck at 0.61 V of
-1.2 V counted as held.
+Bench juxel/benches/dicelat.py (signoff bench dicelat). jx_dicelat_1 on Magic's netlist of `signoff
+extract`, the one signoff simulates; sg13g2_dlhq_1 after extraction by the project's klayout-pex
+flow from the kit's GDS and CDL. Q loads 10 fF; input edges 100 ps (0-100 %). Write energy:
+charge from VDD over one 1 ns GATE pulse that writes a new value, worse of writing 1 and 0,
+leakage in the 4.1 ns window included, energy of the ideal input sources not counted.
 
-Runs: jx_dicelat_1 from `make loop` (build/loop/jx_dicelat_1.json, 2026-12-22, start sizing);
-sg13g2_dlhq_1 from `make kit-dicelat` (build/benches/dicelat/kit_CORNER.txt, 2026-12-22). The
-signoff run of the same day (bench dicelat, spec:dicelat_seu) gave 0 flips at every corner too.
-With the 10 % rule, `python -m juxel.benches.dicelat --corner C` on build/pex/jx_dicelat_1.spice
-and `--kit` (2026-12-23, on commit 241ea8a with the rule applied) gave every figure and Qcrit
-of the two tables below again.
+Injection: double-exponential current (tau 20 / 200 ps), charges 10, 30, 100, 300, 1000 fC, the
+latch opaque with D opposite the stored bit (review case 3), every net but VDD, VSS and the input
+pins, both stored states. A flip is a storage node more than 10 % of VDD off its rail 5 ns after
+the hit. A node left between the bands counts as a flip, since undecided is never a pass
+(inject.wrong, the rule of bench dfdiceff).
 
-| corner | cell | flips / hits | D to Q (ps) | GATE to Q (ps) | write energy (fJ) |
-|---|---|---|---|---|---|
-| tt 1.20 V 25 C | jx_dicelat_1 | 0 / 230 | 746 | 676 | 129 |
-| | sg13g2_dlhq_1 | 38 / 100 | 243 | 229 | 49 |
-| ss 1.08 V 125 C | jx_dicelat_1 | 0 / 230 | 1101 | 980 | 96 |
-| | sg13g2_dlhq_1 | 38 / 100 | 371 | 354 | 39 |
-| ff 1.32 V -40 C | jx_dicelat_1 | 0 / 230 | 472 | 418 | 154 |
-| | sg13g2_dlhq_1 | 33 / 100 | 165 | 159 | 60 |
+Direction of a hit (inject.polarities): a strike on an n+ diffusion (an NMOS drain in the
+p-substrate) collects electrons and pulls its node down, one on a p+ diffusion (a PMOS drain in
+the NWell) collects holes and pushes it up. We read the diffusions of every net from the netlist
+the bench simulates.
+
+| net's diffusions | hit |
+|---|---|
+| n+ only (sg13_lv_nmos sources and drains) | pull-down, at any level |
+| p+ only (sg13_lv_pmos sources and drains) | push-up, at any level |
+| both | by its level: pull-down above VDD/2, push-up below, both within 5 % of VDD of VDD/2 |
+| none (gates only) | by its level, as a net with both |
+
+- jx_dicelat_1 has 7 nets with n+ only (n1, n2, a1, b1, a2, b2, zn), 3 with p+ only (p1, p2, zp)
+  and 13 with both (the bench's text line "seu polarity"). 90 of its 230 hits go the other way
+  than the level rule sent them: the n+ only nets at 0 V are now pulled down, the p+ only nets at
+  VDD pushed up. We counted them from each run's seu_table.txt, against the level rule at the
+  same idle level.
+- Such a hit drives its net away from VDD/2, past its rail, until the diffusion's junction
+  conducts: 0.86 to 1.05 V past the rail at 1000 fC on these runs. It counts as moved when it
+  takes the net more than 10 % of VDD past its idle level, and every such hit at 1000 fC must,
+  else the run fails (inject.moved).
+- We run these hits although their net cannot cross VDD/2. A stack node driven past its rail
+  turns on the off device whose source it is, and that writes the DICE node behind it. One node
+  written is what the interlock restores, two are not ("A latch with a shared writer stack"
+  below). With the fault dice_broken_interlock (MN4 gated by X3) on the schematic at tt, n2
+  pulled down from 0 V and p2 pushed up from VDD flip the latch at 300 and 1000 fC, through X3;
+  the whole sweep gives 35 flips of 230 (a scratch run on 18646a5, 2026-12-24, not kept).
+
+Runs: `make cells`, `signoff extract signoff/juxel.toml jx_dicelat_1 jx_dfdiceff_1`, then
+`.venv/bin/python -m juxel.benches.dicelat --corner C --netlist build/extracted/jx_dicelat_1.spice
+--dir build/x/dicelat_C` for tt, ss and ff, 2026-12-24 02:49 to 02:53 UTC, commit 18646a5, one
+core, 80 to 92 s a corner. sg13g2_dlhq_1: `.venv/bin/python -m juxel.benches.dicelat --kit
+--corner C --dir build/x/kit_dicelat_C`, same commit, 03:02 to 03:04 UTC.
+
+| corner | cell | flips / hits | unmoved | D to Q (ps) | GATE to Q (ps) | write energy (fJ) |
+|---|---|---|---|---|---|---|
+| tt 1.20 V 25 C | jx_dicelat_1 | 0 / 230 | 49 | 601 | 525 | 108 |
+| | sg13g2_dlhq_1 | 35 / 100 | 26 | 243 | 229 | 49 |
+| ss 1.08 V 125 C | jx_dicelat_1 | 0 / 230 | 32 | 978 | 828 | 86 |
+| | sg13g2_dlhq_1 | 35 / 100 | 22 | 371 | 354 | 39 |
+| ff 1.32 V -40 C | jx_dicelat_1 | 0 / 230 | 62 | 388 | 333 | 131 |
+| | sg13g2_dlhq_1 | 30 / 100 | 33 | 165 | 159 | 60 |
+
+- Unmoved: hits below 1000 fC that leave their net short of VDD/2 (or, away from VDD/2, within 10 %
+  of VDD of its level). A net its driver holds is not upset by a small charge, so these are no
+  failure. No 1000 fC hit is unmoved.
+- The kit latch has 2 nets with n+ only and 2 with p+ only; 30 of its 100 hits changed direction.
+  Under the level rule it flipped 38, 38 and 33 times at tt, ss and ff (`make kit-dicelat`,
+  2026-12-22).
 
 ### Critical charge per storage node (fC; stored Q = 1 / Q = 0), beside 1/2 C V at tt
 Smallest list charge that flips the cell, then 8 bisection steps; "> 1000" when none flips.
 1/2 C V (C from the extracted netlist's capacitors plus a device estimate) is a comparison only
-(design review DR-4): the restoring current, not the node charge, sets Qcrit.
+(design review DR-4): the restoring current, not the node charge, sets Qcrit. Storage nodes have
+both diffusions, so the direction rule leaves their hits as they were. Runs: those of the table
+above.
 
 | node | tt | ss | ff | 1/2 C V at tt |
 |---|---|---|---|---|
-| jx_dicelat_1 X1 | > 1000 / > 1000 | > 1000 / > 1000 | > 1000 / > 1000 | 4.2 |
-| jx_dicelat_1 X2 | > 1000 / > 1000 | > 1000 / > 1000 | > 1000 / > 1000 | 7.9 |
-| jx_dicelat_1 X3 | > 1000 / > 1000 | > 1000 / > 1000 | > 1000 / > 1000 | 3.9 |
-| jx_dicelat_1 X4 | > 1000 / > 1000 | > 1000 / > 1000 | > 1000 / > 1000 | 6.8 |
-| sg13g2_dlhq_1 qint | 17.2 / 28.4 | 12.1 / 18.4 | 25.3 / 41.2 | 5.2 |
-| sg13g2_dlhq_1 qint_b | 92.6 / 77.3 | 59.5 / 55.4 | 129.7 / 110.2 | 6.9 |
+| jx_dicelat_1 X1 | > 1000 / > 1000 | > 1000 / > 1000 | > 1000 / > 1000 | 4.95 |
+| jx_dicelat_1 X2 | > 1000 / > 1000 | > 1000 / > 1000 | > 1000 / > 1000 | 7.74 |
+| jx_dicelat_1 X3 | > 1000 / > 1000 | > 1000 / > 1000 | > 1000 / > 1000 | 4.38 |
+| jx_dicelat_1 X4 | > 1000 / > 1000 | > 1000 / > 1000 | > 1000 / > 1000 | 6.17 |
+| sg13g2_dlhq_1 qint | 17.2 / 28.4 | 12.1 / 18.4 | 25.3 / 41.2 | 5.16 |
+| sg13g2_dlhq_1 qint_b | 92.6 / 77.3 | 59.5 / 55.4 | 129.7 / 110.2 | 6.92 |
+
+### A latch with a shared writer stack (tests/test_inject.py)
+The direction rule decides whether a bench can see a defect in a single-type stack node. We keep a
+deliberately defective copy of the latch as a test case (tests/cases/jx_dicelat_1_shared_p1.cdl):
+its two writers share one p+ stack node p1, so a strike there reaches X1 and X3 at once. With
+Q = 0 (D = 1, Z = 0) p1 idles at VDD. On the schematic at tt:
+
+| rule | hit on p1, Q = 0 | p1's extreme | flipped |
+|---|---|---|---|
+| level (before) | pull-down, 100 / 300 / 1000 fC | -0.25 / -11.3 / -25.5 V | no / no / no |
+| diffusion (now) | push-up, 100 / 300 / 1000 fC | 1.61 / 2.09 / 2.18 V | no / yes / yes |
+
+Pushed up, p1 opens both writer PMOS (gates at VDD) and they write X1 and X3 together. Pulled
+down, p1 only reverse-biases its junctions. With Q = 1 the level rule's 1000 fC pull-down took p1
+to -29.2 V and flipped the latch, which no strike can do. The push-up with Q = 1 holds (the
+writers then drive nodes already at 1).
+Runs: a scratch script on the bench's own parts (dicelat.timing for the rails, then
+inject.Injector's probe and one process of the three charges in each state, not kept), on
+fa12923 at 02:24 UTC (level) and on 18646a5 at 03:06 UTC (diffusion), 2026-12-24.
+tests/test_inject.py keeps the 300 fC push-up as a live test that must flip, and the cell as
+drawn as its control: the same push-up holds, and n1 (n+ only, 0 V with Q = 1) pulled down at
+1000 fC goes to -1.00 V and holds.
 
 ## Checks, and what is not checked
 - Signoff: drc, lvs, pex, lef, original, abutment; spec rows dicelat_seu (max 0 flips, every
@@ -163,13 +222,15 @@ Smallest list charge that flips the cell, then 8 bisection steps; "> 1000" when 
 - Not checked: hits on the input pins (a SET on D, GATE, SET_B or RESET_B flips this unfiltered
   latch by design; the DF-DICE latch jx_dfdicelat_1 is the cell for that); charge shared between
   two nodes (only the spacing rule stands for it); mismatch.
-- The plan's polarity rule (pull-down on a 1, push-up on a 0) drives nets with one diffusion type
-  the physically impossible way: the writers' inner nodes p1, p2, zp (p+ only) go to about -35 V,
-  n1, n2 (n+ only) to about +24 V, since their junctions are reverse biased. The cell still holds;
-  the figure is conservative there, not physical.
-- Smaller charges that do not move their net past VDD/2 (a net its driver holds) are counted
-  (seu_unmoved: 57, 40, 78 of 230 at tt, ss, ff) and are no failure; every net must move past
-  VDD/2 at 1000 fC, else the run fails.
+- Direction of a hit: by the net's diffusions ("Figures after extraction"). Until 2026-12-24 the
+  bench followed the plan's level rule (pull-down on a 1, push-up on a 0), which drove the
+  single-type nets the way no strike does, against reverse-biased junctions, to tens of volts
+  (p1 of the shared-stack latch to -29.2 V). tests/test_inject.py holds the rule
+  (n+ only, p+ only, both above, below and inside the mid band, a net missing from the netlist
+  and an unread device line, which fail) and the shared-stack latch above.
+- Smaller charges that do not move their net are counted (seu_unmoved) and are no failure. At
+  1000 fC every net must move past VDD/2, or, when the hit drives it away from VDD/2, more than
+  10 % of VDD past its level; else the run fails.
 - Liberty, Verilog model and datasheet: doc/liberty.md (signoff logic, liberty and arcs pass at
   tt, ss and ff). Setup and hold there are scalar, at 50 ps edges; recovery, removal and pulse
   widths are not characterised.
