@@ -16,16 +16,22 @@ holding only what Juxel imports or runs: klayout, klayout-pex, pyyaml, pytest, n
 (the datasheet PDF). The plan's gdsfactory~=9.51.0 and ihp-gdsfactory==2.0.1 are not installed,
 since the generators draw with klayout.db and import neither; scipy comes with the optimiser.
 
+- Juxel itself is installed editable, without dependencies. The Python is
+  /root/.pyenv/versions/3.12.1/bin/python, else python3.12 on PATH.
+- uv comes from PATH, else from a bootstrap venv in .venv-tools/ (git-ignored). No HOME is needed.
+- .venv/.juxel-stamp holds the sha256 of pyproject.toml and scripts/setup-venv.sh. While it
+  matches, `make setup` installs nothing.
+
 Other targets:
 
 | target | what it makes |
 |---|---|
 | `make cells` | GDS, klayout-pex netlist, LEF and Verilog model of every cell built so far, into build/ |
-| `make lib` | Liberty at tt, ss and ff from our own ngspice runs on the netlists `signoff extract` writes, into build/lib/ (doc/liberty.md; run in CI) |
+| `make lib` | Liberty at tt, ss and ff from our own ngspice runs on the netlists `signoff extract` writes, into build/lib/ ("Liberty, Verilog models and datasheets"; run in CI) |
 | `make views` | copies the built LEF, sizing.param, Liberty (build/lib/ to lib/) and Verilog models into the repository and writes the datasheets datasheets/CELL.md and build/datasheets/CELL.pdf |
 | `make block` | the routed block (block/: an 8-bit counter on jx_dfdiceff_1 with jx_setfilt_1 and jx_dicelat_1) through OpenROAD-flow-scripts on ihp-sg13g2 into build/block/; signoff's routed check takes its GDS through the kit's DRC and LVS (run in CI) |
 | `make signoff` | `signoff run signoff/juxel.toml` |
-| `make kit-dicelat`, `make kit-dfdiceff` | the kit latch sg13g2_dlhq_1 and flip-flop sg13g2_dfrbp_1 in our benches, for doc/dicelat.md and doc/dfdiceff.md |
+| `make kit-dicelat`, `make kit-dfdiceff` | the kit latch sg13g2_dlhq_1 and flip-flop sg13g2_dfrbp_1 in our benches, for the notes "jx_dicelat_1: DICE latch with preset and clear" and "jx_dfdiceff_1: DF-DICE flip-flop" |
 
 A user's spec: `make loop SPEC=my.yaml` works in build/runs/RUN/ and never writes a committed path;
 `.venv/bin/juxel spec my.yaml` checks it.
@@ -60,11 +66,13 @@ A user's spec: `make loop SPEC=my.yaml` works in build/runs/RUN/ and never write
     signoff/     juxel.toml (this project's configuration), juxel.limits.toml (locked), pending
     block/       the routed block: config.mk, juxel_block.v, constraint.sdc, dont_touch.tcl
     tests/       pytest; tests/faults/*.patch (deliberate test bugs for signoff's faults check)
-    doc/         review.md (the design-review table), setfilt.md, dicelat.md, dfdiceff.md (cell figures),
+    doc/         review.md (the design-review table), design_review.rst (cases of the second
+                 review), setfilt.md, dicelat.md, dfdiceff.md (the cells and their benches),
                  liberty.md (characterisation, Verilog models, datasheets), block-pin-access.md
-                 (the pin rule of the cell abstract)
+                 (the pin rule of the cell abstract), benches.md (ngspice runs, injection),
+                 layout.md (row builder, router, floorplan search, spacing check), loop.md
+                 (build flow, extraction, template check, loop)
     scripts/     setup-venv.sh, layout_digest.py (the setfilt layout fixture's generator)
-    doc/         design_review.rst (cases of the second review)
     .ci/run      CI: installs, runs `make test`, `make cells`, `make lib`, `make block`, `make signoff`;
                  prints pending
 
@@ -75,10 +83,11 @@ setfilt), jx_dicelat_1 (layout, CDL, extraction, LEF, bench dicelat with single-
 the spacing check), jx_dfdiceff_1 (layout, CDL, extraction, LEF, benches dfdiceff and
 dfdiceff_mid, the spacing check), bench cold (both DICE cells written at ss 1.08 V from -40 C to
 125 C), the routed block of `make block` (clean in signoff's routed check), and for all three: Liberty at tt, ss and ff, made in every CI
-run on the netlists of `signoff extract`, Verilog models, datasheets (doc/liberty.md).
+run on the netlists of `signoff extract`, Verilog models, datasheets ("Liberty, Verilog models and
+datasheets").
 Everything else of the plan is listed in signoff/pending. `make test` prints its listed misses
 (XFAIL lines); today there are five:
 - four, one a filter of jx_dfdiceff_1 that does not pass 2400 ps at ss (tests/test_filters.py;
-  doc/dfdiceff.md, "Input filters on Magic's netlist");
+  "jx_dfdiceff_1: DF-DICE flip-flop", "Input filters on Magic's netlist");
 - the CLK source's charge of jx_dfdiceff_1 at 1.10 times its Liberty pin capacitance x VDD^2,
   past the cross-check's 10 % (tests/test_crosscheck_dfdiceff.py).

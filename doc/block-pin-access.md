@@ -55,6 +55,18 @@ Metal3, Via1 and Via2 of that net go into the PIN's PORT. Everything else, cuts 
   merged cuts. With the cuts in the LEF the router keeps V1.b.
 - Two pins on one piece of metal fail the LEF writer.
 
+The rest of the abstract, written from build/gds/CELL.gds:
+
+- MACRO CELL, CLASS CORE, SITE CoreSite, SIZE from prBoundary, SYMMETRY X Y. Coordinates in um
+  with 3 decimals, the 1 nm grid.
+- A PIN for every labelled Metal1.pin, its direction from the CDL's *.PININFO. Its PORT starts
+  from every merged Metal1 polygon the pin shape touches.
+- VDD and VSS: Metal1 only, USE POWER and GROUND, SHAPE ABUTMENT.
+- Every Metal1, Metal2 and Metal3 shape lies under a PIN or OBS.
+- A label with no pin shape, a pin shape with no label or with two, and a pin the CDL names but
+  the GDS lacks fail the writer.
+- `python -m juxel.views.lef GDS CELL CDL OUT`.
+
 ## Check on the LEF
 juxel.views.access reads a LEF macro and applies the access model above at every 5 nm of one
 track pitch (84 offsets). A pin fails where no track inside it gives a Via1 whose cut keeps V1.b

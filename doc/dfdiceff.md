@@ -13,15 +13,18 @@ signoff CELL.area_um2), 8.28 times sg13g2_dfrbp_1 (52.62 um2; goal dfdiceff_area
   C-elements of the input and the chain's output, each with its weak long-L keeper (L 1.00 um) and
   restoring inverter. Outputs C1 C2, D1 D2, S1 S2, R1 R2: output 1 drives half 1 of both DICE
   (the writer into X1, phase 1), output 2 half 2 (the writer into X3, phase 2). A hit on one filter
-  net reaches one half only, which the interlock restores.
+  net reaches one half only, which the interlock restores. The filter on CLK has the chain
+  CLK -> CN1 -> CAD and the C-element nodes CX1 and CX2; the other three take D, S and R in place
+  of C.
 - Master, transparent while CLK is low: GMi = NAND3(Ci, Si, Ri) and GBMi = not GMi open the
   clocked inverter from ZMi = not((Di or SBNi) and Ri) (SBNi = not Si) into XM1 (i = 1) or XM3
   (i = 2). DICE XM1..XM4 after Calin 1996 ("Redundancy methods in ASICs", "Dual-Interlocked Cell
-  (DICE)"), as in jx_dicelat_1, with weak written nodes XM1 and XM3.
+  (DICE)"), as in jx_dicelat_1, with weak written nodes XM1 and XM3; the stored value is
+  XM1 = XM3 = D.
 - Slave, transparent while CLK is high: CBi = not Ci, GSi = NAND3(CBi, Si, Ri), GBSi = not GSi
   open the clocked inverter from ZS1 = not((XM1 or SX1) and R1) into XS1 and from
   ZS2 = not((XM3 or SX2) and R2) into XS3. SXi is the SET_B filter's C-element node, which
-  rises one gate before Si falls. DICE XS1..XS4; Q = not XS2.
+  rises one gate before Si falls. DICE XS1..XS4; Q = not XS2 (= XS1).
 - Preset and clear: Si or Ri low opens all four writers whatever CLK is, and every data gate, the
   slave's too, writes 1 (preset) or 0 (clear); RESET_B wins when both are low.
 - Dropped on the way: slave data gates that only invert the master (ZSi = not XM1 / XM3, the
@@ -77,6 +80,19 @@ annealing from the pieces in name order. It scores the nets that must cross each
 columns heaviest, and keeps each sensitive pair's drain diffusions at least 2.3 um apart in x.
 The result was routed, then fixed in the generator. The order of seed 3 that came before it did
 not route once the pins kept their Metal2 windows ("Block pin access", rule 1).
+
+| pieces | devices |
+|---|---|
+| FC FD FS FR | the four filters, each two islands: the chain, and the two C-elements with their keepers and restoring inverters |
+| SN1 SN2 | SBN1, SBN2 inverters |
+| PM1 PM2, IM1 IM2 | master phases GMi (NAND3), their inverters GBMi |
+| ZM1 ZM2 | master data gates |
+| PS1 PS2, IS1 IS2 | slave phases GSi (CBi inverter and NAND3), their inverters GBSi |
+| ZS1 ZS2 | slave data gates |
+| BM CM EM FM4 | master DICE nodes XM1 (with writer 1), XM2, XM3 (with writer 2), XM4 |
+| BS CS ES FS4 | slave DICE nodes XS1, XS2 (with the output inverter), XS3, XS4 |
+
+The sensitive pairs XM1/XM3, XM2/XM4, XS1/XS3 and XS2/XS4 sit in pieces at least one piece apart.
 
 Metal2 and Metal3 keep inside the template's upper_metal band (y 0.355 to 3.425 um), where a
 block's power grid drops its via stacks onto the rails. That leaves six levels each (y 0.84 to
@@ -139,11 +155,27 @@ The bench, Qcrit and Liberty figures below were taken on the layout before the b
 `--only drc,lvs,pex,lef,original,abutment` on 2026-12-23, 02:57 UTC); its
 extra wiring will move them until the next `make lib` and bench runs.
 
+## Verilog model (cells/jx_dfdiceff_1/jx_dfdiceff_1.v)
+The body follows the Liberty group: ff (IQ,IQN) with clocked_on CLK, next_state D, preset
+!SET_B, clear !RESET_B and clear_preset_var1 L.
+
+- Q takes delayed_D when delayed_CLK goes from 0 to 1 and holds otherwise. A CLK edge from or to
+  x or z, possibly rising, keeps Q only where Q already equals D, else Q is unknown.
+- SET_B and RESET_B act undelayed, whatever CLK is, and RESET_B wins when both are low. Q keeps
+  the value preset or clear gave it when they are released, so releasing RESET_B under SET_B low
+  lets the preset through.
+- An unknown input makes Q unknown only where its two values would give two Qs. A timing check's
+  violation (the notifier) makes Q unknown unless preset or clear holds it.
+- The $setuphold checks of the specify block drive delayed_D and delayed_CLK, as in the kit's
+  flip-flop models. There is no recovery or removal check.
+- Not modelled: the hardening (no single-node upset exists at this level) and the input filters'
+  rejection of short pulses (no minimum pulse width is in the Liberty).
+
 ## Write at the slow corner from -40 C to 125 C (bench cold)
-The DICE latches of the flip-flop take jx_dicelat_1's written-node widths (doc/dicelat.md, "Write
-at the slow corner from -40 C to 125 C"). Bench cold runs the clean run of bench dfdiceff at the
-spec's clock at each temperature (ss, 1.08 V) and takes CLK rising to Q, the worse edge; a
-flip-flop that does not capture fails the run.
+The DICE latches of the flip-flop take jx_dicelat_1's written-node widths ("jx_dicelat_1: DICE
+latch with preset and clear", "Write at the slow corner from -40 C to 125 C"). Bench cold runs the
+clean run of bench dfdiceff at the spec's clock at each temperature (ss, 1.08 V) and takes CLK
+rising to Q, the worse edge; a flip-flop that does not capture fails the run.
 
 | CLK to Q (ps) | -40 C | -25 C | -10 C | 25 C | 125 C | -40 C over 125 C |
 |---|---|---|---|---|---|---|
@@ -159,25 +191,177 @@ sg13g2_dfrbp_1 by `python -m juxel.benches.cold --kit` on 2026-12-23 at 35e5800.
   took 8262 ps at -25 C against 3813 ps at 125 C (scratch decks). tests/test_cold.py keeps the
   failing case on the schematic.
 
-## Figures after extraction, beside sg13g2_dfrbp_1 in the same bench
-Bench juxel/benches/dfdiceff.py (signoff benches dfdiceff and dfdiceff_mid). Both cells after
-extraction by the project's klayout-pex flow (the kit cell from the kit's GDS and CDL). Q loads
-10 fF; CLK and D edges 100 ps (0-100 %); clock at clock.rate_mhz (40 MHz, 25 ns). Energy per
-cycle over whole cycles: VDD's energy plus the CLK source's counted as VDD x the positive charge it
-delivers (review case 4); D's source not counted. Clock energy: a cycle in which Q stays; write energy: one in which Q
-changes, the worse of 0 -> 1 and 1 -> 0. Injection: double-exponential current (tau 20 / 200 ps),
-charges 10, 30, 100, 300, 1000 fC, at every net but VDD, VSS and the input pins, both stored
-states, both clock phases, D opposite the stored bit (review case 3); a flip is a judged storage
-node or Q off its rail (10 % of VDD) 5 ns after the hit (CLK high: master and slave judged; CLK
-low: the slave). SET: 800 ps (set.width_ps) pulses at nine offsets from -2 to +2 ns around the
-rising CLK edge, on CLK and D both ways, on SET_B and RESET_B low-going; mid-phase: 800 ps CLK
-pulses in the middle of each phase, both stored values, D opposite (review case 1).
+## Bench dfdiceff
+Bench dfdiceff (juxel.benches.dfdiceff; signoff benches dfdiceff and dfdiceff_mid) runs one
+corner. It hits every net of jx_dfdiceff_1 with charge, pulses its inputs with SETs and takes
+clock-to-Q and energy. `--kit` runs the same bench on the kit flip-flop sg13g2_dfrbp_1 for
+comparison. It uses the shared injection source and Qcrit search of "Benches: ngspice runs and
+single-node injection".
 
-For the CLK pulses D keeps the stored value until 0.5 ns, 2.4 ns before the edge, and then
-takes the value the edge writes. With D at that value for the whole run, a CLK pulse that got
-through could only capture it early or again, and Q could not end wrong. Now a pulse that merges
-with the edge and gets through captures the old value. The table's SET column was made with D
-held; the later runs with D late are in the bullets below.
+| cell | pins | master storage nodes | slave storage nodes |
+|---|---|---|---|
+| jx_dfdiceff_1 | D CLK SET_B RESET_B Q VDD VSS | XM1..XM4, transparent while CLK is low | XS1..XS4, transparent while CLK is high |
+| sg13g2_dfrbp_1 | Q Q_N CLK D RESET_B VDD VSS | net6, net4 (from the kit's CDL) | net5, net2 |
+
+- We read which rail each storage node holds from the clean run, never assume it. Each node must
+  sit within RAIL_BAND (10 % of VDD) of a rail, on the other rail in the other state, and the
+  slave's rails must be the same in both clock phases, else the run fails.
+- Storage nodes go by the netlist's spelling, matched without case: Magic writes xm1, klayout-pex
+  keeps the CDL's XM1. The text lines name them as the netlist does.
+- The kit cell has RESET_B but no SET_B, so its SET_B pulses are skipped and a text line says so.
+  We judge it after extraction: build/kit/pex/sg13g2_dfrbp_1.spice, which juxel.extract makes from
+  the kit's GDS and CDL when it is missing or `--extract` is given.
+
+### Conditions
+- VDD comes from the corner. The pulse width W is set.width_ps and the clock period T is 1 /
+  clock.rate_mhz (H = T / 2), from SIGNOFF_SET_WIDTH_PS and SIGNOFF_CLOCK_RATE_MHZ under signoff,
+  else from spec/default.yaml. A value that is not a finite number above 0 fails the run.
+- Inputs come from ideal sources. Every edge is a straight ramp of EDGE (100 ps, 0-100 %) centred
+  on its 50 % time. SET_B and RESET_B sit at VDD but for their pulses. Q is loaded by CLOAD
+  (10 fF); Q_N of the kit cell is unloaded.
+- A pulse of width W has its 50 % points W apart. A positive pulse forces its pin high (the pin
+  takes the greater of its own waveform and the pulse), a negative one low (the lesser). A SET
+  pulls a line one way only and does nothing where the line already is.
+- A judged node is right within RAIL_BAND of its expected rail and wrong otherwise, also between
+  the bands, since undecided is never a pass.
+
+### Clean run
+The bench always makes the clean run first.
+
+- CLK is low at 0 and rises at r_k = k T + H, k = 0..4. Cycle k runs from one CLK fall to the
+  next, [k T, (k+1) T). D changes at k T + 1 ns and is 0 1 1 0 0 in cycles 0 to 4.
+- The transient runs to 5 T with steps of at most CLEAN_STEP, 10 ps. Against 5 ps on the
+  schematic of the CDL of 2026-12-22 23:54 at tt, energies were within 1.2 % and clock-to-Q
+  within 1 ps; 20 ps was 7 % off.
+- Q must be right at r_k - 0.1 ns (the value captured before, k >= 1) and at (k + 1) T - 0.1 ns
+  (the one just captured), else the run fails ("does not capture").
+- Rails are read with CLK high (master and slave) at 2 T - 0.2 ns for Q = 1 and 4 T - 0.2 ns for
+  Q = 0, and with CLK low (the slave, D opposite and the master following it) at r_1 - 0.2 ns for
+  Q = 0 and r_3 - 0.2 ns for Q = 1.
+
+| figure | what |
+|---|---|
+| clk_q_rise_ps, clk_q_fall_ps | CLK 50 % at the pin to Q 50 %, at r_1 (Q rising) and r_3 (Q falling), D set 11.5 ns before; not positive fails |
+| clk_q_ps | the worse of the two |
+| write1_energy_fj, clock1_energy_fj, write0_energy_fj, clock0_energy_fj | energy of the whole cycles 1 (Q 0 -> 1), 2 (D = Q = 1), 3 (Q 1 -> 0) and 4 (D = Q = 0) |
+| write_energy_fj, clock_energy_fj | the greater of write1 and write0, of clock1 and clock0 |
+
+- A cycle's energy is VDD times the charge out of the VDD source plus VDD times the positive
+  charge the CLK source delivers into CLK (design review, case 4), leakage included.
+- The D source is not counted. A text line gives its VDD x positive charge per cycle for
+  comparison.
+
+### Sessions
+- The SEU, SET and mid-phase runs are ngspice sessions of at most CHUNK (200) runs, one per
+  condition (clock phase, stored value, D).
+- A session is one deck with .ic on the storage nodes that hold in that phase, at their rails,
+  and .nodeset of every hit net at its level in that condition's probe. The probe is a run from
+  .ic to 1 ns, one process a phase.
+- Each run is its own transient from the operating point (tran step TSTEP 100 ps, largest step
+  TMAX 500 ps). Its waveforms and hit source are put in by alter and taken out after, so no run
+  sees another.
+- Cross-check, one run of 2026-12-23 at tt on the schematic netlist of the CDL of 2026-12-22
+  23:54: 80 hits on XM1, C1, cxp1 and GM2 in both phases and states, against the shared
+  injector (one process of alterparam and reset, steps of 20 ps, hit at 1 ns). The moved and
+  flipped verdicts were the same, extremes within 22.7 mV, judged levels within 4.6 mV, in 38.5 s
+  against 174.6 s.
+
+### SEU
+- Every net of the subcircuit but VDD, VSS and the input pins is hit: Q, every filter, phase and
+  series node too. Every charge, both stored states, D held opposite the stored value (design
+  review, case 3), in both clock phases.
+- CLK high: master opaque, XM1..XM4, XS1..XS4 and Q judged. CLK low: slave opaque, master
+  following D, XS1..XS4 and Q judged.
+- Polarity follows the probe level as in the shared injection.
+- Each run reads the level before the hit at T_PRE (0.29 ns), hits at T_HIT (0.3 ns) and judges
+  5 ns after the hit. Before the hit every judged node must be right and the hit net within
+  PROBE_BAND (5 % of VDD) of its probe level, else the run fails.
+
+| figure | what |
+|---|---|
+| seu_flips | hits after which a judged node is wrong 5 ns after the hit |
+| seu_unmoved | hits below the largest charge whose net's extreme over the 5 ns stays short of VDD/2 |
+| seu_hits | hits simulated |
+
+A hit at the largest charge that stays short of VDD/2 fails the run, naming the net. The text line
+per net, phase, state and polarity ("seu NET clk-high Q=1 idle V pull-down: extreme ... V at ...
+fC; flips ...") is also written to seu_table.txt in the run folder.
+
+### SET
+- Pulses of W at 9 offsets around a rising CLK edge: the pulse's centre minus the edge's 50 %
+  time, from -2 to +2 ns by 0.5 ns. Kinds: CLK up and down, D up and down, SET_B down, RESET_B
+  down.
+- Per kind, the edge writes d: CLK up 1, CLK down 0, D up 0, D down 1, SET_B down 0, RESET_B
+  down 1. The flip-flop stores not d before the edge.
+- D is d for the whole run, but for the CLK kinds it is not d until SET_LEAD (0.5 ns, 2.4 ns
+  before the edge at W = 800 ps). With D held at d, a CLK pulse that got through could only
+  capture d early or again, and Q could not end wrong. With D late, a pulse that merges with the
+  edge and gets through captures not d early. A capture after the edge still takes d, so clk_down
+  runs cannot count a wrong Q.
+- Each run starts from the operating point with CLK low, D at its start value and the slave at
+  not d (checked at 0.3 ns). The earliest pulse starts at 0.5 ns, CLK rises at t_e = 2.5 ns +
+  W/2, and Q is judged at t_e + 2 ns + W/2 + 5 ns, 5 ns after the latest pulse ends, the same
+  time for every offset.
+- Two clean runs (no pulse) for each d in the same session, D held and D late, give the expected
+  Q. Each must be right for d, else the run fails. A pulse run is judged against the clean run
+  with its D.
+- set_flips counts pulse runs with a wrong Q, set_runs the pulse runs. A text line per kind reads
+  "set KIND d=D: Q ... V at offsets ... ns; wrong ...", the CLK kinds with "(D = ... until
+  0.50 ns)" after d.
+
+### Mid-phase SET (design review, case 1)
+- From the operating point of a phase with the stored value S and D = not S, S = 1 and 0: 4 runs.
+- CLK high phase [0, H): master and slave at S by .ic, a low-going pulse of W centred at H/2, CLK
+  falls at H and rises at T, Q judged at T - 0.1 ns.
+- CLK low phase [0, H): the slave at S by .ic, the master following D, a high-going pulse
+  centred at H/2, CLK rises at H, Q judged at H - 0.1 ns.
+- The judged nodes must be right 0.5 ns before the pulse starts.
+- A clock that reaches a DICE unfiltered makes its opaque latch take D for W, and Q flips.
+- Figures: set_mid_flips and set_mid_runs.
+
+### Qcrit and filters
+- Qcrit per storage node and stored value: the node is hit in its latch's opaque phase (master
+  with CLK high, slave with CLK low) and judged as in the sweep. Text lines "qcrit NODE STATE
+  (PHASE): ..." as bench dicelat's, with 1/2 C V beside.
+- Part filters (figure filter_runs and the widths of "Input filters on Magic's netlist" below)
+  pulses each filter's pin from the operating point. The kit cell has no filters, and a text
+  line says so.
+
+### Processes and failures
+- Per corner: the clean run, 2 probes, 12 SEU sessions (4 conditions, 3 of at most CHUNK runs
+  each), 2 SET and 4 mid-phase sessions, and per Qcrit bisection step one session per condition
+  still open (none when nothing flips at the list charges).
+- Wall time, 2026-12-23, up to three runs side by side on this shared 8-core machine, one thread
+  each (each run prints its own "wall" line): the klayout-pex netlist of 00:29 (170 devices, 825
+  capacitors, 85 nets, 1700 hits) took 492 to 562 s a corner on one core (SEU 413 to 472 s, 0.24
+  to 0.28 s a hit) and 235 s at tt with `--jobs 3`, with the same figures. The schematic netlist
+  of the CDL of 2026-12-22 23:54 (216 devices, 89 nets, 1780 hits) took 477 to 534 s. The runs
+  below give their own times.
+- The run fails (exit 1, one line "dfdiceff: FAIL: ..." on stderr) on any ngspice fault or
+  missing or non-finite measurement, a netlist port set other than the cell's, a CDL net or
+  storage node missing from the netlist, a storage node off its rail or on one rail in both
+  states, a clean run that does not capture, a clock-to-Q that is not positive, a judged node
+  wrong or a hit net off its probe level before a hit or pulse, a hit at the largest charge that
+  leaves its net short of VDD/2, a spec value that is not a number above 0, and a pulse plan
+  that does not fit the clock phases.
+
+### Running it
+- Under signoff ($SIGNOFF_HEADER and $SIGNOFF_NETLIST set) the bench includes both, takes
+  SIGNOFF_VDD and works in $SIGNOFF_DIR.
+- Elsewhere: `python -m juxel.benches.dfdiceff --corner tt [--netlist PATH | --kit] [--dir DIR]
+  [--only seu,set,mid,timing,energy,qcrit,filters] [--jobs N]` writes its own header for the
+  default spec's corner and works in DIR (default build/benches/dfdiceff/CELL/CORNER).
+- `--only` picks the figures made and printed. The clean run is always made (rails and the
+  capture check), and qcrit without seu simulates the list charges too. `--jobs` runs up to N
+  sessions side by side (default 1, one thread each).
+- Output: bare "name = number" figure lines, which signoff names dfdiceff.NAME, and text lines of
+  any other form, with a "wall ... s" line per part and for the corner.
+
+## Figures after extraction, beside sg13g2_dfrbp_1 in the same bench
+Both cells after extraction by the project's klayout-pex flow (the kit cell from the kit's GDS
+and CDL), at the default spec: clock at 40 MHz (25 ns), charges and taus of the default list, W
+800 ps. The table's SET column was made with D held on the CLK pulses; the later runs with D late
+are in the bullets below.
 
 Runs: jx_dfdiceff_1 `python -m juxel.benches.dfdiceff --corner C --dir
 build/benches/dfdiceff/cell2_C` on build/pex/jx_dfdiceff_1.spice of 2026-12-23 02:44 UTC (the
@@ -320,7 +504,7 @@ the first table were not run again.
   does not run this part.
 
 ## Liberty figures (lib/juxel_CORNER.lib, `make lib`'s characteriser)
-The table below is of the layout before the band. The datasheet (datasheets/jx_dfdiceff_1.md) holds
+The table below is of the layout before the band. The datasheet of jx_dfdiceff_1 holds
 the figures of today's lib/.
 
 Run: `make lib` on the netlists of `signoff extract` (Magic), 2026-12-23 10:05 UTC, the cell
@@ -334,9 +518,9 @@ rising / falling:
 | ss | 3949 / 3678 ps | 835 / 1018 ps | -829 / -1006 ps | 4859 ps | 4332 ps | 15969 pW | 18.23 fF |
 | ff | 1621 / 1493 ps | 354 / 510 ps | -351 / -507 ps | 2103 ps | 1881 ps | 12480 pW | 20.90 fF |
 
-The kit's sg13g2_dfrbp_1 at the same point is in its datasheet's kit column
-(datasheets/jx_dfdiceff_1.md). Cost: 347 / 338 / 352 core-seconds at tt / ss / ff for this cell,
-18.9 core-minutes and 2.5 min wall for the three cells on 8 workers (doc/liberty.md, "Runs").
+The kit's sg13g2_dfrbp_1 at the same point is in the kit column of jx_dfdiceff_1's datasheet.
+Cost: 347 / 338 / 352 core-seconds at tt / ss / ff for this cell, 18.9 core-minutes and 2.5 min
+wall for the three cells on 8 workers ("Liberty, Verilog models and datasheets", "Runs").
 
 Cross-check (tests/test_crosscheck_dfdiceff.py, second simulation): the bench's clock-to-Q and
 clock energy at tt on Magic's netlist (tests/cases/dfdiceff_bench_tt.txt: 2344.5 / 2097.5 ps,

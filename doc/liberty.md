@@ -55,7 +55,7 @@ same netlists every signoff check simulates.
 - Not written: recovery and removal of SET_B and RESET_B against GATE, and minimum pulse widths
   (signoff does not ask for them; its arcs check would simulate them if present). jx_setfilt_1 is
   written as a buffer (Y = A): Liberty has no form for its rejection of short pulses; the
-  rejection width is in doc/setfilt.md and the spec rows.
+  rejection width is in "jx_setfilt_1: SET filter" and the spec rows.
 - Every figure is of the typical extraction: Magic's netlist has no res/cap corners (as for
   every bench of the project).
 - Hazards: an input edge that should leave the output but moves it more than 10 % of the swing
@@ -85,13 +85,47 @@ Contract of its Liberty group (juxel.characterise kind "ff"):
   input. Recovery and removal are not asked for, nor minimum pulse widths: neither is written
   (the kit's sg13g2_dfrbp_1 has both). The release arc RESET_B rising has no change in signoff's
   model, so its arcs check lists it as not simulated.
-- Verilog (cells/jx_dfdiceff_1/jx_dfdiceff_1.v, source body): Q takes delayed_D on delayed_CLK
-  0 to 1, an edge from or to x keeps Q only where Q equals D, SET_B / RESET_B act undelayed, clear
-  wins; juxel.views.verilog writes `(posedge CLK => (Q : D))`, the preset and clear paths and
-  `$setuphold (posedge CLK, posedge|negedge D, ...)` driving delayed_CLK and delayed_D. The
-  specify block is written from lib/juxel_tt.lib like the other cells'.
+- Verilog: juxel.views.verilog writes `(posedge CLK => (Q : D))`, the preset and clear paths and
+  `$setuphold (posedge CLK, posedge|negedge D, ...)` driving delayed_CLK and delayed_D, from
+  lib/juxel_tt.lib like the other cells'. The body's function is in "jx_dfdiceff_1: DF-DICE
+  flip-flop", "Verilog model".
 - Datasheet kit reference: sg13g2_dfrbp_1 (D, CLK, RESET_B, Q; it has no SET_B and no release
   arc, shown as "-").
+
+## Verilog models
+The module body of cells/CELL/CELL.v is source. juxel.views.verilog writes the specify block
+between its two marker lines from lib/juxel_tt.lib, and nothing else of the file changes.
+
+- The module has no power ports, as the kit's models (VDD and VSS are in the LEF and CDL). Its
+  ports must be the Liberty's pins with the same directions, and it must hold `timescale 1ns.
+- The BEGIN marker line names the Liberty file.
+- A path delay is (rise, fall) in ns at the middle grid point of cell_rise and cell_fall. An arc
+  with only one of them uses that value for both. Constraints are taken at the middle grid point
+  too. Every number written is a value of its own table, and a delay is never negative.
+- The block passes the notifier when the body declares `reg notifier`, and delayed_X (reference,
+  then data) for each delayed_X the body declares. Each such net must be a port and be driven by
+  some check.
+- The arcs come from the Liberty groups alone (timing_type, timing_sense, related_pin, when), not
+  from cell names, in the forms of the kit's models:
+
+| Liberty | Verilog |
+|---|---|
+| combinational, combinational_rise, combinational_fall | `(posedge I => (O : I))` and `(negedge I => (O : I))` |
+| rising_edge, falling_edge | `(posedge C => (O : DATA))` or negedge, DATA the data_in or next_state of the latch or ff whose state O's function names, when that is one pin; else `(E C => O)` |
+| preset, clear | `(E S => (O : 1'b1))`, `(E R => (O : 1'b0))`, E the edge that asserts it (negedge for a negative_unate preset or a positive_unate clear) |
+| when | `if (COND)` before the path |
+| setup_E, hold_E on P related R | `$setuphold (E R, posedge P, setup, hold, ...)` from rise_constraint, `(E R, negedge P, ...)` from fall_constraint; either alone `$setup` or `$hold` |
+| recovery_E, removal_E | `$recrem (posedge P, E R, recovery, removal, ...)` or negedge P, the same way; either alone `$recovery` or `$removal` |
+| min_pulse_width (group, or pin attributes min_pulse_width_high and _low) | `$width (posedge P, high)` from rise_constraint, `(negedge P, low)` from fall_constraint |
+
+- Not written: what the Liberty has no arc for. The kit's latch models also carry `(negedge GATE
+  => (Q : D))`, and ifnone where we write the unconditional path, since iverilog refuses ifnone
+  on edge-sensitive paths.
+- The writer fails, prints one line, exits 1 and writes nothing on: no Liberty file, no cell, a
+  module port that the Liberty lacks or the reverse, a direction that differs, missing or
+  repeated markers, no `timescale 1ns, a timing_type or form it has no rule for (three_state_*,
+  non_seq_*, ...), and a `when` on a check. A Liberty fault names its line.
+- `python -m juxel.views.verilog CELL [--lib LIB] [--out OUT] [--src SRC]`.
 
 ## Jobs
 juxel.characterise splits each cell and corner into jobs, one ngspice process and one thread
@@ -120,7 +154,7 @@ each, and runs them side by side on `make lib`'s JOBS workers (default nproc).
   steps on two of jx_dfdiceff_1's runs at tt (CLK at 23.4 fF, SET_B at 1 fF; one-off runs of
   2026-12-23 on Magic's netlist, decks not kept): delays within 0.21 %, slews within 2.8 % or
   1.2 ps, energies within 0.6 % but for two SET_B toggles near the preset hazard of the cell as
-  it then was (doc/dfdiceff.md). At 1e-3
+  it then was ("jx_dfdiceff_1: DF-DICE flip-flop", "Circuit"). At 1e-3
   the light-load slews were 11 % off (4.6 ps), beyond the 5 % or 2 ps that signoff's arcs allows.
   The trapezoidal method rang in the supply current (+-7 uA), so gear it is.
 
@@ -138,7 +172,8 @@ each, and runs them side by side on `make lib`'s JOBS workers (default nproc).
 - Budget: 3 core-minutes a flip-flop corner is unmet. jx_dfdiceff_1 takes 5.6 to 5.9. Its
   four edge jobs at the lightest load (walks of 69 to 105 edges) and its two constraint jobs
   (4 searches, 34 trials each) are most of it. The whole stays within the wall budgets: 2.5 min
-  on 8 cores (10 min allowed), and CI's two-core figure is in doc/review.md, DR-14.
+  on 8 cores (10 min allowed), and CI's two-core figure is in the review table ("Juxel: the
+  project's review table", DR-14).
 - Two runs of one source give equal files: `make lib` of 09:45 to 09:48 UTC (committed as
   c070b48's lib/) and, at c070b48, `python -m juxel.characterise --jobs 5 --out /tmp/lib2` on
   the same netlists, held to cores 2 to 7, 09:57 to 10:01 UTC: tt, ss and ff byte-equal (cmp).
@@ -146,7 +181,7 @@ each, and runs them side by side on `make lib`'s JOBS workers (default nproc).
 - signoff, `signoff run signoff/juxel.toml --only logic,liberty,arcs,rebuilt` on the files of
   09:45 UTC (jx_setfilt_1 at 1.31 um, jx_dfdiceff_1 with SBNi gates): every item of the three
   built cells passed at tt, ss and ff (rebuilt 9 of 9, arcs 207 of 234 with the 27 others open
-  for cells not built). CI's run on the committed files: doc/review.md, LR-5.
+  for cells not built). CI's run on the committed files: "Juxel: the project's review table", LR-5.
 - Earlier, on the klayout-pex netlist with one ngspice session a cell and corner, `make lib`
   took 200.9 core-minutes and 62.1 min wall (2026-12-23 02:45 to 03:47 UTC).
 
@@ -157,6 +192,11 @@ each, and runs them side by side on `make lib`'s JOBS workers (default nproc).
   rise and fall delay and slew at the middle grid point against a second simulation
   (juxel.benches.arcpoint, a plain deck with ngspice's meas at reltol 1e-4 and 5 ps steps)
   within 3 %.
+- The second simulation is written apart from the characteriser. It holds the side pins at their
+  levels from t = 0, so that the DC operating point sets the state, and moves one input at 2 ns
+  by a straight ramp of slew / 0.6. The caller states the output edge it expects; nothing is
+  derived. The delay is 50 % to 50 % at the output's first crossing in its new direction, the
+  slew 20 % to 80 %. An output that does not switch, a failed measure or any ngspice fault fails.
 - The walks on the logic models: every target reached from its own state, windows chained, the
   later loads and slews from the slowest side state and the median reference state (each in both
   orders), seeds that stay inside an edge's job.
@@ -191,7 +231,8 @@ each, and runs them side by side on `make lib`'s JOBS workers (default nproc).
 - test_dfdiceff_preset_while_set_holds_q: SET_B asserted a second time with Q = 1, D = 0, CLK =
   0 must leave Q within 10 % of VDD on Magic's netlist at tt. This characterisation found Q
   falling to 0 V there (hazards at tt, ss and ff, 09:48 UTC); the cell's slave data gates now
-  take SXi (doc/dfdiceff.md, "Circuit"), and the test failed on the earlier cell.
+  take SXi ("jx_dfdiceff_1: DF-DICE flip-flop", "Circuit"), and the test failed on the earlier
+  cell.
 
 ## klayout-pex against Magic
 We extract every cell twice. klayout-pex 2.5D writes build/pex/CELL.spice for the loop, and Magic,
@@ -226,6 +267,32 @@ Run: `python -m juxel.pexcompare` on the netlists of `make cells` and `make lib`
 - So the Liberty moves when the netlist does, and the loop, which ranks candidates on
   klayout-pex, sees a cell about 20 to 30 % lighter than signoff does.
 
+## Reading Liberty
+juxel.views.liberty is a small reader of one .lib file for the views and the cross-checks.
+
+- A group has a kind (library, cell, pin, timing, ...), names (its arguments, quotes removed),
+  simple attributes (a repeated name keeps the last), complex attributes (argument lists, one a
+  statement, in file order), children in file order, and its file and line.
+- Comments (/* */ and //) and backslash-newline continuations read as space.
+- Look-ups: a cell by name, the pins of a cell (bus and bundle pins too), its timing groups by
+  related pin and type, a table by kind (with its template, the predefined scalar too), the
+  library's units (ns, pF, pW a unit) and Boolean expressions (function, when, preset, ...) as
+  trees.
+- A table gives the value at a grid point (no interpolation), the middle grid point (index
+  (n - 1) // 2 on each axis), a bilinear look-up inside the grid and its least and greatest
+  values. A grid point that is not on the grid fails.
+- For exact grid look-ups a table must be written entry by entry: no empty entry between commas,
+  one quoted row per index_1 entry of len(index_2) numbers, and the variables the caller names.
+- Every fault fails with "FILE:LINE: what": a missing or unreadable file, an unbalanced brace or
+  parenthesis, an unterminated string or comment, a statement that is neither an attribute nor a
+  group, text after the library group, a template that is not defined, a value count that does
+  not match the indices, an unreadable number (nan and inf too) and an index that does not
+  increase.
+- A group of a kind opened inside one of its own kind (a cell inside a cell) is taken as a
+  missing '}' and named at the outer group's line. A string ends on its line unless continued
+  with a backslash.
+- `python -m juxel.views.liberty LIB [CELL]` prints the cells, or one cell's pins and arcs.
+
 ## Datasheets
 datasheets/CELL.md (generated, committed) and build/datasheets/CELL.pdf (one page, `make views`):
 pins, function, area, the Liberty figures at the middle grid point at tt, ss and ff, and the kit
@@ -238,3 +305,4 @@ constraints at its first grid point, 0.0186 ns, ours at 50 ps edges).
   tt, ss and ff.
 - A sheet that would run past one A4 page, or a file that is not a one-page PDF, fails and
   leaves no PDF.
+- `python -m juxel.views.datasheet CELL [--lib-dir DIR] [--lef LEF] [--md MD] [--pdf PDF]`.

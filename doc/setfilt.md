@@ -8,8 +8,9 @@ leaves Y at its rail. Pins A (input), Y (output), VDD, VSS. Size 8.64 x 3.78 um 
 A -> two long-L inverters (n1, AD; sg13_lv_nmos 0.30 / sg13_lv_pmos 1.20 um wide, L = l_dly) ->
 inverting C-element of A and AD (X; NMOS stack 0.40 um, PMOS stack 1.20 um, L 0.13 um) ->
 restoring inverter (Y; 0.50 / 0.74 um). A weak keeper inverter Y -> X (0.30 / 0.30 um, L 2.0 um)
-holds X while A and AD disagree. Sizes: cells/jx_setfilt_1/start.yaml, through the generated
-sizing.param; nothing is read back from layout.
+holds X while A and AD disagree. The chain has an even number of stages, so A and AD carry the
+same polarity. Sizes: cells/jx_setfilt_1/start.yaml, through the generated sizing.param; nothing
+is read back from layout.
 
 ## Layout (juxel/cells/jx_setfilt_1.py on juxel/layout/row.py)
 One row on the template: NMOS Activ from y 0.48 um (pSD.j), PMOS Activ up to 3.30 um (pSD.i),
@@ -18,6 +19,11 @@ GatPoly columns, Metal1 straps for the drains, two middle-band Metal1 tracks at 
 Metal2 jumper (1.13 um, under OBS in the LEF) takes A over the AD strap: the loop A -> chain -> AD
 -> C-element <- A cannot be drawn in one layer of straps. Pins: A on track 1 over the first delay
 stage, Y on track 2 and the output strap; each holds a Via1 landing on the routing grid.
+
+| island | columns, left to right |
+|---|---|
+| 1 | n1, gate A (L l_dly), VSS / VDD, gate n1 (L l_dly), AD |
+| 2 | VSS / VDD, gate A, series diffusion, gate AD, X, gate Y (keeper, L l_k), VSS / VDD, gate X, Y |
 
 ## Choice of l_dly
 We swept l_dly with the other sizes at start.yaml on Magic's netlist, the one signoff judges.
@@ -36,8 +42,8 @@ setfilt --corner ff,ss,tt`, 2026-12-23, commit 2bfb1c3 with l_dly edited. Widths
   840 ps, and leaves the widest ss rejection 253 ps under the 2400 ps pulse that must pass.
 - The earlier choice, 1.25 um, was made on the klayout-pex netlist (ff 851 ps). On Magic's
   netlist it gives 794.5 ps at ff, below the 800 ps row. klayout-pex finds about 81 % of
-  Magic's capacitance on this cell (doc/liberty.md, "klayout-pex against Magic"), yet the
-  filter is faster on Magic's netlist.
+  Magic's capacitance on this cell ("Liberty, Verilog models and datasheets", "klayout-pex
+  against Magic"), yet the filter is faster on Magic's netlist.
 - The cell stays 8.64 um wide up to l_dly 1.35 um; at 1.37 um it grows to 9.12 um.
 - The loop's 1-D search of L is not built (brief:loop).
 
@@ -63,11 +69,22 @@ l_dly 1.31 um, 2026-12-23; a second run gave the same figures)
 - energy_fj is the VDD energy of one 10 ns positive pulse (Y up and down) into 5 fF; the long-L
   stages' slow edges draw most of it. Not yet optimised (brief:loop).
 - Cross-check (tests/test_crosscheck.py, on the klayout-pex netlist, l_dly 1.31 um): each
-  polarity's width against the chain's own delay A -> AD measured alone: tt 1343 / 1448 ps
+  polarity's width against the chain's own delay, A's 50 % to AD's 50 % measured alone
+  (juxel.benches.chain, with the setfilt bench's input edge and load). A positive pulse is
+  rejected while AD has not yet risen when A falls, so the positive width sits near the rising
+  delay and the negative near the falling one: tt 1343 / 1448 ps
   against 1099 / 1274 ps, ff 909 / 1024 ps against 745 / 915 ps, ss 2266 / 2245 ps against
   1871 / 1962 ps (tt and ff ratios 1.12 to 1.22).
 
+## Verilog model (cells/jx_setfilt_1/jx_setfilt_1.v)
+The model is a buffer, Y = A, with the specify block's path delay.
+
+- Not modelled: the rejection width. In the circuit a pulse on A shorter than it leaves Y at its
+  rail. In the model a zero-delay run passes every pulse, and a timed run (specify delays on)
+  drops the pulses shorter than the path delay by the simulator's default pulse limits, which is
+  another width than the circuit's.
+
 ## Not done
-Antenna rules are not run by signoff. Liberty, Verilog model and datasheet: doc/liberty.md (the
-Liberty writes the filter as a buffer, A to Y about 1.4 to 1.6 ns at tt; it has no form for the
-rejection of short pulses).
+Antenna rules are not run by signoff. Liberty, Verilog model and datasheet: "Liberty, Verilog
+models and datasheets" (the Liberty writes the filter as a buffer, A to Y about 1.4 to 1.6 ns at
+tt; it has no form for the rejection of short pulses).
