@@ -59,7 +59,7 @@ block: setup
 signoff:
 	signoff run signoff/juxel.toml
 
-# the kit latch sg13g2_dlhq_1, extracted from the kit's GDS, in jx_dicelat_1's bench (doc/dicelat.md)
+# the kit latch sg13g2_dlhq_1, extracted from the kit's GDS, in jx_dicelat_1's bench ("jx_dicelat_1: DICE latch with preset and clear")
 kit-dicelat: setup
 	mkdir -p build/benches/dicelat
 	for c in tt ss ff; do $(PY) -m juxel.benches.dicelat --kit --corner $$c \

@@ -1,5 +1,5 @@
 """Liberty of the built cells from our own ngspice runs on the netlists of `signoff extract`
-(doc/liberty.md)."""
+("Liberty, Verilog models and datasheets")."""
 import argparse
 import concurrent.futures
 import json

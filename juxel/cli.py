@@ -1,17 +1,4 @@
-"""Juxel command line.
-
-  juxel spec FILE   print the resolved spec (FILE over spec/default.yaml) as YAML; exit 0.
-                    On a spec fault: one line "spec: KEY = VALUE: RULE" on stderr, exit 2,
-                    nothing written.
-  juxel cells CELL...  build each cell's sizing into build/: GDS, klayout-pex netlist, LEF,
-                    build/cells/CELL/ (CDL + generated sizing.param). Exit 1 on any failure.
-  juxel views CELL...  copy build/lef/CELL.lef to lef/ and write cells/CELL/sizing.param (the
-                    committed views, default spec only).
-  juxel loop SPEC [--jobs N]  evaluate the sizing of every cell built (juxel.loop.CELLS) on SPEC
-                    at every corner, in a pool of N workers; one table a cell. The default spec
-                    works in build/, any other in build/runs/RUN/. Exit 2 on a spec fault, 1 on
-                    a failed build or run or a row unmet or undecided (of any cell), else 0.
-"""
+"""Juxel command line."""
 import argparse
 import sys
 

@@ -1,24 +1,4 @@
-"""Parasitic capacitance extraction of one cell with klayout-pex (kpex) 2.5D, one thread.
-
-Contract
-  in : GDS holding CELL (Activ, GatPoly, Cont, Metal1 with Metal1 pin/text labels, ...),
-       CDL with `.SUBCKT CELL <ports>` (the schematic for kpex's LVS).
-  run: kpex extract --pdk ihp-sg13g2 --2.5D --mode CC --check true --threads 1
-       --cache-lvs false, in WORKDIR (log: WORKDIR/kpex.log).
-  out: OUT_SPICE, one flat `.SUBCKT CELL <ports in CDL order>` holding the extracted
-       devices (X... sg13_lv_nmos / sg13_lv_pmos, W/L/AS/AD/PS/PD in m) and coupling
-       capacitors (Cext_* in fF). Every node carries its schematic (CDL) net name, spelt as
-       in the CDL: kpex's layout names (`\\$6` for an unlabelled net) are mapped through the
-       net cross-reference of kpex's LVS (WORKDIR/kpex/<GDS stem>__CELL/CELL.lvsdb.gz).
-       Node names are plain (no backslash, no $).
-  fails (ExtractError naming the log): kpex or klayout missing, non-zero exit, LVS log
-       missing or without "Netlists match", no netlist, no cross-reference (lvsdb) or no
-       CELL circuit pair in it, a netlist node with no schematic net, a layout net matched
-       to two schematic nets or not strictly (ambiguous / mismatch), two layout nets mapped
-       to one schematic name (case-insensitive, as ngspice reads them), a schematic name
-       not spelt in the CDL or spelt there in two cases, no/several .SUBCKT, a port missing
-       on either side, an unparsed netlist line, no capacitor.
-"""
+"""Parasitic capacitance extraction of one cell with klayout-pex (kpex) 2.5D, one thread."""
 from __future__ import annotations
 
 import os
@@ -93,7 +73,7 @@ def reorder_ports(netlist: str, cell: str, ports: list[str]) -> str:
 
 
 
-# a node name ngspice and the benches can use as written: no blank, no backslash, no $
+# plain node name: no blank, no backslash, no $
 _PLAIN = re.compile(r"^[^\s\\$]+$")
 
 

@@ -1,15 +1,4 @@
-"""Build one cell from a sizing: GDS, sizing.param, extracted netlist, LEF.
-
-Contract
-  build(cell, sizing, out) -> dict of paths. out is a run folder (build/ for the default spec,
-  build/runs/RUN/ or a loop worker's folder otherwise); writes out/gds/CELL.gds,
-  out/pex/CELL.spice, out/lef/CELL.lef and out/cells/CELL/ (the CDL copied beside its generated
-  sizing.param, so each candidate has its own). It writes nothing outside out: the committed views
-  are copied by `juxel views` (make views).
-  Any failure raises (juxel.extract.ExtractError, juxel.views.lef.LefError, ValueError,
-  juxel.layout.route.RouteError); the cell's earlier GDS, netlist, LEF and LVS database are
-  removed first, so a failed build leaves nothing stale to be judged.
-"""
+"""Build one cell from a sizing: GDS, sizing.param, extracted netlist, LEF."""
 import importlib
 import shutil
 from pathlib import Path
@@ -27,7 +16,7 @@ def generator(cell):
 
 def build(cell, sizing, out, src="start.yaml"):
     out = Path(out)
-    # a build that fails leaves none of the cell's earlier outputs behind to be judged
+    # remove earlier outputs first: a failed build must leave nothing stale to judge
     stale = [out / "gds" / f"{cell}.gds", out / "pex" / f"{cell}.spice", out / "lef" / f"{cell}.lef"]
     stale += list((out / "extract" / cell).glob("kpex/*/*.lvsdb*"))
     for p in stale:

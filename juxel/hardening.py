@@ -1,39 +1,4 @@
-"""Spacing check of the sensitive node pairs of a DICE cell, measured on its layout.
-
-Rule (Juxel's own, architecture section 3, "Layout"): the drain diffusions of the two nodes of each
-sensitive pair keep at least RULE_UM = 2.0 um apart, edge to edge. PAIRS names the pairs per cell
-(jx_dicelat_1: X1/X3 and X2/X4); a flip-flop adds its master's and slave's pairs there.
-
-Contract
-  in : CELL with an entry in PAIRS; the LVS database klayout-pex wrote for it
-       (build/extract/CELL/kpex/CELL__CELL/CELL.lvsdb.gz); for the CLI also the GDS it was
-       extracted from (build/gds/CELL.gds). Net names are the schematic's (the CDL's, e.g. X1),
-       matched case-insensitively, as KLayout's reader upper-cases them.
-  diffusion of a net: the union of the lvsdb's `nsd_fet` and `psd_fet` shapes on the layout net
-       that the cross-reference pairs with the schematic net (status Match only). These are the
-       kit LVS deck's source/drain layers (general_derivations.lvs: nsd_fet = nActiv outside NWell
-       interacting an NMOS gate, minus the gate; psd_fet = pActiv in NWell interacting a PMOS
-       gate, minus the gate), i.e. Activ not under GatPoly, cut by the gates into one piece per
-       net and joined to the net through Cont (cont_drw). Taps (ptap/ntap) and gates are not in
-       them. Drawn Activ (1/0) is not kept in the lvsdb as a net layer, and `cont_*_con` holds
-       only the contacts, so these two are the layers that hold a net's drain area.
-       Regions are in database units of DBU = 0.001 um (the lvsdb's are scaled if they differ).
-  out: check() -> [(net_a, net_b, distance_um, ok)] in the order of the pairs, ok = distance >=
-       rule; CLI: one line a pair, then the figure `SHORT_min_pair_um = D` (SHORT: the cell name
-       without jx_ and _1; signoff's bench "hardening" reads it as hardening.SHORT_min_pair_um);
-       exit 0 when every pair keeps the rule, 1 when one is below it or anything fails (one line
-       on stderr, no figure). Under signoff ($SIGNOFF_NETLIST set) the netlist signoff judges must
-       be the one extracted with this lvsdb (its subcircuit CELL holds as many devices as the
-       lvsdb's layout circuit, else the run fails), and a pair below the rule exits 0 with the
-       figure printed, so that the spec row, not a crashed run, reports it.
-  invariants: distance_um is the least Euclidean distance between the two merged regions' edges,
-       0.0 when they touch or overlap; every measured diffusion lies on the GDS's Activ not under
-       GatPoly when a GDS is given (an lvsdb not of this GDS fails).
-  fails (HardeningError, one line): missing, unreadable or garbled lvsdb (no `#%lvsdb-klayout`
-       header, reader error, no cross-reference), no or several circuit pairs for CELL, a net not
-       in the cross-reference or not matched strictly, a net with no diffusion, a missing GDS or
-       cell in it, a cell with no entry in PAIRS, an empty region given to distance_um.
-"""
+"""Spacing check of the sensitive node pairs of a DICE cell, measured on its layout."""
 from __future__ import annotations
 
 import argparse
@@ -130,7 +95,7 @@ def drain_regions(lvsdb_path, cell: str, nets) -> dict:
         if pair.first() is None or str(pair.status()) != "Match":
             raise HardeningError(f"{path}: schematic net {net} of {cell} is no strict match "
                                  f"(status {pair.status()})")
-        # the cross-reference hands out const nets; shapes_of_net needs the circuit's own
+        # take the circuit's own net for shapes_of_net: the cross-reference hands out const nets
         lay = circuit.net_by_cluster_id(pair.first().cluster_id)
         if lay is None:
             raise HardeningError(f"{path}: layout net {pair.first().expanded_name()} of {cell} "

@@ -1,40 +1,4 @@
-"""The sizing loop. Today: evaluate the start sizing of every cell built, on a spec, at every corner.
-
-Contract
-  evaluate(spec, out, jobs) -> [result per cell of CELLS], in CELLS order
-    in : a resolved spec (juxel.spec.load_spec); out the run folder (build/ for the default spec,
-         build/runs/RUN/ for any other); jobs the size of the process pool.
-    does: for each cell of CELLS (the Makefile's CELLS: jx_setfilt_1, jx_dicelat_1) builds its
-         sizing (cells/CELL/sizing.yaml, else start.yaml) into out with juxel.flow.build (GDS,
-         klayout-pex netlist, LEF), then runs the cell's bench on out/pex/CELL.spice at every
-         corner of the spec. Builds and bench runs share one process pool of `jobs` workers (a
-         cell's corners start as soon as its build ends); each bench run works in its own run
-         folder out/loop/CELL/CORNER (emptied first), one ngspice thread a process.
-         Benches: jx_setfilt_1 bench setfilt (juxel.benches.setfilt.measure, set.width_ps and
-         set.pass_factor of the spec); jx_dicelat_1 bench dicelat (juxel.benches.dicelat.measure,
-         the injection sweep and timing; the spec's injection keys are handed to it, checked
-         as it checks signoff's SIGNOFF_INJECTION_* params, the environment left alone; its text
-         lines go to out/loop/jx_dicelat_1/CORNER/dicelat.txt).
-    out: out/loop/CELL.json per cell: sizing, its source, the spec keys its bench reads, figures
-         per corner, a verdict per spec row and corner, failures. The same printed by table().
-  Result of a cell: {"cell", "sizing_source", "sizing", "spec" (keys the bench read), "figures"
-    {corner: {name: number or None}}, "rows" {corner: {row: True | False | None}}, "notes"
-    {corner: [text]}, "failures" {"build" or corner: message}}. A row is met only when True:
-    False is unmet, None undecided (the corner's run failed or its figures were garbled). A failed
-    build fails every corner of its cell; a failed corner does not stop the others.
-  Rows judged (the spec rows each bench can judge; others wait for their benches):
-    jx_setfilt_1: setfilt_reject (reject_ok >= 1), setfilt_pass (pass_ok >= 1, and unmet
-      whenever width_pos_ps or width_neg_ps is "> U"), setfilt_width (width_ps >= set.width_ps).
-      A width of "> U" (None; U = search_upper_ps = 2 x pass_factor x set.width_ps) is not a
-      number: the width is at least U, so setfilt_width is met when U >= set.width_ps (always,
-      as the spec holds pass_factor > 1) and undecided (None) otherwise; the table prints "> U"
-      and a note says how the rows were judged.
-    jx_dicelat_1: dicelat_seu (seu_flips == 0 at every corner, over seu_hits > 0 hits; a sweep of
-      no hit is undecided).
-  A figure of the wrong type, or a missing one, makes its corner undecided with a failure named.
-  The optimiser (scipy differential_evolution over the candidates) is not built yet: signoff/pending
-  row brief:loop.
-"""
+"""The sizing loop; today it evaluates the start sizing of every cell it knows."""
 import json
 import shutil
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -68,7 +32,8 @@ def _num(f, name, none_ok=False):
     return float(v)
 
 
-# --- benches: module-level functions, so that the process pool can send them ------------------
+# BENCHES
+# module-level functions, so that the process pool can send them
 
 def bench_setfilt(corner, netlist, folder, spec):
     from juxel.benches import setfilt
@@ -79,7 +44,7 @@ def bench_setfilt(corner, netlist, folder, spec):
 def bench_dicelat(corner, netlist, folder, spec):
     from juxel.benches import dicelat, inject
     inj = spec["injection"]
-    # the spec's keys, read and checked as the bench reads signoff's SIGNOFF_INJECTION_* params
+    # spec keys checked as signoff's SIGNOFF_INJECTION_* params
     keys = inject.injection_spec({env: " ".join(f"{x:g}" for x in inj[key]) if key == "charges_fc"
                                   else f"{inj[key]:g}" for key, env in INJECTION_ENV.items()})
     figs, lines = dicelat.measure(dicelat.CELLS["jx_dicelat_1"], spice.header(corner), netlist,
@@ -88,7 +53,7 @@ def bench_dicelat(corner, netlist, folder, spec):
     return figs
 
 
-# --- verdicts --------------------------------------------------------------------------------
+# VERDICTS
 
 def setfilt_rows(spec, f):
     """({row: True/False/None}, notes) of one corner's setfilt figures."""
@@ -108,7 +73,7 @@ def setfilt_rows(spec, f):
         notes.append(f"setfilt_width judged from width_ps > {upper:g} ps (no measured width): "
                      + (f"met, as {upper:g} ps >= set.width_ps {w:g} ps" if upper >= w else
                         f"undecided, as {upper:g} ps < set.width_ps {w:g} ps"))
-    # a polarity that no pulse of the search got through fails the pass, whatever pass_ok says
+    # fail the pass on a clipped polarity, whatever pass_ok says
     clipped = [k for k in ("width_pos_ps", "width_neg_ps")
                if k in f and _num(f, k, none_ok=True) is None]
     if clipped:
@@ -150,7 +115,7 @@ FAMILIES = {
 }
 
 
-# --- pool tasks ------------------------------------------------------------------------------
+# POOL TASKS
 
 def _build(cell, sizing, out, src):
     return str(flow.build(cell, sizing, out, src=src)["pex"])

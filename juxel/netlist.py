@@ -1,12 +1,4 @@
-"""CDL with named sizes -> CDL with numbers, for tools that cannot evaluate .param (kpex's LVS).
-
-Contract
-  resolve_cdl(path) -> text: the CDL with every '.include FILE' (relative to the CDL's folder)
-    read for its '.param NAME=VALUE' lines and dropped, and every device parameter 'KEY=NAME' whose
-    NAME is such a parameter replaced by its value. The source CDL stays the one signed off.
-  A missing include, an include line with anything but .param and comments, or a bare name that is
-  no parameter (w=wn_x with no .param wn_x) raises NetlistError.
-"""
+"""CDL with named sizes to CDL with numbers, for kpex's LVS."""
 import re
 from pathlib import Path
 
@@ -59,7 +51,7 @@ def resolve_cdl(path):
     for line in text.splitlines():
         if line[:1] in ("M", "m", "X", "x") and not line.startswith("*"):
             head = line.split()
-            # the model (and nodes) are words too; only KEY=NAME pairs are looked up
+            # KEY=NAME pairs only: the model and nodes are bare words too
             line = _KV.sub(sub, line) if len(head) > 1 else line
         res.append(line)
     return "\n".join(res) + "\n"

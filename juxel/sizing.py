@@ -1,13 +1,4 @@
-"""Cell sizings: cells/CELL/sizing.yaml (the loop's choice) or else cells/CELL/start.yaml.
-
-Contract
-  load(cell, root=ROOT, path=None) -> dict name -> um (float); path overrides the choice.
-  write_param(sizing, out, cell, source) writes the .param file that cells/CELL/CELL.cdl includes:
-    one '.param NAME=VALUEu' line a parameter, sorted, under a header naming its generator and
-    source. Sizes flow sizing.yaml -> sizing.param -> CDL and sizing.yaml -> generator; nothing is
-    read back from layout.
-  A missing file, a non-mapping, a non-number or a value <= 0 raises SizingError.
-"""
+"""Cell sizings: cells/CELL/sizing.yaml, else start.yaml."""
 from pathlib import Path
 
 import yaml

@@ -1,12 +1,4 @@
-"""Juxel spec: read a user YAML spec over spec/default.yaml and validate it.
-
-Contract (docs: architecture.md section 1)
-  in : a YAML file naming only the keys that differ from spec/default.yaml.
-  out: the resolved spec, a dict with every key of the default; number keys as float.
-  rule: a missing key takes its default; `corners` and `injection.charges_fc` replace whole.
-  fail: an unknown key, a wrong type, a value out of range, garbled YAML, a top level that is
-        not a mapping or a missing file raise SpecError with one line "spec: KEY = VALUE: RULE".
-"""
+"""Juxel spec: a user's YAML over spec/default.yaml, validated."""
 import hashlib
 import json
 import math
@@ -89,7 +81,7 @@ def _read(path):
         where = f" at line {mark.line + 1}" if mark else ""
         problem = getattr(e, "problem", None) or "parse error"
         raise SpecError("file", str(path), f"not valid YAML: {problem}{where}") from None
-    if data is None:  # an empty file names no keys: every key takes its default
+    if data is None:  # empty file: every default
         data = {}
     if not isinstance(data, dict):
         raise SpecError("top level", data, "must be a mapping of keys")

@@ -1,25 +1,4 @@
-"""Template checks: a generated cell's GDS against spec/template.yaml, and its netlist's devices.
-
-Contract
-  check_gds(gds_path, cell_name, template_path) -> list of violations (empty = pass)
-    in : a GDS with database unit 1 nm holding cell_name (shapes of its subcells count).
-    checks: prBoundary 0..W x 0..height, W a positive multiple of the site width; Metal1 rails;
-        Activ tap strips under pSD / in NWell; NWell exactly its box; pSD covers its two bands
-        and lies nowhere else; every Metal1.pin shape has one label and, unless VDD/VSS, a Via1
-        landing on the routing grid; label texts unique except VDD/VSS; every shape on the
-        upper_metal layers (Metal2 to Metal5) inside its y band, which a missing or garbled
-        upper_metal entry fails.
-    Lengths compare in integer dbu (1 nm), which is inside the 0.5 nm tolerance.
-    A missing file raises FileNotFoundError; an unreadable GDS or a missing cell is a violation.
-  check_devices(spice_path) -> list of violations
-    in : an extracted or CDL netlist. Each M line and each X line that does not call a subckt of
-    the same file is a MOS device: its model must be one of the template's devices and its L at
-    least min_length_um. C and R lines (parasitics) pass; every other element line, and a
-    device line that cannot be parsed, is a violation. A netlist with no MOS device fails.
-
-  python -m juxel.template GDS CELL [SPICE]: prints each violation; exit 0 none, 1 any,
-  2 a missing file.
-"""
+"""Template checks of a generated cell's GDS and netlist."""
 import math
 import re
 import sys

@@ -1,14 +1,4 @@
 #!/usr/bin/env bash
-# setup-venv.sh -- create the project's Python 3.12 environment in <repo>/.venv.
-#
-# Contract
-#   in : pyproject.toml, this script; a Python 3.12 interpreter
-#        (/root/.pyenv/versions/3.12.1/bin/python, else python3.12 on PATH).
-#   out: .venv with klayout, klayout-pex, pyyaml, pytest, numpy, matplotlib (what
-#        Juxel imports or runs); juxel itself editable (--no-deps).
-#   invariant: .venv/.juxel-stamp holds sha256(pyproject.toml + this script);
-#        when it matches, nothing is installed (idempotent). uv comes from PATH
-#        or from a bootstrap venv in .venv-tools/ (git-ignored); no HOME needed.
 set -euo pipefail
 
 t0=$(date +%s)
@@ -33,7 +23,7 @@ if [[ -f "$STAMP" && "$(cat "$STAMP")" == "$want" && -x "$VENV/bin/python" ]]; t
     exit 0
 fi
 
-# uv: from PATH, else a bootstrap venv under the repo (works with an empty HOME).
+# uv from PATH, else a bootstrap venv (an empty HOME works)
 UV=$(command -v uv || true)
 if [[ -z "$UV" ]]; then
     if [[ ! -x "$TOOLS/bin/uv" ]]; then
@@ -49,9 +39,8 @@ fi
 rm -f "$STAMP"
 "$UV" venv --quiet --allow-existing --python "$PY312" "$VENV"
 export VIRTUAL_ENV="$VENV"
-# Only what the project imports or runs: klayout (klayout.db), klayout-pex (kpex), pyyaml, pytest,
-# numpy, matplotlib (the datasheet PDF); klayout and klayout-pex at the versions of pyproject.toml
-# (the committed runs' versions).
+# only what the project imports or runs; klayout and klayout-pex at the versions of pyproject.toml,
+# those of the committed runs
 "$UV" pip install --python "$VENV/bin/python" klayout==0.30.12 klayout-pex==0.6.12 pyyaml pytest numpy matplotlib
 "$UV" pip install --python "$VENV/bin/python" --no-deps -e .
 

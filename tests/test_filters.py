@@ -342,7 +342,8 @@ def test_live_clock_filter_rejects_and_passes_at_tt(magic, tmp_path):
 
 
 # figures: bench dfdiceff --only filters at ss on Magic's netlist of 6bd2e90, 2026-12-23
-# (doc/dfdiceff.md); the output of each filter that passes last
+# ("jx_dfdiceff_1: DF-DICE flip-flop", "Input filters on Magic's netlist"); the output of each
+# filter that passes last
 SS_MISSES = {"CLK": "C1 from 2627 ps positive and 3206 ps negative",
              "D": "D1 from 2536 ps positive and 3108 ps negative",
              "SET_B": "S1 from 2822 ps positive and 3466 ps negative",

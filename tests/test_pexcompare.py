@@ -233,9 +233,9 @@ def test_total_bound_edges(ratio, ok):
 
 
 def test_built_cells_against_magic(tmp_path):
-    """The bound 0.55 to 0.95 holds the totals measured on 2026-12-23 (0.70 to 0.81, doc/liberty.md,
-    "klayout-pex against Magic") with 0.14 of drift either side, yet fails a netlist whose
-    capacitance halves or doubles."""
+    """The bound 0.55 to 0.95 holds the totals measured on 2026-12-23 (0.70 to 0.81, "Liberty,
+    Verilog models and datasheets", "klayout-pex against Magic") with 0.14 of drift either side,
+    yet fails a netlist whose capacitance halves or doubles."""
     signoff = shutil.which("signoff")
     assert signoff, "signoff is not on PATH: Magic's netlists cannot be built"
     magic_dir = tmp_path / "magic"

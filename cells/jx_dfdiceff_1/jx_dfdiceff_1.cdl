@@ -1,30 +1,8 @@
-* jx_dfdiceff_1: DF-DICE flip-flop with preset and clear, Q takes D at the rising edge of CLK
-* (Juxel). Source; sizes are the named parameters of sizing.param (generated from sizing.yaml or
-* start.yaml), never read from layout.
-* Input filters (architecture, section 3, "Dual-output filters inside storage cells"): each of CLK,
-*   D, SET_B and RESET_B passes one jx_setfilt-style chain (two long-L inverters) that feeds two
-*   inverting C-elements, each with its weak long-L keeper and restoring inverter: outputs C1 C2
-*   (CLK), D1 D2 (D), S1 S2 (SET_B), R1 R2 (RESET_B). Output 1 drives half 1 of each DICE (writer
-*   into X1, phase 1), output 2 half 2 (writer into X3, phase 2), so a hit on one filter net
-*   reaches one half only.
-* Master (transparent while CLK is low): GMi = NAND3(Ci, Si, Ri), GBMi = not GMi; data
-*   ZMi = not((Di or SBNi) and Ri), SBNi = not Si; clocked inverters ZM1 -> XM1 (phase 1) and
-*   ZM2 -> XM3 (phase 2); DICE XM1..XM4 (Calin 1996) with weak written nodes XM1, XM3 (wp_xw,
-*   wn_xw, long l_xw); stored value XM1 = XM3 = D.
-* Slave (transparent while CLK is high): CBi = not Ci, GSi = NAND3(CBi, Si, Ri), GBSi = not GSi;
-*   ZS1 = not((XM1 or SX1) and R1), ZS2 = not((XM3 or SX2) and R2); clocked inverters
-*   ZS1 -> XS1, ZS2 -> XS3; DICE XS1..XS4; Q = not XS2 (= XS1). SXi, the SET_B C-element node,
-*   rises one gate before Si falls, so ZSi falls before GSi opens the slave (from SBNi it fell
-*   after, and asserting SET_B with Q = 1, D = 0 dropped Q to 0 V on Magic's netlist).
-* Preset and clear act through the writers: SET_B or RESET_B low (after its filter) opens all four
-*   writers whatever CLK is, and every data gate, the slave's too, writes 1 (preset) or 0 (clear),
-*   RESET_B winning when both are low. (Slave data gates that only invert the master let the
-*   slave, opened by preset before the master is forced, take the master's old value: Q glitched
-*   for 0.86 ns after extraction.) Sensitive pairs: XM1/XM3, XM2/XM4, XS1/XS3, XS2/XS4.
+* jx_dfdiceff_1: DF-DICE flip-flop with preset and clear
 .include sizing.param
 .SUBCKT jx_dfdiceff_1 D CLK SET_B RESET_B Q VDD VSS
 *.PININFO D:I CLK:I SET_B:I RESET_B:I Q:O VDD:B VSS:B
-* ---- filter on CLK: chain CLK -> CN1 -> CAD; C-elements (CLK, CAD) -> CX1, CX2; outputs C1, C2
+* CLK FILTER
 MNFCA CN1 CLK VSS VSS sg13_lv_nmos m=1 w=wn_dly l=l_dly ng=1
 MPFCA CN1 CLK VDD VDD sg13_lv_pmos m=1 w=wp_dly l=l_dly ng=1
 MNFCB CAD CN1 VSS VSS sg13_lv_nmos m=1 w=wn_dly l=l_dly ng=1
@@ -45,7 +23,7 @@ MNFCK2 CX2 C2 VSS VSS sg13_lv_nmos m=1 w=wn_k l=l_k ng=1
 MPFCK2 CX2 C2 VDD VDD sg13_lv_pmos m=1 w=wp_k l=l_k ng=1
 MNFCR2 C2 CX2 VSS VSS sg13_lv_nmos m=1 w=wn_r l=0.13u ng=1
 MPFCR2 C2 CX2 VDD VDD sg13_lv_pmos m=1 w=wp_r l=0.13u ng=1
-* ---- filter on D: D -> DN1 -> DAD; DX1, DX2; outputs D1, D2
+* D FILTER
 MNFDA DN1 D VSS VSS sg13_lv_nmos m=1 w=wn_dly l=l_dly ng=1
 MPFDA DN1 D VDD VDD sg13_lv_pmos m=1 w=wp_dly l=l_dly ng=1
 MNFDB DAD DN1 VSS VSS sg13_lv_nmos m=1 w=wn_dly l=l_dly ng=1
@@ -66,7 +44,7 @@ MNFDK2 DX2 D2 VSS VSS sg13_lv_nmos m=1 w=wn_k l=l_k ng=1
 MPFDK2 DX2 D2 VDD VDD sg13_lv_pmos m=1 w=wp_k l=l_k ng=1
 MNFDR2 D2 DX2 VSS VSS sg13_lv_nmos m=1 w=wn_r l=0.13u ng=1
 MPFDR2 D2 DX2 VDD VDD sg13_lv_pmos m=1 w=wp_r l=0.13u ng=1
-* ---- filter on SET_B: SET_B -> SN1 -> SAD; SX1, SX2; outputs S1, S2
+* SET_B FILTER
 MNFSA SN1 SET_B VSS VSS sg13_lv_nmos m=1 w=wn_dly l=l_dly ng=1
 MPFSA SN1 SET_B VDD VDD sg13_lv_pmos m=1 w=wp_dly l=l_dly ng=1
 MNFSB SAD SN1 VSS VSS sg13_lv_nmos m=1 w=wn_dly l=l_dly ng=1
@@ -87,7 +65,7 @@ MNFSK2 SX2 S2 VSS VSS sg13_lv_nmos m=1 w=wn_k l=l_k ng=1
 MPFSK2 SX2 S2 VDD VDD sg13_lv_pmos m=1 w=wp_k l=l_k ng=1
 MNFSR2 S2 SX2 VSS VSS sg13_lv_nmos m=1 w=wn_r l=0.13u ng=1
 MPFSR2 S2 SX2 VDD VDD sg13_lv_pmos m=1 w=wp_r l=0.13u ng=1
-* ---- filter on RESET_B: RESET_B -> RN1 -> RAD; RX1, RX2; outputs R1, R2
+* RESET_B FILTER
 MNFRA RN1 RESET_B VSS VSS sg13_lv_nmos m=1 w=wn_dly l=l_dly ng=1
 MPFRA RN1 RESET_B VDD VDD sg13_lv_pmos m=1 w=wp_dly l=l_dly ng=1
 MNFRB RAD RN1 VSS VSS sg13_lv_nmos m=1 w=wn_dly l=l_dly ng=1
@@ -108,12 +86,12 @@ MNFRK2 RX2 R2 VSS VSS sg13_lv_nmos m=1 w=wn_k l=l_k ng=1
 MPFRK2 RX2 R2 VDD VDD sg13_lv_pmos m=1 w=wp_k l=l_k ng=1
 MNFRR2 R2 RX2 VSS VSS sg13_lv_nmos m=1 w=wn_r l=0.13u ng=1
 MPFRR2 R2 RX2 VDD VDD sg13_lv_pmos m=1 w=wp_r l=0.13u ng=1
-* ---- SBNi = not Si (master data gates)
+* SBN INVERTERS
 MNSN1 SBN1 S1 VSS VSS sg13_lv_nmos m=1 w=wn_ph l=0.13u ng=1
 MPSN1 SBN1 S1 VDD VDD sg13_lv_pmos m=1 w=wp_ph l=0.13u ng=1
 MNSN2 SBN2 S2 VSS VSS sg13_lv_nmos m=1 w=wn_ph l=0.13u ng=1
 MPSN2 SBN2 S2 VDD VDD sg13_lv_pmos m=1 w=wp_ph l=0.13u ng=1
-* ---- master phases: GMi = NAND3(Ci, Si, Ri); GBMi = not GMi
+* MASTER PHASES
 MNMA1 GM1 C1 am1 VSS sg13_lv_nmos m=1 w=wn_ph l=0.13u ng=1
 MNMB1 am1 S1 bm1 VSS sg13_lv_nmos m=1 w=wn_ph l=0.13u ng=1
 MNMC1 bm1 R1 VSS VSS sg13_lv_nmos m=1 w=wn_ph l=0.13u ng=1
@@ -130,7 +108,7 @@ MPMB2 GM2 S2 VDD VDD sg13_lv_pmos m=1 w=wp_ph l=0.13u ng=1
 MPMC2 GM2 R2 VDD VDD sg13_lv_pmos m=1 w=wp_ph l=0.13u ng=1
 MNMG2 GBM2 GM2 VSS VSS sg13_lv_nmos m=1 w=wn_ph l=0.13u ng=1
 MPMG2 GBM2 GM2 VDD VDD sg13_lv_pmos m=1 w=wp_ph l=0.13u ng=1
-* ---- master data: ZMi = not((Di or SBNi) and Ri)
+* MASTER DATA
 MNMZR1 ZM1 R1 zmn1 VSS sg13_lv_nmos m=1 w=wn_z l=0.13u ng=1
 MNMZD1 zmn1 D1 VSS VSS sg13_lv_nmos m=1 w=wn_z l=0.13u ng=1
 MNMZS1 zmn1 SBN1 VSS VSS sg13_lv_nmos m=1 w=wn_z l=0.13u ng=1
@@ -143,7 +121,7 @@ MNMZS2 zmn2 SBN2 VSS VSS sg13_lv_nmos m=1 w=wn_z l=0.13u ng=1
 MPMZR2 ZM2 R2 VDD VDD sg13_lv_pmos m=1 w=wp_z l=0.13u ng=1
 MPMZD2 zmp2 D2 VDD VDD sg13_lv_pmos m=1 w=wp_z l=0.13u ng=1
 MPMZS2 ZM2 SBN2 zmp2 VDD sg13_lv_pmos m=1 w=wp_z l=0.13u ng=1
-* ---- master writers: ZM1 -> XM1 (phase 1), ZM2 -> XM3 (phase 2)
+* MASTER WRITERS
 MPMD1 pm1 ZM1 VDD VDD sg13_lv_pmos m=1 w=wp_w l=0.13u ng=1
 MPME1 XM1 GBM1 pm1 VDD sg13_lv_pmos m=1 w=wp_w l=0.13u ng=1
 MNME1 XM1 GM1 nm1 VSS sg13_lv_nmos m=1 w=wn_w l=0.13u ng=1
@@ -152,7 +130,7 @@ MPMD2 pm2 ZM2 VDD VDD sg13_lv_pmos m=1 w=wp_w l=0.13u ng=1
 MPME2 XM3 GBM2 pm2 VDD sg13_lv_pmos m=1 w=wp_w l=0.13u ng=1
 MNME2 XM3 GM2 nm2 VSS sg13_lv_nmos m=1 w=wn_w l=0.13u ng=1
 MNMD2 nm2 ZM2 VSS VSS sg13_lv_nmos m=1 w=wn_w l=0.13u ng=1
-* ---- master DICE
+* MASTER DICE
 MPM1 XM1 XM4 VDD VDD sg13_lv_pmos m=1 w=wp_xw l=l_xw ng=1
 MNM1 XM1 XM2 VSS VSS sg13_lv_nmos m=1 w=wn_xw l=l_xw ng=1
 MPM2 XM2 XM1 VDD VDD sg13_lv_pmos m=1 w=wp_x l=0.13u ng=1
@@ -161,7 +139,7 @@ MPM3 XM3 XM2 VDD VDD sg13_lv_pmos m=1 w=wp_xw l=l_xw ng=1
 MNM3 XM3 XM4 VSS VSS sg13_lv_nmos m=1 w=wn_xw l=l_xw ng=1
 MPM4 XM4 XM3 VDD VDD sg13_lv_pmos m=1 w=wp_x l=0.13u ng=1
 MNM4 XM4 XM1 VSS VSS sg13_lv_nmos m=1 w=wn_x l=0.13u ng=1
-* ---- slave phases: CBi = not Ci; GSi = NAND3(CBi, Si, Ri); GBSi = not GSi
+* SLAVE PHASES
 MNCB1 CB1 C1 VSS VSS sg13_lv_nmos m=1 w=wn_ph l=0.13u ng=1
 MPCB1 CB1 C1 VDD VDD sg13_lv_pmos m=1 w=wp_ph l=0.13u ng=1
 MNSA1 GS1 CB1 as1 VSS sg13_lv_nmos m=1 w=wn_ph l=0.13u ng=1
@@ -182,7 +160,7 @@ MPSB2 GS2 S2 VDD VDD sg13_lv_pmos m=1 w=wp_ph l=0.13u ng=1
 MPSC2 GS2 R2 VDD VDD sg13_lv_pmos m=1 w=wp_ph l=0.13u ng=1
 MNSG2 GBS2 GS2 VSS VSS sg13_lv_nmos m=1 w=wn_ph l=0.13u ng=1
 MPSG2 GBS2 GS2 VDD VDD sg13_lv_pmos m=1 w=wp_ph l=0.13u ng=1
-* ---- slave data: ZS1 = not((XM1 or SX1) and R1), ZS2 = not((XM3 or SX2) and R2)
+* SLAVE DATA
 MNSZR1 ZS1 R1 zsn1 VSS sg13_lv_nmos m=1 w=wn_z l=0.13u ng=1
 MNSZD1 zsn1 XM1 VSS VSS sg13_lv_nmos m=1 w=wn_z l=0.13u ng=1
 MNSZS1 zsn1 SX1 VSS VSS sg13_lv_nmos m=1 w=wn_z l=0.13u ng=1
@@ -195,7 +173,7 @@ MNSZS2 zsn2 SX2 VSS VSS sg13_lv_nmos m=1 w=wn_z l=0.13u ng=1
 MPSZR2 ZS2 R2 VDD VDD sg13_lv_pmos m=1 w=wp_z l=0.13u ng=1
 MPSZD2 zsp2 XM3 VDD VDD sg13_lv_pmos m=1 w=wp_z l=0.13u ng=1
 MPSZS2 ZS2 SX2 zsp2 VDD sg13_lv_pmos m=1 w=wp_z l=0.13u ng=1
-* ---- slave writers: ZS1 -> XS1 (phase 1), ZS2 -> XS3 (phase 2)
+* SLAVE WRITERS
 MPSD1 ps1 ZS1 VDD VDD sg13_lv_pmos m=1 w=wp_w l=0.13u ng=1
 MPSE1 XS1 GBS1 ps1 VDD sg13_lv_pmos m=1 w=wp_w l=0.13u ng=1
 MNSE1 XS1 GS1 ns1 VSS sg13_lv_nmos m=1 w=wn_w l=0.13u ng=1
@@ -204,7 +182,7 @@ MPSD2 ps2 ZS2 VDD VDD sg13_lv_pmos m=1 w=wp_w l=0.13u ng=1
 MPSE2 XS3 GBS2 ps2 VDD sg13_lv_pmos m=1 w=wp_w l=0.13u ng=1
 MNSE2 XS3 GS2 ns2 VSS sg13_lv_nmos m=1 w=wn_w l=0.13u ng=1
 MNSD2 ns2 ZS2 VSS VSS sg13_lv_nmos m=1 w=wn_w l=0.13u ng=1
-* ---- slave DICE
+* SLAVE DICE
 MPS1 XS1 XS4 VDD VDD sg13_lv_pmos m=1 w=wp_xw l=l_xw ng=1
 MNS1 XS1 XS2 VSS VSS sg13_lv_nmos m=1 w=wn_xw l=l_xw ng=1
 MPS2 XS2 XS1 VDD VDD sg13_lv_pmos m=1 w=wp_x l=0.13u ng=1
@@ -213,7 +191,7 @@ MPS3 XS3 XS2 VDD VDD sg13_lv_pmos m=1 w=wp_xw l=l_xw ng=1
 MNS3 XS3 XS4 VSS VSS sg13_lv_nmos m=1 w=wn_xw l=l_xw ng=1
 MPS4 XS4 XS3 VDD VDD sg13_lv_pmos m=1 w=wp_x l=0.13u ng=1
 MNS4 XS4 XS1 VSS VSS sg13_lv_nmos m=1 w=wn_x l=0.13u ng=1
-* ---- output
+* OUTPUT
 MNQ Q XS2 VSS VSS sg13_lv_nmos m=1 w=wn_q l=0.13u ng=1
 MPQ Q XS2 VDD VDD sg13_lv_pmos m=1 w=wp_q l=0.13u ng=1
 .ENDS

@@ -1,19 +1,4 @@
-// jx_dfdiceff_1: DF-DICE flip-flop with preset and clear (Juxel), behavioural model.
-// The module body is source; the specify block between the two marker lines is
-// generated from Liberty by juxel.views.verilog (make views), which checks that the ports below
-// are Liberty's pins. No power ports, as the kit's models (VDD and VSS are in the LEF and CDL).
-// Function (Liberty: ff (IQ,IQN), clocked_on CLK, next_state D, preset !SET_B, clear !RESET_B,
-// clear_preset_var1 L): Q takes D at the rising edge of CLK (0 to 1) and holds otherwise; SET_B
-// low presets (Q = 1) and RESET_B low clears (Q = 0) whatever CLK is; RESET_B wins when both are
-// low, and Q keeps the value preset or clear gave it when they are released (releasing RESET_B
-// under SET_B low lets the preset through). A CLK edge from or to x or z (possibly rising) keeps Q
-// only where Q already equals D, else Q is unknown; an unknown input makes Q unknown only where
-// its two values would give two Qs.
-// A timing check's violation (notifier) makes Q unknown unless preset or clear holds it.
-// delayed_D and delayed_CLK are driven by the $setuphold checks of the specify block, as in the
-// kit's flip-flop models; SET_B and RESET_B act undelayed (no recovery or removal check).
-// Not modelled: the hardening (no single-node upset exists at this level) and the input filters'
-// rejection of short pulses (about 0.85 ns; no minimum pulse width is in the Liberty).
+// jx_dfdiceff_1: DF-DICE flip-flop with preset and clear, behavioural model.
 `timescale 1ns/1ps
 `celldefine
 module jx_dfdiceff_1 (D, CLK, SET_B, RESET_B, Q);

@@ -1,15 +1,4 @@
-// jx_dicelat_1: DICE latch with preset and clear (Juxel), behavioural model.
-// The module body is source; the specify block between the two marker lines is
-// generated from Liberty by juxel.views.verilog (make views), which checks that the ports below
-// are Liberty's pins. No power ports, as the kit's models (VDD and VSS are in the LEF and CDL).
-// Function (Liberty: latch (IQ,IQN), enable GATE, data_in D, preset !SET_B, clear !RESET_B,
-// clear_preset_var1 L): transparent while GATE is high (Q follows D), opaque while GATE is low;
-// SET_B low presets (Q = 1) and RESET_B low clears (Q = 0) whatever GATE is; RESET_B wins when
-// both are low. An unknown input makes Q unknown only where its two values would give two Qs.
-// A timing check's violation (notifier) makes Q unknown unless preset or clear holds it.
-// delayed_D and delayed_GATE are driven by the $setuphold checks of the specify block, as in the
-// kit's latch models; SET_B and RESET_B act undelayed.
-// Not modelled: the hardening (no single-node upset exists at this level).
+// jx_dicelat_1: DICE latch with preset and clear, behavioural model.
 `timescale 1ns/1ps
 `celldefine
 module jx_dicelat_1 (D, GATE, SET_B, RESET_B, Q);

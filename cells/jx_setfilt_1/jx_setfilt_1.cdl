@@ -1,7 +1,4 @@
-* jx_setfilt_1: SET filter, Y follows A (Juxel). Source; sizes are the named parameters of
-* sizing.param (generated from sizing.yaml or start.yaml), never read from layout.
-* A -> delay stages n1, AD (long L) -> inverting C-element of A and AD (X) -> restoring inverter Y;
-* weak long-L keeper Y -> X. Even number of delay stages: A and AD carry the same polarity.
+* jx_setfilt_1: SET filter
 .include sizing.param
 .SUBCKT jx_setfilt_1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B

@@ -1,11 +1,4 @@
-// jx_setfilt_1: SET filter, Y follows A after the filter's delay (Juxel), behavioural model.
-// The module body is source; the specify block between the two marker lines is
-// generated from Liberty by juxel.views.verilog (make views), which checks that the ports below
-// are Liberty's pins. No power ports, as the kit's models (VDD and VSS are in the LEF and CDL).
-// Not modelled: the filter's rejection width. In the circuit a pulse on A shorter than it leaves Y
-// at its rail; here a zero-delay run passes every pulse, and a timed run (specify delays on) drops
-// the pulses shorter than the path delay (the simulator's default pulse limits), which is another
-// width than the circuit's.
+// jx_setfilt_1: SET filter, Y follows A after the filter's delay, behavioural model.
 `timescale 1ns/1ps
 `celldefine
 module jx_setfilt_1 (A, Y);

@@ -1,20 +1,4 @@
-"""Bench arcpoint: one delay arc of a cell at one grid point, by a deck of its own (the second
-simulation beside juxel.characterise, written apart from it).
-
-Contract
-  point(cell, netlist, corner, pins, moved, edge, out_rises, slew, load, folder, out=None,
-        settle=10e-9)
-    cell: subcircuit name; netlist: its file (ports taken from the .subckt line); corner: the
-    spec's corner dict; pins: {input pin: 0/1} levels held from t = 0 (the DC operating point
-    there must set the state); moved: the input that makes the edge (edge 1 rising, 0 falling)
-    at 2 ns, a straight ramp of slew / 0.6 (slew 20 %-80 %); out_rises: the output edge the caller
-    expects (stated by the caller, not derived); load: F on the output 'out' (default the cell's
-    only port that is no supply, no held pin and not moved).
-    Returns {"delay": s, "slew": s}: 50 % to 50 % (ngspice's meas, the output's first crossing in
-    its new direction), 20 %-80 % of the output.
-  Raises spice.SimError on any ngspice fault, a measure that failed, or an output that did not
-  switch. One ngspice process, one thread.
-"""
+"""One delay arc of a cell at one grid point, by a deck of its own."""
 from pathlib import Path
 
 from juxel.benches import spice

@@ -1,12 +1,4 @@
-"""Second simulation for the filter rejection width: the delay chain's own delay, measured alone.
-
-Contract
-  delays(head, netlist, vdd, folder) -> {"rise_ps", "fall_ps"}: from A's 50 % crossing to the
-    chain output AD's 50 % crossing (x1.AD in the extracted netlist, whose nets carry the CDL's
-    names), for A rising and for A falling, with the setfilt bench's input edge and load.
-  A positive pulse on A is rejected while AD has not yet risen when A falls, so the positive
-  rejection width sits near rise_ps, the negative one near fall_ps (tests/test_crosscheck.py).
-"""
+"""The filter chain's own delay, measured alone."""
 from juxel.benches import setfilt, spice
 
 

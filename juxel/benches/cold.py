@@ -1,26 +1,4 @@
-"""Bench cold: write delay of the DICE cells at the slow process and low supply from -40 C to 125 C.
-
-Contract
-  Conditions: the spec's ss corner (process and VDD, spec/default.yaml) at each of TEMPS, whatever
-    corner signoff names (the bench is no_corners: it writes its own header per temperature).
-  Cells: jx_dicelat_1 (GATE to Q) and jx_dfdiceff_1 (CLK to Q), or with --kit the kit's
-    sg13g2_dlhq_1 and sg13g2_dfrbp_1 for the comparison.
-    latch: GATE pulses of LATCH_PULSE (10 ns) write 0 from the power-up state, then 1, then 0, D
-      changing 2 ns before each. Delay: GATE rising to Q, 50 % to 50 %, the worse of Q rising and falling.
-    flip-flop: dfdiceff's clean run at the spec's clock (clock.rate_mhz); delay: CLK rising to Q,
-      the worse of Q rising and falling (dfdiceff.clean).
-  Figures ("name = number"; signoff names them cold.NAME):
-    CELL_delay_TEMP_ps   per cell and temperature; TEMP as m40 for -40 C
-    CELL_delay_ratio     delay at TEMPS[0] over delay at TEMPS[-1]
-    CELL is dicelat or dfdiceff (dlhq or dfrbp with --kit).
-  Fails the run (exit 1, "cold: FAIL: ..." on stderr, no ratio printed): a cell that is not
-    written (Q not within 10 % of VDD of the written rail at the end of a pulse or a cycle), a
-    missing or non-positive delay, any ngspice fault, a missing netlist.
-  Netlists: under signoff $SIGNOFF_NETLIST, which holds every cell of the bench's list; elsewhere
-    --netlists DIR (CELL.spice, default build/extracted, from `signoff extract`). With --kit, the kit cells extracted by
-    juxel.extract (build/kit/pex/).
-  Processes: one ngspice run per cell and temperature, --jobs side by side, one thread each.
-"""
+"""Bench cold: write delay of the DICE cells at ss and low VDD from -40 C to 125 C."""
 import argparse
 import os
 import sys

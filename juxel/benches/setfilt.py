@@ -162,8 +162,8 @@ def measure(b, width_s, factor):
     out = {}
     short = [b.pulse(width_s, pol) for pol in (1, -1)]
     rej = [r[1] for r in short]
-    # how far Y moved during the set.width_ps pulses, from its rail: an analog figure beside the
-    # count, so that mismatch samples show their spread
+    # Y's excursion from its rail in the set.width_ps pulses: an analog figure beside the count,
+    # so that mismatch samples show their spread
     out["reject_peak_mv"] = max(abs(r[2]["yext"] - r[2]["ystart"]) for r in short) * 1e3
     pas_width = width_s * factor
     pas = [b.pulse(pas_width, pol) for pol in (1, -1)]

@@ -1,15 +1,4 @@
-"""ngspice runs for Juxel's benches: one deck, one ngspice process, one thread.
-
-Contract
-  Header: under signoff, $SIGNOFF_HEADER (models, temperature, seed, vdd) is included as it is;
-    elsewhere header(corner) writes the kit's .lib line for process, .temp and .param vdd, and
-    spiceinit(dir) writes the .spiceinit that loads the kit's OSDI models.
-  run(deck_text, folder, name) -> dict of "name = number" figures printed by the deck.
-    Raises SimError (naming the log) on: ngspice missing, a non-zero exit, an 'Error' line, a
-    deck line ngspice did not parse ("... is not a valid ... line, ignored"), a measure that
-    failed, or a figure the caller asked for that is not printed.
-  Every number is in SI units as ngspice prints it.
-"""
+"""ngspice runs for the benches: one deck, one process, one thread."""
 import os
 import re
 import shutil

@@ -1,28 +1,4 @@
-"""jx_dfdiceff_1: DF-DICE flip-flop with preset and clear; Q takes D at the rising edge of CLK.
-
-Circuit (cells/jx_dfdiceff_1/jx_dfdiceff_1.cdl): a dual-output SET filter on each of CLK, D,
-SET_B and RESET_B (a chain of two long-L inverters feeding two inverting
-C-elements, each with its weak long-L keeper and restoring inverter; outputs C1 C2, D1 D2, S1 S2,
-R1 R2); SBNi = not Si; master (transparent while CLK is low): GMi = NAND3(Ci, Si, Ri),
-GBMi = not GMi, ZMi = not((Di or SBNi) and Ri), clocked inverters ZM1 -> XM1 and ZM2 -> XM3, DICE
-XM1..XM4; slave (transparent while CLK is high): CBi = not Ci, GSi = NAND3(CBi, Si, Ri),
-GBSi = not GSi, ZS1 = not((XM1 or SX1) and R1), ZS2 = not((XM3 or SX2) and R2), clocked
-inverters ZS1 -> XS1 and ZS2 -> XS3, DICE XS1..XS4; Q = not XS2.
-
-Layout: a routed, roomy row cell (juxel.layout.route joins the nets on the three middle-band
-Metal1 tracks and on six levels each of Metal2 and Metal3). Pieces (each one or more islands, drawn left to right in ORDER):
-  FC FD FS FR   the four filters (the chain; the two C-elements with their keepers and
-                restoring inverters)
-  SN1 SN2       SBN1, SBN2 inverters
-  PM1 PM2       master phases GMi (NAND3); IM1 IM2 their inverters GBMi
-  ZM1 ZM2       master data gates
-  PS1 PS2       slave phases GSi (CBi inverter and NAND3); IS1 IS2 their inverters GBSi
-  ZS1 ZS2       slave data gates
-  BM CM EM FM4  master DICE nodes XM1 (with writer 1), XM2, XM3 (with writer 2), XM4
-  BS CS ES FS4  slave DICE nodes XS1, XS2 (with the output inverter), XS3, XS4
-The sensitive pairs (XM1/XM3, XM2/XM4, XS1/XS3, XS2/XS4) sit in pieces at least one piece apart, so
-their drain diffusions keep the spacing rule (juxel.hardening: 2.0 um).
-"""
+"""jx_dfdiceff_1: DF-DICE flip-flop with preset and clear."""
 from juxel.layout.row import C, G, M, Cell, place
 from juxel.layout import route
 
@@ -31,9 +7,8 @@ PINS = ["D", "CLK", "SET_B", "RESET_B", "Q"]
 SENSITIVE_PAIRS = [("XM1", "XM3"), ("XM2", "XM4"), ("XS1", "XS3"), ("XS2", "XS4")]
 L = 0.13
 
-# floorplan: piece order and mirrored pieces, from `python -m juxel.layout.floorplan jx_dfdiceff_1
-# --seed 4 --iterations 40000` (10 nets at most across a strap column, pair gap 5.06 um), then
-# routed with the pins' Metal2 windows; fixed here
+# floorplan of `python -m juxel.layout.floorplan jx_dfdiceff_1 --seed 4 --iterations 40000`,
+# fixed here once it routed with the pins' Metal2 windows
 ORDER = ["FD", "FR", "ZM2", "SN2", "ZM1", "IM2", "SN1", "EM", "CM", "BM", "FM4", "IM1", "PM1", "PM2",
          "PS2", "ZS2", "FS", "ZS1", "PS1", "FC", "IS2", "ES", "FS4", "BS", "CS", "IS1"]
 FLIP = {"BM", "EM", "FC", "FS", "FS4", "IM2", "IS2", "ZS1"}

@@ -1,21 +1,4 @@
-"""jx_dicelat_1: DICE latch with preset and clear, transparent while GATE is high.
-
-Circuit (cells/jx_dicelat_1/jx_dicelat_1.cdl): per phase i an inverter GATE -> GATEBi,
-NAND3(GATEBi, SET_B, RESET_B) -> Gi and inverter -> GBi; data gate Z = not((D or not SET_B) and
-RESET_B); clocked inverters Z -> X1 (phase 1) and Z -> X3 (phase 2); DICE nodes X1..X4 with weak
-written nodes (X1, X3); Q = not X2.
-
-Layout, left to right (a routed, roomy row cell: juxel.layout.route joins the nets on the three
-middle-band Metal1 tracks and on Metal2):
-  phase 2 (two islands), data gate (two islands), phase 1 (two islands): the control cluster,
-    with the GATE, SET_B, RESET_B and D pins, so no control net runs the cell's length;
-  b  X1: writer 1 (Z; G1 | X4; X2 | GB1; Z), DICE MP1 (X4) and MN1 (X2)
-  c  output inverter X2 -> Q; X2: DICE MP2 (X1) and MN2 (X3) on one split gate
-  e  X3: as b with phase 2, MP3 (X2), MN3 (X4)
-  f  X4: DICE MP4 (X3) and MN4 (X1)
-The sensitive pairs sit in islands b/e (X1/X3) and c/f (X2/X4), an island apart, so their drain
-diffusions keep the spacing rule (juxel.hardening: 2.0 um).
-"""
+"""jx_dicelat_1: DICE latch with preset and clear."""
 from juxel.layout.row import C, G, Cell, place
 from juxel.layout import route
 
@@ -66,9 +49,8 @@ def build(s):
     c = [C("Q", "Q"), G("X2", L, s["wn_q"], s["wp_q"])] + _node(s, "X2", "X1", "X3")[::-1]
     e = _writer_node(s, "X3", "G2", "GB2", "X2", "X4")
     f = _node(s, "X4", "X3", "X1")
-    # floorplan found by juxel.layout.route's router over island orders (seeded search, fixed
-    # here): control islands interleaved with the DICE nodes so no strap column carries more
-    # than the Metal2 levels can take
+    # island order of a seeded search, fixed here: control islands between the DICE nodes keep
+    # every strap column within the Metal2 levels
     order = [dat[1][::-1], dat[0][::-1], ph1[1], ph2[1][::-1], f[::-1], ph2[0], e[::-1], c[::-1],
              b[::-1], ph1[0]]
     cell = Cell(NAME, order, roomy=True)

@@ -1,15 +1,4 @@
-"""jx_setfilt_1: SET filter. Y follows A; a pulse on A shorter than the chain delay is rejected.
-
-Circuit (cells/jx_setfilt_1/jx_setfilt_1.cdl): A -> two long-L inverters (n1, AD) -> inverting
-C-element of A and AD (X) -> restoring inverter (Y); a weak long-L inverter Y -> X keeps X while A
-and AD disagree.
-
-Layout, left to right (Metal1 and GatPoly only, but one Metal2 jumper that takes A over the AD
-strap; tracks 1 and 2 are the middle-band Metal1 tracks at y 1.26 and 1.68 um):
-  island 1: n1 | A (L l_dly) | VSS/VDD | n1 (L l_dly) | AD
-  island 2: VSS/VDD | A | (series) | AD | X | Y (keeper, L l_k) | VSS/VDD | X | Y
-Pins: A on track 1 over the first delay stage, Y on track 2 over the output inverter.
-"""
+"""jx_setfilt_1: SET filter."""
 from juxel.layout.row import C, G, M, Cell, place
 
 NAME = "jx_setfilt_1"

@@ -1,21 +1,4 @@
-"""Seeded search over the piece order and mirroring of a routed row cell, scored by the nets that
-must cross each column.
-
-Contract
-  in : a cell generator module with NAME, pieces(sizing) -> {piece: [island, ...]},
-       SENSITIVE_PAIRS and islands(sizing, order, flip); its start.yaml; a seed and an iteration
-       count. The search starts from the pieces in name order, none mirrored.
-  score: crossing(k) counts the nets whose terminal columns lie on both sides of column k. Strap
-       columns (a net's vertical Metal1, which no other net's Metal1 crosses) weigh
-       2 ** (crossing - STRAP_AIM), other columns 2 ** (crossing - OTHER_AIM); the sum, plus
-       WIRE_WEIGHT a um of the nets' spans, is minimised by simulated annealing (swap two pieces,
-       move one, mirror one).
-  constraint: each sensitive pair's drain diffusions (a net's contact columns, out to the
-       neighbouring gates' edges) keep at least min_gap um apart, x only; juxel.hardening
-       measures the drawn cell.
-  out: the best (score, order, flip, Figures); the CLI prints them as Python lines to paste into
-       the generator. The router decides: route the result before keeping it.
-"""
+"""Seeded search over the piece order of a routed row cell."""
 import argparse
 import importlib
 import math

@@ -19,8 +19,8 @@ LAYERS = {
     "prBoundary": (189, 4),
 }
 
-# Design rules the generators draw to (um), from the kit's KLayout DRC deck values
-# (sg13g2_tech_default.json): rule name in the comment.
+# DESIGN RULES
+# um, from the kit's KLayout DRC deck (sg13g2_tech_default.json); rule name in the comment
 RULES = {
     "act_w": 0.15,       # Act.a
     "act_s": 0.21,       # Act.b

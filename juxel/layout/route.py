@@ -1,47 +1,4 @@
-"""Maze router for routed ("roomy") row cells: Metal1 on the middle-band tracks, Metal2 and
-Metal3 above.
-
-Contract
-  in : a placed juxel.layout.row.Cell with roomy = True (row.place done), and
-       pins: [(net, track)] - cell pins, each to get a Metal1 piece on that track from 0.355 um
-       left to 0.355 um right of a grid point xg on the 0.48 um grid. The block's Via1 lands
-       anywhere on xg +- 0.21 um (its Metal2 pitch is 0.42 um). No other net's Metal2 node comes
-       within 0.71 um of xg on the pin's level, nor within 0.665 um on the levels out to the
-       nearer band edge, so the Via1 pad and a Metal2 probe or wire straight out of the band keep
-       Mn.b (the note "Block pin access", and juxel.views.access, which checks the LEF).
-       band: (y_lo, y_hi) that Metal2 and Metal3 keep inside, pads included; by default the
-       template's upper_metal band (spec/template.yaml), where a block's power grid drops its
-       via stacks onto the rails.
-  out: Routing: per net the Metal1 track segments, contact stubs, gate contact tracks (pads),
-       Via1, Metal2, Via2 and Metal3 segments that join every terminal of the net;
-       draw(shapes, box) draws them; RouteError names a net that could not be joined.
-  Grid: a node is (layer, column, level). Metal1 levels 1..3 are the middle-band tracks
-       (row.TRACK_Y). Metal2 and Metal3 levels sit at y = 0.84 + 0.42 m, every m whose 0.20 um
-       wire lies inside the band (band_levels): 0..5 in the template's band, i.e. over the NMOS
-       side, the three tracks, twice over the PMOS side. Terminals: a strap column owns every
-       Metal1 level of its column; a contact column's contact reaches Metal1 by a stub (NMOS up
-       from level 1, PMOS down from level 3) or Metal2 by a Via1 on the contact (level 0 for
-       NMOS, 4 or 5 for PMOS); a gate half reaches Metal1 at the tracks its poly may carry a
-       contact on (split gates: NMOS half on track 1, PMOS half on track 3).
-  Invariants (what the drawing relies on, with the placement's roomy gaps):
-       one net per node; Metal1 runs vertically only in straps and in one-level stubs; a Via1
-       sits on a gate or contact column's track (a 0.29 x 0.21 um Metal1 landing) or on a
-       contact, never over a series diffusion; Metal2 runs horizontally on its levels and
-       vertically between neighbouring levels, never over a series diffusion; two nets' Metal2,
-       or two nets' Metal3, never sit on one level in columns closer than 0.50 um (Mn.b with two
-       0.145 um pads); every Metal1 piece reaches M1.d (0.09 um2), a lone gate contact being
-       lengthened along its track onto a free neighbour column, or the routing fails.
-  Metal3: a routed layer like Metal2, horizontal only, shared by every net and negotiated with
-       Metal2; a net reaches it by a Via2 on one of its Metal2 nodes (not over a series
-       diffusion). A Via2 carries a 0.29 x 0.20 um pad on Metal2 and on Metal3 (Vn.c, Vn.c1).
-       Metal3 is never a terminal, so every Metal3 piece joins two or more Via2 at least
-       0.48 um apart (Mn.d). A path never stacks a Via2 on a Via1 at one Metal2 node (its pad
-       alone would miss Mn.d); where two paths of a net still do, the Metal2 runs on to a free
-       neighbouring column, or routing raises.
-  Deterministic: negotiated congestion (PathFinder-like): nets in a fixed order (most spread
-  first), each pass routes every net again with costs raised on shared and once-shared nodes,
-  at most PASSES passes (a count); still shared after that is a RouteError.
-"""
+"""Maze router for roomy row cells on Metal1, Metal2 and Metal3."""
 import heapq
 import itertools
 

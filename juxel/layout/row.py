@@ -1,22 +1,4 @@
-"""One-row CMOS cell builder on the Juxel template (spec/template.yaml), drawn with klayout.db.
-
-Contract
-  in : islands of columns, left to right. A column is
-         C(n=NET, p=NET)   a contact column on the NMOS and/or PMOS diffusion; a net that is
-                           VSS (n) or VDD (p) is strapped to its rail, a net equal on both sides is
-                           one vertical Metal1 strap across the middle band;
-         G(net, l, wn, wp, track)  a gate: GatPoly column of length l crossing an NMOS of width wn
-                           and/or a PMOS of width wp, contacted on middle-band track 1 or 2;
-         M()               shared diffusion between two series gates (no contact).
-       routes: (net, track, x-points) drawn as Metal1 on a middle-band track; jumpers: (net,
-       track, x_left, x_right) drawn as Via1-Metal2-Via1 over a strap of another net.
-  out: a klayout.db cell with prBoundary, rails, tap strips (with Cont every 0.48 um), NWell,
-       pSD, devices, Metal1 wiring, Metal1.pin + label with a Via1 landing on the routing grid.
-  invariants: NMOS Activ bottoms sit at Y_N0, PMOS Activ tops at Y_P1; every GatPoly column
-       runs Y_N0 - 0.18 .. Y_P1 + 0.18; the middle band holds only tracks, gate contacts and
-       straps; nothing but rails, taps, NWell and pSD reaches within 0.09 um of a side.
-  Numbers in um; the kit's rules the numbers come from are named in juxel.layout.layers.RULES.
-"""
+"""One-row CMOS cell builder on the Juxel template."""
 from dataclasses import dataclass, field
 
 import klayout.db as db

@@ -1,8 +1,4 @@
-"""Datasheet of a Juxel cell from its Liberty at tt, ss and ff, its LEF and the kit reference
-cell's Liberty: datasheets/CELL.md (committed) and a one-page A4 PDF drawn with matplotlib.
-
-    python -m juxel.views.datasheet CELL [--lib-dir DIR] [--lef LEF] [--md MD] [--pdf PDF]
-"""
+"""Datasheet of a Juxel cell: datasheets/CELL.md and a one-page PDF."""
 import argparse
 import math
 import os
@@ -55,7 +51,7 @@ def _label(path):
         return str(path)
 
 
-# --- FIGURES ------------------------------------------------------------------------------------
+# FIGURES
 
 def _point(tb, units, slew_ns=SLEW_NS):
     """(value, interpolated) of a table at slew slew_ns (default SLEW_NS) and load LOAD_PF."""
@@ -185,7 +181,7 @@ def _fmt(fig, unit):
     return s + ("*" if interp else "")
 
 
-# --- FUNCTION IN WORDS ------------------------------------------------------------------------
+# FUNCTION IN WORDS
 
 def _words(e):
     k = e[0]
@@ -275,7 +271,7 @@ def function(lib, cell_name):
     return out
 
 
-# --- DELAY AGAINST LOAD -----------------------------------------------------------------------
+# DELAY AGAINST LOAD
 
 def curve(lib, cell_name, key):
     """(input slew ns, [load fF], [delay ps]) of a delay row at its table's middle input slew."""
@@ -312,7 +308,7 @@ def curves(libs, cell_name):
     return list(out.items())
 
 
-# --- LEF ----------------------------------------------------------------------------------------
+# LEF
 
 def lef_view(path, cell_name):
     """(width um, height um, {pin: (direction, use)}) of MACRO cell_name (juxel.views.lef)."""
@@ -325,7 +321,7 @@ def lef_view(path, cell_name):
         raise DatasheetError(str(e)) from None
 
 
-# --- THE SHEET ----------------------------------------------------------------------------------
+# THE SHEET
 
 def _run(lib):
     c = lib.attrs.get("comment")
@@ -443,7 +439,7 @@ def markdown(s):
     return "\n".join(out) + "\n"
 
 
-# --- THE PDF ------------------------------------------------------------------------------------
+# THE PDF
 
 A4_PT = (595.28, 841.89)
 SIDE_PT, TOP_PT = 40.0, 32.0

@@ -1,35 +1,4 @@
-"""A small Liberty reader: the library group of a .lib file and the look-ups the views need.
-
-Contract
-  read(path) -> Group, the library. A Group has kind ("library", "cell", "pin", "timing", ...),
-       names (its parenthesised arguments, quotes removed), attrs (simple attributes: name -> text,
-       quotes removed; a repeated name keeps the last), cplx (complex attributes: name -> list of
-       argument lists, one a statement, in file order), children (groups, in file order), path and
-       line. Comments (/* */ and //) and backslash-newline continuations read as space.
-  Look-ups: cell(lib, NAME); pins(cell) -> {name: pin group} (pins of bus and bundle groups too);
-       timings(pin, related_pin=, type=); table(group, kind) -> Table or None (its template from
-       the library group, the predefined "scalar" too); units(lib) -> Units (ns, pF, pW a unit);
-       parse_expr(text) -> a Boolean expression tree (expr_text() writes it back).
-       grid_table(group, kind, variables) -> Table: table() held to what an exact-grid look-up
-       (Table.at) needs; the table must be there, its variables must be `variables`, and its
-       index_k and values must be written entry by entry: no empty entry between commas (table()
-       reads "1, , 2" as two numbers), values one quoted row per index_1 entry of len(index_2)
-       numbers (a 1-D or scalar table: one row of all its values; table() counts only the total).
-  Table: kind, template, variables (variable_1, variable_2 of its template; () for a scalar),
-       index (index_1[, index_2], floats), values (rows along index_1, floats; a 1-D table is one
-       row, a scalar table [[v]]). at(x1[, x2]) is the value at a grid point (no interpolation),
-       mid() the middle grid point (index (n - 1) // 2 on each axis) and its value, lookup(x1[, x2])
-       the bilinear interpolation inside the grid, lo/hi the least and greatest value.
-  Any fault raises LibertyError "FILE:LINE: what": a missing or unreadable file, an unbalanced
-       brace or parenthesis (a cell, pin, timing, ... group opened inside one of its own kind is
-       taken as a missing '}' and named at the outer group's line), an unterminated string or
-       comment (a string ends on its line unless continued with a backslash), a statement that is
-       neither an attribute nor a group, text after the library group, a table template that is
-       not defined, a table whose value count does not match its indices, an unreadable number
-       (nan and inf too) or an index that does not increase, a grid point that is not on the grid.
-  python -m juxel.views.liberty LIB [CELL]   prints the cells (or one cell's pins and arcs); exit 1
-       with one line on a fault.
-"""
+"""A small Liberty reader."""
 import math
 import re
 import sys
@@ -72,7 +41,7 @@ class Group:
         return f"{self.kind} ({', '.join(self.names)})"
 
 
-# --- reading -------------------------------------------------------------------------------------
+# READING
 
 _TOKEN = re.compile(r"""
     (?P<space>(?:[ \t\r\f\v]|\\[ \t]*\r?\n)+)
@@ -229,7 +198,7 @@ def read(path):
     return root
 
 
-# --- look-ups -------------------------------------------------------------------------------------
+# LOOK-UPS
 
 def cell(lib, name):
     for c in lib.groups("cell"):
@@ -475,7 +444,7 @@ def grid_table(group, kind, variables):
     return tb
 
 
-# --- units ------------------------------------------------------------------------------------
+# UNITS
 
 _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -517,7 +486,7 @@ def units(lib):
     return Units(ns, pf, pw, lib.path)
 
 
-# --- Boolean expressions (function, when, enable, preset, clear, ...) ---------------------------
+# BOOLEAN EXPRESSIONS (function, when, enable, preset, clear, ...)
 # Trees: ("pin", name) ("const", 0|1) ("not", e) ("and", [e...]) ("or", [e...]) ("xor", [e...])
 
 _EXPR_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]\.]*)|([01])(?![A-Za-z0-9_])|(.))")
@@ -640,7 +609,7 @@ def expr_text(e, top=True):
     return s if top else f"({s})"
 
 
-# --- command line -----------------------------------------------------------------------------
+# COMMAND LINE
 
 def main(argv=None):
     a = sys.argv[1:] if argv is None else argv

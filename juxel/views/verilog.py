@@ -1,39 +1,4 @@
-"""Verilog model of a Juxel cell: the module body is source (cells/CELL/CELL.v, written as source);
-the specify block between its two marker lines is generated here from Liberty.
-
-Contract
-  in : SRC (default cells/CELL/CELL.v): one module CELL, its ports Liberty's pins (no power ports,
-       as the kit's models), a `timescale of 1ns, and the marker lines BEGIN ... END below;
-       LIB (default lib/juxel_tt.lib) holding cell CELL.
-  out: OUT (default build/verilog/CELL.v): SRC with the lines between the markers replaced by the
-       specify block; the BEGIN line names LIB. Nothing else of SRC changes.
-  Arcs, from the Liberty groups alone (timing_type, timing_sense, related_pin, when; no cell names):
-    - a path delay is (rise, fall) in ns at the middle grid point (Table.mid) of cell_rise and
-      cell_fall; an arc with only one of them uses that value for both. Forms as the kit's models:
-      combinational[_rise|_fall]: (posedge I => (O : I)) and (negedge I => (O : I));
-      rising_edge / falling_edge: (posedge|negedge C => (O : DATA)), DATA the data_in / next_state of
-        the latch / ff whose state O's function names, when that is one pin, else (E C => O);
-      preset: (E S => (O : 1'b1)), clear: (E R => (O : 1'b0)), E the edge that asserts it (negedge
-        for a negative_unate preset or a positive_unate clear); when: if (COND) before the path.
-    - setup_E / hold_E on pin P related R: $setuphold (E R, posedge P, setup, hold, ...) from
-      rise_constraint, (E R, negedge P, ...) from fall_constraint; either alone: $setup / $hold.
-    - recovery_E / removal_E: $recrem (posedge|negedge P, E R, recovery, removal, ...) the same way;
-      either alone: $recovery / $removal. min_pulse_width (timing group, or the pin attributes
-      min_pulse_width_high / _low): $width (posedge P, high) from rise_constraint, (negedge P, low)
-      from fall_constraint.
-    - constraints at the middle grid point too; notifier is passed when the body declares
-      `reg notifier`, delayed_X (reference, then data) when it declares delayed_X.
-    - Not written: what Liberty has no arc for. The kit's latch models also carry
-      (negedge GATE => (Q : D)), and ifnone where this writes the unconditional path (iverilog
-      refuses ifnone on edge-sensitive paths).
-  Invariants: every number written is a value of its own table (so within its range), in ns; every
-      delayed_X the body declares is a port and is driven by some check; a delay is not negative.
-  Faults raise VerilogError, or LibertyError naming the Liberty line (the CLI prints one line,
-      exit 1, and writes nothing): no Liberty file, no cell, a module port that Liberty lacks or
-      the reverse, a direction that differs, missing or repeated markers, no `timescale 1ns, a
-      timing_type or form with no rule here (three_state_*, non_seq_*, ...), a `when` on a check.
-  python -m juxel.views.verilog CELL [--lib LIB] [--out OUT] [--src SRC]
-"""
+"""Verilog model of a cell: source body, specify block from Liberty."""
 import argparse
 import re
 import sys
