@@ -14,16 +14,21 @@ DF-DICE flip-flop").
 - A deck prints its figures as "name = number", in SI units as ngspice prints them. Text lines
   of another form are never read as figures.
 - A run fails (SimError naming the log) when ngspice is missing, exits non-zero, prints an Error
-  line or a line it did not parse ("... is not a valid ... line, ignored"), when a measure fails,
-  and when a figure the caller asked for is not printed.
+  line or a line it did not parse ("... is not a valid ... line, ignored", "Unusual leading
+  characters"), when a measure fails, and when a figure the caller asked for is not printed.
+- A run also fails on an abort, which ngspice 45 prints and then exits 0: "doAnalyses: TRAN:
+  Timestep too small", "tran simulation(s) aborted", "solution failed", a failed gmin or source
+  step. The characteriser reads its sessions with the same reader.
+- A measure whose crossing never comes is a MeasureError, so bench cold can tell a cell that is
+  not written from a deck that is wrong.
 
 ## Single-node injection
 The hit is a double-exponential current between the hit net and ground:
 
     I<name> NET 0 EXP(0 I0 T TAU_RISE T TAU_FALL),  |I0| = Q / (TAU_FALL - TAU_RISE)
 
-whose integral is Q. I0 > 0 takes current out of the net (a pull-down, for a net at 1), I0 < 0
-pushes current into it (a push-up, for a net at 0).
+whose integral is Q. I0 > 0 takes current out of the net (a pull-down), I0 < 0 pushes current
+into it (a push-up).
 
 | spec key | signoff corner parameter |
 |---|---|
@@ -50,19 +55,25 @@ pushes current into it (a push-up, for a net at 0).
 
 ### Judging a hit
 - The hit records the net's level just before the hit, its extreme during the hit (the least
-  for a pull-down, the greatest for a push-up) and whether the extreme passed VDD/2 (moved).
+  for a pull-down, the greatest for a push-up) and whether it moved (below).
 - A hit flips the cell when any storage node is off its stored rail by more than RAIL_BAND (10 %
   of VDD) at the judging time. A node left between the bands is undecided, and undecided is never
   a pass, so it counts as a flip.
-- Before each hit every storage node must sit within RAIL_BAND of its rail and the hit net on the
-  probe's side of VDD/2, else the run fails.
-- Polarity: a net above VDD/2 in the probe is pulled down, one below it pushed up, whatever its
-  distance from the rail. A node behind a pass device idles a threshold below VDD: net9 beside
-  qint in sg13g2_dlhq_1 sits at 1.03 V at tt. A net within MID_BAND (5 % of VDD) of VDD/2 has no
-  side and is hit both ways, each hit counted.
-- A hit at the largest charge of the list that leaves its net short of VDD/2 fails the run, naming
-  the net. We read the plan's rule ("Juxel: architecture", section 1, invariants) as "the bench
-  must show that it hit the net".
+- Before each hit every storage node must sit within RAIL_BAND of its rail, else the run fails.
+  A mixed net must also sit on the side of VDD/2 its polarity was chosen for.
+- Polarity follows the net's diffusions, read from the netlist the bench simulates. A strike on
+  n+ (an NMOS drain in the p-substrate) pulls its node down, one on p+ (a PMOS drain in the NWell)
+  pushes it up. A net with n+ only is pulled down and one with p+ only pushed up at any level.
+- A net with both goes by its level: above VDD/2 in the probe it is pulled down, below it pushed
+  up, whatever its distance from the rail. A node behind a pass device idles a threshold below
+  VDD: net9 beside qint in sg13g2_dlhq_1 sits at 1.03 V at tt. A mixed net within MID_BAND (5 % of
+  VDD) of VDD/2 is hit both ways, each hit counted. A net with gates only keeps the level rule.
+- A hit toward VDD/2 moved when its extreme passed VDD/2. A hit away from VDD/2 (an n+ only net at
+  0 V pulled down) cannot cross it, yet a stack node driven past its rail turns on the device
+  whose source it is. Such a hit moved when it took its net more than 10 % of VDD past its level.
+- A hit at the largest charge of the list that did not move its net fails the run, naming the
+  net. We read the plan's rule ("Juxel: architecture", section 1, invariants) as "the bench must
+  show that it hit the net".
 - A smaller charge that does not move its net is counted as unmoved, not failed. A net its driver
   holds is not upset by a small charge, and that is the circuit's answer, not a missed hit.
 

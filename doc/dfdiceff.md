@@ -273,7 +273,7 @@ The bench always makes the clean run first.
   review, case 3), in both clock phases.
 - CLK high: master opaque, XM1..XM4, XS1..XS4 and Q judged. CLK low: slave opaque, master
   following D, XS1..XS4 and Q judged.
-- Polarity follows the probe level as in the shared injection.
+- Polarity follows the net's diffusions as in the shared injection ("Benches", "Judging a hit").
 - Each run reads the level before the hit at T_PRE (0.29 ns), hits at T_HIT (0.3 ns) and judges
   5 ns after the hit. Before the hit every judged node must be right and the hit net within
   PROBE_BAND (5 % of VDD) of its probe level, else the run fails.
@@ -281,10 +281,10 @@ The bench always makes the clean run first.
 | figure | what |
 |---|---|
 | seu_flips | hits after which a judged node is wrong 5 ns after the hit |
-| seu_unmoved | hits below the largest charge whose net's extreme over the 5 ns stays short of VDD/2 |
+| seu_unmoved | hits below the largest charge that did not move their net (the shared injection's rule) |
 | seu_hits | hits simulated |
 
-A hit at the largest charge that stays short of VDD/2 fails the run, naming the net. The text line
+A hit at the largest charge that did not move its net fails the run, naming the net. The text line
 per net, phase, state and polarity ("seu NET clk-high Q=1 idle V pull-down: extreme ... V at ...
 fC; flips ...") is also written to seu_table.txt in the run folder.
 
