@@ -273,7 +273,7 @@ The bench always makes the clean run first.
   review, case 3), in both clock phases.
 - CLK high: master opaque, XM1..XM4, XS1..XS4 and Q judged. CLK low: slave opaque, master
   following D, XS1..XS4 and Q judged.
-- Polarity follows the net's diffusions as in the shared injection ("Benches", "Judging a hit").
+- Polarity follows the net's diffusions as in the shared injection ("Benches: ngspice runs and single-node injection", "Judging a hit").
 - Each run reads the level before the hit at T_PRE (0.29 ns), hits at T_HIT (0.3 ns) and judges
   5 ns after the hit. Before the hit every judged node must be right and the hit net within
   PROBE_BAND (5 % of VDD) of its probe level, else the run fails.
