@@ -865,3 +865,25 @@ def test_dfdiceff_joins_every_net_and_keeps_the_rules(tmp_path):
     assert rule_problems(ly, top) == []
     on_m3 = {n for n, ps in cell.routed.paths.items() for p in ps for nd in p if nd[0] == 3}
     assert on_m3
+
+
+# REPRODUCIBLE GDS
+BUILD_ONE = """
+import importlib, sys
+from juxel import sizing
+from juxel.layout import row
+gen = importlib.import_module("juxel.cells.jx_dicelat_1")
+row.write(gen.build(sizing.load("jx_dicelat_1")), sys.argv[1])
+"""
+
+
+def test_gds_same_bytes_whatever_the_hash_seed(tmp_path):
+    out = []
+    for seed in ("1", "2"):
+        gds = tmp_path / f"seed{seed}.gds"
+        env = dict(os.environ, PYTHONHASHSEED=seed)
+        r = subprocess.run([sys.executable, "-c", BUILD_ONE, str(gds)], cwd=ROOT, env=env,
+                           capture_output=True, text=True)
+        assert r.returncode == 0, r.stderr
+        out.append(gds.read_bytes())
+    assert out[0] == out[1]

@@ -563,7 +563,7 @@ class Routing:
         hy = TRACK_H / 2
         xs, cols = self.xs, self.cols
         c = R["cnt"] / 2
-        for k, lv in m1h:
+        for k, lv in sorted(m1h):
             box(sh, "Metal1", xs[k], self.track_y[lv] - hy, xs[k + 1], self.track_y[lv] + hy)
         for k, lv, j in self.extra_m1:
             x_end = xs[j] + (c if j > k else -c)
@@ -580,7 +580,7 @@ class Routing:
         for k, lv in self.wide:
             y = self.track_y[lv]
             box(sh, "Metal1", xs[k] - WIDE_X, y - WIDE_Y, xs[k] + WIDE_X, y + WIDE_Y)
-        for (k, side), lv in stubs.items():
+        for (k, side), lv in sorted(stubs.items()):
             col = cols[k]
             y = self.track_y[lv]
             lo, hi = col.m1[0] if side == "n" else col.m1[-1]
@@ -589,14 +589,14 @@ class Routing:
             else:
                 box(sh, "Metal1", xs[k] - c, y - hy, xs[k] + c, lo + 0.01)
         v = R["v1"] / 2
-        for k, lv in vias:
+        for k, lv in sorted(vias):
             y = self.track_y[lv]
             box(sh, "Via1", xs[k] - v, y - v, xs[k] + v, y + v)
             # V1.c1 along the track (0.05), V1.c across (0.01); neighbouring columns are 0.50 um
             # away, so a 0.145 um landing clears theirs by M1.b
             box(sh, "Metal1", xs[k] - PAD, y - hy, xs[k] + PAD, y + hy)
             box(sh, "Metal2", xs[k] - PAD, y - 0.10, xs[k] + PAD, y + 0.10)
-        for k, m, net in cvias:
+        for k, m, net in sorted(cvias):
             col = cols[k]
             y = self.m2_y[m]
             box(sh, "Via1", xs[k] - v, y - v, xs[k] + v, y + v)
@@ -613,15 +613,15 @@ class Routing:
             box(sh, "Metal2", xs[k] - PAD, y - 0.10, xs[k] + PAD, y + 0.10)
         # segments run half a width past their nodes, so that a corner has no notch (Mn.a)
         w2 = R["m2_w"] / 2
-        for k, m in list(m2h) + self.extra_m2:
+        for k, m in sorted(m2h) + self.extra_m2:
             box(sh, "Metal2", xs[k] - w2, self.m2_y[m] - w2, xs[k + 1] + w2, self.m2_y[m] + w2)
-        for k, m in m2v:
+        for k, m in sorted(m2v):
             box(sh, "Metal2", xs[k] - w2, self.m2_y[m] - w2, xs[k] + w2, self.m2_y[m + 1] + w2)
         v2 = R["v2"] / 2
-        for k, m in self.vias2:
+        for k, m in sorted(self.vias2):
             y = self.m2_y[m]
             box(sh, "Via2", xs[k] - v2, y - v2, xs[k] + v2, y + v2)
             for layer in ("Metal2", "Metal3"):
                 box(sh, layer, xs[k] - PAD, y - 0.10, xs[k] + PAD, y + 0.10)
-        for k, m in self.m3h:
+        for k, m in sorted(self.m3h):
             box(sh, "Metal3", xs[k] - w2, self.m2_y[m] - w2, xs[k + 1] + w2, self.m2_y[m] + w2)
