@@ -140,3 +140,18 @@ def test_metal_that_joins_two_pins_fails(tmp_path):
                ("Metal2", (1.1, 1.0, 1.4, 1.8))])
     with pytest.raises(lef.LefError, match="pin B shares Metal1 with another pin"):
         lef.lef_text(gds, "t", cdl_path)
+
+
+def test_lef_does_not_follow_the_drawing_order(tmp_path):
+    vias = [("Via1", (1.155, 1.005, 1.345, 1.195)), ("Via1", (1.705, 2.505, 1.895, 2.695)),
+            ("Via1", (0.205, 1.805, 0.395, 1.995))]
+    texts = []
+    for order in (vias, vias[::-1]):
+        folder = tmp_path / str(len(texts))
+        folder.mkdir()
+        gds, cdl_path = small(folder)
+        _add(gds, order)
+        texts.append(lef.lef_text(gds, "t", cdl_path))
+    obs = _section(texts[0], "  OBS", "  END")
+    assert obs.count("RECT") == 3
+    assert texts[0] == texts[1]

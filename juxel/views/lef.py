@@ -50,7 +50,10 @@ def _layer_lines(regions, indent, dbu):
     for name, r in regions.items():
         if not r.is_empty():
             out.append(f"{indent}LAYER {name} ;")
-            out += [f"{indent}  {s}" for p in r.each() for s in _shape_lines(p, dbu)]
+            # sorted by place, so the LEF does not follow the order shapes were drawn in
+            polys = sorted(r.each(), key=lambda p: (p.bbox().bottom, p.bbox().left, p.bbox().top,
+                                                     p.bbox().right, str(p)))
+            out += [f"{indent}  {s}" for p in polys for s in _shape_lines(p, dbu)]
     return out
 
 
