@@ -4,7 +4,7 @@ Juxel: the design-review table
 One row per finding of "Juxel: design review of the plan". That is DR-1 to DR-14 of the first
 round (after the id, the reviewer's hunt: O ordinary operation, L limits, errors and mode changes,
 B budgets), LR-1 to LR-9 of the later changes and TR-1 to TR-6 of the topology option. L1 to L4 are
-the later changes that LR reviewed, and cases 1 to 5 come from the second review (filed as an
+the later changes that the LR rows cover, and cases 1 to 5 come from the second review (filed as an
 issue).
 
 - LR and TR severities are the review's. The review gave DR rows, L rows and cases none.
@@ -198,7 +198,7 @@ issue).
        lvs, pex, lef, abutment (CI runs).
      - closed
    * - L4
-     - A held-out spec with a 400 ps SET printed the clipped upper end, 1198.8 ps, as a width.
+     - A user spec with a 400 ps SET printed the clipped upper end, 1198.8 ps, as a width.
      - not given
      - A width at the end of its search is "> upper", never a number.
      - tests/test_bench.py: test_measure_always_rejected_is_above_upper,

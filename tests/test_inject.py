@@ -246,7 +246,7 @@ def test_diffusions_by_hand():
         "N": N_ONLY, "M": N_ONLY, "P": P_ONLY}
 
 
-# one writer stack of jx_dicelat_1 as Magic and klayout-pex write it (by hand, not extracted)
+# one writer stack of jx_dicelat_1 as Magic and klayout-pex write it (written here, not extracted)
 MAGIC_STACK = """* jx_dicelat_1, extracted by Magic
 .subckt jx_dicelat_1 D GATE SET_B RESET_B Q VDD VSS
 X3 p1 z VDD VDD sg13_lv_pmos ad=0.3293p pd=1.63u as=0.4329p ps=2.65u w=0.74u l=0.13u pre_layout=0
@@ -569,7 +569,7 @@ RAILS = {"Q=1": {"X1": 1, "X2": 0, "X3": 1, "X4": 0}, "Q=0": {"X1": 0, "X2": 1, 
 
 def schematic_injector(folder, monkeypatch, cdl, nets):
     """Injector on the schematic of cdl (sizes resolved, devices as X instances) at tt, rails
-    by hand (the probe checks them)."""
+    given here (the probe checks them)."""
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     text = re.sub(r"(?m)^M", "XM", resolve_cdl(cdl))

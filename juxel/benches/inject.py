@@ -182,18 +182,10 @@ def subckt_nets(text, cell):
 
 def node_capacitance(text, cell, net):
     """(C of the netlist's capacitors on net, device estimate) in F; see the contract."""
-    caps, devs, inside, seen = 0.0, 0.0, False, False
+    caps, devs = 0.0, 0.0
     key = net.lower()
-    for s in _logical(text):
-        tok = s.split()
-        if not tok or tok[0].startswith("*"):
-            continue
-        if not inside:
-            inside = len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell
-            continue
-        if tok[0].lower().startswith(".ends"):
-            seen = True
-            break
+    _, body = _subckt(text, cell)
+    for s, tok in body:
         head = tok[0][0].lower()
         if head == "c":
             if len(tok) < 4 or "=" in tok[3]:
@@ -229,9 +221,25 @@ def node_capacitance(text, cell, net):
                                      "counted")
         else:
             raise spice.SimError(f"netlist line not read: {s!r}")
-    if not seen:
-        raise spice.SimError(f"no .SUBCKT {cell} ... .ENDS")
     return caps, devs
+
+
+def _subckt(text, cell):
+    """(ports, [(line, tokens)]) of .SUBCKT cell, comments left out; SimError when the
+    subcircuit is missing or has no .ENDS."""
+    ports, body = None, []
+    for s in _logical(text):
+        tok = s.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if ports is None:
+            if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
+                ports = [n for n in tok[2:] if "=" not in n]
+            continue
+        if tok[0].lower().startswith(".ends"):
+            return ports, body
+        body.append((s, tok))
+    raise spice.SimError(f"no .SUBCKT {cell} ... .ENDS")
 
 
 def spelt(names, nets):
@@ -258,21 +266,9 @@ def diffusions(text, cell):
     net of the subcircuit is a key; one with gates (or bulks) only maps to an empty set. Device
     lines are X or M lines of four nets and one of the two models; capacitor and resistor lines
     carry no diffusion; any other line in the subcircuit raises SimError."""
-    out, inside, seen = {}, False, False
-    for s in _logical(text):
-        tok = s.split()
-        if not tok or tok[0].startswith("*"):
-            continue
-        if not inside:
-            inside = len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell
-            if inside:
-                for n in tok[2:]:
-                    if "=" not in n:
-                        out.setdefault(n, set())
-            continue
-        if tok[0].lower().startswith(".ends"):
-            seen = True
-            break
+    ports, body = _subckt(text, cell)
+    out = {n: set() for n in ports}
+    for s, tok in body:
         head = tok[0][0].lower()
         if head in ("x", "m"):
             words = [t for t in tok[1:] if "=" not in t]
@@ -290,8 +286,6 @@ def diffusions(text, cell):
                 out.setdefault(n, set())
         else:
             raise spice.SimError(f"netlist line not read: {s!r}")
-    if not seen:
-        raise spice.SimError(f"no .SUBCKT {cell} ... .ENDS")
     return {n: frozenset(k) for n, k in out.items()}
 
 
