@@ -86,7 +86,8 @@ A user's spec: `make loop SPEC=my.yaml` works in build/runs/RUN/ and never write
                  builder, router, floorplan search, spacing check), loop.md (build flow,
                  extraction, template check, loop)
     benches/     review/ (the ngspice deck of the design-review table's case 4)
-    scripts/     setup-venv.sh, layout_digest.py (the setfilt layout fixture's generator)
+    scripts/     setup-venv.sh, layout_digest.py (the setfilt layout fixture's generator),
+                 filter_sweep.py (filter widths of jx_dfdiceff_1 on its schematic for sizings)
     .ci/run      CI: installs, runs `make cells`, `make test`, `make lib`, `make block`, `make signoff`;
                  prints each stage's time and core-minutes, then pending
 

@@ -72,6 +72,61 @@ negative pulse of up to about 2.4 ns rejected at ss, i.e. a slower filter than j
 (the cell has no *_pass row; its clock phases are 12.5 ns). On Magic's netlist no filter passes
 2400 ps at ss ("Input filters on Magic's netlist" below).
 
+### Filter sizing study (not adopted yet)
+The filters of this sizing do not pass 2400 ps at ss on Magic's netlist ("Input filters on
+Magic's netlist"). We studied a sizing that does, on a branch. It is not on main yet, because its
+layout fails two of the project's tests.
+
+We balanced the polarities first, on the schematic of this CDL with l_dly 1.45 um
+(`scripts/filter_sweep.py`, bench dfdiceff --only filters at ff and ss, 2026-12-24 04:10 to
+05:10 UTC, 6 cores). Widths in ps:
+
+| sizing | ff least rejection | ss greatest pass | ratio |
+|---|---|---|---|
+| this sizing | 921 | 2855 | 3.10 |
+| keepers L 2.00, keeper NMOS 0.15, C-element NMOS 0.22 | 935 | 2604 | 2.78 |
+| as the last, keeper PMOS 0.50 | 977 | 2620 | 2.68 |
+| as the last, keeper PMOS 0.74 | 1029 | 2784 | 2.71 |
+| keepers L 2.00, keeper NMOS L 3.00 or 4.00, keeper PMOS 0.50 or 0.60 | 977 to 1001 | 2634 to 2738 | 2.70 to 2.74 |
+| keepers L 1.00, keeper NMOS 0.15, C-element NMOS 0.22, keeper PMOS 0.25 | 921 | 2597 | 2.82 |
+| as the last, keeper PMOS 0.40 | 954 | 2602 | 2.73 |
+| as the last, keeper PMOS 0.50 | 977 | 2606 | 2.67 |
+
+- The weaker C-element NMOS and keeper NMOS bring the negative pass at ss down. The stronger
+  keeper PMOS slows the positive pulse until both polarities pass alike at ss (2517 and 2548 ps at
+  C1 in the last row).
+- A longer keeper NMOS changes nothing: the negative pulse is then bound by the chain and the
+  C-element's PMOS stack, not by the keeper.
+- The last row keeps the keepers at L 1.00 um, so the filters grow no wider.
+
+On Magic's netlist each filter carries a load of its own: with one chain length of 1.45 um and the
+last row's widths, the SET_B filter rejected 8 % more than the D filter at ff (1167 against 1078
+ps). So each chain got its own length, set in four rounds of layout, `signoff extract` and bench
+dfdiceff --only filters at ff and ss. Each round moves the wiring a little, and the filters shift
+by a few percent from round to round. The last round (l_dly 1.18, 1.23, 1.11 and 1.16 um for the
+CLK, D, SET_B and RESET_B filters, 2026-12-24 05:30 UTC, all three corners):
+
+| corner | least rejection | greatest pass | filter_reject_ok | filter_pass_ok |
+|---|---|---|---|---|
+| ff | 837 ps (C2 positive) | 998 ps | 1 | 1 |
+| tt | 1247 ps | 1441 ps | 1 | 1 |
+| ss | 2027 ps | 2337 ps (S1 positive) | 1 | 1 |
+
+- The cell came out 113.76 um wide (115.20 um today), 17.76 um over the 96 um that the slice leaves
+  the flip-flop.
+- At tt on Magic's netlist the clock energy fell from 309.0 to 292.6 fJ a cycle and clock-to-Q
+  from 2251 to 2056 ps (bench dfdiceff --only timing,energy). The Liberty CLK capacitance at tt
+  fell from 19.39 to 16.10 fF (`make lib`).
+- `make lib` on it printed no hazard, and its ff_clock_filter_bypassed floorplan routed.
+
+Two tests failed on it in a clean CI run, so it stays off main:
+
+- The access check of the LEF (tests/test_access.py) finds no Metal1 access point for SET_B at 35
+  of the 84 track offsets. The router's new wiring around the SET_B pin blocks it.
+- On the schematic at tt, test_set_clk_pulses_catch_a_bypassed_clock_filter stops: ngspice prints
+  "Timestep too small ... trouble with node x1.cad" (the CLK chain's output) and aborts, in the
+  intact and the bypassed cell alike. The project's ngspice reader fails such a run.
+
 ## Layout (juxel/cells/jx_dfdiceff_1.py on juxel/layout/row.py and juxel/layout/route.py)
 A roomy routed row cell like jx_dicelat_1: 26 pieces (four filters, the phase and data gates of
 each half, the eight DICE node pieces). Their order and mirroring come from
