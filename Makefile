@@ -16,8 +16,8 @@ setup: .venv/.juxel-stamp
 	bash scripts/setup-venv.sh
 
 # GDS, extracted netlist and LEF of every cell built so far, into build/ (nothing committed is
-# touched: `make views` copies the LEF and sizing.param into the repository).
-# one cell a job, side by side; `make cells` always builds, `make test` only what is stale
+# touched: `make views` copies the LEF and sizing.param into the repository). One cell a job, side
+# by side; `make cells` always builds, `make test` only the cells whose sources changed.
 CELL_SOURCES := $(shell find juxel -name '*.py' -not -path '*/__pycache__/*') spec/template.yaml \
                 lib/juxel_tt.lib
 STAMPS := $(addprefix build/stamp/,$(CELLS))

@@ -775,7 +775,7 @@ def _ngspice(folder, deck_text):
     (folder / "session.log").write_text(log)
     if r.returncode != 0:
         raise CharError(f"ngspice exited {r.returncode} ({folder / 'session.log'})")
-    bad = spice.faults(log, spice.FAULTS + (spice.FAILED,))
+    bad = spice.faults(log, spice.RUN_FAULTS)
     if bad:
         raise CharError(f"ngspice: {bad[0]} ({folder / 'session.log'})")
     return log

@@ -30,6 +30,7 @@ FAULTS = (
     re.compile(r"\bunusual leading characters\b", re.I),   # the line is dropped with a warning
 )
 FAILED = re.compile(r"\bfailed\b", re.I)  # a measure that failed; also a gmin or source step
+RUN_FAULTS = FAULTS + (FAILED,)   # what every runner of the project fails on
 
 
 class SimError(Exception):
@@ -98,7 +99,7 @@ def run(deck, folder, name, want=()):
     log.write_text(text)
     if r.returncode != 0:
         raise SimError(f"ngspice exited {r.returncode}: {log}")
-    bad = faults(text, FAULTS + (FAILED,))
+    bad = faults(text, RUN_FAULTS)
     if bad:
         # name a fault of the run before the measures it spoilt
         bad.sort(key=lambda ln: bool(_ECHO.match(ln) or _MEASURE.match(ln)))
