@@ -173,6 +173,7 @@ def bench(tmp_path, monkeypatch, reject_up_to, log=None):
 
 
 U = 4.8e-9                               # 2 x the pass pulse of 800 ps x 3
+LIMITS_LIB = Path(__file__).parent / "cases" / "setfilt_limits.lib"
 STEP = 4800.0 / 2**setfilt.BISECT        # ps
 
 
@@ -346,8 +347,7 @@ def waveform_bench(tmp_path, monkeypatch, vdd, move, idle=0.0):
         rail = 0.0 if pol > 0 else vdd
         return {"ystart": rail + pol * idle, "yext": rail + pol * move(width, pol),
                 "tda": 1e-9, "tdy": 1.1e-9, "tdb": 11e-9, "tdz": 11.2e-9, "eq": -10e-15}
-    monkeypatch.setattr(setfilt, "deck", lambda head, netlist, vdd, width, pol, timing=False:
-                        (width, pol))
+    monkeypatch.setattr(setfilt, "deck", lambda head, netlist, vdd, width, pol, *rest: (width, pol))
     monkeypatch.setattr(spice, "run", run)
     return setfilt.Bench("* no header", tmp_path / "none.spice", vdd, tmp_path)
 
@@ -419,14 +419,15 @@ def _main_env(tmp_path, monkeypatch, width_ps="400"):
     (tmp_path / "cell.spice").write_text("* netlist\n")
     for k, v in {"SIGNOFF_HEADER": tmp_path / "head.spice", "SIGNOFF_NETLIST": tmp_path / "cell.spice",
                  "SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": tmp_path, "SIGNOFF_SET_WIDTH_PS": width_ps,
-                 "SIGNOFF_SET_PASS_FACTOR": "3"}.items():
+                 "SIGNOFF_SET_PASS_FACTOR": "3", "SIGNOFF_CORNER": "tt"}.items():
         monkeypatch.setenv(k, str(v))
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    monkeypatch.setattr(setfilt, "LIB", str(LIMITS_LIB))
 
 
 def _stub_bench(monkeypatch, reject_up_to):
     class Stub(setfilt.Bench):
-        def pulse(self, width, pol, timing=False):
+        def pulse(self, width, pol, timing=False, **edge_and_load):
             rejected = width <= reject_up_to[pol]
             f = {"ystart": 0.0, "yext": 0.0 if rejected else 1.2,
                  "tda": 1e-9, "tdy": 1.1e-9, "tdb": 11e-9, "tdz": 11.2e-9, "eq": -10e-15}
@@ -546,13 +547,7 @@ def test_table_prints_above_upper():
 
 
 def test_main_sim_error_exits_1(tmp_path, monkeypatch, capsys):
-    (tmp_path / "head.spice").write_text("* header\n")
-    (tmp_path / "cell.spice").write_text("* netlist\n")
-    for k, v in {"SIGNOFF_HEADER": tmp_path / "head.spice", "SIGNOFF_NETLIST": tmp_path / "cell.spice",
-                 "SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": tmp_path, "SIGNOFF_SET_WIDTH_PS": "800",
-                 "SIGNOFF_SET_PASS_FACTOR": "3"}.items():
-        monkeypatch.setenv(k, str(v))
-    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    _main_env(tmp_path, monkeypatch, "800")
 
     def fail(*a, **k):
         raise spice.SimError("fake run failed")

@@ -1,9 +1,11 @@
 """Bench setfilt: the SET filter jx_setfilt_1 on its extracted netlist, one corner a run."""
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from juxel.benches import spice
+from juxel.views import liberty
 
 CELL = "jx_setfilt_1"
 CLOAD = 5e-15
@@ -12,15 +14,17 @@ T0 = 1e-9
 SETTLE = 8e-9
 BISECT = 11      # steps between 0 and 2 x the pass width: 2.3 ps at 4800 ps
 LONG = 10e-9     # the long pulse for delay and energy
+LIB = "lib/juxel_{corner}.lib"   # the committed Liberty of a corner, from the project's root
 
 
-def deck(head, netlist, vdd, width, pol, timing=False):
-    """One pulse on A of width W between its 50 % points, edges of EDGE (0-100 %), Y loaded by
-    CLOAD; a positive pulse idles A low, a negative one high; run from the operating point to
-    T0 + W + SETTLE. timing adds the A-to-Y delays and the VDD charge (for pulses that pass)."""
+def deck(head, netlist, vdd, width, pol, timing=False, edge=EDGE, cload=CLOAD):
+    """One pulse on A of width W between its 50 % points, straight edges of edge (0-100 %), Y
+    loaded by cload; a positive pulse idles A low, a negative one high; run from the operating
+    point to SETTLE after the trailing edge's start, or later by what the edge exceeds EDGE.
+    timing adds the A-to-Y delays and the VDD charge (for pulses that pass)."""
     lo, hi = (0.0, vdd) if pol > 0 else (vdd, 0.0)
-    t1, t2 = T0 + width, T0 + width + EDGE
-    stop = T0 + width + SETTLE
+    t1, t2 = T0 + width, T0 + width + edge
+    stop = T0 + width + SETTLE + max(0.0, edge - EDGE)
     y = "max" if pol > 0 else "min"
     meas = [f"meas tran yext {y} v(y) from={T0:.6g} to={stop:.6g}",
             f"meas tran ystart find v(y) at={T0:.6g}"]
@@ -36,9 +40,9 @@ def deck(head, netlist, vdd, width, pol, timing=False):
 .include {netlist}
 VDD vdd 0 {vdd}
 VSS vss 0 0
-VA a 0 PWL(0 {lo} {T0:.6g} {lo} {T0 + EDGE:.6g} {hi} {t1:.6g} {hi} {t2:.6g} {lo})
+VA a 0 PWL(0 {lo} {T0:.6g} {lo} {T0 + edge:.6g} {hi} {t1:.6g} {hi} {t2:.6g} {lo})
 X1 a y vdd vss {CELL}
-CL y 0 {CLOAD}
+CL y 0 {cload:.6g}
 .tran 5p {stop:.6g}
 .control
 run
@@ -48,6 +52,57 @@ run
 """
 
 
+# LIBERTY LIMITS
+
+class LimitsError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Limits:
+    slew: float    # s, A's max_transition as the Liberty gives it
+    edge: float    # s, the whole straight ramp (0-100 %) that has that slew
+    cload: float   # F, Y's max_capacitance
+
+
+def liberty_limits(path, cell=CELL, inp="A", out="Y"):
+    """A's max_transition (else the library's default_max_transition) and Y's max_capacitance in
+    the Liberty at path, with the whole ramp that the library's slew thresholds and
+    slew_derate_from_library make of that transition. LimitsError when any is missing or unread."""
+    try:
+        lib = liberty.read(path)
+        units = liberty.units(lib)
+        pins = liberty.pins(liberty.cell(lib, cell))
+        for p in (inp, out):
+            if p not in pins:
+                raise LimitsError(f"{path}: cell {cell} has no pin {p}")
+        slew = liberty.attr_float(pins[inp], "max_transition")
+        if slew is None:
+            slew = liberty.attr_float(lib, "default_max_transition")
+        cap = liberty.attr_float(pins[out], "max_capacitance")
+        keys = [f"slew_{side}_threshold_pct_{edge}" for side in ("lower", "upper")
+                for edge in ("rise", "fall")] + ["slew_derate_from_library"]
+        th = {k: liberty.attr_float(lib, k) for k in keys}
+        pf = units.need("pf")
+    except liberty.LibertyError as e:
+        raise LimitsError(str(e)) from None
+    missing = [k for k, v in [(f"{inp} max_transition", slew), (f"{out} max_capacitance", cap)]
+               + list(th.items()) if v is None]
+    if missing:
+        raise LimitsError(f"{path}: no {', '.join(missing)} for {cell}")
+    lower, upper = th["slew_lower_threshold_pct_rise"], th["slew_upper_threshold_pct_rise"]
+    if (th["slew_lower_threshold_pct_fall"], th["slew_upper_threshold_pct_fall"]) != (lower, upper):
+        raise LimitsError(f"{path}: rise and fall slew thresholds differ; the bench drives both "
+                          f"edges with one ramp")
+    span = (upper - lower) / 100
+    derate = th["slew_derate_from_library"]
+    if not (0 < span <= 1 and derate > 0 and slew > 0 and cap > 0):
+        raise LimitsError(f"{path}: unusable limits for {cell}: thresholds {lower:g} to {upper:g} %, "
+                          f"derate {derate:g}, max_transition {slew:g}, max_capacitance {cap:g}")
+    slew_s = slew * units.ns * 1e-9
+    return Limits(slew_s, slew_s * derate / span, cap * pf * 1e-12)
+
+
 class Bench:
     """One corner: head is the deck's header text, netlist the path of the cell's netlist."""
 
@@ -55,11 +110,11 @@ class Bench:
         self.head, self.netlist, self.vdd = head, str(Path(netlist).resolve()), float(vdd)
         self.folder, self.sample, self.n = Path(folder), sample, 0
 
-    def pulse(self, width, pol, timing=False):
+    def pulse(self, width, pol, timing=False, edge=EDGE, cload=CLOAD):
         """(followed, rejected, figures) for one pulse."""
         self.n += 1
         want = ["yext", "ystart"] + (["tda", "tdy", "tdb", "tdz", "eq"] if timing else [])
-        f = spice.run(deck(self.head, self.netlist, self.vdd, width, pol, timing),
+        f = spice.run(deck(self.head, self.netlist, self.vdd, width, pol, timing, edge, cload),
                       self.folder, f"p{self.n:03d}", want)
         v = self.vdd
         rest = f["ystart"]
@@ -141,7 +196,7 @@ def greatest_width(widths):
     return max(widths)
 
 
-def measure(b, width_s, factor):
+def measure(b, width_s, factor, limits=None):
     """Figures of one corner, W = set.width_ps and P = set.pass_factor x W (in s, W given as
     width_s):
     reject_ok        1 when a pulse of W, of either polarity, leaves Y within 10 % of its rail
@@ -155,6 +210,10 @@ def measure(b, width_s, factor):
     width_ps         the lesser polarity (least_width), on which the rejection is judged
     width_max_ps     the greater polarity (greatest_width), on which the pass is judged; "> U"
                      when either is
+    pass_limits_ok   given limits (Limits, from the cell's Liberty): 1 when a pulse of P, of
+                     either polarity, its edges at A's max_transition and Y loaded by its
+                     max_capacitance, takes Y within 10 % of the other rail
+    pass_limits_pos_pct, pass_limits_neg_pct   how far Y moved in those two pulses, % of VDD
     delay_ps         A to Y, 50 % to 50 %, worst of both edges, for a LONG pulse
     energy_fj        energy from VDD over one positive LONG pulse (Y up and down), fJ
     A mismatch sample (b.sample) gives reject_ok, reject_peak_mv and pass_ok only, with no
@@ -171,6 +230,11 @@ def measure(b, width_s, factor):
     out["pass_ok"] = int(all(p[0] for p in pas))
     if b.sample:
         return out
+    if limits is not None:
+        held = [b.pulse(pas_width, pol, edge=limits.edge, cload=limits.cload) for pol in (1, -1)]
+        out["pass_limits_ok"] = int(all(h[0] for h in held))
+        for name, h in zip(("pos", "neg"), held):
+            out[f"pass_limits_{name}_pct"] = abs(h[2]["yext"] - h[2]["ystart"]) / b.vdd * 100
     upper = 2 * pas_width
     w = [b.width(pol, upper, {pas_width: p[1]}) for pol, p in zip((1, -1), pas)]
     if greatest_width(w) is None:
@@ -203,8 +267,10 @@ def _spec_value(name):
 def main():
     """Under signoff: $SIGNOFF_HEADER and $SIGNOFF_NETLIST, SIGNOFF_VDD, works in $SIGNOFF_DIR;
     set.* from SIGNOFF_SET_WIDTH_PS / SIGNOFF_SET_PASS_FACTOR when the configuration gives them
-    as corner params, else from spec/default.yaml. Exit 0 with the figures printed, 1 with one
-    line on stderr when any run fails (a failed run is never a figure)."""
+    as corner params, else from spec/default.yaml; the limits of the pass at the Liberty's range
+    from lib/juxel_$SIGNOFF_CORNER.lib (not read for a mismatch sample). Exit 0 with the figures
+    printed, 1 with one line on stderr when any run fails or the Liberty's limits cannot be read
+    (a failed run is never a figure)."""
     env = spice.signoff_env()
     if not env:
         print("setfilt: run by signoff (needs SIGNOFF_HEADER and SIGNOFF_NETLIST); "
@@ -216,7 +282,8 @@ def main():
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         sample = bool(os.environ.get("SIGNOFF_SEED"))
         b = Bench(f".include {head_path}", netlist, vdd, folder, sample)
-        out = measure(b, _spec_value("set_width_ps") * 1e-12, _spec_value("set_pass_factor"))
+        limits = None if sample else liberty_limits(LIB.format(corner=os.environ["SIGNOFF_CORNER"]))
+        out = measure(b, _spec_value("set_width_ps") * 1e-12, _spec_value("set_pass_factor"), limits)
     except (spice.SimError, KeyError, ValueError, OSError) as e:
         print(f"setfilt: FAIL: {e}", file=sys.stderr)
         return 1
