@@ -422,7 +422,10 @@ def _main_env(tmp_path, monkeypatch, width_ps="400"):
                  "SIGNOFF_SET_PASS_FACTOR": "3", "SIGNOFF_CORNER": "tt"}.items():
         monkeypatch.setenv(k, str(v))
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
-    monkeypatch.setattr(setfilt, "LIB", str(LIMITS_LIB))
+    # A's ramp (1.0 ns) within the 1200 ps pass pulse of set.width_ps 400
+    lib = LIMITS_LIB.read_text().replace("max_transition : 1.263;\n    }", "max_transition : 0.6;\n    }")
+    (tmp_path / "juxel_tt.lib").write_text(lib)
+    monkeypatch.setattr(setfilt, "LIB", str(tmp_path / "juxel_{corner}.lib"))
 
 
 def _stub_bench(monkeypatch, reject_up_to):

@@ -157,6 +157,19 @@ def test_pass_limits_at_the_band_edge(tmp_path, monkeypatch, vdd, held, offset, 
     assert all(x[2:] == (setfilt.EDGE, setfilt.CLOAD) for x in log if x not in at_limits)
 
 
+@pytest.mark.parametrize("edge, fails", [(2.4e-9, False), (2.401e-9, True)])
+def test_pass_pulse_shorter_than_the_ramp_fails(tmp_path, monkeypatch, edge, fails):
+    """A ramp longer than the pass pulse never lets A reach its rail: the bench fails, never a
+    figure."""
+    b = stub(tmp_path, monkeypatch, 1.2, filter_like(1.2), [])
+    limits = setfilt.Limits(edge * 0.6, edge, 108e-15)
+    if fails:
+        with pytest.raises(ValueError, match="shorter than the"):
+            setfilt.measure(b, 800e-12, 3.0, limits)
+    else:
+        assert setfilt.measure(b, 800e-12, 3.0, limits)["pass_limits_ok"] == 1
+
+
 def test_no_limits_no_pulses_at_them(tmp_path, monkeypatch):
     log = []
     out = setfilt.measure(stub(tmp_path, monkeypatch, 1.2, filter_like(1.2), log), 800e-12, 3.0)

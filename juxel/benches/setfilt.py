@@ -231,6 +231,9 @@ def measure(b, width_s, factor, limits=None):
     if b.sample:
         return out
     if limits is not None:
+        if pas_width < limits.edge:
+            raise ValueError(f"the {pas_width * 1e12:.1f} ps pass pulse is shorter than the "
+                             f"{limits.edge * 1e12:.1f} ps ramp of the Liberty's max_transition")
         held = [b.pulse(pas_width, pol, edge=limits.edge, cload=limits.cload) for pol in (1, -1)]
         out["pass_limits_ok"] = int(all(h[0] for h in held))
         for name, h in zip(("pos", "neg"), held):
