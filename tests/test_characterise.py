@@ -646,8 +646,9 @@ def test_setfilt_tt_tables_shape(setfilt_tt):
             assert list(t.index[1]) == pytest.approx([0.001, 0.0234, 0.108])
             assert (np.diff(t.values, axis=1) > 0).all(), f"{e}: not growing with the load"
         assert (d.values > 1.0).all() and (d.values < 3.0).all()
+    # A drives only the input inverter's two gates (0.30 and 0.40 um wide, L 0.13 um)
     caps = res["caps"]["A"]
-    assert 5e-15 < caps["rise"] < 60e-15 and 5e-15 < caps["fall"] < 60e-15
+    assert 1e-15 < caps["rise"] < 5e-15 and 1e-15 < caps["fall"] < 5e-15
     assert all(0 < x["value"] < 1e-7 for x in res["leakage"])
 
 

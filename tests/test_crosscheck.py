@@ -1,12 +1,13 @@
 """Cross-check of the filter rejection width (bench setfilt) against a second simulation: the delay
-chain's own delay, A to AD, measured alone on the same extracted netlist (juxel.benches.chain).
+from A to AD (the input buffer and the chain), measured alone on the same extracted netlist
+(juxel.benches.chain).
 
 A pulse on A is rejected while the delayed copy AD has not crossed before A returns, so each
-polarity's rejection width lies a little above the chain delay of the same edge: the C-element
-needs some overlap to switch X. Measured (run: this test's two simulations on build/pex from
-`make cells`, 2026-12-23, start sizing with l_dly 1.31 um): tt 1343 / 1448 ps widths against
-1099 / 1274 ps chain delays, ff 909 / 1024 against 745 / 915 ps, ss 2266 / 2245 against
-1871 / 1962 ps. test_judge_limits keeps the figures of the 2026-12-22 run at l_dly 1.25 um.
+polarity's rejection width lies a little above the delay of the same edge: the C-element needs
+some overlap to switch X. Measured (run: this test's two simulations on build/pex from
+`make cells`, 2026-12-24, start sizing with l_dly 1.22 um): tt 1371 / 1458 ps widths against
+1272 / 1347 ps delays, ff 919 / 1015 against 859 / 957 ps, ss 2311 / 2292 against 2129 / 2098 ps.
+test_judge_limits keeps the figures of the 2026-12-22 run, before the input buffer.
 Bounds: width / chain delay in 1.0..1.5 per polarity catches a factor of 2 either way; at tt and
 ff the chain's falling edge is the slower by more than 100 ps, and so must be the negative width,
 which catches swapped polarities. (At ss the two widths lie within 30 ps of each other in the

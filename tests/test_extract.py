@@ -366,6 +366,6 @@ def test_extract_kpex_setfilt_schematic_names(tmp_path):
     text = out.read_text()
     assert subckt_ports(text, cell) == ["A", "Y", "VDD", "VSS"]
     nodes = set(_nodes(text))
-    assert nodes == {"A", "Y", "VDD", "VSS", "n1", "AD", "X", "nm", "pm"}
+    assert nodes == {"A", "AN", "AB", "Y", "VDD", "VSS", "n1", "AD", "X", "XN", "nm", "pm"}
     assert nodes == set(cdl_nets((tmp_path / f"{cell}.cdl").read_text(), cell))
     assert "\\" not in text and not [n for n in nodes if "$" in n]

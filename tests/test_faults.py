@@ -8,8 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 LISTED = ["dice_broken_interlock", "dice_nodes_too_close", "ff_clock_filter_bypassed",
-          "filter_bypass", "filter_short_chain", "liberty_edges_swapped",
-          "template_nwell_shift"]
+          "filter_bypass", "filter_input_unbuffered", "filter_keeper_from_output",
+          "filter_short_chain", "liberty_edges_swapped", "template_nwell_shift"]
 
 
 def test_the_listed_faults_exist():

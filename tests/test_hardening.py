@@ -67,15 +67,17 @@ def test_check_picks_failing_pair_in_either_order(monkeypatch, order):
 # --- the real setfilt build --------------------------------------------------------------------
 def test_setfilt_measured_against_hand(built):
     s = sizing()
-    # juxel/layout/row.py place() on island 1 of jx_setfilt_1 (C n1 | G A | C VSS/VDD | G n1 | C AD),
-    # Cnt.a 0.16, Cnt.f 0.11: n1's diffusion ends at the left edge of gate A; AD's starts at the right
-    # edge of gate n1; between them gate A (l_dly), Cnt.f, the VSS/VDD contact, Cnt.f, gate n1 (l_dly).
-    # Both diffusions span the same NMOS (0.48..0.78) and PMOS (2.10..3.30) heights, so
-    #   d(n1, AD) = 2 l_dly + 2 * 0.11 + 0.16 = 2 * 1.31 + 0.38 = 3.000 um  (l_dly = 1.31 um)
-    hand_n1_ad = 2 * s["l_dly"] + 2 * 0.11 + 0.16
-    # nm (NMOS only, between the series gates A and AD) and pm (PMOS only) share x; NMOS Activ from
+    # juxel/layout/row.py place() on the chain island of jx_setfilt_1 (C n1 | G AB | C VSS/VDD |
+    # G n1 | C AD), Cnt.a 0.16: n1's diffusion ends at the left edge of gate AB; AD's starts at the
+    # right edge of gate n1; between them gate AB (l_dly), a gap, the VSS/VDD contact, a gap, gate n1
+    # (l_dly). The NMOS gates (wn_dly 0.25 um) are narrower than a contact's diffusion (0.30 um), so
+    # each gap is Cnt.c 0.07 + Gat.d 0.07 = 0.14 um, more than Cnt.f 0.11 and more than the roomy
+    # step asks beside a gate this long. Both diffusions span the chain's NMOS and PMOS heights, so
+    #   d(n1, AD) = 2 l_dly + 2 * 0.14 + 0.16 = 2 * 1.22 + 0.44 = 2.880 um  (l_dly = 1.22 um)
+    hand_n1_ad = 2 * s["l_dly"] + 2 * 0.14 + 0.16
+    # nm (NMOS only, between the series gates AB and AD) and pm (PMOS only) share x; NMOS Activ from
     # Y_N0 = 0.48 up by wn_c, PMOS Activ from Y_P1 = 3.30 down by wp_c:
-    #   d(nm, pm) = (3.30 - wp_c) - (0.48 + wn_c) = 2.10 - 0.88 = 1.220 um  (wp_c 1.2, wn_c 0.4 um)
+    #   d(nm, pm) = (3.30 - wp_c) - (0.48 + wn_c) = 2.10 - 0.98 = 1.120 um  (wp_c 1.2, wn_c 0.5 um)
     hand_nm_pm = (3.30 - s["wp_c"]) - (0.48 + s["wn_c"])
     rows = h.check(CELL, LVSDB, pairs=[("n1", "AD"), ("nm", "pm")], gds=GDS)
     assert rows[0][2] == pytest.approx(hand_n1_ad, abs=0.005)
@@ -89,12 +91,12 @@ def test_setfilt_cli_below_rule_exits_1(built, monkeypatch, capsys):
     monkeypatch.setattr(h, "PAIRS", {CELL: [("n1", "AD"), ("nm", "pm")]})
     assert h.main([CELL, "--lvsdb", str(LVSDB), "--gds", str(GDS)]) == 1
     out = capsys.readouterr().out.splitlines()
-    assert re.fullmatch(r"hardening: jx_setfilt_1 n1/AD = 3\.000 um \(rule 2\.000 um\) ok", out[0])
-    assert out[1].endswith("nm/pm = 1.220 um (rule 2.000 um) BELOW RULE")
-    assert out[2] == "setfilt_min_pair_um = 1.220"
+    assert re.fullmatch(r"hardening: jx_setfilt_1 n1/AD = 2\.880 um \(rule 2\.000 um\) ok", out[0])
+    assert out[1].endswith("nm/pm = 1.120 um (rule 2.000 um) BELOW RULE")
+    assert out[2] == "setfilt_min_pair_um = 1.120"
     monkeypatch.setattr(h, "PAIRS", {CELL: [("nm", "pm"), ("n1", "AD")]})   # the other order
     assert h.main([CELL, "--lvsdb", str(LVSDB), "--gds", str(GDS)]) == 1
-    assert capsys.readouterr().out.splitlines()[2] == "setfilt_min_pair_um = 1.220"
+    assert capsys.readouterr().out.splitlines()[2] == "setfilt_min_pair_um = 1.120"
     monkeypatch.setattr(h, "PAIRS", {CELL: [("n1", "AD")]})
     monkeypatch.chdir(ROOT)                           # default paths, from the project's root
     assert h.main([CELL]) == 0

@@ -25,7 +25,7 @@ def test_setfilt_lef(tmp_path):
     out = tmp_path / f"{CELL}.lef"
     lef.write(gds, CELL, ROOT / "cells" / CELL / f"{CELL}.cdl", out)
     text = out.read_text()
-    assert "  SIZE 8.640 BY 3.780 ;" in text
+    assert "  SIZE 12.480 BY 3.780 ;" in text
     assert "  SITE CoreSite ;" in text
     pins = re.findall(r"^  PIN (\w+)\n    DIRECTION (\w+) ;", text, re.M)
     assert pins == [("A", "INPUT"), ("Y", "OUTPUT"), ("VDD", "INOUT"), ("VSS", "INOUT")]
@@ -33,8 +33,11 @@ def test_setfilt_lef(tmp_path):
     # would take it for another net's
     pin_a = text.split("\n  PIN A\n", 1)[1].split("\n  END A\n", 1)[0]
     assert "LAYER Via1 ;" in pin_a and "LAYER Metal2 ;" in pin_a
+    a_metal2 = pin_a.split("LAYER Metal2 ;", 1)[1].split("LAYER", 1)[0].split("\n    END", 1)[0]
+    shapes = [ln.strip() for ln in a_metal2.splitlines() if ln.strip()]
+    assert shapes
     obs = text.split("\n  OBS\n", 1)[1].split("\n  END\n", 1)[0]
-    assert "LAYER Metal2 ;" not in obs
+    assert not [ln for ln in shapes if ln in obs]
 
 
 # A small cell "t": ports A VDD VSS. pins: name -> (box in um, labels on it)

@@ -19,12 +19,12 @@ CELL = "jx_setfilt_1"
 START = ROOT / "cells" / CELL / "start.yaml"
 
 
-def loop_yaml(tmp_path, wn_c="0.50"):
-    """start.yaml with wn_c changed from 0.40 (the loop's choice); returns its path."""
+def loop_yaml(tmp_path, wn_c="0.40"):
+    """start.yaml with wn_c changed from 0.50 (the loop's choice); returns its path."""
     text = START.read_text()
-    assert "wn_c: 0.40" in text
+    assert "wn_c: 0.50" in text
     p = tmp_path / "sizing.yaml"
-    p.write_text(text.replace("wn_c: 0.40", f"wn_c: {wn_c}"))
+    p.write_text(text.replace("wn_c: 0.50", f"wn_c: {wn_c}"))
     return p
 
 
@@ -43,13 +43,13 @@ def cnmos_gate_widths(gds):
 
 def test_loop_size_reaches_cdl_without_layout(tmp_path):
     s = sizing.load(CELL, path=loop_yaml(tmp_path))
-    assert s["wn_c"] == 0.5
+    assert s["wn_c"] == 0.4
     cdir = tmp_path / "cells" / CELL
     sizing.write_param(s, cdir / "sizing.param", CELL, "sizing.yaml")
     shutil.copyfile(ROOT / "cells" / CELL / f"{CELL}.cdl", cdir / f"{CELL}.cdl")
     text = netlist.resolve_cdl(cdir / f"{CELL}.cdl")
     dev = {ln.split()[0]: ln for ln in text.splitlines() if ln[:1] == "M"}
-    assert " w=0.5u " in dev["MNC1"] and " w=0.5u " in dev["MNC2"]
+    assert " w=0.4u " in dev["MNC1"] and " w=0.4u " in dev["MNC2"]
     assert " w=1.2u " in dev["MPC1"] and " w=0.5u " in dev["MNR"]
     assert ".include" not in text.lower() and "wn_c" not in text
     # the only inputs were the YAML, the CDL and its generated sizing.param: no layout exists
@@ -57,13 +57,14 @@ def test_loop_size_reaches_cdl_without_layout(tmp_path):
 
 
 def test_layout_follows_sizing(tmp_path):
-    for path, want in ((START, 0.40), (loop_yaml(tmp_path), 0.50)):
+    for path, want in ((START, 0.50), (loop_yaml(tmp_path), 0.40)):
         gds = tmp_path / f"{want}.gds"
         row.write(gen.build(sizing.load(CELL, path=path)), gds)
         w = cnmos_gate_widths(gds)
-        # 0.13 um NMOS gates left to right: C-element A, AD, then the restoring inverter (wn_r)
-        assert len(w) == 3, w
-        assert w[:2] == [want, want]
+        # 0.13 um NMOS gates left to right: input inverter (wn_in), buffer (wn_buf), C-element AB,
+        # AD, restoring inverter (wn_r), the keeper's own inverter (wn_sense)
+        assert len(w) == 6, w
+        assert w[2:4] == [want, want] and w[:2] == [0.30, 0.50] and w[4:] == [0.50, 0.30]
 
 
 def test_committed_param_is_current():

@@ -709,7 +709,7 @@ def test_datasheet_markdown_figures():
     assert "- Run tt (tests/cases/juxel_tt.lib): composed fixture" in md
     assert "- Run ss (tests/cases/juxel_ss.lib): no run named" in md
     assert "Y follows A (a buffer)" in md and "`Y = A`" in md
-    assert "Liberty area 32.6592 um2; LEF SIZE 8.640 x 3.780 um = 32.6592 um2 (they agree)." in md
+    assert "Liberty area 47.1744 um2; LEF SIZE 12.480 x 3.780 um = 47.1744 um2 (they agree)." in md
 
 
 def test_datasheet_latch_figures():

@@ -1,4 +1,4 @@
-"""The filter chain's own delay, measured alone."""
+"""The filter's delay from A to AD (input buffer and chain), measured alone."""
 from juxel.benches import setfilt, spice
 
 

@@ -1,40 +1,33 @@
 """jx_setfilt_1: SET filter."""
 from juxel.layout.row import C, G, M, Cell, place
+from juxel.layout import route
 
 NAME = "jx_setfilt_1"
 PINS = ["A", "Y"]
+L = 0.13
+ORDER = ["buffer", "chain", "celement", "sense"]
+PIN_TRACKS = [("A", 1), ("Y", 2)]
 
 
-def build(s):
-    i1 = [C("n1", "n1"),
-          G("A", s["l_dly"], s["wn_dly"], s["wp_dly"], track=1),
-          C("VSS", "VDD"),
-          G("n1", s["l_dly"], s["wn_dly"], s["wp_dly"], track=2),
-          C("AD", "AD")]
-    i2 = [C("VSS", "VDD"),
-          G("A", 0.13, s["wn_c"], s["wp_c"], track=1),
-          M(),
-          G("AD", 0.13, s["wn_c"], s["wp_c"], track=2),
-          C("X", "X"),
-          G("Y", s["l_k"], s["wn_k"], s["wp_k"], track=2),
-          C("VSS", "VDD"),
-          G("X", 0.13, s["wn_r"], s["wp_r"], track=1),
-          C("Y", "Y")]
-    cell = Cell(NAME, [i1, i2])
+def pieces(s):
+    return {
+        "buffer": [C("AN", "AN"), G("A", L, s["wn_in"], s["wp_in"]), C("VSS", "VDD"),
+                   G("AN", L, s["wn_buf"], s["wp_buf"]), C("AB", "AB")],
+        "chain": [C("n1", "n1"), G("AB", s["l_dly"], s["wn_dly"], s["wp_dly"]), C("VSS", "VDD"),
+                  G("n1", s["l_dly"], s["wn_dly"], s["wp_dly"]), C("AD", "AD")],
+        "celement": [C("VSS", "VDD"), G("AB", L, s["wn_c"], s["wp_c"]), M(),
+                     G("AD", L, s["wn_c"], s["wp_c"]), C("X", "X"),
+                     G("XN", s["l_k"], s["wn_k"], s["wp_k"]), C("VSS", "VDD"),
+                     G("X", L, s["wn_r"], s["wp_r"]), C("Y", "Y")],
+        "sense": [C("XN", "XN"), G("X", L, s["wn_sense"], s["wp_sense"]), C("VSS", "VDD")],
+    }
+
+
+def build(s, order=None):
+    p = pieces(s)
+    cell = Cell(NAME, [p[k] for k in (order or ORDER)], roomy=True)
     place(cell)
-    n1s, ga1, _, gn1, ads = i1
-    _, ga, _, gad, xs, gy, _, gx, ys = i2
-    pad = 0.13   # gate contact landing half-width on a track
-    via = 0.145  # Via1 landing half-width on a track
-    xl, xr = ads.x - 0.42, ads.x + 0.42
-    cell.routes = [
-        ("n1", 2, [n1s.x, gn1.x + pad]),
-        ("A", 1, [ga1.x - pad, xl + via]),
-        ("A", 1, [xr - via, ga.x + pad]),
-        ("AD", 2, [ads.x, gad.x + pad]),
-        ("X", 1, [xs.x, gx.x + pad]),
-        ("Y", 2, [gy.x - pad, ys.x + 0.08]),
-    ]
-    cell.jumpers = [("A", 1, xl, xr)]
-    cell.pins = {"A": (1, ga1.x - pad, xl + via), "Y": (2, gy.x - pad, ys.x + 0.08)}
+    r = route.Routing(cell, route.track_levels(cell), pins=PIN_TRACKS)
+    cell.routed = r.route()
+    cell.pins = {net: (lv, xg - route.PAD, xg + route.PAD) for net, (lv, xg, _, _) in r.pins.items()}
     return cell

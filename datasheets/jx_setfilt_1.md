@@ -8,7 +8,7 @@ SET filter: Y follows A; a pulse on A of either polarity shorter than the filter
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 22.22 |
+| A | input | 2.73 |
 | Y | output | - |
 | VDD | inout (power, LEF only) | - |
 | VSS | inout (ground, LEF only) | - |
@@ -20,7 +20,7 @@ SET filter: Y follows A; a pulse on A of either polarity shorter than the filter
 
 ## Area
 
-Liberty area 32.6592 um2; LEF SIZE 8.640 x 3.780 um = 32.6592 um2 (they agree).
+Liberty area 47.1744 um2; LEF SIZE 12.480 x 3.780 um = 47.1744 um2 (they agree).
 
 ## Figures
 
@@ -31,11 +31,11 @@ Liberty area 32.6592 um2; LEF SIZE 8.640 x 3.780 um = 32.6592 um2 (they agree).
 
 | figure | unit | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---:|---:|---:|---:|---:|---:|
-| A -> Y, delay rise | ps | 1523.2 | 539.4 | 2512.0 | 811.1 | 1044.1 | 378.9 |
-| A -> Y, delay fall | ps | 1653.3 | 577.3 | 2534.6 | 858.7 | 1178.7 | 409.8 |
-| A -> Y, slew rise | ps | 262.5 | 112.6 | 401.7 | 177.7 | 177.2 | 73.0 |
-| A -> Y, slew fall | ps | 208.2 | 100.0 | 332.2 | 161.4 | 145.7 | 69.6 |
-| cell leakage | pW | 771.6 | 399.9 | 1920.7 | 1811.3 | 2204.4 | 955.3 |
-| capacitance A | fF | 22.22 | 1.50 | 20.97 | 1.42 | 23.94 | 1.60 |
+| A -> Y, delay rise | ps | 1618.4 | 539.4 | 2674.2 | 811.1 | 1086.8 | 378.9 |
+| A -> Y, delay fall | ps | 1739.4 | 577.3 | 2705.1 | 858.7 | 1206.9 | 409.8 |
+| A -> Y, slew rise | ps | 123.9 | 112.6 | 195.7 | 177.7 | 82.9 | 73.0 |
+| A -> Y, slew fall | ps | 149.8 | 100.0 | 245.2 | 161.4 | 100.8 | 69.6 |
+| cell leakage | pW | 830.0 | 399.9 | 2276.5 | 1811.3 | 2281.6 | 955.3 |
+| capacitance A | fF | 2.73 | 1.50 | 2.72 | 1.42 | 2.83 | 1.60 |
 
 Delays and slews at input slew 0.3294 ns and load 0.0234 pF. Constraints: ours scalar, found with 50 ps edges on both pins; the kit's at 0.0186 ns on each slew axis. Kit: sg13g2_dlygate4sd3_1 (A as A, Y as X); '-' where it has no such arc or pin.

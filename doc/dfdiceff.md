@@ -49,9 +49,9 @@ signoff CELL.area_um2), 8.28 times sg13g2_dfrbp_1 (52.62 um2; goal dfdiceff_area
 ### Start sizing (before the loop)
 The DICE latches take jx_dicelat_1's start sizing. The filters keep every PMOS at 0.74 um or less,
 the widest that leaves the cell its three middle-band Metal1 tracks (jx_setfilt_1's chain PMOS is
-1.20 um and its cell has two tracks). The keeper is jx_setfilt_1's W/L ratio in half the length
-(0.30 / 1.00 um against 0.30 / 2.00 um is twice as strong, still five times weaker than the
-C-element's NMOS stack).
+1.20 um and its cell has two tracks). The keeper is 0.30 / 1.00 um, five times weaker than the
+C-element's NMOS stack. Unlike jx_setfilt_1's, its gate is the filter output, so a heavy load on
+that output slows the pass.
 
 ### Filter length
 With the chain's PMOS at 0.74 um, the chain's falling-then-rising path is the fast one, so a
