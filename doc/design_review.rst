@@ -5,7 +5,7 @@ One row per finding of "Juxel: design review of the plan". That is DR-1 to DR-14
 round (after the id, the reviewer's hunt: O ordinary operation, L limits, errors and mode changes,
 B budgets), LR-1 to LR-9 of the later changes and TR-1 to TR-6 of the topology option. L1 to L4 are
 the later changes that the LR rows cover, and cases 1 to 5 come from the second review (filed as an
-issue).
+issue). The last row is issue 28, filed by a session.
 
 - LR and TR severities are the review's. The review gave DR rows, L rows and cases none.
 - We mark a DR row or a case serious only where its own failing case is a check failing on the
@@ -375,3 +375,10 @@ issue).
        must wrap at the next edge at every corner. Row counter_count_ripple.
      - not built (with LR-6)
      - open: ``juxel:spec:counter_count*``
+   * - issue 28
+     - jx_setfilt_1 held a 2400 ps pulse at ss at the Liberty's max_capacitance of Y or
+       max_transition of A.
+     - serious
+     - An input buffer and a keeper gated from X's own inverter.
+     - Row setfilt_pass_limits, faults filter_keeper_from_output and filter_input_unbuffered.
+     - closed

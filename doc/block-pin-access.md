@@ -85,12 +85,12 @@ block/ holds an 8-bit counter on eight jx_dfdiceff_1 with jx_setfilt_1 on its en
 jx_dicelat_1 on its top bit. The flow runs with the platform's own power grid, OR_SEED 1 and
 detailed routing stopped after iteration 6. No site moves are made for pin access.
 
-| run (2026-12-23, the cells of this change) | result |
+| run (2026-12-24, commit dddf3d0, jx_setfilt_1 with its input buffer) | result |
 |---|---|
 | pin access | every pin of every instance, no DRT-0073 |
-| detailed routing | 29 violations after iteration 0, 2 after iteration 1, 0 after iteration 2 |
-| `make block` on 6 cores | 2 min 47 s wall, 7.7 core-min |
-| signoff routed check | DRC: no violation in the kit's KLayout deck. LVS: 1716 devices match. jx_setfilt_1, jx_dicelat_1 and jx_dfdiceff_1 as drawn now |
+| detailed routing | 27 violations after iteration 0, 9 after iteration 1, 5 after iteration 2, 0 after iteration 3 |
+| `make block` on 8 cores | 2 min 9 s wall, 5.6 core-min |
+| signoff routed check (`make signoff`) | DRC: no violation in the kit's KLayout deck. LVS: 1722 devices match. jx_setfilt_1, jx_dicelat_1 and jx_dfdiceff_1 as drawn now |
 
 CI runs `make block` before signoff, whose routed items for the cells not built yet stay in
 signoff/pending.

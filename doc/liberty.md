@@ -35,8 +35,9 @@ same netlists every signoff check simulates.
   rise_ and fall_capacitance the means of each edge, capacitance theirs.
 - Leakage: VDD x the VDD current of each stable state after a 1 us hold (mean of the last 100 ns;
   the long-L devices of the filter settle for about 1 us after an edge: 1.22 nA at 20 ns,
-  0.65 nA at 1 us, 0.64 nA at 4 us, against 0.637 nA from a DC operating point, jx_setfilt_1 at
-  tt on the klayout-pex netlist); cell_leakage_power the mean of the states.
+  0.65 nA at 1 us, 0.64 nA at 4 us, against 0.637 nA from a DC operating point, jx_setfilt_1
+  before its input buffer, at tt on the klayout-pex netlist); cell_leakage_power the mean of the
+  states.
 - Setup and hold of the latch: scalar, D against GATE falling, by bisection at 50 ps edges and
   1 fF. A trial works when Q ends within 10 % of the swing of the right rail and, where Q should
   stand, never moves more than 10 % of the swing: the rule of every bench (it was 30 % and 50 %
@@ -253,17 +254,17 @@ through `signoff extract`, writes the netlist the Liberty is characterised on.
   another .subckt, an element other than X, M or C, a C line that does not parse, a net in one
   netlist only, or a net with no capacitor on one side.
 
-Run: `python -m juxel.pexcompare` on the netlists of `make cells` and `make lib`, 2026-12-23
-09:48 UTC, commit 94cd276 (jx_setfilt_1 at l_dly 1.31 um).
+Run: `python -m juxel.pexcompare` on the netlists of `make cells` and `make lib`, 2026-12-24,
+commit dddf3d0 (jx_setfilt_1 with its input buffer).
 
 | cell | klayout-pex fF | Magic fF | ratio | least net ratio | greatest net ratio |
 |---|---|---|---|---|---|
-| jx_setfilt_1 | 5.35 | 6.59 | 0.81 | 0.74 (AD) | 1.14 (nm) |
-| jx_dicelat_1 | 29.82 | 41.08 | 0.73 | 0.60 (X4) | 1.15 (n2) |
-| jx_dfdiceff_1 | 148.06 | 210.72 | 0.70 | 0.57 (C2) | 1.26 (dxn2) |
+| jx_setfilt_1 | 8.19 | 10.04 | 0.82 | 0.67 (Y) | 1.08 (pm) |
+| jx_dicelat_1 | 29.11 | 39.81 | 0.73 | 0.62 (Z) | 1.15 (b1) |
+| jx_dfdiceff_1 | 137.95 | 198.48 | 0.70 | 0.56 (ZS2) | 1.19 (cxn2) |
 
 - Every net above 0.1 fF in Magic's netlist has less capacitance in klayout-pex; the ratios
-  above 1 are inner nodes of series stacks (nm, n2, dxn2), each under 0.08 fF in Magic's netlist.
+  above 1 are inner nodes of series stacks (pm, b1, cxn2), each under 0.08 fF in Magic's netlist.
 - tests/test_pexcompare.py holds each cell's total ratio between 0.55 and 0.95, which a netlist
   whose capacitance halves or doubles leaves.
 - So the Liberty moves when the netlist does, and the loop, which ranks candidates on

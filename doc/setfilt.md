@@ -1,80 +1,109 @@
 # jx_setfilt_1: SET filter
 
 Function: Y follows A; a pulse on A, of either polarity, shorter than the filter rejection width
-leaves Y at its rail. Pins A (input), Y (output), VDD, VSS. Size 8.64 x 3.78 um (18 CoreSites),
-32.66 um2 (signoff CELL.area_um2).
+leaves Y at its rail. Pins A (input), Y (output), VDD, VSS. Size 12.48 x 3.78 um (26 CoreSites),
+47.17 um2 (signoff CELL.area_um2).
 
-## Circuit (cells/jx_setfilt_1/jx_setfilt_1.cdl)
-A -> two long-L inverters (n1, AD; sg13_lv_nmos 0.30 / sg13_lv_pmos 1.20 um wide, L = l_dly) ->
-inverting C-element of A and AD (X; NMOS stack 0.40 um, PMOS stack 1.20 um, L 0.13 um) ->
-restoring inverter (Y; 0.50 / 0.74 um). A weak keeper inverter Y -> X (0.30 / 0.30 um, L 2.0 um)
-holds X while A and AD disagree. The chain has an even number of stages, so A and AD carry the
-same polarity. Sizes: cells/jx_setfilt_1/start.yaml, through the generated sizing.param; nothing
-is read back from layout.
+## Circuit (cells/jx_setfilt_1/jx_setfilt_1.cdl, 18 devices, sg13_lv_nmos / sg13_lv_pmos)
+An inverting C-element with a weak keeper, fed directly and through a chain of long-L inverters,
+then a restoring inverter, as the specification names it. A buffer on A feeds both C-element
+inputs, and the keeper's gate has its own inverter on X.
 
-## Layout (juxel/cells/jx_setfilt_1.py on juxel/layout/row.py)
-One row on the template: NMOS Activ from y 0.48 um (pSD.j), PMOS Activ up to 3.30 um (pSD.i),
-GatPoly columns, Metal1 straps for the drains, two middle-band Metal1 tracks at y 1.26 and
-1.68 um (on the 0.42 um routing grid), tap strips with Cont every 0.48 um under both rails. One
-Metal2 jumper (1.13 um, under OBS in the LEF) takes A over the AD strap: the loop A -> chain -> AD
--> C-element <- A cannot be drawn in one layer of straps. Pins: A on track 1 over the first delay
-stage, Y on track 2 and the output strap; each holds a Via1 landing on the routing grid.
+| stage | nets | NMOS / PMOS width (um) | L (um) |
+|---|---|---|---|
+| input inverter | A -> AN | 0.30 / 0.40 | 0.13 |
+| buffer inverter | AN -> AB | 0.50 / 0.80 | 0.13 |
+| delay chain, two inverters | AB -> n1 -> AD | 0.25 / 1.20 | l_dly 1.22 |
+| C-element, series stacks | AB, AD -> X | 0.50 / 1.20 | 0.13 |
+| keeper's own inverter | X -> XN | 0.30 / 0.30 | 0.13 |
+| weak keeper inverter | XN -> X | 0.30 / 0.30 | l_k 1.00 |
+| restoring inverter | X -> Y | 0.50 / 1.20 | 0.13 |
+
+- The chain has an even number of stages, so AB and AD carry the same polarity. X changes when
+  both agree and the keeper holds it while they disagree.
+- The buffer gives the chain and the C-element the same sharp edge, whatever A's slew. Straight
+  from A, a slow edge reached the C-element's direct input and the long-L chain at different
+  points of the ramp and narrowed the window in which the two agree.
+- The keeper is driven from X through its own inverter, not from Y. A heavy load on Y then cannot
+  hold the keeper in its old state while the C-element lets go of X.
+- Sizes: cells/jx_setfilt_1/start.yaml, through the generated sizing.param. Nothing is read back
+  from layout.
+
+## Layout (juxel/cells/jx_setfilt_1.py on juxel/layout/row.py and juxel/layout/route.py)
+One routed row on the template, islands left to right. juxel.layout.route joins the nets on the
+middle-band Metal1 tracks 1 and 2 and on Metal2 and Metal3 inside the upper-metal band.
 
 | island | columns, left to right |
 |---|---|
-| 1 | n1, gate A (L l_dly), VSS / VDD, gate n1 (L l_dly), AD |
-| 2 | VSS / VDD, gate A, series diffusion, gate AD, X, gate Y (keeper, L l_k), VSS / VDD, gate X, Y |
+| buffer | AN, gate A, VSS / VDD, gate AN, AB |
+| chain | n1, gate AB (l_dly), VSS / VDD, gate n1 (l_dly), AD |
+| C-element, keeper, restoring inverter | VSS / VDD, gate AB, series diffusion, gate AD, X, gate XN (l_k), VSS / VDD, gate X, Y |
+| keeper's own inverter | XN, gate X, VSS / VDD |
 
-## Choice of l_dly
-We swept l_dly with the other sizes at start.yaml on Magic's netlist, the one signoff judges.
-Run: `signoff extract signoff/juxel.toml jx_setfilt_1`, then `signoff sim signoff/juxel.toml
-setfilt --corner ff,ss,tt`, 2026-12-23, commit 2bfb1c3 with l_dly edited. Widths in ps
-(positive / negative pulse):
+- Pins: A on track 1 and Y on track 2, each with a Via1 landing on the routing grid.
+- No PMOS is wider than 1.20 um. A PMOS Activ that reaches lower breaks NW.c and pSD.i against
+  the template's NWell and pSD, which start at y 1.75 and 1.76 um.
 
-| l_dly (um) | ff | tt | ss |
+## Sizing
+- l_dly 1.22 um puts the least rejection at ff at 860 ps on Magic's netlist, 60 ps above
+  set.width_ps (823 ps on the schematic).
+- The chain's NMOS at 0.25 um and the keeper at L 1.00 um bring the two polarities' pass at ss
+  together. The ratio of the slowest pass at ss to the least rejection at ff is 2.62 on the
+  schematic and 2.67 on Magic's netlist (table below), under set.pass_factor 3.0.
+
+Narrowest pulse that passes at ss on Magic's netlist, positive / negative (ps), at the four ends
+of the Liberty's ranges. Run: a sweep with bench setfilt's deck (Search of 11 steps up to
+4800 ps) on the netlist of `signoff extract` at commit dddf3d0, 2026-12-24 (scratch script, not
+kept).
+
+| A's edge (0-100 %) | Y load | narrowest pass |
+|---|---|---|
+| 50 ps | 1 fF | 2257 / 2248 |
+| 2105 ps | 1 fF | 2248 / 2264 |
+| 50 ps | 108 fF | 2292 / 2285 |
+| 2105 ps | 108 fF | 2280 / 2299 |
+
+- 2105 ps is the whole ramp of the Liberty's max_transition of A (1.263 ns between 20 % and
+  80 %), and 108 fF its max_capacitance of Y.
+
+## Bench setfilt (juxel/benches/setfilt.py)
+Each pulse drives A through a straight ramp and loads Y with a capacitor. The width is taken at A
+between its 50 % points. Y rejects a pulse while it stays within 10 % of its rail and follows it
+once it comes within 10 % of the other rail.
+
+| figure | A's edge (0-100 %) | Y load | what |
 |---|---|---|---|
-| 1.25 | 794.5 / 904.7 | 1176.6 / 1282.0 | 1992.2 / 1989.8 |
-| 1.28 | 822.7 / 942.2 | 1218.8 / 1333.6 | 2067.2 / 2067.2 |
-| 1.31 | 853.1 / 977.3 | 1263.3 / 1382.8 | 2142.2 / 2146.9 |
-| 1.34 | 881.3 / 1014.8 | 1307.8 / 1436.7 | 2217.2 / 2226.6 |
+| reject_ok, reject_peak_mv | 50 ps | 5 fF | an 800 ps pulse (set.width_ps) of each polarity |
+| pass_ok | 50 ps | 5 fF | a 2400 ps pulse (set.pass_factor x set.width_ps) of each polarity |
+| width_pos_ps, width_neg_ps, width_ps, width_max_ps | 50 ps | 5 fF | rejection width of each polarity, by bisection between 0 and 4800 ps |
+| pass_limits_ok, pass_limits_pos_pct, pass_limits_neg_pct | the ramp of A's max_transition | Y's max_capacitance | a 2400 ps pulse of each polarity, and how far Y moved (% of VDD) |
+| delay_ps, energy_fj | 50 ps | 5 fF | A to Y for a 10 ns pulse, and its energy from VDD |
 
-- 1.31 um puts the ff rejection near the aimed 850 ps, above the plan's fast-corner target of
-  840 ps, and leaves the widest ss rejection 253 ps under the 2400 ps pulse that must pass.
-- The earlier choice, 1.25 um, was made on the klayout-pex netlist (ff 851 ps). On Magic's
-  netlist it gives 794.5 ps at ff, below the 800 ps row. klayout-pex finds about 81 % of
-  Magic's capacitance on this cell ("Liberty, Verilog models and datasheets", "klayout-pex
-  against Magic"), yet the filter is faster on Magic's netlist.
-- The cell stays 8.64 um wide up to l_dly 1.35 um; at 1.37 um it grows to 9.12 um.
-- The loop's 1-D search of L is not built (brief:loop).
+- The limits come from the committed Liberty of the corner (lib/juxel_tt.lib, juxel_ss.lib,
+  juxel_ff.lib): A's max_transition (else default_max_transition) and Y's max_capacitance. The
+  ramp is max_transition x slew_derate_from_library over the span between the slew thresholds.
+  A Liberty that is missing, lacks any of these or gives rise and fall thresholds that differ
+  fails the bench.
+- A mismatch sample runs only the 800 ps and 2400 ps pulses.
 
-## Figures (run: `signoff sim signoff/juxel.toml setfilt --corner ff,ss,tt` on Magic's netlist at
-l_dly 1.31 um, 2026-12-23; a second run gave the same figures)
+## Figures (run: `make signoff` at commit dddf3d0, 2026-12-24, on Magic's netlist)
 
-| corner | reject_ok | pass_ok | width_ps | pos / neg (ps) | delay_ps | energy_fj |
-|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | 1 | 1 | 1263 | 1263 / 1383 | 1487 | 101 |
-| ss 1.08 V 125 C | 1 | 1 | 2142 | 2142 / 2147 | 2350 | 78 |
-| ff 1.32 V -40 C | 1 | 1 | 853 | 853 / 977 | 1047 | 130 |
+| corner | reject_ok | pass_ok | pass_limits_ok | width pos / neg (ps) | pass_limits pos / neg (%) | delay_ps | energy_fj |
+|---|---|---|---|---|---|---|---|
+| tt 1.20 V 25 C | 1 | 1 | 1 | 1291 / 1381 | 100.3 / 100.3 | 1548 | 136 |
+| ss 1.08 V 125 C | 1 | 1 | 1 | 2187 / 2173 | 99.7 / 99.1 | 2447 | 106 |
+| ff 1.32 V -40 C | 1 | 1 | 1 | 860 / 961 | 100.3 / 100.3 | 1073 | 173 |
 
-- setfilt_reject, setfilt_pass, setfilt_width: met at every corner.
-- The search now runs each polarity up to twice the pass pulse (4800 ps; design review LR-1).
-  The same `signoff sim` at commit 16619c9, 2026-12-23 (125 s on two cores), gave the same
-  figures and mismatch spreads; its new figure width_max_ps, the greater polarity on which the
-  pass is judged, is the negative width at every corner.
-- setfilt_reject_mc: met in 30 of 30 mismatch samples at each of tt, ss and ff in that run
-  (`signoff sim` with all three corners; signoff run samples at tt). reject_peak_mv spread 12.2
-  to 13.1 mV at tt, 14.8 to 15.6 mV at ss and 14.0 to 16.9 mV at ff. At 1.28 um the ff spread
-  reached 83.7 mV, and at 1.25 um ff mismatch failed.
-- setfilt_width_tight (stretch, max 1600 ps): unmet at ss, 2142 ps; stays in signoff/pending.
-- energy_fj is the VDD energy of one 10 ns positive pulse (Y up and down) into 5 fF; the long-L
+- setfilt_reject, setfilt_pass, setfilt_width and setfilt_pass_limits: met at every corner.
+- setfilt_reject_mc: met in 30 of 30 mismatch samples at tt.
+- setfilt_width_tight (stretch, max 1600 ps), judged on the lesser polarity: unmet at ss, 2173 ps.
+  It stays in signoff/pending.
+- energy_fj is the VDD energy of one 10 ns positive pulse (Y up and down) into 5 fF. The long-L
   stages' slow edges draw most of it. Not yet optimised (brief:loop).
-- Cross-check (tests/test_crosscheck.py, on the klayout-pex netlist, l_dly 1.31 um): each
-  polarity's width against the chain's own delay, A's 50 % to AD's 50 % measured alone
-  (juxel.benches.chain, with the setfilt bench's input edge and load). A positive pulse is
-  rejected while AD has not yet risen when A falls, so the positive width sits near the rising
-  delay and the negative near the falling one: tt 1343 / 1448 ps
-  against 1099 / 1274 ps, ff 909 / 1024 ps against 745 / 915 ps, ss 2266 / 2245 ps against
-  1871 / 1962 ps (tt and ff ratios 1.12 to 1.22).
+- Cross-check (tests/test_crosscheck.py, on the klayout-pex netlist): each polarity's width
+  against the delay from A to AD, measured alone with the same input edge and load. A positive
+  pulse is rejected while AD has not yet risen when A falls, so the positive width sits near the
+  rising delay and the negative near the falling one. The figures are in the test.
 
 ## Verilog model (cells/jx_setfilt_1/jx_setfilt_1.v)
 The model is a buffer, Y = A, with the specify block's path delay.
@@ -86,5 +115,5 @@ The model is a buffer, Y = A, with the specify block's path delay.
 
 ## Not done
 Antenna rules are not run by signoff. Liberty, Verilog model and datasheet: "Liberty, Verilog
-models and datasheets" (the Liberty writes the filter as a buffer, A to Y about 1.4 to 1.6 ns at
-tt; it has no form for the rejection of short pulses).
+models and datasheets" (the Liberty writes the filter as a buffer, A to Y 1.43 to 2.18 ns at
+tt over its grid; it has no form for the rejection of short pulses).
