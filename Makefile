@@ -16,7 +16,7 @@ setup: .venv/.juxel-stamp
 	bash scripts/setup-venv.sh
 
 # GDS, extracted netlist and LEF of every cell built so far, into build/ (nothing committed is
-# touched: `make views` copies the LEF and sizing.param into the repository). One cell a job, side
+# touched: `make views` copies the LEF and CELL_sizing.param into the repository). One cell a job, side
 # by side; `make cells` always builds, `make test` only the cells whose sources changed.
 CELL_SOURCES := $(shell find juxel -name '*.py' -not -path '*/__pycache__/*') spec/template.yaml \
                 lib/juxel_tt.lib
@@ -32,7 +32,7 @@ build/stamp/%: $(CELL_SOURCES) $$(wildcard cells/$$*/*) | setup
 	@mkdir -p build/stamp && touch $@
 pex: cells
 
-# views: the LEF and sizing.param, the Liberty of `make lib` (build/lib/juxel_CORNER.lib to lib/),
+# views: the LEF and CELL_sizing.param, the Liberty of `make lib` (build/lib/juxel_CORNER.lib to lib/),
 # then each cell's Verilog model (its specify block written again from the new lib/juxel_tt.lib,
 # copied to cells/CELL/CELL.v) and datasheet (datasheets/CELL.md, build/datasheets/CELL.pdf).
 views: cells

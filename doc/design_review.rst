@@ -5,7 +5,7 @@ One row per finding of "Juxel: design review of the plan". That is DR-1 to DR-14
 round (after the id, the reviewer's hunt: O ordinary operation, L limits, errors and mode changes,
 B budgets), LR-1 to LR-9 of the later changes and TR-1 to TR-6 of the topology option. L1 to L4 are
 the later changes that the LR rows cover, and cases 1 to 5 come from the second review (filed as an
-issue). The last row is issue 28, filed by a session.
+issue). The last two rows are issues 28 and 29, filed by a session.
 
 - LR and TR severities are the review's. The review gave DR rows, L rows and cases none.
 - We mark a DR row or a case serious only where its own failing case is a check failing on the
@@ -42,7 +42,7 @@ issue). The last row is issue 28, filed by a session.
      - The loop moves a DICE NMOS from 0.42 to 0.50 um while the committed CDL still says 0.42,
        so lvs fails on every chosen sizing.
      - serious
-     - The CDL is source with named size parameters. It includes cells/CELL/sizing.param, which
+     - The CDL is source with named size parameters. It includes cells/CELL/CELL_sizing.param, which
        is written from the sizing YAML, never from layout. Each candidate gets its own in its run
        folder.
      - tests/test_sizing.py: test_loop_size_reaches_cdl_without_layout, test_layout_follows_sizing,
@@ -381,4 +381,11 @@ issue). The last row is issue 28, filed by a session.
      - serious
      - An input buffer and a keeper gated from X's own inverter.
      - Row setfilt_pass_limits, faults filter_keeper_from_output and filter_input_unbuffered.
+     - closed
+   * - issue 29
+     - The CDLs shared global size names and one include file name, so a netlist holding several
+       cells gave them one cell's sizes.
+     - minor
+     - Sizes and their file carry the cell's name.
+     - tests/test_cdl_scope.py
      - closed

@@ -48,9 +48,9 @@ def cmd_views(args):
             return 1
         shutil.copyfile(built, flow.ROOT / "lef" / f"{cell}.lef")
         src = sizing.source(cell)
-        sizing.write_param(sizing.load(cell), flow.ROOT / "cells" / cell / "sizing.param", cell,
-                           str(src.relative_to(flow.ROOT)))
-        print(f"views: {cell}: lef/{cell}.lef cells/{cell}/sizing.param")
+        param = flow.ROOT / "cells" / cell / sizing.param_file(cell)
+        sizing.write_param(sizing.load(cell), param, cell, str(src.relative_to(flow.ROOT)))
+        print(f"views: {cell}: lef/{cell}.lef cells/{cell}/{param.name}")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Build one cell from a sizing: GDS, sizing.param, extracted netlist, LEF."""
+"""Build one cell from a sizing: GDS, sizing parameters, extracted netlist, LEF."""
 import importlib
 import shutil
 from pathlib import Path
@@ -26,7 +26,7 @@ def build(cell, sizing, out, src="start.yaml"):
     cdir = out / "cells" / cell
     cdir.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(cdl_src, cdir / f"{cell}.cdl")
-    sz.write_param(sizing, cdir / "sizing.param", cell, src)
+    sz.write_param(sizing, cdir / sz.param_file(cell), cell, src)
     gds = out / "gds" / f"{cell}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
     row.write(gen.build(sizing), gds)

@@ -34,7 +34,7 @@ def schematic(folder, sizes, cdl_source):
     if unknown:
         raise SystemExit(f"filter_sweep: no size {', '.join(sorted(unknown))} in start.yaml")
     folder.mkdir(parents=True, exist_ok=True)
-    sizing.write_param({**base, **sizes}, folder / "sizing.param", CELL, "filter_sweep")
+    sizing.write_param({**base, **sizes}, folder / sizing.param_file(CELL), CELL, "filter_sweep")
     cdl = folder / f"{CELL}.cdl"
     cdl.write_text(cdl_source.read_text())
     path = folder / f"{CELL}.spice"

@@ -93,9 +93,6 @@ def alone(tmp_path_factory):
     return out
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: every CDL includes a file named sizing.param "
-                   "and names its sizes without the cell, so in one netlist ngspice reads the first "
-                   "cell's file for all (issue 29)")
 @pytest.mark.parametrize("order", list(itertools.permutations(CELLS)), ids="-".join)
 def test_each_device_keeps_its_own_size(alone, tmp_path, order):
     got = sizes(list(order), tmp_path)
@@ -114,7 +111,7 @@ def test_shared_names_are_seen(tmp_path):
     for cell, w in (("cell_a", "0.3u"), ("cell_b", "0.5u")):
         d = root / "cells" / cell
         d.mkdir(parents=True)
-        (d / "sizing.param").write_text(f".param wn=" + w + "\n")
+        (d / "sizing.param").write_text(f".param wn={w}\n")
         (d / f"{cell}.cdl").write_text(f".include sizing.param\n.SUBCKT {cell} A VSS\n"
                                        "MN1 A A VSS VSS sg13_lv_nmos m=1 w=wn l=0.13u ng=1\n.ENDS\n")
     for first, second in (("cell_a", "cell_b"), ("cell_b", "cell_a")):

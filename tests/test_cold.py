@@ -5,6 +5,7 @@ import re
 
 import pytest
 
+from juxel import sizing
 from juxel.benches import cold, dfdiceff, dicelat, spice
 from juxel.netlist import resolve_cdl
 
@@ -150,8 +151,9 @@ def schematic(cell, folder, weak=None):
 
 def sized(cell, folder, weak):
     src = cell.cdl.parent
-    params = re.sub(r"(?m)^(\.param w[np]_xw=)\S+", rf"\g<1>{weak}u", (src / "sizing.param").read_text())
-    (folder / "sizing.param").write_text(params)
+    name = sizing.param_file(cell.name)
+    params = re.sub(rf"(?m)^(\.param {cell.name}_w[np]_xw=)\S+", rf"\g<1>{weak}u", (src / name).read_text())
+    (folder / name).write_text(params)
     cdl = folder / cell.cdl.name
     cdl.write_text(cell.cdl.read_text())
     return cdl

@@ -360,7 +360,7 @@ def test_extract_kpex_setfilt_schematic_names(tmp_path):
     s = sizing.load(cell)
     row.write(m.build(s), tmp_path / f"{cell}.gds")
     shutil.copy(sizing.ROOT / "cells" / cell / f"{cell}.cdl", tmp_path / f"{cell}.cdl")
-    sizing.write_param(s, tmp_path / "sizing.param", cell, sizing.source(cell))
+    sizing.write_param(s, tmp_path / sizing.param_file(cell), cell, sizing.source(cell))
     out = extract(tmp_path / f"{cell}.gds", cell, tmp_path / f"{cell}.cdl",
                   tmp_path / f"{cell}_pex.spice", tmp_path / "work")
     text = out.read_text()

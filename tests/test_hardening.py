@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CELL = "jx_setfilt_1"
 LVSDB = ROOT / h.lvsdb_path(CELL)
 GDS = ROOT / h.gds_path(CELL)
-PARAM = ROOT / "build" / "cells" / CELL / "sizing.param"
+PARAM = ROOT / "build" / "cells" / CELL / f"{CELL}_sizing.param"
 
 
 def box(x0, y0, x1, y1):   # um -> Region in DBU
@@ -29,7 +29,7 @@ def built():
 
 def sizing():
     text = PARAM.read_text()
-    return {k: float(v) for k, v in re.findall(r"(?m)^\.param\s+(\w+)\s*=\s*([0-9.eE+-]+)u\s*$", text)}
+    return {k: float(v) for k, v in re.findall(rf"(?m)^\.param\s+{CELL}_(\w+)\s*=\s*([0-9.eE+-]+)u\s*$", text)}
 
 
 # --- distance_um on drawn regions ---------------------------------------------------------------

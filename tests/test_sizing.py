@@ -1,6 +1,6 @@
 """DR-2: a loop-changed size must reach the CDL; nothing is read back from layout.
 
-juxel.sizing (sizing.yaml -> sizing.param) and juxel.netlist.resolve_cdl (CDL + .include -> numbers);
+juxel.sizing (sizing.yaml -> CELL_sizing.param) and juxel.netlist.resolve_cdl (CDL + .include -> numbers);
 the generator draws from the same sizing. Everything built here is in tmp_path.
 """
 import shutil
@@ -45,14 +45,14 @@ def test_loop_size_reaches_cdl_without_layout(tmp_path):
     s = sizing.load(CELL, path=loop_yaml(tmp_path))
     assert s["wn_c"] == 0.4
     cdir = tmp_path / "cells" / CELL
-    sizing.write_param(s, cdir / "sizing.param", CELL, "sizing.yaml")
+    sizing.write_param(s, cdir / sizing.param_file(CELL), CELL, "sizing.yaml")
     shutil.copyfile(ROOT / "cells" / CELL / f"{CELL}.cdl", cdir / f"{CELL}.cdl")
     text = netlist.resolve_cdl(cdir / f"{CELL}.cdl")
     dev = {ln.split()[0]: ln for ln in text.splitlines() if ln[:1] == "M"}
     assert " w=0.4u " in dev["MNC1"] and " w=0.4u " in dev["MNC2"]
     assert " w=1.2u " in dev["MPC1"] and " w=0.5u " in dev["MNR"]
     assert ".include" not in text.lower() and "wn_c" not in text
-    # the only inputs were the YAML, the CDL and its generated sizing.param: no layout exists
+    # the only inputs were the YAML, the CDL and its generated sizing file: no layout exists
     assert not list(tmp_path.rglob("*.gds"))
 
 
@@ -71,7 +71,7 @@ def test_committed_param_is_current():
     src = sizing.source(CELL)
     assert src.relative_to(ROOT).as_posix() == f"cells/{CELL}/start.yaml"
     want = sizing.param_text(sizing.load(CELL), CELL, src.relative_to(ROOT).as_posix())
-    assert (ROOT / "cells" / CELL / "sizing.param").read_text() == want
+    assert (ROOT / "cells" / CELL / sizing.param_file(CELL)).read_text() == want
 
 
 @pytest.mark.parametrize("text", [

@@ -10,8 +10,8 @@ candidates) is not built yet (signoff/pending, brief:loop).
 | command | what it does | exit |
 |---|---|---|
 | `juxel spec FILE` | prints the spec resolved over spec/default.yaml as YAML | 0; 2 on a spec fault, with one line "spec: KEY = VALUE: RULE" on stderr and nothing written |
-| `juxel cells CELL...` | builds each cell's sizing into build/: GDS, klayout-pex netlist, LEF, and build/cells/CELL/ (the CDL and its generated sizing.param) | 1 on any failure |
-| `juxel views CELL...` | copies build/lef/CELL.lef to lef/ and writes cells/CELL/sizing.param, the committed views (default spec only) | 1 when a built LEF is missing |
+| `juxel cells CELL...` | builds each cell's sizing into build/: GDS, klayout-pex netlist, LEF, and build/cells/CELL/ (the CDL and its generated CELL_sizing.param) | 1 on any failure |
+| `juxel views CELL...` | copies build/lef/CELL.lef to lef/ and writes cells/CELL/CELL_sizing.param, the committed views (default spec only) | 1 when a built LEF is missing |
 | `juxel loop SPEC [--jobs N]` | evaluates every cell of the loop on SPEC at every corner in a pool of N workers, one table a cell | 2 on a spec fault; 1 on a failed build or run, or a row unmet or undecided in any cell; else 0 |
 
 The default spec works in build/, any other in build/runs/RUN/.
@@ -27,16 +27,21 @@ The default spec works in build/, any other in build/runs/RUN/.
 ## Sizing
 - A cell's sizing is cells/CELL/sizing.yaml (the loop's choice) or else cells/CELL/start.yaml,
   a mapping of name to um.
-- juxel.sizing writes the sizing.param that cells/CELL/CELL.cdl includes: one `.param NAME=VALUEu`
-  line a parameter, sorted, under a header naming its generator and source.
-- Sizes flow sizing.yaml -> sizing.param -> CDL and sizing.yaml -> generator. Nothing is read back
-  from layout.
+- juxel.sizing writes CELL_sizing.param, which cells/CELL/CELL.cdl includes: one
+  `.param CELL_NAME=VALUEu` line a parameter, sorted, under a header naming its generator and
+  source.
+- The file and every parameter carry the cell's name. A `.param` is global to the netlist that
+  includes it, so a block's schematic that holds several cells keeps each cell's sizes only this
+  way, and ngspice 45 resolves a second include of one file name to the first file it read.
+  tests/test_cdl_scope.py reads the three CDLs into one ngspice netlist in every order.
+- Sizes flow sizing.yaml -> CELL_sizing.param -> CDL and sizing.yaml -> generator. Nothing is read
+  back from layout.
 - A missing file, a value that is not a mapping, a non-number or a value <= 0 fails.
 
 ## One build (juxel.flow)
 - A build works in one run folder: build/ for the default spec, build/runs/RUN/ or a loop
   worker's folder otherwise. It writes gds/CELL.gds, pex/CELL.spice, lef/CELL.lef and cells/CELL/
-  there: the CDL copied beside its generated sizing.param, so each candidate has its own. It
+  there: the CDL copied beside its generated CELL_sizing.param, so each candidate has its own. It
   writes nothing outside the run folder; `juxel views` (make views) copies the committed views.
 - The cell's earlier GDS, netlist, LEF and LVS database are removed first, so a failed build
   leaves nothing stale to be judged. Any failure of a tool or a file fails the build.

@@ -26,7 +26,7 @@ inputs, and the keeper's gate has its own inverter on X.
   points of the ramp and narrowed the window in which the two agree.
 - The keeper is driven from X through its own inverter, not from Y. A heavy load on Y then cannot
   hold the keeper in its old state while the C-element lets go of X.
-- Sizes: cells/jx_setfilt_1/start.yaml, through the generated sizing.param. Nothing is read back
+- Sizes: cells/jx_setfilt_1/start.yaml, through the generated jx_setfilt_1_sizing.param. Nothing is read back
   from layout.
 
 ## Layout (juxel/cells/jx_setfilt_1.py on juxel/layout/row.py and juxel/layout/route.py)
