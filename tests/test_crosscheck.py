@@ -69,6 +69,60 @@ def test_judge_limits():
     assert judge(good_w, {"rise_ps": 1175, "fall_ps": 1018})
 
 
+# --- the pass at the Liberty's limits against a second deck ----------------------------------------
+# Bench setfilt's pass_limits figures (setfilt.pass_at) against a plain deck written here: A from a
+# PULSE source whose rise and fall are the whole ramp of 1.263 ns between 20 % and 80 % (2105 ps,
+# worked out from the Liberty's numbers, not read through setfilt.liberty_limits), Y's move taken
+# by ngspice's max or min over the run. On Magic's netlist at ss, at the Liberty's 108 fF and at
+# 1 pF, where Y moves part of the way and the NMOS and PMOS of the restoring inverter set
+# different moves. Within 0.5 % of VDD each; 2400 ps from 50 % to 50 % is the PULSE's pw + tr.
+# Measured (this test's runs, 2026-12-24, at 4e182ee): positive / negative 99.66 / 99.12 % at
+# 108 fF and 22.79 / 18.37 % at 1 pF, the two decks within 0.002 % of VDD, so a swapped polarity
+# (4.4 % apart at 1 pF) or a factor of 2 fails.
+SS = dict(name="ss", process="ss", vdd=1.08, temp_c=125)
+RAMP = 1.263e-9 / 0.6
+
+
+def second_deck(head, netlist, vdd, pol, width, cload):
+    lo, hi = (0.0, vdd) if pol > 0 else (vdd, 0.0)
+    stop = 1e-9 + width + RAMP + 8e-9
+    y = "max" if pol > 0 else "min"
+    return f"""* pass at the limits, second deck
+{head}
+.include {netlist}
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VA a 0 PULSE({lo} {hi} 1n {RAMP:.6g} {RAMP:.6g} {width - RAMP:.6g} 1)
+X1 a y vdd vss jx_setfilt_1
+CL y 0 {cload:.6g}
+.tran 2p {stop:.6g}
+.control
+run
+meas tran y0 find v(y) at=1n
+meas tran y1 {y} v(y) from=1n to={stop:.6g}
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def magic_setfilt(tmp_path_factory):
+    from test_characterise import magic_netlists
+    return magic_netlists(tmp_path_factory.mktemp("magic"), "jx_setfilt_1") / "jx_setfilt_1.spice"
+
+
+@pytest.mark.parametrize("cload", [108e-15, 1e-12])
+def test_pass_at_limits_against_second_deck(magic_setfilt, tmp_path, cload):
+    head = spice.header(SS)
+    b = setfilt.Bench(head, magic_setfilt, SS["vdd"], tmp_path / "bench")
+    got = setfilt.pass_at(b, 2.4e-9, RAMP, cload)
+    for pol, name in ((1, "pass_limits_pos_pct"), (-1, "pass_limits_neg_pct")):
+        f = spice.run(second_deck(head, magic_setfilt.resolve(), SS["vdd"], pol, 2.4e-9, cload),
+                      tmp_path / "second", f"p{pol:+d}", ["y0", "y1"])
+        want = abs(f["y1"] - f["y0"]) / SS["vdd"] * 100
+        assert got[name] == pytest.approx(want, abs=0.5), (name, got, want)
+
+
 @pytest.mark.parametrize("pol", ["pull-down", "push-up"])
 def test_qcrit_cv(pol, tmp_path, monkeypatch):
     """The injection source (inject.source_line, inject.amplitude: the lines every SEU bench

@@ -231,13 +231,7 @@ def measure(b, width_s, factor, limits=None):
     if b.sample:
         return out
     if limits is not None:
-        if pas_width < limits.edge:
-            raise ValueError(f"the {pas_width * 1e12:.1f} ps pass pulse is shorter than the "
-                             f"{limits.edge * 1e12:.1f} ps ramp of the Liberty's max_transition")
-        held = [b.pulse(pas_width, pol, edge=limits.edge, cload=limits.cload) for pol in (1, -1)]
-        out["pass_limits_ok"] = int(all(h[0] for h in held))
-        for name, h in zip(("pos", "neg"), held):
-            out[f"pass_limits_{name}_pct"] = abs(h[2]["yext"] - h[2]["ystart"]) / b.vdd * 100
+        out.update(pass_at(b, pas_width, limits.edge, limits.cload))
     upper = 2 * pas_width
     w = [b.width(pol, upper, {pas_width: p[1]}) for pol, p in zip((1, -1), pas)]
     if greatest_width(w) is None:
@@ -253,6 +247,19 @@ def measure(b, width_s, factor, limits=None):
             energy = -f["eq"] * b.vdd
     out["delay_ps"] = max(delays) * 1e12
     out["energy_fj"] = energy * 1e15
+    return out
+
+
+def pass_at(b, width, edge, cload):
+    """pass_limits_ok and how far Y moved (% of VDD) for a pulse of width, both polarities, with
+    A's edges of edge (0-100 %) and Y loaded by cload."""
+    if width < edge:
+        raise ValueError(f"the {width * 1e12:.1f} ps pass pulse is shorter than the "
+                         f"{edge * 1e12:.1f} ps ramp of the Liberty's max_transition")
+    held = [b.pulse(width, pol, edge=edge, cload=cload) for pol in (1, -1)]
+    out = {"pass_limits_ok": int(all(h[0] for h in held))}
+    for name, h in zip(("pos", "neg"), held):
+        out[f"pass_limits_{name}_pct"] = abs(h[2]["yext"] - h[2]["ystart"]) / b.vdd * 100
     return out
 
 

@@ -85,6 +85,8 @@ once it comes within 10 % of the other rail.
   A Liberty that is missing, lacks any of these or gives rise and fall thresholds that differ
   fails the bench.
 - A mismatch sample runs only the 800 ps and 2400 ps pulses.
+- tests/test_crosscheck.py holds the pass_limits figures against a second deck written apart,
+  on Magic's netlist at ss, at 108 fF and at 1 pF.
 
 ## Figures (run: `make signoff` at commit dddf3d0, 2026-12-24, on Magic's netlist)
 
